@@ -1,0 +1,178 @@
+# danis::desc -- the description of one stack cell, shared by the netlist writer and the layout generator.
+#
+# A stack is N unit devices in series with a common gate. Each device is F fingers of one finger width,
+# and the whole stack is repeated M times in parallel (copies). One parameter dict describes a cell:
+#
+#   device    nfet_01v8 | pfet_01v8 | nfet_01v8_lvt | pfet_01v8_lvt
+#   n         depth, 1 to 8
+#   f         fingers a device, 1 to 4
+#   w         finger width as a multiple of Wmin (0.42 um), from the characterised list
+#   lunit     unit length in um (0.15 or 1; 0.35 or 1 for pfet_01v8_lvt)
+#   topology  A (one shared diffusion, device after device) or B (interdigitated)
+#   copies    M, parallel copies of the whole stack, 1 to 8
+#   kit       the process kit; only sky130A is on this machine
+#
+# This file is plain Tcl 8.6 with no package dependencies, so that Magic's interpreter can source it too.
+
+namespace eval ::danis::desc {
+    namespace export normalize cellname nodes devices kitdevice width_um
+    # Minimum device width of the 1.8 V devices, um.
+    variable wmin 0.42
+    # Finger widths characterised, in Wmin. A width off this list has no table behind it.
+    variable widths {1 2 3 4 6 8 12 16}
+    # Unit lengths that each device may use, um.
+    variable lunits {
+        nfet_01v8     {0.15 1}
+        pfet_01v8     {0.15 1}
+        nfet_01v8_lvt {0.15 1}
+        pfet_01v8_lvt {0.35 1}
+    }
+    variable kits {sky130A}
+    variable defaults {f 1 lunit 0.15 topology A copies 1 kit sky130A}
+    variable keys {device n f w lunit topology copies kit}
+}
+
+# Return the complete, checked parameter dict, or raise an error that names the bad key.
+proc ::danis::desc::normalize {params} {
+    variable defaults
+    variable keys
+    variable kits
+    variable lunits
+    variable widths
+    if {[catch {dict size $params}]} {
+        error "danis: a stack description must be a dict of key value pairs, got \"$params\""
+    }
+    foreach key [dict keys $params] {
+        if {$key ni $keys} {
+            error "danis: unknown key \"$key\" in a stack description (known: [join $keys {, }])"
+        }
+    }
+    set p [dict merge $defaults $params]
+    foreach key {device n w} {
+        if {![dict exists $p $key]} {
+            error "danis: the stack description has no \"$key\""
+        }
+    }
+    dict with p {}
+    if {$kit ni $kits} {
+        error "danis: kit \"$kit\" is not on this machine (known: [join $kits {, }])"
+    }
+    if {![dict exists $lunits $device]} {
+        error "danis: unknown device \"$device\" (known: [join [dict keys $lunits] {, }])"
+    }
+    checkint n $n 1 8 "depth n"
+    checkint f $f 1 4 "fingers f"
+    checkint copies $copies 1 8 "copies"
+    if {![string is integer -strict $w] || $w ni $widths} {
+        error "danis: finger width w = \"$w\" x Wmin is not on the characterised list ([join $widths {, }])"
+    }
+    if {![string is double -strict $lunit]} {
+        error "danis: unit length lunit = \"$lunit\" is not a number"
+    }
+    set ok 0
+    foreach allowed [dict get $lunits $device] {
+        if {abs($lunit - $allowed) < 1e-9} {
+            set ok 1
+            set lunit $allowed
+        }
+    }
+    if {!$ok} {
+        error "danis: unit length lunit = $lunit um is not allowed for $device\
+            (allowed: [join [dict get $lunits $device] {, }] um)"
+    }
+    set topology [string toupper $topology]
+    if {$topology ni {A B}} {
+        error "danis: topology \"$topology\" is neither A nor B"
+    }
+    return [dict create device $device n $n f $f w $w lunit $lunit topology $topology \
+        copies $copies kit $kit]
+}
+
+proc ::danis::desc::checkint {key value lo hi what} {
+    if {![string is integer -strict $value] || $value < $lo || $value > $hi} {
+        error "danis: $what = \"$value\" is outside $lo to $hi"
+    }
+}
+
+# The cell's name says what it is: stk_n_a_n4_f1_w6 is an nfet_01v8 stack in topology A, four deep,
+# one finger, 6 x Wmin a finger, at the default unit length 0.15 um and one copy.
+proc ::danis::desc::cellname {params} {
+    set p [normalize $params]
+    dict with p {}
+    set kind [string index $device 0]
+    if {[string match *_lvt $device]} {
+        append kind lvt
+    }
+    set name "stk_${kind}_[string tolower $topology]_n${n}_f${f}_w${w}"
+    if {$lunit != 0.15} {
+        append name _l[string map {. p} [format %g $lunit]]
+    }
+    if {$copies > 1} {
+        append name _m$copies
+    }
+    return $name
+}
+
+# Nets of the stack from source to drain: S n1 .. nN-1 D.
+proc ::danis::desc::nodes {params} {
+    set p [normalize $params]
+    set nets [list S]
+    for {set i 1} {$i < [dict get $p n]} {incr i} {
+        lappend nets n$i
+    }
+    lappend nets D
+    return $nets
+}
+
+# The kit's model name of a device.
+proc ::danis::desc::kitdevice {device} {
+    return sky130_fd_pr__$device
+}
+
+# Finger width in um.
+proc ::danis::desc::width_um {params} {
+    variable wmin
+    set p [normalize $params]
+    return [format %.2f [expr {[dict get $p w] * $wmin}]]
+}
+
+# Read a cell list: a file of lines `cell {key value ...}`, read in a safe interpreter so that a
+# list is data, not code. Returns the normalized dicts; any bad line is an error naming the file.
+proc ::danis::desc::read_list {path} {
+    if {![file readable $path]} {
+        error "danis: cannot read the cell list $path"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set safe [interp create -safe]
+    set cells {}
+    interp alias $safe cell {} ::lappend [namespace current]::collected
+    variable collected {}
+    set failed [catch {$safe eval $text} err]
+    interp delete $safe
+    set cells $collected
+    set collected {}
+    if {$failed} {
+        error "danis: $path: $err"
+    }
+    set out {}
+    set names {}
+    foreach params $cells {
+        if {[catch {normalize $params} p]} {
+            error "$path: $p"
+        }
+        set name [cellname $p]
+        if {$name in $names} {
+            error "danis: $path: cell $name is listed twice"
+        }
+        lappend names $name
+        lappend out $p
+    }
+    if {[llength $out] == 0} {
+        error "danis: $path lists no cell"
+    }
+    return $out
+}
+
+package provide danis::desc 0.1

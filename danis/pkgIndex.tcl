@@ -1,0 +1,15 @@
+# Package index of DANIS: one namespace a file.
+foreach {pkg file} {
+    danis::desc    desc.tcl
+    danis::util    util.tcl
+    danis::netlist netlist.tcl
+    danis::spice   spice.tcl
+} {
+    package ifneeded $pkg 0.1 [list source [file join $dir $file]]
+}
+package ifneeded danis 0.1 [list apply {{dir} {
+    foreach pkg {danis::desc danis::util danis::netlist danis::spice} {
+        package require $pkg
+    }
+    package provide danis 0.1
+}} $dir]

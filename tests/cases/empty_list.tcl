@@ -1,0 +1,1 @@
+# A cell list with no cell.

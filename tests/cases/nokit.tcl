@@ -1,0 +1,3 @@
+# A cell list with one good cell and one bad one (the wrong kit): nothing may be written.
+cell {device nfet_01v8 n 1 w 1}
+cell {device nfet_01v8 n 2 w 6 kit nokit}

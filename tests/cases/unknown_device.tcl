@@ -1,0 +1,3 @@
+# A cell list with one good cell and one bad one (an unknown device): nothing may be written.
+cell {device nfet_01v8 n 1 w 1}
+cell {device nfet_03v3 n 2 w 6}

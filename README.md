@@ -1,0 +1,57 @@
+# DANIS
+
+DANIS sizes stacked-transistor current sources and mirrors on SKY130 (sky130A).
+It emulates long channels with stacks of N unit devices.
+It picks finger width, stack depth, fingers and layout topology for a target current, output resistance,
+mirror matching, leakage and area, and draws the layout in Magic.
+It is to be proven on bor18, a 1.8 V brown-out and power-on-reset block.
+
+What is built today: the stack description, the netlist writer, the ngspice runner (danis::spice), and the
+layout generator for topology A with one finger (nfet_01v8 and pfet_01v8, N = 1 to 4, 6 x Wmin a device,
+and the unit devices). signoff/pending lists every part that is not built or not met yet.
+
+## Tools it needs
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcltest | the tool itself and its tests |
+| Magic | the layout generator (danis/magic/) |
+| ngspice | every simulation (danis::spice) |
+| KLayout, netgen | DRC and LVS, through `signoff` |
+| sky130A under $PDK_ROOT | the process kit (default /opt/pdk) |
+| `signoff` | the project's sign-off |
+
+`signoff` is the project's sign-off command. Only its last line SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that all that failed is listed in signoff/pending; it is not a sign-off.
+
+## Two commands
+
+    make         # the main job: draws the stacks library and its netlists, prints their table
+    make test    # the test command: builds everything from source, runs tcltest and signoff
+
+Both install what is missing first (tools/setup.sh, Debian packages through apt-get), so they are all the
+set-up a fresh machine needs. `make test` prints signoff/pending and ends with the tcltest summary line.
+`.ci/run` runs `make test` with an empty HOME.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| danis/ | the Tcl package: desc (stack description), netlist, spice, util |
+| danis/magic/ | the Magic-side generator: stack.tcl draws one cell, library.tcl a cell list |
+| bin/danis | the command line: `danis netlist`, `danis layout`, `danis cells` |
+| designs/stacks/cells.tcl | the stacks library's cell list |
+| signoff/ | stacks.toml (the project's configuration), the locked files copied from the lead, pending |
+| tests/ | tcltest files, all.tcl (the runner), misses, cases/ (our inputs), fixtures/ (inputs from elsewhere) |
+| docs/review.md | the project's review table: each design-review finding and the test or run that covers it |
+| tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`) |
+
+## Cell names
+
+`stk_n_a_n4_f1_w6` is an nfet_01v8 stack in topology A, four deep, one finger, 6 x Wmin a finger, at the
+default unit length 0.15 um. A suffix `_l1` names a 1 um unit length, `_m2` two copies.
+
+## The locked specification
+
+The files in signoff/ named *.limits.toml and sky130_1v8.corners.toml are the lead's.
+Developers copy them with `make lock`; nobody edits them; `signoff run` compares them on every run.
