@@ -1,7 +1,9 @@
 # DANIS -- sizes stacked-transistor current sources and mirrors on SKY130.
 #
-#   make        the main job: draws the stacks library and writes its netlists, then prints their table
+#   make        the main job: draws the stacks library and writes its netlists, prints their table,
+#               and characterises the stacks into build/char
 #   make test   builds everything from source, runs tcltest and signoff, prints signoff/pending
+#   make char-report   (developers) docs/characterisation.md and its plots from build/char
 #   make lock   (developers) copies the lead's locked files into signoff/; CI never runs it
 #
 # Both main targets install what is missing first (tools/setup.sh).
@@ -13,9 +15,11 @@ export PDK_ROOT
 STACKS := designs/stacks/cells.tcl
 DANIS := tclsh bin/danis
 
-.PHONY: all setup layout netlist table test lock clean
+NPROC := $(shell nproc)
 
-all: layout netlist table
+.PHONY: all setup layout netlist table char char-report test lock clean fixtures
+
+all: layout netlist table char
 
 setup:
 	@bash tools/setup.sh
@@ -29,7 +33,14 @@ netlist: setup
 table: layout
 	@$(DANIS) cells $(STACKS) build/stacks
 
-test: layout netlist
+# One deck a worker, one ngspice thread a deck, as many workers as cores.
+char: setup
+	$(DANIS) char -j $(NPROC) -out build/char
+
+char-report: setup
+	$(DANIS) char-report build/char docs
+
+test: layout netlist char
 	@bash tools/test.sh
 
 # The lead's files are copied by command, never retyped; signoff run compares them on every run.
@@ -38,3 +49,8 @@ lock:
 
 clean:
 	rm -rf build
+
+# The reference document's tables as a fixture, extracted from its text (developers; CI reads the file).
+fixtures:
+	TCLLIBPATH=danis tclsh tools/extract_reference_tables.tcl \
+	  ../shared/references/stacked-devices-nanoscale-analog.txt tests/fixtures/reference_tables.tsv

@@ -4,11 +4,14 @@ foreach {pkg file} {
     danis::util    util.tcl
     danis::netlist netlist.tcl
     danis::spice   spice.tcl
+    danis::table   table.tcl
+    danis::char    char.tcl
+    danis::charreport charreport.tcl
 } {
     package ifneeded $pkg 0.1 [list source [file join $dir $file]]
 }
 package ifneeded danis 0.1 [list apply {{dir} {
-    foreach pkg {danis::desc danis::util danis::netlist danis::spice} {
+    foreach pkg {danis::desc danis::util danis::netlist danis::spice danis::table danis::char} {
         package require $pkg
     }
     package provide danis 0.1

@@ -15,6 +15,9 @@ namespace eval ::danis::spice {
     variable rundir build/run
     # Seed of ngspice's random numbers, the same in every run unless a job names its own.
     variable seed 1
+    # Called as each job ends, and as each passes; set by run_many's -progress and -done.
+    variable progress {}
+    variable done {}
 }
 
 # Run one deck and return its figures as a dict. Options:
@@ -30,10 +33,22 @@ proc ::danis::spice::run {deck args} {
 
 # Run a list of jobs, each a dict {deck TEXT name NAME expect LIST ?seed N?}, on -j N workers at
 # once. Returns the figures of each job, in the jobs' order. Any failed job is an error that names
-# every failed job's log; the jobs already running are waited for first.
+# every failed job's log; the jobs already running are waited for first. With -progress CMD, CMD is
+# called with the job's name, "ok" or "failed", and its seconds when each job ends. With -done CMD,
+# CMD is called with the job and its figures when a job passes, while the others still run; an error
+# in CMD fails that job.
 proc ::danis::spice::run_many {jobs args} {
     variable rundir
-    set opts [dict merge {-j 1} $args]
+    variable progress
+    variable done
+    set opts [dict merge {-j 1 -progress {} -done {}} $args]
+    foreach key [dict keys $opts] {
+        if {$key ni {-j -progress -done}} {
+            error "danis: unknown option \"$key\" (known: -j, -progress, -done)"
+        }
+    }
+    set progress [dict get $opts -progress]
+    set done [dict get $opts -done]
     set workers [dict get $opts -j]
     if {![string is integer -strict $workers] || $workers < 1} {
         error "danis: -j must be a whole number of workers, at least 1, got \"$workers\""
@@ -94,6 +109,7 @@ proc ::danis::spice::start {job} {
     ::danis::util::write_atomic $deckfile [dict get $job deck]
     file delete -force $logfile
     dict set job log $logfile
+    dict set job started [clock milliseconds]
     dict incr state running
     set here [pwd]
     cd $dir
@@ -144,7 +160,19 @@ proc ::danis::spice::collect {chan job} {
 proc ::danis::spice::finish {job figures problem} {
     variable state
     variable finished
+    variable progress
+    variable done
     dict incr state running -1
+    if {$problem eq "" && [llength $done] > 0} {
+        if {[catch {{*}$done $job $figures} err]} {
+            set problem "danis: [dict get $job name]: $err"
+        }
+    }
+    if {[llength $progress] > 0} {
+        set seconds [expr {[dict exists $job started] ?
+            ([clock milliseconds] - [dict get $job started]) / 1000.0 : 0.0}]
+        {*}$progress [dict get $job name] [expr {$problem eq "" ? "ok" : "failed"}] $seconds
+    }
     if {$problem ne ""} {
         dict lappend state errors $problem
     } else {
@@ -166,7 +194,8 @@ proc ::danis::spice::parse {text logfile expect} {
         if {[regexp {^meas\S*\s+\S+\s+(\S+)\s.*failed!?$} $trimmed -> name]} {
             error "danis: measure $name failed; see $logfile"
         }
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)$} $trimmed -> name value]} {
+        # A measure prints its value and then where it was taken: "d = 5e-11 targ= 1e-10 trig= 9e-11".
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)(\s+[a-z]+=\s*\S+)*$} $trimmed -> name value]} {
             continue
         }
         if {[string is double -strict $value] && ![string match -nocase *nan* $value]

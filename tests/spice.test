@@ -103,6 +103,14 @@ test spice-2.8 {a garbled value of a figure nobody expects is not read} -setup {
     set ::danis::spice::ngspice ngspice
 } -result {x 1.0}
 
+test spice-2.9 {a measure's value is read before its targ and trig} -setup {
+    set ::danis::spice::ngspice $fake
+} -body {
+    danis::spice::run "* t\n*say d              =  5.6e-11 targ=  1.6e-10 trig=  1.05e-10\n" -name meas -expect d
+} -cleanup {
+    set ::danis::spice::ngspice ngspice
+} -result {d 5.6e-11}
+
 # Parallel runs.
 test spice-3.1 {results come back in the jobs' order, each worker in its own folder} -setup {
     set ::danis::spice::ngspice $fake

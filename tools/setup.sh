@@ -2,9 +2,10 @@
 # tools/setup.sh -- installs what DANIS uses, where it is missing, and fails on what cannot be installed.
 # Run by `make`, `make test` and .ci/run; quiet and quick when all is there.
 #
-# Debian packages: make, Tcl 8.6 with tcltest, rsync (the lock copy), and the EDA tools where the machine
-# has none of its own (magic, netgen-lvs, ngspice, klayout). The sky130A kit under PDK_ROOT and the
-# sign-off command `signoff` come with the machine and cannot be installed from a registry.
+# Debian packages: make, Tcl 8.6 with tcltest, rsync (the lock copy), gnuplot (the plots of the docs),
+# and the EDA tools where the machine has none of its own (magic, netgen-lvs, ngspice, klayout).
+# The sky130A kit under PDK_ROOT and the sign-off command `signoff` come with the machine and cannot
+# be installed from a registry.
 set -euo pipefail
 
 missing=()
@@ -14,6 +15,7 @@ need() { # $1: command, $2: Debian package
 need make make
 need tclsh tcl8.6
 need rsync rsync
+need gnuplot gnuplot-nox
 need magic magic
 need netgen netgen-lvs
 need ngspice ngspice
@@ -30,7 +32,7 @@ if ! echo 'package require tcltest 2.5' | tclsh >/dev/null 2>&1; then
 fi
 
 failed=0
-for tool in tclsh magic netgen ngspice klayout signoff; do
+for tool in tclsh gnuplot magic netgen ngspice klayout signoff; do
   if ! command -v "$tool" >/dev/null 2>&1; then
     echo "setup: $tool is not on PATH" >&2
     failed=1

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# tools/test.sh -- the body of `make test`, after the library has been built from source:
+# tools/test.sh -- the body of `make test`, after the library and the characterisation are built from source:
 # tcltest, then `signoff run` on every configuration that exists, whole, then the open items.
 # Every part runs even when an earlier one fails; the exit status is non-zero if any failed.
 set -uo pipefail

@@ -6,9 +6,14 @@ It picks finger width, stack depth, fingers and layout topology for a target cur
 mirror matching, leakage and area, and draws the layout in Magic.
 It is to be proven on bor18, a 1.8 V brown-out and power-on-reset block.
 
-What is built today: the stack description, the netlist writer, the ngspice runner (danis::spice), and the
-layout generator for topology A with one finger (nfet_01v8 and pfet_01v8, N = 1 to 4, 6 x Wmin a device,
-and the unit devices). signoff/pending lists every part that is not built or not met yet.
+What is built today:
+- the stack description, the netlist writer and the ngspice runner (danis::spice);
+- the layout generator for topology A with one finger (nfet_01v8 and pfet_01v8, N = 1 to 4, 6 x Wmin a
+  device, and the unit devices), signed off for DRC, LVS and extraction;
+- the characterisation of the stacks (step 1): I-V grids, figures, delay, mirror and random matching
+  tables for nfet_01v8, pfet_01v8 and their lvt versions (docs/characterisation.md).
+
+signoff/pending lists every part that is not built or not met yet.
 
 ## Tools it needs
 
@@ -17,6 +22,7 @@ and the unit devices). signoff/pending lists every part that is not built or not
 | tclsh 8.6 with tcltest | the tool itself and its tests |
 | Magic | the layout generator (danis/magic/) |
 | ngspice | every simulation (danis::spice) |
+| gnuplot | the plots of the docs |
 | KLayout, netgen | DRC and LVS, through `signoff` |
 | sky130A under $PDK_ROOT | the process kit (default /opt/pdk) |
 | `signoff` | the project's sign-off |
@@ -26,7 +32,8 @@ SIGNOFF OPEN means that all that failed is listed in signoff/pending; it is not 
 
 ## Two commands
 
-    make         # the main job: draws the stacks library and its netlists, prints their table
+    make         # the main job: draws the stacks library and its netlists, prints their table,
+                 # and characterises the stacks into build/char (about 3.5 minutes on 8 cores)
     make test    # the test command: builds everything from source, runs tcltest and signoff
 
 Both install what is missing first (tools/setup.sh, Debian packages through apt-get), so they are all the
@@ -37,14 +44,22 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 
 | path | what |
 |---|---|
-| danis/ | the Tcl package: desc (stack description), netlist, spice, util |
+| danis/ | the Tcl package: desc (stack description), netlist, spice, table, char (characterisation), charreport, util |
 | danis/magic/ | the Magic-side generator: stack.tcl draws one cell, library.tcl a cell list |
-| bin/danis | the command line: `danis netlist`, `danis layout`, `danis cells` |
+| bin/danis | the command line: `danis netlist`, `danis layout`, `danis cells`, `danis char`, `danis char-report` |
+| char/ | the characterisation's ngspice control-script templates and the gnuplot script of its plots |
 | designs/stacks/cells.tcl | the stacks library's cell list |
 | signoff/ | stacks.toml (the project's configuration), the locked files copied from the lead, pending |
 | tests/ | tcltest files, all.tcl (the runner), misses, cases/ (our inputs), fixtures/ (inputs from elsewhere) |
 | docs/review.md | the project's review table: each design-review finding and the test or run that covers it |
-| tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`) |
+| docs/characterisation.md | the study's Tables I and II on SKY130 beside the reference document's, generated |
+| tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`), the reference-table extractor |
+
+## Developers' targets
+
+    make char-report   # docs/characterisation.md and docs/plots/ from build/char; commit both
+    make fixtures      # tests/fixtures/reference_tables.tsv from the reference document's text
+    make lock          # the lead's locked files into signoff/
 
 ## Cell names
 

@@ -10,16 +10,16 @@ A row says 'covered' only where that test or run exists and passes now.
 | id | finding, in short | status | test or run |
 |---|---|---|---|
 | R1 | no headroom at the trip point with a self-biased core | open: step 5 (reference) | the headroom bench at 1.55 V (ss, ff, -40 and 125 C) and the project row vref_reg_mv; pending rows bor18:spec:vref_reg_mv and bor18:spec:headroom_margin_mv |
-| R2 | the tables need a width axis | part covered | widths off the list 1, 2, 3, 4, 6, 8, 12, 16 x Wmin are refused: tests desc-2.7, desc-2.8, cli-*-bad_width. A device of F fingers is F instances of the finger width: test netlist-1.4. Open: step 1 (width axis of the tables) and step 2 (1, 6 and 32 x Wmin predictions within 2 % of ngspice; stacks pred rows) |
+| R2 | the tables need a width axis | part covered | The characterisation tables have finger width as an axis, 1, 2, 3, 4, 6, 8, 12, 16 x Wmin (build/char/*.tsv, docs/characterisation.md). A 6 x Wmin grid point off the study's bias agrees with a deck written apart within 2 %: test char-1.2. Widths off the list are refused: tests desc-2.7, desc-2.8, cli-*-bad_width, char-5-width_off_list. A device of F fingers is F instances of the finger width: test netlist-1.4. Open: step 2 (1, 6 and 32 x Wmin predictions within 2 % of ngspice; stacks pred rows) |
 | R3 | an nfet stack cannot charge the timer's capacitor up | open: step 7 (release timer) | delay_us on the schematic |
 | R4 | delay_stack_1 needs a size record to patch | open: steps 2 and 7 | the size record designs/bor18/sizes.tcl and the fault delay_stack_1 (pending bor18:faults:delay_stack_1) |
 | R5 | src_delay's example bounds out of reach | open: steps 2 and 7 | the sizing report of src_delay |
-| R6 | ngspice ignores the res_xhigh_po temperature coefficient | open: step 1 | the resistor R(T) test, a listed miss while the gap stands |
+| R6 | ngspice ignores the res_xhigh_po temperature coefficient | test written, listed miss | test char-2.2 compares ngspice's R(T) of res_xhigh_po_0p35 (l = 10 um) with the card's tc1 and tc2: ngspice gives 1.00x at -40 and 125 C where the card gives 1.18x and 0.78x; listed in tests/misses while the gap stands. The hand budgets and the second simulation come with steps 5 and 8 |
 | R7 | the quiescent budget left out leakage and the resistor coefficient | open: step 8 | iq_ua over 15 points and the hand budget |
 | R8 | the trim range did not cover +-4 sigma | open: steps 6 and 10 | untrimmed_sigma_mv, trim_up_mv, trim_down_mv and the goal trim_cover_sigma |
 | R9 | CI did not fit 2 cores | measured at each landing | .ci/run wall time on 8 cores and under `taskset -c 0,1`: see the table below |
 | R10 | layout input capacitance and its cross-check measured different things | open: step 3 | the layout tables' cross-check test (wiring on G against a hand count; cgg against Cox W L N F) |
-| R11 | the PNP model ignores mult | open: steps 1 and 5 | a tcltest of the PNP netlist and a dVBE run |
+| R11 | the PNP model ignores mult | kit fact covered; netlist rule open | test char-2.1: one instance with mult=8 gives dVBE below 1 mV against a unit device at the same current; eight instances give kT/q ln 8 within 10 %. Open: step 5, the PNP array's netlist writer (every PNP its own instance) and its dVBE run |
 | R12 | equal ladder segments give an uneven trim step | open: step 6 | trim_step_mv and trim_step_mc_mv |
 
 ### CI wall time (R9)
@@ -32,13 +32,15 @@ A row says 'covered' only where that test or run exists and passes now.
 
 ## Second review of the plan (issue 7)
 
-Each case was read against the plan; nothing was simulated, because none of the parts it concerns is built.
-Each held for the plan as written. Its rule now stands in the block's description (designs/bor18/README.md)
-or the step's, and its check stands in signoff/pending until the part is built.
+Each case was read against the plan, and each held for the plan as written.
+Cases 1 to 3 concern bor18, of which nothing is built, so nothing was simulated for them; their rules stand
+in the block's description (designs/bor18/README.md) and their checks in signoff/pending.
+Case 4's first half, matching at a nanoamp bias, is built with the characterisation; its second half waits
+for the fits of step 2.
 
 | case | what fails in the plan | rule | check, and its pending row |
 |---|---|---|---|
 | 1 | RDY low forces reset but leaves CMPO high through the 3 us deglitch and VCAP charged, so RSTN releases as soon as RDY returns, with no release delay; the same hole at power-up | while RDY is low, CMPO is forced low and VCAP is held at 0 V, so that every rise of RDY starts a full release delay | project row: a VDD dip to 1.2 V for 2 us from a released state, then RSTN low for 20 to 200 us after RDY returns (bor18:spec:rdy_restart_delay_us) |
 | 2 | the PTAT current is dVBE / R, so the card's resistor coefficient moves VEB (+8.5 mV at 125 C, -3.2 mV at -40 C), about +11 mV and -4 mV at the 1.6 V trip; ngspice does not show it and the 27 C trim cannot remove it | the trim bench is also run with the card's coefficients on every res_xhigh_po, and the PTAT/CTAT ratio is chosen so that both runs meet +-25 mV | project row: trip error with the card's coefficients at -40, 27 and 125 C (bor18:spec:trip_error_card_tc_mv) |
 | 3 | no bench powers the block up from 0 V; the por bench scores a block that never starts as 0, and is a stretch row; the other benches can start from a powered operating point | a binding power-up bench: all nodes at 0 V, VDD to {vdd} in 1 us and at 1 V/ms, every corner and temperature; RSTN stays low through the release delay, then goes high | project row (bor18:spec:startup_release_us) |
-| 4 | random matching at one strong bias (abs(Vgs) = 0.9 V) cannot separate A_VT from A_beta, so a nanoamp mirror's sigma can be predicted 3x too low | random matching also at a nanoamp bias; both Pelgrom coefficients fitted to both biases; one sized mirror's predicted sigma checked against a mismatch run at its own current | danis:char-matching-nanoamp (step 1) and danis:sizing-mismatch-check (step 2) |
+| 4 | random matching at one strong bias (abs(Vgs) = 0.9 V) cannot separate A_VT from A_beta, so a nanoamp mirror's sigma can be predicted 3x too low | random matching also at a nanoamp bias; both Pelgrom coefficients fitted to both biases; one sized mirror's predicted sigma checked against a mismatch run at its own current | built in step 1: 200 mirrors a deck at the stack's 0.9 V current and at 20 nA on the same draw (build/char/*_matching.tsv, docs/characterisation.md); open: the fit and the check, step 2 (danis:sizing-mismatch-check) |
