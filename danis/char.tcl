@@ -41,11 +41,13 @@ namespace eval ::danis::char {
     variable samples 200
     variable matching_set {{1 1} {4 1} {16 1} {1 2} {4 2} {16 2}}
     variable nano 20e-9
-    # Pulse delay: load, and the transient's step, stop and largest step by unit length (s).
+    # Pulse delay: load, and the transient's step, stop and largest step by unit length (s). The stop
+    # is about three times the slowest delay seen (1.5 ns for units under 0.5 um, 12 ns at 1 um); a
+    # stack slower than that fails its measure, and so the run, rather than reading short.
     variable cload 10e-15
     variable delay_time {
-        short {tstep 1e-13 tstop 2e-8 tmax 2e-12}
-        long  {tstep 1e-12 tstop 2e-7 tmax 2e-11}
+        short {tstep 1e-13 tstop 5e-9 tmax 2e-12}
+        long  {tstep 1e-12 tstop 4e-8 tmax 2e-11}
     }
 }
 
