@@ -52,5 +52,5 @@ clean:
 
 # The reference document's tables as a fixture, extracted from its text (developers; CI reads the file).
 fixtures:
-	TCLLIBPATH=danis tclsh tools/extract_reference_tables.tcl \
+	tclsh tools/extract_reference_tables.tcl \
 	  ../shared/references/stacked-devices-nanoscale-analog.txt tests/fixtures/reference_tables.tsv

@@ -507,6 +507,8 @@ proc ::danis::char::run {args} {
     variable matching_set
     variable result
     set opts [options {*}$args]
+    # The commit is read before the decks run: the tables are what that commit made.
+    set made [made_by $opts]
     set out [dict get $opts -out]
     set raw [file normalize [file join $out raw]]
     file mkdir $raw
@@ -549,7 +551,6 @@ proc ::danis::char::run {args} {
     runjobs [bycost $decks] [dict get $opts -j] [expr {[llength $bias] + 1}]
 
     # Tables: all are composed first, then written, so that a failure leaves no new table.
-    set made [made_by $opts]
     set tables [dict create]
     foreach unit $units {
         lassign $unit device lunit

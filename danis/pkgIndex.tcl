@@ -6,12 +6,13 @@ foreach {pkg file} {
     danis::spice   spice.tcl
     danis::table   table.tcl
     danis::char    char.tcl
+    danis::worst   worst.tcl
     danis::charreport charreport.tcl
 } {
     package ifneeded $pkg 0.1 [list source [file join $dir $file]]
 }
 package ifneeded danis 0.1 [list apply {{dir} {
-    foreach pkg {danis::desc danis::util danis::netlist danis::spice danis::table danis::char} {
+    foreach pkg {danis::desc danis::util danis::netlist danis::spice danis::table danis::char danis::worst} {
         package require $pkg
     }
     package provide danis 0.1

@@ -8,6 +8,7 @@
 # Table I), group (the column group, where the table has one), column (the column's heading as printed)
 # and value. Run by `make fixtures`, a developer's target; CI reads the committed OUT only.
 
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] danis]
 package require danis::table
 
 namespace eval ::danis::reference {
