@@ -29,6 +29,7 @@ layout: setup
 
 netlist: setup
 	$(DANIS) netlist $(STACKS) build/stacks/spice
+	$(DANIS) pred-deck $(STACKS) build/stacks/pred.sp
 
 table: layout
 	@$(DANIS) cells $(STACKS) build/stacks
