@@ -16,6 +16,8 @@ namespace eval ::danis::fit {
     # Loaded grids: (device,lunit) -> dict corner -> {vgs list, vds list, stack -> current matrix}.
     variable grids
     array set grids {}
+    variable coefficients
+    array set coefficients {}
     variable chardir build/char
 }
 
@@ -112,6 +114,167 @@ proc ::danis::fit::rout {params process temp vgs lo hi} {
         error "danis: the current does not rise from $lo to $hi V; no output resistance"
     }
     return [expr {($hi - $lo) / ($ihi - $ilo)}]
+}
+
+# Gate voltage abs(Vgs) at which the stack carries current at abs(Vds) = vds; with vds "diode", at
+# abs(Vds) = abs(Vgs), as in a mirror's input. Bisection over the grid's Vgs range; a current the
+# grid cannot reach is an error.
+proc ::danis::fit::vgs_for {params process temp current vds} {
+    set grid [load [dict get [::danis::desc::normalize $params] device] \
+        [dict get [::danis::desc::normalize $params] lunit]]
+    set corner [list $process $temp]
+    if {![dict exists $grid corners $corner]} {
+        error "danis: no table at $process, $temp C"
+    }
+    set values [dict get $grid corners $corner vgs]
+    set lo [lindex $values 1]
+    set hi [lindex $values end]
+    set ilo [id $params $process $temp $lo [expr {$vds eq "diode" ? $lo : $vds}]]
+    set ihi [id $params $process $temp $hi [expr {$vds eq "diode" ? $hi : $vds}]]
+    if {$current < $ilo || $current > $ihi} {
+        error "danis: [format %.3g $current] A is outside what the stack carries at $process, $temp C\
+            ([format %.3g $ilo] to [format %.3g $ihi] A)"
+    }
+    # 30 halvings of at most 1.8 V: within 2 nV.
+    for {set k 0} {$k < 30} {incr k} {
+        set mid [expr {($lo + $hi) / 2.0}]
+        set i [id $params $process $temp $mid [expr {$vds eq "diode" ? $mid : $vds}]]
+        if {$i < $current} {
+            set lo $mid
+        } else {
+            set hi $mid
+        }
+    }
+    return [expr {($lo + $hi) / 2.0}]
+}
+
+# gm/ID (1/V) at abs(vgs), abs(vds): the slope of log(Id) along Vgs, over +-5 mV.
+proc ::danis::fit::gm_id {params process temp vgs vds} {
+    set h 0.005
+    set a [id $params $process $temp [expr {$vgs - $h}] $vds]
+    set b [id $params $process $temp [expr {$vgs + $h}] $vds]
+    return [expr {(log($b) - log($a)) / (2 * $h)}]
+}
+
+# Square law in strong inversion, fitted at abs(Vds) = 1.8 V over abs(Vgs) 1.2 to 1.8 V on the
+# grid's points: Id = K / 2 (Vgs - Vth)^2 (1 + lambda Vds), lambda from Id at 1.2 and 1.8 V with
+# abs(Vgs) = 1.5 V. Returns K (A/V2), vth (V), lambda (1/V) and err_pct, the largest error of the
+# fitted law at the points it was fitted to.
+proc ::danis::fit::square_law {params process temp} {
+    set p [::danis::desc::normalize $params]
+    set grid [load [dict get $p device] [dict get $p lunit]]
+    set corner [list $process $temp]
+    if {![dict exists $grid corners $corner]} {
+        error "danis: no table at $process, $temp C"
+    }
+    set xs {}
+    set ys {}
+    foreach v [dict get $grid corners $corner vgs] {
+        if {$v >= 1.2 - 1e-9} {
+            lappend xs $v
+            lappend ys [expr {sqrt([id $p $process $temp $v 1.8])}]
+        }
+    }
+    lassign [line $xs $ys] slope intercept
+    set r [expr {[id $p $process $temp 1.5 1.8] / [id $p $process $temp 1.5 1.2]}]
+    set lambda [expr {($r - 1.0) / (1.8 - 1.2 * $r)}]
+    set vth [expr {-$intercept / $slope}]
+    set k0 [expr {2.0 * $slope ** 2}]
+    set kprime [expr {$k0 / (1.0 + 1.8 * $lambda)}]
+    set worst 0.0
+    foreach x $xs y $ys {
+        set model [expr {$k0 / 2.0 * ($x - $vth) ** 2}]
+        set worst [expr {max($worst, 100.0 * abs($model - $y ** 2) / $y ** 2)}]
+    }
+    return [dict create K $kprime vth $vth lambda $lambda err_pct $worst points [llength $xs]]
+}
+
+# Least-squares line through points: {slope intercept}.
+proc ::danis::fit::line {xs ys} {
+    set n [llength $xs]
+    if {$n < 2} {
+        error "danis: a line needs two points, got $n"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set d [expr {$n * $sxx - $sx * $sx}]
+    if {$d == 0} {
+        error "danis: the points have one abscissa; no line"
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / $d}]
+    return [list $slope [expr {($sy - $slope * $sx) / $n}]]
+}
+
+# Pelgrom coefficients of a device and unit length from its matching table: the mirror ratio's sigma
+#   sigma^2 = 2 ((gm/ID)^2 A_VT^2 + A_beta^2) / (W L)   (W L: one stack's gate area, um2)
+# fitted by least squares in A_VT^2 and A_beta^2 over both biases of every stack, gm/ID from the
+# lookup at the input diode's bias. Rows whose sigma is over max_pct are left out: there the ratio is
+# far from normal and the small-signal law does not hold. Returns avt (V um), abeta (um, as a
+# fraction), rows (used), left (left out) and err_pct (largest relative error of sigma at the rows).
+proc ::danis::fit::pelgrom {device lunit {max_pct 30.0}} {
+    variable chardir
+    variable coefficients
+    set key [list $device $lunit $max_pct $chardir]
+    if {[info exists coefficients($key)]} {
+        return $coefficients($key)
+    }
+    set path [file join $chardir ${device}_[::danis::char::ltag $lunit]_matching.tsv]
+    set t [::danis::table::read $path bias]
+    set rows {}
+    set left 0
+    foreach row [dict get $t rows] {
+        lassign $row w n bias iin samples mean sigma
+        if {$sigma > $max_pct} {
+            incr left
+            continue
+        }
+        set params [dict create device $device n $n w $w lunit $lunit]
+        set vgs [vgs_for $params tt 27 $iin diode]
+        set g [gm_id $params tt 27 $vgs $vgs]
+        set area [expr {$w * $::danis::desc::wmin * $n * $lunit}]
+        lappend rows [list [expr {$g ** 2}] [expr {($sigma / 100.0) ** 2 * $area / 2.0}] $area $sigma $g]
+    }
+    if {[llength $rows] < 2} {
+        error "danis: $path has [llength $rows] rows under $max_pct % sigma; the fit needs two"
+    }
+    # Normal equations of y = a x + b, with a = A_VT^2 and b = A_beta^2, both held at 0 or above.
+    lassign [line [lmap r $rows {lindex $r 0}] [lmap r $rows {lindex $r 1}]] a b
+    if {$a < 0} {
+        set a 0.0
+        set b [expr {([join [lmap r $rows {lindex $r 1}] +]) / double([llength $rows])}]
+    }
+    if {$b < 0} {
+        set b 0.0
+        set num 0.0; set den 0.0
+        foreach r $rows {
+            set num [expr {$num + [lindex $r 0] * [lindex $r 1]}]
+            set den [expr {$den + [lindex $r 0] ** 2}]
+        }
+        set a [expr {$num / $den}]
+    }
+    set worst 0.0
+    foreach r $rows {
+        lassign $r g2 y area sigma
+        set model [expr {100.0 * sqrt(2.0 * ($g2 * $a + $b) / $area)}]
+        set worst [expr {max($worst, 100.0 * abs($model - $sigma) / $sigma)}]
+    }
+    set coefficients($key) [dict create avt [expr {sqrt($a)}] abeta [expr {sqrt($b)}] \
+        rows [llength $rows] left $left err_pct $worst]
+    return $coefficients($key)
+}
+
+# Predicted sigma (%) of a mirror's Iout/Iin: output and input stacks of the given gate areas (um2)
+# at gm/ID g (1/V).
+proc ::danis::fit::sigma_pct {coeff g area_out area_in} {
+    set a [dict get $coeff avt]
+    set b [dict get $coeff abeta]
+    set per [expr {($g * $a) ** 2 + $b ** 2}]
+    return [expr {100.0 * sqrt($per * (1.0 / $area_out + 1.0 / $area_in))}]
 }
 
 package provide danis::fit 0.1

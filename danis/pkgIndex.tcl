@@ -9,12 +9,14 @@ foreach {pkg file} {
     danis::worst   worst.tcl
     danis::fit     fit.tcl
     danis::pred    pred.tcl
+    danis::area    area.tcl
+    danis::size    size.tcl
     danis::charreport charreport.tcl
 } {
     package ifneeded $pkg 0.1 [list source [file join $dir $file]]
 }
 package ifneeded danis 0.1 [list apply {{dir} {
-    foreach pkg {danis::desc danis::util danis::netlist danis::spice danis::table danis::char danis::worst danis::fit danis::pred} {
+    foreach pkg {danis::desc danis::util danis::netlist danis::spice danis::table danis::char danis::worst danis::fit danis::pred danis::area danis::size} {
         package require $pkg
     }
     package provide danis 0.1

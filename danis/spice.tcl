@@ -1,7 +1,7 @@
 # danis::spice -- runs ngspice decks and reads the figures they print as `name = value`.
 #
-# Each worker has its own run folder (RUNDIR/wK) with a .spiceinit that sets one thread and a fixed
-# seed, so runs are repeatable and never share files. A run fails, with the log's path in the error,
+# Each worker has its own run folder (RUNDIR/wK) with a .spiceinit that sets one thread, and every
+# deck gets a fixed seed, so runs are repeatable and never share files. A run fails, with the log's path in the error,
 # when ngspice cannot start or exits non-zero, prints an error or a failed measure, or when an
 # expected figure is missing, NaN or not a number. A figure is never read as zero by default.
 
@@ -105,8 +105,8 @@ proc ::danis::spice::start {job} {
     set logfile [file join $dir $name.log]
     set jobseed [expr {[dict exists $job seed] ? [dict get $job seed] : $seed}]
     ::danis::util::write_atomic [file join $dir .spiceinit] \
-        "* written by danis::spice: one thread, a fixed seed\nset num_threads=1\nset rndseed=$jobseed\n"
-    ::danis::util::write_atomic $deckfile [dict get $job deck]
+        "* written by danis::spice: one thread\nset num_threads=1\n"
+    ::danis::util::write_atomic $deckfile [seeded [dict get $job deck] $jobseed]
     file delete -force $logfile
     dict set job log $logfile
     dict set job started [clock milliseconds]
@@ -124,6 +124,13 @@ proc ::danis::spice::start {job} {
     fconfigure $chan -blocking 0
     dict set job text ""
     fileevent $chan readable [list [namespace current]::collect $chan $job]
+}
+
+# The deck with its seed: `.option seed` right after the title line. ngspice draws the models'
+# mismatch (agauss) from this seed; `set rndseed` in .spiceinit does not reach those draws.
+proc ::danis::spice::seeded {deck seed} {
+    set lines [split $deck \n]
+    return [join [linsert $lines 1 ".option seed=$seed"] \n]
 }
 
 # Read what ngspice prints; at its end, save the log and judge the run.

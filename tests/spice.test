@@ -24,13 +24,33 @@ test spice-1.1 {a real run reads both figures, equal to the hand calculation} -b
     set r [danis::spice::run $divider -name divider -expect {vb ia}]
     list [format %.4f [dict get $r vb]] [format %.4e [dict get $r ia]]
 } -result {0.7500 2.5000e-04}
-test spice-1.2 {the run folder holds the deck, the log and a one-thread .spiceinit} -body {
+test spice-1.2 {the run folder holds the deck with its seed, the log and a one-thread .spiceinit} -body {
     danis::spice::run $divider -name divider -worker w5 -expect vb
     set dir [file join $::danis::spice::rundir w5]
     set init [danis::util::read_file [file join $dir .spiceinit]]
-    list [file exists [file join $dir divider.sp]] [file exists [file join $dir divider.log]] \
-        [string match "*set num_threads=1*" $init] [string match "*set rndseed=1*" $init]
-} -result {1 1 1 1}
+    set deck [split [danis::util::read_file [file join $dir divider.sp]] \n]
+    list [file exists [file join $dir divider.log]] [string match "*set num_threads=1*" $init] \
+        [lindex $deck 1]
+} -result {1 1 {.option seed=1}}
+
+# A resistor drawn from agauss: the same seed gives the same draw, another seed another.
+set drawn {* a resistor drawn from agauss
+.param x = agauss(0, 1, 1)
+V1 a 0 1
+R1 a 0 {1k * (1 + 0.1 * x)}
+.control
+op
+let r = 1 / abs(i(v1))
+echo "r = $&r"
+.endc
+.end
+}
+test spice-1.7 {the seed fixes the models' random draws, run after run} -body {
+    set a [dict get [danis::spice::run $drawn -name draw1 -expect r] r]
+    set b [dict get [danis::spice::run $drawn -name draw2 -expect r] r]
+    set c [dict get [danis::spice::run $drawn -name draw3 -expect r -seed 2] r]
+    list [expr {$a == $b}] [expr {$a != $c}]
+} -result {1 1}
 test spice-1.3 {a failed measure is an error naming the log} -body {
     danis::spice::run [string map {{op} {tran 1u 10u
 meas tran never when v(b)=5 rise=1}} $divider] -name failmeas -expect vb
