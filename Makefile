@@ -1,9 +1,10 @@
 # DANIS -- sizes stacked-transistor current sources and mirrors on SKY130.
 #
 #   make        the main job: draws the stacks library and writes its netlists, prints their table,
-#               and characterises the stacks into build/char
+#               characterises the stacks into build/char, and sizes the example sources
 #   make test   builds everything from source, runs tcltest and signoff, prints signoff/pending
 #   make char-report   (developers) docs/characterisation.md and its plots from build/char
+#   make size-record   (developers) designs/examples/sizes.tcl, the committed size record
 #   make lock   (developers) copies the lead's locked files into signoff/; CI never runs it
 #
 # Both main targets install what is missing first (tools/setup.sh).
@@ -17,9 +18,11 @@ DANIS := tclsh bin/danis
 
 NPROC := $(shell nproc)
 
-.PHONY: all setup layout netlist table char char-report test lock clean fixtures
+EXAMPLES := designs/examples/sources.tcl
 
-all: layout netlist table char
+.PHONY: all setup layout netlist table char char-report size size-record test lock clean fixtures
+
+all: layout netlist table char size
 
 setup:
 	@bash tools/setup.sh
@@ -41,7 +44,15 @@ char: setup
 char-report: setup
 	$(DANIS) char-report build/char docs
 
-test: layout netlist char
+# Size the example sources from the tables: record, report, predictions, subcircuits, layouts, check.
+size: setup
+	$(DANIS) size $(EXAMPLES) -out build/size/examples -check 1 -j $(NPROC)
+
+# (developers) the committed size record, which signoff's [[rebuilt]] holds equal to a fresh sizing.
+size-record: setup
+	$(DANIS) size $(EXAMPLES) -out build/size/examples -record designs/examples/sizes.tcl
+
+test: layout netlist char size
 	@bash tools/test.sh
 
 # The lead's files are copied by command, never retyped; signoff run compares them on every run.

@@ -1,6 +1,6 @@
 # danis::charreport -- docs/characterisation.md from the characterisation tables (build/char) and the
 # reference document's tables (tests/fixtures/reference_tables.tsv), with the plots drawn by gnuplot
-# (char/plots.gp). The published numbers come from another process: they are set beside ours and
+# (plots/char.gp). The published numbers come from another process: they are set beside ours and
 # compared in trend (direction and ratio); they gate nothing.
 
 package require danis::table
@@ -314,7 +314,7 @@ proc ::danis::charreport::write {dir fixture out {plots 1}} {
         "Two biases, so that the threshold and the current-factor coefficients can be told apart in the fits (step 2)." ""
     lappend lines {*}[section_matching $dir $units] ""
     lappend lines "## Plots" ""
-    lappend lines "Drawn by gnuplot from char/plots.gp, with the data that `danis char-report` writes to build/char/plots." ""
+    lappend lines "Drawn by gnuplot from plots/char.gp, with the data that `danis char-report` writes to build/char/plots." ""
     lappend lines {![Id against Vds at abs(Vgs) = 0.9 V for the stacks of Table I (the document's Fig. 2)](plots/char_fig2.png)} ""
     lappend lines {![Mirror output current against output voltage, N = 1 to 8 (the document's Fig. 3b)](plots/char_fig3.png)} ""
     lappend lines {![Output slope against N](plots/char_slope.png)} ""
@@ -326,7 +326,7 @@ proc ::danis::charreport::write {dir fixture out {plots 1}} {
         if {[auto_execok gnuplot] eq ""} {
             error "danis: gnuplot is not on PATH; `make setup` installs it"
         }
-        exec gnuplot -e "data='$plotdir'; out='[file join $out plots]'" [file join $here .. char plots.gp]
+        exec gnuplot -e "data='$plotdir'; out='[file join $out plots]'" [file join $here .. plots char.gp]
         foreach name {char_fig2 char_fig3 char_slope} {
             lappend paths [file join $out plots $name.png]
         }

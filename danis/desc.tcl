@@ -11,6 +11,7 @@
 #   topology  A (one shared diffusion, device after device) or B (interdigitated)
 #   copies    M, parallel copies of the whole stack, 1 to 8
 #   kit       the process kit; only sky130A is on this machine
+#   name      (optional) the cell's name, where a size record names it after its source
 #
 # This file is plain Tcl 8.6 with no package dependencies, so that Magic's interpreter can source it too.
 
@@ -29,7 +30,7 @@ namespace eval ::danis::desc {
     }
     variable kits {sky130A}
     variable defaults {f 1 lunit 0.15 topology A copies 1 kit sky130A}
-    variable keys {device n f w lunit topology copies kit}
+    variable keys {device n f w lunit topology copies kit name}
 }
 
 # Return the complete, checked parameter dict, or raise an error that names the bad key.
@@ -84,8 +85,15 @@ proc ::danis::desc::normalize {params} {
     if {$topology ni {A B}} {
         error "danis: topology \"$topology\" is neither A nor B"
     }
-    return [dict create device $device n $n f $f w $w lunit $lunit topology $topology \
+    set out [dict create device $device n $n f $f w $w lunit $lunit topology $topology \
         copies $copies kit $kit]
+    if {[dict exists $p name]} {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $p name]]} {
+            error "danis: cell name \"[dict get $p name]\" is not a plain name (a letter, then letters, digits, _)"
+        }
+        dict set out name [dict get $p name]
+    }
+    return $out
 }
 
 proc ::danis::desc::checkint {key value lo hi what} {
@@ -98,6 +106,9 @@ proc ::danis::desc::checkint {key value lo hi what} {
 # one finger, 6 x Wmin a finger, at the default unit length 0.15 um and one copy.
 proc ::danis::desc::cellname {params} {
     set p [normalize $params]
+    if {[dict exists $p name]} {
+        return [dict get $p name]
+    }
     dict with p {}
     set kind [string index $device 0]
     if {[string match *_lvt $device]} {
@@ -136,7 +147,8 @@ proc ::danis::desc::width_um {params} {
     return [format %.2f [expr {[dict get $p w] * $wmin}]]
 }
 
-# Read a cell list: a file of lines `cell {key value ...}`, read in a safe interpreter so that a
+# Read a cell list: a file of lines `cell {key value ...}`, or a size record's lines
+# `size NAME {key value ...}` (a cell named after its source), read in a safe interpreter so that a
 # list is data, not code. Returns the normalized dicts; any bad line is an error naming the file.
 proc ::danis::desc::read_list {path} {
     if {![file readable $path]} {
@@ -148,6 +160,7 @@ proc ::danis::desc::read_list {path} {
     set safe [interp create -safe]
     set cells {}
     interp alias $safe cell {} ::lappend [namespace current]::collected
+    interp alias $safe size {} [namespace current]::sized
     variable collected {}
     set failed [catch {$safe eval $text} err]
     interp delete $safe
@@ -173,6 +186,11 @@ proc ::danis::desc::read_list {path} {
         error "danis: $path lists no cell"
     }
     return $out
+}
+
+proc ::danis::desc::sized {name params} {
+    variable collected
+    lappend collected [dict merge $params [dict create name $name]]
 }
 
 package provide danis::desc 0.1

@@ -11,6 +11,7 @@ foreach {pkg file} {
     danis::pred    pred.tcl
     danis::area    area.tcl
     danis::size    size.tcl
+    danis::sizeout sizeout.tcl
     danis::charreport charreport.tcl
 } {
     package ifneeded $pkg 0.1 [list source [file join $dir $file]]

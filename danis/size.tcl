@@ -260,9 +260,14 @@ proc ::danis::size::evaluate {params spec} {
     variable corners
     set at [dict create]
     foreach corner $corners {
-        if {[catch {predict $params $spec {*}$corner} pred]} {
-            return [dict create params $params ok 0 misses [list [list reach "[dict get $spec current] A" \
-                $pred [join $corner /] 1e9]] area [::danis::area::um2 $params]]
+        if {[catch {predict $params $spec {*}$corner} pred opts]} {
+            # A stack that cannot carry the current at a corner is a candidate that misses; any
+            # other failure (a missing table, a point off the grid) is an error of the run.
+            if {![string match "*is outside what the stack carries*" $pred]} {
+                return -options $opts $pred
+            }
+            return [dict create params $params ok 0 area [::danis::area::um2 $params] \
+                misses [list [list current [dict get $spec current] "no gate bias" [join $corner /] 1e9]]]
         }
         dict set at $corner $pred
     }
@@ -335,9 +340,11 @@ proc ::danis::size::size_one {name spec} {
     if {[llength $best] == 0} {
         set m [lindex [lsort -real -decreasing -index 4 [dict get $nearest misses]] 0]
         lassign $m bound want got corner
+        if {[string is double -strict $got]} {
+            set got [format %.4g $got]
+        }
         error "danis: source $name: no candidate meets $bound = [format %.4g $want];\
-            the nearest, [::danis::desc::cellname [dict get $nearest params]], reaches [format %.4g $got]\
-            at $corner"
+            the nearest, [::danis::desc::cellname [dict get $nearest params]], reaches $got at $corner"
     }
     return $best
 }

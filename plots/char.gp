@@ -1,5 +1,5 @@
-# char/plots.gp -- the characterisation's plots for docs/characterisation.md.
-#   gnuplot -e "data='build/char/plots'; out='docs/plots'" char/plots.gp
+# plots/char.gp -- the characterisation's plots for docs/characterisation.md.
+#   gnuplot -e "data='build/char/plots'; out='docs/plots'" plots/char.gp
 # data holds fig2.dat, fig3.dat and slope.dat, written by `danis char-report`.
 set terminal png size 760,480 font ",11"
 set grid

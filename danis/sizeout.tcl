@@ -1,0 +1,195 @@
+# danis::sizeout -- what a sizing writes, and its check in ngspice.
+#
+#   record   the size record (sizes.tcl): one `size NAME {geometry}` line a source; the netlist writer
+#            and the layout generator read it, never the spec
+#   report   report.md and report.tsv: geometry, area, gate bias and the predicted figures at tt and
+#            at the worst corner, beside each bound; the I-V curve of each chosen stack (plot data)
+#   params   pred.param: the predictions at tt, 27 C as .param lines for the pred benches
+#   check    simulates each source's generated subcircuit in a mirror at its sizing conditions and
+#            compares with the predictions
+
+package require danis::desc
+package require danis::size
+package require danis::fit
+package require danis::netlist
+package require danis::spice
+package require danis::util
+package require danis::table
+
+namespace eval ::danis::sizeout {
+    namespace export record report params check
+}
+
+proc ::danis::sizeout::geometry {name e} {
+    set p [dict get $e params]
+    return [dict create device [dict get $p device] n [dict get $p n] f [dict get $p f] \
+        w [dict get $p w] lunit [dict get $p lunit] topology [dict get $p topology] \
+        copies [dict get $p copies] kit [dict get $p kit] name $name]
+}
+
+# The size record's text; specfile names where the specs came from.
+proc ::danis::sizeout::record {results specfile} {
+    set lines [list \
+        "# Size record: written by `danis size $specfile` (danis::size); generated, not edited." \
+        "# The netlist writer and the layout generator read this record, never the spec. Each line is" \
+        "# a source and its stack: finger width w in Wmin, fingers f, depth n, unit length in um."]
+    foreach r $results {
+        lassign $r name spec e
+        set g [geometry $name $e]
+        dict unset g name
+        lappend lines "size $name {$g}"
+    }
+    return [join $lines \n]\n
+}
+
+proc ::danis::sizeout::eng {value unit} {
+    set a [expr {abs($value)}]
+    foreach {scale prefix} {1e12 T 1e9 G 1e6 M 1e3 k 1 "" 1e-3 m 1e-6 u 1e-9 n 1e-12 p 1e-15 f} {
+        if {$a >= $scale * 0.9995} {
+            return "[format %.3g [expr {$value / $scale}]] $prefix$unit"
+        }
+    }
+    return "[format %.3g $value] $unit"
+}
+
+# The report's markdown and TSV, as a dict {md TEXT tsv TEXT}.
+proc ::danis::sizeout::report {results specfile} {
+    set md [list "# Sizing report" "" \
+        "Written by `danis size $specfile` (danis::size) from the characterisation tables; generated." \
+        "Predictions are the tables' (danis::fit); the worst corner is over tt, ss, ff, sf, fs at -40, 27, 125 C." ""]
+    lappend md "| source | device | cell | w (Wmin) | F | N | L unit (um) | topology | copies | area (um2) | Vgs at tt (V) |"
+    lappend md "|---|---|---|---|---|---|---|---|---|---|---|"
+    set rows {}
+    foreach r $results {
+        lassign $r name spec e
+        set p [dict get $e params]
+        set tt [dict get $e at {tt 27}]
+        lappend md "| $name | [dict get $p device] | [::danis::desc::cellname [dict remove $p name]] |\
+            [dict get $p w] | [dict get $p f] | [dict get $p n] | [dict get $p lunit] | [dict get $p topology] |\
+            [dict get $p copies] | [format %.2f [dict get $e area]] | [format %.3f [dict get $tt vgs]] |"
+    }
+    lappend md "" "| source | figure | bound | at tt, 27 C | worst | worst corner |" "|---|---|---|---|---|---|"
+    foreach r $results {
+        lassign $r name spec e
+        set tt [dict get $e at {tt 27}]
+        foreach {figure bound unit} {current_err_pct current_tol_pct % rout rout_min Ohm leakage leakage_max A} {
+            lassign [dict get $e worst $figure] corner worst
+            set b [expr {[dict exists $spec $bound] ?
+                ($figure eq "rout" ? ">= " : "<= ") : ""}]
+            if {[dict exists $spec $bound]} {
+                append b [expr {$unit eq "%" ? "[dict get $spec $bound] %" : [eng [dict get $spec $bound] $unit]}]
+            } else {
+                set b "-"
+            }
+            set fmt [expr {$unit eq "%" ? "[format %.2f [dict get $tt $figure]] %" : [eng [dict get $tt $figure] $unit]}]
+            set wfmt [expr {$unit eq "%" ? "[format %.2f $worst] %" : [eng $worst $unit]}]
+            lappend md "| $name | $figure | $b | $fmt | $wfmt | $corner |"
+            lappend rows [list $name $figure [expr {[dict exists $spec $bound] ? [dict get $spec $bound] : "-"}] \
+                [format %.6g [dict get $tt $figure]] [format %.6g $worst] $corner]
+        }
+        if {[dict get $e sigma] ne ""} {
+            lappend md "| $name | sigma_pct | <= [dict get $spec sigma_max_pct] % | [format %.2f [dict get $e sigma]] % | - | tt/27 |"
+            lappend rows [list $name sigma_pct [dict get $spec sigma_max_pct] [format %.6g [dict get $e sigma]] \
+                [format %.6g [dict get $e sigma]] tt/27]
+        }
+    }
+    set tsv [::danis::table::format [list "DANIS sizing report of $specfile" \
+        "figure at tt 27 C and at its worst corner; current_err_pct over the vds range"] \
+        {source figure bound tt worst worst_corner} $rows]
+    return [dict create md [join $md \n]\n tsv $tsv]
+}
+
+# Predictions at tt, 27 C as .param lines.
+proc ::danis::sizeout::params {results} {
+    set lines [list "* Predictions of danis::size at tt, 27 C, for the pred benches; generated, not edited."]
+    foreach r $results {
+        lassign $r name spec e
+        set tt [dict get $e at {tt 27}]
+        lappend lines ".param pred_current_$name = [format %.6e [dict get $spec current]]" \
+            ".param pred_iout_lo_$name = [format %.6e [dict get $tt iout_lo]]" \
+            ".param pred_rout_$name = [format %.6e [dict get $tt rout]]" \
+            ".param pred_vgs_$name = [format %.6f [dict get $tt vgs]]"
+    }
+    return [join $lines \n]\n
+}
+
+# Plot data of each chosen stack: Id against abs(Vds) at its gate bias at tt, 27 C.
+proc ::danis::sizeout::iv {results} {
+    set out [dict create]
+    foreach r $results {
+        lassign $r name spec e
+        set p [dict remove [dict get $e params] name]
+        set vgs [dict get $e at {tt 27} vgs]
+        set text "# abs(Vds) V, abs(Id) A of $name at abs(Vgs) = [format %.4f $vgs] V, tt 27 C; vds range [dict get $spec vds]\n"
+        for {set k 0} {$k <= 36} {incr k} {
+            set v [expr {$k * 0.05}]
+            append text "[format %.2f $v] [format %.6e [::danis::fit::id $p tt 27 $vgs $v]]\n"
+        }
+        dict set out $name $text
+    }
+    return $out
+}
+
+# The check deck of one source: a mirror of two copies of its subcircuit, the input diode fed with
+# the source's current, the output swept over its vds range. Prints iout_lo, iout_hi and the current
+# at each of the sizer's points.
+proc ::danis::sizeout::check_deck {name spec e} {
+    set p [dict remove [geometry $name $e] name]
+    set cell [::danis::desc::cellname [dict merge $p [dict create name $name]]]
+    set s [expr {[string match p* [dict get $p device]] ? -1 : 1}]
+    lassign [dict get $spec vds] lo hi
+    set i [dict get $spec current]
+    set lines [list "* danis size --check: $name in a mirror at its sizing conditions, tt, 27 C" \
+        ".lib [::danis::char::library] tt" \
+        [string trimright [::danis::netlist::subckt [dict merge $p [dict create name $name]]]]]
+    if {$s > 0} {
+        lappend lines "IIN 0 gi $i"
+    } else {
+        lappend lines "IIN gi 0 $i"
+    }
+    lappend lines "XI gi gi 0 0 $cell" "VO o 0 [expr {$s * $lo}]" "VM o do 0" "XO do gi 0 0 $cell" \
+        ".control" "set num_threads=1" "option temp=27"
+    set n $::danis::size::vds_points
+    for {set k 0} {$k < $n} {incr k} {
+        set v [expr {$lo + ($hi - $lo) * $k / ($n - 1.0)}]
+        lappend lines "alter VO dc = [expr {$s * $v}]" "op" "let i = abs(i(vm))" "echo \"i$k = \$&i\""
+    }
+    lappend lines "let v = abs(v(gi))" "echo \"vgs = \$&v\"" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Simulate every source's check deck; returns rows {name figure predicted simulated err_pct}.
+proc ::danis::sizeout::check {results workers} {
+    set jobs {}
+    foreach r $results {
+        lassign $r name spec e
+        set n $::danis::size::vds_points
+        set expect [list vgs]
+        for {set k 0} {$k < $n} {incr k} {lappend expect i$k}
+        lappend jobs [dict create name check_$name deck [check_deck $name $spec $e] expect $expect]
+    }
+    set sims [::danis::spice::run_many $jobs -j $workers]
+    set rows {}
+    foreach r $results sim $sims {
+        lassign $r name spec e
+        set tt [dict get $e at {tt 27}]
+        set target [dict get $spec current]
+        set n $::danis::size::vds_points
+        lassign [dict get $spec vds] lo hi
+        set worst 0.0
+        for {set k 0} {$k < $n} {incr k} {
+            set worst [expr {max($worst, 100.0 * abs([dict get $sim i$k] - $target) / $target)}]
+        }
+        set rsim [expr {($hi - $lo) / ([dict get $sim i[expr {$n - 1}]] - [dict get $sim i0])}]
+        foreach {figure pred got} [list \
+            vgs [dict get $tt vgs] [dict get $sim vgs] \
+            iout_lo [dict get $tt iout_lo] [dict get $sim i0] \
+            iout_hi [dict get $tt iout_hi] [dict get $sim i[expr {$n - 1}]] \
+            rout [dict get $tt rout] $rsim] {
+            lappend rows [list $name $figure $pred $got [expr {100.0 * abs($got - $pred) / abs($pred)}]]
+        }
+    }
+    return $rows
+}
+
+package provide danis::sizeout 0.1
