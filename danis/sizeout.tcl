@@ -88,7 +88,10 @@ proc ::danis::sizeout::report {results specfile} {
                 [format %.6g [dict get $tt $figure]] [format %.6g $worst] $corner]
         }
         if {[dict get $e sigma] ne ""} {
-            lappend md "| $name | sigma_pct | <= [dict get $spec sigma_max_pct] % | [format %.2f [dict get $e sigma]] % | - | tt/27 |"
+            set p [dict get $e params]
+            set fit [::danis::fit::pelgrom [dict get $p device] [dict get $p lunit]]
+            lappend md "| $name | sigma_pct | <= [dict get $spec sigma_max_pct] % | [format %.2f [dict get $e sigma]] %\
+                (Pelgrom fit within [format %.0f [dict get $fit err_pct]] % at its rows) | - | tt/27 |"
             lappend rows [list $name sigma_pct [dict get $spec sigma_max_pct] [format %.6g [dict get $e sigma]] \
                 [format %.6g [dict get $e sigma]] tt/27]
         }
