@@ -147,6 +147,48 @@ proc ::danis::desc::width_um {params} {
     return [format %.2f [expr {[dict get $p w] * $wmin}]]
 }
 
+# The row of one copy as the layout draws it, left to right: a list of items {region NODE} and
+# {gate DEVICE}, DEVICE 1..N or "dummy". The generator draws it and the area model counts it; the
+# netlist writer derives its dummies by a rule of its own, so that LVS compares two readings.
+proc ::danis::desc::row {topology n f} {
+    set nodes [list S]
+    for {set i 1} {$i < $n} {incr i} {lappend nodes n$i}
+    lappend nodes D
+    set items {}
+    if {$topology eq "A"} {
+        for {set i 1} {$i <= $n} {incr i} {
+            set a [lindex $nodes [expr {$i - 1}]]
+            set b [lindex $nodes $i]
+            if {[llength $items] > 0 && [lindex $items end 1] ne $a} {
+                lappend items [list gate dummy] [list region $a]
+            } elseif {[llength $items] == 0} {
+                lappend items [list region $a]
+            }
+            for {set j 1} {$j <= $f} {incr j} {
+                lappend items [list gate $i] [list region [expr {$j % 2 ? $b : $a}]]
+            }
+        }
+    } else {
+        lappend items [list region D]
+        for {set pass 1} {$pass <= $f} {incr pass} {
+            if {$pass % 2} {
+                for {set i $n} {$i >= 1} {incr i -1} {
+                    lappend items [list gate $i] [list region [lindex $nodes [expr {$i - 1}]]]
+                }
+            } else {
+                for {set i 1} {$i <= $n} {incr i} {
+                    lappend items [list gate $i] [list region [lindex $nodes $i]]
+                }
+            }
+        }
+        set first [lindex $items 0 1]
+        set last [lindex $items end 1]
+        set items [concat [list [list region $first] [list gate dummy]] $items \
+            [list [list gate dummy] [list region $last]]]
+    }
+    return $items
+}
+
 # Read a cell list: a file of lines `cell {key value ...}`, or a size record's lines
 # `size NAME {key value ...}` (a cell named after its source), read in a safe interpreter so that a
 # list is data, not code. Returns the normalized dicts; any bad line is an error naming the file.

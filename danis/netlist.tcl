@@ -4,6 +4,8 @@
 # instances with their own internal nodes: never m= or nf=, so that the netlist is what the
 # characterisation simulated and what the layout holds. Device 1 sits at the source S, device N at
 # the drain D; internal node ni joins devices i and i+1 (n1 .. nN-1, as the layout labels them).
+# The dummies that the layout's topology needs are devices of the netlist too (gate and bulk on B);
+# this file derives them from the description by its own rule, apart from the generator's code.
 
 package require danis::desc
 package require danis::util
@@ -27,19 +29,48 @@ proc ::danis::netlist::subckt {params} {
     lappend lines ".subckt $name D G S B"
     set nets [::danis::desc::nodes $p]
     for {set m 1} {$m <= $copies} {incr m} {
+        set suffix [expr {$copies > 1 ? "_c$m" : ""}]
         for {set i 1} {$i <= $n} {incr i} {
             set src [copynet [lindex $nets [expr {$i - 1}]] $m $copies]
             set drn [copynet [lindex $nets $i] $m $copies]
             for {set j 1} {$j <= $f} {incr j} {
                 set inst XM$i
                 if {$f > 1} {append inst _f$j}
-                if {$copies > 1} {append inst _c$m}
+                append inst $suffix
                 lappend lines "$inst $drn G $src B $model w=$wum l=$lum"
             }
+        }
+        set k 0
+        foreach pair [dummies $topology $n $f] {
+            lassign $pair a b
+            incr k
+            lappend lines "XDUM$k$suffix [copynet [lindex $nets $a] $m $copies] B\
+                [copynet [lindex $nets $b] $m $copies] B $model w=$wum l=$lum"
         }
     }
     lappend lines ".ends $name"
     return [join $lines \n]\n
+}
+
+# The dummy devices of one copy, gate and bulk on B, each as the indices of its two nets in
+# S n1 .. D (0 .. n):
+#   topology A  with an even number of fingers, device i's fingers start and end on n(i-1), and the
+#               next device starts on n(i): a dummy between n(i-1) and n(i), for i = 1 .. n-1;
+#   topology B  an end dummy at each end, both sides on one net: D at the start (the first pass goes
+#               from D down), and at the end S after an odd number of passes, D after an even one.
+proc ::danis::netlist::dummies {topology n f} {
+    set out {}
+    if {$topology eq "A"} {
+        if {$f % 2 == 0} {
+            for {set i 1} {$i < $n} {incr i} {
+                lappend out [list [expr {$i - 1}] $i]
+            }
+        }
+    } else {
+        set last [expr {$f % 2 ? 0 : $n}]
+        lappend out [list $n $n] [list $last $last]
+    }
+    return $out
 }
 
 # With more than one copy, each copy's internal nets carry its number; the ports are shared.

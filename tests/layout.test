@@ -1,6 +1,6 @@
 # Tests of the layout generator (danis/magic/stack.tcl) through `danis layout`, which runs Magic.
 # DRC, LVS and extraction of the drawn cells are signoff's (signoff run signoff/stacks.toml); these
-# tests hold the generator's own figures and its refusals. Magic missing makes them fail, not skip.
+# tests hold the generator's own figures and labels. Magic missing makes them fail, not skip.
 source [file join [file dirname [info script]] setup.tcl]
 
 
@@ -28,26 +28,26 @@ test layout-1.1 {one cell drawn into .mag and .gds} -body {
 } -result {0 1 1}
 
 # Hand calculation of the drawn size of stk_n_a_n2_f1_w6 (W = 2.52 um, L = 0.15 um, N = 2), from the
-# rules in the generator: diffusion = 2 x (0.06 + 0.17 + 0.06) + 2 x 0.15 + 0.21 = 1.09 um; the tap ring
-# adds 0.34 + 0.23 on each side: 1.09 + 1.14 = 2.23 um wide. Below the strip the source pads reach
-# 0.13 + 0.17 + 0.165 + 0.165 = 0.63 um; above it the gate's pad reaches 0.19 + 0.165 + 0.42 + 0.165
-# = 0.94 um: 0.63 + 2.52 + 0.94 + 2 x 0.57 = 5.23 um tall.
+# rules in the generator: diffusion = 2 x (0.06 + 0.17 + 0.06) + 2 x 0.15 + 0.21 = 1.09 um; the S and D
+# tracks, each of one contact, are 0.37 um long about contacts 0.145 um from the ends, so each reaches
+# 0.04 um past the diffusion; the tap ring adds 0.34 + 0.23 on each side: 1.09 + 0.08 + 1.14 = 2.31 um.
+# Below the strip: two tracks, the second's centre at 0.30 + 0.37 = 0.67 um, its strap 0.165 um lower:
+# 0.835 um; above it the poly bar at 0.19 um and the gate's contact and pad, 0.75 um: 0.94 um.
+# Height: 0.835 + 2.52 + 0.94 + 2 x 0.57 = 5.435 um.
 test layout-1.2 {the printed size equals the hand calculation} -body {
     lassign [run_danis layout [file join $::cases one_cell.tcl] $dir] status out
     regexp {drew stk_n_a_n2_f1_w6\s+(\S+) x\s+(\S+) um} $out -> w h
     list $w $h
-} -result {2.230 5.230}
+} -result {2.310 5.435}
 test layout-1.3 {ports D G S B in that order on metal 1, and n1 on the diffusion} -body {
     mag_labels [file join $dir mag stk_n_a_n2_f1_w6.mag]
 } -result {{n1 ndiff 0} {D metal1 1} {G metal1 2} {S metal1 3} {B metal1 4}}
-test layout-1.4 {a cell the generator does not draw yet fails before any file is drawn} -setup {
+test layout-1.4 {a topology B cell of one finger is drawn; its one n1 region has no contact} -setup {
     set bdir [scratch layout-b]
 } -body {
     lassign [run_danis layout [file join $::cases topology_b.tcl] $bdir] status out
-    list $status [string match {*stk_n_b_n2_f1_w6 is not drawn yet*} \
-        [danis::util::read_file [file join $bdir layout.log]]] \
-        [lsearch -all -inline -regexp [files_in $bdir] {\.(mag|gds)$}]
-} -result {1 1 {}}
+    list $status [mag_labels [file join $bdir mag stk_n_b_n2_f1_w6.mag]]
+} -result {0 {{n1 ndiff 0} {D metal1 1} {G metal1 2} {S metal1 3} {B metal1 4}}}
 test layout-1.5 {Magic missing from PATH is an error} -setup {
     set saved $::env(PATH)
     set ::env(PATH) /nonexistent

@@ -28,7 +28,7 @@ XM1 n1 G S B sky130_fd_pr__pfet_01v8 w=1.68 l=1
 XM2 D G n1 B sky130_fd_pr__pfet_01v8 w=1.68 l=1
 .ends stk_p_a_n2_f1_w4_l1
 }
-test netlist-1.4 {fingers and copies are separate instances, never m= or nf=} {
+test netlist-1.4 {fingers and copies are separate instances, never m= or nf=; each copy its dummy} {
     danis::netlist::subckt {device nfet_01v8 n 2 f 2 w 1 copies 2}
 } {* stk_n_a_n2_f2_w1_m2: nfet_01v8 stack, topology A, N = 2, F = 2, finger 0.42 um (1 x Wmin), L = 0.15 um, 2 copies
 * written by danis::netlist from the cell's description; rebuilt, not edited
@@ -37,15 +37,30 @@ XM1_f1_c1 n1_c1 G S B sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XM1_f2_c1 n1_c1 G S B sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XM2_f1_c1 D G n1_c1 B sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XM2_f2_c1 D G n1_c1 B sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XDUM1_c1 S B n1_c1 B sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XM1_f1_c2 n1_c2 G S B sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XM1_f2_c2 n1_c2 G S B sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XM2_f1_c2 D G n1_c2 B sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XM2_f2_c2 D G n1_c2 B sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XDUM1_c2 S B n1_c2 B sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends stk_n_a_n2_f2_w1_m2
 }
 test netlist-1.5 {lvt devices take the kit's lvt model} {
     lindex [split [danis::netlist::subckt {device nfet_01v8_lvt n 1 w 2}] \n] 3
 } {XM1 D G S B sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15}
+
+test netlist-1.6 {topology A with two fingers: a dummy breaks the diffusion between the devices} {
+    lrange [split [danis::netlist::subckt {device nfet_01v8 n 3 f 2 w 3}] \n] 9 10
+} {{XDUM1 S B n1 B sky130_fd_pr__nfet_01v8 w=1.26 l=0.15} {XDUM2 n1 B n2 B sky130_fd_pr__nfet_01v8 w=1.26 l=0.15}}
+test netlist-1.7 {topology A with three fingers shares the diffusion: no dummy} {
+    regexp {XDUM} [danis::netlist::subckt {device nfet_01v8 n 3 f 3 w 2}]
+} 0
+test netlist-1.8 {topology B: an end dummy at each end, S after an odd number of passes} {
+    lrange [split [danis::netlist::subckt {device pfet_01v8 n 2 f 3 w 2 topology B}] \n] 9 10
+} {{XDUM1 D B D B sky130_fd_pr__pfet_01v8 w=0.84 l=0.15} {XDUM2 S B S B sky130_fd_pr__pfet_01v8 w=0.84 l=0.15}}
+test netlist-1.9 {topology B: D at both ends after an even number of passes} {
+    lrange [split [danis::netlist::subckt {device nfet_01v8 n 2 f 2 w 3 topology B}] \n] 7 8
+} {{XDUM1 D B D B sky130_fd_pr__nfet_01v8 w=1.26 l=0.15} {XDUM2 D B D B sky130_fd_pr__nfet_01v8 w=1.26 l=0.15}}
 
 test netlist-2.1 {write puts one file a cell} -setup {
     set dir [scratch netlist-2.1]
@@ -85,6 +100,6 @@ test cli-1.1 {an unknown command} -body {
 test cli-1.2 {the table of the library} -body {
     lassign [run_danis cells [file join $::root designs stacks cells.tcl]] status out
     list $status [llength [lsearch -all [split $out \n] "| stk_*"]]
-} -result {0 10}
+} -result {0 40}
 
 cleanupTests

@@ -97,9 +97,9 @@ test size-5.1 {the area model equals the drawn outline of every library cell} -b
     }
     set bad
 } -result {}
-test size-5.2 {the area model refuses what the generator does not draw} -body {
-    danis::area::outline {device nfet_01v8 n 2 w 6 f 2}
-} -returnCodes error -match glob -result {*no area model*}
+test size-5.2 {the area model refuses a bad description} -body {
+    danis::area::outline {device nfet_01v8 n 9 w 6 f 2}
+} -returnCodes error -match glob -result {*depth n = "9" is outside 1 to 8*}
 
 # Fits at the points they were fitted to, within their stated error.
 test size-6.1 {a least-squares line through exact points, by hand: y = 2x + 1} {

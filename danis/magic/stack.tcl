@@ -4,16 +4,24 @@
 # code of its own: diffusion, poly, contacts, local interconnect and metal 1 are painted here, and no
 # kit cell or device generator is used.
 #
-# Topology A with one finger: one diffusion strip, source contact at the left, N gates across it with
-# the internal nodes n1 .. nN-1 on the uncontacted diffusion between them, drain contact at the right.
-# The gates join in a poly bar above the strip. S and D come down on local interconnect to metal 1
-# pads below the strip; G goes up from the poly bar to a metal 1 pad. A tap ring (substrate for nfet,
-# n-well for pfet) surrounds the stack, with the bulk port B on a metal 1 pad over its lower side.
+# Each copy is one diffusion strip: a row of regions (diffusion of one node) and gates (the fingers).
+#   Topology A  all fingers of device 1, then of device 2, and so on. Where a device's last region is
+#               not the next device's first node (an even number of fingers), a dummy gate breaks the
+#               diffusion.
+#   Topology B  one finger of each device from the top of the stack (D) to the bottom (S), then back,
+#               F times; an end dummy at each end, its outer region on the same node as its inner one.
+# A region whose node occurs once in the cell and is no port stays without contact (the uncontacted
+# internal nodes of a one-finger stack). Every other region has a contact and a local-interconnect
+# strap down to its node's metal 1 track below the strip. Regular gates join a poly bar above the strip,
+# whose contact leads up to the G pad; dummy gates run down past the tracks to a poly contact tied to
+# the tap ring (B). A tap ring (substrate for nfet, n-well for pfet) surrounds the cell, with the bulk
+# port B on a metal 1 pad over its lower side. Ports D, G, S, B are labelled on metal 1; internal nodes
+# n1 .. nN-1 (with _cK for copy K when there are copies) on their track, or on the diffusion.
 #
 # Dimensions are the SKY130 periphery rules, rounded up to the 5 nm grid where noted.
 
 namespace eval ::danis::magic::stack {
-    namespace export draw
+    namespace export draw check
     variable here [file dirname [file normalize [info script]]]
 
     # Rules, um.
@@ -24,19 +32,20 @@ namespace eval ::danis::magic::stack {
         poly_space  0.21
         endcap      0.13
         poly_cont   0.08
+        poly_side   0.05
         pc_diff     0.235
         li_cont     0.08
-        li_width    0.17
         li_space    0.17
         m1_cont     0.06
         m1_edge     0.03
         m1_half     0.185
+        m1_area_len 0.37
         m1_space    0.14
+        diff_space  0.27
         tap_space   0.34
         ring_width  0.23
-        ring_end    0.30
         well_tap    0.18
-        well_diff   0.18
+        track_first 0.30
     }
     # Magic layer names of each device.
     variable layers {
@@ -48,7 +57,7 @@ namespace eval ::danis::magic::stack {
 }
 source [file join $::danis::magic::stack::here .. desc.tcl]
 
-# Paint a layer over the rectangle x1 y1 x2 y2, in um.
+# Paint a layer over the rectangle x1 y1 x2 y2, in um, and widen the drawn extent.
 proc ::danis::magic::stack::rect {layer x1 y1 x2 y2} {
     variable extent
     box [um $x1] [um $y1] [um $x2] [um $y2]
@@ -101,12 +110,15 @@ proc ::danis::magic::stack::tag {text layer rectangle {index 0}} {
 
 # Return the normalized description if the generator draws it, or raise an error.
 proc ::danis::magic::stack::check {params} {
-    set p [::danis::desc::normalize $params]
-    if {[dict get $p topology] ne "A" || [dict get $p f] != 1 || [dict get $p copies] != 1} {
-        error "danis: the generator draws topology A with f = 1 and one copy so far;\
-            [::danis::desc::cellname $p] is not drawn yet"
+    return [::danis::desc::normalize $params]
+}
+
+# The net of node in copy m of copies: ports are shared, internal nodes carry the copy.
+proc ::danis::magic::stack::net {node m copies} {
+    if {$copies == 1 || $node in {S D}} {
+        return $node
     }
-    return $p
+    return ${node}_c$m
 }
 
 # Draw the cell described by params into the current (empty) edit cell. Returns its bounding box, um.
@@ -120,40 +132,141 @@ proc ::danis::magic::stack::draw {params} {
     set lay [dict get $layers $device]
     set wd [::danis::desc::width_um $p]
     set l $lunit
+    set creg [expr {$gate_cont + $cont + $gate_cont}]
 
-    # Diffusion strip, with the source contact at the left and the drain contact at the right.
-    set x0 $diff_cont
-    set gx0 [expr {$x0 + $cont + $gate_cont}]
+    # Lay out every copy's row along x: regions and gates, with their nodes and kinds.
+    set regions {}
     set gates {}
-    for {set i 0} {$i < $n} {incr i} {
-        set gl [expr {$gx0 + $i * ($l + $poly_space)}]
-        lappend gates [list $gl [expr {$gl + $l}]]
+    set x 0.0
+    set rowitems [::danis::desc::row $topology $n $f]
+    for {set m 1} {$m <= $copies} {incr m} {
+        if {$m > 1} {
+            set x [expr {$x + $diff_space}]
+        }
+        set x0 $x
+        # Count each node's regions in this copy: a node seen once, and no port, needs no contact.
+        set count [dict create]
+        foreach item $rowitems {
+            if {[lindex $item 0] eq "region"} {dict incr count [lindex $item 1]}
+        }
+        foreach item $rowitems {
+            lassign $item kind what
+            if {$kind eq "region"} {
+                set contacted [expr {$what in {S D} || [dict get $count $what] > 1}]
+                set width [expr {$contacted ? $creg : $poly_space}]
+                lappend regions [dict create net [net $what $m $copies] x1 $x x2 [expr {$x + $width}] \
+                    contacted $contacted]
+                set x [expr {$x + $width}]
+            } else {
+                lappend gates [dict create kind $what x1 $x x2 [expr {$x + $l}]]
+                set x [expr {$x + $l}]
+            }
+        }
+        rect [dict get $lay diff] $x0 0 $x $wd
     }
-    set gxr [lindex $gates end 1]
-    set dx0 [expr {$gxr + $gate_cont}]
-    set xd [expr {$dx0 + $cont + $diff_cont}]
-    rect [dict get $lay diff] 0 0 $xd $wd
+
+    # Tracks: one a contacted net, S first, then D, then internal nodes; copies share a level where
+    # their tracks do not overlap.
+    set levels [dict create]
+    set level 0
+    foreach netname {S D} {
+        dict set levels $netname $level
+        incr level
+    }
+    set internal {}
+    foreach r $regions {
+        if {[dict get $r contacted] && [dict get $r net] ni {S D}} {
+            set base [lindex [split [dict get $r net] _] 0]
+            if {![dict exists $levels $base]} {
+                dict set levels $base $level
+                incr level
+            }
+            if {[dict get $r net] ni $internal} {lappend internal [dict get $r net]}
+        }
+    }
+    set pitch [expr {$cont + 2 * $m1_edge + $m1_space}]
+    set ytrack [dict create]
+    dict for {base lv} $levels {
+        dict set ytrack $base [expr {-$track_first - $lv * $pitch}]
+    }
+
+    # Diffusion contacts and their straps down to the tracks; each track spans its net's contacts.
     set cy0 $diff_cont
     set cy1 [expr {$wd - $diff_cont}]
-    rect [dict get $lay cont] $x0 $cy0 [expr {$x0 + $cont}] $cy1
-    rect [dict get $lay cont] $dx0 $cy0 [expr {$dx0 + $cont}] $cy1
-
-    # Gates, their end caps, and the poly bar that joins them above the strip.
-    # The bar sits high enough that the poly contact keeps pc_diff from the diffusion, and that the
-    # gate's local interconnect keeps li_space from the source and drain straps below it.
-    set barh [expr {$cont + 2 * $poly_cont}]
-    set sdtop [expr {$wd - $diff_cont + $li_cont}]
-    set bar0 [expr {max($wd + $endcap, $wd + $pc_diff - $poly_cont, \
-        $sdtop + $li_space + $li_cont - $poly_cont)}]
-    set gmid [expr {([lindex $gates 0 0] + $gxr) / 2.0}]
-    set bx0 [expr {min([lindex $gates 0 0], $gmid - $barh / 2.0)}]
-    set bx1 [expr {max($gxr, $gmid + $barh / 2.0)}]
-    foreach g $gates {
-        lassign $g gl gr
-        rect poly $gl [expr {-$endcap}] $gr [expr {$bar0 + $barh}]
-        rect [dict get $lay gate] $gl 0 $gr $wd
+    set spans [dict create]
+    foreach r $regions {
+        if {![dict get $r contacted]} continue
+        set cx [expr {([dict get $r x1] + [dict get $r x2]) / 2.0}]
+        set netname [dict get $r net]
+        set y [dict get $ytrack [lindex [split $netname _] 0]]
+        rect [dict get $lay cont] [expr {$cx - $cont / 2.0}] $cy0 [expr {$cx + $cont / 2.0}] $cy1
+        rect li [expr {$cx - $cont / 2.0}] [expr {$y - $cont / 2.0 - $li_cont}] \
+            [expr {$cx + $cont / 2.0}] [expr {$cy1 + $li_cont}]
+        square mcon $cx $y
+        dict lappend spans $netname $cx
     }
+    set tracks [dict create]
+    dict for {netname xs} $spans {
+        set y [dict get $ytrack [lindex [split $netname _] 0]]
+        set xa [expr {[tcl::mathfunc::min {*}$xs] - $cont / 2.0 - $m1_cont}]
+        set xb [expr {[tcl::mathfunc::max {*}$xs] + $cont / 2.0 + $m1_cont}]
+        # Metal 1's least area: a track of one contact is drawn m1_area_len long.
+        if {$xb - $xa < $m1_area_len} {
+            set mid [expr {($xa + $xb) / 2.0}]
+            set xa [expr {$mid - $m1_area_len / 2.0}]
+            set xb [expr {$mid + $m1_area_len / 2.0}]
+        }
+        set box [list $xa [expr {$y - $cont / 2.0 - $m1_edge}] $xb [expr {$y + $cont / 2.0 + $m1_edge}]]
+        rect metal1 {*}$box
+        dict set tracks $netname $box
+    }
+    set ylow [expr {-$track_first - ($level - 1) * $pitch}]
+
+    # Gates. Regular gates rise to the poly bar; dummies fall past the tracks to their contact.
+    set dummies 0
+    foreach g $gates {
+        if {[dict get $g kind] eq "dummy"} {set dummies 1}
+    }
+    set barh [expr {$cont + 2 * $poly_cont}]
+    set sdtop [expr {$cy1 + $li_cont}]
+    set bar0 [expr {max($wd + $endcap, $wd + $pc_diff - $poly_cont, $sdtop + $li_space + $li_cont - $poly_cont)}]
+    if {$dummies} {
+        # The dummies' end caps keep poly spacing from the bar.
+        set bar0 [expr {max($bar0, $wd + $endcap + $poly_space)}]
+    }
+    set gx1 {}
+    set gx2 {}
+    foreach g $gates {
+        if {[dict get $g kind] ne "dummy"} {
+            lappend gx1 [dict get $g x1]
+            lappend gx2 [dict get $g x2]
+        }
+    }
+    set left [tcl::mathfunc::min {*}$gx1]
+    set right [tcl::mathfunc::max {*}$gx2]
+    set gmid [expr {($left + $right) / 2.0}]
+    set bx0 [expr {min($left, $gmid - $barh / 2.0)}]
+    set bx1 [expr {max($right, $gmid + $barh / 2.0)}]
     rect poly $bx0 $bar0 $bx1 [expr {$bar0 + $barh}]
+    set ydpc [expr {$ylow - $cont / 2.0 - $li_cont - $li_space - $cont / 2.0 - $li_cont}]
+    set dummypcs {}
+    foreach g $gates {
+        set gl [dict get $g x1]
+        set gr [dict get $g x2]
+        rect [dict get $lay gate] $gl 0 $gr $wd
+        if {[dict get $g kind] ne "dummy"} {
+            rect poly $gl [expr {-$endcap}] $gr [expr {$bar0 + $barh}]
+        } else {
+            set gc [expr {($gl + $gr) / 2.0}]
+            rect poly $gl [expr {$ydpc}] $gr [expr {$wd + $endcap}]
+            rect poly [expr {$gc - $cont / 2.0 - $poly_side}] [expr {$ydpc - $cont / 2.0 - $poly_cont}] \
+                [expr {$gc + $cont / 2.0 + $poly_side}] [expr {$ydpc + $cont / 2.0 + $poly_cont}]
+            square pc $gc $ydpc
+            rect li [expr {$gc - $cont / 2.0}] [expr {$ydpc - $cont / 2.0 - $li_cont}] \
+                [expr {$gc + $cont / 2.0}] [expr {$ydpc + $cont / 2.0 + $li_cont}]
+            lappend dummypcs $gc
+        }
+    }
     set gy [expr {$bar0 + $barh / 2.0}]
     square pc $gmid $gy
     rect li [expr {$gmid - $cont / 2.0}] [expr {$gy - $cont / 2.0 - $li_cont}] \
@@ -162,24 +275,16 @@ proc ::danis::magic::stack::draw {params} {
     rect li [expr {$gmid - $cont / 2.0}] $gy [expr {$gmid + $cont / 2.0}] $gpy
     set gpad [m1pad $gmid $gpy]
 
-    # Source and drain: local interconnect down from the contacts to metal 1 pads below the strip.
-    set py [expr {-$endcap - $li_space - $cont / 2.0 - $li_cont}]
-    set pads {}
-    foreach cx [list [expr {$x0 + $cont / 2.0}] [expr {$dx0 + $cont / 2.0}]] {
-        rect li [expr {$cx - $cont / 2.0}] $py [expr {$cx + $cont / 2.0}] [expr {$cy1 + $li_cont}]
-        lappend pads [m1pad $cx $py]
-    }
-    lassign $pads spad dpad
-
-    # Internal nodes: labels on the uncontacted diffusion between two gates.
-    for {set i 1} {$i < $n} {incr i} {
-        set xl [lindex $gates [expr {$i - 1}] 1]
-        set xr [lindex $gates $i 0]
-        tag n$i [dict get $lay diff] [list $xl 0 $xr $wd]
+    # Internal nodes without contact: a label on their diffusion.
+    foreach r $regions {
+        set netname [dict get $r net]
+        if {![dict get $r contacted] && $netname ni {S D}} {
+            tag $netname [dict get $lay diff] [list [dict get $r x1] 0 [dict get $r x2] $wd]
+        }
     }
 
     # Tap ring: its inner edge tap_space beyond everything drawn so far.
-    lassign [bounds] ix0 iy0 ix1 iy1
+    lassign $extent ix0 iy0 ix1 iy1
     set ix0 [expr {$ix0 - $tap_space}]
     set iy0 [expr {$iy0 - $tap_space}]
     set ix1 [expr {$ix1 + $tap_space}]
@@ -188,6 +293,7 @@ proc ::danis::magic::stack::draw {params} {
     set oy0 [expr {$iy0 - $ring_width}]
     set ox1 [expr {$ix1 + $ring_width}]
     set oy1 [expr {$iy1 + $ring_width}]
+    set ring_end 0.30
     foreach side [list \
         [list $ox0 $oy0 $ox1 $iy0 h] [list $ox0 $iy1 $ox1 $oy1 h] \
         [list $ox0 $oy0 $ix0 $oy1 v] [list $ix1 $oy0 $ox1 $oy1 v]] {
@@ -200,11 +306,15 @@ proc ::danis::magic::stack::draw {params} {
             rect [dict get $lay tapc] $x1 [expr {$y1 + $ring_end}] $x2 [expr {$y2 - $ring_end}]
         }
     }
+    # Each dummy's contact ties to the ring's lower side on local interconnect.
+    foreach gc $dummypcs {
+        rect li [expr {$gc - $cont / 2.0}] $iy0 [expr {$gc + $cont / 2.0}] $ydpc
+    }
+    # The bulk pad stays within the ring's width (enclosure m1_edge across it) and is long enough
+    # along it for metal 1's least area.
     set bx [expr {($ox0 + $ox1) / 2.0}]
     set by [expr {($oy0 + $iy0) / 2.0}]
     square mcon $bx $by
-    # The bulk pad stays within the ring's width (enclosure m1_edge across it) and is long enough
-    # along it for metal 1's least area.
     set bpad [list [expr {$bx - $m1_half}] [expr {$by - $cont / 2.0 - $m1_edge}] \
         [expr {$bx + $m1_half}] [expr {$by + $cont / 2.0 + $m1_edge}]]
     rect metal1 {*}$bpad
@@ -214,16 +324,14 @@ proc ::danis::magic::stack::draw {params} {
             [expr {$ox1 + $well_tap}] [expr {$oy1 + $well_tap}]
     }
 
+    # Internal nodes with a track: a label on it.
+    foreach netname $internal {
+        tag $netname metal1 [dict get $tracks $netname]
+    }
     # Ports, in the subcircuit's order D G S B.
-    tag D metal1 $dpad 1
+    tag D metal1 [dict get $tracks D] 1
     tag G metal1 $gpad 2
-    tag S metal1 $spad 3
+    tag S metal1 [dict get $tracks S] 3
     tag B metal1 $bpad 4
-    return [bounds]
-}
-
-# Bounding box of all painted so far in this cell, um.
-proc ::danis::magic::stack::bounds {} {
-    variable extent
     return $extent
 }

@@ -1,17 +1,58 @@
 # The stacks library: the cells that DANIS's layout generator draws and signoff/stacks.toml signs off.
 # One line a cell, in the keys of danis::desc (device, n, f, w in Wmin, lunit in um, topology, copies).
 # Read as data by danis::desc::read_list; the cell names follow from the keys.
+# The study's set (the reference document's Section IV): nfet_01v8 and pfet_01v8, topologies A and B,
+# N = 2 to 4, one to three fingers, 6 x Wmin a device (fingers of 6, 3 and 2 x Wmin); and the units.
 
 # Unit devices: N = 1, one finger of Wmin.
 cell {device nfet_01v8 n 1 w 1}
 cell {device pfet_01v8 n 1 w 1}
 
-# Topology A, one finger of 6 x Wmin a device, N = 1 to 4.
+# One device of 6 x Wmin, the reference of the stacks below.
 cell {device nfet_01v8 n 1 w 6}
-cell {device nfet_01v8 n 2 w 6}
-cell {device nfet_01v8 n 3 w 6}
-cell {device nfet_01v8 n 4 w 6}
 cell {device pfet_01v8 n 1 w 6}
-cell {device pfet_01v8 n 2 w 6}
-cell {device pfet_01v8 n 3 w 6}
-cell {device pfet_01v8 n 4 w 6}
+
+
+# nfet_01v8, topology A.
+cell {device nfet_01v8 n 2 f 1 w 6 topology A}
+cell {device nfet_01v8 n 2 f 2 w 3 topology A}
+cell {device nfet_01v8 n 2 f 3 w 2 topology A}
+cell {device nfet_01v8 n 3 f 1 w 6 topology A}
+cell {device nfet_01v8 n 3 f 2 w 3 topology A}
+cell {device nfet_01v8 n 3 f 3 w 2 topology A}
+cell {device nfet_01v8 n 4 f 1 w 6 topology A}
+cell {device nfet_01v8 n 4 f 2 w 3 topology A}
+cell {device nfet_01v8 n 4 f 3 w 2 topology A}
+
+# nfet_01v8, topology B.
+cell {device nfet_01v8 n 2 f 1 w 6 topology B}
+cell {device nfet_01v8 n 2 f 2 w 3 topology B}
+cell {device nfet_01v8 n 2 f 3 w 2 topology B}
+cell {device nfet_01v8 n 3 f 1 w 6 topology B}
+cell {device nfet_01v8 n 3 f 2 w 3 topology B}
+cell {device nfet_01v8 n 3 f 3 w 2 topology B}
+cell {device nfet_01v8 n 4 f 1 w 6 topology B}
+cell {device nfet_01v8 n 4 f 2 w 3 topology B}
+cell {device nfet_01v8 n 4 f 3 w 2 topology B}
+
+# pfet_01v8, topology A.
+cell {device pfet_01v8 n 2 f 1 w 6 topology A}
+cell {device pfet_01v8 n 2 f 2 w 3 topology A}
+cell {device pfet_01v8 n 2 f 3 w 2 topology A}
+cell {device pfet_01v8 n 3 f 1 w 6 topology A}
+cell {device pfet_01v8 n 3 f 2 w 3 topology A}
+cell {device pfet_01v8 n 3 f 3 w 2 topology A}
+cell {device pfet_01v8 n 4 f 1 w 6 topology A}
+cell {device pfet_01v8 n 4 f 2 w 3 topology A}
+cell {device pfet_01v8 n 4 f 3 w 2 topology A}
+
+# pfet_01v8, topology B.
+cell {device pfet_01v8 n 2 f 1 w 6 topology B}
+cell {device pfet_01v8 n 2 f 2 w 3 topology B}
+cell {device pfet_01v8 n 2 f 3 w 2 topology B}
+cell {device pfet_01v8 n 3 f 1 w 6 topology B}
+cell {device pfet_01v8 n 3 f 2 w 3 topology B}
+cell {device pfet_01v8 n 3 f 3 w 2 topology B}
+cell {device pfet_01v8 n 4 f 1 w 6 topology B}
+cell {device pfet_01v8 n 4 f 2 w 3 topology B}
+cell {device pfet_01v8 n 4 f 3 w 2 topology B}
