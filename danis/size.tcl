@@ -18,8 +18,8 @@
 # the same unit stack carries the unit's current. At each of the tables' 15 corners the sizer predicts
 # the output current over vds, the output resistance and the leakage; at tt, 27 C the sigma. Every
 # bound is held at its worst corner (danis::worst), and of the candidates that meet them all it takes
-# the least area, then the least n. The generator draws topology A with one finger and one copy so
-# far, so those are the candidates until it draws more (step 3).
+# the least area, then the least n. Candidates: every listed finger width, depth 1 to 8, 1 to 4
+# fingers, 1 to 8 copies, topologies A and B, each allowed unit length; area from danis::area.
 
 package require danis::desc
 package require danis::fit
@@ -215,21 +215,26 @@ proc ::danis::size::candidates {spec} {
     foreach lunit [dict get $spec lunit] {
         foreach w $::danis::desc::widths {
             for {set n 1} {$n <= 8} {incr n} {
-                set p [dict create device [dict get $spec device] n $n f 1 w $w lunit $lunit \
-                    topology A copies 1 kit [dict get $spec kit]]
-                set keep 1
-                dict for {key value} $pin {
-                    if {[dict get $p $key] != $value} {set keep 0}
-                }
-                if {$keep} {
-                    lappend out [::danis::desc::normalize $p]
+                for {set f 1} {$f <= 4} {incr f} {
+                    for {set m 1} {$m <= 8} {incr m} {
+                        foreach topology {A B} {
+                            set p [dict create device [dict get $spec device] n $n f $f w $w \
+                                lunit $lunit topology $topology copies $m kit [dict get $spec kit]]
+                            set keep 1
+                            dict for {key value} $pin {
+                                if {[dict get $p $key] != $value} {set keep 0}
+                            }
+                            if {$keep} {
+                                lappend out [::danis::desc::normalize $p]
+                            }
+                        }
+                    }
                 }
             }
         }
     }
-    # A pin the generator cannot draw yet leaves no candidate: say so rather than size around it.
     if {[llength $out] == 0} {
-        error "danis: no stack that the generator draws matches pin [dict get $spec pin]"
+        error "danis: no stack matches pin [dict get $spec pin]"
     }
     return $out
 }
@@ -255,10 +260,20 @@ proc ::danis::size::predict {params spec process temp} {
 }
 
 # Evaluate a candidate: predictions at every corner, the worst corner of each bounded figure, and
-# the bounds it misses, each as {bound wanted got corner shortfall}.
-proc ::danis::size::evaluate {params spec} {
+# the bounds it misses, each as {bound wanted got corner shortfall}. With quick, tt comes first and
+# the first corner that misses a bound ends the evaluation (the candidate is out either way).
+proc ::danis::size::evaluate {params spec {quick 0}} {
     variable corners
+    set area [::danis::area::um2 $params]
+    set checks [list [list current_tol_pct current_err_pct lower [dict get $spec current_tol_pct]]]
+    if {[dict exists $spec rout_min]} {
+        lappend checks [list rout_min rout higher [dict get $spec rout_min]]
+    }
+    if {[dict exists $spec leakage_max]} {
+        lappend checks [list leakage_max leakage lower [dict get $spec leakage_max]]
+    }
     set at [dict create]
+    set sigma ""
     foreach corner $corners {
         if {[catch {predict $params $spec {*}$corner} pred opts]} {
             # A stack that cannot carry the current at a corner is a candidate that misses; any
@@ -266,10 +281,30 @@ proc ::danis::size::evaluate {params spec} {
             if {![string match "*is outside what the stack carries*" $pred]} {
                 return -options $opts $pred
             }
-            return [dict create params $params ok 0 area [::danis::area::um2 $params] \
+            return [dict create params $params ok 0 area $area \
                 misses [list [list current [dict get $spec current] "no gate bias" [join $corner /] 1e9]]]
         }
         dict set at $corner $pred
+        if {$corner eq {tt 27} && [dict exists $spec sigma_max_pct]} {
+            set sigma [sigma $params [dict get $pred vgs]]
+            if {$quick && $sigma > [dict get $spec sigma_max_pct]} {
+                return [dict create params $params ok 0 area $area misses [list [list sigma_max_pct \
+                    [dict get $spec sigma_max_pct] $sigma tt/27 [expr {$sigma / [dict get $spec sigma_max_pct]}]]]]
+            }
+        }
+        if {$quick} {
+            set misses {}
+            foreach check $checks {
+                lassign $check bound figure sense want
+                set got [dict get $pred $figure]
+                if {($sense eq "higher" && $got < $want) || ($sense eq "lower" && $got > $want)} {
+                    lappend misses [list $bound $want $got [join $corner /] [shortfall $sense $want $got]]
+                }
+            }
+            if {[llength $misses] > 0} {
+                return [dict create params $params ok 0 area $area misses $misses]
+            }
+        }
     }
     set worst [dict create]
     foreach {figure sense} {current_err_pct lower rout higher leakage lower} {
@@ -279,23 +314,11 @@ proc ::danis::size::evaluate {params spec} {
         }
         dict set worst $figure [::danis::worst::pick $sense $values]
     }
-    set tt [dict get $at {tt 27}]
-    set sigma ""
-    if {[dict exists $spec sigma_max_pct]} {
-        set sigma [sigma $params [dict get $tt vgs]]
-    }
     set misses {}
-    set checks [list [list current_tol_pct current_err_pct lower [dict get $spec current_tol_pct]]]
-    if {[dict exists $spec rout_min]} {
-        lappend checks [list rout_min rout higher [dict get $spec rout_min]]
-    }
-    if {[dict exists $spec leakage_max]} {
-        lappend checks [list leakage_max leakage lower [dict get $spec leakage_max]]
-    }
     foreach check $checks {
         lassign $check bound figure sense want
         lassign [dict get $worst $figure] corner got
-        set short [expr {$sense eq "higher" ? $want / max($got, 1e-300) : $got / $want}]
+        set short [shortfall $sense $want $got]
         if {$short > 1.0} {
             lappend misses [list $bound $want $got $corner $short]
         }
@@ -305,7 +328,12 @@ proc ::danis::size::evaluate {params spec} {
             [expr {$sigma / [dict get $spec sigma_max_pct]}]]
     }
     return [dict create params $params ok [expr {[llength $misses] == 0}] misses $misses at $at \
-        worst $worst sigma $sigma area [::danis::area::um2 $params]]
+        worst $worst sigma $sigma area $area]
+}
+
+# How far a figure is from its bound, as a ratio over 1 when it misses.
+proc ::danis::size::shortfall {sense want got} {
+    return [expr {$sense eq "higher" ? $want / max($got, 1e-300) : $got / $want}]
 }
 
 # Predicted sigma (%) of Iout/Iin at tt, 27 C, with the input stack equal to the output's.
@@ -319,34 +347,51 @@ proc ::danis::size::sigma {params vgs} {
 }
 
 # Size one spec: the chosen candidate's evaluation, or an error naming the bound that fails and the
-# nearest candidate.
+# nearest candidate. Candidates are tried in order of area, then depth; the first that meets every
+# bound is the choice. The electrical figures depend on the unit stack and the number of fingers
+# times copies, not on the topology, so one evaluation serves every arrangement of the same devices.
 proc ::danis::size::size_one {name spec} {
-    set best {}
-    set nearest {}
+    set ranked {}
     foreach params [candidates $spec] {
-        set e [evaluate $params $spec]
-        if {[dict get $e ok]} {
-            if {[llength $best] == 0 || [better $e $best]} {
-                set best $e
-            }
-        } else {
-            set short [tcl::mathfunc::max {*}[lmap m [dict get $e misses] {lindex $m 4}]]
-            dict set e short $short
-            if {[llength $nearest] == 0 || $short < [dict get $nearest short]} {
-                set nearest $e
-            }
+        lappend ranked [list [::danis::area::um2 $params] [dict get $params n] $params]
+    }
+    set ranked [lsort -real -index 0 [lsort -integer -index 1 $ranked]]
+    set seen [dict create]
+    foreach item $ranked {
+        lassign $item area n params
+        set key [list [dict get $params lunit] [dict get $params w] $n \
+            [expr {[dict get $params f] * [dict get $params copies]}]]
+        if {[dict exists $seen $key]} {
+            continue
+        }
+        set quick [evaluate $params $spec 1]
+        dict set seen $key $quick
+        if {[dict get $quick ok]} {
+            return $quick
         }
     }
-    if {[llength $best] == 0} {
-        set m [lindex [lsort -real -decreasing -index 4 [dict get $nearest misses]] 0]
-        lassign $m bound want got corner
-        if {[string is double -strict $got]} {
-            set got [format %.4g $got]
-        }
-        error "danis: source $name: no candidate meets $bound = [format %.4g $want];\
-            the nearest, [::danis::desc::cellname [dict get $nearest params]], reaches $got at $corner"
+    # None meets every bound: the nearest is the one whose worst shortfall is least. The quick
+    # evaluations rank them by their first miss; the ten nearest are evaluated at every corner.
+    set byquick {}
+    dict for {key q} $seen {
+        lappend byquick [list [tcl::mathfunc::max {*}[lmap m [dict get $q misses] {lindex $m 4}]] \
+            [dict get $q params]]
     }
-    return $best
+    set nearest {}
+    foreach item [lrange [lsort -real -index 0 $byquick] 0 9] {
+        set e [evaluate [lindex $item 1] $spec]
+        set short [tcl::mathfunc::max {*}[lmap m [dict get $e misses] {lindex $m 4}]]
+        if {[llength $nearest] == 0 || $short < [dict get $nearest short]} {
+            set nearest [dict merge $e [dict create short $short]]
+        }
+    }
+    set m [lindex [lsort -real -decreasing -index 4 [dict get $nearest misses]] 0]
+    lassign $m bound want got corner
+    if {[string is double -strict $got]} {
+        set got [format %.4g $got]
+    }
+    error "danis: source $name: no candidate meets $bound = [format %.4g $want];\
+        the nearest, [::danis::desc::cellname [dict get $nearest params]], reaches $got at $corner"
 }
 
 # Least area first, then least depth.
