@@ -1,10 +1,12 @@
 # DANIS -- sizes stacked-transistor current sources and mirrors on SKY130.
 #
 #   make        the main job: draws the stacks library and writes its netlists, prints their table,
-#               characterises the stacks into build/char, and sizes the example sources
+#               characterises the stacks into build/char, sizes the example sources, and makes the
+#               layout tables
 #   make test   builds everything from source, runs tcltest and signoff, prints signoff/pending
 #   make char-report   (developers) docs/characterisation.md and its plots from build/char
 #   make size-record   (developers) designs/examples/sizes.tcl, the committed size record
+#   make tables-report (developers) docs/layout-tables.md and its plot
 #   make lock   (developers) copies the lead's locked files into signoff/; CI never runs it
 #
 # Both main targets install what is missing first (tools/setup.sh).
@@ -20,9 +22,9 @@ NPROC := $(shell nproc)
 
 EXAMPLES := designs/examples/sources.tcl
 
-.PHONY: all setup layout netlist table char char-report size size-record test lock clean fixtures
+.PHONY: all setup layout netlist table char char-report size size-record tables tables-report test lock clean fixtures
 
-all: layout netlist table char size
+all: layout netlist table char size tables
 
 setup:
 	@bash tools/setup.sh
@@ -52,7 +54,16 @@ size: setup
 size-record: setup
 	$(DANIS) size $(EXAMPLES) -out build/size/examples -record designs/examples/sizes.tcl
 
-test: layout netlist char size
+# The layout tables from the extracted cells; the page goes to build/tables/docs, and the tests hold
+# the committed docs/layout-tables.md equal to it.
+tables: setup
+	$(DANIS) tables -report build/tables/docs -j $(NPROC)
+
+# (developers) docs/layout-tables.md and its plot.
+tables-report: setup
+	$(DANIS) tables -report docs -j $(NPROC)
+
+test: layout netlist char size tables
 	@bash tools/test.sh
 
 # The lead's files are copied by command, never retyped; signoff run compares them on every run.

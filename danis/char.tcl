@@ -636,22 +636,13 @@ proc ::danis::char::progress {name status seconds} {
 
 # The line that says how a table was made: the command and the commit.
 proc ::danis::char::made_by {opts} {
-    variable here
-    set root [file dirname $here]
-    set commit "unknown (no git checkout)"
-    catch {
-        set commit [string trim [exec git -C $root rev-parse --short=12 HEAD 2>/dev/null]]
-        if {[string trim [exec git -C $root status --porcelain --untracked-files=no 2>/dev/null]] ne ""} {
-            append commit " with uncommitted changes"
-        }
-    }
     set cmd "danis char"
     foreach {key value} $opts {
         if {$key in {-j -out}} {
             append cmd " $key $value"
         }
     }
-    return "made by `$cmd` at commit $commit, [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
+    return [::danis::util::made_by $cmd]
 }
 
 proc ::danis::char::table_grid {device lunit stacks grids made} {

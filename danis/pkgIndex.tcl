@@ -12,6 +12,8 @@ foreach {pkg file} {
     danis::area    area.tcl
     danis::size    size.tcl
     danis::sizeout sizeout.tcl
+    danis::tables  tables.tcl
+    danis::tablesreport tablesreport.tcl
     danis::charreport charreport.tcl
 } {
     package ifneeded $pkg 0.1 [list source [file join $dir $file]]

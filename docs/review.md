@@ -18,7 +18,7 @@ A row says 'covered' only where that test or run exists and passes now.
 | R7 | the quiescent budget left out leakage and the resistor coefficient | open: step 8 | iq_ua over 15 points and the hand budget |
 | R8 | the trim range did not cover +-4 sigma | open: steps 6 and 10 | untrimmed_sigma_mv, trim_up_mv, trim_down_mv and the goal trim_cover_sigma |
 | R9 | CI did not fit 2 cores | measured at each landing | .ci/run wall time on 8 cores and under `taskset -c 0,1`: see the table below |
-| R10 | layout input capacitance and its cross-check measured different things | open: step 3 | the layout tables' cross-check test (wiring on G against a hand count; cgg against Cox W L N F) |
+| R10 | layout input capacitance and its cross-check measured different things | part covered, one listed miss | in_C (wiring on G, from the extracted netlist) and cgg (the model's, ngspice) are columns of their own (docs/layout-tables.md). cgg of stk_n_a_n4_f1_w6 against Cox W L N F = 12.59 fF within 30 %: test tables-1.4. Cvss against a hand count of G's poly, li1 and met1 with the tech file's coefficients within 30 %: test tables-1.2. in_C against the same hand count: test tables-1.1, a listed miss (36 % over: the hand count leaves out G's coupling to S, D and n1) |
 | R11 | the PNP model ignores mult | kit fact covered; netlist rule open | test char-2.1: one instance with mult=8 gives dVBE below 1 mV against a unit device at the same current; eight instances give kT/q ln 8 within 10 %. Open: step 5, the PNP array's netlist writer (every PNP its own instance) and its dVBE run |
 | R12 | equal ladder segments give an uneven trim step | open: step 6 | trim_step_mv and trim_step_mc_mv |
 
