@@ -3,7 +3,7 @@
 set terminal png size 760,480 font ",11"
 set grid
 set output out
-set title 'nfet\_01v8 stacks, topology A, 6 x Wmin a device: area and output slope over the minimum device'
+set title 'nfet\_01v8, topology A, 6 x Wmin a device (after the reference Fig. 5)'
 set xlabel 'N'
 set ylabel 'area / area(min)'
 set y2label 'slope / slope(min)'

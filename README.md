@@ -8,10 +8,12 @@ It is to be proven on bor18, a 1.8 V brown-out and power-on-reset block.
 
 What is built today:
 - the stack description, the netlist writer and the ngspice runner (danis::spice);
-- the layout generator for topology A with one finger (nfet_01v8 and pfet_01v8, N = 1 to 4, 6 x Wmin a
-  device, and the unit devices), signed off for DRC, LVS and extraction;
+- the layout generator: topologies A and B, 1 to 4 fingers, 1 to 8 copies, N = 1 to 8; the stacks
+  library of 40 cells, signed off for DRC, LVS, extraction and the pred rows;
 - the characterisation of the stacks (step 1): I-V grids, figures, delay, mirror and random matching
-  tables for nfet_01v8, pfet_01v8 and their lvt versions (docs/characterisation.md).
+  tables for nfet_01v8, pfet_01v8 and their lvt versions (docs/characterisation.md);
+- the fits, the worst-corner selector and the sizer with its size record (step 2, docs/sizing.md);
+- the layout tables and the area model (step 3, docs/layout-tables.md).
 
 signoff/pending lists every part that is not built or not met yet.
 
@@ -33,7 +35,8 @@ SIGNOFF OPEN means that all that failed is listed in signoff/pending; it is not 
 ## Two commands
 
     make         # the main job: draws the stacks library and its netlists, prints their table,
-                 # and characterises the stacks into build/char (about 3.5 minutes on 8 cores)
+                 # characterises the stacks into build/char (about 3.5 minutes on 8 cores),
+                 # sizes the example sources and makes the layout tables
     make test    # the test command: builds everything from source, runs tcltest and signoff
 
 Both install what is missing first (tools/setup.sh, Debian packages through apt-get), so they are all the
@@ -44,20 +47,26 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 
 | path | what |
 |---|---|
-| danis/ | the Tcl package: desc (stack description), netlist, spice, table, char (characterisation), charreport, util |
+| danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util |
 | danis/magic/ | the Magic-side generator: stack.tcl draws one cell, library.tcl a cell list |
-| bin/danis | the command line: `danis netlist`, `danis layout`, `danis cells`, `danis char`, `danis char-report` |
-| char/ | the characterisation's ngspice control-script templates and the gnuplot script of its plots |
+| bin/danis | the command line: netlist, layout, cells, pred-deck, char, char-report, size, tables (`danis help`) |
+| char/ | the characterisation's ngspice control-script templates |
+| plots/ | the gnuplot scripts of the docs' plots |
+| designs/examples/ | example source specs for `danis size` and their committed size record |
 | designs/stacks/cells.tcl | the stacks library's cell list |
 | signoff/ | stacks.toml (the project's configuration), the locked files copied from the lead, pending |
 | tests/ | tcltest files, all.tcl (the runner), misses, cases/ (our inputs), fixtures/ (inputs from elsewhere) |
 | docs/review.md | the project's review table: each design-review finding and the test or run that covers it |
 | docs/characterisation.md | the study's Tables I and II on SKY130 beside the reference document's, generated |
+| docs/sizing.md | the sizer: spec, predictions, outputs, checks in ngspice, time, the usual method beside it |
+| docs/layout-tables.md | the study's Tables III to V and Fig. 5 on SKY130 beside the reference document's, generated |
 | tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`), the reference-table extractor |
 
 ## Developers' targets
 
     make char-report   # docs/characterisation.md and docs/plots/ from build/char; commit both
+    make size-record   # designs/examples/sizes.tcl from a fresh sizing; commit it
+    make tables-report # docs/layout-tables.md and its plot; commit both
     make fixtures      # tests/fixtures/reference_tables.tsv from the reference document's text
     make lock          # the lead's locked files into signoff/
 
