@@ -7,6 +7,7 @@ package require danis::tables
 package require danis::table
 package require danis::util
 package require danis::char
+package require danis::charreport
 
 namespace eval ::danis::tablesreport {
     namespace export tsv write
@@ -68,16 +69,6 @@ proc ::danis::tablesreport::ratio {fig ref key} {
         error "danis: the minimum device's $key is zero; nothing can be normalised to it"
     }
     return [format %.3f [expr {[dict get $fig $key] / $r}]]
-}
-
-proc ::danis::tablesreport::reference {path} {
-    set t [::danis::table::read $path {table key group column}]
-    set out [dict create]
-    foreach row [dict get $t rows] {
-        lassign $row table key group column value
-        dict set out [list $table $key $group $column] $value
-    }
-    return $out
 }
 
 # The document's number, or "-" where it has none.

@@ -147,7 +147,7 @@ test char-3.2 {figures at every process and temperature, normalised to the minim
     llength [dict keys $keys]
 } -result 15
 
-# Sample sigma, by hand: {1 2 3 4} has mean 2.5 and sigma sqrt(5/3) = 1.2910.
+# Hand calculation: {1 2 3 4} has mean 2.5 and sample sigma sqrt(5/3) = 1.2910.
 test char-4.1 {mean and sample sigma} -body {
     lmap v [danis::char::stats {1 2 3 4}] {format %.4f $v}
 } -result {2.5000 1.2910}

@@ -68,7 +68,7 @@ test desc-2.14 {a depth that is not a number} -body {
 # Cell lists.
 test desc-3.1 {the library's list reads} {
     llength [danis::desc::read_list [file join $::root designs stacks cells.tcl]]
-} 40
+} 46
 test desc-3.2 {a missing list} -body {
     danis::desc::read_list [file join $::cases no_such_list.tcl]
 } -returnCodes error -match glob -result {*cannot read the cell list*}

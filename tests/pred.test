@@ -16,7 +16,7 @@ proc fake_log {dir lines} {
 # Hand calculation: an extracted current 10 % above the prediction is a 10 % current error; with the
 # current at 1.8 V raised by the same amount, Rout = 0.9 V / (I18 - I09) is 1/1.1 of the prediction,
 # an error of 100 x (1 - 1/1.1) = 9.0909 %.
-test pred-1.1 {errors against the prediction, by hand} -setup {
+test pred-1.1 {errors against the prediction, as the hand calculation above gives them} -setup {
     set dir [scratch pred]
 } -body {
     set i09 [danis::fit::id $cell tt 27 0.9 0.9]

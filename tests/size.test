@@ -102,7 +102,7 @@ test size-5.2 {the area model refuses a bad description} -body {
 } -returnCodes error -match glob -result {*depth n = "9" is outside 1 to 8*}
 
 # Fits at the points they were fitted to, within their stated error.
-test size-6.1 {a least-squares line through exact points, by hand: y = 2x + 1} {
+test size-6.1 {a least-squares line through exact points, against the hand calculation y = 2x + 1} {
     danis::fit::line {0 1 2 3} {1 3 5 7}
 } {2.0 1.0}
 test size-6.2 {the square law at its fitted points lies within its stated error} -body {

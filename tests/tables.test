@@ -34,7 +34,7 @@ test tables-1.1 {in_C against the hand count of G's poly, li1 and met1, within 3
 test tables-1.2 {Cvss against the same hand count (G to B; the uncontacted n1 adds no wiring), within 30 %} -body {
     expr {[pct [dict get [danis::tables::wiring {device nfet_01v8 n 2 w 6}] cvss] $hand_g] < 30}
 } -result 1
-# By hand: in stk_n_a_n3_f1_w6 the regions of n1 and n2 are mirror images about the middle gate, so
+# Hand count: in stk_n_a_n3_f1_w6 the regions of n1 and n2 are mirror images about the middle gate, so
 # their totals are equal and the spread is 0 %.
 test tables-1.3 {the spread of two mirror-image nodes against the hand count of 0 %, within 30 % points} -body {
     expr {[dict get [danis::tables::wiring {device nfet_01v8 n 3 w 6}] spread] < 30}

@@ -293,7 +293,9 @@ proc ::danis::magic::stack::draw {params} {
     set oy0 [expr {$iy0 - $ring_width}]
     set ox1 [expr {$ix1 + $ring_width}]
     set oy1 [expr {$iy1 + $ring_width}]
-    set ring_end 0.30
+    # The tap contacts of two sides stop 0.45 um short of the corner, so that the cut arrays of the
+    # sides keep contact spacing (0.17 um) across it: the ring is 0.23 um wide.
+    set ring_end 0.45
     foreach side [list \
         [list $ox0 $oy0 $ox1 $iy0 h] [list $ox0 $iy1 $ox1 $oy1 h] \
         [list $ox0 $oy0 $ix0 $oy1 v] [list $ix1 $oy0 $ox1 $oy1 v]] {

@@ -56,3 +56,11 @@ cell {device pfet_01v8 n 3 f 3 w 2 topology B}
 cell {device pfet_01v8 n 4 f 1 w 6 topology B}
 cell {device pfet_01v8 n 4 f 2 w 3 topology B}
 cell {device pfet_01v8 n 4 f 3 w 2 topology B}
+
+# The generator's range beyond the study: eight deep, four fingers, copies, 1 um and lvt units.
+cell {device nfet_01v8 n 8 f 4 w 16}
+cell {device pfet_01v8 n 8 f 4 w 1 topology B lunit 1}
+cell {device pfet_01v8 n 3 f 2 w 4 copies 3 lunit 1}
+cell {device nfet_01v8 n 1 f 4 w 2 topology B copies 2}
+cell {device nfet_01v8_lvt n 2 f 1 w 1}
+cell {device pfet_01v8_lvt n 2 f 3 w 8 lunit 0.35 topology B}

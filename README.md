@@ -9,7 +9,7 @@ It is to be proven on bor18, a 1.8 V brown-out and power-on-reset block.
 What is built today:
 - the stack description, the netlist writer and the ngspice runner (danis::spice);
 - the layout generator: topologies A and B, 1 to 4 fingers, 1 to 8 copies, N = 1 to 8; the stacks
-  library of 40 cells, signed off for DRC, LVS, extraction and the pred rows;
+  library of 46 cells, signed off for DRC, LVS, extraction and the pred rows;
 - the characterisation of the stacks (step 1): I-V grids, figures, delay, mirror and random matching
   tables for nfet_01v8, pfet_01v8 and their lvt versions (docs/characterisation.md);
 - the fits, the worst-corner selector and the sizer with its size record (step 2, docs/sizing.md);
