@@ -48,7 +48,7 @@ char-report: setup
 
 # Size the example sources from the tables: record, report, predictions, subcircuits, layouts, check.
 size: setup
-	$(DANIS) size $(EXAMPLES) -out build/size/examples -check 1 -j $(NPROC)
+	$(DANIS) size $(EXAMPLES) -out build/size/examples --check -j $(NPROC)
 
 # (developers) the committed size record, which signoff's [[rebuilt]] holds equal to a fresh sizing.
 size-record: setup

@@ -2,13 +2,13 @@
 
 `danis size` picks the stack of a current source or mirror from the characterisation tables.
 This page says what it takes, what it predicts, what it writes, and how well the predictions hold.
-Every figure names the run that made it; the runs were at commit 253466f on 2026-12-25, on 8 cores.
+Every figure names the run that made it; the runs were on 2026-12-25, on 8 cores, at the commits named.
 
 ## The spec
 
 One `source NAME {key value ...}` line a source in a spec file, or the command line:
 
-    danis size designs/examples/sources.tcl -check 1
+    danis size designs/examples/sources.tcl --check
     danis size -name src_delay -device pfet_01v8 -current 20n -vds 0.7:1.8 -rout 0.5G -sigma 3 -lunit 1 -pin {n 4}
 
 | key | meaning | default |
@@ -49,32 +49,36 @@ and the nearest candidate) and a missing table are errors; nothing is written th
 | spice/NAME.spice | the subcircuit, from the record, by the netlist writer |
 | mag/, gds/ | the layout, from the record, by the generator |
 | plots/NAME.png | the chosen stack's I-V curve at its gate bias (plots/size_iv.gp) |
-| check.tsv | with -check 1: predicted against ngspice |
+| check.tsv | with --check: predicted against ngspice |
 
 designs/examples/sizes.tcl is the committed record of designs/examples/sources.tcl.
 signoff/stacks.toml's [[rebuilt]] entry holds it equal to a fresh sizing.
 
 ## Limits of this step
 
-- Candidates are topology A, one finger, one copy: what the generator draws today.
-  Topology B, fingers and copies join the enumeration when the generator draws them (step 3).
-  Until then 3 % sigma at 20 nA is out of reach of one 4-deep pfet_01v8 stack of 1 um units:
-  the nearest, 16 x Wmin, gives 3.1 % (run of 2026-12-25 at commit 1b9f777, before the seed fix).
+- Candidates are every listed finger width, depth 1 to 8, 1 to 4 fingers, 1 to 8 copies, topologies A
+  and B, tried in order of area; one evaluation serves every arrangement of the same devices, and the
+  first candidate that meets every bound is the choice.
 - A mirror is sized as its own stack, its gate set by a diode of its own unit stack.
   It does not yet share its reference's unit stack with a ratio of copies.
 - The Pelgrom fit leaves out matching rows above 30 % sigma, where the ratio is far from normal.
   Its error at its own rows is large for some devices (table below); the report prints it beside sigma.
+- The tables come from schematics without drain and source areas, so the drawn diffusions' junction
+  currents are not in the predictions. Where the output resistance is highest they matter: in the
+  stacks library's pred bench, stk_p_b_n8_f4_w1_l1 (8 x 1 um pfet_01v8, 4 fingers) is 7.1 % off in rout
+  at tt and 16.5 % at a stretch corner, where every other cell is within 1.1 % (`signoff run
+  signoff/stacks.toml` of 2026-12-25 at commit 892fda7).
 
 ## Example: designs/examples/sources.tcl
 
-From `make size` (`danis size designs/examples/sources.tcl -out build/size/examples -check 1`):
+From `danis size designs/examples/sources.tcl` at commit 892fda7 (the committed record equals it):
 
 | source | device | cell | w (Wmin) | F | N | L unit (um) | area (um2) | Vgs at tt (V) |
 |---|---|---|---|---|---|---|---|---|
-| src_slow | pfet_01v8 | stk_p_a_n4_f1_w8_l1 | 8 | 1 | 4 | 1 | 43.15 | 0.889 |
-| src_tail | nfet_01v8 | stk_n_a_n5_f1_w1 | 1 | 1 | 5 | 0.15 | 10.36 | 0.706 |
-| mir_half | nfet_01v8 | stk_n_a_n5_f1_w1 | 1 | 1 | 5 | 0.15 | 10.36 | 0.672 |
-| src_load | pfet_01v8 | stk_p_a_n1_f1_w1_l1 | 1 | 1 | 1 | 1 | 10.75 | 1.151 |
+| src_slow | pfet_01v8 | stk_p_a_n4_f1_w8_l1 | 8 | 1 | 4 | 1 | 45.05 | 0.889 |
+| src_tail | nfet_01v8 | stk_n_a_n5_f1_w1 | 1 | 1 | 5 | 0.15 | 11.31 | 0.706 |
+| mir_half | nfet_01v8 | stk_n_a_n5_f1_w1 | 1 | 1 | 5 | 0.15 | 11.31 | 0.672 |
+| src_load | pfet_01v8 | stk_p_a_n1_f1_w1_l1 | 1 | 1 | 1 | 1 | 11.68 | 1.151 |
 
 | source | figure | bound | at tt, 27 C | worst | worst corner |
 |---|---|---|---|---|---|
@@ -94,7 +98,7 @@ In these tables the nfet carries the most current at the kit's sf corner and the
 ## Predicted against ngspice
 
 `danis size --check` simulates each generated subcircuit in a mirror (input diode fed with the source's
-current, output over its vds range) at tt, 27 C. Same run:
+current, output over its vds range) at tt, 27 C. Run at commit 253466f, with the same stacks chosen:
 
 | source | gate bias | Iout at vds lo | Iout at vds hi | rout |
 |---|---|---|---|---|
@@ -104,13 +108,14 @@ current, output over its vds range) at tt, 27 C. Same run:
 | src_load | 0.00 % | 0.00 % | 0.00 % | 0.05 % |
 
 Test size-8.1 holds every figure within 10 %. The stacks library's pred bench (signoff, on the extracted
-cells) gives 0.046 % for current and 0.28 % for rout at tt, and at most 1.04 % and 0.99 % over the five
-corners (`signoff run signoff/stacks.toml` of 2026-12-25 at commit 253466f).
+cells, 46 cells) gives at most 0.046 % for current and 7.1 % for rout at tt, and at most 1.4 % and 16.5 %
+over the five corners, the rout figures from stk_p_b_n8_f4_w1_l1 (`signoff run signoff/stacks.toml` of
+2026-12-25 at commit 892fda7; see the limits above).
 
 Sigma: test size-9.1 runs 200 mismatch samples of src_slow's stack at its own 20 nA in one deck:
 3.75 % against 3.89 % predicted (at commit 1b9f777).
 
-The fits, from the tables of the same run:
+The fits, from the tables of the characterisation at commit 1b9f777:
 
 | device | unit length (um) | A_VT (mV um) | A_beta (% um) | rows fitted | rows left out (> 30 %) | largest error at its rows (%) |
 |---|---|---|---|---|---|---|
@@ -135,18 +140,19 @@ the lookup, not the square law.
 
 ## Time
 
-On loaded tables, one process, at commit 253466f:
+On loaded tables, one process, at commit 892fda7:
 
 | what | time |
 |---|---|
-| loading a device's two tables (0.15 and 1 um) | 1.7 s |
-| sizing src_slow (n and lunit pinned: 8 candidates x 15 corners) | 0.12 s |
-| sizing the same source unpinned (128 candidates x 15 corners) | 1.55 s |
-| the four examples from the command line, tables loaded in the run | 8.8 s |
+| loading a device's two tables (0.15 and 1 um) | 1.1 s |
+| sizing src_slow (n and lunit pinned: 512 candidates, ranked by area, evaluated until one meets every bound) | 0.06 s |
+| sizing the same source unpinned (8192 candidates) | 0.37 s |
+| a source that no candidate meets, with its nearest candidate (10 evaluated at every corner) | 3.0 s |
+| the four examples from the command line, tables loaded in the run | 3.5 s |
 
 ## Against the usual method
 
-`tclsh tools/peer_sizing.tcl` (same commit). The case is a ratioed mirror from a 1 x Wmin reference
+`tclsh tools/peer_sizing.tcl` at commit 253466f, with the same stacks chosen. The case is a ratioed mirror from a 1 x Wmin reference
 stack at the gate bias DANIS chose. The usual method scales one width's gm/ID table: W = I / (Id(1 x
 Wmin) / Wmin), any width. DANIS takes the listed width whose own table predicts the current nearest the
 target. Both stacks are simulated in the same mirror at tt, 27 C, output at the low end of vds.
