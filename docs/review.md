@@ -28,7 +28,13 @@ A row says 'covered' only where that test or run exists and passes now.
 |---|---|---|---|
 | `make` | 8 | 0.6 s | issue 2's landing, on a built tree |
 | `.ci/run` | 8 | 9.5 s | issue 2's landing, fresh clone |
-| `.ci/run` | 2 (`taskset -c 0,1`) | see the closing note of issue 2 | issue 2's landing, fresh clone |
+| `.ci/run` | 2 (`taskset -c 0,1`) | 13.1 s | issue 2's landing, fresh clone |
+| `make` | 8 | 161.3 s (characterisation 142.5 s) | commit d1a599f, fresh clone, 2026-12-25 |
+| `.ci/run` | 8 | 294.9 s (characterisation 151.0 s) | commit d1a599f, fresh clone, 2026-12-25 |
+| `.ci/run` | 2 (`taskset -c 0,1`) | 660.9 s (characterisation 444.6 s) | commit d1a599f, fresh clone, 2026-12-25 |
+
+The characterisation's target is 180 s on 8 cores.
+It took 142.5 s and 151.0 s in the two runs above; earlier runs on the same machine took 193.6 s to 207 s.
 
 ## Second review of the plan (issue 7)
 
