@@ -32,9 +32,13 @@ A row says 'covered' only where that test or run exists and passes now.
 | `make` | 8 | 161.3 s (characterisation 142.5 s) | commit d1a599f, fresh clone, 2026-12-25 |
 | `.ci/run` | 8 | 294.9 s (characterisation 151.0 s) | commit d1a599f, fresh clone, 2026-12-25 |
 | `.ci/run` | 2 (`taskset -c 0,1`) | 660.9 s (characterisation 444.6 s) | commit d1a599f, fresh clone, 2026-12-25 |
+| `.ci/run` | 8 | 711.9 s (characterisation 433.2 s) | commit 7f3fb60 (a docs change from d1a599f), fresh clone, 2026-12-25 |
 
 The characterisation's target is 180 s on 8 cores.
-It took 142.5 s and 151.0 s in the two runs above; earlier runs on the same machine took 193.6 s to 207 s.
+It took 142.5 s, 151.0 s and 433.2 s in the 8-core runs above; earlier runs on the same machine took 193.6 s to 207 s.
+The machine's 8 cores are virtual and their throughput varies from run to run: right after the 711.9 s run,
+eight shell loops run at once took 7.9 s to 9.8 s each, where one alone took 5.7 s.
+The 8-core target is met in two runs of five and missed in three.
 
 ## Second review of the plan (issue 7)
 
