@@ -38,7 +38,7 @@ The characterisation's target is 180 s on 8 cores.
 It took 142.5 s, 151.0 s and 433.2 s in the 8-core runs above; earlier runs on the same machine took 193.6 s to 207 s.
 The machine's 8 cores are virtual and their throughput varies from run to run: right after the 711.9 s run,
 eight shell loops run at once took 7.9 s to 9.8 s each, where one alone took 5.7 s.
-The 8-core target is met in two runs of five and missed in three.
+The 8-core target was met in the first two runs above, and missed in the third and in the earlier runs.
 
 ## Second review of the plan (issue 7)
 
