@@ -120,13 +120,14 @@ proc ::danis::fit::rout {params process temp vgs lo hi} {
 # abs(Vds) = abs(Vgs), as in a mirror's input. Bisection over the grid's Vgs range; a current the
 # grid cannot reach is an error.
 proc ::danis::fit::vgs_for {params process temp current vds} {
-    set grid [load [dict get [::danis::desc::normalize $params] device] \
-        [dict get [::danis::desc::normalize $params] lunit]]
+    set p [::danis::desc::normalize $params]
+    set grid [load [dict get $p device] [dict get $p lunit]]
     set corner [list $process $temp]
     if {![dict exists $grid corners $corner]} {
         error "danis: no table at $process, $temp C"
     }
     set values [dict get $grid corners $corner vgs]
+    # From the second grid Vgs: at the first, 0 V, a diode carries no current to bracket.
     set lo [lindex $values 1]
     set hi [lindex $values end]
     set ilo [id $params $process $temp $lo [expr {$vds eq "diode" ? $lo : $vds}]]
