@@ -7,7 +7,7 @@
 #   make char-report   (developers) docs/characterisation.md and its plots from build/char
 #   make size-record   (developers) designs/examples/sizes.tcl, the committed size record
 #   make tables-report (developers) docs/layout-tables.md and its plot
-#   make lock   (developers) copies the lead's locked files into signoff/; CI never runs it
+#   make lock   (developers) copies the specification's locked files into signoff/; CI never runs it
 #
 # Both main targets install what is missing first (tools/setup.sh).
 
@@ -66,7 +66,8 @@ tables-report: setup
 test: layout netlist char size tables
 	@bash tools/test.sh
 
-# The lead's files are copied by command, never retyped; signoff run compares them on every run.
+# The specification's locked files are copied by command, never retyped; signoff run compares them
+# on every run.
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 

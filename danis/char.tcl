@@ -44,6 +44,13 @@ namespace eval ::danis::char {
     # Pulse delay: load, and the transient's step, stop and largest step by unit length (s). The stop
     # is about three times the slowest delay seen (1.5 ns for units under 0.5 um, 12 ns at 1 um); a
     # stack slower than that fails its measure, and so the run, rather than reading short.
+    # Drawn diffusions on an output node (predictions of the sizer): a dummy device of each finger
+    # width, gate and bulk at 0 V and both ends on the node, and two junction probes of one Wmin
+    # device with only a drain diffusion, of area probe_area (um2) or of perimeter probe_perim (um)
+    # beyond the gate edge; swept over abs(V) 0 to 1.8 V in 50 mV steps at every temperature.
+    variable probe_area 100.0
+    variable probe_perim 100.0
+    variable diffusion_v {0 1.8 0.05}
     variable cload 10e-15
     variable delay_time {
         short {tstep 1e-13 tstop 5e-9 tmax 2e-12}
@@ -180,6 +187,7 @@ proc ::danis::char::deck_grid {device lunit process stacks raw} {
     variable full
     variable coarse
     variable temps
+    variable diffusion_v
     set s [sign $device]
     set name ${device}_[ltag $lunit]_grid_$process
     set lines {}
@@ -190,9 +198,15 @@ proc ::danis::char::deck_grid {device lunit process stacks raw} {
         lappend lines "VM_$t d d_$t 0" "X_$t d_$t g 0 0 [cellof $device $lunit $w $n]"
         lappend vectors i(vm_$t)
     }
+    lappend lines {*}[diffusion_lines $device $lunit]
     set sweeps {}
     set files {}
+    set diffusion {}
     foreach temp $temps {
+        set path [file join $raw ${name}_[ttag $temp]_diffusion.dat]
+        lappend sweeps "option temp=$temp" "dc [sweep VJ $diffusion_v $s]" \
+            "wrdata $path [diffusion_vectors]"
+        lappend diffusion [list $path $temp]
         if {$process eq "tt" && $temp == 27} {
             foreach part {low high} {
                 set path [file join $raw ${name}_[ttag $temp]_$part.dat]
@@ -212,7 +226,35 @@ proc ::danis::char::deck_grid {device lunit process stacks raw} {
     set deck [fill grid.sp [dict create DEVICE $device LUNIT $lunit PROCESS $process LIB [library] \
         SUBCKTS [subckts $device $lunit $stacks] STACKS [join $lines \n] SWEEPS [join $sweeps \n]]]
     return [dict create name $name deck $deck expect done kind grid device $device lunit $lunit \
-        process $process files $files]
+        process $process files $files diffusion $diffusion]
+}
+
+# The instances of the drawn-diffusion sweep, on the node j driven by VJ: a dummy of each finger
+# width (DW_w) and the two junction probes (PA: drain area, PP: drain perimeter), each through its
+# own ammeter. The probes' source has no area or perimeter, so only their drain junction counts.
+proc ::danis::char::diffusion_lines {device lunit} {
+    variable probe_area
+    variable probe_perim
+    set model [::danis::desc::kitdevice $device]
+    set wmin $::danis::desc::wmin
+    set lines [list "VJ j 0 0"]
+    foreach w $::danis::desc::widths {
+        set wum [format %.2f [expr {$w * $wmin}]]
+        lappend lines "VMJ_dw$w j j_dw$w 0" "XJ_dw$w j_dw$w 0 j_dw$w 0 $model w=$wum l=$lunit"
+    }
+    lappend lines "VMJ_pa j j_pa 0" \
+        "XJ_pa j_pa 0 j_pa 0 $model w=$wmin l=$lunit ad=$probe_area pd=0 as=0 ps=0" \
+        "VMJ_pp j j_pp 0" \
+        "XJ_pp j_pp 0 j_pp 0 $model w=$wmin l=$lunit ad=0 pd=[expr {$probe_perim + $wmin}] as=0 ps=0"
+    return $lines
+}
+
+proc ::danis::char::diffusion_vectors {} {
+    set out {}
+    foreach w $::danis::desc::widths {
+        lappend out i(vmj_dw$w)
+    }
+    return [concat $out i(vmj_pa) i(vmj_pp)]
 }
 
 # Bias deck: each stack's current at abs(Vgs) = abs(Vds) = 0.9 V, tt, 27 C, for the mirror decks.
@@ -412,6 +454,39 @@ proc ::danis::char::grid_rows {job stacks} {
     return [dict create rows $rows index $index]
 }
 
+# Drawn-diffusion rows of one grid deck: {temp abs(V) dummy current of each finger width, junction
+# current per um2 of drain area, per um of drain perimeter}, each in A and signed so that a current
+# that adds to the stack's output current is positive.
+proc ::danis::char::diffusion_rows {job s} {
+    variable probe_area
+    variable probe_perim
+    set rows {}
+    foreach file [dict get $job diffusion] {
+        lassign $file path temp
+        set data [read_wrdata $path]
+        foreach name [list v-sweep {*}[diffusion_vectors]] {
+            if {![dict exists $data $name]} {
+                error "danis: $path has no column $name"
+            }
+        }
+        set dummies [lmap w $::danis::desc::widths {dict get $data i(vmj_dw$w)}]
+        set k 0
+        foreach v [dict get $data v-sweep] {
+            set row [list $temp [vkey $v]]
+            foreach column $dummies {
+                lappend row [expr {$s * [lindex $column $k]}]
+            }
+            set base [expr {$s * [lindex [dict get $data i(vmj_dw1)] $k]}]
+            set pa [expr {$s * [lindex [dict get $data i(vmj_pa)] $k]}]
+            set pp [expr {$s * [lindex [dict get $data i(vmj_pp)] $k]}]
+            lappend row [expr {($pa - $base) / $probe_area}] [expr {($pp - $base) / $probe_perim}]
+            lappend rows $row
+            incr k
+        }
+    }
+    return $rows
+}
+
 # ---------------------------------------------------------------------------------------------
 # Figures
 
@@ -483,7 +558,17 @@ proc ::danis::char::stats {values} {
     return [list $mean [expr {sqrt($ss / ($count - 1))}]]
 }
 
-# Mean ratio and sigma (% of the ratio) at each bias from a match deck's figures.
+# Sample sigma over the mean of a list, in %: the matching figure of a mirror. A short-channel
+# mirror's mean ratio Iout/Iin is far from 1, so its spread is judged against its own mean.
+proc ::danis::char::sigma_over_mean_pct {values} {
+    lassign [stats $values] mean sigma
+    if {$mean <= 0} {
+        error "danis: a sigma over the mean needs a mean above 0, got $mean"
+    }
+    return [expr {100.0 * $sigma / $mean}]
+}
+
+# Mean ratio and its sigma over the mean (%) at each bias from a match deck's figures.
 proc ::danis::char::match_figures {figures} {
     variable samples
     set out [dict create]
@@ -492,8 +577,8 @@ proc ::danis::char::match_figures {figures} {
         for {set k 1} {$k <= $samples} {incr k} {
             lappend ratios [dict get $figures r_${bias}_$k]
         }
-        lassign [stats $ratios] mean sigma
-        dict set out $bias [dict create mean $mean sigma_pct [expr {100.0 * $sigma}]]
+        dict set out $bias [dict create mean [lindex [stats $ratios] 0] \
+            sigma_pct [sigma_over_mean_pct $ratios]]
     }
     return $out
 }
@@ -558,6 +643,8 @@ proc ::danis::char::run {args} {
         set grids [dict get $result grids $unit]
         dict set tables $base.tsv [table_grid $device $lunit $stacks $grids $made]
         dict set tables ${base}_figures.tsv [table_figures $device $lunit $stacks $grids $made]
+        dict set tables ${base}_diffusion.tsv [table_diffusion $device $lunit \
+            [dict get $result diffusion $unit] $made]
         dict set tables ${base}_bench.tsv [table_bench $device $lunit $stacks \
             [dict get $result delays $unit] [dict get $result mirrors $unit] $made]
         if {[dict exists $result matches $unit]} {
@@ -587,6 +674,8 @@ proc ::danis::char::absorb {job figures} {
             set grid [grid_rows $job $stacks]
             dict set grid figures [grid_figures $grid $stacks $temps]
             dict set result grids $unit [dict get $job process] $grid
+            dict set result diffusion $unit [dict get $job process] \
+                [diffusion_rows $job [sign [dict get $job device]]]
         }
         delay {
             foreach wn $stacks {
@@ -662,6 +751,27 @@ proc ::danis::char::table_grid {device lunit stacks grids made} {
         $columns $rows]
 }
 
+proc ::danis::char::table_diffusion {device lunit diffusion made} {
+    variable probe_area
+    variable probe_perim
+    set rows {}
+    dict for {process drows} $diffusion {
+        foreach row $drows {
+            lappend rows [list $process {*}[lrange $row 0 1] {*}[lmap i [lrange $row 2 end] {format %.6e $i}]]
+        }
+    }
+    set columns [list process temp v {*}[lmap w $::danis::desc::widths {string cat dummy_w $w}] \
+        junction_a_per_um2 junction_a_per_um]
+    return [::danis::table::format [list \
+        "DANIS characterisation: currents of the drawn diffusions on a node of $device stacks, unit length $lunit um" \
+        $made \
+        "v: abs(V) of the node over the bulk in V; currents in A, positive where they add to a stack's output current" \
+        "dummy_wW: a dummy device of W x Wmin, gate and bulk at 0 V, both ends on the node, no drain or source area" \
+        "junction_a_per_um2, junction_a_per_um: the drain junction of one Wmin device per um2 of area ($probe_area um2)\
+            and per um of perimeter beyond the gate edge ($probe_perim um), over the same device without them"] \
+        $columns $rows]
+}
+
 proc ::danis::char::table_figures {device lunit stacks grids made} {
     variable temps
     set rows {}
@@ -721,8 +831,9 @@ proc ::danis::char::table_matching {device lunit matches made} {
         "DANIS characterisation: random matching of $device stack mirrors, unit length $lunit um, tt with mismatch, 27 C" \
         $made \
         "samples mirrors in one deck, each its own mismatch draw; ratio = Iout / Iin, output at abs 1.8 V" \
-        "bias strong: Iin = the stack's current at 0.9 V; nano: Iin = 20 nA, same draw; sigma_pct: sample sigma of the ratio in %"] \
-        {w n bias iin_a samples mean_ratio sigma_pct} $rows]
+        "bias strong: Iin = the stack's current at 0.9 V; nano: Iin = 20 nA, same draw" \
+        "sigma_over_mean_pct: sample sigma of the ratio over its mean, in %"] \
+        {w n bias iin_a samples mean_ratio sigma_over_mean_pct} $rows]
 }
 
 proc ::danis::char::ratio {value ref} {

@@ -203,7 +203,7 @@ proc ::danis::charreport::section_table2 {dir device lunit {refs {}}} {
 
 proc ::danis::charreport::section_matching {dir units} {
     set lines {}
-    lappend lines "| device | unit length (um) | W (Wmin) | N | sigma at 0.9 V (%) | sigma at 20 nA (%) | mean ratio at 0.9 V | mean ratio at 20 nA |"
+    lappend lines "| device | unit length (um) | W (Wmin) | N | sigma / mean at 0.9 V (%) | sigma / mean at 20 nA (%) | mean ratio at 0.9 V | mean ratio at 20 nA |"
     lappend lines "|---|---|---|---|---|---|---|---|"
     foreach unit $units {
         lassign $unit device lunit
@@ -219,8 +219,8 @@ proc ::danis::charreport::section_matching {dir units} {
             set wn [list [lindex $nw 1] [lindex $nw 0]]
             set m [dict create w [lindex $wn 0] n [lindex $wn 1]]
             lappend lines "| $device | $lunit | [lindex $wn 0] | [lindex $wn 1] |\
-                [num [pick $t sigma_pct [dict merge $m {bias strong}]]] |\
-                [num [pick $t sigma_pct [dict merge $m {bias nano}]]] |\
+                [num [pick $t sigma_over_mean_pct [dict merge $m {bias strong}]]] |\
+                [num [pick $t sigma_over_mean_pct [dict merge $m {bias nano}]]] |\
                 [num [pick $t mean_ratio [dict merge $m {bias strong}]] 3] |\
                 [num [pick $t mean_ratio [dict merge $m {bias nano}]] 3] |"
         }
@@ -309,8 +309,9 @@ proc ::danis::charreport::write {dir fixture out {plots 1}} {
         lappend lines {*}[section_table2 $dir {*}$unit] ""
     }
     lappend lines "## Random matching" ""
-    lappend lines "Sample sigma of Iout / Iin over 200 mirrors in one deck (tt with mismatch, 27 C, output at 1.8 V)," \
-        "with Iin the stack's current at 0.9 V, then 20 nA on the same draw." \
+    lappend lines "Sample sigma of Iout / Iin over its mean, over 200 mirrors in one deck (tt with mismatch, 27 C," \
+        "output at 1.8 V), with Iin the stack's current at 0.9 V, then 20 nA on the same draw." \
+        "The mean ratio of a short-channel mirror is far from 1, so its spread is judged against its own mean." \
         "Two biases, so that the threshold and the current-factor coefficients can be told apart in the fits (step 2)." ""
     lappend lines {*}[section_matching $dir $units] ""
     lappend lines "## Plots" ""

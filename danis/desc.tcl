@@ -9,7 +9,7 @@
 #   w         finger width as a multiple of Wmin (0.42 um), from the characterised list
 #   lunit     unit length in um (0.15 or 1; 0.35 or 1 for pfet_01v8_lvt)
 #   topology  A (one shared diffusion, device after device) or B (interdigitated)
-#   copies    M, parallel copies of the whole stack, 1 to 8
+#   copies    M, parallel copies of the whole stack, 1 to 32, drawn in rows of at most 8 (rows)
 #   kit       the process kit; only sky130A is on this machine
 #   name      (optional) the cell's name, where a size record names it after its source
 #
@@ -29,17 +29,33 @@ namespace eval ::danis::desc {
         pfet_01v8_lvt {0.35 1}
     }
     variable kits {sky130A}
+    # Copies of a stack, and copies a row of the layout.
+    variable maxcopies 32
+    variable rowcopies 8
     variable defaults {f 1 lunit 0.15 topology A copies 1 kit sky130A}
     variable keys {device n f w lunit topology copies kit name}
 }
 
-# Return the complete, checked parameter dict, or raise an error that names the bad key.
+# Return the complete, checked parameter dict, or raise an error that names the bad key. The
+# sizer asks for the same descriptions many times: each answer is kept, keyed by the text it was
+# given (an error is not kept, so it is raised again each time).
 proc ::danis::desc::normalize {params} {
+    variable normalized
+    if {[info exists normalized($params)]} {
+        return $normalized($params)
+    }
+    set out [check $params]
+    set normalized($params) $out
+    return $out
+}
+
+proc ::danis::desc::check {params} {
     variable defaults
     variable keys
     variable kits
     variable lunits
     variable widths
+    variable maxcopies
     if {[catch {dict size $params}]} {
         error "danis: a stack description must be a dict of key value pairs, got \"$params\""
     }
@@ -63,7 +79,7 @@ proc ::danis::desc::normalize {params} {
     }
     checkint n $n 1 8 "depth n"
     checkint f $f 1 4 "fingers f"
-    checkint copies $copies 1 8 "copies"
+    checkint copies $copies 1 $maxcopies "copies"
     if {![string is integer -strict $w] || $w ni $widths} {
         error "danis: finger width w = \"$w\" x Wmin is not on the characterised list ([join $widths {, }])"
     }
@@ -145,6 +161,19 @@ proc ::danis::desc::width_um {params} {
     variable wmin
     set p [normalize $params]
     return [format %.2f [expr {[dict get $p w] * $wmin}]]
+}
+
+# The copies of each row of the layout, bottom row first: as few rows of at most rowcopies as hold
+# them, the copies shared out evenly, the larger rows first (20 copies: 7 7 6). The generator draws
+# these rows and the area model counts them; the netlist writer names the copies 1 to M in this order.
+proc ::danis::desc::copyrows {copies} {
+    variable rowcopies
+    set count [expr {($copies + $rowcopies - 1) / $rowcopies}]
+    set out {}
+    for {set r 0} {$r < $count} {incr r} {
+        lappend out [expr {$copies / $count + ($r < $copies % $count ? 1 : 0)}]
+    }
+    return $out
 }
 
 # The row of one copy as the layout draws it, left to right: a list of items {region NODE} and

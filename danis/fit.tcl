@@ -5,11 +5,18 @@
 # (so that the subthreshold exponential is followed between points) and linear in Id along Vds. The
 # grid is keyed by process corner and temperature; a point off the grid, a width not on the list or a
 # depth not characterised is an error, never an extrapolation. Fingers and copies multiply the
-# current of one finger: Id = M x F x Id(finger).
+# current of one finger: channel = M x F x Id(finger).
+#
+# The drawn cell has more on its drain than the stack of the grid: the drain regions' junctions and
+# the dummies whose both ends sit on D (topology B's end dummies). Their currents come from the
+# diffusion table of the same characterisation run, at the drain's abs(Vds) over the bulk, with the
+# areas, perimeters and dummies of the generator's own row (danis::area::drain). The prediction of a
+# drawn cell is id = channel + drawn.
 
 package require danis::table
 package require danis::desc
 package require danis::char
+package require danis::area
 
 namespace eval ::danis::fit {
     namespace export id rout load
@@ -18,6 +25,8 @@ namespace eval ::danis::fit {
     array set grids {}
     variable coefficients
     array set coefficients {}
+    variable diffusion
+    array set diffusion {}
     variable chardir build/char
 }
 
@@ -52,7 +61,7 @@ proc ::danis::fit::load {device lunit} {
     return $grid
 }
 
-# The two grid values that bracket x, and x's fraction between them.
+# The two grid values that bracket x, x's fraction between them, and the first one's index.
 proc ::danis::fit::bracket {values x what} {
     set lo [lindex $values 0]
     set hi [lindex $values end]
@@ -64,11 +73,17 @@ proc ::danis::fit::bracket {values x what} {
     if {$i >= [llength $values] - 1} {set i [expr {[llength $values] - 2}]}
     set a [lindex $values $i]
     set b [lindex $values [expr {$i + 1}]]
-    return [list $a $b [expr {($x - $a) / ($b - $a)}]]
+    return [list $a $b [expr {($x - $a) / ($b - $a)}] $i]
 }
 
-# Drain current (A) of a stack described by params at abs(vgs), abs(vds), process and temperature.
+# Drain current (A) of the drawn cell described by params at abs(vgs), abs(vds), process and
+# temperature: the stack's channel and the currents of its drawn drain diffusions.
 proc ::danis::fit::id {params process temp vgs vds} {
+    return [expr {[channel $params $process $temp $vgs $vds] + [drawn $params $process $temp $vds]}]
+}
+
+# Channel current (A) of the stack alone, as the grid holds it: M x F x Id(finger).
+proc ::danis::fit::channel {params process temp vgs vds} {
     set p [::danis::desc::normalize $params]
     dict with p {}
     set grid [load $device $lunit]
@@ -96,6 +111,67 @@ proc ::danis::fit::id {params process temp vgs vds} {
     }
     set finger [expr {[lindex $out 0] + $fd * ([lindex $out 1] - [lindex $out 0])}]
     return [expr {$copies * $f * $finger}]
+}
+
+# Load (once) the diffusion table of a device and unit length: corner -> {v list, dummy currents of
+# each finger width a v, junction current per um2 a v, per um a v}.
+proc ::danis::fit::load_diffusion {device lunit} {
+    variable diffusion
+    variable chardir
+    set key $device,$lunit
+    if {[info exists diffusion($key)]} {
+        return $diffusion($key)
+    }
+    set path [file join $chardir ${device}_[::danis::char::ltag $lunit]_diffusion.tsv]
+    set t [::danis::table::read $path process]
+    set columns [dict get $t columns]
+    set widths {}
+    foreach column [lrange $columns 3 end-2] {
+        if {![regexp {^dummy_w(\d+)$} $column -> w]} {
+            error "danis: $path has a column $column where a dummy's width was expected"
+        }
+        lappend widths $w
+    }
+    set columns [dict create]
+    foreach row [dict get $t rows] {
+        set rest [lassign $row process temp v]
+        set corner [list $process $temp]
+        dict lappend columns [list $corner v] $v
+        dict lappend columns [list $corner dummies] [lrange $rest 0 end-2]
+        dict lappend columns [list $corner area] [lindex $rest end-1]
+        dict lappend columns [list $corner perimeter] [lindex $rest end]
+    }
+    set data [dict create]
+    dict for {pair values} $columns {
+        dict set data {*}$pair $values
+    }
+    set diffusion($key) [dict create widths $widths corners $data path $path]
+    return $diffusion($key)
+}
+
+# Current (A) of the drawn drain diffusions of a cell at abs(vds): its dummies with both ends on D,
+# and its drain junctions by area and perimeter, linear in abs(Vds) between the table's points.
+proc ::danis::fit::drawn {params process temp vds} {
+    set p [::danis::desc::normalize $params]
+    set table [load_diffusion [dict get $p device] [dict get $p lunit]]
+    set corner [list $process $temp]
+    if {![dict exists $table corners $corner]} {
+        error "danis: [dict get $table path] has no rows at $process, $temp C"
+    }
+    set c [dict get $table corners $corner]
+    lassign [bracket [dict get $c v] $vds "abs(Vds)"] v0 v1 fv i0
+    set i1 [expr {$i0 + 1}]
+    set column [lsearch -exact [dict get $table widths] [dict get $p w]]
+    if {$column < 0} {
+        error "danis: [dict get $table path] has no dummy of w = [dict get $p w] x Wmin"
+    }
+    lassign [::danis::area::drain $p] area perimeter dummies
+    set out {}
+    foreach i [list $i0 $i1] {
+        lappend out [expr {$dummies * [lindex [dict get $c dummies] $i $column]
+            + $area * [lindex [dict get $c area] $i] + $perimeter * [lindex [dict get $c perimeter] $i]}]
+    }
+    return [expr {[lindex $out 0] + $fv * ([lindex $out 1] - [lindex $out 0])}]
 }
 
 proc ::danis::fit::value {c vgs vds column} {
@@ -128,25 +204,67 @@ proc ::danis::fit::vgs_for {params process temp current vds} {
     }
     set values [dict get $grid corners $corner vgs]
     # From the second grid Vgs: at the first, 0 V, a diode carries no current to bracket.
-    set lo [lindex $values 1]
-    set hi [lindex $values end]
-    set ilo [id $params $process $temp $lo [expr {$vds eq "diode" ? $lo : $vds}]]
-    set ihi [id $params $process $temp $hi [expr {$vds eq "diode" ? $hi : $vds}]]
+    set lo 1
+    set hi [expr {[llength $values] - 1}]
+    set ilo [at_vgs $p $process $temp [lindex $values $lo] $vds]
+    set ihi [at_vgs $p $process $temp [lindex $values $hi] $vds]
     if {$current < $ilo || $current > $ihi} {
         error "danis: [format %.3g $current] A is outside what the stack carries at $process, $temp C\
             ([format %.3g $ilo] to [format %.3g $ihi] A)"
     }
-    # 30 halvings of at most 1.8 V: within 2 nV.
-    for {set k 0} {$k < 30} {incr k} {
-        set mid [expr {($lo + $hi) / 2.0}]
-        set i [id $params $process $temp $mid [expr {$vds eq "diode" ? $mid : $vds}]]
+    # The two neighbouring grid points that bracket the current, by halving over the points.
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        set i [at_vgs $p $process $temp [lindex $values $mid] $vds]
         if {$i < $current} {
             set lo $mid
+            set ilo $i
         } else {
             set hi $mid
+            set ihi $i
         }
     }
-    return [expr {($lo + $hi) / 2.0}]
+    # Between them the current is nearly exponential in Vgs: false position on log(Id) (the Illinois
+    # form, which halves a side's weight when it is kept twice), to 0.1 uV; bisection where a side
+    # carries no current.
+    set a [lindex $values $lo]
+    set b [lindex $values $hi]
+    if {$ilo <= 0} {
+        for {set k 0} {$k < 24} {incr k} {
+            set x [expr {($a + $b) / 2.0}]
+            if {[at_vgs $p $process $temp $x $vds] < $current} {set a $x} else {set b $x}
+        }
+        return [expr {($a + $b) / 2.0}]
+    }
+    set target [expr {log($current)}]
+    set fa [expr {log($ilo) - $target}]
+    set fb [expr {log($ihi) - $target}]
+    set side 0
+    set x $a
+    for {set k 0} {$k < 60 && $b - $a > 1e-7} {incr k} {
+        set x [expr {$fb == $fa ? ($a + $b) / 2.0 : $b - $fb * ($b - $a) / ($fb - $fa)}]
+        set fx [expr {log([at_vgs $p $process $temp $x $vds]) - $target}]
+        if {abs($fx) < 1e-9} {
+            return $x
+        }
+        if {$fx < 0} {
+            set a $x
+            set fa $fx
+            if {$side == -1} {set fb [expr {$fb / 2.0}]}
+            set side -1
+        } else {
+            set b $x
+            set fb $fx
+            if {$side == 1} {set fa [expr {$fa / 2.0}]}
+            set side 1
+        }
+    }
+    return $x
+}
+
+# The current at abs(vgs), with the drain at abs(vds) or, for "diode", at abs(vgs).
+proc ::danis::fit::at_vgs {params process temp vgs vds} {
+    return [id $params $process $temp $vgs [expr {$vds eq "diode" ? $vgs : $vds}]]
 }
 
 # gm/ID (1/V) at abs(vgs), abs(vds): the slope of log(Id) along Vgs, over +-5 mV.
@@ -212,6 +330,7 @@ proc ::danis::fit::line {xs ys} {
 }
 
 # Pelgrom coefficients of a device and unit length from its matching table: the mirror ratio's sigma
+# over its mean
 #   sigma^2 = 2 ((gm/ID)^2 A_VT^2 + A_beta^2) / (W L)   (W L: one stack's gate area, um2)
 # fitted by least squares in A_VT^2 and A_beta^2 over both biases of every stack, gm/ID from the
 # lookup at the input diode's bias. Rows whose sigma is over max_pct are left out: there the ratio is
@@ -269,8 +388,8 @@ proc ::danis::fit::pelgrom {device lunit {max_pct 30.0}} {
     return $coefficients($key)
 }
 
-# Predicted sigma (%) of a mirror's Iout/Iin: output and input stacks of the given gate areas (um2)
-# at gm/ID g (1/V).
+# Predicted sigma over the mean (%) of a mirror's Iout/Iin: output and input stacks of the given gate
+# areas (um2) at gm/ID g (1/V).
 proc ::danis::fit::sigma_pct {coeff g area_out area_in} {
     set a [dict get $coeff avt]
     set b [dict get $coeff abeta]

@@ -1,8 +1,9 @@
 # danis::netlist -- writes the SPICE subcircuit of a stack cell from its description (danis::desc).
 #
-# A device of F fingers is F instances of the finger width, and M copies of the stack are separate
-# instances with their own internal nodes: never m= or nf=, so that the netlist is what the
-# characterisation simulated and what the layout holds. Device 1 sits at the source S, device N at
+# A device of F fingers is F instances of the finger width, and M copies of the stack (1 to 32) are
+# separate instances with their own internal nodes, numbered as the layout's rows hold them (the
+# header names the rows): never m= or nf=, so that the netlist is what the characterisation
+# simulated and what the layout holds. Device 1 sits at the source S, device N at
 # the drain D; internal node ni joins devices i and i+1 (n1 .. nN-1, as the layout labels them).
 # The dummies that the layout's topology needs are devices of the netlist too (gate and bulk on B);
 # this file derives them from the description by its own rule, apart from the generator's code.
@@ -23,8 +24,10 @@ proc ::danis::netlist::subckt {params} {
     set wum [::danis::desc::width_um $p]
     set lum [format %g $lunit]
     set lines {}
+    set rows [::danis::desc::copyrows $copies]
     lappend lines "* $name: $device stack, topology $topology, N = $n, F = $f, finger $wum um\
-        ($w x Wmin), L = $lum um, $copies [expr {$copies == 1 ? {copy} : {copies}}]"
+        ($w x Wmin), L = $lum um, $copies [expr {$copies == 1 ? {copy} : {copies}}][expr {[llength $rows] > 1 ?
+        ", drawn in rows of [join $rows {, }] (copies 1 up, row by row)" : ""}]"
     lappend lines "* written by danis::netlist from the cell's description; rebuilt, not edited"
     lappend lines ".subckt $name D G S B"
     set nets [::danis::desc::nodes $p]

@@ -5,8 +5,9 @@
 #   report   report.md and report.tsv: geometry, area, gate bias and the predicted figures at tt and
 #            at the worst corner, beside each bound; the I-V curve of each chosen stack (plot data)
 #   params   pred.param: the predictions at tt, 27 C as .param lines for the pred benches
-#   check    simulates each source's generated subcircuit in a mirror at its sizing conditions and
-#            compares with the predictions
+#   check    simulates each source's generated subcircuit at its sizing conditions, its gate on the
+#            diode of its reference (a source's own stack, or the source a mirror mirrors) fed with
+#            the reference's current, and compares with the predictions
 
 package require danis::desc
 package require danis::size
@@ -37,9 +38,28 @@ proc ::danis::sizeout::record {results specfile} {
         lassign $r name spec e
         set g [geometry $name $e]
         dict unset g name
+        if {[dict get $e ref] ne $name} {
+            lappend lines "# $name mirrors [dict get $e ref]: [devices $results $r]"
+        }
         lappend lines "size $name {$g}"
     }
     return [join $lines \n]\n
+}
+
+# The evaluation of a result's reference.
+proc ::danis::sizeout::reference {results r} {
+    set ref [dict get [lindex $r 2] ref]
+    return [lindex [lsearch -inline -index 0 $results $ref] 2]
+}
+
+# A mirror's devices against its reference's: "8 devices to 2 (ratio 4)".
+proc ::danis::sizeout::devices {results r} {
+    lassign $r name spec e
+    set p [dict get $e params]
+    set q [dict get [reference $results $r] params]
+    set k [expr {[dict get $p f] * [dict get $p copies]}]
+    set kref [expr {[dict get $q f] * [dict get $q copies]}]
+    return "$k [expr {$k == 1 ? {device} : {devices}}] to $kref (ratio [format %.4g [dict get $spec ratio]])"
 }
 
 proc ::danis::sizeout::eng {value unit} {
@@ -57,16 +77,20 @@ proc ::danis::sizeout::report {results specfile} {
     set md [list "# Sizing report" "" \
         "Written by `danis size $specfile` (danis::size) from the characterisation tables; generated." \
         "Predictions are the tables' (danis::fit); the worst corner is over tt, ss, ff, sf, fs at -40, 27, 125 C." ""]
-    lappend md "| source | device | cell | w (Wmin) | F | N | L unit (um) | topology | copies | area (um2) | Vgs at tt (V) |"
-    lappend md "|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend md "A mirror shares its reference's unit stack; its gate is on the reference's diode, and its" \
+        "devices (fingers x copies) stand to the reference's in its ratio." ""
+    lappend md "| source | device | cell | w (Wmin) | F | N | L unit (um) | topology | copies | area (um2) | Vgs at tt (V) | gate from |"
+    lappend md "|---|---|---|---|---|---|---|---|---|---|---|---|"
     set rows {}
     foreach r $results {
         lassign $r name spec e
         set p [dict get $e params]
         set tt [dict get $e at {tt 27}]
+        set from [expr {[dict get $e ref] eq $name ? "its own diode" :
+            "[dict get $e ref]'s diode, [devices $results $r]"}]
         lappend md "| $name | [dict get $p device] | [::danis::desc::cellname [dict remove $p name]] |\
             [dict get $p w] | [dict get $p f] | [dict get $p n] | [dict get $p lunit] | [dict get $p topology] |\
-            [dict get $p copies] | [format %.2f [dict get $e area]] | [format %.3f [dict get $tt vgs]] |"
+            [dict get $p copies] | [format %.2f [dict get $e area]] | [format %.3f [dict get $tt vgs]] | $from |"
     }
     lappend md "" "| source | figure | bound | at tt, 27 C | worst | worst corner |" "|---|---|---|---|---|---|"
     foreach r $results {
@@ -90,8 +114,11 @@ proc ::danis::sizeout::report {results specfile} {
         if {[dict get $e sigma] ne ""} {
             set p [dict get $e params]
             set fit [::danis::fit::pelgrom [dict get $p device] [dict get $p lunit]]
+            set areas [expr {[dict get $e ref] eq $name ? "two of its stack" :
+                "its stack and [dict get $e ref]'s"}]
             lappend md "| $name | sigma_pct | <= [dict get $spec sigma_max_pct] % | [format %.2f [dict get $e sigma]] %\
-                (Pelgrom fit within [format %.0f [dict get $fit err_pct]] % at its rows) | - | tt/27 |"
+                (sigma / mean of Iout / Iin, gate areas of $areas; Pelgrom fit within\
+                [format %.0f [dict get $fit err_pct]] % at its rows) | - | tt/27 |"
             lappend rows [list $name sigma_pct [dict get $spec sigma_max_pct] [format %.6g [dict get $e sigma]] \
                 [format %.6g [dict get $e sigma]] tt/27]
         }
@@ -133,25 +160,36 @@ proc ::danis::sizeout::iv {results} {
     return $out
 }
 
-# The check deck of one source: a mirror of two copies of its subcircuit, the input diode fed with
-# the source's current, the output swept over its vds range. Prints iout_lo, iout_hi and the current
-# at each of the sizer's points.
-proc ::danis::sizeout::check_deck {name spec e} {
+# The check deck of one source, at its sizing conditions, tt, 27 C: its gate on the diode of its
+# reference fed with the reference's current (a source's reference is a copy of its own stack; a
+# mirror's is the source it mirrors), its output swept over its vds range. Prints the current at
+# each of the sizer's points and the diode's abs(Vgs).
+proc ::danis::sizeout::check_deck {name spec e {refname ""} {refspec ""} {refe ""}} {
     set p [dict remove [geometry $name $e] name]
     set cell [::danis::desc::cellname [dict merge $p [dict create name $name]]]
+    if {$refname eq "" || $refname eq $name} {
+        set refname $name
+        set refspec $spec
+        set refe $e
+    }
+    set q [dict remove [geometry $refname $refe] name]
+    set refcell [::danis::desc::cellname [dict merge $q [dict create name $refname]]]
     set s [expr {[string match p* [dict get $p device]] ? -1 : 1}]
     lassign [dict get $spec vds] lo hi
-    set i [dict get $spec current]
-    set lines [list "* danis size --check: $name in a mirror at its sizing conditions, tt, 27 C" \
+    set i [dict get $refspec current]
+    set lines [list "* danis size --check: $name at its sizing conditions, its gate on the diode of $refname, tt, 27 C" \
         ".lib [::danis::char::library] tt" \
         [string trimright [::danis::netlist::subckt [dict merge $p [dict create name $name]]]]]
+    if {$refcell ne $cell} {
+        lappend lines [string trimright [::danis::netlist::subckt [dict merge $q [dict create name $refname]]]]
+    }
     if {$s > 0} {
         lappend lines "IIN 0 gi $i"
     } else {
         lappend lines "IIN gi 0 $i"
     }
-    lappend lines "XI gi gi 0 0 $cell" "VO o 0 [expr {$s * $lo}]" "VM o do 0" "XO do gi 0 0 $cell" \
-        ".control" "set num_threads=1" "option temp=27"
+    lappend lines "XI gi gi 0 0 $refcell" "VO o 0 [expr {$s * $lo}]" "VM o do 0" "XO do gi 0 0 $cell" \
+        ".control" "set num_threads=1" "option gmin=1e-18" "option temp=27"
     set n $::danis::size::vds_points
     for {set k 0} {$k < $n} {incr k} {
         set v [expr {$lo + ($hi - $lo) * $k / ($n - 1.0)}]
@@ -159,6 +197,60 @@ proc ::danis::sizeout::check_deck {name spec e} {
     }
     lappend lines "let v = abs(v(gi))" "echo \"vgs = \$&v\"" ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# Mismatch decks of one sized source: samples mirrors of its stack fed from its reference's diode at
+# the reference's current (tt with mismatch, 27 C, output at the top of its vds range), shared out
+# over decks of at most per_deck mirrors. Each deck has a seed of its own, so that no two decks draw
+# alike; the seeds are fixed (1, 2, ...). Returns the jobs; each prints r_k = Iout / Iin of mirror k.
+proc ::danis::sizeout::mismatch_decks {name spec e refname refspec refe samples per_deck} {
+    set p [dict remove [geometry $name $e] name]
+    set q [dict remove [geometry $refname $refe] name]
+    set cell [::danis::desc::cellname [dict merge $p [dict create name $name]]]
+    set refcell [::danis::desc::cellname [dict merge $q [dict create name $refname]]]
+    set s [expr {[string match p* [dict get $p device]] ? -1 : 1}]
+    set i [dict get $refspec current]
+    set subckts [string trimright [::danis::netlist::subckt [dict merge $p [dict create name $name]]]]
+    if {$refcell ne $cell} {
+        append subckts \n [string trimright [::danis::netlist::subckt [dict merge $q [dict create name $refname]]]]
+    }
+    set jobs {}
+    set k 0
+    for {set deck 1} {$k < $samples} {incr deck} {
+        set lines [list "* danis: $samples mismatch samples of $name, its gate on the diode of $refname,\
+            deck $deck, tt with mismatch, 27 C" ".lib [::danis::char::library] tt_mm" $subckts \
+            "VO o 0 [expr {$s * [lindex [dict get $spec vds] 1]}]"]
+        set measures {}
+        set expect {}
+        for {set j 0} {$j < $per_deck && $k < $samples} {incr j} {
+            incr k
+            lappend lines [expr {$s > 0 ? "IIN_$k 0 gi_$k $i" : "IIN_$k gi_$k 0 $i"}] \
+                "XI_$k gi_$k gi_$k 0 0 $refcell" "VM_$k o do_$k 0" "XO_$k do_$k gi_$k 0 0 $cell"
+            lappend measures "let r = abs(i(vm_$k)) / $i" "echo \"r_$k = \$&r\""
+            lappend expect r_$k
+        }
+        lappend lines ".control" "set num_threads=1" "option gmin=1e-18" "option temp=27" "op" \
+            {*}$measures ".endc" ".end"
+        lappend jobs [dict create name mismatch_${name}_$deck deck [join $lines \n]\n expect $expect seed $deck]
+    }
+    return $jobs
+}
+
+# Simulated sigma over the mean (%) of a sized source's Iout / Iin over samples mismatch samples
+# (mismatch_decks), on workers; returns {sigma_pct mean samples}.
+proc ::danis::sizeout::mismatch {results name samples per_deck workers} {
+    set r [lsearch -inline -index 0 $results $name]
+    lassign $r - spec e
+    set ref [lsearch -inline -index 0 $results [dict get $e ref]]
+    set jobs [mismatch_decks $name $spec $e {*}$ref $samples $per_deck]
+    set ratios {}
+    foreach figures [::danis::spice::run_many $jobs -j $workers] job $jobs {
+        foreach key [dict get $job expect] {
+            lappend ratios [dict get $figures $key]
+        }
+    }
+    return [list [::danis::char::sigma_over_mean_pct $ratios] [lindex [::danis::char::stats $ratios] 0] \
+        [llength $ratios]]
 }
 
 # Simulate every source's check deck; returns rows {name figure predicted simulated err_pct}.
@@ -169,7 +261,8 @@ proc ::danis::sizeout::check {results workers} {
         set n $::danis::size::vds_points
         set expect [list vgs]
         for {set k 0} {$k < $n} {incr k} {lappend expect i$k}
-        lappend jobs [dict create name check_$name deck [check_deck $name $spec $e] expect $expect]
+        set ref [lsearch -inline -index 0 $results [dict get $e ref]]
+        lappend jobs [dict create name check_$name deck [check_deck $name $spec $e {*}$ref] expect $expect]
     }
     set sims [::danis::spice::run_many $jobs -j $workers]
     set rows {}

@@ -157,6 +157,23 @@ test char-4.2 {the same values in the other order} -body {
 test char-4.3 {one value has no sigma} -body {
     danis::char::stats {1}
 } -returnCodes error -match glob -result {*at least two values*}
+# Issue 9, item 2: matching is sigma over the mean. Hand calculation: ratios 1.9 and 2.1 have mean 2.0
+# and sample sigma sqrt(2 x 0.1^2 / 1) = 0.14142; over the mean, 7.07 % (in % of 1 it would be 14.14 %).
+test char-4.5 {the matching figure is the sample sigma over the mean} -body {
+    format %.2f [danis::char::sigma_over_mean_pct {1.9 2.1}]
+} -result 7.07
+test char-4.6 {the same ratios in the other order} -body {
+    format %.2f [danis::char::sigma_over_mean_pct {2.1 1.9}]
+} -result 7.07
+test char-4.7 {a single sample has no sigma over the mean} -body {
+    danis::char::sigma_over_mean_pct {1.0}
+} -returnCodes error -match glob -result {*at least two values, got 1*}
+test char-4.8 {an empty list has no sigma over the mean} -body {
+    danis::char::sigma_over_mean_pct {}
+} -returnCodes error -match glob -result {*at least two values, got 0*}
+test char-4.9 {a mean of 0 has no sigma over it} -body {
+    danis::char::sigma_over_mean_pct {-1 1}
+} -returnCodes error -match glob -result {*needs a mean above 0*}
 test char-4.4 {a zero figure of the minimum device cannot normalise} -body {
     danis::char::ratio 1e-6 0
 } -returnCodes error -match glob -result {*nothing can be normalised*}

@@ -21,6 +21,14 @@ test desc-1.6 {depth and fingers at their limits are accepted} {
         [danis::desc::cellname {device nfet_01v8 n 1 f 1 w 1}]
 } {stk_n_a_n8_f4_w16 stk_n_a_n1_f1_w1}
 
+test desc-1.7 {32 copies, the most, are accepted} {
+    danis::desc::cellname {device nfet_01v8 n 2 w 6 copies 32}
+} stk_n_a_n2_f1_w6_m32
+# The layout's rows: as few rows of at most 8 copies as hold them, shared out evenly, larger first.
+test desc-1.8 {copies in rows of at most eight} {
+    lmap c {1 8 9 16 17 20 32} {danis::desc::copyrows $c}
+} {1 8 {5 4} {8 8} {6 6 5} {7 7 6} {8 8 8 8}}
+
 # Bad input: each is an error that names what is wrong.
 test desc-2.1 {unknown device} -body {
     danis::desc::normalize {device nfet_03v3 n 2 w 6}
@@ -34,6 +42,12 @@ test desc-2.3 {depth 0, just below the least} -body {
 test desc-2.4 {depth 9, just past the greatest} -body {
     danis::desc::normalize {device nfet_01v8 n 9 w 6}
 } -returnCodes error -match glob -result {*depth n = "9" is outside 1 to 8*}
+test desc-2.13 {33 copies, just past the greatest} -body {
+    danis::desc::normalize {device nfet_01v8 n 2 w 6 copies 33}
+} -returnCodes error -match glob -result {*copies = "33" is outside 1 to 32*}
+test desc-2.14 {no copies} -body {
+    danis::desc::normalize {device nfet_01v8 n 2 w 6 copies 0}
+} -returnCodes error -match glob -result {*copies = "0" is outside 1 to 32*}
 test desc-2.5 {no fingers} -body {
     danis::desc::normalize {device nfet_01v8 n 2 f 0 w 6}
 } -returnCodes error -match glob -result {*fingers f = "0" is outside 1 to 4*}
@@ -68,7 +82,7 @@ test desc-2.14 {a depth that is not a number} -body {
 # Cell lists.
 test desc-3.1 {the library's list reads} {
     llength [danis::desc::read_list [file join $::root designs stacks cells.tcl]]
-} 46
+} 47
 test desc-3.2 {a missing list} -body {
     danis::desc::read_list [file join $::cases no_such_list.tcl]
 } -returnCodes error -match glob -result {*cannot read the cell list*}

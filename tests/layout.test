@@ -48,6 +48,17 @@ test layout-1.4 {a topology B cell of one finger is drawn; its one n1 region has
     lassign [run_danis layout [file join $::cases topology_b.tcl] $bdir] status out
     list $status [mag_labels [file join $bdir mag stk_n_b_n2_f1_w6.mag]]
 } -result {0 {{n1 ndiff 0} {D metal1 1} {G metal1 2} {S metal1 3} {B metal1 4}}}
+# Issue 9, item 5: more than eight copies in rows, the ports once, on the bottom row.
+test layout-1.6 {nine copies in two rows: drawn as the area model says, ports D G S B once} -setup {
+    set rdir [scratch layout-rows]
+} -body {
+    lassign [run_danis layout [file join $::cases rows.tcl] $rdir] status out
+    regexp {drew stk_n_b_n2_f2_w2_m9\s+(\S+) x\s+(\S+) um} $out -> w h
+    set labels [mag_labels [file join $rdir mag stk_n_b_n2_f2_w2_m9.mag]]
+    lassign [danis::area::outline {device nfet_01v8 n 2 f 2 w 2 topology B copies 9}] mw mh
+    list $status [expr {abs($w - $mw) < 1e-6 && abs($h - $mh) < 1e-6}] \
+        [lsearch -all -inline -not -index 2 $labels 0] [llength [lsearch -all -index 0 -glob $labels n1_c*]]
+} -result {0 1 {{D metal1 1} {G metal1 2} {S metal1 3} {B metal1 4}} 9}
 test layout-1.5 {Magic missing from PATH is an error} -setup {
     set saved $::env(PATH)
     set ::env(PATH) /nonexistent

@@ -19,6 +19,12 @@ XM2 n2 G n1 B sky130_fd_pr__nfet_01v8 w=2.52 l=0.15
 XM3 D G n2 B sky130_fd_pr__nfet_01v8 w=2.52 l=0.15
 .ends stk_n_a_n3_f1_w6
 }
+test netlist-1.5 {more than eight copies: the header names the layout's rows, and copy 20 is its own} -body {
+    set text [danis::netlist::subckt {device nfet_01v8 n 2 w 2 copies 20}]
+    list [string match {*20 copies, drawn in rows of 7, 7, 6 (copies 1 up, row by row)*} [lindex [split $text \n] 0]] \
+        [llength [regexp -all -inline -line {^XM\d\S* } $text]] \
+        [string match "*XM1_c20 n1_c20 G S B *" $text]
+} -result {1 40 1}
 test netlist-1.3 {pfet stack of two at 1 um units} {
     danis::netlist::subckt {device pfet_01v8 n 2 w 4 lunit 1}
 } {* stk_p_a_n2_f1_w4_l1: pfet_01v8 stack, topology A, N = 2, F = 1, finger 1.68 um (4 x Wmin), L = 1 um, 1 copy
@@ -100,6 +106,6 @@ test cli-1.1 {an unknown command} -body {
 test cli-1.2 {the table of the library} -body {
     lassign [run_danis cells [file join $::root designs stacks cells.tcl]] status out
     list $status [llength [lsearch -all [split $out \n] "| stk_*"]]
-} -result {0 46}
+} -result {0 47}
 
 cleanupTests

@@ -53,7 +53,7 @@ foreach {case options message} {
     vds_order {-device nfet_01v8 -current 1u -vds 1.5:0.3} {lo < hi}
     pin_key {-device nfet_01v8 -current 1u -vds 0.3:1.5 -pin {m 2}} {pin "m" is not one of}
     option {-device nfet_01v8 -current 1u -vds 0.3:1.5 -gain 40} {unknown size option "-gain"}
-    unmet {-device nfet_01v8 -current 1u -vds 0.3:1.5 -rout 100G} {no candidate meets rout_min = 1e+11; the nearest, stk_n_a_}
+    unmet {-device nfet_01v8 -current 1u -vds 0.3:1.5 -rout 100G} {no candidate meets rout_min = 1e+11 Ohm; the nearest, stk_n_}
 } {
     test size-4-$case "danis size with $case fails clearly and writes nothing" -setup {
         set out [file join [scratch size-bad] $case]
@@ -156,19 +156,208 @@ test size-8.1 {every example source's figures in ngspice within 10 % of the pred
     set over
 } -result {}
 
-# Issue 7, case 4: one sized mirror's predicted sigma against a separate mismatch run at its own
-# current (200 mirrors of its stack in one deck, tt with mismatch), within 25 % of the simulated sigma.
+# Mismatch runs against the predicted sigma: the sized source's own mirror (its stack on the diode
+# of its reference), 200 samples at its own current, tt with mismatch, 27 C, against the prediction
+# of the Pelgrom fit, within 25 % of the simulated sigma. tools/sigma_check.tcl prints the same three
+# side by side.
+source [file join $::root tools sigma_check.tcl]
+
+# Issue 7, case 4: src_slow (pfet_01v8, 4 x 1 um, 8 x Wmin) at its own 20 nA.
 test size-9.1 {the predicted sigma of src_slow against 200 mismatch samples at its own 20 nA} -body {
-    set ::danis::spice::rundir [scratch size-mismatch]
-    set specs [danis::size::read_specs [file join $::root designs examples sources.tcl]]
-    set e [danis::size::size_one {*}[lindex $specs 0]]
-    set p [dict get $e params]
-    set job [danis::char::deck_match [dict get $p device] [dict get $p lunit] [dict get $p w] \
-        [dict get $p n] [dict get [lindex $specs 0 1] current]]
-    set sim [danis::char::match_figures [danis::spice::run [dict get $job deck] -name mismatch \
-        -expect [dict get $job expect]]]
-    set simulated [dict get $sim strong sigma_pct]
-    expr {abs([dict get $e sigma] - $simulated) / $simulated < 0.25}
+    set ::danis::spice::rundir [scratch size-mismatch-slow]
+    lassign [danis::sigmacheck::compare src_slow [danis::size::parse -name src_slow -device pfet_01v8 \
+        -current 20n -vds 0.7:1.8 -rout 0.5G -sigma 4 -lunit 1 -pin {n 4}] [exec nproc]] \
+        name cell predicted simulated
+    expr {abs($predicted - $simulated) / $simulated < 0.25}
 } -result 1
+
+# Issue 9, item 2: a second point, a 0.15 um nfet_01v8 mirror at its own 1 uA.
+test size-9.2 {the predicted sigma of a 0.15 um nfet_01v8 source against 200 samples at its own 1 uA} -body {
+    set ::danis::spice::rundir [scratch size-mismatch-n015]
+    lassign [danis::sigmacheck::compare n015 [danis::size::parse -name n015 -device nfet_01v8 \
+        -current 1u -vds 0.3:1.5 -sigma 5 -lunit 0.15] [exec nproc]] name cell predicted simulated
+    expr {abs($predicted - $simulated) / $simulated < 0.25}
+} -result 1
+
+# Issue 9, item 5: a source of 0.5 % at 20 nA on pfet_01v8 1 um is sized (copies up to 32), and its
+# prediction holds against 200 samples of its own mirror.
+test size-9.3 {a 0.5 % pfet_01v8 source at 20 nA is sized, and its sigma holds against 200 samples} -body {
+    set ::danis::spice::rundir [scratch size-mismatch-p05]
+    lassign [danis::sigmacheck::compare src_match [danis::size::parse -name src_match -device pfet_01v8 \
+        -current 20n -vds 0.7:1.8 -sigma 0.5 -lunit 1] [exec nproc]] name cell predicted simulated
+    list [expr {$predicted <= 0.5}] [expr {abs($predicted - $simulated) / $simulated < 0.25}]
+} -result {1 1}
+
+# Issue 9, item 1: a mirror shares its reference's unit stack, and its ratio is a ratio of whole
+# devices (fingers x copies).
+proc size_specs {specs} {
+    return [danis::size::size [danis::size::resolve $specs]]
+}
+proc unit_of {e} {
+    set p [dict get $e params]
+    return [list [dict get $p device] [dict get $p lunit] [dict get $p w] [dict get $p n]]
+}
+proc devices_of {e} {
+    return [expr {[dict get $e params f] * [dict get $e params copies]}]
+}
+# Predicted against ngspice, the mirror wired to its reference's diode fed with the reference's
+# current (danis::sizeout::check): the rows of one source over 10 %.
+proc check_over {results name} {
+    set over {}
+    foreach row [danis::sizeout::check $results [exec nproc]] {
+        lassign $row source figure pred got err
+        if {$source eq $name && $err > 10} {lappend over "$figure [format %.1f $err] %"}
+    }
+    return $over
+}
+
+# The review's case (R18): a ratio-4 pfet_01v8 mirror of a 250 nA source.
+set review {
+    {ref {device pfet_01v8 current 250n vds {0.3 1.0} lunit 1}}
+    {mir {device pfet_01v8 kind mirror of ref ratio 4 vds {0.3 1.0}}}
+}
+test size-10.1 {a 1:4 mirror shares its reference's unit stack with four times its devices} -body {
+    set r [size_specs $review]
+    set ref [lindex $r 0 2]
+    set mir [lindex $r 1 2]
+    list [expr {[unit_of $ref] eq [unit_of $mir]}] [expr {[devices_of $mir] == 4 * [devices_of $ref]}] \
+        [dict get $mir ref]
+} -result {1 1 ref}
+test size-10.2 {that 1:4 mirror, wired to its reference's diode, within 10 % of ngspice} -body {
+    set ::danis::spice::rundir [scratch size-mirror-4]
+    set r [size_specs $review]
+    list [check_over $r mir] [check_over $r ref]
+} -result {{} {}}
+set half {
+    {ref {device nfet_01v8 current 100n vds {0.3 1.5} lunit 0.15}}
+    {mir {device nfet_01v8 kind mirror of ref ratio 0.5 vds {0.3 1.5}}}
+}
+test size-10.3 {a 1:0.5 mirror: its reference has twice its devices; within 10 % of ngspice} -body {
+    set ::danis::spice::rundir [scratch size-mirror-half]
+    set r [size_specs $half]
+    set ref [lindex $r 0 2]
+    set mir [lindex $r 1 2]
+    list [expr {[unit_of $ref] eq [unit_of $mir]}] [expr {2 * [devices_of $mir] == [devices_of $ref]}] \
+        [check_over $r mir]
+} -result {1 1 {}}
+# A reference of one device: 3 devices give 1:3, 9.09 % short of 1:3.3 (hand calculation).
+test size-10.4 {a ratio of 3.3 that no whole number of devices gives within 9 % fails, naming 3:1} -body {
+    size_specs {
+        {ref {device nfet_01v8 current 100n vds {0.3 1.5} pin {f 1 copies 1}}}
+        {mir {device nfet_01v8 kind mirror of ref ratio 3.3 vds {0.3 1.5} current_tol_pct 9.0}}
+    }
+} -returnCodes error -match glob -result {*mir: no whole number of devices gives the ratio 3.3 of its reference within current_tol_pct = 9 %; the nearest ratio is 3:1 (3, 9.09 % off)*}
+test size-10.5 {just inside, at 9.2 %, the ratio passes and the current bound is what fails} -body {
+    size_specs {
+        {ref {device nfet_01v8 current 100n vds {0.3 1.5} pin {f 1 copies 1}}}
+        {mir {device nfet_01v8 kind mirror of ref ratio 3.3 vds {0.3 1.5} current_tol_pct 9.2}}
+    }
+} -returnCodes error -match glob -result {*mir: no candidate meets current_tol_pct = 9.2 %*}
+test size-10.6 {unpinned, 1:3.3 is met by 10 devices to 3} -body {
+    set r [size_specs {
+        {ref {device nfet_01v8 current 100n vds {0.3 1.5}}}
+        {mir {device nfet_01v8 kind mirror of ref ratio 3.3 vds {0.3 1.5} current_tol_pct 9.0}}
+    }]
+    list [devices_of [lindex $r 1 2]] [devices_of [lindex $r 0 2]]
+} -result {10 3}
+test size-10.7 {a mirror's own rout bound forces the reference deeper than its own spec needs} -body {
+    set alone [size_specs {{ref {device nfet_01v8 current 100n vds {0.3 1.5} lunit 0.15}}}]
+    set pair [size_specs {
+        {ref {device nfet_01v8 current 100n vds {0.3 1.5} lunit 0.15}}
+        {mir {device nfet_01v8 kind mirror of ref ratio 1 vds {0.3 1.5} rout_min 100meg}}
+    }]
+    set n0 [dict get [lindex $alone 0 2] params n]
+    set n1 [dict get [lindex $pair 0 2] params n]
+    list [expr {$n1 > $n0}] [expr {$n1 == [dict get [lindex $pair 1 2] params n]}] \
+        [expr {[lindex [dict get [lindex $pair 1 2] worst rout] 1] >= 100e6}]
+} -result {1 1 1}
+test size-10.8 {a mirror of a mirror takes the chain's ratio and the first source's diode} -body {
+    set specs [danis::size::resolve {
+        {ref {device nfet_01v8 current 100n vds {0.3 1.5}}}
+        {m2 {device nfet_01v8 kind mirror of ref ratio 2 vds {0.3 1.5}}}
+        {m3 {device nfet_01v8 kind mirror of m2 ratio 1.5 vds {0.3 1.5}}}
+    }]
+    set m3 [lindex $specs 2 1]
+    list [dict get $m3 ref] [format %.3g [dict get $m3 ratio]] [format %.3g [dict get $m3 current]]
+} -result {ref 3 3e-07}
+test size-10.9 {a mirror given its current has the ratio of that current to its reference's} -body {
+    set specs [danis::size::resolve {
+        {ref {device nfet_01v8 current 100n vds {0.3 1.5}}}
+        {m {device nfet_01v8 kind mirror of ref current 400n vds {0.3 1.5}}}
+    }]
+    format %.3g [dict get [lindex $specs 1 1] ratio]
+} -result 4
+test size-10.10 {a mirror of another device fails} -body {
+    danis::size::resolve {
+        {ref {device nfet_01v8 current 100n vds {0.3 1.5}}}
+        {m {device pfet_01v8 kind mirror of ref ratio 2 vds {0.3 1.5}}}
+    }
+} -returnCodes error -match glob -result {*m: a mirror has its reference's device (nfet_01v8), not pfet_01v8*}
+test size-10.11 {a mirror with both a ratio and a current fails} -body {
+    danis::size::resolve {
+        {ref {device nfet_01v8 current 100n vds {0.3 1.5}}}
+        {m {device nfet_01v8 kind mirror of ref ratio 2 current 200n vds {0.3 1.5}}}
+    }
+} -returnCodes error -match glob -result {*m: a mirror gives either its ratio or its current*}
+test size-10.12 {a mirror that names no reference fails} -body {
+    danis::size::resolve {{m {device nfet_01v8 kind mirror ratio 2 vds {0.3 1.5}}}}
+} -returnCodes error -match glob -result {*m: a mirror names the source it mirrors (of)*}
+
+# Issue 9, item 4: the nearest candidate. The review's case (R21): a 1 uA nfet_01v8_lvt pair. The
+# least sigma that any candidate reaches is found here by evaluating every candidate at tt, 27 C;
+# a bound 3 % under it names a candidate within 5 % of the bound, and the message says how far it
+# reaches. The same search with the candidates in the reverse order names the same one.
+set pair {
+    {ref {device nfet_01v8_lvt current 1u vds {0.3 1.5}}}
+    {mir {device nfet_01v8_lvt kind mirror of ref ratio 1 vds {0.3 1.5} sigma_max_pct 1}}
+}
+proc least_sigma {specs} {
+    set members [lmap x $specs {list [lindex $x 0] [lindex $x 1]}]
+    set least ""
+    foreach cand [danis::size::group_candidates $members] {
+        set ref [dict get $cand members ref params]
+        set mir [dict get $cand members mir params]
+        if {[catch {danis::fit::vgs_for $ref tt 27 1e-6 diode} vgs]} continue
+        set s [danis::size::sigma $mir $ref $vgs]
+        if {$least eq "" || $s < $least} {set least $s}
+    }
+    return $least
+}
+test size-11.1 {a sigma bound just out of reach names a candidate within 5 % of it} -body {
+    set specs [danis::size::resolve $pair]
+    set least [least_sigma $specs]
+    set bound [expr {0.97 * $least}]
+    lset pair 1 1 [dict replace [lindex $pair 1 1] sigma_max_pct $bound]
+    catch {size_specs $pair} message
+    regexp {reaches ([0-9.e+-]+) % at tt/27, ([0-9.]+) % short of it} $message -> reached short
+    list [expr {$reached <= 1.05 * $bound}] [expr {abs($reached - $least) <= 0.001 * $least}] \
+        [string match "*no candidate meets sigma_max_pct*the nearest, stk_nlvt_*" $message]
+} -result {1 1 1}
+test size-11.2 {the nearest is the same with the candidates in the other order} -body {
+    set specs [danis::size::resolve $pair]
+    set members [lmap x $specs {list [lindex $x 0] [lindex $x 1]}]
+    set sp [dict create {*}[concat {*}$members]]
+    set cands [danis::size::group_candidates $members]
+    catch {danis::size::nearest $cands $sp $members} a
+    catch {danis::size::nearest [lreverse $cands] $sp $members} b
+    expr {$a eq $b}
+} -result 1
+# A rout bound just out of reach, the unit pinned so that every candidate can be evaluated here
+# at every corner: the least shortfall is found by hand from all of them.
+test size-11.3 {a rout bound just out of reach names the candidate of the highest worst-corner rout} -body {
+    set base {device nfet_01v8 current 100n vds {0.3 1.5} pin {w 1 n 5 lunit 0.15}}
+    set specs [danis::size::resolve [list [list src $base]]]
+    set members [lmap x $specs {list [lindex $x 0] [lindex $x 1]}]
+    set best 0.0
+    foreach cand [danis::size::group_candidates $members] {
+        set e [danis::size::evaluate $cand [dict create src [lindex $specs 0 1]] $danis::size::corners]
+        if {[llength [dict get $e members]] == 0} continue
+        set best [expr {max($best, [lindex [dict get $e members src worst rout] 1])}]
+    }
+    set bound [expr {1.02 * $best}]
+    catch {size_specs [list [list src [dict replace $base rout_min $bound]]]} message
+    regexp {reaches ([0-9.e+-]+) Ohm} $message -> reached
+    list [expr {$reached >= $bound / 1.05}] [expr {abs($reached - $best) <= 1e-3 * $best}]
+} -result {1 1}
 
 cleanupTests

@@ -35,7 +35,8 @@ proc ::danis::peer::deck {device n wref w lunit iref vds} {
         }
     }
     lappend lines [expr {$s > 0 ? "IIN 0 gi $iref" : "IIN gi 0 $iref"}] \
-        "VO o 0 [expr {$s * $vds}]" "VM o do 0" ".control" "set num_threads=1" "option temp=27" "op" \
+        "VO o 0 [expr {$s * $vds}]" "VM o do 0" ".control" "set num_threads=1" "option gmin=1e-18" \
+        "option temp=27" "op" \
         "let i = abs(i(vm))" "echo \"iout = \$&i\"" ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -49,9 +50,8 @@ proc ::danis::peer::main {argv} {
     set wmin $::danis::desc::wmin
     set jobs {}
     set rows {}
-    foreach pair $specs {
-        lassign $pair name spec
-        set e [::danis::size::size_one $name $spec]
+    foreach result [::danis::size::size $specs] {
+        lassign $result name spec e
         set p [dict get $e params]
         lassign [dict get $spec vds] lo
         set target [dict get $spec current]

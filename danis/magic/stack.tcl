@@ -46,6 +46,10 @@ namespace eval ::danis::magic::stack {
         ring_width  0.23
         well_tap    0.18
         track_first 0.30
+        via         0.26
+        via_side    0.03
+        lane_first  0.30
+        lane_pitch  0.50
     }
     # Magic layer names of each device.
     variable layers {
@@ -57,9 +61,13 @@ namespace eval ::danis::magic::stack {
 }
 source [file join $::danis::magic::stack::here .. desc.tcl]
 
-# Paint a layer over the rectangle x1 y1 x2 y2, in um, and widen the drawn extent.
+# Paint a layer over the rectangle x1 y1 x2 y2, in um, raised by the current row's offset dy, and
+# widen the drawn extent.
 proc ::danis::magic::stack::rect {layer x1 y1 x2 y2} {
     variable extent
+    variable dy
+    set y1 [expr {$y1 + $dy}]
+    set y2 [expr {$y2 + $dy}]
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
     if {[llength $extent] == 0} {
@@ -96,10 +104,11 @@ proc ::danis::magic::stack::m1pad {x y} {
     return $pad
 }
 
-# Label text on layer over a rectangle; a port when index > 0.
+# Label text on layer over a rectangle (raised by dy); a port when index > 0.
 proc ::danis::magic::stack::tag {text layer rectangle {index 0}} {
+    variable dy
     lassign $rectangle x1 y1 x2 y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box [um $x1] [um [expr {$y1 + $dy}]] [um $x2] [um [expr {$y2 + $dy}]]
     label $text c $layer
     if {$index > 0} {
         port make $index
@@ -126,10 +135,66 @@ proc ::danis::magic::stack::draw {params} {
     variable rule
     variable layers
     variable extent {}
+    variable dy 0.0
     set p [check $params]
+    set lay [dict get $layers [dict get $p device]]
+    set copies [dict get $p copies]
+    set counts [::danis::desc::copyrows $copies]
+
+    # Rows from the bottom up, each raised by the pitch that the first row's height gives.
+    set rows {}
+    set first 1
+    set pitch 0.0
+    foreach count $counts {
+        set dy [expr {[llength $rows] * $pitch}]
+        set row [draw_row $p $lay $first [expr {$first + $count - 1}] $copies]
+        dict set row dy $dy
+        lappend rows $row
+        if {[llength $rows] == 1} {
+            lassign $extent ex0 ey0 ex1 ey1
+            dict set row ylo $ey0
+            dict set row yhi $ey1
+            set pitch [expr {$ey1 - $ey0 + 2 * [dict get $rule tap_space] + [dict get $rule ring_width]}]
+            lset rows 0 $row
+        }
+        incr first $count
+    }
+    set ylo [dict get [lindex $rows 0] ylo]
+    if {[llength $rows] > 1} {
+        lanes $rows
+    }
+    set dy 0.0
+    set ring [ring $p $lay $rows $ylo $pitch]
+
+    # Labels: internal nodes on their track or diffusion in every row; the ports on the bottom row.
+    foreach row $rows {
+        set dy [dict get $row dy]
+        foreach r [dict get $row regions] {
+            set netname [dict get $r net]
+            if {![dict get $r contacted] && $netname ni {S D}} {
+                tag $netname [dict get $lay diff] [list [dict get $r x1] 0 [dict get $r x2] [dict get $row wd]]
+            }
+        }
+        foreach netname [dict get $row internal] {
+            tag $netname metal1 [dict get $row tracks $netname]
+        }
+    }
+    set dy 0.0
+    set bottom [lindex $rows 0]
+    tag D metal1 [dict get $bottom tracks D] 1
+    tag G metal1 [dict get $bottom gpad] 2
+    tag S metal1 [dict get $bottom tracks S] 3
+    tag B metal1 [dict get $ring bpad] 4
+    return $extent
+}
+
+# Draw one row: copies first to last of the cell, at the current offset dy. Returns what the rest of
+# the cell needs of it, in the row's own coordinates: regions, tracks, internal nets, the gate pad,
+# the dummies' contacts and the row's dimensions.
+proc ::danis::magic::stack::draw_row {p lay first last copies} {
+    variable rule
     dict with p {}
     dict with rule {}
-    set lay [dict get $layers $device]
     set wd [::danis::desc::width_um $p]
     set l $lunit
     set creg [expr {$gate_cont + $cont + $gate_cont}]
@@ -139,8 +204,8 @@ proc ::danis::magic::stack::draw {params} {
     set gates {}
     set x 0.0
     set rowitems [::danis::desc::row $topology $n $f]
-    for {set m 1} {$m <= $copies} {incr m} {
-        if {$m > 1} {
+    for {set m $first} {$m <= $last} {incr m} {
+        if {$m > $first} {
             set x [expr {$x + $diff_space}]
         }
         set x0 $x
@@ -274,15 +339,58 @@ proc ::danis::magic::stack::draw {params} {
     set gpy [expr {$gy + $cont + $li_cont + $li_space}]
     rect li [expr {$gmid - $cont / 2.0}] $gy [expr {$gmid + $cont / 2.0}] $gpy
     set gpad [m1pad $gmid $gpy]
+    return [dict create regions $regions tracks $tracks internal $internal gpad $gpad \
+        dummypcs $dummypcs ydpc $ydpc wd $wd]
+}
 
-    # Internal nodes without contact: a label on their diffusion.
-    foreach r $regions {
-        set netname [dict get $r net]
-        if {![dict get $r contacted] && $netname ni {S D}} {
-            tag $netname [dict get $lay diff] [list [dict get $r x1] 0 [dict get $r x2] $wd]
+# The lanes of metal 2 left of the rows, which join the rows' S and D tracks and gate pads. Each row's
+# S and D tracks run on to their lanes, and a metal 1 rail runs from its gate pad to the G lane. A
+# via (0.26 um, its metal 1 and metal 2 in it) on each, with metal 1 via_side beyond it on both
+# sides along the track; a lane runs from its lowest via to its highest, via_side past each. A via
+# stands on its track's bottom edge and rises via_side over it (the track is 0.23 um high), where no
+# other metal 1 is near: left of the strip, the S track ends 0.18 um short of the D via's metal 1. The rail's via stands on the gate pad's bottom edge, and the G
+# lane's top ends with the top row's pad.
+proc ::danis::magic::stack::lanes {rows} {
+    variable rule
+    variable dy
+    dict with rule {}
+    set half [expr {$via / 2.0}]
+    set spans [dict create]
+    foreach row $rows {
+        set dy [dict get $row dy]
+        foreach {net k} {S 0 D 1 G 2} {
+            set lx [expr {-$lane_first - $k * $lane_pitch}]
+            if {$net eq "G"} {
+                lassign [dict get $row gpad] px0 py0 px1 py1
+                set ya $py0
+                rect metal1 [expr {$lx - $half - $via_side}] $py0 $px1 $py1
+            } else {
+                lassign [dict get $row tracks $net] tx0 ty0 tx1 ty1
+                set ya $ty0
+                rect metal1 [expr {$lx - $half - $via_side}] $ty0 $tx1 $ty1
+            }
+            rect via1 [expr {$lx - $half}] $ya [expr {$lx + $half}] [expr {$ya + $via}]
+            rect metal1 [expr {$lx - $half - $via_side}] $ya [expr {$lx + $half + $via_side}] [expr {$ya + $via}]
+            dict lappend spans $net [expr {$ya + $dy}] [expr {$ya + $via + $dy}]
         }
     }
+    set dy 0.0
+    foreach {net k} {S 0 D 1 G 2} {
+        set lx [expr {-$lane_first - $k * $lane_pitch}]
+        set ys [dict get $spans $net]
+        set y0 [expr {[tcl::mathfunc::min {*}$ys] - $via_side}]
+        set y1 [expr {[tcl::mathfunc::max {*}$ys] + $via_side}]
+        rect metal2 [expr {$lx - $half}] $y0 [expr {$lx + $half}] $y1
+    }
+}
 
+# The tap ring around everything drawn, the tap strips between rows, the dummies' ties, the bulk pad
+# and, for pfet, the n-well. Returns {bpad RECTANGLE}.
+proc ::danis::magic::stack::ring {p lay rows ylo pitch} {
+    variable rule
+    variable extent
+    variable dy
+    dict with rule {}
     # Tap ring: its inner edge tap_space beyond everything drawn so far.
     lassign $extent ix0 iy0 ix1 iy1
     set ix0 [expr {$ix0 - $tap_space}]
@@ -294,11 +402,17 @@ proc ::danis::magic::stack::draw {params} {
     set ox1 [expr {$ix1 + $ring_width}]
     set oy1 [expr {$iy1 + $ring_width}]
     # The tap contacts of two sides stop 0.45 um short of the corner, so that the cut arrays of the
-    # sides keep contact spacing (0.17 um) across it: the ring is 0.23 um wide.
+    # sides keep contact spacing (0.17 um) across it: the ring is 0.23 um wide. A strip between two
+    # rows is a side too, from the left side to the right one.
     set ring_end 0.45
-    foreach side [list \
+    set sides [list \
         [list $ox0 $oy0 $ox1 $iy0 h] [list $ox0 $iy1 $ox1 $oy1 h] \
-        [list $ox0 $oy0 $ix0 $oy1 v] [list $ix1 $oy0 $ox1 $oy1 v]] {
+        [list $ox0 $oy0 $ix0 $oy1 v] [list $ix1 $oy0 $ox1 $oy1 v]]
+    for {set r 1} {$r < [llength $rows]} {incr r} {
+        set top [expr {$r * $pitch + $ylo - $tap_space}]
+        lappend sides [list $ox0 [expr {$top - $ring_width}] $ox1 $top h]
+    }
+    foreach side $sides {
         lassign $side x1 y1 x2 y2 dir
         rect [dict get $lay tap] $x1 $y1 $x2 $y2
         rect li $x1 $y1 $x2 $y2
@@ -308,10 +422,15 @@ proc ::danis::magic::stack::draw {params} {
             rect [dict get $lay tapc] $x1 [expr {$y1 + $ring_end}] $x2 [expr {$y2 - $ring_end}]
         }
     }
-    # Each dummy's contact ties to the ring's lower side on local interconnect.
-    foreach gc $dummypcs {
-        rect li [expr {$gc - $cont / 2.0}] $iy0 [expr {$gc + $cont / 2.0}] $ydpc
+    # Each dummy's contact ties to the side or strip below its row on local interconnect.
+    foreach row $rows {
+        set dy [dict get $row dy]
+        foreach gc [dict get $row dummypcs] {
+            rect li [expr {$gc - $cont / 2.0}] [expr {$ylo - $tap_space}] [expr {$gc + $cont / 2.0}] \
+                [dict get $row ydpc]
+        }
     }
+    set dy 0.0
     # The bulk pad stays within the ring's width (enclosure m1_edge across it) and is long enough
     # along it for metal 1's least area.
     set bx [expr {($ox0 + $ox1) / 2.0}]
@@ -325,15 +444,5 @@ proc ::danis::magic::stack::draw {params} {
         rect $well [expr {$ox0 - $well_tap}] [expr {$oy0 - $well_tap}] \
             [expr {$ox1 + $well_tap}] [expr {$oy1 + $well_tap}]
     }
-
-    # Internal nodes with a track: a label on it.
-    foreach netname $internal {
-        tag $netname metal1 [dict get $tracks $netname]
-    }
-    # Ports, in the subcircuit's order D G S B.
-    tag D metal1 [dict get $tracks D] 1
-    tag G metal1 $gpad 2
-    tag S metal1 [dict get $tracks S] 3
-    tag B metal1 $bpad 4
-    return $extent
+    return [dict create bpad $bpad]
 }

@@ -64,3 +64,7 @@ cell {device pfet_01v8 n 3 f 2 w 4 copies 3 lunit 1}
 cell {device nfet_01v8 n 1 f 4 w 2 topology B copies 2}
 cell {device nfet_01v8_lvt n 2 f 1 w 1}
 cell {device pfet_01v8_lvt n 2 f 3 w 8 lunit 0.35 topology B}
+
+# More than eight copies: two rows of eight, joined by the lanes of metal 2 (the matching devices of
+# bor18's reference are of this kind).
+cell {device pfet_01v8 n 4 f 1 w 8 lunit 1 copies 16}

@@ -8,11 +8,13 @@ It is to be proven on bor18, a 1.8 V brown-out and power-on-reset block.
 
 What is built today:
 - the stack description, the netlist writer and the ngspice runner (danis::spice);
-- the layout generator: topologies A and B, 1 to 4 fingers, 1 to 8 copies, N = 1 to 8; the stacks
-  library of 46 cells, signed off for DRC, LVS, extraction and the pred rows;
+- the layout generator: topologies A and B, 1 to 4 fingers, 1 to 32 copies (in rows of at most 8),
+  N = 1 to 8; the stacks library of 47 cells, signed off for DRC, LVS, extraction and the pred rows;
 - the characterisation of the stacks (step 1): I-V grids, figures, delay, mirror and random matching
   tables for nfet_01v8, pfet_01v8 and their lvt versions (docs/characterisation.md);
-- the fits, the worst-corner selector and the sizer with its size record (step 2, docs/sizing.md);
+- the fits, the worst-corner selector and the sizer with its size record (step 2, docs/sizing.md): a
+  mirror is sized with its reference, as a ratio of whole devices of the reference's unit stack, and
+  the predictions hold the drawn drain's junctions and dummies;
 - the layout tables and the area model (step 3, docs/layout-tables.md).
 
 signoff/pending lists every part that is not built or not met yet.
@@ -54,13 +56,13 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 | plots/ | the gnuplot scripts of the docs' plots |
 | designs/examples/ | example source specs for `danis size` and their committed size record |
 | designs/stacks/cells.tcl | the stacks library's cell list |
-| signoff/ | stacks.toml (the project's configuration), the locked files copied from the lead, pending |
+| signoff/ | stacks.toml (the project's configuration), the specification's locked files, pending |
 | tests/ | tcltest files, all.tcl (the runner), misses, cases/ (our inputs), fixtures/ (inputs from elsewhere) |
 | docs/review.md | the project's review table: each design-review finding and the test or run that covers it |
 | docs/characterisation.md | the study's Tables I and II on SKY130 beside the reference document's, generated |
 | docs/sizing.md | the sizer: spec, predictions, outputs, checks in ngspice, time, the usual method beside it |
 | docs/layout-tables.md | the study's Tables III to V and Fig. 5 on SKY130 beside the reference document's, generated |
-| tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`), the reference-table extractor |
+| tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`), the reference-table extractor, peer_sizing.tcl (the usual method beside DANIS), sigma_check.tcl (predicted sigma beside mismatch runs) |
 
 ## Developers' targets
 
@@ -68,14 +70,15 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
     make size-record   # designs/examples/sizes.tcl from a fresh sizing; commit it
     make tables-report # docs/layout-tables.md and its plot; commit both
     make fixtures      # tests/fixtures/reference_tables.tsv from the reference document's text
-    make lock          # the lead's locked files into signoff/
+    make lock          # the specification's locked files into signoff/
 
 ## Cell names
 
 `stk_n_a_n4_f1_w6` is an nfet_01v8 stack in topology A, four deep, one finger, 6 x Wmin a finger, at the
 default unit length 0.15 um. A suffix `_l1` names a 1 um unit length, `_m2` two copies.
+A sized source's cell takes the source's name (designs/*/sizes.tcl).
 
 ## The locked specification
 
-The files in signoff/ named *.limits.toml and sky130_1v8.corners.toml are the lead's.
+The files in signoff/ named *.limits.toml and sky130_1v8.corners.toml are the specification's locked files.
 Developers copy them with `make lock`; nobody edits them; `signoff run` compares them on every run.
