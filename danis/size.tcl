@@ -283,7 +283,7 @@ proc ::danis::size::units {members} {
                 set keep 1
                 foreach member $members {
                     set spec [lindex $member 1]
-                    if {[lsearch -real [dict get $spec lunit] $lunit] < 0} {set keep 0}
+                    if {[lsearch -exact -real [dict get $spec lunit] $lunit] < 0} {set keep 0}
                     dict for {key value} [dict get $spec pin] {
                         if {$key in {lunit w n} && abs([dict get $p $key] - $value) > 1e-9} {set keep 0}
                     }

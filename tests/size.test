@@ -303,6 +303,14 @@ test size-10.12 {a mirror that names no reference fails} -body {
     danis::size::resolve {{m {device nfet_01v8 kind mirror ratio 2 vds {0.3 1.5}}}}
 } -returnCodes error -match glob -result {*m: a mirror names the source it mirrors (of)*}
 
+test size-10.13 {a unit length written 1.0 in one member and 1 in the other is one unit length} -body {
+    set r [size_specs {
+        {ref {device pfet_01v8 current 250n vds {0.3 1.0} lunit 1.0}}
+        {mir {device pfet_01v8 kind mirror of ref ratio 2 vds {0.3 1.0} lunit {0.15 1}}}
+    }]
+    list [dict get [lindex $r 0 2] params lunit] [dict get [lindex $r 1 2] params lunit]
+} -result {1 1}
+
 # Issue 9, item 4: the nearest candidate. The review's case (R21): a 1 uA nfet_01v8_lvt pair. The
 # least sigma that any candidate reaches is found here by evaluating every candidate at tt, 27 C;
 # a bound 3 % under it names a candidate within 5 % of the bound, and the message says how far it
@@ -343,7 +351,7 @@ test size-11.2 {the nearest is the same with the candidates in the other order} 
     expr {$a eq $b}
 } -result 1
 # A rout bound just out of reach, the unit pinned so that every candidate can be evaluated here
-# at every corner: the least shortfall is found by hand from all of them.
+# at every corner: the test finds the highest worst-corner rout itself, from all of them.
 test size-11.3 {a rout bound just out of reach names the candidate of the highest worst-corner rout} -body {
     set base {device nfet_01v8 current 100n vds {0.3 1.5} pin {w 1 n 5 lunit 0.15}}
     set specs [danis::size::resolve [list [list src $base]]]
