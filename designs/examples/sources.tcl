@@ -9,7 +9,8 @@ source src_slow {device pfet_01v8 kind source current 20n vds {0.7 1.8} rout_min
 # A 100 nA nfet tail source with at least 0.3 V across it.
 source src_tail {device nfet_01v8 kind source current 100n vds {0.3 1.5} rout_min 50meg}
 
-# Its mirror at half the current, for a second branch.
+# Its mirror at half the current, for a second branch: a ratio of whole devices of src_tail's unit
+# stack, sized with src_tail (one device to two, or any count in that ratio).
 source mir_half {device nfet_01v8 kind mirror of src_tail ratio 0.5 vds {0.3 1.5} rout_min 100meg
                  current_tol_pct 10}
 

@@ -1,7 +1,7 @@
 # DANIS: the project's review table
 
-One row for each finding of the plan's design review (DANIS: design review of the plan, R1 to R12), and for
-each case of the second review of the plan (issue 7).
+One row for each finding of the plan's design review (DANIS: design review of the plan: R1 to R12 of
+its first round, R13 to R21 of its second), and for each case of the issue 7 review of the plan.
 Each row names the test or run that covers it, or says 'open' with the step that will.
 A row says 'covered' only where that test or run exists and passes now.
 
@@ -10,7 +10,7 @@ A row says 'covered' only where that test or run exists and passes now.
 | id | finding, in short | status | test or run |
 |---|---|---|---|
 | R1 | no headroom at the trip point with a self-biased core | open: step 5 (reference) | the headroom bench at 1.55 V (ss, ff, -40 and 125 C) and the project row vref_reg_mv; pending rows bor18:spec:vref_reg_mv and bor18:spec:headroom_margin_mv |
-| R2 | the tables need a width axis | covered | The characterisation tables have finger width as an axis, 1, 2, 3, 4, 6, 8, 12, 16 x Wmin (build/char/*.tsv, docs/characterisation.md). Predictions of 1, 6 and 32 x Wmin between grid points agree with ngspice within 2 %: test fit-3.1. The stacks library's pred rows pass in signoff (46 cells: at most 0.046 % in current and 7.1 % in rout at tt, commit 892fda7). Widths off the list are refused: tests desc-2.7, desc-2.8, cli-*-bad_width, char-5-width_off_list, fit-2.3. A device of F fingers is F instances of the finger width: test netlist-1.4. The usual one-width method misses a 4-deep pfet source by 32 % where DANIS is within 0.01 % (docs/sizing.md) |
+| R2 | the tables need a width axis | covered | The characterisation tables have finger width as an axis, 1, 2, 3, 4, 6, 8, 12, 16 x Wmin (build/char/*.tsv, docs/characterisation.md). Predictions of 1, 6 and 32 x Wmin between grid points agree with ngspice within 2 %: test fit-3.1. The stacks library's pred rows pass in signoff (47 cells: at most 0.046 % in current and 0.30 % in rout at tt; `.ci/run` of a fresh clone at commit af2b654). Widths off the list are refused: tests desc-2.7, desc-2.8, cli-*-bad_width, char-5-width_off_list, fit-2.3. A device of F fingers is F instances of the finger width: test netlist-1.4. The usual one-width method misses a 4-deep pfet source by 32 % where DANIS is within 0.01 % (docs/sizing.md) |
 | R3 | an nfet stack cannot charge the timer's capacitor up | open: step 7 (release timer) | delay_us on the schematic |
 | R4 | delay_stack_1 needs a size record to patch | part covered; the fault is open: step 7 | danis size writes the size record (designs/examples/sizes.tcl for the examples), which the netlist writer and the generator read, never the spec; signoff's [[rebuilt]] holds it equal to a fresh sizing. The fault delay_stack_1 comes with the release timer (pending bor18:faults:delay_stack_1) |
 | R5 | src_delay's example bounds out of reach | covered for the timer's kind of source | The example src_slow (pfet_01v8, 20 nA over 0.7 to 1.8 V, rout_min 0.5 GOhm, sigma_max_pct 4, 1 um units, N pinned at 4) is met: 3.9 GOhm at its worst corner (docs/sizing.md). A bound out of reach is an error naming the bound and the nearest candidate: test size-4-unmet |
@@ -21,6 +21,20 @@ A row says 'covered' only where that test or run exists and passes now.
 | R10 | layout input capacitance and its cross-check measured different things | part covered, one listed miss | in_C (wiring on G, from the extracted netlist) and cgg (the model's, ngspice) are columns of their own (docs/layout-tables.md). cgg of stk_n_a_n4_f1_w6 against Cox W L N F = 12.59 fF within 30 %: test tables-1.4. Cvss against a hand count of G's poly, li1 and met1 with the tech file's coefficients within 30 %: test tables-1.2. in_C against the same hand count: test tables-1.1, a listed miss (36 % over: the hand count leaves out G's coupling to S, D and n1) |
 | R11 | the PNP model ignores mult | kit fact covered; netlist rule open | test char-2.1: one instance with mult=8 gives dVBE below 1 mV against a unit device at the same current; eight instances give kT/q ln 8 within 10 %. Open: step 5, the PNP array's netlist writer (every PNP its own instance) and its dVBE run |
 | R12 | equal ladder segments give an uneven trim step | open: step 6 | trim_step_mv and trim_step_mc_mv |
+
+## Findings R13 to R21 (second round)
+
+| id | finding, in short | status | test or run |
+|---|---|---|---|
+| R13 | the reference's loop devices were budgeted 6 to 19 times too small for the untrimmed sigma | the sizer's part covered; the block's row open: step 5 | Copies up to 32, drawn in rows of at most 8 (tests desc-1.7, desc-1.8, desc-2.13, layout-1.6, area-2.3); the area model counts the rows (test size-5.1 on every library cell). The library cell stk_p_a_n4_f1_w8_l1_m16 (two rows of 8) signs off in DRC, LVS, PEX and its pred rows (0.083 % in rout at tt; `.ci/run` at af2b654). A source of sigma_max_pct 0.5 at 20 nA on pfet_01v8 1 um is sized: stk_p_a_n8_f1_w16_l1_m31, 1,666.6 um2 of gate; predicted 0.500 %, 0.530 % in 200 samples of its own mirror (test size-9.3; docs/sizing.md, "Sigma against mismatch runs"). vref_sigma_pct over 40 samples of the extracted reference: open, step 5 |
+| R14 | an 11 mV step had no room for the ladder's own mismatch | open: step 6 | trim_step_mc_mv over 40 samples; 500 samples with mc500 (step 10) |
+| R15 | RDY was tied to the reference's regulation floor | open: step 5 (RDY, ref_window_mv, the reference's dip and restart bench), step 7 (the block's) | the project rows of designs/bor18/README.md and signoff/pending |
+| R16 | the CI run table left out the project's rows and priced too small a netlist | measured at each landing; a new cost found | CI wall times below. Found here: ngspice takes about 1 MB and 10 to 20 ms of set-up a device instance of the kit's pfet_01v8 (a flat deck of 1,000 instances: 24.2 s and 1.1 GB, run on 2026-12-25), and a 1,667 um2 matching device of 6.72 x 1 um fingers is 248 instances. The 200-sample run of test size-9.3 takes about 29 CPU-minutes. Step 5 must price bor18's runs with this before its benches are written |
+| R17 | the checks of R13 and R15 came a step after the design they judge | plan fixed; the rows are step 5's | This table uses the plan's step numbers (4b for these repairs, issue 9). vref_sigma_pct and the reference's dip and restart bench are step 5 rows |
+| R18 | a mirror was sized as a stack of its own, not as a ratio of its reference's unit stack | covered | danis::size sizes a reference and its mirrors together on one unit stack, a mirror a whole number of its devices; --check drives it from its reference's diode. The review's 1:4 pfet_01v8 mirror of 250 nA: before, 140 nA (14 % of 1 uA) on the reference's diode while --check said 0.00 %; after, 4 devices to 1, within 0.01 % of ngspice in current on the reference's diode (docs/sizing.md, "Mirrors"; tests size-10.1, size-10.2). A 1:0.5 mirror: size-10.3. A ratio no count gives: size-10.4, size-10.5. A mirror's bound deepening its reference: size-10.7 |
+| R19 | matching was the sample sigma of Iout/Iin, not over its mean | covered | The matching tables and the Pelgrom fit use sigma over the mean (tests char-4.5 to char-4.9: 1.9 and 2.1 give 7.07 %; one sample and none fail). pfet_01v8 0.15 um, 4 x Wmin, N = 1 at 20 nA: 260.11 % before, 21.86 % after (docs/characterisation.md). The fits' largest error at their rows: 155 % before, 86 % after (docs/sizing.md, "The fits"). A second point: a 0.15 um nfet_01v8 mirror at its own 1 uA, 4.97 % predicted, 5.14 % in 200 samples (test size-9.2) |
+| R20 | predictions left out the junction currents of the drawn diffusions | covered | The predictions add the drawn drain's junctions (by area and perimeter) and its end dummies, from the generator's row (danis::area::drain; test area-2.1 against Magic's extraction of all 47 cells) and a diffusion table of the characterisation; sign-off runs at the characterisation's gmin. stk_p_b_n8_f4_w1_l1: 7.14 % in rout at tt before (696cb8a), 0.23 % after (af2b654); the stretch row pred_rout_err_corners_pct 16.47 % (missed) before, 5.95 % (met) after. Tests fit-4.1 to fit-4.6 |
+| R21 | the nearest candidate of an unmet bound was not the nearest | covered | The nearest is the least shortfall on the failing bound, at its worst corner, and the message says how far it reaches. The review's nfet_01v8_lvt pair at 0.5 % is now met (27 copies); 3 % under the least sigma any candidate reaches, the error names that candidate, 3.1 % short (tests size-11.1 to size-11.3) |
 
 ### CI wall time (R9)
 
@@ -33,12 +47,18 @@ A row says 'covered' only where that test or run exists and passes now.
 | `.ci/run` | 8 | 294.9 s (characterisation 151.0 s) | commit d1a599f, fresh clone, 2026-12-25 |
 | `.ci/run` | 2 (`taskset -c 0,1`) | 660.9 s (characterisation 444.6 s) | commit d1a599f, fresh clone, 2026-12-25 |
 | `.ci/run` | 8 | 711.9 s (characterisation 433.2 s) | commit 7f3fb60 (a docs change from d1a599f), fresh clone, 2026-12-25 |
+| `.ci/run` | 8 | 438.5 s (characterisation 132.5 s) | commit af2b654 (issue 9), fresh clone, 2026-12-25 |
+| `.ci/run` | 2 (`taskset -c 0,1`) | 1493.8 s (characterisation 516.7 s) | commit af2b654 (issue 9), fresh clone, 2026-12-25 |
 
 The characterisation's target is 180 s on 8 cores.
 It took 142.5 s, 151.0 s and 433.2 s in the 8-core runs above; earlier runs on the same machine took 193.6 s to 207 s.
 The machine's 8 cores are virtual and their throughput varies from run to run: right after the 711.9 s run,
 eight shell loops run at once took 7.9 s to 9.8 s each, where one alone took 5.7 s.
 The 8-core target was met in the first two runs above, and missed in the third and in the earlier runs.
+It was met at af2b654 (132.5 s), with the drawn-diffusion sweep added to every grid deck.
+From af2b654 on, the tests hold three 200-sample mismatch runs (tests size-9.1 to size-9.3), the largest
+of a 1,667 um2 device of 248 instances a stack: about 29 of the 45 CPU-minutes that `.ci/run` used on 2
+cores (R16). The 2-core run stays within the plan's 45 minutes (the limit is 60), with bor18 still to come.
 
 ## Second review of the plan (issue 7)
 
