@@ -30,15 +30,21 @@ namespace eval ::danis::fit {
     variable chardir build/char
 }
 
+# The path of a characterisation table of a device and unit length: the grid, or the table of the
+# given suffix (_diffusion, _matching).
+proc ::danis::fit::tablepath {device lunit {suffix ""}} {
+    variable chardir
+    return [file join $chardir ${device}_[::danis::char::ltag $lunit]$suffix.tsv]
+}
+
 # Load (once) the grid of a device and unit length.
 proc ::danis::fit::load {device lunit} {
     variable grids
-    variable chardir
     set key $device,$lunit
     if {[info exists grids($key)]} {
         return $grids($key)
     }
-    set path [file join $chardir ${device}_[::danis::char::ltag $lunit].tsv]
+    set path [tablepath $device $lunit]
     set t [::danis::table::read $path process]
     set columns [dict get $t columns]
     set stacks [lrange $columns 4 end]
@@ -117,12 +123,11 @@ proc ::danis::fit::channel {params process temp vgs vds} {
 # each finger width a v, junction current per um2 a v, per um a v}.
 proc ::danis::fit::load_diffusion {device lunit} {
     variable diffusion
-    variable chardir
     set key $device,$lunit
     if {[info exists diffusion($key)]} {
         return $diffusion($key)
     }
-    set path [file join $chardir ${device}_[::danis::char::ltag $lunit]_diffusion.tsv]
+    set path [tablepath $device $lunit _diffusion]
     set t [::danis::table::read $path process]
     set columns [dict get $t columns]
     set widths {}
@@ -132,17 +137,17 @@ proc ::danis::fit::load_diffusion {device lunit} {
         }
         lappend widths $w
     }
-    set columns [dict create]
+    set lists [dict create]
     foreach row [dict get $t rows] {
         set rest [lassign $row process temp v]
         set corner [list $process $temp]
-        dict lappend columns [list $corner v] $v
-        dict lappend columns [list $corner dummies] [lrange $rest 0 end-2]
-        dict lappend columns [list $corner area] [lindex $rest end-1]
-        dict lappend columns [list $corner perimeter] [lindex $rest end]
+        dict lappend lists [list $corner v] $v
+        dict lappend lists [list $corner dummies] [lrange $rest 0 end-2]
+        dict lappend lists [list $corner area] [lindex $rest end-1]
+        dict lappend lists [list $corner perimeter] [lindex $rest end]
     }
     set data [dict create]
-    dict for {pair values} $columns {
+    dict for {pair values} $lists {
         dict set data {*}$pair $values
     }
     set diffusion($key) [dict create widths $widths corners $data path $path]
@@ -343,7 +348,7 @@ proc ::danis::fit::pelgrom {device lunit {max_pct 30.0}} {
     if {[info exists coefficients($key)]} {
         return $coefficients($key)
     }
-    set path [file join $chardir ${device}_[::danis::char::ltag $lunit]_matching.tsv]
+    set path [tablepath $device $lunit _matching]
     set t [::danis::table::read $path bias]
     set rows {}
     set left 0

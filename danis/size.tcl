@@ -569,15 +569,20 @@ proc ::danis::size::evaluate {cand specs corners {quick 0}} {
 # ---------------------------------------------------------------------------------------------
 # Sizing
 
+# The corners in the order a quick evaluation takes them: tt, 27 C first.
+proc ::danis::size::sequence {} {
+    variable corners
+    return [concat [list {tt 27}] [lsearch -all -inline -not -exact $corners {tt 27}]]
+}
+
 # Size one group: a dict name -> evaluation of each member, or an error naming the bound that fails,
 # the nearest candidate and how far it reaches.
 proc ::danis::size::size_group {members} {
-    variable corners
     set specs [dict create]
     foreach member $members {
         dict set specs {*}$member
     }
-    set sequence [concat [list {tt 27}] [lsearch -all -inline -not -exact $corners {tt 27}]]
+    set sequence [sequence]
     set candidates [group_candidates $members]
     foreach cand $candidates {
         set e [evaluate $cand $specs $sequence 1]
@@ -596,8 +601,7 @@ proc ::danis::size::size_group {members} {
 # Where no candidate meets all bounds but one, the nearest is the candidate whose largest shortfall
 # is least, found the same way.
 proc ::danis::size::nearest {candidates specs members} {
-    variable corners
-    set sequence [concat [list {tt 27}] [lsearch -all -inline -not -exact $corners {tt 27}]]
+    set sequence [sequence]
     set bounds {}
     dict for {name spec} $specs {
         foreach check [checks $spec] {

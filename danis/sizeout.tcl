@@ -48,8 +48,7 @@ proc ::danis::sizeout::record {results specfile} {
 
 # The evaluation of a result's reference.
 proc ::danis::sizeout::reference {results r} {
-    set ref [dict get [lindex $r 2] ref]
-    return [lindex [lsearch -inline -index 0 $results $ref] 2]
+    return [lindex [reference_of $results $r] 2]
 }
 
 # A mirror's devices against its reference's: "8 devices to 2 (ratio 4)".
@@ -160,29 +159,36 @@ proc ::danis::sizeout::iv {results} {
     return $out
 }
 
+# The cells of a source and of its reference (the same for a source of kind source): {cell refcell
+# subckts geometry}, subckts the text of each subcircuit once, geometry the source's description.
+proc ::danis::sizeout::cells {name e refname refe} {
+    set p [dict remove [geometry $name $e] name]
+    set q [dict remove [geometry $refname $refe] name]
+    set cell [::danis::desc::cellname [dict merge $p [dict create name $name]]]
+    set refcell [::danis::desc::cellname [dict merge $q [dict create name $refname]]]
+    set subckts [string trimright [::danis::netlist::subckt [dict merge $p [dict create name $name]]]]
+    if {$refcell ne $cell} {
+        append subckts \n [string trimright [::danis::netlist::subckt [dict merge $q [dict create name $refname]]]]
+    }
+    return [list $cell $refcell $subckts $p]
+}
+
+# The result {name spec evaluation} of a result's reference (its own for a source).
+proc ::danis::sizeout::reference_of {results r} {
+    return [lsearch -inline -index 0 $results [dict get [lindex $r 2] ref]]
+}
+
 # The check deck of one source, at its sizing conditions, tt, 27 C: its gate on the diode of its
 # reference fed with the reference's current (a source's reference is a copy of its own stack; a
 # mirror's is the source it mirrors), its output swept over its vds range. Prints the current at
 # each of the sizer's points and the diode's abs(Vgs).
-proc ::danis::sizeout::check_deck {name spec e {refname ""} {refspec ""} {refe ""}} {
-    set p [dict remove [geometry $name $e] name]
-    set cell [::danis::desc::cellname [dict merge $p [dict create name $name]]]
-    if {$refname eq "" || $refname eq $name} {
-        set refname $name
-        set refspec $spec
-        set refe $e
-    }
-    set q [dict remove [geometry $refname $refe] name]
-    set refcell [::danis::desc::cellname [dict merge $q [dict create name $refname]]]
+proc ::danis::sizeout::check_deck {name spec e refname refspec refe} {
+    lassign [cells $name $e $refname $refe] cell refcell subckts p
     set s [expr {[string match p* [dict get $p device]] ? -1 : 1}]
     lassign [dict get $spec vds] lo hi
     set i [dict get $refspec current]
     set lines [list "* danis size --check: $name at its sizing conditions, its gate on the diode of $refname, tt, 27 C" \
-        ".lib [::danis::char::library] tt" \
-        [string trimright [::danis::netlist::subckt [dict merge $p [dict create name $name]]]]]
-    if {$refcell ne $cell} {
-        lappend lines [string trimright [::danis::netlist::subckt [dict merge $q [dict create name $refname]]]]
-    }
+        ".lib [::danis::char::library] tt" $subckts]
     if {$s > 0} {
         lappend lines "IIN 0 gi $i"
     } else {
@@ -204,16 +210,9 @@ proc ::danis::sizeout::check_deck {name spec e {refname ""} {refspec ""} {refe "
 # over decks of at most per_deck mirrors. Each deck has a seed of its own, so that no two decks draw
 # alike; the seeds are fixed (1, 2, ...). Returns the jobs; each prints r_k = Iout / Iin of mirror k.
 proc ::danis::sizeout::mismatch_decks {name spec e refname refspec refe samples per_deck} {
-    set p [dict remove [geometry $name $e] name]
-    set q [dict remove [geometry $refname $refe] name]
-    set cell [::danis::desc::cellname [dict merge $p [dict create name $name]]]
-    set refcell [::danis::desc::cellname [dict merge $q [dict create name $refname]]]
+    lassign [cells $name $e $refname $refe] cell refcell subckts p
     set s [expr {[string match p* [dict get $p device]] ? -1 : 1}]
     set i [dict get $refspec current]
-    set subckts [string trimright [::danis::netlist::subckt [dict merge $p [dict create name $name]]]]
-    if {$refcell ne $cell} {
-        append subckts \n [string trimright [::danis::netlist::subckt [dict merge $q [dict create name $refname]]]]
-    }
     set jobs {}
     set k 0
     for {set deck 1} {$k < $samples} {incr deck} {
@@ -241,8 +240,7 @@ proc ::danis::sizeout::mismatch_decks {name spec e refname refspec refe samples 
 proc ::danis::sizeout::mismatch {results name samples per_deck workers} {
     set r [lsearch -inline -index 0 $results $name]
     lassign $r - spec e
-    set ref [lsearch -inline -index 0 $results [dict get $e ref]]
-    set jobs [mismatch_decks $name $spec $e {*}$ref $samples $per_deck]
+    set jobs [mismatch_decks $name $spec $e {*}[reference_of $results $r] $samples $per_deck]
     set ratios {}
     foreach figures [::danis::spice::run_many $jobs -j $workers] job $jobs {
         foreach key [dict get $job expect] {
@@ -261,8 +259,8 @@ proc ::danis::sizeout::check {results workers} {
         set n $::danis::size::vds_points
         set expect [list vgs]
         for {set k 0} {$k < $n} {incr k} {lappend expect i$k}
-        set ref [lsearch -inline -index 0 $results [dict get $e ref]]
-        lappend jobs [dict create name check_$name deck [check_deck $name $spec $e {*}$ref] expect $expect]
+        lappend jobs [dict create name check_$name deck [check_deck $name $spec $e {*}[reference_of $results $r]] \
+            expect $expect]
     }
     set sims [::danis::spice::run_many $jobs -j $workers]
     set rows {}
