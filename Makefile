@@ -1,8 +1,8 @@
 # DANIS -- sizes stacked-transistor current sources and mirrors on SKY130.
 #
 #   make        the main job: draws the stacks library and writes its netlists, prints their table,
-#               characterises the stacks into build/char, sizes the example sources, and makes the
-#               layout tables
+#               characterises the stacks into build/char, sizes the example sources, makes the
+#               layout tables, and builds bor18's cells (the PNP array so far)
 #   make test   builds everything from source, runs tcltest and signoff, prints signoff/pending
 #   make char-report   (developers) docs/characterisation.md and its plots from build/char
 #   make size-record   (developers) designs/examples/sizes.tcl, the committed size record
@@ -21,10 +21,11 @@ DANIS := tclsh bin/danis
 NPROC := $(shell nproc)
 
 EXAMPLES := designs/examples/sources.tcl
+BOR18_PNP := designs/bor18/pnp.tcl
 
-.PHONY: all setup layout netlist table char char-report size size-record tables tables-report test lock clean fixtures
+.PHONY: all setup layout netlist table char char-report size size-record tables tables-report bor18 test lock clean fixtures
 
-all: layout netlist table char size tables
+all: layout netlist table char size tables bor18
 
 setup:
 	@bash tools/setup.sh
@@ -63,7 +64,12 @@ tables: setup
 tables-report: setup
 	$(DANIS) tables -report docs -j $(NPROC)
 
-test: layout netlist char size tables
+# bor18's cells, each drawn and netlisted from its own description: the PNP array.
+bor18: setup
+	$(DANIS) pnp-layout $(BOR18_PNP) build/bor18
+	$(DANIS) pnp-netlist $(BOR18_PNP) build/bor18/spice
+
+test: layout netlist char size tables bor18
 	@bash tools/test.sh
 
 # The specification's locked files are copied by command, never retyped; signoff run compares them

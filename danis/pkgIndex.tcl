@@ -3,6 +3,9 @@ foreach {pkg file} {
     danis::desc    desc.tcl
     danis::util    util.tcl
     danis::netlist netlist.tcl
+    danis::pnp     pnp.tcl
+    danis::pnpnet  pnpnet.tcl
+    danis::ring    ring.tcl
     danis::spice   spice.tcl
     danis::table   table.tcl
     danis::char    char.tcl

@@ -11,7 +11,7 @@ tclsh tests/all.tcl | tee build/tcltest.txt
 summary=$(tail -n 1 build/tcltest.txt)
 
 verdicts=()
-for config in signoff/stacks.toml; do
+for config in signoff/stacks.toml signoff/bor18.toml; do
   signoff run "$config" -j "$jobs" | tee "build/signoff-$(basename "$config" .toml).txt"
   [ "${PIPESTATUS[0]}" -eq 0 ] || status=1
   verdicts+=("$(tail -n 1 "build/signoff-$(basename "$config" .toml).txt")")

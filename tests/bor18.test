@@ -1,0 +1,82 @@
+# Tests of bor18's benches (designs/bor18/benches), run in ngspice on netlists of the tests' own, apart
+# from signoff: each deck is given the kit's typical models, a temperature and a netlist of its cell,
+# and what it prints is held to the row of signoff/bor18.toml that judges it.
+source [file join [file dirname [info script]] setup.tcl]
+
+set bench [file join $::root designs bor18 benches dvbe.sp]
+set config [file join $::root signoff bor18.toml]
+
+# The bounds {min max} of a [[spec]] row of a signoff configuration.
+proc row_bounds {path name} {
+    set text [danis::util::read_file $path]
+    foreach block [split [string map {[[spec]] \x01} $text] \x01] {
+        if {[regexp -line "^name = \"$name\"\\s*$" $block]} {
+            regexp -line {^min = (\S+)\s*$} $block -> lo
+            regexp -line {^max = (\S+)\s*$} $block -> hi
+            return [list $lo $hi]
+        }
+    }
+    error "no row $name in $path"
+}
+
+# Run a bench deck on netlist at temp (C), typical models; return the "name = value" pairs printed,
+# a list (a name printed twice is there twice).
+proc run_bench {deck netlist temp} {
+    global env
+    set dir [scratch bor18-[file rootname [file tail $netlist]]-$temp]
+    set lines [split [danis::util::read_file $deck] \n]
+    set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set text [join [list [lindex $lines 0] ".lib $lib tt" ".option gmin=1e-18" ".temp $temp" \
+        ".include [file normalize $netlist]" {*}[lrange $lines 1 end]] \n]
+    set path [file join $dir run.sp]
+    danis::util::write_atomic $path $text
+    if {[catch {exec ngspice -b $path 2>@1} out]} {
+        error "ngspice failed on $path: $out"
+    }
+    set pairs {}
+    foreach line [split $out \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            lappend pairs $name $value
+        }
+    }
+    return $pairs
+}
+
+# The values printed under name.
+proc values {pairs name} {
+    set out {}
+    foreach {n v} $pairs {
+        if {$n eq $name} {lappend out $v}
+    }
+    return $out
+}
+
+test bor18-1.1 {the row dvbe_err_pct is -3 to 3 %} -body {
+    row_bounds $config dvbe_err_pct
+} -result {-3 3}
+
+# The model's trap: Q8 as one instance with mult=8. Both printed values (100 nA and 1 uA) lie near
+# -100 %, far outside the row.
+test bor18-1.2 {a netlist with Q8 as one instance of mult=8 fails the row at both currents} -body {
+    lassign [row_bounds $config dvbe_err_pct] lo hi
+    set errs [values [run_bench $bench [file join $::cases bor18 pnp_mult.spice] 27] dvbe_err_pct]
+    list [llength $errs] [lmap e $errs {expr {$e < $lo || $e > $hi}}] [lmap e $errs {expr {$e < -90}}]
+} -result {2 {1 1} {1 1}}
+
+# The same deck on the array's own schematic (make bor18) meets the row: the failure above is the
+# netlist's, not the way the test runs the deck. At 125 C the bench reads its temperature: it prints
+# 125, and dVBE agrees with the hand calculation kT/q ln 8 = 34.31 mV x 2.079 = 71.35 mV within the printed error.
+test bor18-1.3 {the array's schematic meets the row at 125 C; the bench reads 125 C} -body {
+    lassign [row_bounds $config dvbe_err_pct] lo hi
+    set pairs [run_bench $bench [file join $::root build bor18 spice bor18_pnp.spice] 125]
+    set errs [values $pairs dvbe_err_pct]
+    set dvbe [lindex [values $pairs dvbe_mv] 0]
+    set hand [expr {1.380649e-23 / 1.602176634e-19 * 398.15 * log(8) * 1000}]
+    list [values $pairs temp_c] [llength $errs] [lmap e $errs {expr {$e >= $lo && $e <= $hi}}] \
+        [expr {abs(100 * ($dvbe - $hand) / $hand - [lindex $errs 0]) < 0.001}]
+} -result {125 2 {1 1} 1}
+test bor18-1.4 {a netlist that is missing fails the run} -body {
+    run_bench $bench [file join $::cases bor18 nothere.spice] 27
+} -returnCodes error -match glob -result {ngspice failed on *}
+
+cleanupTests

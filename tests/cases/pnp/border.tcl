@@ -1,0 +1,13 @@
+# Test input of tests/pnp.test: a device of Q8 on the border: no full ring of dummies
+pnp_array {
+    name     t_pnp
+    device   pnp_05v5_W3p40L3p40
+    current  100e-9
+    grid {
+        {D D D D D}
+        {D 8 8 8 8}
+        {D 8 1 8 D}
+        {D 8 8 8 D}
+        {D D D D D}
+    }
+}
