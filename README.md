@@ -15,7 +15,10 @@ What is built today:
 - the fits, the worst-corner selector and the sizer with its size record (step 2, docs/sizing.md): a
   mirror is sized with its reference, as a ratio of whole devices of the reference's unit stack, and
   the predictions hold the drawn drain's junctions and dummies;
-- the layout tables and the area model (step 3, docs/layout-tables.md).
+- the layout tables and the area model (step 3, docs/layout-tables.md);
+- bor18's first cell (step 5, docs/bor18.md): the PNP array, 1 : 8 common centroid with dummies and a
+  substrate guard ring, drawn and netlisted from one description, signed off in signoff/bor18.toml with
+  its dVBE bench; the guard ring query `danis ring`.
 
 signoff/pending lists every part that is not built or not met yet.
 
@@ -38,7 +41,7 @@ SIGNOFF OPEN means that all that failed is listed in signoff/pending; it is not 
 
     make         # the main job: draws the stacks library and its netlists, prints their table,
                  # characterises the stacks into build/char (about 3.5 minutes on 8 cores),
-                 # sizes the example sources and makes the layout tables
+                 # sizes the example sources, makes the layout tables and builds bor18's cells
     make test    # the test command: builds everything from source, runs tcltest and signoff
 
 Both install what is missing first (tools/setup.sh, Debian packages through apt-get), so they are all the
@@ -49,20 +52,22 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 
 | path | what |
 |---|---|
-| danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util |
-| danis/magic/ | the Magic-side generator: stack.tcl draws one cell, library.tcl a cell list |
-| bin/danis | the command line: netlist, layout, cells, pred-deck, char, char-report, size, tables (`danis help`) |
+| danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util; pnp (PNP array description), pnpnet (its netlist), ring (the guard ring's geometry) |
+| danis/magic/ | the Magic side: stack.tcl draws one stack cell, library.tcl a cell list; pnp.tcl draws a PNP array, pnplayout.tcl runs it; ringcheck.tcl is the guard ring query |
+| bin/danis | the command line: netlist, layout, cells, pnp-netlist, pnp-layout, ring, pred-deck, char, char-report, size, tables (`danis help`) |
 | char/ | the characterisation's ngspice control-script templates |
 | plots/ | the gnuplot scripts of the docs' plots |
 | designs/examples/ | example source specs for `danis size` and their committed size record |
 | designs/stacks/cells.tcl | the stacks library's cell list |
-| signoff/ | stacks.toml (the project's configuration), the specification's locked files, pending |
+| designs/bor18/ | bor18's descriptions and benches (pnp.tcl, benches/dvbe.sp) and its design rules (README.md) |
+| signoff/ | stacks.toml and bor18.toml (the project's configurations), the specification's locked files, pending |
 | tests/ | tcltest files, all.tcl (the runner), misses, cases/ (our inputs), fixtures/ (inputs from elsewhere) |
 | docs/review.md | the project's review table: each design-review finding and the test or run that covers it |
 | docs/characterisation.md | the study's Tables I and II on SKY130 beside the reference document's, generated |
 | docs/sizing.md | the sizer: spec, predictions, outputs, checks in ngspice, time, the usual method beside it |
 | docs/layout-tables.md | the study's Tables III to V and Fig. 5 on SKY130 beside the reference document's, generated |
-| tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`), the reference-table extractor, peer_sizing.tcl (the usual method beside DANIS), sigma_check.tcl (predicted sigma beside mismatch runs) |
+| docs/bor18.md | bor18's cells as built: the PNP array, its dVBE figures, its guard ring query |
+| tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`), the reference-table extractor, peer_sizing.tcl (the usual method beside DANIS), sigma_check.tcl (predicted sigma beside mismatch runs), review_cases.tcl (the second review's sizing cases), pnp_devices.tcl (dVBE of each kit PNP, schematic) |
 
 ## Developers' targets
 

@@ -1,7 +1,8 @@
 # DANIS: the project's review table
 
 One row for each finding of the plan's design review (DANIS: design review of the plan: R1 to R12 of
-its first round, R13 to R21 of its second), and for each case of the issue 7 review of the plan.
+its first round, R13 to R21 of its second), for each case of the issue 7 review of the plan, and for
+what building bor18 found (R22 on).
 Each row names the test or run that covers it, or says 'open' with the step that will.
 A row says 'covered' only where that test or run exists and passes now.
 
@@ -9,17 +10,17 @@ A row says 'covered' only where that test or run exists and passes now.
 
 | id | finding, in short | status | test or run |
 |---|---|---|---|
-| R1 | no headroom at the trip point with a self-biased core | open: step 5 (reference) | the headroom bench at 1.55 V (ss, ff, -40 and 125 C) and the project row vref_reg_mv; pending rows bor18:spec:vref_reg_mv and bor18:spec:headroom_margin_mv |
+| R1 | no headroom at the trip point with a self-biased core | open: step 5 (reference) | the headroom bench at 1.55 V (ss, ff, -40 and 125 C) and the project row vref_reg_mv; pending rows bor18:spec:vref_reg_mv and bor18:spec:headroom_margin_mv. The PNP array's VEB at 100 nA runs from 398 mV (ff, 125 C) to 761 mV (ss, -40 C) on the extracted array, 49 to 82 mV under the plan's 0.48 to 0.81 V, since it uses pnp_05v5_W3p40L3p40 (R22; docs/bor18.md) |
 | R2 | the tables need a width axis | covered | The characterisation tables have finger width as an axis, 1, 2, 3, 4, 6, 8, 12, 16 x Wmin (build/char/*.tsv, docs/characterisation.md). Predictions of 1, 6 and 32 x Wmin between grid points agree with ngspice within 2 %: test fit-3.1. The stacks library's pred rows pass in signoff (47 cells: at most 0.046 % in current and 0.30 % in rout at tt; `.ci/run` of a fresh clone at commit af2b654). Widths off the list are refused: tests desc-2.7, desc-2.8, cli-*-bad_width, char-5-width_off_list, fit-2.3. A device of F fingers is F instances of the finger width: test netlist-1.4. The usual one-width method misses a 4-deep pfet source by 32 % where DANIS is within 0.01 % (docs/sizing.md) |
 | R3 | an nfet stack cannot charge the timer's capacitor up | open: step 7 (release timer) | delay_us on the schematic |
 | R4 | delay_stack_1 needs a size record to patch | part covered; the fault is open: step 7 | danis size writes the size record (designs/examples/sizes.tcl for the examples), which the netlist writer and the generator read, never the spec; signoff's [[rebuilt]] holds it equal to a fresh sizing. The fault delay_stack_1 comes with the release timer (pending bor18:faults:delay_stack_1) |
 | R5 | src_delay's example bounds out of reach | covered for the timer's kind of source | The example src_slow (pfet_01v8, 20 nA over 0.7 to 1.8 V, rout_min 0.5 GOhm, sigma_max_pct 4, 1 um units, N pinned at 4) is met: 3.9 GOhm at its worst corner (docs/sizing.md). A bound out of reach is an error naming the bound and the nearest candidate: test size-4-unmet |
 | R6 | ngspice ignores the res_xhigh_po temperature coefficient | test written, listed miss | test char-2.2 compares ngspice's R(T) of res_xhigh_po_0p35 (l = 10 um) with the card's tc1 and tc2: ngspice gives 1.00x at -40 and 125 C where the card gives 1.18x and 0.78x; listed in tests/misses while the gap stands. The hand budgets and the second simulation come with steps 5 and 8 |
 | R7 | the quiescent budget left out leakage and the resistor coefficient | open: step 8 | iq_ua over 15 points and the hand budget |
-| R8 | the trim range did not cover +-4 sigma | open: steps 6 and 10 | untrimmed_sigma_mv, trim_up_mv, trim_down_mv and the goal trim_cover_sigma |
+| R8 | the trim range did not cover +-4 sigma | open: steps 6 and 10; the PNP's part measured | untrimmed_sigma_mv, trim_up_mv, trim_down_mv and the goal trim_cover_sigma. The budget of the untrimmed trip sigma stands below, term by term; the PNP array's term is measured (1.15 mV at the trip) |
 | R9 | CI did not fit 2 cores | measured at each landing | .ci/run wall time on 8 cores and under `taskset -c 0,1`: see the table below |
 | R10 | layout input capacitance and its cross-check measured different things | part covered, one listed miss | in_C (wiring on G, from the extracted netlist) and cgg (the model's, ngspice) are columns of their own (docs/layout-tables.md). cgg of stk_n_a_n4_f1_w6 against Cox W L N F = 12.59 fF within 30 %: test tables-1.4. Cvss against a hand count of G's poly, li1 and met1 with the tech file's coefficients within 30 %: test tables-1.2. in_C against the same hand count: test tables-1.1, a listed miss (36 % over: the hand count leaves out G's coupling to S, D and n1) |
-| R11 | the PNP model ignores mult | kit fact covered; netlist rule open | test char-2.1: one instance with mult=8 gives dVBE below 1 mV against a unit device at the same current; eight instances give kT/q ln 8 within 10 %. Open: step 5, the PNP array's netlist writer (every PNP its own instance) and its dVBE run |
+| R11 | the PNP model ignores mult | covered | test char-2.1: one instance with mult=8 gives dVBE below 1 mV against a unit device at the same current; eight instances give kT/q ln 8 within 10 %. The PNP array's netlist writer makes every PNP its own instance, never mult (test pnp-4.1). The dVBE bench on the extracted array meets dvbe_err_pct (-3 to 3 %) at all 15 points, at 100 nA and 1 uA: 1.07 % to 1.85 % (docs/bor18.md; `signoff sim signoff/bor18.toml dvbe` at commit 5ebe944). The same deck on a netlist whose Q8 is one instance with mult=8 prints about -100 % at both currents and fails the row (test bor18-1.2) |
 | R12 | equal ladder segments give an uneven trim step | open: step 6 | trim_step_mv and trim_step_mc_mv |
 
 ## Findings R13 to R21 (second round)
@@ -35,6 +36,25 @@ A row says 'covered' only where that test or run exists and passes now.
 | R19 | matching was the sample sigma of Iout/Iin, not over its mean | covered | The matching tables and the Pelgrom fit use sigma over the mean (tests char-4.5 to char-4.9: 1.9 and 2.1 give 7.07 %; one sample and none fail). pfet_01v8 0.15 um, 4 x Wmin, N = 1 at 20 nA: 260.11 % before, 21.86 % after (docs/characterisation.md). The fits' largest error at their rows: 155 % before, 86 % after (docs/sizing.md, "The fits"). A second point: a 0.15 um nfet_01v8 mirror at its own 1 uA, 4.97 % predicted, 5.14 % in 200 samples (test size-9.2) |
 | R20 | predictions left out the junction currents of the drawn diffusions | covered | The predictions add the drawn drain's junctions (by area and perimeter) and its end dummies, from the generator's row (danis::area::drain; test area-2.1 against Magic's extraction of all 47 cells) and a diffusion table of the characterisation; sign-off runs at the characterisation's gmin. stk_p_b_n8_f4_w1_l1: 7.14 % in rout at tt before (696cb8a), 0.23 % after (af2b654); the stretch row pred_rout_err_corners_pct 16.47 % (missed) before, 5.95 % (met) after. Tests fit-4.1 to fit-4.6 |
 | R21 | the nearest candidate of an unmet bound was not the nearest | covered | The nearest is the least shortfall on the failing bound, at its worst corner, and the message says how far it reaches. The review's nfet_01v8_lvt pair at 0.5 % is now met (27 copies); 3 % under the least sigma any candidate reaches, the error names that candidate, 3.1 % short (tests size-11.1 to size-11.3) |
+
+## Issue 10: bor18, part 1 (the PNP array)
+
+| id | finding, in short | status | test or run |
+|---|---|---|---|
+| R22 | the plan's pnp_05v5_W0p68L0p68 cannot meet dvbe_err_pct (-3 to 3 %): its card's emission coefficient (1.028) alone puts dVBE 2.8 % above (kT/q) ln 8 | fixed: the array uses pnp_05v5_W3p40L3p40 | Schematic 1 : 8 pairs at every corner, -40, 27 and 125 C (tools/pnp_devices.tcl at commit 5ebe944): pnp_05v5_W0p68L0p68 3.17 % to 4.15 % at 30 nA, 3.26 % to 4.08 % at 100 nA, 4.54 % to 5.49 % at 1 uA, three attempts that miss the row at every point; pnp_05v5_W3p40L3p40 1.03 % to 2.45 % over the same currents. On the extracted array: 1.07 % to 1.85 % (R11). The larger device costs area: 1,266.1 um2 with its ring (signoff's bor18_pnp.area_um2), where the plan budgeted 650 um2 |
+| R23 | the plan's guard ring query and its fault no_guard_ring (architecture, section 6) | covered | `danis ring` (danis/magic/ringcheck.tcl, danis/ring.tcl): the whole ring and the drawn array pass; a 5 nm gap, a 0.27 um gap, a 5 nm corner, a missing side, an n+ ring, a missing file, a garbled file, no device, and a ring around one of two devices fail (tests ring-1.1 to ring-2.13). The fault no_guard_ring is caught in signoff's faults check (signoff/bor18.toml) |
+
+## Budget of the untrimmed trip sigma (R8, R13)
+
+The plan's budget (architecture, section 5.3): at most 14 mV at the trip; trim covers +-4 sigma.
+A term is moved from the trip to VREF by the divider, trip = VREF x 1.6 V / 0.6 V.
+
+| term | planned | measured or open | run |
+|---|---|---|---|
+| PNP array (dVBE and VEB) | about 7 mV (pnp_05v5_W0p68L0p68, IS mismatch 1.66 % a device) | 1.15 mV from dVBE, 0.1 mV from VEB | sigma(dVBE) = 0.0774 mV and sigma(VEB) = 0.076 mV over 40 samples at tt, 27 C, 100 nA, on the extracted array (stretch row dvbe_sigma_mv, `signoff sim signoff/bor18.toml dvbe` at commit 5ebe944); to VREF through R3/R1 = 5.6 and R3/R2 = 0.48, a flat VREF of 0.6 V by hand (docs/bor18.md) |
+| mirrors into R3, core pair, loop amplifier | 12 mV with the PNP (sigma(VREF)/VREF at most 0.75 %) | open: issue 11 | vref_sigma_pct over 40 samples |
+| comparator | 2 mV | open: issue 12 | untrimmed_sigma_mv |
+| ladder | 2.6 mV | open: issue 12 | untrimmed_sigma_mv, trim_step_mc_mv |
 
 ### CI wall time (R9)
 
