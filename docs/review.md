@@ -69,6 +69,8 @@ A term is moved from the trip to VREF by the divider, trip = VREF x 1.6 V / 0.6 
 | `.ci/run` | 8 | 711.9 s (characterisation 433.2 s) | commit 7f3fb60 (a docs change from d1a599f), fresh clone, 2026-12-25 |
 | `.ci/run` | 8 | 438.5 s (characterisation 132.5 s) | commit af2b654 (issue 9), fresh clone, 2026-12-25 |
 | `.ci/run` | 2 (`taskset -c 0,1`) | 1493.8 s (characterisation 516.7 s) | commit af2b654 (issue 9), fresh clone, 2026-12-25 |
+| `.ci/run` | 8 | 507.8 s (characterisation 161.9 s) | commit 5ebe944 (issue 10: signoff/bor18.toml added), fresh clone, 2026-12-25 |
+| `.ci/run` | 2 (`taskset -c 0,1`) | 1762.5 s (characterisation 587.2 s) | commit 18e169c (issue 10, its docs), fresh clone, 2026-12-25 |
 
 The characterisation's target is 180 s on 8 cores.
 It took 142.5 s, 151.0 s and 433.2 s in the 8-core runs above; earlier runs on the same machine took 193.6 s to 207 s.
@@ -79,6 +81,9 @@ It was met at af2b654 (132.5 s), with the drawn-diffusion sweep added to every g
 From af2b654 on, the tests hold three 200-sample mismatch runs (tests size-9.1 to size-9.3), the largest
 of a 1,667 um2 device of 248 instances a stack: about 29 of the 45 CPU-minutes that `.ci/run` used on 2
 cores (R16). The 2-core run stays within the plan's 45 minutes (the limit is 60), with bor18 still to come.
+At issue 10, signoff/bor18.toml runs whole in CI: DRC, LVS and PEX of the PNP array, its dVBE bench at 15
+points and 40 samples, and the fault no_guard_ring, in 9.5 s on 8 cores (`signoff run signoff/bor18.toml
+-j 8`, commit 5ebe944). The 2-core run took 29.4 minutes.
 
 ## Second review of the plan (issue 7)
 
