@@ -30,7 +30,7 @@ base ring. Each device lands on its track through a via 1; each base through a m
 contacts to the base ring. The tracks end on the metal 3 bars outside the ring: B and E8 on the left,
 E1 on the right.
 
-The tracks' resistance is left out of the extraction. By hand: a 0.32 um metal 2 track 40 um long is
+The tracks' resistance is left out of the extraction. A calculation: a 0.32 um metal 2 track 40 um long is
 about 125 squares, about 16 Ohm at 0.125 Ohm a square; at 1 uA that is 16 uV, 0.03 % of dVBE.
 
 ### Why pnp_05v5_W3p40L3p40 (finding R22)
@@ -89,7 +89,7 @@ process corners with nominal R and C, where signoff pairs them with their R and 
 dvbe_err_pct by up to 0.11 points (ss, -40 C, 100 nA: 1.74 % there, 1.85 % here).
 
 Over 40 mismatch samples at tt, 27 C, 100 nA: sigma(dVBE) = 0.0774 mV (stretch row dvbe_sigma_mv).
-By hand, from the card: IS mismatch 0.13 x 1.662 % = 0.216 % a device and BF mismatch
+A calculation from the card: IS mismatch 0.13 x 1.662 % = 0.216 % a device and BF mismatch
 0.45 x 5.537 % = 2.49 % a device, the latter moving the collector's share of the emitter current by
 2.49 % / (BF + 1), about 0.13 % at BF = 18.7. With Q8's eight devices averaging sqrt(8):
 VT x sqrt(1 + 1/8) x sqrt(0.216 %^2 + 0.13 %^2) = 25.85 mV x 1.061 x 0.25 % = 0.069 mV, 11 % under the

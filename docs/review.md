@@ -51,7 +51,7 @@ A term is moved from the trip to VREF by the divider, trip = VREF x 1.6 V / 0.6 
 
 | term | planned | measured or open | run |
 |---|---|---|---|
-| PNP array (dVBE and VEB) | about 7 mV (pnp_05v5_W0p68L0p68, IS mismatch 1.66 % a device) | 1.15 mV from dVBE, 0.1 mV from VEB | sigma(dVBE) = 0.0774 mV and sigma(VEB) = 0.076 mV over 40 samples at tt, 27 C, 100 nA, on the extracted array (stretch row dvbe_sigma_mv, `signoff sim signoff/bor18.toml dvbe` at commit 5ebe944); to VREF through R3/R1 = 5.6 and R3/R2 = 0.48, a flat VREF of 0.6 V by hand (docs/bor18.md) |
+| PNP array (dVBE and VEB) | about 7 mV (pnp_05v5_W0p68L0p68, IS mismatch 1.66 % a device) | 1.15 mV from dVBE, 0.1 mV from VEB | sigma(dVBE) = 0.0774 mV and sigma(VEB) = 0.076 mV over 40 samples at tt, 27 C, 100 nA, on the extracted array (stretch row dvbe_sigma_mv, `signoff sim signoff/bor18.toml dvbe` at commit 5ebe944); to VREF through R3/R1 = 5.6 and R3/R2 = 0.48, a flat VREF of 0.6 V, calculated (docs/bor18.md) |
 | mirrors into R3, core pair, loop amplifier | 12 mV with the PNP (sigma(VREF)/VREF at most 0.75 %) | open: issue 11 | vref_sigma_pct over 40 samples |
 | comparator | 2 mV | open: issue 12 | untrimmed_sigma_mv |
 | ladder | 2.6 mV | open: issue 12 | untrimmed_sigma_mv, trim_step_mc_mv |
