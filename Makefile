@@ -6,6 +6,7 @@
 #   make test   builds everything from source, runs tcltest and signoff, prints signoff/pending
 #   make char-report   (developers) docs/characterisation.md and its plots from build/char
 #   make size-record   (developers) designs/examples/sizes.tcl, the committed size record
+#   make bor18-record  (developers) designs/bor18/sizes.tcl, bor18's committed size record
 #   make tables-report (developers) docs/layout-tables.md and its plot
 #   make lock   (developers) copies the specification's locked files into signoff/; CI never runs it
 #
@@ -22,10 +23,13 @@ NPROC := $(shell nproc)
 
 EXAMPLES := designs/examples/sources.tcl
 BOR18_PNP := designs/bor18/pnp.tcl
+BOR18_SOURCES := designs/bor18/sources.tcl
+BOR18_SIZES := designs/bor18/sizes.tcl
+BOR18_CELLS := designs/bor18/cells.tcl
 
-.PHONY: all setup layout netlist table char char-report size size-record tables tables-report bor18 test lock clean fixtures
+.PHONY: all setup layout netlist table char char-report size size-record tables tables-report bor18 bor18-size bor18-record test lock clean fixtures
 
-all: layout netlist table char size tables bor18
+all: layout netlist table char size tables bor18 bor18-size
 
 setup:
 	@bash tools/setup.sh
@@ -64,12 +68,27 @@ tables: setup
 tables-report: setup
 	$(DANIS) tables -report docs -j $(NPROC)
 
-# bor18's cells, each drawn and netlisted from its own description: the PNP array.
+# bor18's cells, each drawn and netlisted from its own description: the PNP array, the sized sources
+# of the committed size record, and the stacks that are no source.
 bor18: setup
 	$(DANIS) pnp-layout $(BOR18_PNP) build/bor18
 	$(DANIS) pnp-netlist $(BOR18_PNP) build/bor18/spice
+	$(DANIS) layout $(BOR18_SIZES) build/bor18
+	$(DANIS) netlist $(BOR18_SIZES) build/bor18/spice
+	$(DANIS) layout $(BOR18_CELLS) build/bor18
+	$(DANIS) netlist $(BOR18_CELLS) build/bor18/spice
+	$(DANIS) pred-deck-sized $(BOR18_SOURCES) $(BOR18_SIZES) build/bor18/pred.sp
 
-test: layout netlist char size tables bor18
+# A fresh sizing of bor18's sources from the tables, which signoff's [[rebuilt]] holds equal to the
+# committed record.
+bor18-size: setup
+	$(DANIS) size $(BOR18_SOURCES) -out build/size/bor18
+
+# (developers) designs/bor18/sizes.tcl, the committed size record.
+bor18-record: setup
+	$(DANIS) size $(BOR18_SOURCES) -out build/size/bor18 -record $(BOR18_SIZES)
+
+test: layout netlist char size tables bor18 bor18-size
 	@bash tools/test.sh
 
 # The specification's locked files are copied by command, never retyped; signoff run compares them

@@ -78,4 +78,124 @@ proc ::danis::pred::post {cells log process temp} {
     return $out
 }
 
+# ---------------------------------------------------------------------------------------------
+# The pred bench of a block's sized sources (issue 11): every source driven as the block drives it.
+#   a source   its gate at the sized gate bias: abs(Vgs) at which the tables give its current at tt,
+#              27 C with its gate on its drain (danis::size::gate), held at every corner
+#   a mirror   its gate on the diode of its reference's stack, fed with the reference's current
+# Each output is held at the low and the high end of its own vds range. The post script compares the
+# extracted current at the low end, and the output resistance over the range, with danis::size's
+# predictions at the run's process and temperature.
+
+# The sized sources of a resolved spec list (danis::size::read_specs) with their descriptions from a
+# size record (danis::desc::read_list): a list of {name spec params refparams}. A source without a
+# record line, or a record line without a source, is an error.
+proc ::danis::pred::sized {specs records} {
+    set byname [dict create]
+    foreach p $records {
+        dict set byname [dict get $p name] [dict remove $p name]
+    }
+    set out {}
+    set unused $byname
+    foreach pair $specs {
+        lassign $pair name spec
+        if {![dict exists $byname $name]} {
+            error "danis: source $name has no line in the size record"
+        }
+        set ref [dict get $spec ref]
+        if {![dict exists $byname $ref]} {
+            error "danis: source $name's reference $ref has no line in the size record"
+        }
+        lappend out [list $name $spec [dict get $byname $name] [dict get $byname $ref]]
+        dict unset unused $name
+    }
+    if {[dict size $unused] > 0} {
+        error "danis: the size record names [join [dict keys $unused] {, }], which no spec lists"
+    }
+    return $out
+}
+
+# The sized gate bias of a source: abs(Vgs) of its own stack as a diode at its current, tt, 27 C.
+proc ::danis::pred::sized_gate {spec params} {
+    package require danis::size
+    return [::danis::size::gate $params {tt 27} [dict get $spec current]]
+}
+
+proc ::danis::pred::sized_deck {specs records} {
+    set lines {
+        "* pred bench of a block's sized sources: each driven as the block drives it"
+        "*"
+        "* Circuit: every cell with S and B at 0 V; a pfet cell is driven with negative voltages, as in the"
+        "*   characterisation. A source (kind source) has its gate at its sized gate bias; each mirror has"
+        "*   its gate on a diode of its reference's stack (one diode a reference, XDIODE_REF), fed with the"
+        "*   reference's current. Each output D is held by its own source VO_NAME through a 0 V ammeter."
+        "* Stimulus: every output at the low end of its own vds range, then at the high end."
+        "* Measures: ilo_NAME and ihi_NAME = abs(Id) at each; the post script (danis::pred::sized_post)"
+        "*   turns them into current_err_pct and rout_err_pct against danis::size's predictions."
+        "* Written by danis::pred from the spec list and the size record; rebuilt, not edited."
+    }
+    set low {}
+    set high {}
+    set to_high {}
+    set diodes {}
+    foreach row [sized $specs $records] {
+        lassign $row name spec params refparams
+        set s [expr {[string match p* [dict get $params device]] ? -1 : 1}]
+        lassign [dict get $spec vds] lo hi
+        set ref [dict get $spec ref]
+        if {[dict get $spec kind] eq "source"} {
+            set gate g_$name
+            lappend lines "VG_$name $gate 0 [format %.6f [expr {$s * [sized_gate $spec $params]}]]"
+        } else {
+            set gate gd_$ref
+            if {$ref ni $diodes} {
+                lappend diodes $ref
+                set i [format %.6e [dict get [lindex [lsearch -inline -index 0 $specs $ref] 1] current]]
+                lappend lines [expr {$s > 0 ? "IDIODE_$ref 0 $gate $i" : "IDIODE_$ref $gate 0 $i"}] \
+                    "XDIODE_$ref $gate $gate 0 0 $ref"
+            }
+        }
+        lappend lines "VO_$name o_$name 0 [expr {$s * $lo}]" "VM_$name o_$name d_$name 0" \
+            "X_$name d_$name $gate 0 0 $name"
+        lappend low "let i = abs(i(vm_$name))" "echo \"ilo_$name = \$&i\""
+        lappend high "let i = abs(i(vm_$name))" "echo \"ihi_$name = \$&i\""
+        lappend to_high "alter VO_$name dc = [expr {$s * $hi}]"
+    }
+    lappend lines ".control" "set num_threads=1" "op" {*}$low {*}$to_high "op" {*}$high ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Read the run's currents from the log; return {name current_err_pct rout_err_pct} a source, against
+# danis::size's predictions at process and temp. An error for any missing current.
+proc ::danis::pred::sized_post {specs records log process temp} {
+    package require danis::size
+    set rows [sized $specs $records]
+    set names {}
+    foreach row $rows {
+        lappend names ilo_[lindex $row 0] ihi_[lindex $row 0]
+    }
+    set measured [::danis::spice::parse [::danis::util::read_file $log] $log $names]
+    set out {}
+    foreach row $rows {
+        lassign $row name spec params refparams
+        lassign [dict get $spec vds] lo hi
+        set ilo [dict get $measured ilo_$name]
+        set ihi [dict get $measured ihi_$name]
+        if {$ihi <= $ilo} {
+            error "danis: $name: the extracted current does not rise from $lo to $hi V"
+        }
+        if {[dict get $spec kind] eq "source"} {
+            set vgs [sized_gate $spec $params]
+        } else {
+            set refspec [lindex [lsearch -inline -index 0 $specs [dict get $spec ref]] 1]
+            set vgs [::danis::size::gate $refparams [list $process $temp] [dict get $refspec current]]
+        }
+        set pred [::danis::size::predict $params $spec $process $temp $vgs]
+        set rext [expr {($hi - $lo) / ($ihi - $ilo)}]
+        lappend out [list $name [expr {100.0 * abs($ilo - [dict get $pred iout_lo]) / [dict get $pred iout_lo]}] \
+            [expr {100.0 * abs($rext - [dict get $pred rout]) / [dict get $pred rout]}]]
+    }
+    return $out
+}
+
 package provide danis::pred 0.1

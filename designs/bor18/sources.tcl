@@ -1,0 +1,30 @@
+# The current sources and mirrors of bor18's reference (architecture, sections 5.1 to 5.3), sized by
+# `danis size` into the size record designs/bor18/sizes.tcl. One line a source: source NAME {key value ...}.
+# The devices that are no source (the amplifier's pair, the start-up's switches) are described in
+# designs/bor18/cells.tcl. Voltages: VDD 1.55 to 1.8 V; VEB of the PNP array at 100 nA 0.40 V (ff,
+# 125 C) to 0.76 V (ss, -40 C) (docs/bor18.md); VREF about 0.6 V.
+
+# The core: three pfet_01v8 branches on the gate line VG that the loop amplifier drives. ref_p1 feeds
+# Q1's emitter (node A) and R2a, ref_p2 the node B (R1 to Q8, and R2b), ref_p3 R3 (VREF). Each branch
+# carries dVBE/R1 + VEB/R2, 200 nA. abs(Vds) = VDD - VEB: 0.79 to 1.40 V; ref_p3's VDD - VREF.
+# ref_p3's mismatch to ref_p1 is VREF's; ref_p2's moves dVBE by VT x its error (R13: 0.5 % into R3).
+source ref_p1 {device pfet_01v8 kind source current 200n vds {0.7 1.45} rout_min 500meg lunit 1}
+source ref_p2 {device pfet_01v8 kind mirror of ref_p1 ratio 1 vds {0.7 1.45} rout_min 500meg sigma_max_pct 1}
+source ref_p3 {device pfet_01v8 kind mirror of ref_p1 ratio 0.5 vds {0.8 1.3} rout_min 1G sigma_max_pct 0.5}
+# The amplifier's bias, into amp_nb's diode.
+source ref_pb {device pfet_01v8 kind mirror of ref_p1 current 25n vds {0.8 1.45} current_tol_pct 20}
+# The start-up's two senses of the core's current, one device each: ref_ps pulls the node X up once
+# any current flows; ref_pu pulls the enable SU up until VREF turns su_na on.
+source ref_ps {device pfet_01v8 kind mirror of ref_p1 current 7n vds {0.1 1.8} current_tol_pct 50}
+source ref_pu {device pfet_01v8 kind mirror of ref_p1 current 7n vds {0.1 1.8} current_tol_pct 50}
+
+# The loop amplifier: an nfet_01v8 pair (B on amp_in1, the load's diode side; A on amp_in2, the
+# output's side) on the tail amp_nt, whose gate is amp_nb's diode fed by ref_pb; a pfet mirror load,
+# amp_pl the diode and amp_po the output into VG. VG = VDD - VSG of the core: 0.52 V (sf, -40 C,
+# VDD 1.55 V) to 1.16 V (ff, 125 C, VDD 1.8 V). Both drains of the pair follow VDD (amp_pl's diode and
+# VG), so that VDD moves the pair alike on both sides. The load's mismatch is the amplifier's offset:
+# sigma x n VT, 0.9 % is 0.3 mV at 12.5 nA.
+source amp_nb {device nfet_01v8 kind source current 25n vds {0.12 0.6}}
+source amp_nt {device nfet_01v8 kind mirror of amp_nb ratio 1 vds {0.12 0.45} rout_min 100meg}
+source amp_pl {device pfet_01v8 kind source current 12.5n vds {0.5 1.1}}
+source amp_po {device pfet_01v8 kind mirror of amp_pl ratio 1 vds {0.5 1.2} rout_min 5G sigma_max_pct 0.9}

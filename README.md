@@ -18,7 +18,10 @@ What is built today:
 - the layout tables and the area model (step 3, docs/layout-tables.md);
 - bor18's first cell (step 5, docs/bor18.md): the PNP array, 1 : 8 common centroid with dummies and a
   substrate guard ring, drawn and netlisted from one description, signed off in signoff/bor18.toml with
-  its dVBE bench; the guard ring query `danis ring`.
+  its dVBE bench; the guard ring query `danis ring`;
+- bor18's reference, begun: its current sources sized by DANIS (designs/bor18/sources.tcl into the
+  committed record designs/bor18/sizes.tcl), its other stacks (designs/bor18/cells.tcl), all drawn and
+  signed off, with the block's pred bench.
 
 signoff/pending lists every part that is not built or not met yet.
 
@@ -54,12 +57,12 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 |---|---|
 | danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util; pnp (PNP array description), pnpnet (its netlist), ring (the guard ring's geometry) |
 | danis/magic/ | the Magic side: stack.tcl draws one stack cell, library.tcl a cell list; pnp.tcl draws a PNP array, pnplayout.tcl runs it; ringcheck.tcl is the guard ring query |
-| bin/danis | the command line: netlist, layout, cells, pnp-netlist, pnp-layout, ring, pred-deck, char, char-report, size, tables (`danis help`) |
+| bin/danis | the command line: netlist, layout, cells, pnp-netlist, pnp-layout, ring, pred-deck, pred-deck-sized, char, char-report, size, tables (`danis help`) |
 | char/ | the characterisation's ngspice control-script templates |
 | plots/ | the gnuplot scripts of the docs' plots |
 | designs/examples/ | example source specs for `danis size` and their committed size record |
 | designs/stacks/cells.tcl | the stacks library's cell list |
-| designs/bor18/ | bor18's descriptions and benches (pnp.tcl, benches/dvbe.sp) and its design rules (README.md) |
+| designs/bor18/ | bor18's descriptions (pnp.tcl, sources.tcl, sizes.tcl, cells.tcl), benches (benches/, pred_post.tcl) and design rules (README.md) |
 | signoff/ | stacks.toml and bor18.toml (the project's configurations), the specification's locked files, pending |
 | tests/ | tcltest files, all.tcl (the runner), misses, cases/ (our inputs), fixtures/ (inputs from elsewhere) |
 | docs/review.md | the project's review table: each design-review finding and the test or run that covers it |
@@ -67,12 +70,13 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 | docs/sizing.md | the sizer: spec, predictions, outputs, checks in ngspice, time, the usual method beside it |
 | docs/layout-tables.md | the study's Tables III to V and Fig. 5 on SKY130 beside the reference document's, generated |
 | docs/bor18.md | bor18's cells as built: the PNP array, its dVBE figures, its guard ring query |
-| tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`), the reference-table extractor, peer_sizing.tcl (the usual method beside DANIS), sigma_check.tcl (predicted sigma beside mismatch runs), review_cases.tcl (the second review's sizing cases), pnp_devices.tcl (dVBE of each kit PNP, schematic) |
+| tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`), the reference-table extractor, peer_sizing.tcl (the usual method beside DANIS), sigma_check.tcl (predicted sigma beside mismatch runs), review_cases.tcl (the second review's sizing cases), pnp_devices.tcl (dVBE of each kit PNP, schematic), headroom_pair.tcl (the headroom table of bor18's amplifier pair) |
 
 ## Developers' targets
 
     make char-report   # docs/characterisation.md and docs/plots/ from build/char; commit both
     make size-record   # designs/examples/sizes.tcl from a fresh sizing; commit it
+    make bor18-record  # designs/bor18/sizes.tcl from a fresh sizing; commit it
     make tables-report # docs/layout-tables.md and its plot; commit both
     make fixtures      # tests/fixtures/reference_tables.tsv from the reference document's text
     make lock          # the specification's locked files into signoff/

@@ -121,3 +121,62 @@ through the plane cut on every edge; each side's uncovered range names the gap).
 The fault no_guard_ring (tests/faults/no_guard_ring.patch) draws the array without its ring; signoff's
 faults check rebuilds it with `make bor18` and runs the query, which fails with "no p+ tap ring closes
 around 25 PNP devices".
+
+## The reference (issue 11, begun)
+
+### Its circuit, as far as it is built
+A current-mode (Banba) core: ref_p1 feeds Q1's emitter A and R2a, ref_p2 feeds node B (R1 to Q8's
+emitters, and R2b), ref_p3 feeds R3, whose voltage is VREF. The loop amplifier holds A and B equal, so
+that each branch carries dVBE/R1 + VEB/R2. The amplifier is an nfet_01v8 pair (amp_in1 on B, amp_in2 on
+A) with a pfet mirror load (amp_pl, amp_po) on a tail (amp_nt) biased from the core (ref_pb into
+amp_nb). A start-up pulls the gate line VG down while X is low (no core current) or while VREF is low.
+The resistors, the schematic, RDY and the layout of the whole reference are not built yet.
+
+Design choices, each from a schematic run of the prototype on 2026-12-25 (not committed; the committed
+schematic comes with the resistors):
+
+| choice | why |
+|---|---|
+| a single-stage amplifier whose two drains both follow VDD (amp_pl's diode and VG) | VG must move with VDD by 0.25 V from 1.55 to 1.8 V; with both drains moving alike the pair's output conductance cancels, and VREF moved by at most 0.15 mV over that range at every corner and temperature (nominal R and C) |
+| nfet_01v8 for the pair, not nfet_01v8_lvt | the headroom table (`tclsh tools/headroom_pair.tcl`, from the characterisation's tables and the array's VEB at 100 nA, VDD 1.55 V): the tail's least Vds (VEB - VGS) is 0.139 V with nfet_01v8 and 0.219 V with nfet_01v8_lvt, both at fs, 125 C; the output's least Vds (VG - tail) is 0.193 V and 0.091 V, both at sf, -40 C. nfet_01v8's least margin (0.139 V) is the larger. In the prototype the tail sat at 0.118 V at fs, 125 C |
+| amp_in2 of 11 copies against amp_in1's 10 | with A = B and no PNP current (A = B = I x R2) the amplifier had no reason to move: the prototype started with VREF resting at 0.1 V at tt, 27 C and ss, -40 C on a 1 V/ms ramp. The 1.1 ratio adds n VT ln 1.1 (3.2 mV at 27 C) that pulls VG down there, and a PTAT voltage to dVBE at the operating point |
+| the start-up releases on VREF, not on any current | releasing once any current flowed left the core in that resting state; releasing on the core's current alone (a mirror pulling SU up) latched the start-up on after a 1 us ramp (VG 0.18 V, VREF at VDD). su_na on VREF releases it at every corner on both ramps |
+| ref_p3 at 15 devices to ref_p1's 29 (0.517) | sigma_max_pct 0.5 into R3 (R13); 1,654 um2 |
+
+### Its sources, sized by DANIS
+`danis size designs/bor18/sources.tcl` (record designs/bor18/sizes.tcl; 7.2 s on one core):
+
+| source | kind | current | vds (V) | bound | stack | area (um2) |
+|---|---|---|---|---|---|---|
+| ref_p1 | source | 200 nA | 0.7 to 1.45 | rout 500 MOhm | stk_p_a_n8_f1_w16_l1_m29 | 3,257.4 |
+| ref_p2 | mirror of ref_p1, 29 : 29 | 200 nA | 0.7 to 1.45 | rout 500 MOhm, sigma 1 % | same | 3,257.4 |
+| ref_p3 | mirror of ref_p1, 15 : 29 | 103 nA | 0.8 to 1.3 | rout 1 GOhm, sigma 0.5 % | m15 | 1,653.8 |
+| ref_pb | mirror of ref_p1, 4 : 29 | 27.6 nA | 0.8 to 1.45 | current within 20 % | m4 | 424.9 |
+| ref_ps, ref_pu | mirror of ref_p1, 1 : 29 | 6.9 nA | 0.1 to 1.8 | current within 50 % | one copy | 116.2 each |
+| amp_nb | source | 25 nA | 0.12 to 0.6 | | stk_n_a_n2_f1_w2_l1 | 17.1 |
+| amp_nt | mirror of amp_nb, 1 : 1 | 25 nA | 0.12 to 0.45 | rout 100 MOhm | same | 17.1 |
+| amp_pl | source | 12.5 nA | 0.5 to 1.1 | | stk_p_a_n7_f1_w16_l1_m10 | 935.9 |
+| amp_po | mirror of amp_pl, 1 : 1 | 12.5 nA | 0.5 to 1.2 | rout 5 GOhm, sigma 0.9 % | same | 935.9 |
+
+Areas are signoff's (CELL.area_um2). Asked first, a symmetrical amplifier with three 0.5 % mirrors came
+to 22,900 um2, and an nfet output mirror of 10 GOhm at 12.5 nA was out of reach (3.3 GOhm at ss, -40 C
+with 12,165 um2): the single-stage amplifier above replaced it.
+
+### The pred bench
+Every sized source driven as the block drives it: a source at its sized gate bias (abs(Vgs) of its own
+stack as a diode at its current, tt, 27 C), a mirror on a diode of its reference's stack fed with the
+reference's current; its output at each end of its own vds range; on the extracted cells
+(`signoff sim signoff/bor18.toml pred`, 2026-12-25, before the commit that adds it):
+
+| corner | largest current_err_pct | largest rout_err_pct |
+|---|---|---|
+| tt | 0.38 % (amp_nt) | 5.58 % (amp_nt) |
+| ss | 1.87 % (amp_nb) | 10.38 % (amp_nt) |
+| ff | 2.12 % (amp_nb) | 8.98 % (amp_nt) |
+| sf | 2.33 % (amp_nb) | 9.57 % (amp_nt) |
+| fs | 1.82 % (amp_nb) | 9.76 % (amp_nt) |
+
+Rows pred_current_err_pct and pred_rout_err_pct (tt, at most 10 %): met. The stretch row
+pred_rout_err_corners_pct misses at ss by 0.38 points, on amp_nt, whose range starts at 0.12 V, near
+its knee. The prototype put the tail at 0.118 V at fs, 125 C, just under the 0.12 V that its spec
+holds: open, with the reference's headroom table.
