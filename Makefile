@@ -26,6 +26,7 @@ BOR18_PNP := designs/bor18/pnp.tcl
 BOR18_SOURCES := designs/bor18/sources.tcl
 BOR18_SIZES := designs/bor18/sizes.tcl
 BOR18_CELLS := designs/bor18/cells.tcl
+BOR18_RES := designs/bor18/res.tcl
 
 .PHONY: all setup layout netlist table char char-report size size-record tables tables-report bor18 bor18-size bor18-record test lock clean fixtures
 
@@ -69,7 +70,7 @@ tables-report: setup
 	$(DANIS) tables -report docs -j $(NPROC)
 
 # bor18's cells, each drawn and netlisted from its own description: the PNP array, the sized sources
-# of the committed size record, and the stacks that are no source.
+# of the committed size record, the stacks that are no source, and the resistors.
 bor18: setup
 	$(DANIS) pnp-layout $(BOR18_PNP) build/bor18
 	$(DANIS) pnp-netlist $(BOR18_PNP) build/bor18/spice
@@ -77,6 +78,8 @@ bor18: setup
 	$(DANIS) netlist $(BOR18_SIZES) build/bor18/spice
 	$(DANIS) layout $(BOR18_CELLS) build/bor18
 	$(DANIS) netlist $(BOR18_CELLS) build/bor18/spice
+	$(DANIS) res-layout $(BOR18_RES) build/bor18
+	$(DANIS) res-netlist $(BOR18_RES) build/bor18/spice
 	$(DANIS) pred-deck-sized $(BOR18_SOURCES) $(BOR18_SIZES) build/bor18/pred.sp
 
 # A fresh sizing of bor18's sources from the tables, which signoff's [[rebuilt]] holds equal to the

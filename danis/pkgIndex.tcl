@@ -6,6 +6,8 @@ foreach {pkg file} {
     danis::pnp     pnp.tcl
     danis::pnpnet  pnpnet.tcl
     danis::ring    ring.tcl
+    danis::res     res.tcl
+    danis::resnet  resnet.tcl
     danis::spice   spice.tcl
     danis::table   table.tcl
     danis::char    char.tcl

@@ -1,0 +1,2 @@
+# Test input of tests/res.test: no resistor
+# nothing

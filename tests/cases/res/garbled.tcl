@@ -1,0 +1,2 @@
+# Test input of tests/res.test: an unclosed brace
+resistor {name r device
