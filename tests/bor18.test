@@ -21,13 +21,14 @@ proc row_bounds {path name} {
 
 # Run a bench deck on netlist at temp (C), typical models; return the "name = value" pairs printed,
 # a list (a name printed twice is there twice).
-proc run_bench {deck netlist temp} {
+proc run_bench {deck netlist temp {extra {}}} {
     global env
-    set dir [scratch bor18-[file rootname [file tail $netlist]]-$temp]
+    set dir [scratch bor18-[file rootname [file tail $deck]]-[file rootname [file tail $netlist]]-$temp]
     set lines [split [danis::util::read_file $deck] \n]
     set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set text [join [list [lindex $lines 0] ".lib $lib tt" ".option gmin=1e-18" ".temp $temp" \
-        ".include [file normalize $netlist]" {*}[lrange $lines 1 end]] \n]
+        ".param vdd = 1.8" {*}[lmap f [list $netlist {*}$extra] {string cat ".include " [file normalize $f]}] \
+        {*}[lrange $lines 1 end]] \n]
     set path [file join $dir run.sp]
     danis::util::write_atomic $path $text
     if {[catch {exec ngspice -b $path 2>@1} out]} {
@@ -78,5 +79,20 @@ test bor18-1.3 {the array's schematic meets the row at 125 C; the bench reads 12
 test bor18-1.4 {a netlist that is missing fails the run} -body {
     run_bench $bench [file join $::cases bor18 nothere.spice] 27
 } -returnCodes error -match glob -result {ngspice failed on *}
+
+# The reference's bench (designs/bor18/benches/ref.sp) on the reference's schematic, tt, 27 C.
+set refdeck [file join $::root designs bor18 benches ref.sp]
+set refcells [glob -directory [file join $::root build bor18 spice] *.spice]
+set refsch [file join $::root designs bor18 bor18_ref.spice]
+# vref_reg_mv is VREF at 1.55 V minus VREF at {vdd} (1.8 V here), in mV, from the same run's two
+# printed VREFs; iq_ua is the supply current, near the plan's 0.6 uA (architecture, section 5.2).
+test bor18-2.1 {ref bench: vref_reg_mv is vref155_mv - vref_mv; VREF near 0.6 V; iq near 0.6 uA} -body {
+    set pairs [run_bench $refdeck $refsch 27 $refcells]
+    set v18 [values $pairs vref_mv]
+    set v155 [values $pairs vref155_mv]
+    set reg [values $pairs vref_reg_mv]
+    list [expr {abs($reg - ($v155 - $v18)) < 1e-3}] [expr {$v18 > 590 && $v18 < 610}] \
+        [expr {[values $pairs iq_ua] > 0.5 && [values $pairs iq_ua] < 0.7}]
+} -result {1 1 1}
 
 cleanupTests

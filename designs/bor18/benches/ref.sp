@@ -1,0 +1,38 @@
+* The reference bor18_ref at its operating point: VREF, its regulation and its supply current
+*
+* Circuit: the reference between VDD and VSS; VREF unloaded.
+* Stimulus: VDD = {vdd}, then VDD = 1.55 V, the bottom of the reference's regulation (architecture,
+*   section 5.1). The operating point starts from the running state (nodesets near the typical
+*   operating point), on the running side of the start-up, and through gmin stepping from the first
+*   iteration (noopiter): a plain first Newton step made the resistors' voltage-coefficient
+*   expressions overflow in some mismatch samples, which voids the run.
+* Measures:
+*   vref_mv       VREF at VDD = {vdd}
+*   iq_ua         the reference's supply current at VDD = {vdd}
+*   vref155_mv    VREF at VDD = 1.55 V
+*   vref_reg_mv   VREF(1.55 V) - VREF({vdd})
+*   vg_v          the gate line at VDD = 1.55 V, for the headroom table
+XREF vdd 0 vref bor18_ref
+VDD vdd 0 {vdd}
+.nodeset v(xref.vg) = 0.8 v(xref.a) = 0.6 v(xref.b) = 0.6 v(xref.nb8) = 0.55 v(vref) = 0.6
++ v(xref.t) = 0.2 v(xref.xl) = 0.8 v(xref.vbn) = 0.5 v(xref.x) = {vdd} v(xref.su) = 0
+
+.control
+set num_threads = 1
+option noopiter
+op
+let vref_mv = 1000 * v(vref)
+let iq_ua = -1e6 * i(vdd)
+echo "vref_mv = $&vref_mv"
+echo "iq_ua = $&iq_ua"
+let vtop = v(vref)
+alter vdd dc = 1.55
+op
+let vref155_mv = 1000 * v(vref)
+let vref_reg_mv = vref155_mv - 1000 * op1.vtop
+let vg_v = v(xref.vg)
+echo "vref155_mv = $&vref155_mv"
+echo "vref_reg_mv = $&vref_reg_mv"
+echo "vg_v = $&vg_v"
+.endc
+.end

@@ -1,0 +1,36 @@
+* bor18_ref: the reference of bor18 (architecture, section 5.1; docs/bor18.md), hand-written.
+* A current-mode core: ref_p1, ref_p2 and ref_p3 on the gate line VG feed node A (Q1's emitter and
+* R2a), node B (R1 to Q8's emitters, and R2b) and R3 (VREF). The amplifier (amp_in1 on B, amp_in2 on A,
+* load amp_pl / amp_po, tail amp_nt biased by ref_pb into amp_nb) holds A and B equal. The start-up
+* pulls VG down through su_pd while X is low (no core current) or while VREF is below su_na's
+* threshold. Every instance is a cell of build/bor18 (make bor18): a sized source, a stack of
+* designs/bor18/cells.tcl, a resistor of designs/bor18/res.tcl, or the PNP array.
+* RDY is not in this cell yet.
+.subckt bor18_ref VDD VSS VREF
+* The core.
+XP1 A VG VDD VDD ref_p1
+XP2 B VG VDD VDD ref_p2
+XP3 VREF VG VDD VDD ref_p3
+XQ A NB8 VSS VSS bor18_pnp
+XR1 B NB8 VSS res_r1
+XR2A A VSS VSS res_r2a
+XR2B B VSS VSS res_r2b
+XR3 VREF VSS VSS res_r3
+* The loop amplifier.
+XPB VBN VG VDD VDD ref_pb
+XNB VBN VBN VSS VSS amp_nb
+XNT T VBN VSS VSS amp_nt
+XIN1 XL B T VSS amp_in1
+XIN2 VG A T VSS amp_in2
+XPL XL XL VDD VDD amp_pl
+XPO VG XL VDD VDD amp_po
+* The start-up.
+XPS X VG VDD VDD ref_ps
+XLK X VSS VSS VSS su_leak
+XCX VSS X VSS VSS su_cap
+XIP SU X VDD VDD su_ip
+XPU SU VG VDD VDD ref_pu
+XNX SU X SN VSS su_nx
+XNA SN VREF VSS VSS su_na
+XPD VG SU VSS VSS su_pd
+.ends bor18_ref

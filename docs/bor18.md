@@ -130,7 +130,8 @@ emitters, and R2b), ref_p3 feeds R3, whose voltage is VREF. The loop amplifier h
 that each branch carries dVBE/R1 + VEB/R2. The amplifier is an nfet_01v8 pair (amp_in1 on B, amp_in2 on
 A) with a pfet mirror load (amp_pl, amp_po) on a tail (amp_nt) biased from the core (ref_pb into
 amp_nb). A start-up pulls the gate line VG down while X is low (no core current) or while VREF is low.
-The resistors, the schematic, RDY and the layout of the whole reference are not built yet.
+The resistors (designs/bor18/res.tcl) and the schematic (designs/bor18/bor18_ref.spice) are built;
+RDY, the start-up bench and the layout of the whole reference are not.
 
 Design choices, each from a schematic run of the prototype on 2026-12-25 (not committed; the committed
 schematic comes with the resistors):
@@ -180,3 +181,38 @@ Rows pred_current_err_pct and pred_rout_err_pct (tt, at most 10 %): met. The str
 pred_rout_err_corners_pct misses at ss by 0.38 points, on amp_nt, whose range starts at 0.12 V, near
 its knee. The prototype put the tail at 0.118 V at fs, 125 C, just under the 0.12 V that its spec
 holds: open, with the reference's headroom table.
+
+### The reference on its schematic
+`signoff sim signoff/bor18.toml ref --samples 40` (2026-12-25, the commit that adds the bench; 64 s on
+8 cores, 7 CPU-minutes):
+
+| figure | least | greatest | row |
+|---|---|---|---|
+| VREF at VDD 1.8 V, 5 corners x -40/27/125 C | 597.75 mV (sf, -40 C) | 601.03 mV (ss, 27 C) | printed |
+| vref_reg_mv, VREF(1.55 V) - VREF(1.8 V) | -0.136 mV (sf, 125 C) | 0.017 mV (fs, -40 C) | -2 to 2 mV: met on the schematic |
+| iq_ua, the reference's supply current | 0.522 uA (sf, -40 C) | 0.709 uA (fs, 27 C) | at most 0.9 uA: met on the schematic |
+| sigma/mean of VREF, 40 samples, tt, 27 C | | 0.911 % | at most 0.75 %: missed |
+
+ngspice applies no temperature coefficient to the resistors' bodies (R6): VREF's flatness above is
+ngspice's, not the card's.
+
+The mismatch budget, from the parts' own figures (a calculation; the 40-sample figure is 0.91 %):
+
+| part | its sigma | into VREF |
+|---|---|---|
+| ref_p3 against ref_p1 (R3's current) | 0.5 % (sizer) | 0.5 % |
+| R3, 0.35 x 737 um | 4.64 %/sqrt(258 um2) = 0.29 % | 0.29 % |
+| amplifier load amp_pl/amp_po | 0.9 % x n VT = 0.30 mV | 0.30 / 57.8 mV x 1/2 = 0.26 % |
+| ref_p2 against ref_p1 (dVBE's current ratio) | 1 % x VT = 0.26 mV | 0.22 % |
+| the pair amp_in1/amp_in2 | about 0.25 mV | 0.22 % |
+| R2a, R2b, 0.35 x 789 um each | 0.27 % each | 0.19 % |
+| R1, 1.41 x 370 um | 0.20 % | 0.10 % |
+| the PNP array | 0.077 mV of dVBE | 0.07 % |
+| root sum of squares | | 0.74 % |
+
+The row needs the larger terms cut: ref_p3 and R3 first.
+
+Each run of the reference costs about 10 s of ngspice set-up for its 1,100 device instances (R16).
+A plain first Newton step made the xhigh_po bodies' voltage-coefficient expressions overflow in 5 of 40
+mismatch samples, which voids a run; the bench starts from nodesets near the operating point and
+gmin stepping (noopiter), and then ran all 55 points.
