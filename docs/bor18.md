@@ -212,6 +212,20 @@ The mismatch budget, from the parts' own figures (a calculation; the 40-sample f
 
 The row needs the larger terms cut: ref_p3 and R3 first.
 
+| attempt | what | sigma/mean of VREF | area of the sized sources |
+|---|---|---|---|
+| 1 | as built: ref_p2 1 %, ref_p3 0.5 %, amp_po 0.9 % | 0.911 % (40 samples, schematic) | 10,732 um2 |
+| 2 | the sizer asked for ref_p2 0.5 %, ref_p3 0.35 %, amp_po 0.5 % (`danis size` on a copy of sources.tcl, 2026-12-25) | not simulated | 34,400 um2 (ref_p1 and ref_p2 9,321 each, ref_p3 4,715, amp_pl and amp_po 4,678 each): beyond what the block's 40,000 um2 leaves for them |
+
+The 1.55 V supply keeps the core's pfets in weak inversion (VG must stay above the amplifier's tail
+node), where a mirror's current mismatch falls only with gate area. Open: a third attempt, and the
+sigma budget between the reference, the comparator and the ladder (R8, R13).
+
+A first start-up bench (not committed): on the schematic at tt, 27 C, from all nodes at 0 V with VDD
+rising to 1.8 V in 1 us, VREF reached 600.4 mV and stayed within 1 % of it from 61.8 us after the
+ramp; the same deck's second run, at 1 V/ms, ended with VREF at -6.7 V, a numerical failure not
+understood yet. Each run took about 50 s. The row ref_startup_us waits for RDY and this bench.
+
 Each run of the reference costs about 10 s of ngspice set-up for its 1,100 device instances (R16).
 A plain first Newton step made the xhigh_po bodies' voltage-coefficient expressions overflow in 5 of 40
 mismatch samples, which voids a run; the bench starts from nodesets near the operating point and

@@ -10,7 +10,7 @@ A row says 'covered' only where that test or run exists and passes now.
 
 | id | finding, in short | status | test or run |
 |---|---|---|---|
-| R1 | no headroom at the trip point with a self-biased core | open: step 5 (reference) | the headroom bench at 1.55 V (ss, ff, -40 and 125 C) and the project row vref_reg_mv; pending rows bor18:spec:vref_reg_mv and bor18:spec:headroom_margin_mv. The PNP array's VEB at 100 nA runs from 398 mV (ff, 125 C) to 761 mV (ss, -40 C) on the extracted array, 49 to 82 mV under the plan's 0.48 to 0.81 V, since it uses pnp_05v5_W3p40L3p40 (R22; docs/bor18.md) |
+| R1 | no headroom at the trip point with a self-biased core | part covered on the schematic; open: the headroom bench and the reference's layout | the headroom bench at 1.55 V (ss, ff, -40 and 125 C) and the project row vref_reg_mv. The PNP array's VEB at 100 nA runs from 398 mV (ff, 125 C) to 761 mV (ss, -40 C) on the extracted array, 49 to 82 mV under the plan's 0.48 to 0.81 V, since it uses pnp_05v5_W3p40L3p40 (R22; docs/bor18.md). The amplifier's pair was chosen from the headroom table (tools/headroom_pair.tcl): nfet_01v8, least tail Vds 0.139 V, least output Vds 0.193 V, against 0.219 V and 0.091 V for nfet_01v8_lvt. On the reference's schematic vref_reg_mv lies within -0.136 to 0.017 mV at all 15 points (`signoff sim signoff/bor18.toml ref`, 2026-12-25); pending until the layout (bor18:spec:vref_reg_mv, bor18:spec:headroom_margin_mv) |
 | R2 | the tables need a width axis | covered | The characterisation tables have finger width as an axis, 1, 2, 3, 4, 6, 8, 12, 16 x Wmin (build/char/*.tsv, docs/characterisation.md). Predictions of 1, 6 and 32 x Wmin between grid points agree with ngspice within 2 %: test fit-3.1. The stacks library's pred rows pass in signoff (47 cells: at most 0.046 % in current and 0.30 % in rout at tt; `.ci/run` of a fresh clone at commit af2b654). Widths off the list are refused: tests desc-2.7, desc-2.8, cli-*-bad_width, char-5-width_off_list, fit-2.3. A device of F fingers is F instances of the finger width: test netlist-1.4. The usual one-width method misses a 4-deep pfet source by 32 % where DANIS is within 0.01 % (docs/sizing.md) |
 | R3 | an nfet stack cannot charge the timer's capacitor up | open: step 7 (release timer) | delay_us on the schematic |
 | R4 | delay_stack_1 needs a size record to patch | part covered; the fault is open: step 7 | danis size writes the size record (designs/examples/sizes.tcl for the examples), which the netlist writer and the generator read, never the spec; signoff's [[rebuilt]] holds it equal to a fresh sizing. The fault delay_stack_1 comes with the release timer (pending bor18:faults:delay_stack_1) |
@@ -27,10 +27,10 @@ A row says 'covered' only where that test or run exists and passes now.
 
 | id | finding, in short | status | test or run |
 |---|---|---|---|
-| R13 | the reference's loop devices were budgeted 6 to 19 times too small for the untrimmed sigma | the sizer's part covered; the block's row open: step 5 | Copies up to 32, drawn in rows of at most 8 (tests desc-1.7, desc-1.8, desc-2.13, layout-1.6, area-2.3); the area model counts the rows (test size-5.1 on every library cell). The library cell stk_p_a_n4_f1_w8_l1_m16 (two rows of 8) signs off in DRC, LVS, PEX and its pred rows (0.083 % in rout at tt; `.ci/run` at af2b654). A source of sigma_max_pct 0.5 at 20 nA on pfet_01v8 1 um is sized: stk_p_a_n8_f1_w16_l1_m31, 1,666.6 um2 of gate; predicted 0.500 %, 0.530 % in 200 samples of its own mirror (test size-9.3; docs/sizing.md, "Sigma against mismatch runs"). vref_sigma_pct over 40 samples of the extracted reference: open, step 5 |
+| R13 | the reference's loop devices were budgeted 6 to 19 times too small for the untrimmed sigma | the sizer's part covered; the block's row open: step 5 | Copies up to 32, drawn in rows of at most 8 (tests desc-1.7, desc-1.8, desc-2.13, layout-1.6, area-2.3); the area model counts the rows (test size-5.1 on every library cell). The library cell stk_p_a_n4_f1_w8_l1_m16 (two rows of 8) signs off in DRC, LVS, PEX and its pred rows (0.083 % in rout at tt; `.ci/run` at af2b654). A source of sigma_max_pct 0.5 at 20 nA on pfet_01v8 1 um is sized: stk_p_a_n8_f1_w16_l1_m31, 1,666.6 um2 of gate; predicted 0.500 %, 0.530 % in 200 samples of its own mirror (test size-9.3; docs/sizing.md, "Sigma against mismatch runs"). vref_sigma_pct over 40 samples: 0.911 % on the reference's schematic against 0.75 %, missed; the sizer asked for tighter mirrors gives 34,400 um2 of sources (docs/bor18.md, "The reference on its schematic"); open |
 | R14 | an 11 mV step had no room for the ladder's own mismatch | open: step 6 | trim_step_mc_mv over 40 samples; 500 samples with mc500 (step 10) |
 | R15 | RDY was tied to the reference's regulation floor | open: step 5 (RDY, ref_window_mv, the reference's dip and restart bench), step 7 (the block's) | the project rows of designs/bor18/README.md and signoff/pending |
-| R16 | the CI run table left out the project's rows and priced too small a netlist | measured at each landing; a new cost found | CI wall times below. Found here: ngspice takes about 1 MB and 10 to 20 ms of set-up a device instance of the kit's pfet_01v8 (a flat deck of 1,000 instances: 24.2 s and 1.1 GB, run on 2026-12-25), and a 1,667 um2 matching device of 6.72 x 1 um fingers is 248 instances. The 200-sample run of test size-9.3 takes about 29 CPU-minutes. Step 5 must price bor18's runs with this before its benches are written |
+| R16 | the CI run table left out the project's rows and priced too small a netlist | measured at each landing; a new cost found | CI wall times below. Found here: ngspice takes about 1 MB and 10 to 20 ms of set-up a device instance of the kit's pfet_01v8 (a flat deck of 1,000 instances: 24.2 s and 1.1 GB, run on 2026-12-25), and a 1,667 um2 matching device of 6.72 x 1 um fingers is 248 instances. The 200-sample run of test size-9.3 takes about 29 CPU-minutes. Step 5 must price bor18's runs with this before its benches are written. Priced at issue 11: the reference's schematic holds about 1,100 device instances; the ref bench's 15 points and 40 samples took 64 s on 8 cores, 7 CPU-minutes; a power-up transient of it about 50 s a run |
 | R17 | the checks of R13 and R15 came a step after the design they judge | plan fixed; the rows are step 5's | This table uses the plan's step numbers (4b for these repairs, issue 9). vref_sigma_pct and the reference's dip and restart bench are step 5 rows |
 | R18 | a mirror was sized as a stack of its own, not as a ratio of its reference's unit stack | covered | danis::size sizes a reference and its mirrors together on one unit stack, a mirror a whole number of its devices; --check drives it from its reference's diode. The review's 1:4 pfet_01v8 mirror of 250 nA: before, 140 nA (14 % of 1 uA) on the reference's diode while --check said 0.00 %; after, 4 devices to 1, within 0.01 % of ngspice in current on the reference's diode (docs/sizing.md, "Mirrors"; tests size-10.1, size-10.2). A 1:0.5 mirror: size-10.3. A ratio no count gives: size-10.4, size-10.5. A mirror's bound deepening its reference: size-10.7 |
 | R19 | matching was the sample sigma of Iout/Iin, not over its mean | covered | The matching tables and the Pelgrom fit use sigma over the mean (tests char-4.5 to char-4.9: 1.9 and 2.1 give 7.07 %; one sample and none fail). pfet_01v8 0.15 um, 4 x Wmin, N = 1 at 20 nA: 260.11 % before, 21.86 % after (docs/characterisation.md). The fits' largest error at their rows: 155 % before, 86 % after (docs/sizing.md, "The fits"). A second point: a 0.15 um nfet_01v8 mirror at its own 1 uA, 4.97 % predicted, 5.14 % in 200 samples (test size-9.2) |
