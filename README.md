@@ -70,7 +70,7 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 | docs/sizing.md | the sizer: spec, predictions, outputs, checks in ngspice, time, the usual method beside it |
 | docs/layout-tables.md | the study's Tables III to V and Fig. 5 on SKY130 beside the reference document's, generated |
 | docs/bor18.md | bor18's cells as built: the PNP array, its dVBE figures, its guard ring query |
-| tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`), the reference-table extractor, peer_sizing.tcl (the usual method beside DANIS), sigma_check.tcl (predicted sigma beside mismatch runs), review_cases.tcl (the second review's sizing cases), pnp_devices.tcl (dVBE of each kit PNP, schematic), headroom_pair.tcl (the headroom table of bor18's amplifier pair) |
+| tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`), the reference-table extractor, peer_sizing.tcl (the usual method beside DANIS), sigma_check.tcl (predicted sigma beside mismatch runs), review_cases.tcl (the second review's sizing cases), pnp_devices.tcl (dVBE of each kit PNP, schematic), headroom_pair.tcl (the headroom table of bor18's amplifier pair), card_tc.tcl (VREF with the card's resistor coefficient) |
 
 ## Developers' targets
 

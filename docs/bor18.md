@@ -194,7 +194,17 @@ holds: open, with the reference's headroom table.
 | sigma/mean of VREF, 40 samples, tt, 27 C | | 0.911 % | at most 0.75 %: missed |
 
 ngspice applies no temperature coefficient to the resistors' bodies (R6): VREF's flatness above is
-ngspice's, not the card's.
+ngspice's, not the card's. With the card's body coefficient applied as a length factor on every
+segment (`tclsh tools/card_tc.tcl`, schematic, tt, VDD 1.8 V, 2026-12-25):
+
+| temp (C) | body factor | VREF, ngspice (mV) | VREF, card (mV) | shift (mV) | at the 1.6 V trip (mV) |
+|---|---|---|---|---|---|
+| -40 | 1.1720 | 598.78 | 597.39 | -1.39 | -3.7 |
+| +27 | 0.9951 | 600.44 | 600.49 | +0.06 | +0.2 |
+| +125 | 0.7800 | 598.99 | 602.96 | +3.97 | +10.6 |
+
+The plan's hand estimate (issue 7, case 2) was +11 mV and -4 mV at the trip. The resistors scale
+alike, so the ratios R3/R1 and R3/R2 hold; the shift is VEB's, at the PNPs' changed current.
 
 The mismatch budget, from the parts' own figures (a calculation; the 40-sample figure is 0.91 %):
 
