@@ -8,6 +8,7 @@ foreach {pkg file} {
     danis::ring    ring.tcl
     danis::res     res.tcl
     danis::resnet  resnet.tcl
+    danis::headroom headroom.tcl
     danis::spice   spice.tcl
     danis::table   table.tcl
     danis::char    char.tcl

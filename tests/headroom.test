@@ -1,0 +1,46 @@
+# Tests of danis::headroom, the measurement of the headroom bench (designs/bor18/benches/headroom.tcl):
+# the knee of a sweep, the sized sources of a subcircuit, and the decks it writes.
+source [file join [file dirname [info script]] setup.tcl]
+package require danis::headroom
+
+# Hand calculation: a current that is 100 nA from 0.5 V up and falls linearly to 0 at 0 V, sampled
+# every 0.1 V. 99 nA, 1 % below the top's 100 nA, lies between 0.4 V (80 nA) and 0.5 V (100 nA):
+# 0.4 + (99 - 80) / (100 - 80) x 0.1 = 0.495 V.
+set sweep {0.0 0 0.1 20e-9 0.2 40e-9 0.3 60e-9 0.4 80e-9 0.5 100e-9 0.6 100e-9 0.7 100e-9}
+test headroom-1.1 {the knee of a sweep, as the hand calculation gives it} -body {
+    format %.4f [danis::headroom::knee $sweep]
+} -result 0.4950
+test headroom-1.2 {the knee does not depend on the points' order, nor on their sign} -body {
+    set rev {}
+    foreach {v i} $sweep {set rev [linsert $rev 0 [expr {-$v}] [expr {-$i}]]}
+    format %.4f [danis::headroom::knee $rev]
+} -result 0.4950
+test headroom-1.3 {a current still within 1 % of its top at the sweep's bottom fails} -body {
+    danis::headroom::knee {0.0 99.5e-9 0.5 100e-9}
+} -returnCodes error -match glob -result {*stays within 1.0 % of its top value down to 0.0 V*}
+test headroom-1.4 {a garbled point fails} -body {
+    danis::headroom::knee {0.0 0 0.5 1e-7x}
+} -returnCodes error -match glob -result {*is not two numbers*}
+test headroom-1.5 {a single point fails} -body {
+    danis::headroom::knee {0.5 1e-7}
+} -returnCodes error -match glob -result {*at least two points*}
+
+set records [danis::desc::read_list [file join $::root designs bor18 sizes.tcl]]
+test headroom-2.1 {the reference's sized sources, with their D, G and S} -body {
+    set text [danis::util::read_file [file join $::root designs bor18 bor18_ref.spice]]
+    set s [danis::headroom::sources $text bor18_ref $records]
+    list [llength $s] [lindex $s 0] [lsearch -inline -index 1 $s amp_nt]
+} -result {10 {XP1 ref_p1 A VG VDD} {XNT amp_nt T VBN VSS}}
+test headroom-2.2 {a subcircuit that instances no sized source fails} -body {
+    danis::headroom::sources ".subckt t A B\nXR1 A B VSS res_r1\n.ends\n" t $records
+} -returnCodes error -result {danis: the subcircuit t instances no sized source}
+test headroom-2.3 {a source's instance without four ports fails} -body {
+    danis::headroom::sources ".subckt t A B\nXP1 A VG VDD ref_p1\n.ends\n" t $records
+} -returnCodes error -match glob -result {*has the ports D G S B and its cell*}
+test headroom-3.1 {the probe deck: gate at the op's Vgs, drain swept from 0 to the signed top} -body {
+    set deck [danis::headroom::probe_deck h.spice n.spice {{ref_p1 ref_p1 -0.9 -1.45}}]
+    list [regexp -line {^VG_ref_p1 g_ref_p1 0 -0.9$} $deck] [regexp -line {^X_ref_p1 d_ref_p1 g_ref_p1 0 0 ref_p1$} $deck] \
+        [regexp -line {^dc VD_ref_p1 0 -1.45 -0.02$} $deck]
+} -result {1 1 1}
+
+cleanupTests

@@ -240,3 +240,19 @@ Each run of the reference costs about 10 s of ngspice set-up for its 1,100 devic
 A plain first Newton step made the xhigh_po bodies' voltage-coefficient expressions overflow in 5 of 40
 mismatch samples, which voids a run; the bench starts from nodesets near the operating point and
 gmin stepping (noopiter), and then ran all 55 points.
+
+### The headroom table (headroom_margin_mv)
+`signoff run signoff/bor18.toml -j 8` (2026-12-25), on the schematic at VDD = 1.55 V, 5 corners x
+-40/27/125 C; each source's abs(Vds) in the reference minus its knee (1 % below its current at the
+top of its own vds range, gate at its Vgs in the reference; swept in 20 mV steps, interpolated):
+
+| source | least margin | where | why |
+|---|---|---|---|
+| ref_ps | -454 mV | ff, -40 C | the start-up's pull-up of X: X sits at VDD once the core runs, so its Vds is 0 V by design |
+| amp_nt | -246 mV | fs, 125 C | the tail's current rises about 10 % from 0.2 to 0.45 V (100 MOhm asked): the 1 % knee sits above the 0.12 to 0.26 V that its drain sees |
+| amp_nb | -101 mV | sf, 125 C | a diode: its Vds is its Vgs, under the knee of its own 0.12 to 0.6 V range when hot |
+| the other 7 | 329 mV | amp_pl, fs, 125 C | |
+
+The row is missed. Open: the tail's vds range and output resistance asked of the sizer, and whether a
+diode and a pull-up that the circuit saturates on purpose belong in this row. The bench took 42 s a point
+(37.9 s of it the sweeps of the 10 sources).
