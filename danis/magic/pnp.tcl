@@ -40,31 +40,9 @@ namespace eval ::danis::magic::pnp {
     }
 }
 source [file join $::danis::magic::pnp::here .. pnp.tcl]
-
-proc ::danis::magic::pnp::um {x} {
-    return [format %.3fum $x]
-}
-
-# Paint layer over the rectangle x1 y1 x2 y2, in um.
-proc ::danis::magic::pnp::rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# A square contact of type ctype and side size, centred at x y.
-proc ::danis::magic::pnp::square {ctype size x y} {
-    set h [expr {$size / 2.0}]
-    rect $ctype [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Label text on layer over a rectangle, as port index.
-proc ::danis::magic::pnp::tag {text layer rectangle index} {
-    lassign $rectangle x1 y1 x2 y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $text c $layer
-    port make $index
-    port use [expr {$text eq "VSS" ? "ground" : "signal"}]
-    port class inout
+source [file join $::danis::magic::pnp::here paint.tcl]
+namespace eval ::danis::magic::pnp {
+    namespace import ::danis::magic::paint::*
 }
 
 # Place one device of the kit through its generator, with its lower left corner at x y; return the

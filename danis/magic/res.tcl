@@ -26,23 +26,9 @@ namespace eval ::danis::magic::res {
     }
 }
 source [file join $::danis::magic::res::here .. res.tcl]
-
-proc ::danis::magic::res::um {x} {
-    return [format %.3fum $x]
-}
-
-proc ::danis::magic::res::rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc ::danis::magic::res::tag {text layer rectangle index} {
-    lassign $rectangle x1 y1 x2 y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $text c $layer
-    port make $index
-    port use [expr {$text eq "VSS" ? "ground" : "signal"}]
-    port class inout
+source [file join $::danis::magic::res::here paint.tcl]
+namespace eval ::danis::magic::res {
+    namespace import ::danis::magic::paint::*
 }
 
 # Draw the resistor of description d into the edit cell; return its bounding box in um.
