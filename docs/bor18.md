@@ -233,8 +233,10 @@ sigma budget between the reference, the comparator and the ladder (R8, R13).
 
 A first start-up bench (not committed): on the schematic at tt, 27 C, from all nodes at 0 V with VDD
 rising to 1.8 V in 1 us, VREF reached 600.4 mV and stayed within 1 % of it from 61.8 us after the
-ramp; the same deck's second run, at 1 V/ms, ended with VREF at -6.7 V, a numerical failure not
-understood yet. Each run took about 50 s. The row ref_startup_us waits for RDY and this bench.
+ramp; the same deck's second run, at 1 V/ms, ended with VREF at -6.7 V: at 0.88 ms (VDD 0.88 V) VREF
+left for -530 V, a divergence of the solution at the sign-off's gmin of 1e-18 S. With ngspice's default
+gmin (1e-12 S) the same run ended at 600.47 mV, within 1 % of it before the ramp reached 1.8 V. Each run
+took about 50 s. The row ref_startup_us waits for RDY and this bench.
 
 Each run of the reference costs about 10 s of ngspice set-up for its 1,100 device instances (R16).
 A plain first Newton step made the xhigh_po bodies' voltage-coefficient expressions overflow in 5 of 40

@@ -71,6 +71,9 @@ A term is moved from the trip to VREF by the divider, trip = VREF x 1.6 V / 0.6 
 | `.ci/run` | 2 (`taskset -c 0,1`) | 1493.8 s (characterisation 516.7 s) | commit af2b654 (issue 9), fresh clone, 2026-12-25 |
 | `.ci/run` | 8 | 507.8 s (characterisation 161.9 s) | commit 5ebe944 (issue 10: signoff/bor18.toml added), fresh clone, 2026-12-25 |
 | `.ci/run` | 2 (`taskset -c 0,1`) | 1762.5 s (characterisation 587.2 s) | commit 18e169c (issue 10, its docs), fresh clone, 2026-12-25 |
+| `.ci/run` | 8 | 591.9 s | commit c49e054 (issue 10 landed), fresh clone, 2026-12-25 |
+| `.ci/run` | 8 | 758.6 s (characterisation 155.1 s) | commit 7ef5a7e (issue 11 begun: the reference's cells, schematic, ref, headroom and pred benches), fresh clone, 2026-12-25 |
+| `.ci/run` | 2 (`taskset -c 0,1`) | 2030.4 s (characterisation 528.9 s) | commit 7ef5a7e, fresh clone, 2026-12-25 |
 
 The characterisation's target is 180 s on 8 cores.
 It took 142.5 s, 151.0 s and 433.2 s in the 8-core runs above; earlier runs on the same machine took 193.6 s to 207 s.
@@ -84,6 +87,9 @@ cores (R16). The 2-core run stays within the plan's 45 minutes (the limit is 60)
 At issue 10, signoff/bor18.toml runs whole in CI: DRC, LVS and PEX of the PNP array, its dVBE bench at 15
 points and 40 samples, and the fault no_guard_ring, in 9.5 s on 8 cores (`signoff run signoff/bor18.toml
 -j 8`, commit 5ebe944). The 2-core run took 29.4 minutes.
+At 7ef5a7e (issue 11 begun) signoff/bor18.toml also runs the reference's ref bench (15 points and 40
+samples, about 7 CPU-minutes), its headroom bench (15 points, about 10 CPU-minutes) and the pred bench of
+its sources; `.ci/run` took 12.6 minutes on 8 cores and 33.8 minutes on 2.
 
 ## Second review of the plan (issue 7)
 
