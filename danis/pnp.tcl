@@ -16,6 +16,8 @@
 #
 # This file is plain Tcl 8.6 with no package dependencies, so that Magic's interpreter can source it too.
 
+source [file join [file dirname [file normalize [info script]]] datafile.tcl]
+
 namespace eval ::danis::pnp {
     namespace export read check devices
     # Kit devices: the model that the netlist names, the fixed layout cell that Magic's device
@@ -39,22 +41,7 @@ namespace eval ::danis::pnp {
 # Read the description file at path (a pnp_array command with the description's dict) and return
 # the checked description.
 proc ::danis::pnp::read {path} {
-    if {![file readable $path]} {
-        error "danis: cannot read the PNP array description $path"
-    }
-    set fh [open $path r]
-    set text [::read $fh]
-    close $fh
-    set safe [interp create -safe]
-    variable collected {}
-    interp alias $safe pnp_array {} ::lappend [namespace current]::collected
-    set failed [catch {$safe eval $text} err]
-    interp delete $safe
-    set found $collected
-    set collected {}
-    if {$failed} {
-        error "danis: $path: $err"
-    }
+    set found [::danis::datafile::collect $path pnp_array "PNP array description"]
     if {[llength $found] != 1} {
         error "danis: $path holds [llength $found] PNP arrays; one is expected"
     }
@@ -69,23 +56,8 @@ proc ::danis::pnp::check {d} {
     variable keys
     variable kit
     variable roles
-    if {[catch {dict size $d}]} {
-        error "a PNP array must be a dict of key value pairs"
-    }
-    foreach key [dict keys $d] {
-        if {$key ni $keys} {
-            error "unknown key \"$key\" (keys: [join $keys {, }])"
-        }
-    }
-    foreach key $keys {
-        if {![dict exists $d $key]} {
-            error "the key \"$key\" is missing"
-        }
-    }
+    ::danis::datafile::keys $d $keys "a PNP array"
     dict with d {}
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
-        error "the name \"$name\" is no cell name"
-    }
     if {![dict exists $kit $device]} {
         error "no PNP device \"$device\" (devices: [join [dict keys $kit] {, }])"
     }

@@ -13,6 +13,8 @@
 #
 # This file is plain Tcl 8.6 with no package dependencies, so that Magic's interpreter can source it too.
 
+source [file join [file dirname [file normalize [info script]]] datafile.tcl]
+
 namespace eval ::danis::res {
     namespace export read_list check
     # Kit devices: the subcircuit, and the body's drawn width in um.
@@ -29,22 +31,7 @@ namespace eval ::danis::res {
 
 # Read a file of `resistor {key value ...}` lines; return the checked descriptions.
 proc ::danis::res::read_list {path} {
-    if {![file readable $path]} {
-        error "danis: cannot read the resistor list $path"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    set safe [interp create -safe]
-    variable collected {}
-    interp alias $safe resistor {} ::lappend [namespace current]::collected
-    set failed [catch {$safe eval $text} err]
-    interp delete $safe
-    set found $collected
-    set collected {}
-    if {$failed} {
-        error "danis: $path: $err"
-    }
+    set found [::danis::datafile::collect $path resistor "resistor list"]
     if {[llength $found] == 0} {
         error "danis: $path lists no resistor"
     }
@@ -69,23 +56,8 @@ proc ::danis::res::check {d} {
     variable kit
     variable maxsegments
     variable lend
-    if {[catch {dict size $d}]} {
-        error "a resistor must be a dict of key value pairs"
-    }
-    foreach key [dict keys $d] {
-        if {$key ni $keys} {
-            error "unknown key \"$key\" (keys: [join $keys {, }])"
-        }
-    }
-    foreach key $keys {
-        if {![dict exists $d $key]} {
-            error "the key \"$key\" is missing"
-        }
-    }
+    ::danis::datafile::keys $d $keys "a resistor"
     dict with d {}
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
-        error "the name \"$name\" is no cell name"
-    }
     if {![dict exists $kit $device]} {
         error "$name: no resistor device \"$device\" (devices: [join [dict keys $kit] {, }])"
     }

@@ -56,7 +56,7 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 
 | path | what |
 |---|---|
-| danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util; pnp (PNP array description), pnpnet (its netlist), ring (the guard ring's geometry), res (resistor description), resnet (its netlist), headroom (the headroom bench's measurement) |
+| danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util; pnp (PNP array description), pnpnet (its netlist), ring (the guard ring's geometry), res (resistor description), resnet (its netlist), datafile (reading their description files), headroom (the headroom bench's measurement) |
 | danis/magic/ | the Magic side: stack.tcl draws one stack cell, library.tcl a cell list; pnp.tcl draws a PNP array, pnplayout.tcl runs it; res.tcl draws a resistor, reslayout.tcl a list; paint.tcl holds their painting helpers; ringcheck.tcl is the guard ring query |
 | bin/danis | the command line: netlist, layout, cells, pnp-netlist, pnp-layout, res-netlist, res-layout, ring, pred-deck, pred-deck-sized, char, char-report, size, tables (`danis help`) |
 | char/ | the characterisation's ngspice control-script templates |
