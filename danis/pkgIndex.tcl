@@ -9,6 +9,7 @@ foreach {pkg file} {
     danis::res     res.tcl
     danis::resnet  resnet.tcl
     danis::headroom headroom.tcl
+    danis::block   block.tcl
     danis::spice   spice.tcl
     danis::table   table.tcl
     danis::char    char.tcl
