@@ -39,7 +39,7 @@ namespace eval ::danis::block {
         m1_space    0.14
         m2_space    0.14
         m3_space    0.30
-        track_space 0.20
+        track_space 0.30
         margin      0.30
         trunk_gap   1.00
         via_step    0.05
@@ -318,12 +318,16 @@ proc ::danis::block::touches {a b} {
 #   cell NAME           the subcircuit that it places
 #   spacing UM          the gap between cells in a row, and the least height of a channel
 #   rails NET ...       the supply nets, drawn as wide tracks and trunks
-#   row INST ...        one row of instances, left to right; the first row is the bottom one
-# Returns a dict of cell, spacing (5 nm units), rails and rows.
+#   row ?-flip? INST ...
+#                       one row of instances, left to right; the first row is the bottom one. With
+#                       -flip the row's cells stand upside down (mirrored in y), so that the pins at
+#                       their bottom face the row above and share its channel
+# Returns a dict of cell, spacing (5 nm units), rails, rows (each a list of instances) and flips (a 0
+# or 1 a row).
 proc ::danis::block::read_place {path} {
     set text [readtext $path placement]
     set safe [interp create -safe]
-    variable got [dict create rows {}]
+    variable got [dict create rows {} flips {}]
     foreach command {cell spacing rails} {
         interp alias $safe $command {} ::danis::block::setkey $command
     }
@@ -366,10 +370,30 @@ proc ::danis::block::setkey {key args} {
 
 proc ::danis::block::addrow {args} {
     variable got
+    set flip [expr {[lindex $args 0] eq "-flip"}]
+    if {$flip} {
+        set args [lrange $args 1 end]
+    }
     if {[llength $args] == 0} {
         error "a row names no instance"
     }
     dict lappend got rows $args
+    dict lappend got flips $flip
+}
+
+# A layout read by read_mag, mirrored in y (Magic's orientation v): every rectangle {x1 y1 x2 y2}
+# becomes {x1 -y2 x2 -y1}.
+proc ::danis::block::flipped {mag} {
+    set flip {apply {{r} {lassign $r x1 y1 x2 y2; list $x1 [expr {-$y2}] $x2 [expr {-$y1}]}}}
+    dict set mag bbox [{*}$flip [dict get $mag bbox]]
+    dict for {c rects} [dict get $mag metal] {
+        dict set mag metal $c [lmap r $rects {{*}$flip $r}]
+    }
+    dict set mag blocked [lmap r [dict get $mag blocked] {{*}$flip $r}]
+    dict for {name port} [dict get $mag ports] {
+        dict set mag ports $name [list [lindex $port 0] [{*}$flip [lindex $port 1]]]
+    }
+    return $mag
 }
 
 # Check that the placement places every instance of the subcircuit exactly once and names no other,
@@ -432,7 +456,8 @@ proc ::danis::block::load {placepath schematic magdir spicedir} {
 # dict, all lengths in um:
 #   name, bbox                  the block and its outline (rows start at x = 0, the bottom channel
 #                               at y = 0, trunks lie left of x = 0)
-#   instances                   {name cell x y}: the cell's origin placed at x y
+#   instances                   {name cell x y flip}: the cell's origin placed at x y, the cell
+#                               mirrored in y where flip is 1
 #   channels                    {y1 y2 nets}, from the bottom; channel k lies below row k
 #   tracks                      {net channel y x1 x2 width}
 #   trunks                      {net x y1 y2 width}
@@ -459,7 +484,7 @@ proc ::danis::block::place_rows {subckt place cells} {
         dict set byname [dict get $i name] $i
     }
     set rows {}
-    foreach row [dict get $place rows] {
+    foreach row [dict get $place rows] flip [dict get $place flips] {
         set cursor 0
         set height 0
         set members {}
@@ -467,6 +492,9 @@ proc ::danis::block::place_rows {subckt place cells} {
             set i [dict get $byname $name]
             set cell [dict get $i cell]
             set c [dict get $cells $cell]
+            if {$flip} {
+                dict set c mag [flipped [dict get $c mag]]
+            }
             lassign [dict get $c mag bbox] x1 y1 x2 y2
             set pins [dict get $c pins]
             set nets [dict get $i nets]
@@ -474,7 +502,7 @@ proc ::danis::block::place_rows {subckt place cells} {
                 error "danis: instance $name has [llength $nets] nets and its cell $cell [llength $pins] pins ($pins)"
             }
             lappend members [dict create name $name cell $cell ox [expr {$cursor - $x1}] oy [expr {-$y1}] \
-                pins $pins nets $nets mag [dict get $c mag]]
+                flip $flip pins $pins nets $nets mag [dict get $c mag]]
             set cursor [expr {$cursor + $x2 - $x1 + $spacing}]
             set height [expr {max($height, $y2 - $y1)}]
         }
@@ -844,7 +872,8 @@ proc ::danis::block::wires {subckt geo straps rails r} {
     foreach row $rows {
         foreach m [dict get $row members] {
             set oy [expr {[dict get $row y] + [dict get $m oy]}]
-            lappend instances [list [dict get $m name] [dict get $m cell] [um [dict get $m ox]] [um $oy]]
+            lappend instances [list [dict get $m name] [dict get $m cell] [um [dict get $m ox]] [um $oy] \
+                [dict get $m flip]]
             set b [shift [dict get $m mag bbox] [dict get $m ox] $oy]
             set bbox [expr {$bbox eq "" ? $b : [union $bbox $b]}]
         }

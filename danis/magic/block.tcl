@@ -12,11 +12,12 @@ namespace eval ::danis::magic::block {
     namespace import ::danis::magic::paint::um ::danis::magic::paint::rect
 }
 
-# Place one instance of cell, named name, with the cell's origin at x y (um). The cell is read from
-# the current folder, where the block is saved, and stays a subcell.
-proc ::danis::magic::block::place {cell name x y} {
+# Place one instance of cell, named name, with the cell's origin at x y (um), mirrored in y (Magic's
+# orientation v) where flip is 1. The cell is read from the current folder, where the block is saved,
+# and stays a subcell.
+proc ::danis::magic::block::place {cell name x y flip} {
     box [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0 parent [um $x] [um $y]
+    getcell $cell {*}[expr {$flip ? "v" : ""}] child 0 0 parent [um $x] [um $y]
     identify $name
     if {[instance list celldef $name] ne $cell} {
         error "Magic placed no instance $name of $cell"
@@ -38,8 +39,8 @@ proc ::danis::magic::block::tag {text layer x1 y1 x2 y2 port} {
 # Draw plan into the edit cell; return the plan's outline, um.
 proc ::danis::magic::block::draw {plan} {
     foreach i [dict get $plan instances] {
-        lassign $i name cell x y
-        place $cell $name $x $y
+        lassign $i name cell x y flip
+        place $cell $name $x $y $flip
     }
     foreach item [dict get $plan paint] {
         rect {*}$item
