@@ -27,6 +27,8 @@ BOR18_SOURCES := designs/bor18/sources.tcl
 BOR18_SIZES := designs/bor18/sizes.tcl
 BOR18_CELLS := designs/bor18/cells.tcl
 BOR18_RES := designs/bor18/res.tcl
+BOR18_REF := designs/bor18/bor18_ref.spice
+BOR18_REF_PLACE := designs/bor18/ref_place.tcl
 
 .PHONY: all setup layout netlist table char char-report size size-record tables tables-report bor18 bor18-size bor18-record test lock clean fixtures
 
@@ -70,7 +72,8 @@ tables-report: setup
 	$(DANIS) tables -report docs -j $(NPROC)
 
 # bor18's cells, each drawn and netlisted from its own description: the PNP array, the sized sources
-# of the committed size record, the stacks that are no source, and the resistors.
+# of the committed size record, the stacks that are no source, and the resistors; then the reference
+# drawn from its schematic and placement, with those cells as subcells.
 bor18: setup
 	$(DANIS) pnp-layout $(BOR18_PNP) build/bor18
 	$(DANIS) pnp-netlist $(BOR18_PNP) build/bor18/spice
@@ -80,6 +83,7 @@ bor18: setup
 	$(DANIS) netlist $(BOR18_CELLS) build/bor18/spice
 	$(DANIS) res-layout $(BOR18_RES) build/bor18
 	$(DANIS) res-netlist $(BOR18_RES) build/bor18/spice
+	$(DANIS) block-layout $(BOR18_REF_PLACE) $(BOR18_REF) build/bor18
 	$(DANIS) pred-deck-sized $(BOR18_SOURCES) $(BOR18_SIZES) build/bor18/pred.sp
 
 # A fresh sizing of bor18's sources from the tables, which signoff's [[rebuilt]] holds equal to the

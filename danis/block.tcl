@@ -4,18 +4,19 @@
 # and netlisted (CELL.spice). A placement file puts the instances in rows; this file reads the
 # schematic, the cells' pin order (their .subckt lines) and pin rectangles (their port labels), and
 # computes a plan that danis/magic/block.tcl paints without further choices:
-#   rows      the cells of a row stand side by side, spacing apart, their bottoms on one line;
+#   rows      the cells of a row stand side by side, spacing apart, their bottoms on one line; a
+#             flipped row stands upside down, so that it shares the channel above it with the next row;
 #   channels  below each row and above the top one, a channel holds one horizontal metal 2 track
 #             for each net that a pin sends there (supply rails wider);
 #   straps    each pin reaches its track by a vertical metal 3 strap in its own cell's column: a metal 1
 #             pin through a via 1 and a via 2 stacked on it, a metal 3 pin directly; a pin goes to
-#             the channel below its row or above it, whichever edge is nearer;
+#             the channel below its row or above it, as its cell's nearer edge;
 #   trunks    a net with tracks in two channels or more is joined by a vertical metal 3 trunk left of
 #             the rows, through a via 2 on each of its tracks;
 #   labels    every net of the subcircuit on its trunk or track, its ports as ports.
 # Why this plan: the cells use metal 1 and 2 inside (the stacks' lanes, the PNP array's tracks) and
-# metal 3 only on the PNP array's bars, so metal 3 crosses any cell, and metal 2 lies only in the
-# channels, where no cell is. Every place of a via on a pin is checked against the cell's own metal
+# metal 3 only on the PNP array's bars, so metal 3 crosses any cell; the plan's metal 2 lies in the
+# channels, where no cell is, and in the pads of the vias on pins. Every place of a via on a pin is checked against the cell's own metal
 # (read from its .mag) and the plan's other metal before it is taken, so that the plan is clean by
 # construction and fails, naming the pin, where it is not.
 #
@@ -297,8 +298,8 @@ proc ::danis::block::shift {r dx dy} {
     return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
-# The gap between two rectangles: 0 where they touch or overlap, else the larger of the x and y gaps
-# (the rules' spacing is measured that way, corner to corner as the larger leg: conservative).
+# The gap between two rectangles: 0 where they touch or overlap, else the larger of the x and y gaps.
+# Two corners are at least that far apart, so a gap that passes here passes the rule's spacing too.
 proc ::danis::block::gap {a b} {
     lassign $a a1 a2 a3 a4
     lassign $b b1 b2 b3 b4

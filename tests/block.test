@@ -1,0 +1,127 @@
+# Tests of danis::block, the placement and wiring plan of a block drawn from its schematic, and of
+# `danis block-layout`. The plan is pure Tcl; drawing it needs Magic, and its DRC, LVS and extraction
+# are signoff's. The cases in tests/cases/block use a test cell tiny (1.0 x 2.23 um, metal 1 pins A at
+# its bottom and Z at its top) and a block top of three of them.
+source [file join [file dirname [info script]] setup.tcl]
+package require danis::block
+
+set bcases [file join $::cases block]
+set cells [file join $bcases cells]
+proc plan_of {place {magdir ""}} {
+    global bcases cells
+    if {$magdir eq ""} {set magdir [file join $cells mag]}
+    danis::block::load [file join $bcases $place] [file join $bcases top.spice] $magdir [file join $cells spice]
+}
+
+# Reading the schematic, the cells' pins and their layouts.
+test block-1.1 {the subcircuit top: its ports and its instances' cells and nets} -body {
+    set s [danis::block::read_subckt [file join $bcases top.spice] top]
+    list [dict get $s ports] [lmap i [dict get $s instances] {list [dict get $i name] [dict get $i cell] [dict get $i nets]}]
+} -result {{IN OUT VSS} {{X1 tiny {IN N1}} {X2 tiny {N1 OUT}} {X3 tiny {VSS N1}}}}
+test block-1.2 {a subcircuit with a device that is no cell fails, naming its line} -body {
+    danis::block::read_subckt [file join $bcases top.spice] bad
+} -returnCodes error -match glob -result {*line 10: "R1 IN VSS 1k" is no cell instance*}
+test block-1.3 {a subcircuit that the schematic does not hold fails} -body {
+    danis::block::read_subckt [file join $bcases top.spice] other
+} -returnCodes error -match glob -result {*holds no subcircuit other*}
+test block-1.4 {a cell's pin order comes from its netlist's .subckt line} -body {
+    danis::block::read_pins [file join $cells spice tiny.spice] tiny
+} -result {A Z}
+test block-1.5 {a layout's outline and pins, in 5 nm units (magscale 1 2)} -body {
+    set m [danis::block::read_mag [file join $cells mag tiny.mag]]
+    list [dict get $m bbox] [dict get $m ports]
+} -result {{0 0 200 446} {A {metal1 {0 0 200 46}} Z {metal1 {0 400 200 446}}}}
+test block-1.6 {a layout without magscale is in 10 nm units, as Magic saves a cell on the 10 nm grid} -body {
+    set m [danis::block::read_mag [file join $cells mag tiny10.mag]]
+    list [dict get $m bbox] [dict get $m ports]
+} -result {{0 0 200 446} {A {metal1 {0 0 200 46}} Z {metal1 {0 400 200 446}}}}
+test block-1.7 {a garbled pin line of a layout fails, naming its line} -body {
+    danis::block::read_mag [file join $bcases garbled tiny.mag]
+} -returnCodes error -match glob -result {*tiny.mag line 11 is not understood: "rlabel metal1 0 400 200 0 Z"}
+test block-1.8 {a plan over a garbled layout fails} -body {
+    plan_of good.tcl [file join $bcases garbled]
+} -returnCodes error -match glob -result {*line 11 is not understood*}
+test block-1.9 {a cell whose layout lacks a pin's port label fails, naming the pin} -body {
+    plan_of good.tcl [file join $bcases noport]
+} -returnCodes error -match glob -result {*has no port label Z (pins of tiny: A Z)}
+test block-1.10 {a missing layout fails} -body {
+    plan_of good.tcl [file join $bcases nothere]
+} -returnCodes error -match glob -result {*cannot read the layout*tiny.mag}
+
+# The placement.
+test block-2.1 {the good placement: cell, spacing in 5 nm units, rails, rows} -body {
+    danis::block::read_place [file join $bcases good.tcl]
+} -result {rows {{X1 X2} X3} flips {0 0} cell top spacing 200 rails VSS}
+foreach {n name pattern} {
+    2 missing  {*instance X3 of top is not placed}
+    3 unknown  {*the placement names X9, which top has no instance of}
+    4 twice    {*the placement places X1 twice}
+    5 offgrid  {*spacing = "1.002" is no length of 0 um or more on the 5 nm grid}
+    6 badrail  {*the rail VDD is no net of top}
+    7 nocell   {*"R1 IN VSS 1k" is no cell instance*}
+} {
+    test block-2.$n "a bad placement fails: $name" -body {
+        plan_of $name.tcl
+    } -returnCodes error -match glob -result $pattern
+}
+
+# The plan of the good placement, counted by hand (rules of danis::block: tracks 0.4 um, the rail
+# 0.8 um, 0.3 um apart and 0.3 um from a channel's edges; tiny is 2.23 um high):
+#   channel 0, below X1 and X2: A of X1 (IN) and of X2 (N1): 2 tracks, at 0.5 and 1.2 um; 1.7 um high;
+#   row 0 from 1.7 to 3.93 um;
+#   channel 1: Z of X1 (N1) and X2 (OUT) from below, A of X3 (VSS, the rail) from above: 3 tracks,
+#   at 4.43, 5.13 and 6.03 um (the rail's middle: 3.93 + 0.3 + 2 x 0.7 + 0.4); 2.8 um high;
+#   row 1 from 6.73 to 8.96 um; channel 2: Z of X3 (N1), 1 track at 9.46 um; the block 9.96 um high.
+#   6 tracks, 6 straps; N1 reaches three channels: one trunk, 1.0 um left of the rows, 0.4 um wide,
+#   from N1's lowest track's bottom edge (1.0 um) to its highest's top edge (9.66 um).
+test block-3.1 {the tiny block's tracks: 2, 3 and 1 in its three channels} -body {
+    lmap t [dict get [plan_of good.tcl] tracks] {lrange $t 0 2}
+} -result {{IN 0 0.500} {N1 0 1.200} {N1 1 4.430} {OUT 1 5.130} {VSS 1 6.030} {N1 2 9.460}}
+test block-3.2 {the tiny block: channels, trunk, outline} -body {
+    set p [plan_of good.tcl]
+    list [dict get $p channels] [dict get $p trunks] [dict get $p bbox] [llength [dict get $p straps]]
+} -result {{{0.000 1.700 {IN N1}} {3.930 6.730 {N1 OUT VSS}} {8.960 9.960 N1}} {{N1 -1.200 1.000 9.660 0.400}} {-1.400 0.000 3.000 9.960} 6}
+test block-3.3 {the tiny block: instances at their rows, labels of every net, ports in order} -body {
+    set p [plan_of good.tcl]
+    list [dict get $p instances] [lmap l [dict get $p labels] {list [lindex $l 0] [lindex $l 1] [lindex $l end]}]
+} -result {{{X1 tiny 0.000 1.700 0} {X2 tiny 2.000 1.700 0} {X3 tiny 0.000 6.730 0}} {{IN metal2 1} {OUT metal2 2} {VSS metal2 3} {N1 metal3 0}}}
+test block-3.4 {a strap from below and one from above share a column where their tracks keep them apart} -body {
+    lmap s [dict get [plan_of good.tcl] straps] {
+        if {[lindex $s 0] ne "X1" && [lindex $s 0] ne "X3"} continue
+        lrange $s 0 4
+    }
+} -result {{X1 A IN 0 0.500} {X1 Z N1 1 0.500} {X3 A VSS 1 0.500} {X3 Z N1 2 0.500}}
+
+# A flipped row: its cells mirrored in y, so that A of X1 and X2 goes up into channel 1 with A of X3,
+# and Z down into channel 0; X1's origin stands at the top of its row (1.7 + 2.23 um).
+test block-3.5 {a flipped row sends its cells' bottom pins into the channel above} -body {
+    set p [plan_of flip.tcl]
+    list [lmap c [dict get $p channels] {lindex $c 2}] [lindex [dict get $p instances] 0]
+} -result {{{N1 OUT} {IN N1 VSS} N1} {X1 tiny 0.000 3.930 1}}
+
+# The reference as make bor18 builds it: every instance of its schematic placed once, every port labelled.
+test block-4.1 {the reference's plan places every instance of its schematic and labels its ports} -body {
+    set dir [file join $::root build bor18]
+    set schematic [file join $::root designs bor18 bor18_ref.spice]
+    set p [danis::block::load [file join $::root designs bor18 ref_place.tcl] $schematic \
+        [file join $dir mag] [file join $dir spice]]
+    set s [danis::block::read_subckt $schematic bor18_ref]
+    set ports {}
+    foreach l [dict get $p labels] {
+        if {[lindex $l end] > 0} {lappend ports [lindex $l 0]}
+    }
+    list [expr {[lsort [lmap i [dict get $p instances] {lindex $i 0}]] eq [lsort [lmap i [dict get $s instances] {dict get $i name}]]}] \
+        [expr {$ports eq [dict get $s ports]}] [lmap net {VG A B X} {expr {[lsearch -index 0 [dict get $p labels] $net] >= 0}}]
+} -result {1 1 {1 1 1 1}}
+
+# The command line fails before Magic on a bad placement, and writes nothing.
+test block-5.1 {danis block-layout of a bad placement fails and writes nothing} -setup {
+    set dir [scratch block-layout-bad]
+    file copy [file join $cells mag] [file join $cells spice] $dir
+    set before [files_in $dir]
+} -body {
+    lassign [run_danis block-layout [file join $bcases unknown.tcl] [file join $bcases top.spice] $dir] status out
+    list $status [string match {*names X9*} $out] [expr {[files_in $dir] eq $before}]
+} -result {1 1 1}
+
+cleanupTests

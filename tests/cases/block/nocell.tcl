@@ -1,0 +1,4 @@
+# The placement names the subcircuit bad, which holds a resistor.
+cell bad
+spacing 1.0
+row X1

@@ -22,7 +22,11 @@ What is built today:
 - bor18's reference, begun: its current sources sized by DANIS (designs/bor18/sources.tcl into the
   committed record designs/bor18/sizes.tcl), its other stacks (designs/bor18/cells.tcl) and its
   xhigh_po resistors (designs/bor18/res.tcl), all drawn and signed off, with the block's pred bench;
-  the reference's schematic with its ref and headroom benches (no layout of the whole reference yet).
+  the reference's schematic with its ref and headroom benches;
+- the reference's layout bor18_ref, drawn from its schematic and a placement (`danis block-layout`,
+  designs/bor18/ref_place.tcl): its cells as subcells in rows, wired in channels on metal 2 and 3;
+  DRC, LVS and extraction pass in a scratch configuration (docs/bor18.md); signoff/bor18.toml does
+  not judge it yet.
 
 signoff/pending lists every part that is not built or not met yet.
 
@@ -56,14 +60,14 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 
 | path | what |
 |---|---|
-| danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util; pnp (PNP array description), pnpnet (its netlist), ring (the guard ring's geometry), res (resistor description), resnet (its netlist), datafile (reading their description files), headroom (the headroom bench's measurement) |
-| danis/magic/ | the Magic side: stack.tcl draws one stack cell, library.tcl a cell list; pnp.tcl draws a PNP array, pnplayout.tcl runs it; res.tcl draws a resistor, reslayout.tcl a list; paint.tcl holds their painting helpers; ringcheck.tcl is the guard ring query |
-| bin/danis | the command line: netlist, layout, cells, pnp-netlist, pnp-layout, res-netlist, res-layout, ring, pred-deck, pred-deck-sized, char, char-report, size, tables (`danis help`) |
+| danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util; pnp (PNP array description), pnpnet (its netlist), ring (the guard ring's geometry), res (resistor description), resnet (its netlist), datafile (reading their description files), headroom (the headroom bench's measurement), block (a block's placement and wiring plan from its schematic and its cells' pins) |
+| danis/magic/ | the Magic side: stack.tcl draws one stack cell, library.tcl a cell list; pnp.tcl draws a PNP array, pnplayout.tcl runs it; res.tcl draws a resistor, reslayout.tcl a list; block.tcl draws a block from its plan, blocklayout.tcl runs it; paint.tcl holds their painting helpers; ringcheck.tcl is the guard ring query |
+| bin/danis | the command line: netlist, layout, cells, pnp-netlist, pnp-layout, res-netlist, res-layout, block-layout, ring, pred-deck, pred-deck-sized, char, char-report, size, tables (`danis help`) |
 | char/ | the characterisation's ngspice control-script templates |
 | plots/ | the gnuplot scripts of the docs' plots |
 | designs/examples/ | example source specs for `danis size` and their committed size record |
 | designs/stacks/cells.tcl | the stacks library's cell list |
-| designs/bor18/ | bor18's descriptions (pnp.tcl, sources.tcl, sizes.tcl, cells.tcl, res.tcl), the reference's schematic (bor18_ref.spice), benches (benches/, pred_post.tcl) and design rules (README.md) |
+| designs/bor18/ | bor18's descriptions (pnp.tcl, sources.tcl, sizes.tcl, cells.tcl, res.tcl), the reference's schematic (bor18_ref.spice) and placement (ref_place.tcl), benches (benches/, pred_post.tcl) and design rules (README.md) |
 | signoff/ | stacks.toml and bor18.toml (the project's configurations), the specification's locked files, pending |
 | tests/ | tcltest files, all.tcl (the runner), misses, cases/ (our inputs), fixtures/ (inputs from elsewhere) |
 | docs/review.md | the project's review table: each design-review finding and the test or run that covers it |

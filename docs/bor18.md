@@ -130,8 +130,8 @@ emitters, and R2b), ref_p3 feeds R3, whose voltage is VREF. The loop amplifier h
 that each branch carries dVBE/R1 + VEB/R2. The amplifier is an nfet_01v8 pair (amp_in1 on B, amp_in2 on
 A) with a pfet mirror load (amp_pl, amp_po) on a tail (amp_nt) biased from the core (ref_pb into
 amp_nb). A start-up pulls the gate line VG down while X is low (no core current) or while VREF is low.
-The resistors (designs/bor18/res.tcl) and the schematic (designs/bor18/bor18_ref.spice) are built;
-RDY, the start-up bench and the layout of the whole reference are not.
+The resistors (designs/bor18/res.tcl), the schematic (designs/bor18/bor18_ref.spice) and its layout
+(below) are built; RDY and the start-up bench are not.
 
 Design choices, each from a schematic run of the prototype on 2026-12-25 (not committed; the committed
 schematic comes with the resistors):
@@ -258,3 +258,39 @@ top of its own vds range, gate at its Vgs in the reference; swept in 20 mV steps
 The row is missed. Open: the tail's vds range and output resistance asked of the sizer, and whether a
 diode and a pull-up that the circuit saturates on purpose belong in this row. The bench took 42 s a point
 (37.9 s of it the sweeps of the 10 sources).
+
+### Its layout (bor18_ref)
+`danis block-layout designs/bor18/ref_place.tcl designs/bor18/bor18_ref.spice build/bor18`, the last line
+of `make bor18`, draws build/bor18/mag/bor18_ref.mag and build/bor18/gds/bor18_ref.gds in about 2 s.
+danis::block (danis/block.tcl, pure Tcl) reads the subcircuit, each cell's pin order (its .subckt line in
+build/bor18/spice) and pin rectangles (its port labels in build/bor18/mag), and computes the plan;
+danis/magic/block.tcl paints it. The cells stay subcells; nothing of them is redrawn.
+
+| part | what |
+|---|---|
+| rows | designs/bor18/ref_place.tcl: five rows, cells 1.5 um apart (n-wells 1.27 um apart, nwell.2a), bottoms on one line; ref_p1 and ref_p2 (the longest row, 172 um) at the bottom; rows 1 and 3 (from 1) flipped in y, so that each faces the row above and shares its channel |
+| channels | below each row and above the top one: a metal 2 track a net that a pin sends there, 0.4 um wide (VDD and VSS 0.8 um), 0.3 um apart and 0.3 um from the rows; at least 1.5 um high between two rows |
+| straps | from each pin a vertical metal 3 strap, 0.34 um wide, to its net's track: on a metal 1 pin through a via 1 with a via 2 stacked on it, on the PNP array's metal 3 bars directly; a pin goes the way of its cell's nearer edge |
+| trunks | a net with tracks in two channels or more: a vertical metal 3 trunk left of the rows, a via 2 on each of its tracks |
+| labels | every net of the subcircuit on its trunk or lowest track, VG, A, B and X among them; the subcircuit's ports as ports |
+
+Metal 3 crosses every cell, because only the PNP array uses it (its bars); the plan's metal 2 lies in the
+channels and in the pads of the vias on metal 1 pins. Each place of a via on a pin, from the pin's middle outwards, is checked against the cell's
+own metal read from its .mag (spacing 0.14 um on metal 1 and 2, 0.30 um on metal 3) and the plan's metal
+of other nets; a pin with no such place fails the plan and is named.
+
+Sign-off of the layout alone: a scratch configuration build/scratch/layout/ref.toml (signoff/bor18.limits.toml,
+the library of signoff/bor18.toml, bor18_ref with this layout), `signoff run build/scratch/layout/ref.toml
+--only drc,lvs,pex -j 4`, 2026-12-25; 13 to 15 s on 4 cores:
+
+| schematic | drawn (um) | area_um2 | its cells | drc | lvs | pex wiring |
+|---|---|---|---|---|---|---|
+| this commit's (no RDY), on a copy of the commit | 180.500 x 157.025 | 28,289 | 17,451 (62 %) | no violation | 1,047 devices, 3 ports match | 2,386 fF |
+| with RDY (work in progress, not committed), the placement with its 10 instances added | 181.900 x 163.575 | 29,700 | about 19,900 (67 %) | no violation | 1,128 devices, 4 ports match | 2,612 fF |
+
+area_um2 is signoff's figure; its cells are the sum of the cells' own area_um2. The rest is the
+channels (25.4 um of the height without RDY, 31.4 um with it), the trunks left of the rows (8.5 um of
+the width for 10 nets, 9.9 um for 12) and rows shorter than the longest.
+
+Open: signoff/bor18.toml still gives bor18_ref no layout, so its benches (ref, headroom) run on the
+schematic; none of them was run on this layout's extraction.

@@ -16,6 +16,7 @@ stands in signoff/pending.
 | cells.tcl | the reference's stacks that are no source: the amplifier's pair, the start-up |
 | res.tcl | the reference's resistors R1, R2a, R2b, R3: xhigh_po segments in series |
 | bor18_ref.spice | the reference's schematic, hand-written from the cells above |
+| ref_place.tcl | the reference's placement: rows of its instances, the spacing, the rails; `danis block-layout` draws bor18_ref from it and the schematic |
 | benches/ref.sp | the reference at its operating point: VREF, its regulation, its supply current |
 | benches/headroom.tcl | the headroom bench: every sized source's abs(Vds) against its knee at VDD = 1.55 V |
 | pred_post.tcl | the post script of the pred bench (build/bor18/pred.sp, written from sources.tcl and sizes.tcl) |
