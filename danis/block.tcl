@@ -178,7 +178,8 @@ proc ::danis::block::read_pins {path cell} {
 }
 
 # The layout at path (a Magic .mag file): a dict of
-#   bbox     {x1 y1 x2 y2} of its paint and subcells (the checkpaint excluded), 5 nm units
+#   bbox     {x1 y1 x2 y2} of its paint, subcells and port labels (the checkpaint excluded), 5 nm
+#            units
 #   metal    conductor (m1 .. m4) -> list of rectangles, 5 nm units
 #   blocked  the boxes of its subcells, whose metal is not read: no via of the plan lands on them
 #   ports    port name -> {layer rectangle}, from each label that a port line follows
@@ -246,6 +247,8 @@ proc ::danis::block::read_mag {path} {
             if {![dict exists $ports $name]} {
                 dict set ports $name [list $l $r]
             }
+            # A port is part of the cell's outline even where nothing is painted under it.
+            lappend boxes $r
             set label ""
         } elseif {[string match "use *" $line]} {
             set use {}
