@@ -26,7 +26,7 @@
 
 namespace eval ::danis::block {
     namespace export read_subckt read_pins read_mag read_place check_place plan load
-    # Rules and choices, um (SKY130: metal 1 and 2 spacing 0.14, metal 3 0.30; Magic's drawn via 1
+    # Rules and choices, um (SKY130: metal 1 and 2 spacing and width 0.14, metal 3 0.30; Magic's drawn via 1
     # is 0.26 um and via 2 0.28 um, their metal enclosure 0.085 on one of two adjacent sides asks
     # 0.03 um of metal 1 beyond a via 1 on two opposite sides).
     variable rule {
@@ -40,6 +40,9 @@ namespace eval ::danis::block {
         m1_space    0.14
         m2_space    0.14
         m3_space    0.30
+        m1_width    0.14
+        m2_width    0.14
+        m3_width    0.30
         track_space 0.30
         margin      0.30
         trunk_gap   1.00
@@ -309,6 +312,15 @@ proc ::danis::block::gap {a b} {
     set gx [expr {max($b1 - $a3, $a1 - $b3, 0)}]
     set gy [expr {max($b2 - $a4, $a2 - $b4, 0)}]
     return [expr {max($gx, $gy)}]
+}
+
+# Whether two rectangles overlap or share a piece of an edge (not a corner alone): one piece of metal.
+proc ::danis::block::joined {a b} {
+    lassign $a a1 a2 a3 a4
+    lassign $b b1 b2 b3 b4
+    set ox [expr {min($a3, $b3) - max($a1, $b1)}]
+    set oy [expr {min($a4, $b4) - max($a2, $b2)}]
+    return [expr {$ox >= 0 && $oy >= 0 && ($ox > 0 || $oy > 0)}]
 }
 
 # Overlap or contact (a shared edge joins two pieces of one conductor).
@@ -610,9 +622,10 @@ proc ::danis::block::stack_up {rows channels spacing rails r} {
 # Place a via stack and strap for every pin, narrow pins first (they have the fewest places). Each
 # place on the pin is tried from its middle outwards: the via's metal 1 (0.03 um beyond the via on
 # two opposite sides, along x or y), metal 2 pad and metal 3 strap must keep their spacing from the
-# cell's other metal and from every other net's metal of the plan, and stay off the cell's subcells.
-# Returns a list of straps: dicts of inst, pin, net, channel, x, the via's y or "" (a metal 3 pin),
-# and the rectangles m1, via1, m2, via2 and m3 (absolute, 5 nm units; empty where none).
+# cell's other metal and from the plan's metal, and stay off the cell's subcells; metal of the same
+# net that comes nearer than the spacing is joined to it by a bridge (fits).
+# Returns a list of straps: dicts of inst, pin, net, channel, up, x, ty (its track's middle), the
+# rectangles m1, via1, m2, via2 and m3 (absolute, 5 nm units; empty where none) and bridges.
 proc ::danis::block::place_straps {pins geo r} {
     dict with r {}
     set rows [dict get $geo rows]
@@ -641,7 +654,8 @@ proc ::danis::block::place_straps {pins geo r} {
         set local [near $p $tend]
         set found ""
         foreach cand [candidates $p $tend $r] {
-            if {[fits $cand $p $local $dx $dy $placed $r]} {
+            set fit [fits $cand $p $local $dx $dy $placed $r]
+            if {$fit ne ""} {
                 set found $cand
                 break
             }
@@ -659,6 +673,10 @@ proc ::danis::block::place_straps {pins geo r} {
                 dict lappend placed $key [list [dict get $p net] [shift $rect $dx $dy]]
             }
         }
+        foreach item [lindex $fit 1] {
+            dict lappend placed [lindex $item 0] [list [dict get $p net] [lindex $item 1]]
+        }
+        dict set s bridges [lindex $fit 1]
         dict set s x [expr {[dict get $found x] + $dx}]
         dict set s ty $ty
         lappend straps $s
@@ -742,31 +760,56 @@ proc ::danis::block::near {p tend} {
 
 # Whether candidate cand on pin p (its cell's origin at dx dy) keeps its spacing from the cell's metal
 # near it (local, from near; but for the pin's own piece and what touches it), from the cell's
-# subcells, and from the plan's metal of other nets.
+# subcells, and from the plan's metal: another net's always; the same net's where they do not join
+# and no bridge can join them. Returns "" where it does not, else the bridges that it needs: {c rect}
+# in absolute units.
 proc ::danis::block::fits {cand p local dx dy placed r} {
     dict with r {}
     set pinrect [dict get $p rect]
     set pinc [dict get {metal1 m1 metal2 m2 metal3 m3} [dict get $p layer]]
     set space [dict create m1 $m1_space m2 $m2_space m3 $m3_space]
+    set width [dict create m1 $m1_width m2 $m2_width m3 $m3_width]
     set net [dict get $p net]
+    set bridges {}
     foreach c {m1 m2 m3} {
         set rect [dict get $cand $c]
         if {$rect eq ""} continue
         set s [dict get $space $c]
         foreach other [dict get $local $c] {
             if {$c eq $pinc && [touches $other $pinrect]} continue
-            if {[gap $rect $other] < $s} {return 0}
+            if {[gap $rect $other] < $s} {return ""}
         }
         foreach other [dict get $local blocked] {
-            if {[gap $rect $other] < $s} {return 0}
+            if {[gap $rect $other] < $s} {return ""}
         }
         set abs [shift $rect $dx $dy]
         foreach item [dict get $placed $c] {
             lassign $item onet other
-            if {$onet ne $net && [gap $abs $other] < $s} {return 0}
+            if {[gap $abs $other] >= $s || ($onet eq $net && [joined $abs $other])} continue
+            if {$onet ne $net} {return ""}
+            # Two pieces of one net nearer than the spacing: a bridge across the gap joins them.
+            set b [bridge $abs $other [dict get $width $c]]
+            if {$b eq ""} {return ""}
+            lappend bridges [list $c $b]
         }
     }
-    return 1
+    return [list ok $bridges]
+}
+
+# The rectangle that fills the gap between a and b, where they face each other over at least width;
+# "" where they do not (they lie diagonally, or face over less).
+proc ::danis::block::bridge {a b width} {
+    lassign $a a1 a2 a3 a4
+    lassign $b b1 b2 b3 b4
+    set ox [expr {min($a3, $b3) - max($a1, $b1)}]
+    set oy [expr {min($a4, $b4) - max($a2, $b2)}]
+    if {$oy >= $width && $ox < 0} {
+        return [list [expr {min($a3, $b3)}] [expr {max($a2, $b2)}] [expr {max($a1, $b1)}] [expr {min($a4, $b4)}]]
+    }
+    if {$ox >= $width && $oy < 0} {
+        return [list [expr {max($a1, $b1)}] [expr {min($a4, $b4)}] [expr {min($a3, $b3)}] [expr {max($a2, $b2)}]]
+    }
+    return ""
 }
 
 # The tracks, trunks, vias and labels that join the straps, and the plan in um.
@@ -834,6 +877,10 @@ proc ::danis::block::wires {subckt geo straps rails r} {
     foreach s $straps {
         foreach {key layer} {m1 metal1 m2 metal2 m3 metal3} {
             if {[dict get $s $key] ne ""} {lappend paint [list $layer {*}[dict get $s $key]]}
+        }
+        foreach item [dict get $s bridges] {
+            lassign $item c rect
+            lappend paint [list [dict get {m1 metal1 m2 metal2 m3 metal3} $c] {*}$rect]
         }
         foreach key {via1 via2} {
             if {[dict get $s $key] ne ""} {lappend vias [list $key {*}[dict get $s $key]]}

@@ -99,6 +99,21 @@ test block-3.5 {a flipped row sends its cells' bottom pins into the channel abov
     list [lmap c [dict get $p channels] {lindex $c 2}] [lindex [dict get $p instances] 0]
 } -result {{{N1 OUT} {IN N1 VSS} N1} {X1 tiny 0.000 3.930 1}}
 
+# Two slim cells (0.4 um wide) that abut, their pins of one net side by side: the vias' metal 1 boxes
+# (0.32 um) stand 0.08 um apart and the straps (0.34 um) 0.06 um, under the spacing of metal 1 (0.14)
+# and 3 (0.30): a bridge fills each gap, on metal 1 and 3 for P and again for Q; the metal 2 pads
+# (0.4 um) abut and need none.
+test block-3.6 {straps of one net nearer than the spacing are bridged} -body {
+    set p [danis::block::load [file join $bcases pair.tcl] [file join $bcases top.spice] \
+        [file join $cells mag] [file join $cells spice]]
+    set bridges {}
+    foreach item [dict get $p paint] {
+        lassign $item layer x1 y1 x2 y2
+        if {$layer in {metal1 metal3} && $x1 < 0.4 && $x2 > 0.4} {lappend bridges $item}
+    }
+    set bridges
+} -result {{metal1 0.360 1.000 0.440 1.260} {metal3 0.370 0.300 0.430 1.330} {metal1 0.360 3.000 0.440 3.260} {metal3 0.370 2.930 0.430 3.930}}
+
 # The reference as make bor18 builds it: every instance of its schematic placed once, every port labelled.
 test block-4.1 {the reference's plan places every instance of its schematic and labels its ports} -body {
     set dir [file join $::root build bor18]

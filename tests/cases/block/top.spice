@@ -9,3 +9,8 @@ X3 VSS N1 tiny
 X1 IN VSS tiny
 R1 IN VSS 1k
 .ends bad
+* Two slim cells in parallel: their pins of one net come nearer than the spacing.
+.subckt pair P Q
+X1 P Q slim
+X2 P Q slim
+.ends pair

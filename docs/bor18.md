@@ -276,8 +276,10 @@ danis/magic/block.tcl paints it. The cells stay subcells; nothing of them is red
 
 Metal 3 crosses every cell, because only the PNP array uses it (its bars); the plan's metal 2 lies in the
 channels and in the pads of the vias on metal 1 pins. Each place of a via on a pin, from the pin's middle outwards, is checked against the cell's
-own metal read from its .mag (spacing 0.14 um on metal 1 and 2, 0.30 um on metal 3) and the plan's metal
-of other nets; a pin with no such place fails the plan and is named.
+own metal read from its .mag (spacing 0.14 um on metal 1 and 2, 0.30 um on metal 3) and the plan's metal;
+where it comes nearer than the spacing to the plan's metal of its own net, a bridge fills the gap
+(straps of VSS from two rows at one rail needed it). A pin with no such place fails the plan and is
+named.
 
 Sign-off of the layout alone: a scratch configuration build/scratch/layout/ref.toml (signoff/bor18.limits.toml,
 the library of signoff/bor18.toml, bor18_ref with this layout), `signoff run build/scratch/layout/ref.toml
@@ -286,10 +288,10 @@ the library of signoff/bor18.toml, bor18_ref with this layout), `signoff run bui
 | schematic | drawn (um) | area_um2 | its cells | drc | lvs | pex wiring |
 |---|---|---|---|---|---|---|
 | this commit's (no RDY), on a copy of the commit | 180.500 x 157.025 | 28,289 | 17,451 (62 %) | no violation | 1,047 devices, 3 ports match | 2,386 fF |
-| with RDY (work in progress, not committed), the placement with its 10 instances added | 181.900 x 163.575 | 29,700 | about 19,900 (67 %) | no violation | 1,128 devices, 4 ports match | 2,612 fF |
+| with RDY (work in progress, not committed), the placement with its 11 instances added | 181.900 x 164.475 | 29,863 | 20,172 (68 %) | no violation | 1,149 devices, 4 ports match | 2,721 fF |
 
 area_um2 is signoff's figure; its cells are the sum of the cells' own area_um2. The rest is the
-channels (25.4 um of the height without RDY, 31.4 um with it), the trunks left of the rows (8.5 um of
+channels (25.4 um of the height without RDY, 32.3 um with it), the trunks left of the rows (8.5 um of
 the width for 10 nets, 9.9 um for 12) and rows shorter than the longest.
 
 Open: signoff/bor18.toml still gives bor18_ref no layout, so its benches (ref, headroom) run on the
