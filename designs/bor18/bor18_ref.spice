@@ -5,8 +5,12 @@
 * pulls VG down through su_pd while X is low (no core current) or while VREF is below su_na's
 * threshold. Every instance is a cell of build/bor18 (make bor18): a sized source, a stack of
 * designs/bor18/cells.tcl, a resistor of designs/bor18/res.tcl, or the PNP array.
-* RDY is not in this cell yet.
-.subckt bor18_ref VDD VSS VREF
+* RDY (architecture, section 5.1; finding R15): the divider res_rdh/res_rdl puts RH at 24/55 of VDD,
+* and rdy_cc makes RH follow fast edges of VDD;
+* the pair of rdy_in (RH, and VREF) on the tail rdy_nt, loaded by rdy_po on the RH side alone, pulls
+* VH low once RH is above VREF (VDD above 1.375 V); RDY = NOR(VH, SU) is high when VDD is above that
+* threshold and the start-up has let go.
+.subckt bor18_ref VDD VSS VREF RDY
 * The core.
 XP1 A VG VDD VDD ref_p1
 XP2 B VG VDD VDD ref_p2
@@ -33,4 +37,16 @@ XPU SU VG VDD VDD ref_pu
 XNX SU X SN VSS su_nx
 XNA SN VREF VSS VSS su_na
 XPD VG SU VSS VSS su_pd
+* RDY.
+XRDH VDD RH VSS res_rdh
+XRDL RH VSS VSS res_rdl
+XRCC VDD RH VDD VDD rdy_cc
+XRNT T2 VBN VSS VSS rdy_nt
+XRIA VH RH T2 VSS rdy_in
+XRIB VDD VREF T2 VSS rdy_in
+XRPO VH VG VDD VDD rdy_po
+XRP1 RN VH VDD VDD rdy_np
+XRP2 RDY SU RN VDD rdy_np
+XRN1 RDY VH VSS VSS rdy_nn
+XRN2 RDY SU VSS VSS rdy_nn
 .ends bor18_ref

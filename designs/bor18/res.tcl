@@ -8,3 +8,8 @@ resistor {name res_r1 device res_xhigh_po_1p41 segments 10 l 37.0}
 resistor {name res_r2a device res_xhigh_po_0p35 segments 20 l 39.45}
 resistor {name res_r2b device res_xhigh_po_0p35 segments 20 l 39.45}
 resistor {name res_r3 device res_xhigh_po_0p35 segments 20 l 36.85}
+# RDY's divider: 31 segments from VDD to the tap RH and 24 from RH to VSS, all of one length, so that
+# RH is 24/55 of VDD whatever the sheet resistance: RH = VREF (0.6 V) at VDD = 1.375 V, the middle of
+# RDY's 1.30 to 1.45 V. 55 segments of 40 um are about 17 MOhm, 0.1 uA at 1.8 V.
+resistor {name res_rdh device res_xhigh_po_0p35 segments 31 l 40}
+resistor {name res_rdl device res_xhigh_po_0p35 segments 24 l 40}

@@ -18,3 +18,7 @@ size amp_nt {device nfet_01v8 n 2 f 1 w 2 lunit 1 topology A copies 1 kit sky130
 size amp_pl {device pfet_01v8 n 7 f 1 w 16 lunit 1 topology A copies 10 kit sky130A}
 # amp_po mirrors amp_pl: 10 devices to 10 (ratio 1)
 size amp_po {device pfet_01v8 n 7 f 1 w 16 lunit 1 topology A copies 10 kit sky130A}
+# rdy_nt mirrors amp_nb: 2 devices to 1 (ratio 2)
+size rdy_nt {device nfet_01v8 n 2 f 1 w 2 lunit 1 topology A copies 2 kit sky130A}
+# rdy_po mirrors ref_p1: 4 devices to 29 (ratio 0.14)
+size rdy_po {device pfet_01v8 n 8 f 1 w 16 lunit 1 topology A copies 4 kit sky130A}

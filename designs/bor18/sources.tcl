@@ -28,3 +28,12 @@ source amp_nb {device nfet_01v8 kind source current 25n vds {0.12 0.6}}
 source amp_nt {device nfet_01v8 kind mirror of amp_nb ratio 1 vds {0.12 0.45} rout_min 100meg}
 source amp_pl {device pfet_01v8 kind source current 12.5n vds {0.5 1.1}}
 source amp_po {device pfet_01v8 kind mirror of amp_pl ratio 1 vds {0.5 1.2} rout_min 5G sigma_max_pct 0.9}
+
+# RDY's comparator (architecture, section 5.1; finding R15): VDD is above RDY's threshold when the
+# divider's tap RH (24/55 of VDD) is above VREF. An nfet pair on the tail rdy_nt (two of amp_nb's
+# unit, 55 nA from ref_pb's diode) compares them; rdy_po (four devices of ref_p1's stack, 27.6 nA) is
+# the only load, on the RH side. rdy_po is half the tail, so the pair of equal halves turns where
+# RH = VREF, whatever the temperature. Its output VH is low above the threshold; rdy_po's 27.6 nA
+# lifts VH within RDY's 1 us once VDD falls below it (schematic runs of 2026-12-25: 13.8 nA took 1.4 us).
+source rdy_nt {device nfet_01v8 kind mirror of amp_nb ratio 2 vds {0.12 0.45}}
+source rdy_po {device pfet_01v8 kind mirror of ref_p1 current 28n vds {0.1 1.8} current_tol_pct 50}

@@ -14,10 +14,10 @@ lappend auto_path [file join $root danis]
 package require danis::headroom
 package require danis::size
 
-# The reference's ports, as the op deck wires them (XB vdd 0 vref).
-set ports {VDD vdd VSS 0 VREF vref}
+# The reference's ports, as the op deck wires them (XB vdd 0 vref rdy).
+set ports {VDD vdd VSS 0 VREF vref RDY rdy}
 set nodesets "v(xb.vg) = 0.8 v(xb.a) = 0.6 v(xb.b) = 0.6 v(xb.nb8) = 0.55 v(vref) = 0.6\
-    v(xb.t) = 0.2 v(xb.xl) = 0.8 v(xb.vbn) = 0.5 v(xb.x) = 1.55 v(xb.su) = 0"
+    v(xb.t) = 0.2 v(xb.xl) = 0.8 v(xb.vbn) = 0.5 v(xb.x) = 1.55 v(xb.su) = 0 v(xb.vh) = 0.2 v(rdy) = 1.55"
 
 # Run a deck in ngspice; return what it printed.
 proc run {deck name} {
@@ -52,7 +52,7 @@ if {[catch {
         }
     }
     set op [run [::danis::headroom::op_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
-        "XB vdd 0 vref bor18_ref" $nodesets $probes] op]
+        "XB vdd 0 vref rdy bor18_ref" $nodesets $probes] op]
     set v [dict create VDD 1.55 VSS 0.0]
     foreach node [dict keys $probes] {
         if {![regexp -line "^v_$node = (\\S+)\$" $op -> value] || ![string is double -strict $value]} {

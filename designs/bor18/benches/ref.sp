@@ -1,6 +1,6 @@
 * The reference bor18_ref at its operating point: VREF, its regulation and its supply current
 *
-* Circuit: the reference between VDD and VSS; VREF unloaded.
+* Circuit: the reference between VDD and VSS; VREF and RDY unloaded.
 * Stimulus: VDD = {vdd}, then VDD = 1.55 V, the bottom of the reference's regulation (architecture,
 *   section 5.1). The operating point starts from the running state (nodesets near the typical
 *   operating point), on the running side of the start-up, and through gmin stepping from the first
@@ -12,10 +12,11 @@
 *   vref155_mv    VREF at VDD = 1.55 V
 *   vref_reg_mv   VREF(1.55 V) - VREF({vdd})
 *   vg_v          the gate line at VDD = 1.55 V, for the headroom table
-XREF vdd 0 vref bor18_ref
+XREF vdd 0 vref rdy bor18_ref
 VDD vdd 0 {vdd}
 .nodeset v(xref.vg) = 0.8 v(xref.a) = 0.6 v(xref.b) = 0.6 v(xref.nb8) = 0.55 v(vref) = 0.6
 + v(xref.t) = 0.2 v(xref.xl) = 0.8 v(xref.vbn) = 0.5 v(xref.x) = {vdd} v(xref.su) = 0
++ v(xref.vh) = 0.2 v(rdy) = {vdd}
 
 .control
 set num_threads = 1
