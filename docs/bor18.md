@@ -278,7 +278,7 @@ Metal 3 crosses every cell, because only the PNP array uses it (its bars); the p
 channels and in the pads of the vias on metal 1 pins. Each place of a via on a pin, from the pin's middle outwards, is checked against the cell's
 own metal read from its .mag (spacing 0.14 um on metal 1 and 2, 0.30 um on metal 3) and the plan's metal;
 where it comes nearer than the spacing to the plan's metal of its own net, a bridge fills the gap
-(straps of VSS from two rows at one rail needed it). A pin with no such place fails the plan and is
+(with RDY's cells, straps of VSS, VDD and VG from the two rows at one channel needed it). A pin with no such place fails the plan and is
 named.
 
 Sign-off of the layout alone: a scratch configuration build/scratch/layout/ref.toml (signoff/bor18.limits.toml,
