@@ -268,7 +268,7 @@ danis/magic/block.tcl paints it. The cells stay subcells; nothing of them is red
 
 | part | what |
 |---|---|
-| rows | designs/bor18/ref_place.tcl: five rows, cells 1.5 um apart (n-wells 1.27 um apart, nwell.2a), bottoms on one line; ref_p1 and ref_p2 (the longest row, 172 um) at the bottom; rows 1 and 3 (from 1) flipped in y, so that each faces the row above and shares its channel |
+| rows | designs/bor18/ref_place.tcl: five rows, cells 1.5 um apart (n-wells 1.27 um apart, nwell.2a), bottoms on one line; ref_p1 and ref_p2 (the longest row, 172 um) at the bottom; rows 1 and 3 (from 1) flipped in y, so that each faces the row above and shares its channel; the PNP array and the resistors on top |
 | channels | below each row and above the top one: a metal 2 track a net that a pin sends there, 0.4 um wide (VDD and VSS 0.8 um), 0.3 um apart and 0.3 um from the rows; at least 1.5 um high between two rows |
 | straps | from each pin a vertical metal 3 strap, 0.34 um wide, to its net's track: on a metal 1 pin through a via 1 with a via 2 stacked on it, on the PNP array's metal 3 bars directly; a pin goes the way of its cell's nearer edge |
 | trunks | a net with tracks in two channels or more: a vertical metal 3 trunk left of the rows, a via 2 on each of its tracks |
@@ -287,11 +287,11 @@ the library of signoff/bor18.toml, bor18_ref with this layout), `signoff run bui
 
 | schematic | drawn (um) | area_um2 | its cells | drc | lvs | pex wiring |
 |---|---|---|---|---|---|---|
-| this commit's (no RDY), on a copy of the commit | 180.500 x 157.025 | 28,289 | 17,451 (62 %) | no violation | 1,047 devices, 3 ports match | 2,386 fF |
-| with RDY (work in progress, not committed), the placement with its 11 instances added | 181.900 x 164.475 | 29,863 | 20,172 (68 %) | no violation | 1,149 devices, 4 ports match | 2,721 fF |
+| before RDY (at 50e57eb, on a copy of that commit) | 180.500 x 157.025 | 28,289 | 17,451 (62 %) | no violation | 1,047 devices, 3 ports match | 2,386 fF |
+| with RDY (0a84b54) and its 12 instances placed (this commit) | 181.900 x 165.575 | 30,064 | 20,225 (67 %) | no violation | 1,153 devices, 4 ports match | 2,735 fF |
 
 area_um2 is signoff's figure; its cells are the sum of the cells' own area_um2. The rest is the
-channels (25.4 um of the height without RDY, 32.3 um with it), the trunks left of the rows (8.5 um of
+channels (25.4 um of the height without RDY, 33.4 um with it), the trunks left of the rows (8.5 um of
 the width for 10 nets, 9.9 um for 12) and rows shorter than the longest.
 
 Open: signoff/bor18.toml still gives bor18_ref no layout, so its benches (ref, headroom) run on the
