@@ -288,7 +288,7 @@ the library of signoff/bor18.toml, bor18_ref with this layout), `signoff run bui
 | schematic | drawn (um) | area_um2 | its cells | drc | lvs | pex wiring |
 |---|---|---|---|---|---|---|
 | before RDY (at 50e57eb, on a copy of that commit) | 180.500 x 157.025 | 28,289 | 17,451 (62 %) | no violation | 1,047 devices, 3 ports match | 2,386 fF |
-| with RDY (0a84b54) and its 12 instances placed (this commit) | 181.900 x 165.575 | 30,064 | 20,225 (67 %) | no violation | 1,153 devices, 4 ports match | 2,735 fF |
+| with RDY (0a84b54) and its 11 instances placed (80e642e) | 181.900 x 165.575 | 30,064 | 20,225 (67 %) | no violation | 1,153 devices, 4 ports match | 2,735 fF |
 
 area_um2 is signoff's figure; its cells are the sum of the cells' own area_um2. The rest is the
 channels (25.4 um of the height without RDY, 33.4 um with it), the trunks left of the rows (8.5 um of
