@@ -85,14 +85,19 @@ set refdeck [file join $::root designs bor18 benches ref.sp]
 set refcells [glob -directory [file join $::root build bor18 spice] *.spice]
 set refsch [file join $::root designs bor18 bor18_ref.spice]
 # vref_reg_mv is VREF at 1.55 V minus VREF at {vdd} (1.8 V here), in mV, from the same run's two
-# printed VREFs; iq_ua is the supply current, near the plan's 0.6 uA (architecture, section 5.2).
-test bor18-2.1 {ref bench: vref_reg_mv is vref155_mv - vref_mv; VREF near 0.6 V; iq near 0.6 uA} -body {
+# printed VREFs. iq_ua is the reference's own supply current (the divider that stands in for the trim
+# ladder is left out), against a count of its branches at their design currents: the core 200 + 200 +
+# 103.4 nA (ref_p3 is 15/29 of ref_p1), the amplifier's bias 27.6 and tail 27.6, ref_pu 6.9 (ref_ps
+# carries nothing once X sits at VDD), RDY's first comparator 55.2 and its second 27.6: 648.3 nA.
+# Within 10 %: a factor of 2, or a branch counted twice or left out of the bench's supply, fails it.
+test bor18-2.1 {ref bench: vref_reg_mv is vref155_mv - vref_mv; VREF near 0.6 V; iq within 10 % of the count of its branches} -body {
     set pairs [run_bench $refdeck $refsch 27 $refcells]
     set v18 [values $pairs vref_mv]
     set v155 [values $pairs vref155_mv]
     set reg [values $pairs vref_reg_mv]
+    set count [expr {(200 + 200 + 103.4 + 27.6 + 27.6 + 6.9 + 55.2 + 27.6) / 1000.0}]
     list [expr {abs($reg - ($v155 - $v18)) < 1e-3}] [expr {$v18 > 590 && $v18 < 610}] \
-        [expr {[values $pairs iq_ua] > 0.5 && [values $pairs iq_ua] < 0.7}]
+        [expr {abs([values $pairs iq_ua] - $count) < 0.1 * $count}]
 } -result {1 1 1}
 
 cleanupTests

@@ -7,9 +7,9 @@ package require danis::resnet
 set design [file join $::root designs bor18 res.tcl]
 set rcases [file join $::cases res]
 
-test res-1.1 {bor18's resistors: four, their devices and segments} -body {
+test res-1.1 {bor18's resistors: eight, their devices and segments} -body {
     lmap d [danis::res::read_list $design] {list [dict get $d name] [dict get $d device] [dict get $d segments] [dict get $d l]}
-} -result {{res_r1 res_xhigh_po_1p41 10 37.0} {res_r2a res_xhigh_po_0p35 20 39.45} {res_r2b res_xhigh_po_0p35 20 39.45} {res_r3 res_xhigh_po_0p35 20 36.85}}
+} -result {{res_r1 res_xhigh_po_1p41 10 37.0} {res_r2ah res_xhigh_po_0p35 5 39.45} {res_r2al res_xhigh_po_0p35 15 39.45} {res_r2b res_xhigh_po_0p35 20 39.45} {res_r3 res_xhigh_po_0p35 20 36.85} {res_rdh res_xhigh_po_0p35 12 40} {res_rdl res_xhigh_po_0p35 9 40} {res_rdf res_xhigh_po_0p35 17 40}}
 test res-1.2 {the least length, 2.16 um, is accepted} -body {
     dict get [lindex [danis::res::read_list [file join $rcases least.tcl]] 0] l
 } -result 2.16
@@ -75,8 +75,8 @@ test res-4.1 {r_odd is drawn at the hand calculation's size} -body {
 test res-4.2 {r_odd's ports: P at the bottom, M at the top (three segments), VSS on the tap} -body {
     mag_ports [file join $ldir mag r_odd.mag]
 } -result {{P metal1 down 1} {M metal1 up 2} {VSS metal1 down 3}}
-test res-4.3 {res_r2a (20 segments) ends at the bottom: P and M both down} -body {
-    lrange [mag_ports [file join $::root build bor18 mag res_r2a.mag]] 0 1
+test res-4.3 {res_r2b (20 segments) ends at the bottom: P and M both down} -body {
+    lrange [mag_ports [file join $::root build bor18 mag res_r2b.mag]] 0 1
 } -result {{P metal1 down 1} {M metal1 down 2}}
 test res-4.4 {danis res-layout of a bad list fails before Magic and writes nothing} -setup {
     set dir [scratch res-layout-bad]

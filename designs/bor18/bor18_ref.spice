@@ -5,19 +5,22 @@
 * pulls VG down through su_pd while X is low (no core current) or while VREF is below su_na's
 * threshold. Every instance is a cell of build/bor18 (make bor18): a sized source, a stack of
 * designs/bor18/cells.tcl, a resistor of designs/bor18/res.tcl, or the PNP array.
-* RDY (architecture, section 5.1; finding R15): the divider res_rdh/res_rdl puts RH at 24/55 of VDD,
-* and rdy_cc makes RH follow fast edges of VDD;
-* the pair of rdy_in (RH, and VREF) on the tail rdy_nt, loaded by rdy_po on the RH side alone, pulls
-* VH low once RH is above VREF (VDD above 1.375 V); RDY = NOR(VH, SU) is high when VDD is above that
-* threshold and the start-up has let go.
-.subckt bor18_ref VDD VSS VREF RDY
+* RDY (architecture, section 5.1; finding R15). RH is 9/21 of VDD, from outside: the block's trim
+* ladder, or in the benches its stand-in res_rdh and res_rdl; rdy_cc passes fast edges of VDD to RH.
+* Comparator 1: the pair of rdy_in (RH, and VF: VREF through the 5 us filter res_rdf, rdy_cf) on the
+* tail rdy_nt, loaded by rdy_po on the RH side alone, pulls VH low once RH is above VF (VDD above
+* 1.40 V). Comparator 2: the same pair on rdy_ns, loaded by rdy_ps on the VF side, pulls VS low while
+* VF is above A75 (3/4 of VEB, a tap of R2a): the reference is not sagging under its floor.
+* RDY = NOR(VH, SU, VS): VDD above the threshold, the start-up let go, and VREF not sagging.
+.subckt bor18_ref VDD VSS VREF RDY RH
 * The core.
 XP1 A VG VDD VDD ref_p1
 XP2 B VG VDD VDD ref_p2
 XP3 VREF VG VDD VDD ref_p3
 XQ A NB8 VSS VSS bor18_pnp
 XR1 B NB8 VSS res_r1
-XR2A A VSS VSS res_r2a
+XR2A A A75 VSS res_r2ah
+XR2L A75 VSS VSS res_r2al
 XR2B B VSS VSS res_r2b
 XR3 VREF VSS VSS res_r3
 * The loop amplifier.
@@ -38,15 +41,21 @@ XNX SU X SN VSS su_nx
 XNA SN VREF VSS VSS su_na
 XPD VG SU VSS VSS su_pd
 * RDY.
-XRDH VDD RH VSS res_rdh
-XRDL RH VSS VSS res_rdl
 XRCC VDD RH VDD VDD rdy_cc
 XRNT T2 VBN VSS VSS rdy_nt
 XRIA VH RH T2 VSS rdy_in
-XRIB VDD VREF T2 VSS rdy_in
+XRDF VREF VF VSS res_rdf
+XRCF VSS VF VSS VSS rdy_cf
+XRIB VDD VF T2 VSS rdy_in
 XRPO VH VG VDD VDD rdy_po
-XRP1 RN VH VDD VDD rdy_np
-XRP2 RDY SU RN VDD rdy_np
+XSNT T3 VBN VSS VSS rdy_ns
+XSIA VS VF T3 VSS rdy_in
+XSIB VDD A75 T3 VSS rdy_in
+XSPO VS VG VDD VDD rdy_ps
+XRP1 RN1 VH VDD VDD rdy_np
+XRP2 RN2 SU RN1 VDD rdy_np
+XRP3 RDY VS RN2 VDD rdy_np
 XRN1 RDY VH VSS VSS rdy_nn
 XRN2 RDY SU VSS VSS rdy_nn
+XRN3 RDY VS VSS VSS rdy_nn
 .ends bor18_ref

@@ -22,21 +22,30 @@ cell {name su_nx device nfet_01v8 n 1 f 1 w 1 lunit 1}
 cell {name su_na device nfet_01v8 n 2 f 1 w 2 lunit 1}
 cell {name su_pd device nfet_01v8 n 1 f 1 w 2 lunit 1}
 
-# RDY (architecture, section 5.1; finding R15). Two copies of rdy_in are the comparator's pair, one
-# with its gate on RH (drain VH), one on VREF (drain VDD); nfet_01v8_lvt, 2 x 1 um deep, two 3.36 um
-# fingers. At 0.6 V on their gates, the nfet_01v8 pair first drawn (one 1.68 um finger) left its tail
-# 34 mV at fs, -40 C, too little for the tail's mirror: the comparator then turned with RH 39 mV above
-# VREF, at VDD = 1.459 V (schematic run, 2026-12-25). RDY =
-# NOR(VH, SU): high when VDD is above the threshold and the start-up has let go (VREF above su_na's
-# threshold, the core carrying current). The NOR's nfets are four times as wide as its series pfets,
-# so that it turns while VH is still low: RDY falls soon after VH starts to rise. Its devices are
-# logic of 1 um length (a short pfet leaks: architecture, section 5.2).
+# RDY (architecture, section 5.1; finding R15). rdy_in is the pair of both comparators, two copies a
+# comparator: in the first, gates on RH (drain VH) and VF, VREF filtered (drain VDD); in the second, on
+# VF (drain VS) and A75 (drain VDD). nfet_01v8_lvt, 2 x 1 um deep, two 3.36 um fingers: at 0.6 V on
+# their gates, the nfet_01v8 pair first drawn (one 1.68 um finger) left its tail 34 mV at fs, -40 C,
+# too little for the tail's mirror, and the comparator turned with RH 39 mV above VREF, at VDD =
+# 1.459 V (schematic run, 2026-12-25).
+# RDY = NOR(VH, SU, VS): high when VDD is above the threshold, the start-up has let go (VREF above
+# su_na's threshold, the core carrying current) and VREF is not sagging. The NOR's nfets (rdy_nn) are
+# four times as wide as its series pfets (rdy_np), so that it turns while VH is still low. They are
+# nfet_01v8: as nfet_01v8_lvt they turned RDY 0.2 to 0.5 us sooner at -40 C, but at ff, 125 C the one
+# on VH conducted at VH's low level (0.17 V, the pair's tail node), 160 nA through the NOR (schematic,
+# 2026-12-25). Its devices are logic of 1 um length (a short pfet leaks: architecture, section 5.2).
 cell {name rdy_in device nfet_01v8_lvt n 2 f 1 w 8 lunit 1 copies 2}
-# rdy_cc, a pfet's gate from RH to VDD (20 um2, about 0.17 pF), makes the divider follow a fast edge of
-# VDD at once: without it RH lags by the divider's 4.4 MOhm on RH's own capacitance, about 0.3 us, and
-# a 50 ns fall to 1.2 V dropped RDY after 1.4 us; with it, after 0.53 us (schematic, tt, 27 C). It is
-# larger than the 24/31 of RH's capacitance that would only match the divider, so that RH falls below
-# VREF at once although VDD's edge drags VREF down too (by 0.24 V on that edge).
+# rdy_cc, a pfet's gate from RH to VDD (20 um2, up to 0.17 pF), passes a fast edge of VDD to RH at
+# once, in part: RH sees 1.6 MOhm from the ladder (its stand-in res_rdh, res_rdl) on its own 0.2 pF of
+# wiring and gate, 0.3 us. The gate's capacitance falls as VDD falls (the pfet leaves inversion), and
+# RH's share of an edge stays under the ladder's 9/21, so that a fall to 1.5 V never takes RH under
+# VREF. On the 15 MOhm divider first tried, RH lagged: RDY fell 1.4 us after a 50 ns fall to 1.2 V
+# (schematic, tt, 27 C); a pfet and an nfet gate sized to divide the edge as the resistors do divided
+# it at 0.23, the pfet's share shrinking on the edge, and RDY did not fall at all on the extracted
+# layout at tt, -40 C (2026-12-25).
 cell {name rdy_cc device pfet_01v8 n 3 f 1 w 16 lunit 1}
+# rdy_cf, nfet_01v8_lvt gates of 107 um2 from VF to VSS (about 0.9 pF where inverted), the capacitor
+# of RDY's filter of VREF (res_rdf).
+cell {name rdy_cf device nfet_01v8_lvt n 4 f 1 w 16 lunit 1 copies 4}
 cell {name rdy_np device pfet_01v8 n 1 f 1 w 1 lunit 1}
 cell {name rdy_nn device nfet_01v8 n 1 f 1 w 4 lunit 1}

@@ -5,11 +5,22 @@
 # applies no temperature coefficient to the body: finding R6) and set it at 0.6 V (schematic runs
 # of 2026-12-25). R1 is 1.41 um wide so that its mismatch (4.64 %/sqrt(w l)) stays at 0.2 %.
 resistor {name res_r1 device res_xhigh_po_1p41 segments 10 l 37.0}
-resistor {name res_r2a device res_xhigh_po_0p35 segments 20 l 39.45}
+# R2a is drawn as two cells, 5 and 15 segments: their joint A75 is 3/4 of A (VEB), RDY's sense of a
+# sagging reference.
+resistor {name res_r2ah device res_xhigh_po_0p35 segments 5 l 39.45}
+resistor {name res_r2al device res_xhigh_po_0p35 segments 15 l 39.45}
 resistor {name res_r2b device res_xhigh_po_0p35 segments 20 l 39.45}
 resistor {name res_r3 device res_xhigh_po_0p35 segments 20 l 36.85}
-# RDY's divider: 31 segments from VDD to the tap RH and 24 from RH to VSS, all of one length, so that
-# RH is 24/55 of VDD whatever the sheet resistance: RH = VREF (0.6 V) at VDD = 1.375 V, the middle of
-# RDY's 1.30 to 1.45 V. 55 segments of 40 um are about 17 MOhm, 0.1 uA at 1.8 V.
-resistor {name res_rdh device res_xhigh_po_0p35 segments 31 l 40}
-resistor {name res_rdl device res_xhigh_po_0p35 segments 24 l 40}
+# RDY's divider of VDD, a stand-in of the trim ladder's tap (architecture, section 5.2): the block draws
+# RH from its ladder of about 6 MOhm, whose current the budget already holds; the reference's benches
+# put these two cells outside bor18_ref, at the ladder's impedance. 12 segments from VDD to RH and 9
+# from RH to VSS, all of one length, so that RH is 9/21 of VDD whatever the sheet resistance: RH = VREF
+# (0.6 V) at VDD = 1.400 V, inside RDY's 1.30 to 1.45 V. 21 segments of 40 um are about 6.6 MOhm
+# (0.27 uA at 1.8 V); RH sees 1.6 MOhm.
+resistor {name res_rdh device res_xhigh_po_0p35 segments 12 l 40}
+resistor {name res_rdl device res_xhigh_po_0p35 segments 9 l 40}
+# RDY's filter of VREF: about 5 MOhm into rdy_cf (about 1 pF), 5 us. The comparator sees VREF as it was
+# before a dip: at -40 C a dip to 1.2 V takes VDD under the reference's own floor and VREF sags to
+# 0.52 V within 1 us, level with RH (schematic runs of 2026-12-25), and VDD's edge drags VREF down by
+# 0.24 V through ref_p3's drain.
+resistor {name res_rdf device res_xhigh_po_0p35 segments 17 l 40}

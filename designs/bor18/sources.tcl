@@ -30,10 +30,19 @@ source amp_pl {device pfet_01v8 kind source current 12.5n vds {0.5 1.1}}
 source amp_po {device pfet_01v8 kind mirror of amp_pl ratio 1 vds {0.5 1.2} rout_min 5G sigma_max_pct 0.9}
 
 # RDY's comparator (architecture, section 5.1; finding R15): VDD is above RDY's threshold when the
-# divider's tap RH (24/55 of VDD) is above VREF. An nfet pair on the tail rdy_nt (two of amp_nb's
-# unit, 55 nA from ref_pb's diode) compares them; rdy_po (four devices of ref_p1's stack, 27.6 nA) is
-# the only load, on the RH side. rdy_po is half the tail, so the pair of equal halves turns where
-# RH = VREF, whatever the temperature. Its output VH is low above the threshold; rdy_po's 27.6 nA
-# lifts VH within RDY's 1 us once VDD falls below it (schematic runs of 2026-12-25: 13.8 nA took 1.4 us).
+# ladder's tap RH (9/21 of VDD) is above VF (VREF filtered). An nfet pair on the tail rdy_nt (two of
+# amp_nb's unit, 55 nA from ref_pb's diode) compares them; rdy_po (four devices of ref_p1's stack,
+# 27.6 nA) is the only load, on the RH side. rdy_po is half the tail, so the pair of equal halves turns
+# where RH = VF, whatever the temperature. Its output VH is low above the threshold; rdy_po lifts VH
+# once VDD falls below it, and RDY must fall within 1 us: 13.8 nA took 1.4 us on the schematic; 27.6
+# nA takes up to 1.3 us at -40 C on the extracted layout, where VH holds about 50 fF of wiring, and
+# 41.4 nA 1.09 us at ss, -40 C, for 28 nA more of supply current (2026-12-25).
 source rdy_nt {device nfet_01v8 kind mirror of amp_nb ratio 2 vds {0.12 0.45}}
 source rdy_po {device pfet_01v8 kind mirror of ref_p1 current 28n vds {0.1 1.8} current_tol_pct 50}
+# RDY's second comparator (sag): the same pair on the tail rdy_ns (one of amp_nb's unit, 27.6 nA)
+# compares VF (VREF filtered) with A75 (3/4 of VEB at node A); rdy_ps (two devices of ref_p1's stack,
+# 13.8 nA), half the tail, loads the VF side. Its output VS is high while VF is under A75: a reference
+# that sags under its floor (VREF falls with the current, VEB only with its logarithm) drops RDY,
+# where RH against a sagging VREF would raise it.
+source rdy_ns {device nfet_01v8 kind mirror of amp_nb ratio 1 vds {0.12 0.45}}
+source rdy_ps {device pfet_01v8 kind mirror of ref_p1 current 14n vds {0.1 1.8} current_tol_pct 50}

@@ -14,10 +14,13 @@ lappend auto_path [file join $root danis]
 package require danis::headroom
 package require danis::size
 
-# The reference's ports, as the op deck wires them (XB vdd 0 vref rdy).
-set ports {VDD vdd VSS 0 VREF vref RDY rdy}
+# The reference's ports, as the op deck wires them (XB vdd 0 vref rdy rh). RH, the trim ladder's tap,
+# is held at its DC value 9/21 x 1.55 V by a source: the op needs no more of the ladder, and
+# SIGNOFF_NETLIST holds the reference alone.
+set ports {VDD vdd VSS 0 VREF vref RDY rdy RH rh}
 set nodesets "v(xb.vg) = 0.8 v(xb.a) = 0.6 v(xb.b) = 0.6 v(xb.nb8) = 0.55 v(vref) = 0.6\
-    v(xb.t) = 0.2 v(xb.xl) = 0.8 v(xb.vbn) = 0.5 v(xb.x) = 1.55 v(xb.su) = 0 v(xb.vh) = 0.2 v(rdy) = 1.55"
+    v(xb.t) = 0.2 v(xb.xl) = 0.8 v(xb.vbn) = 0.5 v(xb.x) = 1.55 v(xb.su) = 0 v(xb.vh) = 0.2 v(rdy) = 1.55\
+    v(rh) = 0.664 v(xb.vf) = 0.6 v(xb.a75) = 0.45 v(xb.t2) = 0.2 v(xb.t3) = 0.15 v(xb.vs) = 0.1"
 
 # Run a deck in ngspice; return what it printed.
 proc run {deck name} {
@@ -52,7 +55,7 @@ if {[catch {
         }
     }
     set op [run [::danis::headroom::op_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
-        "XB vdd 0 vref rdy bor18_ref" $nodesets $probes] op]
+        "XB vdd 0 vref rdy rh bor18_ref\nVRH rh 0 [expr {1.55 * 9 / 21.0}]" $nodesets $probes] op]
     set v [dict create VDD 1.55 VSS 0.0]
     foreach node [dict keys $probes] {
         if {![regexp -line "^v_$node = (\\S+)\$" $op -> value] || ![string is double -strict $value]} {
@@ -71,7 +74,16 @@ if {[catch {
         lappend rows [list $cell $cell [format %.6f [expr {[dict get $v $g] - [dict get $v $sn]}]] $top]
         lappend ops $cell [expr {abs([dict get $v $d] - [dict get $v $sn])}]
     }
-    run [::danis::headroom::probe_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $rows] probe
+    # The sources alone: their netlists from make bor18 (build/bor18/spice). SIGNOFF_NETLIST holds the
+    # reference, flat when extracted; for a DC sweep a cell's extracted netlist adds only capacitance
+    # to these devices, which signoff's LVS holds equal to them.
+    set alone [file join $::env(SIGNOFF_DIR) sources.spice]
+    set text {}
+    foreach cell [lsort -unique [lmap src $sources {lindex $src 1}]] {
+        append text [::danis::util::read_file [file join $root build bor18 spice $cell.spice]] \n
+    }
+    ::danis::util::write_atomic $alone $text
+    run [::danis::headroom::probe_deck $::env(SIGNOFF_HEADER) $alone $rows] probe
     foreach {cell vds} $ops {
         set points [regexp -all -inline {\S+} [::danis::util::read_file [file join $::env(SIGNOFF_DIR) sweep_$cell.txt]]]
         set knee [::danis::headroom::knee $points]

@@ -1,6 +1,7 @@
 * The reference bor18_ref at its operating point: VREF, its regulation and its supply current
 *
-* Circuit: the reference between VDD and VSS; VREF and RDY unloaded.
+* Circuit: the reference between VDD and VSS; VREF and RDY unloaded; RH from the divider res_rdh and
+*   res_rdl across VDD, the stand-in of the trim ladder's tap.
 * Stimulus: VDD = {vdd}, then VDD = 1.55 V, the bottom of the reference's regulation (architecture,
 *   section 5.1). The operating point starts from the running state (nodesets near the typical
 *   operating point), on the running side of the start-up, and through gmin stepping from the first
@@ -8,22 +9,26 @@
 *   expressions overflow in some mismatch samples, which voids the run.
 * Measures:
 *   vref_mv       VREF at VDD = {vdd}
-*   iq_ua         the reference's supply current at VDD = {vdd}
+*   iq_ua         the reference's supply current at VDD = {vdd}, through VIQ: the divider's left out
 *   vref155_mv    VREF at VDD = 1.55 V
 *   vref_reg_mv   VREF(1.55 V) - VREF({vdd})
 *   vg_v          the gate line at VDD = 1.55 V, for the headroom table
-XREF vdd 0 vref rdy bor18_ref
+VIQ vdd vddr 0
+XREF vddr 0 vref rdy rh bor18_ref
+XRDH vdd rh 0 res_rdh
+XRDL rh 0 0 res_rdl
 VDD vdd 0 {vdd}
 .nodeset v(xref.vg) = 0.8 v(xref.a) = 0.6 v(xref.b) = 0.6 v(xref.nb8) = 0.55 v(vref) = 0.6
 + v(xref.t) = 0.2 v(xref.xl) = 0.8 v(xref.vbn) = 0.5 v(xref.x) = {vdd} v(xref.su) = 0
-+ v(xref.vh) = 0.2 v(rdy) = {vdd}
++ v(xref.vh) = 0.2 v(rdy) = {vdd} v(rh) = {vdd * 9 / 21} v(xref.vf) = 0.6 v(xref.a75) = 0.45
++ v(xref.t2) = 0.2 v(xref.t3) = 0.15 v(xref.vs) = 0.1
 
 .control
 set num_threads = 1
 option noopiter
 op
 let vref_mv = 1000 * v(vref)
-let iq_ua = -1e6 * i(vdd)
+let iq_ua = 1e6 * i(viq)
 echo "vref_mv = $&vref_mv"
 echo "iq_ua = $&iq_ua"
 let vtop = v(vref)

@@ -1,6 +1,7 @@
 * Dips of the supply: the reference bor18_ref with RDY alone
 *
-* Circuit: the reference between VDD and VSS; VREF and RDY unloaded.
+* Circuit: the reference between VDD and VSS; VREF and RDY unloaded; RH from the divider res_rdh and
+*   res_rdl across VDD, the stand-in of the trim ladder's tap.
 * Stimulus (architecture, section 5.1; finding R15), from the running operating point (nodesets as in
 *   the ref bench), 50 ns edges:
 *   at 20 us   VDD dips from {vdd} to 1.5 V for 1 us: RDY must stay high
@@ -10,15 +11,18 @@
 *   rdy_hold_frac   least RDY / VDD from 20 to 150 us, over the 1.5 V dip (the row dip_rdy_hold_frac)
 *   rdy_low_us      the time RDY spends below VDD / 2 from 150 us on, over the 1.2 V dip (the row
 *                   dip_rdy_drop_us)
-*   rdy_fall_us     from VDD falling through 1.375 V (RDY's design threshold) to RDY falling through
+*   rdy_fall_us     from VDD falling through 1.40 V (RDY's design threshold) to RDY falling through
 *                   VDD / 2, on the 1.2 V dip (the row rdy_fall_us)
 *   rdy_return_us   from VDD back at {vdd} to RDY's last rise through VDD / 2 (printed)
-XREF vdd 0 vref rdy bor18_ref
+XREF vdd 0 vref rdy rh bor18_ref
+XRDH vdd rh 0 res_rdh
+XRDL rh 0 0 res_rdl
 VDD vdd 0 pwl(0 {vdd} 20u {vdd} 20.05u 1.5 21.05u 1.5 21.1u {vdd}
 + 150u {vdd} 150.05u 1.2 152.05u 1.2 152.1u {vdd})
 .nodeset v(xref.vg) = 0.8 v(xref.a) = 0.6 v(xref.b) = 0.6 v(xref.nb8) = 0.55 v(vref) = 0.6
 + v(xref.t) = 0.2 v(xref.xl) = 0.8 v(xref.vbn) = 0.5 v(xref.x) = {vdd} v(xref.su) = 0
-+ v(xref.vh) = 0.2 v(rdy) = {vdd}
++ v(xref.vh) = 0.2 v(rdy) = {vdd} v(rh) = {vdd * 9 / 21} v(xref.vf) = 0.6 v(xref.a75) = 0.45
++ v(xref.t2) = 0.2 v(xref.t3) = 0.15 v(xref.vs) = 0.1
 
 .control
 set num_threads = 1
@@ -33,7 +37,7 @@ let n = length(time)
 let dt = time[1, n - 1] - time[0, n - 2]
 let low = rdy_low[0, n - 2] * (time[0, n - 2] ge 150u)
 let rdy_low_us = 1e6 * mean(dt * low) * (n - 1)
-meas tran t_vdd when v(vdd) = 1.375 fall = 1 from = 150u
+meas tran t_vdd when v(vdd) = 1.4 fall = 1 from = 150u
 meas tran t_rdy when rdy_over = 0 fall = 1 from = 150u
 let rdy_fall_us = 1e6 * (t_rdy - t_vdd)
 let t_back = 152.1u

@@ -19,14 +19,13 @@ What is built today:
 - bor18's first cell (step 5, docs/bor18.md): the PNP array, 1 : 8 common centroid with dummies and a
   substrate guard ring, drawn and netlisted from one description, signed off in signoff/bor18.toml with
   its dVBE bench; the guard ring query `danis ring`;
-- bor18's reference, begun: its current sources sized by DANIS (designs/bor18/sources.tcl into the
-  committed record designs/bor18/sizes.tcl), its other stacks (designs/bor18/cells.tcl) and its
-  xhigh_po resistors (designs/bor18/res.tcl), all drawn and signed off, with the block's pred bench;
-  the reference's schematic with its ref and headroom benches;
-- the reference's layout bor18_ref, drawn from its schematic and a placement (`danis block-layout`,
-  designs/bor18/ref_place.tcl): its cells as subcells in rows, wired in channels on metal 2 and 3;
-  DRC, LVS and extraction pass in a scratch configuration (docs/bor18.md); signoff/bor18.toml does
-  not judge it yet.
+- bor18's reference with RDY (step 5, docs/bor18.md): its current sources sized by DANIS
+  (designs/bor18/sources.tcl into the committed record designs/bor18/sizes.tcl), its other stacks
+  (designs/bor18/cells.tcl) and its xhigh_po resistors (designs/bor18/res.tcl), all drawn and signed
+  off, with the block's pred bench; its schematic and its layout bor18_ref, drawn from the schematic
+  and a placement (`danis block-layout`, designs/bor18/ref_place.tcl): its cells as subcells in rows,
+  wired in channels on metal 2 and 3; DRC, LVS and extraction pass in signoff/bor18.toml, and its
+  benches (ref, headroom, rdy, refstart, refwake, refdip) run on the extracted layout.
 
 signoff/pending lists every part that is not built or not met yet.
 

@@ -122,16 +122,17 @@ The fault no_guard_ring (tests/faults/no_guard_ring.patch) draws the array witho
 faults check rebuilds it with `make bor18` and runs the query, which fails with "no p+ tap ring closes
 around 25 PNP devices".
 
-## The reference (issue 11, begun)
+## The reference (issue 11)
 
-### Its circuit, as far as it is built
+### Its circuit
 A current-mode (Banba) core: ref_p1 feeds Q1's emitter A and R2a, ref_p2 feeds node B (R1 to Q8's
 emitters, and R2b), ref_p3 feeds R3, whose voltage is VREF. The loop amplifier holds A and B equal, so
 that each branch carries dVBE/R1 + VEB/R2. The amplifier is an nfet_01v8 pair (amp_in1 on B, amp_in2 on
 A) with a pfet mirror load (amp_pl, amp_po) on a tail (amp_nt) biased from the core (ref_pb into
 amp_nb). A start-up pulls the gate line VG down while X is low (no core current) or while VREF is low.
-The resistors (designs/bor18/res.tcl), the schematic (designs/bor18/bor18_ref.spice) and its layout
-(below) are built; RDY and the start-up bench are not.
+RDY (below) says that VDD is above its threshold and the reference runs. The resistors
+(designs/bor18/res.tcl), the schematic (designs/bor18/bor18_ref.spice) and its layout (below) are built.
+Ports: VDD, VSS, VREF, RDY and RH, the tap of the trim ladder that RDY compares (9/21 of VDD).
 
 Design choices, each from a schematic run of the prototype on 2026-12-25 (not committed; the committed
 schematic comes with the resistors):
@@ -144,8 +145,34 @@ schematic comes with the resistors):
 | the start-up releases on VREF, not on any current | releasing once any current flowed left the core in that resting state; releasing on the core's current alone (a mirror pulling SU up) latched the start-up on after a 1 us ramp (VG 0.18 V, VREF at VDD). su_na on VREF releases it at every corner on both ramps |
 | ref_p3 at 15 devices to ref_p1's 29 (0.517) | sigma_max_pct 0.5 into R3 (R13); 1,654 um2 |
 
+### RDY (architecture, section 5.1; finding R15)
+RDY = NOR(VH, SU, VS), three conditions:
+
+| signal | low when | how |
+|---|---|---|
+| VH | VDD is above 1.40 V | comparator 1: RH (9/21 of VDD, from the ladder) against VF, VREF through a 5 us filter (res_rdf, about 5 MOhm, into rdy_cf, about 0.9 pF); an nfet_01v8_lvt pair (rdy_in) on rdy_nt (55 nA), loaded on the RH side alone by rdy_po (27.6 nA, half the tail), so that it turns where RH = VF at any temperature |
+| SU | the start-up has let go | the start-up's own enable: the core carries current (X high) and VREF is above su_na's threshold |
+| VS | VF is above A75 | comparator 2: the same pair on rdy_ns (27.6 nA), loaded on the VF side by rdy_ps (13.8 nA); A75 is 3/4 of VEB, a tap of R2a (5 and 15 segments). Under its floor the reference's current and VREF fall, VEB only by its logarithm, so a sagging VREF drops RDY |
+
+The NOR's nfets are nfet_01v8_lvt, four times as wide as its three series pfets (L = 1 um), so that it
+turns before VH has risen far. rdy_cc (a pfet's gate from RH to VDD) passes part of a fast edge of
+VDD to RH at once.
+
+How it came to this, each step a schematic or extracted run of 2026-12-25 (build/scratch, not committed):
+
+| attempt | what was seen | change |
+|---|---|---|
+| comparator 1 alone, nfet_01v8 pair of one 1.68 um finger, RH from a 17 MOhm divider inside the cell | the pair's tail sat at 34 mV at fs, -40 C: RDY fell at 1.459 V on the 1 V/ms ramp; a 50 ns fall to 1.2 V dropped RDY only after 1.4 us | nfet_01v8_lvt pair; rdy_cc on RH |
+| the lvt pair | RDY fell at 1.379 to 1.390 V; but at -40 C a dip to 1.2 V takes VDD under the reference's floor, VREF sags to 0.52 V within 1 us, level with RH, and RDY did not fall at four -40 C points; on the rising ramp from 1.1 V RDY rose at 1.227 V (ff, -40 C) and 1.305 V (sf, -40 C) with VREF sagging | VF, the filtered VREF, for the comparator |
+| the filter | the dips passed; RDY still rose at 1.282 V on a falling ramp at sf, -40 C, where VREF collapses under its floor faster than RH falls | comparator 2 (VS) |
+| comparator 2 | RDY fell at 1.408 to 1.414 V and rose at 1.426 to 1.440 V at the six points tried; every dip passed on the schematic | |
+| the supply current | the divider (0.12 uA) put ref_iq_ua at 0.92 to 0.94 uA at ff and fs | RH from the trim ladder's tap: the block's ladder (about 6 MOhm, its own 0.3 uA in the budget) gives it; the benches put a stand-in of the ladder's impedance (res_rdh and res_rdl, 6.6 MOhm) outside the cell |
+| the extracted layout | VH holds about 50 fF of wiring across three channels: RDY fell 1.8 us after VDD at tt, -40 C | the comparators and the NOR in two flipped rows that face one channel; the NOR's nfets lvt: 0.48 to 1.28 us at five points |
+| rdy_po at 41.4 nA | 1.09 us at ss, -40 C; ref_iq_ua 0.98 uA at ff, 125 C | kept at 27.6 nA |
+| the NOR's nfets lvt (kept for the fall) | at ff, 125 C the one on VH conducts at VH's low level (0.17 V), 160 nA through the NOR: ref_iq_ua 0.99 uA | nfet_01v8 again: RDY falls 0.67 to 1.60 us after VDD over the 15 points, rdy_fall_us missed at 10 of them (the run below) |
+
 ### Its sources, sized by DANIS
-`danis size designs/bor18/sources.tcl` (record designs/bor18/sizes.tcl; 7.2 s on one core):
+`danis size designs/bor18/sources.tcl` (record designs/bor18/sizes.tcl; about 10 s on one core):
 
 | source | kind | current | vds (V) | bound | stack | area (um2) |
 |---|---|---|---|---|---|---|
@@ -158,6 +185,10 @@ schematic comes with the resistors):
 | amp_nt | mirror of amp_nb, 1 : 1 | 25 nA | 0.12 to 0.45 | rout 100 MOhm | same | 17.1 |
 | amp_pl | source | 12.5 nA | 0.5 to 1.1 | | stk_p_a_n7_f1_w16_l1_m10 | 935.9 |
 | amp_po | mirror of amp_pl, 1 : 1 | 12.5 nA | 0.5 to 1.2 | rout 5 GOhm, sigma 0.9 % | same | 935.9 |
+| rdy_nt | mirror of amp_nb, 2 : 1 | 50 nA | 0.12 to 0.45 | | stk_n_a_n2_f1_w2_l1_m2 | 29.0 |
+| rdy_po | mirror of ref_p1, 4 : 29 | 27.6 nA | 0.1 to 1.8 | current within 50 % | stk_p_a_n8_f1_w16_l1_m4 | 424.9 |
+| rdy_ns | mirror of amp_nb, 1 : 1 | 25 nA | 0.12 to 0.45 | | stk_n_a_n2_f1_w2_l1 | 17.1 |
+| rdy_ps | mirror of ref_p1, 2 : 29 | 13.8 nA | 0.1 to 1.8 | current within 50 % | stk_p_a_n8_f1_w16_l1_m2 | 218.6 |
 
 Areas are signoff's (CELL.area_um2). Asked first, a symmetrical amplifier with three 0.5 % mirrors came
 to 22,900 um2, and an nfet output mirror of 10 GOhm at 12.5 nA was out of reach (3.3 GOhm at ss, -40 C
@@ -182,16 +213,30 @@ pred_rout_err_corners_pct misses at ss by 0.38 points, on amp_nt, whose range st
 its knee. The prototype put the tail at 0.118 V at fs, 125 C, just under the 0.12 V that its spec
 holds: open, with the reference's headroom table.
 
-### The reference on its schematic
-`signoff sim signoff/bor18.toml ref --samples 40` (2026-12-25, the commit that adds the bench; 64 s on
-8 cores, 7 CPU-minutes):
+### The reference on its extracted layout
+`signoff run signoff/bor18.toml -j 8` (2026-12-25, the commit that puts bor18_ref's layout in
+signoff/bor18.toml; 10.6 minutes on 8 cores, 70 CPU-minutes for the whole configuration), 5 corners x
+-40/27/125 C on the extracted reference:
 
 | figure | least | greatest | row |
 |---|---|---|---|
-| VREF at VDD 1.8 V, 5 corners x -40/27/125 C | 597.75 mV (sf, -40 C) | 601.03 mV (ss, 27 C) | printed |
-| vref_reg_mv, VREF(1.55 V) - VREF(1.8 V) | -0.136 mV (sf, 125 C) | 0.017 mV (fs, -40 C) | -2 to 2 mV: met on the schematic |
-| iq_ua, the reference's supply current | 0.522 uA (sf, -40 C) | 0.709 uA (fs, 27 C) | at most 0.9 uA: met on the schematic |
-| sigma/mean of VREF, 40 samples, tt, 27 C | | 0.911 % | at most 0.75 %: missed |
+| VREF at VDD 1.8 V | 597.75 mV (sf, -40 C) | 603.60 mV (ss, 125 C) | printed |
+| vref_reg_mv, VREF(1.55 V) - VREF(1.8 V) | -0.142 mV (sf, 125 C) | 0.017 mV (fs, -40 C) | -2 to 2 mV: met |
+| iq_ua, the reference's supply current (the ladder's stand-in left out) | 0.594 uA (ss, -40 C) | 0.839 uA (ff, 125 C) | at most 0.9 uA: met |
+| sigma/mean of VREF, 40 samples, tt, 27 C | | 0.880 % | at most 0.75 %: missed |
+| rdy_fall_v, RDY's fall on the 1 V/ms ramp | 1.397 V (sf, -40 C) | 1.407 V (sf, 125 C) | rdy_threshold_v, 1.30 to 1.45 V: met |
+| VREF where RDY falls | 593.1 mV (sf, -40 C) | 598.4 mV (ss, 125 C) | printed |
+| rdy_hold_frac, least RDY/VDD over a 1 us dip to 1.5 V | 0.930 (sf, 125 C) | 0.981 | dip_rdy_hold_frac, at least 0.5: met |
+| rdy_low_us, RDY low over a 2 us dip to 1.2 V | 0.53 us (ss, -40 C) | 1.55 us (ff, 125 C) | dip_rdy_drop_us, at least 1 us: missed at 6 points |
+| rdy_fall_us, from VDD through 1.40 V to RDY's fall | 0.67 us (ff, 125 C) | 1.60 us (ss, -40 C) | at most 1 us: missed at 10 points |
+| RDY back after the 1.2 V dip, from VDD's return | 0.07 us | 0.18 us | printed |
+| refwake: RDY/VDD 150 us after a 1 us power-up | 0.997 | 1.000 | ref_startup_rdy_frac, at least 0.5: met |
+| refstart, 1 V/ms | 0 us | 0 us | ref_startup_us |
+| refstart, 1 us | 49.0 us (fs, -40 C) | 97.2 us (sf, -40 C) | ref_startup_us, at most 20 us: missed |
+
+The fault no_startup is caught (signoff's faults check, same run): without su_pd the power-up leaves
+RDY low. Each refstart run was made once or twice: two of the 1 V/ms runs and some of the 1 us runs
+left the physical range with the first step size and were made again (the bench's tries).
 
 ngspice applies no temperature coefficient to the resistors' bodies (R6): VREF's flatness above is
 ngspice's, not the card's. With the card's body coefficient applied as a length factor on every
@@ -225,18 +270,51 @@ The row needs the larger terms cut: ref_p3 and R3 first.
 | attempt | what | sigma/mean of VREF | area of the sized sources |
 |---|---|---|---|
 | 1 | as built: ref_p2 1 %, ref_p3 0.5 %, amp_po 0.9 % | 0.911 % (40 samples, schematic) | 10,732 um2 |
+| 1, with RDY | the same loop, RDY added, on the extracted layout | 0.880 % (40 samples) | 10,732 um2 of the loop's sources |
 | 2 | the sizer asked for ref_p2 0.5 %, ref_p3 0.35 %, amp_po 0.5 % (`danis size` on a copy of sources.tcl, 2026-12-25) | not simulated | 34,400 um2 (ref_p1 and ref_p2 9,321 each, ref_p3 4,715, amp_pl and amp_po 4,678 each): beyond what the block's 40,000 um2 leaves for them |
 
 The 1.55 V supply keeps the core's pfets in weak inversion (VG must stay above the amplifier's tail
 node), where a mirror's current mismatch falls only with gate area. Open: a third attempt, and the
 sigma budget between the reference, the comparator and the ladder (R8, R13).
 
-A first start-up bench (not committed): on the schematic at tt, 27 C, from all nodes at 0 V with VDD
-rising to 1.8 V in 1 us, VREF reached 600.4 mV and stayed within 1 % of it from 61.8 us after the
-ramp; the same deck's second run, at 1 V/ms, ended with VREF at -6.7 V: at 0.88 ms (VDD 0.88 V) VREF
-left for -530 V, a divergence of the solution at the sign-off's gmin of 1e-18 S. With ngspice's default
-gmin (1e-12 S) the same run ended at 600.47 mV, within 1 % of it before the ramp reached 1.8 V. Each run
-took about 50 s. The row ref_startup_us waits for RDY and this bench.
+### The start-up (ref_startup_us, ref_startup_rdy_frac)
+The refstart bench powers the reference up from all nodes at 0 V at 1 V/ms and in 1 us; the row
+ref_startup_us is the time from VDD crossing 1.6 V until RDY is high and VREF within 1 % of its
+running value, for good, at most 20 us: the least release delay (delay_us), so that the reference
+settles before the release timer can end (architecture, section 5.3, recovery). The refwake bench,
+the 1 us power-up alone, holds ref_startup_rdy_frac: RDY high 150 us after it. The fault no_startup
+leaves su_pd out of the schematic and the placement; the reference then stays at zero current (VREF 0
+V, RDY low, 300 us, schematic, tt, 27 C, 2026-12-25).
+
+At 1 V/ms the reference regulates from about 1.2 V up and is settled when VDD reaches 1.6 V (0 us).
+After a 1 us ramp it is not: the start-up pulls VG down while VDD rises, the core overshoots (VREF at
+VDD for a few us), and the loop then settles with the time constant of its gate line, C_G / (gm x
+beta): C_G, the core's gates, 15 to 30 pF; gm of the amplifier's pair, 0.38 uS at 13.8 nA a side;
+beta = d(B - A)/dVG, about 2.5 (gm of the core, 5.5 uS, on the 460 kOhm that separates B's and A's
+impedances). That is 12 to 16 us, and 1 % takes 4.6 of them after the overshoot: 55 to 75 us. The
+amplifier's load mirror (amp_pl, amp_po, about 940 um2 each for its 0.9 % sigma) adds a slow pole
+that leaves a tail. Attempts, each one run of the 1 us ramp on a copy of the schematic's netlist at
+tt, 27 C (build/scratch, 2026-12-25, not committed):
+
+| attempt | change | VREF within 1 % after | seen |
+|---|---|---|---|
+| 1 | as built | 63 us | overshoot to VDD, undershoot to -5 %, slow return |
+| 2 | the amplifier's bias doubled (a second ref_pb): tail 55 nA | about 55 us | deeper ringing (VREF down to 0.46 V): the load mirror's pole nears the loop's crossover |
+| 3 | the load mirror at 3 copies of its 10 (its sigma about 1.6 %) | about 42 us | no undershoot; the tail remains |
+| 4 | the start-up's pull-down weakened (1 and 4 MOhm in series with su_pd) | more than 80 us | the core overshoots later, the amplifier saturates and VREF sits at the rail for 15 to 35 us |
+
+Reaching 20 us needs the loop 3 to 4 times faster: the amplifier's current 3 to 4 times (60 to 80 nA
+more supply current, against ref_iq_ua, and its mirror pole nearer still) or the gate lines 3 to 4
+times smaller (the core's mismatch up by 1.7 to 2 times, against vref_sigma_pct, already missed). The
+row stays unmet with its figure in signoff/pending.
+
+Numerics. The xhigh_po model's body factor, 1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2) with bp2 =
+-0.1228, turns negative past about 1.4 kV across one segment. ngspice found that branch three times
+(schematic runs, 2026-12-25): VREF at -530 V at 0.88 ms of a 1 V/ms ramp (gmin 1e-18 S), VREF at -249 V
+after the start-up's kick near 1.15 V on a falling ramp at fs, -40 C (also with gmin 1e-12 S), and A75
+at -3.2 kV in an operating point at tt, -40 C. The benches keep steps short where the start-up kicks
+(rdy: 0.5 us; refstart: 0.2 us on the 1 us ramp), give nodesets for every node of the running state,
+and never count a run that ends away from the running VREF (0.5 to 0.7 V) as settled.
 
 Each run of the reference costs about 10 s of ngspice set-up for its 1,100 device instances (R16).
 A plain first Newton step made the xhigh_po bodies' voltage-coefficient expressions overflow in 5 of 40
@@ -244,20 +322,24 @@ mismatch samples, which voids a run; the bench starts from nodesets near the ope
 gmin stepping (noopiter), and then ran all 55 points.
 
 ### The headroom table (headroom_margin_mv)
-`signoff run signoff/bor18.toml -j 8` (2026-12-25), on the schematic at VDD = 1.55 V, 5 corners x
--40/27/125 C; each source's abs(Vds) in the reference minus its knee (1 % below its current at the
-top of its own vds range, gate at its Vgs in the reference; swept in 20 mV steps, interpolated):
+`signoff run signoff/bor18.toml -j 8` (2026-12-25, the run above), on the extracted reference at VDD =
+1.55 V, 5 corners x -40/27/125 C; each source's abs(Vds) in the reference minus its knee (1 % below its
+current at the top of its own vds range, gate at its Vgs in the reference; swept in 20 mV steps,
+interpolated; the sources alone from their netlists of `make bor18`, which LVS holds equal to the
+extracted devices):
 
-| source | least margin | where | why |
-|---|---|---|---|
-| ref_ps | -454 mV | ff, -40 C | the start-up's pull-up of X: X sits at VDD once the core runs, so its Vds is 0 V by design |
-| amp_nt | -246 mV | fs, 125 C | the tail's current rises about 10 % from 0.2 to 0.45 V (100 MOhm asked): the 1 % knee sits above the 0.12 to 0.26 V that its drain sees |
-| amp_nb | -101 mV | sf, 125 C | a diode: its Vds is its Vgs, under the knee of its own 0.12 to 0.6 V range when hot |
-| the other 7 | 329 mV | amp_pl, fs, 125 C | |
+| source | least margin | where | its abs(Vds) | its knee | why |
+|---|---|---|---|---|---|
+| ref_ps | -454 mV | ff, -40 C | 0 mV | 454 mV | the start-up's pull-up of X: X sits at VDD once the core runs, so its Vds is 0 V by design |
+| rdy_ns | -282 mV | fs, 125 C | 74 mV | 356 mV | RDY's second tail: the pair's gates at 0.45 to 0.6 V leave its drain low, and its current rises past the 1 % knee over 0.12 to 0.45 V |
+| amp_nt | -249 mV | fs, 125 C | 107 mV | 356 mV | the amplifier's tail: its current rises about 10 % from 0.2 to 0.45 V (100 MOhm asked) |
+| rdy_nt | -238 mV | fs, -40 C | 137 mV | 374 mV | RDY's first tail, as amp_nt |
+| amp_nb | -101 mV | sf, 125 C | 401 mV | 501 mV | a diode: its Vds is its Vgs, under the knee of its own 0.12 to 0.6 V range when hot |
+| the other 9 | 337 mV | amp_pl, fs, 125 C | | | |
 
-The row is missed. Open: the tail's vds range and output resistance asked of the sizer, and whether a
-diode and a pull-up that the circuit saturates on purpose belong in this row. The bench took 42 s a point
-(37.9 s of it the sweeps of the 10 sources).
+The row is missed. Open: the tails' vds range and output resistance asked of the sizer (a 1 % knee
+under 0.12 V needs about 1 GOhm at 25 nA over 0.33 V), and whether a diode and a pull-up that the
+circuit saturates on purpose belong in this row. The bench took 42 s a point on the schematic.
 
 ### Its layout (bor18_ref)
 `danis block-layout designs/bor18/ref_place.tcl designs/bor18/bor18_ref.spice build/bor18`, the last line
@@ -268,7 +350,7 @@ danis/magic/block.tcl paints it. The cells stay subcells; nothing of them is red
 
 | part | what |
 |---|---|
-| rows | designs/bor18/ref_place.tcl: five rows, cells 1.5 um apart (n-wells 1.27 um apart, nwell.2a), bottoms on one line; ref_p1 and ref_p2 (the longest row, 172 um) at the bottom; rows 1 and 3 (from 1) flipped in y, so that each faces the row above and shares its channel; the PNP array and the resistors on top |
+| rows | designs/bor18/ref_place.tcl: six rows, cells 1.5 um apart (n-wells 1.27 um apart, nwell.2a), bottoms on one line; ref_p1 and ref_p2 (the longest row, 172 um) at the bottom; rows 1, 3, 5 and 6 (from 1) flipped in y, so that each faces the row above and shares its channel; RDY's comparators and its NOR face one channel (VH and VS stay short); the NOR, the PNP array and the resistors on top |
 | channels | below each row and above the top one: a metal 2 track a net that a pin sends there, 0.4 um wide (VDD and VSS 0.8 um), 0.3 um apart and 0.3 um from the rows; at least 1.5 um high between two rows |
 | straps | from each pin a vertical metal 3 strap, 0.34 um wide, to its net's track: on a metal 1 pin through a via 1 with a via 2 stacked on it, on the PNP array's metal 3 bars directly; a pin goes the way of its cell's nearer edge |
 | trunks | a net with tracks in two channels or more: a vertical metal 3 trunk left of the rows, a via 2 on each of its tracks |
@@ -289,10 +371,13 @@ the library of signoff/bor18.toml, bor18_ref with this layout), `signoff run bui
 |---|---|---|---|---|---|---|
 | before RDY (at 50e57eb, on a copy of that commit) | 180.500 x 157.025 | 28,289 | 17,451 (62 %) | no violation | 1,047 devices, 3 ports match | 2,386 fF |
 | with RDY (0a84b54) and its 11 instances placed (80e642e) | 181.900 x 165.575 | 30,064 | 20,225 (67 %) | no violation | 1,153 devices, 4 ports match | 2,735 fF |
+| with RDY as built now (two comparators, VREF's filter, RH from outside; this commit), in signoff/bor18.toml | 181.900 x 181.170 | 32,900 | 19,374 (59 %) | no violation | passes, 5 ports | 2,820 fF |
 
 area_um2 is signoff's figure; its cells are the sum of the cells' own area_um2. The rest is the
 channels (25.4 um of the height without RDY, 33.4 um with it), the trunks left of the rows (8.5 um of
 the width for 10 nets, 9.9 um for 12) and rows shorter than the longest.
 
-Open: signoff/bor18.toml still gives bor18_ref no layout, so its benches (ref, headroom) run on the
-schematic; none of them was run on this layout's extraction.
+signoff/bor18.toml now gives bor18_ref this layout: drc, lvs and pex pass there, and every bench of the
+reference runs on its extraction. The reference alone takes 32,900 um2 of the block's 40,000 um2
+(area_um2); the plan budgeted about 28,000 um2 for the whole block (architecture, section 5.3): the
+matching devices (R13), the larger PNP (R22) and the channels, a third of the cell, are the gap. Open.

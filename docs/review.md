@@ -10,28 +10,28 @@ A row says 'covered' only where that test or run exists and passes now.
 
 | id | finding, in short | status | test or run |
 |---|---|---|---|
-| R1 | no headroom at the trip point with a self-biased core | part covered on the schematic; open: the headroom bench and the reference's layout | the headroom bench at 1.55 V (ss, ff, -40 and 125 C) and the project row vref_reg_mv. The PNP array's VEB at 100 nA runs from 398 mV (ff, 125 C) to 761 mV (ss, -40 C) on the extracted array, 49 to 82 mV under the plan's 0.48 to 0.81 V, since it uses pnp_05v5_W3p40L3p40 (R22; docs/bor18.md). The amplifier's pair was chosen from the headroom table (tools/headroom_pair.tcl): nfet_01v8, least tail Vds 0.139 V, least output Vds 0.193 V, against 0.219 V and 0.091 V for nfet_01v8_lvt. On the reference's schematic vref_reg_mv lies within -0.136 to 0.017 mV at all 15 points (`signoff sim signoff/bor18.toml ref`, 2026-12-25); pending until the layout (bor18:spec:vref_reg_mv, bor18:spec:headroom_margin_mv) |
+| R1 | no headroom at the trip point with a self-biased core | part covered; the headroom row missed | The reference is current-mode (VREF 597.7 to 603.6 mV) and its layout is signed off. On the extracted reference, vref_reg_mv lies within -0.142 to 0.017 mV at all 15 points (met). The headroom bench at 1.55 V on the extracted reference (the table in docs/bor18.md, "The headroom table"): 9 of 14 sized sources have 337 mV or more; ref_ps (a pull-up at 0 V by design, -454 mV), the three tails amp_nt, rdy_nt, rdy_ns (-249, -238, -282 mV) and the diode amp_nb (-101 mV) miss (`signoff run signoff/bor18.toml -j 8`, 2026-12-25; bor18:spec:headroom_margin_mv). The amplifier's pair came from the headroom table (tools/headroom_pair.tcl): nfet_01v8, least tail Vds 0.139 V against 0.219 V for nfet_01v8_lvt. The PNP array's VEB at 100 nA runs from 398 mV (ff, 125 C) to 761 mV (ss, -40 C) on the extracted array (R22) |
 | R2 | the tables need a width axis | covered | The characterisation tables have finger width as an axis, 1, 2, 3, 4, 6, 8, 12, 16 x Wmin (build/char/*.tsv, docs/characterisation.md). Predictions of 1, 6 and 32 x Wmin between grid points agree with ngspice within 2 %: test fit-3.1. The stacks library's pred rows pass in signoff (47 cells: at most 0.046 % in current and 0.30 % in rout at tt; `.ci/run` of a fresh clone at commit af2b654). Widths off the list are refused: tests desc-2.7, desc-2.8, cli-*-bad_width, char-5-width_off_list, fit-2.3. A device of F fingers is F instances of the finger width: test netlist-1.4. The usual one-width method misses a 4-deep pfet source by 32 % where DANIS is within 0.01 % (docs/sizing.md) |
 | R3 | an nfet stack cannot charge the timer's capacitor up | open: step 7 (release timer) | delay_us on the schematic |
 | R4 | delay_stack_1 needs a size record to patch | part covered; the fault is open: step 7 | danis size writes the size record (designs/examples/sizes.tcl for the examples), which the netlist writer and the generator read, never the spec; signoff's [[rebuilt]] holds it equal to a fresh sizing. The fault delay_stack_1 comes with the release timer (pending bor18:faults:delay_stack_1) |
 | R5 | src_delay's example bounds out of reach | covered for the timer's kind of source | The example src_slow (pfet_01v8, 20 nA over 0.7 to 1.8 V, rout_min 0.5 GOhm, sigma_max_pct 4, 1 um units, N pinned at 4) is met: 3.9 GOhm at its worst corner (docs/sizing.md). A bound out of reach is an error naming the bound and the nearest candidate: test size-4-unmet |
 | R6 | ngspice ignores the res_xhigh_po temperature coefficient | test written, listed miss | test char-2.2 compares ngspice's R(T) of res_xhigh_po_0p35 (l = 10 um) with the card's tc1 and tc2: ngspice gives 1.00x at -40 and 125 C where the card gives 1.18x and 0.78x; listed in tests/misses while the gap stands. The hand budgets and the second simulation come with steps 5 and 8 |
-| R7 | the quiescent budget left out leakage and the resistor coefficient | open: step 8 | iq_ua over 15 points and the hand budget |
+| R7 | the quiescent budget left out leakage and the resistor coefficient | the reference's part measured; the block's open: step 8 | The reference's supply current on its extracted layout, leakage included: 0.594 to 0.839 uA (ff, 125 C) over 15 points, ref_iq_ua (at most 0.9 uA) met; the plan's budget line is 0.6 uA typical, measured 0.687 uA at tt, 27 C. RDY's two comparators take 83 nA of it; its VDD sense is the trim ladder's tap, whose current is the ladder's budget line. A NOR of nfet_01v8_lvt conducted 160 nA at ff, 125 C and was replaced (docs/bor18.md, "RDY"). ngspice's run holds no resistor coefficient (R6): with the card's body factor (1.172 at -40 C, 0.780 at 125 C), the core's current moves with 1/R by -15 % at -40 C and +28 % at 125 C, a hand calculation: about -0.08 and +0.14 uA on the core's 0.5 uA, 0.98 uA at ff, 125 C, over the row's 0.9 uA (the row is ngspice's). iq_ua of the block over 15 points comes with step 8 |
 | R8 | the trim range did not cover +-4 sigma | open: steps 6 and 10; the PNP's part measured | untrimmed_sigma_mv, trim_up_mv, trim_down_mv and the goal trim_cover_sigma. The budget of the untrimmed trip sigma stands below, term by term; the PNP array's term is measured (1.15 mV at the trip) |
 | R9 | CI did not fit 2 cores | measured at each landing | .ci/run wall time on 8 cores and under `taskset -c 0,1`: see the table below |
 | R10 | layout input capacitance and its cross-check measured different things | part covered, one listed miss | in_C (wiring on G, from the extracted netlist) and cgg (the model's, ngspice) are columns of their own (docs/layout-tables.md). cgg of stk_n_a_n4_f1_w6 against Cox W L N F = 12.59 fF within 30 %: test tables-1.4. Cvss against a hand count of G's poly, li1 and met1 with the tech file's coefficients within 30 %: test tables-1.2. in_C against the same hand count: test tables-1.1, a listed miss (36 % over: the hand count leaves out G's coupling to S, D and n1) |
-| R11 | the PNP model ignores mult | covered | test char-2.1: one instance with mult=8 gives dVBE below 1 mV against a unit device at the same current; eight instances give kT/q ln 8 within 10 %. The PNP array's netlist writer makes every PNP its own instance, never mult (test pnp-4.1). The dVBE bench on the extracted array meets dvbe_err_pct (-3 to 3 %) at all 15 points, at 100 nA and 1 uA: 1.07 % to 1.85 % (docs/bor18.md; `signoff sim signoff/bor18.toml dvbe` at commit 5ebe944). The same deck on a netlist whose Q8 is one instance with mult=8 prints about -100 % at both currents and fails the row (test bor18-1.2) |
+| R11 | the PNP model ignores mult | covered | test char-2.1: one instance with mult=8 gives dVBE below 1 mV against a unit device at the same current; eight instances give kT/q ln 8 within 10 %. The PNP array's netlist writer makes every PNP its own instance, never mult (test pnp-4.1); the reference instances the array as a subcell, so its extracted netlist holds the 25 devices too (LVS of bor18_ref, signoff/bor18.toml). The dVBE bench on the extracted array meets dvbe_err_pct (-3 to 3 %) at all 15 points, at 100 nA and 1 uA: 1.07 % to 1.85 % (docs/bor18.md; `signoff sim signoff/bor18.toml dvbe` at commit 5ebe944; the same figures in the run of 2026-12-25 that signs the reference's layout). The same deck on a netlist whose Q8 is one instance with mult=8 prints about -100 % at both currents and fails the row (test bor18-1.2) |
 | R12 | equal ladder segments give an uneven trim step | open: step 6 | trim_step_mv and trim_step_mc_mv |
 
 ## Findings R13 to R21 (second round)
 
 | id | finding, in short | status | test or run |
 |---|---|---|---|
-| R13 | the reference's loop devices were budgeted 6 to 19 times too small for the untrimmed sigma | the sizer's part covered; the block's row open: step 5 | Copies up to 32, drawn in rows of at most 8 (tests desc-1.7, desc-1.8, desc-2.13, layout-1.6, area-2.3); the area model counts the rows (test size-5.1 on every library cell). The library cell stk_p_a_n4_f1_w8_l1_m16 (two rows of 8) signs off in DRC, LVS, PEX and its pred rows (0.083 % in rout at tt; `.ci/run` at af2b654). A source of sigma_max_pct 0.5 at 20 nA on pfet_01v8 1 um is sized: stk_p_a_n8_f1_w16_l1_m31, 1,666.6 um2 of gate; predicted 0.500 %, 0.530 % in 200 samples of its own mirror (test size-9.3; docs/sizing.md, "Sigma against mismatch runs"). vref_sigma_pct over 40 samples: 0.911 % on the reference's schematic against 0.75 %, missed; the sizer asked for tighter mirrors gives 34,400 um2 of sources (docs/bor18.md, "The reference on its schematic"); open |
+| R13 | the reference's loop devices were budgeted 6 to 19 times too small for the untrimmed sigma | the sizer's part covered; the block's row missed | Copies up to 32, drawn in rows of at most 8 (tests desc-1.7, desc-1.8, desc-2.13, layout-1.6, area-2.3); the area model counts the rows (test size-5.1). A source of sigma_max_pct 0.5 at 20 nA on pfet_01v8 1 um is sized: stk_p_a_n8_f1_w16_l1_m31, predicted 0.500 %, 0.530 % in 200 samples of its own mirror (test size-9.3). vref_sigma_pct over 40 samples on the extracted reference: 0.880 % against 0.75 % (`signoff run signoff/bor18.toml -j 8`, 2026-12-25); 0.911 % on its schematic before RDY; the sizer asked for tighter mirrors gives 34,400 um2 of sources (docs/bor18.md, "The reference on its extracted layout"); two attempts, open (bor18:spec:vref_sigma_pct) |
 | R14 | an 11 mV step had no room for the ladder's own mismatch | open: step 6 | trim_step_mc_mv over 40 samples; 500 samples with mc500 (step 10) |
-| R15 | RDY was tied to the reference's regulation floor | open: step 5 (RDY, ref_window_mv, the reference's dip and restart bench), step 7 (the block's) | the project rows of designs/bor18/README.md and signoff/pending |
-| R16 | the CI run table left out the project's rows and priced too small a netlist | measured at each landing; a new cost found | CI wall times below. Found here: ngspice takes about 1 MB and 10 to 20 ms of set-up a device instance of the kit's pfet_01v8 (a flat deck of 1,000 instances: 24.2 s and 1.1 GB, run on 2026-12-25), and a 1,667 um2 matching device of 6.72 x 1 um fingers is 248 instances. The 200-sample run of test size-9.3 takes about 29 CPU-minutes. Step 5 must price bor18's runs with this before its benches are written. Priced at issue 11: the reference's schematic holds about 1,100 device instances; the ref bench's 15 points and 40 samples took 64 s on 8 cores, 7 CPU-minutes; a power-up transient of it about 50 s a run |
-| R17 | the checks of R13 and R15 came a step after the design they judge | plan fixed; the rows are step 5's | This table uses the plan's step numbers (4b for these repairs, issue 9). vref_sigma_pct and the reference's dip and restart bench are step 5 rows |
+| R15 | RDY was tied to the reference's regulation floor | RDY built; two of its rows missed | RDY = NOR(VH, SU, VS): VDD above 1.40 V by comparator 1 (RH, the ladder's tap at 9/21 of VDD, against VREF filtered), the start-up let go, and VREF not sagging (comparator 2: VREF filtered against 3/4 of VEB). On the extracted reference, 15 points: RDY falls at 1.397 to 1.407 V on the 1 V/ms ramp (rdy_threshold_v, 1.30 to 1.45 V, met); a 1 us dip to 1.5 V leaves RDY at 0.93 of VDD or more (met); a 2 us dip to 1.2 V drops RDY at every point, for 0.53 to 1.55 us (dip_rdy_drop_us, at least 1 us, missed at 6), and RDY falls 0.67 to 1.60 us after VDD (rdy_fall_us, at most 1 us, missed at 10): VH, lifted by 27.6 nA, holds about 50 fF. The attempts that led here, among them a reference sagging under its floor at -40 C and raising RDY at 1.23 V, are in docs/bor18.md ("RDY"). ref_window_mv and the block's dip and restart benches come with steps 6 and 7 |
+| R16 | the CI run table left out the project's rows and priced too small a netlist | measured at each landing | CI wall times below. ngspice takes about 1 MB and 10 to 20 ms of set-up a device instance (a flat deck of 1,000 instances: 24.2 s and 1.1 GB, 2026-12-25). On the extracted reference (1,100 devices and 2,820 fF of wiring), 2026-12-25: one point of the refdip transient (300 us) about 60 s; one refstart point (a 2 ms and a 200 us transient from 0 V) 40 to 120 s, 6 minutes with 0.5 us steps; the ref bench's 15 points and 40 samples about 7 CPU-minutes; the whole of signoff/bor18.toml 10.6 minutes on 8 cores, 70 CPU-minutes |
+| R17 | the checks of R13 and R15 came a step after the design they judge | the step 5 rows measured in step 5 | vref_sigma_pct, RDY's rows and the reference's dip and start-up benches run on the extracted reference in signoff/bor18.toml (step 5, issue 11); this table uses the plan's step numbers |
 | R18 | a mirror was sized as a stack of its own, not as a ratio of its reference's unit stack | covered | danis::size sizes a reference and its mirrors together on one unit stack, a mirror a whole number of its devices; --check drives it from its reference's diode. The review's 1:4 pfet_01v8 mirror of 250 nA: before, 140 nA (14 % of 1 uA) on the reference's diode while --check said 0.00 %; after, 4 devices to 1, within 0.01 % of ngspice in current on the reference's diode (docs/sizing.md, "Mirrors"; tests size-10.1, size-10.2). A 1:0.5 mirror: size-10.3. A ratio no count gives: size-10.4, size-10.5. A mirror's bound deepening its reference: size-10.7 |
 | R19 | matching was the sample sigma of Iout/Iin, not over its mean | covered | The matching tables and the Pelgrom fit use sigma over the mean (tests char-4.5 to char-4.9: 1.9 and 2.1 give 7.07 %; one sample and none fail). pfet_01v8 0.15 um, 4 x Wmin, N = 1 at 20 nA: 260.11 % before, 21.86 % after (docs/characterisation.md). The fits' largest error at their rows: 155 % before, 86 % after (docs/sizing.md, "The fits"). A second point: a 0.15 um nfet_01v8 mirror at its own 1 uA, 4.97 % predicted, 5.14 % in 200 samples (test size-9.2) |
 | R20 | predictions left out the junction currents of the drawn diffusions | covered | The predictions add the drawn drain's junctions (by area and perimeter) and its end dummies, from the generator's row (danis::area::drain; test area-2.1 against Magic's extraction of all 47 cells) and a diffusion table of the characterisation; sign-off runs at the characterisation's gmin. stk_p_b_n8_f4_w1_l1: 7.14 % in rout at tt before (696cb8a), 0.23 % after (af2b654); the stretch row pred_rout_err_corners_pct 16.47 % (missed) before, 5.95 % (met) after. Tests fit-4.1 to fit-4.6 |
@@ -52,7 +52,7 @@ A term is moved from the trip to VREF by the divider, trip = VREF x 1.6 V / 0.6 
 | term | planned | measured or open | run |
 |---|---|---|---|
 | PNP array (dVBE and VEB) | about 7 mV (pnp_05v5_W0p68L0p68, IS mismatch 1.66 % a device) | 1.15 mV from dVBE, 0.1 mV from VEB | sigma(dVBE) = 0.0774 mV and sigma(VEB) = 0.076 mV over 40 samples at tt, 27 C, 100 nA, on the extracted array (stretch row dvbe_sigma_mv, `signoff sim signoff/bor18.toml dvbe` at commit 5ebe944); to VREF through R3/R1 = 5.6 and R3/R2 = 0.48, a flat VREF of 0.6 V, calculated (docs/bor18.md) |
-| mirrors into R3, core pair, loop amplifier | 12 mV with the PNP (sigma(VREF)/VREF at most 0.75 %) | open: issue 11 | vref_sigma_pct over 40 samples |
+| mirrors into R3, core pair, loop amplifier | 12 mV with the PNP (sigma(VREF)/VREF at most 0.75 %) | 14.1 mV with the PNP: sigma(VREF)/VREF = 0.880 %, over the 0.75 % | vref_sigma_pct over 40 samples at tt, 27 C on the extracted reference (`signoff run signoff/bor18.toml -j 8`, 2026-12-25); x 1.6 V / 0.6 V |
 | comparator | 2 mV | open: issue 12 | untrimmed_sigma_mv |
 | ladder | 2.6 mV | open: issue 12 | untrimmed_sigma_mv, trim_step_mc_mv |
 
@@ -101,6 +101,6 @@ Case 4 concerns the characterisation and the fits, which are built; it is fixed 
 | case | what fails in the plan | rule | check, and its pending row |
 |---|---|---|---|
 | 1 | RDY low forces reset but leaves CMPO high through the 3 us deglitch and VCAP charged, so RSTN releases as soon as RDY returns, with no release delay; the same hole at power-up | while RDY is low, CMPO is forced low and VCAP is held at 0 V, so that every rise of RDY starts a full release delay | project row: a VDD dip to 1.2 V for 2 us from a released state, then RSTN low for 20 to 200 us after RDY returns (bor18:spec:rdy_restart_delay_us) |
-| 2 | the PTAT current is dVBE / R, so the card's resistor coefficient moves VEB (+8.5 mV at 125 C, -3.2 mV at -40 C), about +11 mV and -4 mV at the 1.6 V trip; ngspice does not show it and the 27 C trim cannot remove it | the trim bench is also run with the card's coefficients on every res_xhigh_po, and the PTAT/CTAT ratio is chosen so that both runs meet +-25 mV | project row: trip error with the card's coefficients at -40, 27 and 125 C (bor18:spec:trip_error_card_tc_mv). The reference's part, run (tools/card_tc.tcl, 2026-12-25; the reference's schematic at tt, every xhigh_po body lengthened by the card's factor 1.172 at -40 C and 0.780 at 125 C): VREF moves -1.39 mV at -40 C and +3.97 mV at 125 C, -3.7 mV and +10.6 mV at the 1.6 V trip, against the hand estimate of -4 mV and +11 mV |
+| 2 | the PTAT current is dVBE / R, so the card's resistor coefficient moves VEB (+8.5 mV at 125 C, -3.2 mV at -40 C), about +11 mV and -4 mV at the 1.6 V trip; ngspice does not show it and the 27 C trim cannot remove it | the trim bench is also run with the card's coefficients on every res_xhigh_po, and the PTAT/CTAT ratio is chosen so that both runs meet +-25 mV | project row: trip error with the card's coefficients at -40, 27 and 125 C (bor18:spec:trip_error_card_tc_mv). The reference's part, run (tools/card_tc.tcl, 2026-12-25; the reference's schematic at tt, every xhigh_po body lengthened by the card's factor 1.172 at -40 C and 0.780 at 125 C): VREF moves -1.39 mV at -40 C and +3.97 mV at 125 C, -3.7 mV and +10.6 mV at the 1.6 V trip, against the hand estimate of -4 mV and +11 mV; the same figures again with RDY in the schematic (a run of the tool after RDY's first version, 2026-12-25) |
 | 3 | no bench powers the block up from 0 V; the por bench scores a block that never starts as 0, and is a stretch row; the other benches can start from a powered operating point | a binding power-up bench: all nodes at 0 V, VDD to {vdd} in 1 us and at 1 V/ms, every corner and temperature; RSTN stays low through the release delay, then goes high | project row (bor18:spec:startup_release_us) |
 | 4 | random matching at one strong bias (abs(Vgs) = 0.9 V) cannot separate A_VT from A_beta, so a nanoamp mirror's sigma can be predicted 3x too low | random matching also at a nanoamp bias; both Pelgrom coefficients fitted to both biases; one sized mirror's predicted sigma checked against a mismatch run at its own current | fixed: 200 mirrors a deck at the stack's 0.9 V current and at 20 nA (build/char/*_matching.tsv); danis::fit::pelgrom fits A_VT and A_beta to both biases; test size-9.1 checks src_slow (pfet_01v8, 4 x 1 um, 8 x Wmin, 20 nA): predicted 3.89 %, 3.75 % in 200 samples at 20 nA (run of 2026-12-25 at commit 1b9f777) |
