@@ -65,7 +65,7 @@ foreach {n name pattern} {
     } -returnCodes error -match glob -result $pattern
 }
 
-# The plan of the good placement, counted by hand (rules of danis::block: tracks 0.4 um, the rail
+# The plan of the good placement, counted from the rules of danis::block (tracks 0.4 um, the rail
 # 0.8 um, 0.3 um apart and 0.3 um from a channel's edges; tiny is 2.23 um high):
 #   channel 0, below X1 and X2: A of X1 (IN) and of X2 (N1): 2 tracks, at 0.5 and 1.2 um; 1.7 um high;
 #   row 0 from 1.7 to 3.93 um;

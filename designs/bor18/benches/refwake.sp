@@ -3,7 +3,7 @@
 * Circuit: the reference between VDD and VSS; VREF and RDY unloaded; RH from the divider res_rdh and
 *   res_rdl across VDD, the stand-in of the trim ladder's tap.
 * Stimulus: every node at 0 V (uic); VDD rises from 0 V to {vdd} in 1 us and stays there for 150 us.
-*   The short run of the refstart bench's first ramp, so that the fault no_startup costs little.
+*   The short run of the refstart bench's 1 us ramp, so that the fault no_startup costs little.
 * Measures:
 *   rdy_end_frac  RDY / VDD at 151 us: the reference has left its zero-current state and RDY is high
 *                 (the row ref_startup_rdy_frac)
