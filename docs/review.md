@@ -74,6 +74,7 @@ A term is moved from the trip to VREF by the divider, trip = VREF x 1.6 V / 0.6 
 | `.ci/run` | 8 | 591.9 s | commit c49e054 (issue 10 landed), fresh clone, 2026-12-25 |
 | `.ci/run` | 8 | 758.6 s (characterisation 155.1 s) | commit 7ef5a7e (issue 11 begun: the reference's cells, schematic, ref, headroom and pred benches), fresh clone, 2026-12-25 |
 | `.ci/run` | 2 (`taskset -c 0,1`) | 2030.4 s (characterisation 528.9 s) | commit 7ef5a7e, fresh clone, 2026-12-25 |
+| `.ci/run` | 8 | 1113.1 s (characterisation 136.0 s) | commit f48c907 (issue 11: the reference's layout and RDY in signoff/bor18.toml, its benches on the extracted layout), fresh clone, 2026-12-25; 113 CPU-minutes |
 
 The characterisation's target is 180 s on 8 cores.
 It took 142.5 s, 151.0 s and 433.2 s in the 8-core runs above; earlier runs on the same machine took 193.6 s to 207 s.
@@ -90,6 +91,12 @@ points and 40 samples, and the fault no_guard_ring, in 9.5 s on 8 cores (`signof
 At 7ef5a7e (issue 11 begun) signoff/bor18.toml also runs the reference's ref bench (15 points and 40
 samples, about 7 CPU-minutes), its headroom bench (15 points, about 10 CPU-minutes) and the pred bench of
 its sources; `.ci/run` took 12.6 minutes on 8 cores and 33.8 minutes on 2.
+At f48c907 signoff/bor18.toml signs the reference's layout and runs its benches on the extraction: ref,
+headroom, rdy, refstart, refwake, refdip (15 points each) and the fault no_startup (the refwake bench on
+a rebuilt, faulty layout); the bor18 configuration alone took 10.6 minutes on 8 cores, 70 CPU-minutes,
+and `.ci/run` 18.6 minutes on 8 cores, 113 CPU-minutes. That is over 20 minutes' worth on 8 cores for
+issue 12's target once the falling path is added, and about 57 minutes of CPU a core on 2 cores, past the
+plan's 45 minutes; the refstart bench (1 V/ms from 0 V, 15 points) is about a fifth of bor18's time.
 
 ## Second review of the plan (issue 7)
 
