@@ -22,7 +22,9 @@
 #
 # Lengths are kept as whole units of 5 nm (Magic's internal unit at magscale 1 2) and given in um in
 # the plan. This file is plain Tcl 8.6 with no package dependencies, so that Magic's interpreter can
-# source it too.
+# source it too; it reads files as the description readers do (danis/datafile.tcl).
+
+source [file join [file dirname [file normalize [info script]]] datafile.tcl]
 
 namespace eval ::danis::block {
     namespace export read_subckt read_pins read_mag read_place check_place plan load
@@ -80,16 +82,6 @@ proc ::danis::block::rules {} {
     return $r
 }
 
-proc ::danis::block::readtext {path what} {
-    if {![file readable $path]} {
-        error "danis: cannot read the $what $path"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
 # SPICE lines with continuations joined and comments dropped: a list of {line-number text}.
 proc ::danis::block::spicelines {text} {
     set out {}
@@ -114,7 +106,7 @@ proc ::danis::block::spicelines {text} {
 # of name, cell and nets (in the cell's pin order). Only subcircuit instances (X lines) are allowed:
 # every device of a block is in a cell.
 proc ::danis::block::read_subckt {path name} {
-    set text [readtext $path schematic]
+    set text [::danis::datafile::text $path schematic]
     set inside 0
     set found 0
     set ports {}
@@ -166,7 +158,7 @@ proc ::danis::block::read_subckt {path name} {
 
 # The pin order of cell, from the .subckt line of its netlist at path.
 proc ::danis::block::read_pins {path cell} {
-    set text [readtext $path "netlist of cell $cell"]
+    set text [::danis::datafile::text $path "netlist of cell $cell"]
     foreach item [spicelines $text] {
         lassign $item n line
         set words [regexp -all -inline {\S+} $line]
@@ -190,7 +182,7 @@ proc ::danis::block::read_pins {path cell} {
 # 5 nm). A line that is not understood fails, with its number.
 proc ::danis::block::read_mag {path} {
     variable conductors
-    set text [readtext $path layout]
+    set text [::danis::datafile::text $path layout]
     set scale 2
     set layer ""
     set metal [dict create]
@@ -341,7 +333,7 @@ proc ::danis::block::touches {a b} {
 # Returns a dict of cell, spacing (5 nm units), rails, rows (each a list of instances) and flips (a 0
 # or 1 a row).
 proc ::danis::block::read_place {path} {
-    set text [readtext $path placement]
+    set text [::danis::datafile::text $path placement]
     set safe [interp create -safe]
     variable got [dict create rows {} flips {}]
     foreach command {cell spacing rails} {

@@ -5,19 +5,25 @@
 # This file is plain Tcl 8.6 with no package dependencies, so that Magic's interpreter can source it too.
 
 namespace eval ::danis::datafile {
-    namespace export collect keys
+    namespace export text collect keys
 }
 
-# The arguments of every call of command in the file at path, a list of them; what names the file
-# in the error of a missing one. The file is evaluated in a safe interpreter, where command is the
-# only command that it adds.
-proc ::danis::datafile::collect {path command what} {
+# The text of the file at path; what names the file in the error of a missing one.
+proc ::danis::datafile::text {path what} {
     if {![file readable $path]} {
         error "danis: cannot read the $what $path"
     }
     set fh [open $path r]
     set text [read $fh]
     close $fh
+    return $text
+}
+
+# The arguments of every call of command in the file at path, a list of them; what names the file
+# in the error of a missing one. The file is evaluated in a safe interpreter, where command is the
+# only command that it adds.
+proc ::danis::datafile::collect {path command what} {
+    set text [text $path $what]
     set safe [interp create -safe]
     variable collected {}
     interp alias $safe $command {} ::lappend [namespace current]::collected
