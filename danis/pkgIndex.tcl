@@ -5,6 +5,7 @@ foreach {pkg file} {
     danis::netlist netlist.tcl
     danis::pnp     pnp.tcl
     danis::pnpnet  pnpnet.tcl
+    danis::pnpcard pnpcard.tcl
     danis::ring    ring.tcl
     danis::res     res.tcl
     danis::resnet  resnet.tcl

@@ -20,20 +20,22 @@ source [file join [file dirname [file normalize [info script]]] datafile.tcl]
 
 namespace eval ::danis::pnp {
     namespace export read check devices
-    # Kit devices: the model that the netlist names, the fixed layout cell that Magic's device
+    # The array's device: the model that the netlist names, the fixed layout cell that Magic's device
     # generator instances, and the places on that cell (um, from its lower left corner) that the
-    # array's wiring lands on: the emitter's metal 1 square and the top side of the base ring's
-    # local interconnect. pnp_05v5_W0p68L0p68 is left out: its card's emission coefficient (1.028)
-    # puts dVBE 3.2 to 5.6 % above kT/q ln 8 (docs/review.md, R22).
+    # array's wiring lands on: the emitter's metal 1 square, the top side of the base ring's local
+    # interconnect, and the offset of the E8 and E1 tracks from the emitter's centre.
     variable kit {
-        pnp_05v5_W3p40L3p40 {
-            model    sky130_fd_pr__pnp_05v5_W3p40L3p40
-            cell     sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
-            generator sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40
-            emitter  {1.825 1.825 4.875 4.875}
-            basetop  {0.945 5.395 5.755 5.755}
+        pnp_05v5_W0p68L0p68 {
+            model    sky130_fd_pr__pnp_05v5_W0p68L0p68
+            cell     sky130_fd_pr__rf_pnp_05v5_W0p68L0p68
+            generator sky130::sky130_fd_pr__pnp_05v5_W0p68L0p68
+            emitter  {1.575 1.575 2.405 2.405}
+            basetop  {0.945 2.675 3.035 3.035}
+            track_off 0.25
         }
     }
+    # Every vertical PNP cell of the kit, which the guard ring query recognises in any layout.
+    variable cells {sky130_fd_pr__rf_pnp_05v5_W0p68L0p68 sky130_fd_pr__rf_pnp_05v5_W3p40L3p40}
     variable keys {name device current grid}
     variable roles {1 E1 8 E8 D B}
 }

@@ -15,15 +15,15 @@ proc roles {d} {
     }
 }
 
-test pnp-1.1 {bor18's array: 1 device of Q1 at the centre, 8 of Q8 around it, 16 dummies} -body {
+test pnp-1.1 {bor18's array: pnp_05v5_W0p68L0p68, 2 devices of Q1 at the centre, 16 of Q8, 22 dummies} -body {
     set d [danis::pnp::read $design]
     set devs [roles $d]
-    list [llength $devs] [danis::pnp::count $d 1] [danis::pnp::count $d 8] [danis::pnp::count $d D] \
-        [lsearch -inline -index 0 $devs Q1]
-} -result {25 1 8 16 {Q1 1 2 2 E1}}
+    list [dict get $d device] [llength $devs] [danis::pnp::count $d 1] [danis::pnp::count $d 8] \
+        [danis::pnp::count $d D] [lsearch -all -inline -index 1 $devs 1]
+} -result {pnp_05v5_W0p68L0p68 40 2 16 22 {{Q1_1 1 3 2 E1} {Q1_2 1 4 2 E1}}}
 test pnp-1.2 {the grid is read top row first: the first device is the lower left dummy} -body {
-    lrange [roles [danis::pnp::read $design]] 0 6
-} -result {{D1 D 0 0 B} {D2 D 1 0 B} {D3 D 2 0 B} {D4 D 3 0 B} {D5 D 4 0 B} {D6 D 0 1 B} {Q8_1 8 1 1 E8}}
+    lrange [roles [danis::pnp::read $design]] 7 9
+} -result {{D8 D 7 0 B} {D9 D 0 1 B} {Q8_1 8 1 1 E8}}
 test pnp-1.3 {two devices of Q1 are named Q1_1 and Q1_2} -body {
     lmap dev [roles [danis::pnp::read [file join $pcases two_q1.tcl]]] {
         if {[lindex $dev 1] ne "1"} continue
@@ -41,6 +41,10 @@ test pnp-2.2 {Q1 right of the centre is not common-centroid} -body {
     danis::pnp::read [file join $pcases q1_right.tcl]
 } -returnCodes error -result "danis: [file join $pcases q1_right.tcl]: the array is not common-centroid:\
     Q1's centroid is at column 4.000, row 3.000 and Q8's at column 2.875, row 3.000"
+test pnp-2.4 {bor18's grid with one device of Q1 moved one place right is not common-centroid} -body {
+    danis::pnp::read [file join $pcases q1_pair_off.tcl]
+} -returnCodes error -result "danis: [file join $pcases q1_pair_off.tcl]: the array is not common-centroid:\
+    Q1's centroid is at column 5.000, row 3.000 and Q8's at column 4.438, row 3.000"
 test pnp-2.3 {a device on the border fails: a ring of dummies must surround the devices} -body {
     danis::pnp::read [file join $pcases border.tcl]
 } -returnCodes error -match glob -result {*row 2, column 5 is on the border and holds "8"*}
@@ -59,23 +63,26 @@ foreach {n name pattern} {
         danis::pnp::read [file join $pcases $name.tcl]
     } -returnCodes error -match glob -result $pattern
 }
+test pnp-3.11 {the larger kit PNP is not the array's device} -body {
+    danis::pnp::check {name a device pnp_05v5_W3p40L3p40 current 1e-7 grid {{D D D} {D 1 D} {D D D}}}
+} -returnCodes error -result {no PNP device "pnp_05v5_W3p40L3p40" (devices: pnp_05v5_W0p68L0p68)}
 test pnp-3.9 {a missing description file fails} -body {
     danis::pnp::read [file join $pcases nothere.tcl]
 } -returnCodes error -match glob -result {*cannot read the PNP array description*}
 test pnp-3.10 {a missing key fails} -body {
-    danis::pnp::check {name a device pnp_05v5_W3p40L3p40 grid {{D D D} {D 1 D} {D D D}}}
+    danis::pnp::check {name a device pnp_05v5_W0p68L0p68 grid {{D D D} {D 1 D} {D D D}}}
 } -returnCodes error -result {the key "current" is missing}
 
 # The netlist: every device its own instance of the kit's subcircuit (collector, base, emitter), no
 # mult or m, so that the model's current density is the drawn one (test char-2.1).
-test pnp-4.1 {the netlist: 25 instances, 1 on E1, 8 on E8, 16 dummies with emitter on B, no mult} -body {
+test pnp-4.1 {the netlist: 40 instances, 2 on E1, 16 on E8, 22 dummies with emitter on B, no mult} -body {
     set text [danis::pnpnet::subckt [danis::pnp::read $design]]
-    set x [regexp -all -inline -line {^X\S+\s+VSS B (\S+)\s+sky130_fd_pr__pnp_05v5_W3p40L3p40$} $text]
+    set x [regexp -all -inline -line {^X\S+\s+VSS B (\S+)\s+sky130_fd_pr__pnp_05v5_W0p68L0p68$} $text]
     set e [lmap {all net} $x {set net}]
     list [lindex [regexp -inline -line {^\.subckt .*$} $text] 0] [llength $e] \
         [llength [lsearch -all $e E1]] [llength [lsearch -all $e E8]] [llength [lsearch -all $e B]] \
         [regexp -nocase {mult|\sm=} $text]
-} -result {{.subckt bor18_pnp E1 E8 B VSS} 25 1 8 16 0}
+} -result {{.subckt bor18_pnp E1 E8 B VSS} 40 2 16 22 0}
 test pnp-4.2 {danis pnp-netlist writes DIR/NAME.spice} -setup {
     set dir [scratch pnp-netlist]
 } -body {
@@ -112,12 +119,12 @@ proc mag_uses {path} {
     }
     return $out
 }
-test pnp-5.1 {the layout: 25 instances of the kit's cell, Q1 at the centre on the 6.44 um pitch} -body {
+test pnp-5.1 {the layout: 40 instances of the kit's cell, Q1 at the centre on the 3.72 um pitch} -body {
     set uses [mag_uses $mag]
-    list [llength $uses] [lsort -unique [lmap u $uses {lindex $u 0}]] [lsearch -inline -index 1 $uses Q1] \
-        [lsearch -inline -index 1 $uses D16]
-} -result {25 sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 {sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 Q1 12.88 12.88}\
-    {sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 D16 25.76 25.76}}
+    list [llength $uses] [lsort -unique [lmap u $uses {lindex $u 0}]] [lsearch -inline -index 1 $uses Q1_1] \
+        [lsearch -inline -index 1 $uses D22]
+} -result {40 sky130_fd_pr__rf_pnp_05v5_W0p68L0p68 {sky130_fd_pr__rf_pnp_05v5_W0p68L0p68 Q1_1 11.16 7.44}\
+    {sky130_fd_pr__rf_pnp_05v5_W0p68L0p68 D22 26.04 14.88}}
 # flabel lines carry the layer and text; the port line follows.
 proc mag_ports {path} {
     set out {}

@@ -9,7 +9,7 @@ set rcases [file join $::cases res]
 
 test res-1.1 {bor18's resistors: eight, their devices and segments} -body {
     lmap d [danis::res::read_list $design] {list [dict get $d name] [dict get $d device] [dict get $d segments] [dict get $d l]}
-} -result {{res_r1 res_xhigh_po_1p41 10 37.0} {res_r2ah res_xhigh_po_0p35 5 39.45} {res_r2al res_xhigh_po_0p35 15 39.45} {res_r2b res_xhigh_po_0p35 20 39.45} {res_r3 res_xhigh_po_0p35 20 36.85} {res_rdh res_xhigh_po_0p35 12 40} {res_rdl res_xhigh_po_0p35 9 40} {res_rdf res_xhigh_po_0p35 17 40}}
+} -result {{res_r1 res_xhigh_po_1p41 10 40.0} {res_r2ah res_xhigh_po_0p35 6 39.45} {res_r2al res_xhigh_po_0p35 14 39.45} {res_r2b res_xhigh_po_0p35 20 39.45} {res_r3 res_xhigh_po_0p35 20 36.65} {res_rdh res_xhigh_po_0p35 12 40} {res_rdl res_xhigh_po_0p35 9 40} {res_rdf res_xhigh_po_0p35 17 40}}
 test res-1.2 {the least length, 2.16 um, is accepted} -body {
     dict get [lindex [danis::res::read_list [file join $rcases least.tcl]] 0] l
 } -result 2.16
@@ -36,7 +36,7 @@ test res-2.11 {a missing resistor list fails} -body {
 # The netlist: each segment its own instance, in series from P to M, substrate on VSS.
 test res-3.1 {the netlist of res_r1: ten segments in series, P to M, l as described} -body {
     set text [danis::resnet::subckt [lindex [danis::res::read_list $design] 0]]
-    set x [regexp -all -inline -line {^XR(\d+) (\S+) (\S+) VSS sky130_fd_pr__res_xhigh_po_1p41 l=37.0$} $text]
+    set x [regexp -all -inline -line {^XR(\d+) (\S+) (\S+) VSS sky130_fd_pr__res_xhigh_po_1p41 l=40.0$} $text]
     set chain {}
     foreach {all k a b} $x {lappend chain $a $b}
     list [lindex [regexp -inline -line {^\.subckt .*$} $text] 0] [expr {[llength $x] / 4}] \

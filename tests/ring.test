@@ -81,7 +81,7 @@ test ring-2.11 {a ring around only the first or only the second of two devices f
 } -result {1 1}
 test ring-2.12 {the array that make bor18 draws passes} -body {
     query [file join $::root build bor18 mag bor18_pnp.mag]
-} -result {0 {ring: pass bor18_pnp: a closed p+ tap ring (20 rectangles of psubdiff and psubdiffcont) encloses 25 PNP devices, x = 0.000 to 32.460 um, y = 0.000 to 32.460 um}}
+} -result {0 {ring: pass bor18_pnp: a closed p+ tap ring (20 rectangles of psubdiff and psubdiffcont) encloses 40 PNP devices, x = 0.000 to 30.020 um, y = 0.000 to 18.860 um}}
 test ring-2.13 {Magic missing from PATH fails} -setup {
     set saved $::env(PATH)
     set ::env(PATH) /nonexistent

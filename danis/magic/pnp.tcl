@@ -27,7 +27,6 @@ namespace eval ::danis::magic::pnp {
         via1_side   0.03
         via2        0.28
         track       0.32
-        emitter_off 0.60
         tie         0.30
         pad_cont    0.50
         ring_gap    0.40
@@ -95,7 +94,8 @@ proc ::danis::magic::pnp::draw {d} {
     set xc [expr {($ex0 + $ex1) / 2.0}]
     set yc [expr {($ey0 + $ey1) / 2.0}]
     set yb [expr {($by0 + $by1) / 2.0}]
-    set ytrack [dict create E8 [expr {$yc - $emitter_off}] E1 [expr {$yc + $emitter_off}] B $yb]
+    set offset [dict get $k track_off]
+    set ytrack [dict create E8 [expr {$yc - $offset}] E1 [expr {$yc + $offset}] B $yb]
 
     # Guard ring, ring_gap beyond the devices' outline.
     set ix0 [expr {-$ring_gap}]

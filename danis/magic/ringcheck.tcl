@@ -3,7 +3,7 @@
 #   DANIS_RING=build/bor18/mag/bor18_pnp.mag \
 #     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc danis/magic/ringcheck.tcl
 # It loads the layout in Magic, takes the devices' outline from the instances of the kit's PNP cells
-# (danis::pnp's table), reads the layout's own tap paint, and asks danis::ring whether the p+ tap
+# (danis::pnp's list), reads the layout's own tap paint, and asks danis::ring whether the p+ tap
 # (psubdiff and its contacts) closes around that outline. It prints one line,
 #   ring: pass CELL: ...   or   ring: FAIL CELL: ...
 # and exits 0 on a closed ring, 1 on anything else: a gap, a missing side, a ring of the wrong tap
@@ -39,7 +39,7 @@ proc ::danis::magic::ring::query {path} {
     cd [file dirname [file normalize $path]]
     load $name -silent
     # The devices: every instance of a kit PNP cell, whose outline is its bounding box.
-    set cells [lmap entry [dict values $::danis::pnp::kit] {dict get $entry cell}]
+    set cells $::danis::pnp::cells
     set box {}
     set count 0
     foreach inst [cellname list childinst $name] {

@@ -10,7 +10,7 @@
 * Comparator 1: the pair of rdy_in (RH, and VF: VREF through the 5 us filter res_rdf, rdy_cf) on the
 * tail rdy_nt, loaded by rdy_po on the RH side alone, pulls VH low once RH is above VF (VDD above
 * 1.40 V). Comparator 2: the same pair on rdy_ns, loaded by rdy_ps on the VF side, pulls VS low while
-* VF is above A75 (3/4 of VEB, a tap of R2a): the reference is not sagging under its floor.
+* VF is above A70 (7/10 of VEB, a tap of R2a): the reference is not sagging under its floor.
 * RDY = NOR(VH, SU, VS): VDD above the threshold, the start-up let go, and VREF not sagging.
 .subckt bor18_ref VDD VSS VREF RDY RH
 * The core.
@@ -19,8 +19,8 @@ XP2 B VG VDD VDD ref_p2
 XP3 VREF VG VDD VDD ref_p3
 XQ A NB8 VSS VSS bor18_pnp
 XR1 B NB8 VSS res_r1
-XR2A A A75 VSS res_r2ah
-XR2L A75 VSS VSS res_r2al
+XR2A A A70 VSS res_r2ah
+XR2L A70 VSS VSS res_r2al
 XR2B B VSS VSS res_r2b
 XR3 VREF VSS VSS res_r3
 * The loop amplifier.
@@ -50,7 +50,7 @@ XRIB VDD VF T2 VSS rdy_in
 XRPO VH VG VDD VDD rdy_po
 XSNT T3 VBN VSS VSS rdy_ns
 XSIA VS VF T3 VSS rdy_in
-XSIB VDD A75 T3 VSS rdy_in
+XSIB VDD A70 T3 VSS rdy_in
 XSPO VS VG VDD VDD rdy_ps
 XRP1 RN1 VH VDD VDD rdy_np
 XRP2 RN2 SU RN1 VDD rdy_np

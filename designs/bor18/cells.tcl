@@ -24,7 +24,7 @@ cell {name su_pd device nfet_01v8 n 1 f 1 w 2 lunit 1}
 
 # RDY (architecture, section 5.1; finding R15). rdy_in is the pair of both comparators, two copies a
 # comparator: in the first, gates on RH (drain VH) and VF, VREF filtered (drain VDD); in the second, on
-# VF (drain VS) and A75 (drain VDD). nfet_01v8_lvt, 2 x 1 um deep, two 3.36 um fingers: at 0.6 V on
+# VF (drain VS) and A70 (drain VDD). nfet_01v8_lvt, 2 x 1 um deep, two 3.36 um fingers: at 0.6 V on
 # their gates, the nfet_01v8 pair first drawn (one 1.68 um finger) left its tail 34 mV at fs, -40 C,
 # too little for the tail's mirror, and the comparator turned with RH 39 mV above VREF, at VDD =
 # 1.459 V (schematic run, 2026-12-25).

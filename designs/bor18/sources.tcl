@@ -40,8 +40,8 @@ source amp_po {device pfet_01v8 kind mirror of amp_pl ratio 1 vds {0.5 1.2} rout
 source rdy_nt {device nfet_01v8 kind mirror of amp_nb ratio 2 vds {0.12 0.45}}
 source rdy_po {device pfet_01v8 kind mirror of ref_p1 current 28n vds {0.1 1.8} current_tol_pct 50}
 # RDY's second comparator (sag): the same pair on the tail rdy_ns (one of amp_nb's unit, 27.6 nA)
-# compares VF (VREF filtered) with A75 (3/4 of VEB at node A); rdy_ps (two devices of ref_p1's stack,
-# 13.8 nA), half the tail, loads the VF side. Its output VS is high while VF is under A75: a reference
+# compares VF (VREF filtered) with A70 (7/10 of VEB at node A); rdy_ps (two devices of ref_p1's stack,
+# 13.8 nA), half the tail, loads the VF side. Its output VS is high while VF is under A70: a reference
 # that sags under its floor (VREF falls with the current, VEB only with its logarithm) drops RDY,
 # where RH against a sagging VREF would raise it.
 source rdy_ns {device nfet_01v8 kind mirror of amp_nb ratio 1 vds {0.12 0.45}}

@@ -20,7 +20,7 @@ package require danis::size
 set ports {VDD vdd VSS 0 VREF vref RDY rdy RH rh}
 set nodesets "v(xb.vg) = 0.8 v(xb.a) = 0.6 v(xb.b) = 0.6 v(xb.nb8) = 0.55 v(vref) = 0.6\
     v(xb.t) = 0.2 v(xb.xl) = 0.8 v(xb.vbn) = 0.5 v(xb.x) = 1.55 v(xb.su) = 0 v(xb.vh) = 0.2 v(rdy) = 1.55\
-    v(rh) = 0.664 v(xb.vf) = 0.6 v(xb.a75) = 0.45 v(xb.t2) = 0.2 v(xb.t3) = 0.15 v(xb.vs) = 0.1"
+    v(rh) = 0.664 v(xb.vf) = 0.6 v(xb.a70) = 0.46 v(xb.t2) = 0.2 v(xb.t3) = 0.15 v(xb.vs) = 0.1"
 
 # Run a deck in ngspice; return what it printed.
 proc run {deck name} {

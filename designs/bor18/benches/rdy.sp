@@ -19,7 +19,7 @@ XRDL rh 0 0 res_rdl
 VDD vdd 0 pwl(0 1.5 20u 1.5 270u 1.25 290u 1.25 540u 1.5)
 .nodeset v(xref.vg) = 0.8 v(xref.a) = 0.6 v(xref.b) = 0.6 v(xref.nb8) = 0.55 v(vref) = 0.6
 + v(xref.t) = 0.2 v(xref.xl) = 0.8 v(xref.vbn) = 0.5 v(xref.x) = 1.5 v(xref.su) = 0
-+ v(xref.vh) = 0.2 v(rdy) = 1.5 v(rh) = 0.643 v(xref.vf) = 0.6 v(xref.a75) = 0.45
++ v(xref.vh) = 0.2 v(rdy) = 1.5 v(rh) = 0.643 v(xref.vf) = 0.6 v(xref.a70) = 0.46
 + v(xref.t2) = 0.2 v(xref.t3) = 0.15 v(xref.vs) = 0.1
 
 .control

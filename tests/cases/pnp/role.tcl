@@ -1,7 +1,7 @@
 # Test input of tests/pnp.test: an unknown role X
 pnp_array {
     name     t_pnp
-    device   pnp_05v5_W3p40L3p40
+    device   pnp_05v5_W0p68L0p68
     current  100e-9
     grid {
         {D D D D D}

@@ -2,7 +2,7 @@
 
 bor18 is the 1.8 V brown-out and power-on-reset block (architecture, section 5).
 It is built cell by cell; signoff/bor18.toml signs off each built cell, and signoff/pending holds the rest.
-Built: the PNP array of the reference (issue 10).
+Built: the PNP array and the reference with RDY.
 
 ## The PNP array bor18_pnp
 
@@ -11,97 +11,110 @@ Built: the PNP array of the reference (issue 10).
 | item | value |
 |---|---|
 | description | designs/bor18/pnp.tcl, read by the layout generator (danis/magic/pnp.tcl) and the netlist writer (danis/pnpnet.tcl) |
-| device | sky130_fd_pr__pnp_05v5_W3p40L3p40, the kit's fixed layout, placed by Magic's device generator |
-| devices | 25 instances, each its own: Q1 (1), Q8 (8), dummies (16) |
-| arrangement | 5 x 5 on the generator's 6.44 um pitch; Q1 at the centre, Q8's eight devices around it, 16 dummies around those |
-| ratio | 1 : 8, common centroid (the description's checker refuses any other centroid) |
+| device | sky130_fd_pr__pnp_05v5_W0p68L0p68, the kit's fixed layout, placed by Magic's device generator; no other PNP is accepted |
+| devices | 40 instances, each its own: Q1 (2), Q8 (16), dummies (22) |
+| arrangement | 8 x 5 on the generator's 3.72 um pitch; Q1's two devices side by side at the centre, Q8's sixteen around them, 22 dummies on the border |
+| ratio | 1 : 8 drawn as 2 : 16, common centroid (the description's checker refuses any other centroid) |
 | dummies | emitter tied to base (B) by metal 1 |
 | guard ring | p+ substrate tap (psubdiff, local interconnect, metal 1), 0.41 um wide, 0.40 um beyond the devices' cells, on VSS |
-| ports | E1 (Q1's emitter), E8 (Q8's emitters), B (all bases) on metal 3 bars; VSS on the ring's metal 1 |
-| collector | the substrate: every collector is VSS; a substrate PNP has no collector of its own |
-| design current | 100 nA into E1 and 100 nA into E8 (the reference's; issue 11 may move it) |
-| drawn outline | 36.88 x 34.08 um (`make bor18`) |
-| area | 1,266.1 um2 (bor18_pnp.area_um2 of `signoff run signoff/bor18.toml` at commit 5ebe944) |
-| wiring | 52.1 fF (bor18_pnp.wiring_fF, same run); wire resistance is not extracted (parasitics "c") |
+| ports | E1 (Q1's emitters), E8 (Q8's emitters), B (all bases) on metal 3 bars; VSS on the ring's metal 1 |
+| collector | the substrate: every collector is VSS |
+| design current | 100 nA into E1 and 100 nA into E8; in the reference Q8 carries 100.6 nA (dVBE plus the pair's offset over R1, schematic, tt, 27 C, 2026-12-26) |
+| drawn outline | 34.44 x 20.48 um (`make bor18`) |
+| area | 713.9 um2 (bor18_pnp.area_um2, `signoff run signoff/bor18.toml --only drc,lvs,pex`, 2026-12-26) |
 
-Wiring in each row: a metal 2 track for E8 (0.60 um below the emitters' centre) where the row holds a
-device of Q8, one for E1 (0.60 um above) where it holds Q1, and one for B over the top side of every
-base ring. Each device lands on its track through a via 1; each base through a metal 1 pad with two
-contacts to the base ring. The tracks end on the metal 3 bars outside the ring: B and E8 on the left,
-E1 on the right.
+Wiring in each row: a metal 2 track for E8 (0.25 um below the emitters' centre) where the row holds a
+device of Q8, one for E1 (0.25 um above) where it holds Q1, and one for B over the top side of every
+base ring. Each device lands on its track through a via 1 on its emitter; each base through a metal 1
+pad with two contacts to the base ring. The tracks end on the metal 3 bars outside the ring: B and E8
+on the left, E1 on the right. The tracks' resistance is left out of the extraction; a 0.32 um metal 2
+track 35 um long is about 14 Ohm, 1.4 uV at 100 nA.
 
-The tracks' resistance is left out of the extraction. A calculation: a 0.32 um metal 2 track 40 um long is
-about 125 squares, about 16 Ohm at 0.125 Ohm a square; at 1 uA that is 16 uV, 0.03 % of dVBE.
+Two devices of Q1 against sixteen of Q8 average each side's IS mismatch (1.66 % a device in the card)
+over twice the devices of a 1 : 8 array of single units, which halves the array's share of the
+untrimmed trip sigma.
 
-### Why pnp_05v5_W3p40L3p40 (finding R22)
+### The device
 
-The plan named pnp_05v5_W0p68L0p68. Its card's emission coefficient is 1.028, which alone puts dVBE 2.8 %
-above (kT/q) ln 8; the base current's dependence on current density adds more. Schematic runs of a 1 : 8
-pair (one Q1, eight instances of Q8), every corner at -40, 27 and 125 C, nominal R and C
-(`tclsh tools/pnp_devices.tcl`, commit 5ebe944):
+The specification names pnp_05v5_W0p68L0p68. Its card's emission coefficient is NF = 1.028, so its dVBE
+lies above (kT/q) ln 8 by 2.8 % from NF alone, and by 3.2 to 4.6 % in all (the table below). The project
+row dvbe_err_pct (-3 to 3 %) compares with (kT/q) ln 8 and is out of reach with this device: it stands in
+signoff/pending with its best figure and three attempts, which signoff/bor18.toml records as the row's
+out_of_reach.
 
-| device | emitter current | least dvbe_err_pct | greatest dvbe_err_pct |
-|---|---|---|---|
-| pnp_05v5_W0p68L0p68 | 30 nA | 3.17 % (sf +125 C) | 4.15 % (fs +27 C) |
-| pnp_05v5_W0p68L0p68 | 100 nA | 3.26 % (sf +125 C) | 4.08 % (fs +27 C) |
-| pnp_05v5_W0p68L0p68 | 1 uA | 4.54 % (sf -40 C) | 5.49 % (fs +27 C) |
-| pnp_05v5_W3p40L3p40 | 30 nA | 1.63 % (sf +125 C) | 2.45 % (fs -40 C) |
-| pnp_05v5_W3p40L3p40 | 100 nA | 1.39 % (sf +125 C) | 1.77 % (fs -40 C) |
-| pnp_05v5_W3p40L3p40 | 1 uA | 1.03 % (sf -40 C) | 1.33 % (fs +125 C) |
+| attempt | run | dvbe_err_pct |
+|---|---|---|
+| 1 | 1 : 8 of single units at 30 nA, schematic, 15 points (`tclsh tools/pnp_devices.tcl`, 2026-12-25) | 3.17 to 4.15 % |
+| 2 | at 100 nA: the same schematic; the extracted 2 : 16 array (2026-12-26) | 3.26 to 4.08 %; 3.19 to 4.12 % |
+| 3 | at 1 uA: the same schematic; the extracted 2 : 16 array | 4.54 to 5.49 %; 3.97 to 4.63 % |
 
-No current brings pnp_05v5_W0p68L0p68 within the project row's 3 %: three attempts (30 nA, 100 nA and 1 uA)
-miss it at every point. pnp_05v5_W3p40L3p40 (emission coefficient 1.0009) meets it with 1.2 points to spare.
-It also lowers VEB at 100 nA by about 60 mV (619 mV against 680 mV at tt, 27 C), which the reference's
-headroom needs (finding R1), and its IS mismatch is 0.22 % a device where the small one's is 1.66 %.
-The price is area: 1,266 um2 with the ring, where the plan budgeted 650 um2.
+The array was first drawn with pnp_05v5_W3p40L3p40 (NF 1.0009), which met dvbe_err_pct with 1.07 to
+1.85 % and took 1,266 um2 with its ring. It is reverted: the device is the specification's.
+
+The row dvbe_card_err_pct holds the array to its card instead: dVBE at the design current against
+NF(T) (kT/q) ln 8, with NF(T) = nf (1 + tnf1 dT + tnf2 dT^2), dT = T - tref, read by danis::pnpcard from
+the kit's models_bjt.spice (nf 1.028, tnf1 1.972e-6, tnf2 -8.8e-7, tref 30; test pnpcard-1.1). The
+ratio 8 is the description's (16 over 2).
 
 ### The dVBE bench (designs/bor18/benches/dvbe.sp)
 
 Circuit: B and VSS at 0 V; a current source into E1 and one into E8, equal.
 Stimulus: 100 nA, then 1 uA.
 Figures: dvbe_mv = V(E1) - V(E8); dvbe_err_pct = 100 x (dVBE - (kT/q) ln 8) / ((kT/q) ln 8), with T the
-run's temperature, which the deck reads from the circuit (ngspice's temper); veb1_mv = V(E1).
+run's temperature, which the deck reads from the circuit (ngspice's temper); veb1_mv = V(E1). The post
+script designs/bor18/benches/dvbe_post.tcl prints dvbe_card_err_pct from the run's log.
 
-On the extracted array (`signoff sim signoff/bor18.toml dvbe`, commit 5ebe944):
+On the extracted array (`signoff sim build/scratch/pnp/pnp.toml dvbe --corner C --at temp=-40,27,125`, a
+scratch configuration of the array alone, 2026-12-26; the same figures in the run of
+`signoff run` below):
 
-| corner | temp (C) | dVBE at 100 nA (mV) | error (%) | VEB(Q1) (mV) | dVBE at 1 uA (mV) | error (%) | VEB(Q1) (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | -40 | 42.493 | 1.71 | 757.3 | 42.255 | 1.14 | 804.1 |
-| tt | +27 | 54.605 | 1.52 | 619.3 | 54.423 | 1.19 | 679.6 |
-| tt | +125 | 72.374 | 1.44 | 404.6 | 72.283 | 1.31 | 484.6 |
-| ss | -40 | 42.552 | 1.85 | 760.6 | 42.282 | 1.20 | 807.5 |
-| ss | +27 | 54.646 | 1.60 | 623.4 | 54.447 | 1.23 | 683.7 |
-| ss | +125 | 72.412 | 1.50 | 409.9 | 72.304 | 1.34 | 489.9 |
-| ff | -40 | 42.430 | 1.56 | 753.5 | 42.227 | 1.07 | 800.2 |
-| ff | +27 | 54.555 | 1.43 | 614.5 | 54.398 | 1.14 | 674.8 |
-| ff | +125 | 72.333 | 1.38 | 398.4 | 72.263 | 1.29 | 478.4 |
-| sf | -40 | 42.488 | 1.70 | 758.0 | 42.225 | 1.07 | 804.8 |
-| sf | +27 | 54.598 | 1.51 | 621.2 | 54.403 | 1.15 | 681.4 |
-| sf | +125 | 72.368 | 1.43 | 408.1 | 72.261 | 1.28 | 488.1 |
-| fs | -40 | 42.470 | 1.66 | 754.8 | 42.251 | 1.13 | 801.6 |
-| fs | +27 | 54.576 | 1.47 | 615.6 | 54.420 | 1.18 | 675.9 |
-| fs | +125 | 72.353 | 1.41 | 399.2 | 72.283 | 1.31 | 479.3 |
+| corner | temp (C) | dVBE at 100 nA (mV) | dvbe_card_err_pct | VEB(Q1) (mV) | dVBE at 1 uA (mV) | VEB(Q1) at 1 uA (mV) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 43.406 | 1.52 | 790.7 | 43.470 | 838.9 |
+| tt | +27 | 55.971 | 1.23 | 661.2 | 56.252 | 723.4 |
+| tt | +125 | 73.640 | 1.19 | 459.1 | 74.357 | 541.4 |
+| ss | -40 | 43.445 | 1.61 | 794.1 | 43.500 | 842.3 |
+| ss | +27 | 56.003 | 1.29 | 665.4 | 56.276 | 727.6 |
+| ss | +125 | 73.660 | 1.22 | 464.5 | 74.377 | 546.8 |
+| ff | -40 | 43.357 | 1.40 | 786.8 | 43.438 | 834.9 |
+| ff | +27 | 55.938 | 1.17 | 656.3 | 56.226 | 718.5 |
+| ff | +125 | 73.620 | 1.16 | 452.9 | 74.337 | 535.1 |
+| sf | -40 | 43.397 | 1.49 | 791.8 | 43.432 | 839.9 |
+| sf | +27 | 55.963 | 1.22 | 663.6 | 56.208 | 725.8 |
+| sf | +125 | 73.628 | 1.17 | 463.2 | 74.303 | 545.4 |
+| fs | -40 | 43.383 | 1.46 | 788.1 | 43.482 | 836.2 |
+| fs | +27 | 55.956 | 1.20 | 657.2 | 56.268 | 719.5 |
+| fs | +125 | 73.636 | 1.18 | 453.5 | 74.375 | 535.8 |
 
-Row dvbe_err_pct (-3 to 3 %): met at all 15 points, both currents; 1.07 % to 1.85 % (ss, -40 C, 100 nA).
-The schematic gives the same figures at every point, to the printed digits (`signoff sim signoff/bor18.toml
-dvbe --schematic`, same commit): at DC only the devices count. tools/pnp_devices.tcl runs the kit library's
-process corners with nominal R and C, where signoff pairs them with their R and C corners; that moves
-dvbe_err_pct by up to 0.11 points (ss, -40 C, 100 nA: 1.74 % there, 1.85 % here).
+dvbe_card_err_pct (-2 to 2 %) is met at all 15 points, 1.16 to 1.61 % (ss, -40 C). VEB(Q1) at 100 nA is
+about 42 mV above the larger device's (661 against 619 mV at tt, 27 C).
 
-Over 40 mismatch samples at tt, 27 C, 100 nA: sigma(dVBE) = 0.0774 mV (stretch row dvbe_sigma_mv).
-A calculation from the card: IS mismatch 0.13 x 1.662 % = 0.216 % a device and BF mismatch
-0.45 x 5.537 % = 2.49 % a device, the latter moving the collector's share of the emitter current by
-2.49 % / (BF + 1), about 0.13 % at BF = 18.7. With Q8's eight devices averaging sqrt(8):
-VT x sqrt(1 + 1/8) x sqrt(0.216 %^2 + 0.13 %^2) = 25.85 mV x 1.061 x 0.25 % = 0.069 mV, 11 % under the
-40-sample figure, whose own sampling error is about 11 %.
+The row's tests (tests/bor18.test, tests/pnpcard.test) run the deck in ngspice on netlists of their own:
+
+| netlist | dvbe_card_err_pct | row |
+|---|---|---|
+| the array's schematic, 125 C | within -2 to 2 % (dvbe_err_pct over 3 %) | met |
+| a copy without one device of Q1 (1 : 16) | about +33 % | fails |
+| a copy without one device of Q8 (2 : 15), -40, 27, 125 C | -1.67, -1.91, -1.95 % | met: a listed miss (tests/misses) |
+| Q8 as one instance with mult=8 | dvbe_err_pct near -100 % | fails |
+
+One missing device of sixteen lowers dVBE by (kT/q) ln (16/15), 3.0 %, and the healthy array sits 1.2 to
+1.6 % above the card's value, so the row cannot see it; LVS of the array and of the reference does.
+
+Over 40 mismatch samples at tt, 27 C, 100 nA: sigma(dVBE) = 0.422 mV (stretch row dvbe_sigma_mv) and
+sigma(VEB of Q1) = 0.397 mV. A calculation from the card: IS mismatch 1.662 % a device, and BF mismatch
+5.537 % moving the collector's share of the emitter current by 5.537 % / (BF + 1), 0.29 % at BF = 18.4;
+1.69 % a device, over two devices for Q1 and sixteen for Q8: sqrt(1.69^2 / 2 + 1.69^2 / 16) = 1.27 %,
+times NF kT/q = 26.59 mV: 0.336 mV, 20 % under the 40-sample figure, whose own sampling error is about
+11 %.
 
 ### Its share of the untrimmed trip sigma (finding R8)
 
-The reference's VREF = (R3/R1) dVBE + (R3/R2) VEB. From the table, dVBE rises 0.181 mV/K and VEB falls
-2.06 to 2.19 mV/K at 100 nA, so a flat VREF needs R3/R1 about 11.6 x R3/R2; with VREF = 0.6 V that is
-R3/R2 = 0.48 and R3/R1 = 5.6. dVBE's 0.0774 mV then moves VREF by 0.43 mV, and VEB's 0.076 mV (veb1_mv
-over the same samples) by 0.04 mV; the trip point, VREF x 1.6 V / 0.6 V, by 1.15 mV and 0.1 mV. The plan's
-budget held about 7 mV for the PNP with pnp_05v5_W0p68L0p68 (docs/review.md, R8).
+VREF = (15/29) R3 (dVBE'/R1 + VEB/R2), dVBE' being dVBE plus the amplifier's built-in offset. At tt, 27 C
+half of the core's 200 nA is dVBE'/R1 (59.5 mV over 591 kOhm). dVBE's 0.422 mV then moves VREF by
+600 mV x 0.422 / 59.5 x 0.5 = 2.13 mV (0.355 %), and VEB's 0.397 mV by 600 mV x 0.397 / 661 x 0.5 =
+0.18 mV; the trip point, VREF x 1.6 V / 0.6 V, by 5.7 mV and 0.5 mV. The larger device's array gave 1.15 mV
+at the trip.
 
 ### The guard ring and its query
 
@@ -120,7 +133,7 @@ through the plane cut on every edge; each side's uncovered range names the gap).
 
 The fault no_guard_ring (tests/faults/no_guard_ring.patch) draws the array without its ring; signoff's
 faults check rebuilds it with `make bor18` and runs the query, which fails with "no p+ tap ring closes
-around 25 PNP devices".
+around 40 PNP devices".
 
 ## The reference (issue 11)
 
@@ -152,7 +165,7 @@ RDY = NOR(VH, SU, VS), three conditions:
 |---|---|---|
 | VH | VDD is above 1.40 V | comparator 1: RH (9/21 of VDD, from the ladder) against VF, VREF through a 5 us filter (res_rdf, about 5 MOhm, into rdy_cf, about 0.9 pF); an nfet_01v8_lvt pair (rdy_in) on rdy_nt (55 nA), loaded on the RH side alone by rdy_po (27.6 nA, half the tail), so that it turns where RH = VF at any temperature |
 | SU | the start-up has let go | the start-up's own enable: the core carries current (X high) and VREF is above su_na's threshold |
-| VS | VF is above A75 | comparator 2: the same pair on rdy_ns (27.6 nA), loaded on the VF side by rdy_ps (13.8 nA); A75 is 3/4 of VEB, a tap of R2a (5 and 15 segments). Under its floor the reference's current and VREF fall, VEB only by its logarithm, so a sagging VREF drops RDY |
+| VS | VF is above A70 | comparator 2: the same pair on rdy_ns (27.6 nA), loaded on the VF side by rdy_ps (13.8 nA); A70 is 7/10 of VEB, a tap of R2a (6 and 14 segments; at 3/4 it sat 8 mV under VREF at -40 C with the 2 : 16 array, whose VEB is 786 mV there). Under its floor the reference's current and VREF fall, VEB only by its logarithm, so a sagging VREF drops RDY |
 
 The NOR's nfets are nfet_01v8_lvt, four times as wide as its three series pfets (L = 1 um), so that it
 turns before VH has risen far. rdy_cc (a pfet's gate from RH to VDD) passes part of a fast edge of

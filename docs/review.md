@@ -1,7 +1,7 @@
 # DANIS: the project's review table
 
 One row for each finding of the plan's design review (DANIS: design review of the plan: R1 to R12 of
-its first round, R13 to R21 of its second), for each case of the issue 7 review of the plan, and for
+its first round, R13 to R21 of its second, R24 to R29 of its third), for each case of the issue 7 review of the plan, and for
 what building bor18 found (R22 on).
 Each row names the test or run that covers it, or says 'open' with the step that will.
 A row says 'covered' only where that test or run exists and passes now.
@@ -41,8 +41,15 @@ A row says 'covered' only where that test or run exists and passes now.
 
 | id | finding, in short | status | test or run |
 |---|---|---|---|
-| R22 | the plan's pnp_05v5_W0p68L0p68 cannot meet dvbe_err_pct (-3 to 3 %): its card's emission coefficient (1.028) alone puts dVBE 2.8 % above (kT/q) ln 8 | fixed: the array uses pnp_05v5_W3p40L3p40 | Schematic 1 : 8 pairs at every corner, -40, 27 and 125 C (tools/pnp_devices.tcl at commit 5ebe944): pnp_05v5_W0p68L0p68 3.17 % to 4.15 % at 30 nA, 3.26 % to 4.08 % at 100 nA, 4.54 % to 5.49 % at 1 uA, three attempts that miss the row at every point; pnp_05v5_W3p40L3p40 1.03 % to 2.45 % over the same currents. On the extracted array: 1.07 % to 1.85 % (R11). The larger device costs area: 1,266.1 um2 with its ring (signoff's bor18_pnp.area_um2), where the plan budgeted 650 um2 |
+| R22 | the plan's pnp_05v5_W0p68L0p68 cannot meet dvbe_err_pct (-3 to 3 %): its card's emission coefficient (1.028) alone puts dVBE 2.8 % above (kT/q) ln 8 | reverted: the array is the specification's pnp_05v5_W0p68L0p68 again (R24); dvbe_err_pct out of reach, pending | The array was first drawn with pnp_05v5_W3p40L3p40, which met the row (1.07 % to 1.85 % on the extracted array, commit 5ebe944) in 1,266 um2. It was reverted because the specification names the small device; the row was the project's own and left the card's NF out. Three attempts with the named device miss the row at every point: 30 nA 3.17 % to 4.15 %, 100 nA 3.26 % to 4.08 %, 1 uA 4.54 % to 5.49 % (schematic 1 : 8, tools/pnp_devices.tcl at 5ebe944); on the extracted 2 : 16 array 3.19 % to 4.12 % at 100 nA and 3.97 % to 4.63 % at 1 uA (2026-12-26). The row stands in signoff/pending with its best figure and these attempts as its out_of_reach |
 | R23 | the plan's guard ring query and its fault no_guard_ring (architecture, section 6) | covered | `danis ring` (danis/magic/ringcheck.tcl, danis/ring.tcl): the whole ring and the drawn array pass; a 5 nm gap, a 0.27 um gap, a 5 nm corner, a missing side, an n+ ring, a missing file, a garbled file, no device, and a ring around one of two devices fail (tests ring-1.1 to ring-2.13). The fault no_guard_ring is caught in signoff's faults check (signoff/bor18.toml) |
+
+## Third round (R24 to R29)
+
+| id | finding, in short | status | test or run |
+|---|---|---|---|
+| R24 | the PNP array used a device the specification does not name | fixed | designs/bor18/pnp.tcl names pnp_05v5_W0p68L0p68, and danis::pnp accepts no other device (test pnp-3.11). The 2 : 16 array is 34.44 x 20.48 um, 713.9 um2; drc, lvs and pex pass (signoff/bor18.toml, 2026-12-26). The guard ring query passes on it and the fault no_guard_ring is caught (signoff's faults check). dvbe_card_err_pct (dVBE within -2 to 2 % of NF(T) (kT/q) ln 8, NF read from the kit's models_bjt.spice by danis::pnpcard, test pnpcard-1.1): 1.16 % to 1.61 % (ss, -40 C) at 15 points on the extracted array, met. The review's check of a missing device does not hold for 2 : 16: one Q8 device of sixteen left out reads -1.67 % to -1.95 %, inside the row (tests bor18-1.6.*, listed misses); one Q1 device left out reads about +33 % and fails it (test bor18-1.7). dvbe_err_pct: R22 |
+| R26 | with the named PNP the trim no longer covers +-4 sigma with margin | the array's term measured; the trim's rows open: issue 12 | 2 : 16 in common centroid: sigma(dVBE) = 0.422 mV over 40 samples at tt, 27 C (stretch row dvbe_sigma_mv), against 0.336 mV from the card (docs/bor18.md, "The dVBE bench"). Into VREF through the PTAT half of the core's current: 0.355 %, 5.7 mV at the trip; VEB's 0.397 mV adds 0.5 mV. The plan's estimate was 5.4 mV. The reference re-balanced on the array: R1 40.0 um segments (was 37.0), R3 36.65 um (was 36.85), R2a's tap at 7/10 of VEB (was 3/4): VREF 596.8 to 601.4 mV over 5 process corners and -40, 27, 125 C (schematic, nominal R and C, 2026-12-26) |
 
 ## Budget of the untrimmed trip sigma (R8, R13)
 
@@ -51,7 +58,7 @@ A term is moved from the trip to VREF by the divider, trip = VREF x 1.6 V / 0.6 
 
 | term | planned | measured or open | run |
 |---|---|---|---|
-| PNP array (dVBE and VEB) | about 7 mV (pnp_05v5_W0p68L0p68, IS mismatch 1.66 % a device) | 1.15 mV from dVBE, 0.1 mV from VEB | sigma(dVBE) = 0.0774 mV and sigma(VEB) = 0.076 mV over 40 samples at tt, 27 C, 100 nA, on the extracted array (stretch row dvbe_sigma_mv, `signoff sim signoff/bor18.toml dvbe` at commit 5ebe944); to VREF through R3/R1 = 5.6 and R3/R2 = 0.48, a flat VREF of 0.6 V, calculated (docs/bor18.md) |
+| PNP array (dVBE and VEB) | about 7 mV for 1 : 8 single units; 5.4 mV for 2 : 16 (R26) | 5.7 mV from dVBE, 0.5 mV from VEB | sigma(dVBE) = 0.422 mV and sigma(VEB) = 0.397 mV over 40 samples at tt, 27 C, 100 nA, on the extracted 2 : 16 array of pnp_05v5_W0p68L0p68 (`signoff run` of a scratch configuration with the dvbe and ref benches, 2026-12-26); to VREF through the PTAT half of the core's current, calculated (docs/bor18.md) |
 | mirrors into R3, core pair, loop amplifier | 12 mV with the PNP (sigma(VREF)/VREF at most 0.75 %) | 14.1 mV with the PNP: sigma(VREF)/VREF = 0.880 %, over the 0.75 % | vref_sigma_pct over 40 samples at tt, 27 C on the extracted reference (`signoff run signoff/bor18.toml -j 8`, 2026-12-25); x 1.6 V / 0.6 V |
 | comparator | 2 mV | open: issue 12 | untrimmed_sigma_mv |
 | ladder | 2.6 mV | open: issue 12 | untrimmed_sigma_mv, trim_step_mc_mv |
