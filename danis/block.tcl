@@ -4,21 +4,21 @@
 # and netlisted (CELL.spice). A placement file puts the instances in rows; this file reads the
 # schematic, the cells' pin order (their .subckt lines) and pin rectangles (their port labels), and
 # computes a plan that danis/magic/block.tcl paints without further choices:
-#   rows      the cells of a row stand side by side, spacing apart, their bottoms on one line; a
-#             flipped row stands upside down, so that it shares the channel above it with the next row;
-#   channels  below each row and above the top one, a channel holds one horizontal metal 2 track
-#             for each net that a pin sends there (supply rails wider);
-#   straps    each pin reaches its track by a vertical metal 3 strap in its own cell's column: a metal 1
-#             pin through a via 1 and a via 2 stacked on it, a metal 3 pin directly; a pin goes to
-#             the channel below its row or above it, as its cell's nearer edge;
-#   trunks    a net with tracks in two channels or more is joined by a vertical metal 3 trunk left of
-#             the rows, through a via 2 on each of its tracks;
-#   labels    every net of the subcircuit on its trunk or track, its ports as ports.
-# Why this plan: the cells use metal 1 and 2 inside (the stacks' lanes, the PNP array's tracks) and
-# metal 3 only on the PNP array's bars, so metal 3 crosses any cell; the plan's metal 2 lies in the
-# channels, where no cell is, and in the pads of the vias on pins. Every place of a via on a pin is checked against the cell's own metal
-# (read from its .mag) and the plan's other metal before it is taken, so that the plan is clean by
-# construction and fails, naming the pin, where it is not.
+#   rows      the cells of a row stand side by side, spacing apart, and the rows spacing apart; a row
+#             stands on its bottom line, a flipped row (mirrored in y) hangs from its top line;
+#   bands     each boundary between two rows, and the block's bottom and top edges, has a band of
+#             horizontal metal 4 tracks over the rows, one for each net that a pin sends there
+#             (supply rails wider); a pin goes to the band of its cell's nearer edge;
+#   straps    each pin reaches its track by a vertical metal 3 strap that ends in a via 3: a metal 1
+#             pin through a via 1 and a via 2 stacked on it, a metal 3 pin directly;
+#   risers    a net with tracks in two bands or more is joined by a vertical metal 3 riser over the
+#             rows, in a column clear of all other metal 3, through a via 3 on each of its tracks;
+#   labels    every net of the subcircuit on its lowest track, its ports as ports.
+# The cells use metal 1 and 2 (the stacks' lanes, the PNP array's tracks) and metal 3 only on the PNP
+# array's bars, and no metal 4, so the tracks cross every cell and only the wells' spacing stays
+# between the rows. Every place of a via stack and strap is checked against the metal of the cells
+# near it (read from their .mag) and the plan's other metal before it is taken, so that the plan is
+# clean by construction and fails, naming the pin, where it is not.
 #
 # Lengths are kept as whole units of 5 nm (Magic's internal unit at magscale 1 2) and given in um in
 # the plan. This file is plain Tcl 8.6 with no package dependencies, so that Magic's interpreter can
@@ -28,13 +28,16 @@ source [file join [file dirname [file normalize [info script]]] datafile.tcl]
 
 namespace eval ::danis::block {
     namespace export read_subckt read_pins read_mag read_place check_place plan load
-    # Rules and choices, um (SKY130: metal 1 and 2 spacing and width 0.14, metal 3 0.30; Magic's drawn via 1
-    # is 0.26 um and via 2 0.28 um, their metal enclosure 0.085 on one of two adjacent sides asks
-    # 0.03 um of metal 1 beyond a via 1 on two opposite sides).
+    # Rules and choices, um and um2, from sky130A.tech (Magic's drawn vias: via 1 0.26, via 2 0.28 and
+    # via 3 0.32 um; metal 1 beyond a via 1 and metal 3 beyond a via 3 by 0.03 um on two opposite sides,
+    # metal 4 beyond a via 3 by 0.005 um all round).
     variable rule {
         via1        0.26
         via2        0.28
+        via3        0.32
         via1_side   0.03
+        via3_side   0.03
+        via3_m4     0.005
         pad         0.40
         strap       0.34
         track       0.40
@@ -42,18 +45,22 @@ namespace eval ::danis::block {
         m1_space    0.14
         m2_space    0.14
         m3_space    0.30
+        m4_space    0.30
         m1_width    0.14
         m2_width    0.14
         m3_width    0.30
+        m4_width    0.30
+        m3_area     0.24
+        m4_area     0.24
         track_space 0.30
-        margin      0.30
-        trunk_gap   1.00
+        track_gap   0.30
+        edge        2.00
         via_step    0.05
     }
     # Magic's layers by the conductor that they carry: a contact carries both of its metals.
     variable conductors {
         metal1 {m1} viali {m1} via1 {m1 m2} metal2 {m2} via2 {m2 m3} metal3 {m3} via3 {m3 m4}
-        metal4 {m4}
+        metal4 {m4} via4 {m4 m5} metal5 {m5}
     }
 }
 
@@ -73,11 +80,25 @@ proc ::danis::block::um {u} {
     return [format %.3f [expr {$u * 0.005}]]
 }
 
-proc ::danis::block::rules {} {
+# The rule table in 5 nm units (areas in square units), with overrides (um, um2) put over it.
+proc ::danis::block::rules {{overrides {}}} {
     variable rule
     set r {}
-    dict for {key value} $rule {
-        dict set r $key [du $value $key]
+    dict for {key value} [dict merge $rule $overrides] {
+        if {![dict exists $rule $key]} {
+            error "danis: no rule $key"
+        }
+        if {[string match *_area $key]} {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$key = \"$value\" is no area"
+            }
+            dict set r $key [expr {int(ceil($value / 0.000025 - 1e-6))}]
+        } else {
+            dict set r $key [du $value $key]
+        }
+    }
+    foreach {key area width} {m3_length m3_area strap m4_length m4_area track m4_rail_length m4_area rail} {
+        dict set r $key [expr {([dict get $r $area] + [dict get $r $width] - 1) / [dict get $r $width]}]
     }
     return $r
 }
@@ -328,8 +349,8 @@ proc ::danis::block::touches {a b} {
 #   rails NET ...       the supply nets, drawn as wide tracks and trunks
 #   row ?-flip? INST ...
 #                       one row of instances, left to right; the first row is the bottom one. With
-#                       -flip the row's cells stand upside down (mirrored in y), so that the pins at
-#                       their bottom face the row above and share its channel
+#                       -flip the row's cells stand upside down (mirrored in y) and hang from the
+#                       row's top, so that the pins at their bottom face the row above
 # Returns a dict of cell, spacing (5 nm units), rails, rows (each a list of instances) and flips (a 0
 # or 1 a row).
 proc ::danis::block::read_place {path} {
@@ -438,8 +459,9 @@ proc ::danis::block::check_place {place subckt} {
 }
 
 # Read everything that a plan needs and compute it: the placement file, the schematic, and each cell's
-# netlist spicedir/CELL.spice and layout magdir/CELL.mag.
-proc ::danis::block::load {placepath schematic magdir spicedir} {
+# netlist spicedir/CELL.spice and layout magdir/CELL.mag. overrides puts other values over the rule
+# table (um, um2).
+proc ::danis::block::load {placepath schematic magdir spicedir {overrides {}}} {
     set place [read_place $placepath]
     set subckt [read_subckt $schematic [dict get $place cell]]
     check_place $place $subckt
@@ -447,52 +469,67 @@ proc ::danis::block::load {placepath schematic magdir spicedir} {
     foreach i [dict get $subckt instances] {
         set cell [dict get $i cell]
         if {[dict exists $cells $cell]} continue
+        set path [file join $magdir $cell.mag]
         set pins [read_pins [file join $spicedir $cell.spice] $cell]
-        set mag [read_mag [file join $magdir $cell.mag]]
+        set mag [read_mag $path]
         foreach pin $pins {
             if {![dict exists $mag ports $pin]} {
-                error "danis: [file join $magdir $cell.mag] has no port label $pin (pins of $cell: $pins)"
+                error "danis: $path has no port label $pin (pins of $cell: $pins)"
             }
+        }
+        if {[dict exists $mag metal m4]} {
+            error "danis: $path holds metal 4, where the plan's tracks run"
         }
         dict set cells $cell [dict create pins $pins mag $mag]
     }
-    return [plan $subckt $place $cells]
+    return [plan $subckt $place $cells $overrides]
 }
-
 
 # The plan of subcircuit subckt placed by place; cells maps each cell to its pins and read layout. A
 # dict, all lengths in um:
-#   name, bbox                  the block and its outline (rows start at x = 0, the bottom channel
-#                               at y = 0, trunks lie left of x = 0)
+#   name, bbox                  the block and its outline (the rows from x = 0 and y = 0 up)
 #   instances                   {name cell x y flip}: the cell's origin placed at x y, the cell
 #                               mirrored in y where flip is 1
-#   channels                    {y1 y2 nets}, from the bottom; channel k lies below row k
-#   tracks                      {net channel y x1 x2 width}
-#   trunks                      {net x y1 y2 width}
-#   straps                      {inst pin net channel x y1 y2}
+#   bands                       {y1 y2 nets}, from the bottom; band k lies over the boundary below
+#                               row k, the last one over the top row's top
+#   tracks                      {net band y x1 x2 width}, on metal 4
+#   risers                      {net x y1 y2 width}, on metal 3
+#   straps                      {inst pin net band x y1 y2}
 #   paint                       {layer x1 y1 x2 y2}, the metals first, then the vias
 #   labels                      {text layer x1 y1 x2 y2 port}: port is the index among the
 #                               subcircuit's ports from 1, or 0 for an internal net
-proc ::danis::block::plan {subckt place cells} {
-    set r [rules]
+proc ::danis::block::plan {subckt place cells {overrides {}}} {
+    set r [rules $overrides]
+    set spacing [dict get $place spacing]
+    set rails [dict get $place rails]
     set rows [place_rows $subckt $place $cells]
+    lassign [sides_of $rows [pins_of $subckt $rows] $r] sides depth
+    set arranged [arrange $rows $sides $depth $spacing $rails $r]
+    set rows [place_rows $subckt $place $cells [dict get $arranged gaps]]
     set pins [pins_of $subckt $rows]
-    set channels [channel_nets $pins [llength $rows]]
-    set geo [stack_up $rows $channels [dict get $place spacing] [dict get $place rails] $r]
-    set straps [place_straps $pins $geo $r]
-    return [wires $subckt $geo $straps [dict get $place rails] $r]
+    set bands [place_bands $rows $sides $depth [dict get $arranged out] $rails $r]
+    set metal [cell_metal $rows]
+    set straps [place_straps $pins $bands $metal $r]
+    set risers [place_risers $straps $bands $rows $metal $rails $r]
+    return [wires $subckt $rows $bands $straps $risers $r]
 }
 
-# The rows, bottom first: each a dict of members (cells left to right, spacing apart, each with its
-# origin's x and its origin's height above the row's bottom), height and width, in 5 nm units.
-proc ::danis::block::place_rows {subckt place cells} {
+# The rows, bottom first, stacked spacing apart from y = 0 (or with gaps below each row, from arrange):
+# each a dict of y (its bottom), height,
+# width and members (cells, each with its origin's x and y, in 5 nm units). A row's cells stand on its
+# bottom line; a flipped row's cells hang from its top line, so that the pins at their (mirrored)
+# bottom face the row above.
+proc ::danis::block::place_rows {subckt place cells {gaps {}}} {
     set spacing [dict get $place spacing]
     set byname [dict create]
     foreach i [dict get $subckt instances] {
         dict set byname [dict get $i name] $i
     }
     set rows {}
+    set y [expr {[llength $gaps] ? [lindex $gaps 0] : 0}]
+    set k 0
     foreach row [dict get $place rows] flip [dict get $place flips] {
+        incr k
         set cursor 0
         set height 0
         set members {}
@@ -509,36 +546,40 @@ proc ::danis::block::place_rows {subckt place cells} {
             if {[llength $pins] != [llength $nets]} {
                 error "danis: instance $name has [llength $nets] nets and its cell $cell [llength $pins] pins ($pins)"
             }
-            lappend members [dict create name $name cell $cell ox [expr {$cursor - $x1}] oy [expr {-$y1}] \
-                flip $flip pins $pins nets $nets mag [dict get $c mag]]
+            lappend members [dict create name $name cell $cell ox [expr {$cursor - $x1}] flip $flip \
+                pins $pins nets $nets mag [dict get $c mag]]
             set cursor [expr {$cursor + $x2 - $x1 + $spacing}]
             set height [expr {max($height, $y2 - $y1)}]
         }
-        lappend rows [dict create members $members height $height width [expr {$cursor - $spacing}]]
+        set members [lmap m $members {
+            lassign [dict get $m mag bbox] - y1 - y2
+            dict set m oy [expr {$flip ? $y + $height - $y2 : $y - $y1}]
+        }]
+        lappend rows [dict create y $y height $height width [expr {$cursor - $spacing}] members $members]
+        set y [expr {$y + $height + ([llength $gaps] ? [lindex $gaps $k] : $spacing)}]
     }
     return $rows
 }
 
-# Every pin of every instance: a dict of inst, pin, net, layer, rect (in its cell's coordinates), row,
-# up (1 when it goes to the channel above its row) and channel. A pin goes the way of its cell's
-# nearer edge (the stacks' D, S and B lie at their bottom, a one-row stack's G at its top): above a
-# cell, up to the row's top, nothing else stands in the cell's column, so that a strap that rises
-# past a short cell finds the way free.
+# Every pin of every instance: a dict of inst, pin, net, layer, rect (absolute), row, up (1 when it goes
+# to the band above its row) and channel (its band). A pin goes the way of its cell's nearer edge (the
+# stacks' D, S and B lie at their bottom, a one-row stack's G at its top, above its B): above and
+# below a cell, up to its row's edge, nothing else stands in the cell's column.
 proc ::danis::block::pins_of {subckt rows} {
     set pins {}
     set k 0
     foreach row $rows {
         foreach m [dict get $row members] {
+            lassign [dict get $m mag bbox] - by1 - by2
             foreach pin [dict get $m pins] net [dict get $m nets] {
                 lassign [dict get $m mag ports $pin] layer rect
                 if {$layer ni {metal1 metal2 metal3}} {
                     error "danis: pin $pin of cell [dict get $m cell] is labelled on $layer; a plan lands on metal 1, 2 or 3"
                 }
                 lassign $rect - y1 - y2
-                lassign [dict get $m mag bbox] - by1 - by2
-                set up [expr {($y1 + $y2) / 2.0 - $by1 > $by2 - ($y1 + $y2) / 2.0}]
-                lappend pins [dict create inst [dict get $m name] pin $pin net $net layer $layer rect $rect \
-                    row $k up $up channel [expr {$k + $up}] member $m]
+                set up [expr {$y1 + $y2 - 2 * $by1 > 2 * $by2 - $y1 - $y2}]
+                lappend pins [dict create inst [dict get $m name] pin $pin net $net layer $layer \
+                    rect [shift $rect [dict get $m ox] [dict get $m oy]] row $k up $up channel [expr {$k + $up}]]
             }
         }
         incr k
@@ -552,83 +593,196 @@ proc ::danis::block::pins_of {subckt rows} {
     return $pins
 }
 
-# The nets of each channel, bottom track first: nets that only the row below reaches, then those that
-# both rows reach, then those that only the row above reaches, so that a strap from below and one
-# from above can share a column. Names in dictionary order within each group.
-proc ::danis::block::channel_nets {pins nrows} {
-    set out {}
+# The bands, bottom first: band k lies at the boundary below row k (the last one above the top row).
+# Each band has two sides, a track for each net on each side that its pins reach: the lower side
+# holds the tracks of the row below's pins, the upper side those of the row above. A side lies over
+# its own row, inward of the row's edge pins, so that no strap crosses the other row's pins; where a
+# row has no room for both of its sides, the larger lies inward and the other outward, beyond the
+# edge pins, in the gap between the rows, which grows to hold it. Edge pins lie within edge of their
+# row's edge; deeper pins pass under the tracks. A net with two tracks or more is joined by its riser.
+# sides: {band side} -> nets, depth: {band side} -> the edge pins' depth, from sides_of.
+# Returns a dict of gaps (below each row, and above the top one) and out ({band side} -> 1 where
+# outward), 5 nm units.
+proc ::danis::block::arrange {rows sides depth spacing rails r} {
+    dict with r {}
+    set nrows [llength $rows]
+    set out [dict create]
+    for {set k 0} {$k < $nrows} {incr k} {
+        set row [lindex $rows $k]
+        set below [side_height $sides [list $k 1] $rails $r]
+        set above [side_height $sides [list [expr {$k + 1}] 0] $rails $r]
+        set room [expr {[dict get $row height] - [depth_of $depth [list $k 1]] \
+            - [depth_of $depth [list [expr {$k + 1}] 0]] - 2 * $track_gap}]
+        set need [expr {$below + $above + ($below > 0 && $above > 0 ? $track_space : 0)}]
+        if {$need <= $room} continue
+        if {max($below, $above) <= $room} {
+            if {$below <= $above} {dict set out [list $k 1] 1} else {dict set out [list [expr {$k + 1}] 0] 1}
+        } else {
+            dict set out [list $k 1] 1
+            dict set out [list [expr {$k + 1}] 0] 1
+        }
+    }
+    set gaps {}
     for {set c 0} {$c <= $nrows} {incr c} {
-        set side [dict create]
-        foreach p $pins {
-            if {[dict get $p channel] != $c} continue
-            set net [dict get $p net]
-            set s [expr {[dict get $p up] ? 1 : 2}]
-            dict set side $net [expr {[dict exists $side $net] ? [dict get $side $net] | $s : $s}]
+        set h 0
+        foreach side {0 1} {
+            if {[dict exists $out [list $c $side]]} {
+                set h [expr {$h + [side_height $sides [list $c $side] $rails $r] + $track_gap + ($h > 0 ? $track_space - $track_gap : 0)}]
+            }
         }
-        set keyed {}
-        dict for {net s} $side {
-            lappend keyed [list [dict get {1 0 3 1 2 2} $s] $net]
+        if {$h > 0} {set h [expr {$h + $track_gap}]}
+        lappend gaps [expr {$c > 0 && $c < $nrows ? max($h, $spacing) : $h}]
+    }
+    return [dict create gaps $gaps out $out]
+}
+
+proc ::danis::block::side_height {sides key rails r} {
+    if {![dict exists $sides $key]} {return 0}
+    set h [expr {-[dict get $r track_space]}]
+    foreach net [dict get $sides $key] {
+        set h [expr {$h + ($net in $rails ? [dict get $r rail] : [dict get $r track]) + [dict get $r track_space]}]
+    }
+    return $h
+}
+
+proc ::danis::block::depth_of {depth key} {
+    return [expr {[dict exists $depth $key] ? [dict get $depth $key] : 0}]
+}
+
+# The nets of each band's side ({band side} -> names in dictionary order) and the depth of its edge
+# pins below their row's edge ({band side} -> depth), from the pins (pins_of).
+proc ::danis::block::sides_of {rows pins r} {
+    set sides [dict create]
+    set depth [dict create]
+    foreach p $pins {
+        set k [dict get $p row]
+        set up [dict get $p up]
+        set row [lindex $rows $k]
+        lassign [dict get $p rect] - y1 - y2
+        set key [list [expr {$k + $up}] [expr {1 - $up}]]
+        dict set sides $key [dict get $p net] 1
+        set d [expr {$up ? [dict get $row y] + [dict get $row height] - $y1 : $y2 - [dict get $row y]}]
+        if {$d <= [dict get $r edge] && $d > [depth_of $depth $key]} {
+            dict set depth $key $d
         }
-        set keyed [lsort -integer -index 0 [lsort -dictionary -index 1 $keyed]]
-        lappend out [lmap item $keyed {lindex $item 1}]
+    }
+    dict for {key names} $sides {
+        dict set sides $key [lsort -dictionary [dict keys $names]]
+    }
+    return [list $sides $depth]
+}
+
+# Lay each band's tracks, track_space apart, as arrange decided (rows placed with its gaps). A side
+# that runs into another within a row leaves its nets without a track, and the plan fails.
+# Returns a list of bands, each a dict of y1, y2, nets and tracks ({net side} -> {y width}, side 0 the
+# lower and 1 the upper), 5 nm units.
+proc ::danis::block::place_bands {rows sides depth out rails r} {
+    dict with r {}
+    set nrows [llength $rows]
+    set bands {}
+    set floor [expr {-1000000000}]
+    for {set c 0} {$c <= $nrows} {incr c} {
+        set tracks [dict create]
+        set nets {}
+        set y1 ""
+        set y2 ""
+        foreach side {0 1} {
+            set key [list $c $side]
+            if {![dict exists $sides $key]} continue
+            set names [dict get $sides $key]
+            set d [depth_of $depth $key]
+            set h [side_height $sides $key $rails $r]
+            set outward [dict exists $out $key]
+            if {$side == 0} {
+                set row [lindex $rows [expr {$c - 1}]]
+                set edge [expr {[dict get $row y] + [dict get $row height]}]
+                set start [expr {$outward ? $edge + $track_gap : $edge - $d - $track_gap - $h}]
+            } else {
+                set row [lindex $rows $c]
+                set edge [dict get $row y]
+                set start [expr {$outward ? $edge - $track_gap - $h : $edge + $d + $track_gap}]
+            }
+            if {$start < $floor} {
+                error "danis: net [lindex $names 0] has no track: the [llength $names] tracks of band $c\
+                    ([join $names {, }]) need [um $h] um and find no room over the rows"
+            }
+            set cursor $start
+            foreach net $names {
+                set w [expr {$net in $rails ? $rail : $track}]
+                dict set tracks [list $net $side] [list [expr {$cursor + $w / 2}] $w]
+                set cursor [expr {$cursor + $w + $track_space}]
+                if {$net ni $nets} {lappend nets $net}
+            }
+            set floor [expr {$start + $h + $track_space}]
+            if {$y1 eq ""} {set y1 $start}
+            set y2 [expr {$start + $h}]
+        }
+        if {$y1 eq ""} {
+            set y1 [set y2 [expr {$c < $nrows ? [dict get [lindex $rows $c] y] : $floor}]]
+        }
+        lappend bands [dict create y1 $y1 y2 $y2 nets $nets tracks $tracks]
+    }
+    return $bands
+}
+
+# The cells' metal 1 to 3 and subcell boxes, absolute: a list of dicts of name, bbox, metal (conductor
+# -> rectangles) and blocked.
+proc ::danis::block::cell_metal {rows} {
+    set out {}
+    foreach row $rows {
+        foreach m [dict get $row members] {
+            set dx [dict get $m ox]
+            set dy [dict get $m oy]
+            set metal [dict create m1 {} m2 {} m3 {}]
+            foreach c {m1 m2 m3} {
+                if {![dict exists $m mag metal $c]} continue
+                dict set metal $c [lmap rect [dict get $m mag metal $c] {shift $rect $dx $dy}]
+            }
+            lappend out [dict create name [dict get $m name] bbox [shift [dict get $m mag bbox] $dx $dy] \
+                metal $metal blocked [lmap rect [dict get $m mag blocked] {shift $rect $dx $dy}]]
+        }
     }
     return $out
 }
 
-# Stack the channels and rows from y = 0 up. A channel holds its tracks margin from its edges and
-# track_space apart, and is at least spacing high between two rows (so that the n-wells of two rows
-# keep their spacing); an empty outer channel takes no height. Returns a dict of rows (each with its
-# bottom y), channels ({y1 y2 nets}) and tracks ({channel net} -> {y width}), 5 nm units.
-proc ::danis::block::stack_up {rows channels spacing rails r} {
-    dict with r {}
-    set nrows [llength $rows]
-    set y 0
-    set chans {}
-    set tracks [dict create]
-    for {set c 0} {$c <= $nrows} {incr c} {
-        set nets [lindex $channels $c]
-        set cursor [expr {$y + $margin}]
-        foreach net $nets {
-            set w [expr {$net in $rails ? $rail : $track}]
-            dict set tracks [list $c $net] [list [expr {$cursor + $w / 2}] $w]
-            set cursor [expr {$cursor + $w + $track_space}]
+# The cells' metal and subcell boxes within 1 um of the rectangle w: a dict of m1, m2 and m3 (each a
+# list of {instance rect}) and blocked.
+proc ::danis::block::near {metal w} {
+    set w [list [expr {[lindex $w 0] - 200}] [expr {[lindex $w 1] - 200}] \
+        [expr {[lindex $w 2] + 200}] [expr {[lindex $w 3] + 200}]]
+    set out [dict create m1 {} m2 {} m3 {} blocked {}]
+    foreach m $metal {
+        if {![touches [dict get $m bbox] $w]} continue
+        foreach c {m1 m2 m3} {
+            foreach rect [dict get $m metal $c] {
+                if {[touches $rect $w]} {dict lappend out $c [list [dict get $m name] $rect]}
+            }
         }
-        if {[llength $nets] > 0} {
-            set h [expr {$cursor - $track_space + $margin - $y}]
-        } else {
-            set h 0
-        }
-        if {$c > 0 && $c < $nrows} {
-            set h [expr {max($h, $spacing)}]
-        }
-        lappend chans [list $y [expr {$y + $h}] $nets]
-        set y [expr {$y + $h}]
-        if {$c < $nrows} {
-            lset rows $c [dict merge [lindex $rows $c] [dict create y $y]]
-            set y [expr {$y + [dict get [lindex $rows $c] height]}]
+        foreach rect [dict get $m blocked] {
+            if {[touches $rect $w]} {dict lappend out blocked $rect}
         }
     }
-    return [dict create rows $rows channels $chans tracks $tracks]
+    return $out
 }
 
-# Place a via stack and strap for every pin, narrow pins first (they have the fewest places). Each
-# place on the pin is tried from its middle outwards: the via's metal 1 (0.03 um beyond the via on
-# two opposite sides, along x or y), metal 2 pad and metal 3 strap must keep their spacing from the
-# cell's other metal and from the plan's metal, and stay off the cell's subcells; metal of the same
-# net that comes nearer than the spacing is joined to it by a bridge (fits).
-# Returns a list of straps: dicts of inst, pin, net, channel, up, x, ty (its track's middle), the
-# rectangles m1, via1, m2, via2 and m3 (absolute, 5 nm units; empty where none) and bridges.
-proc ::danis::block::place_straps {pins geo r} {
+# Place a via stack, strap and via 3 for every pin, narrow pins first (they have the fewest places).
+# Each place on the pin is tried from its middle outwards: the via's metal 1 (0.03 um beyond the via
+# on two opposite sides, along x or y), metal 2 pad and metal 3 strap must keep their spacing from the
+# cells' metal near them and from the plan's metal, and stay off the cells' subcells, and the via 3's
+# metal 4 from the tracks of other nets; metal of the same net that comes nearer than the spacing is
+# joined to it by a bridge (fits).
+# Returns a list of straps: dicts of inst, pin, net, channel, x, ty (its track's middle), the
+# rectangles m1, via1, m2, via2, m3 and via3 (absolute, 5 nm units; empty where none) and bridges.
+proc ::danis::block::place_straps {pins bands metal r} {
     dict with r {}
-    set rows [dict get $geo rows]
-    set tracks [dict get $geo tracks]
-    # The plan's metal so far: conductor -> list of {net rect}; each track as a band across the block.
-    set placed [dict create m1 {} m2 {} m3 {}]
+    # The plan's metal so far: conductor -> list of {net rect}; each track as a line across the block.
+    set placed [dict create m1 {} m2 {} m3 {} m4 {}]
     set far 100000000
-    dict for {key t} $tracks {
-        lassign $key c net
-        lassign $t y w
-        dict lappend placed m2 [list $net [list -$far [expr {$y - $w / 2}] $far [expr {$y + $w / 2}]]]
+    foreach band $bands {
+        dict for {key t} [dict get $band tracks] {
+            lassign $t y w
+            dict lappend placed m4 [list [lindex $key 0] [list -$far [expr {$y - $w / 2}] $far [expr {$y + $w / 2}]]]
+        }
     }
     set order [lsort -integer -index 0 [lmap p $pins {
         lassign [dict get $p rect] x1 - x2 -
@@ -637,16 +791,13 @@ proc ::danis::block::place_straps {pins geo r} {
     set straps {}
     foreach item $order {
         set p [lindex $item 1]
-        set m [dict get $p member]
-        set dx [dict get $m ox]
-        set dy [expr {[dict get [lindex $rows [dict get $p row]] y] + [dict get $m oy]}]
-        lassign [dict get $tracks [list [dict get $p channel] [dict get $p net]]] ty tw
-        # The track's far edge, in the cell's coordinates: the strap ends there.
-        set tend [expr {[dict get $p up] ? $ty + $tw / 2 - $dy : $ty - $tw / 2 - $dy}]
-        set local [near $p $tend]
+        set side [expr {1 - [dict get $p up]}]
+        lassign [dict get [lindex $bands [dict get $p channel]] tracks [list [dict get $p net] $side]] ty tw
+        lassign [dict get $p rect] x1 y1 x2 y2
+        set local [near $metal [list $x1 [expr {min($y1, $ty - $tw)}] $x2 [expr {max($y2, $ty + $tw)}]]]
         set found ""
-        foreach cand [candidates $p $tend $r] {
-            set fit [fits $cand $p $local $dx $dy $placed $r]
+        foreach cand [candidates $p $ty $tw $r] {
+            set fit [fits $cand $p $local $placed $r]
             if {$fit ne ""} {
                 set found $cand
                 break
@@ -654,36 +805,35 @@ proc ::danis::block::place_straps {pins geo r} {
         }
         if {$found eq ""} {
             error "danis: no place for a via and strap on pin [dict get $p pin] of [dict get $p inst]\
-                ([dict get $m cell], net [dict get $p net]) clear of the cell's metal and the plan's"
+                (net [dict get $p net]) clear of the cells' metal and the plan's"
         }
         set s [dict create inst [dict get $p inst] pin [dict get $p pin] net [dict get $p net] \
-            channel [dict get $p channel] up [dict get $p up]]
-        foreach key {m1 via1 m2 via2 m3} {
+            channel [dict get $p channel] side $side x [dict get $found x] ty $ty]
+        foreach key {m1 via1 m2 via2 m3 via3} {
             set rect [dict get $found $key]
-            dict set s $key [expr {$rect eq "" ? "" : [shift $rect $dx $dy]}]
+            dict set s $key $rect
             if {$rect ne "" && $key in {m1 m2 m3}} {
-                dict lappend placed $key [list [dict get $p net] [shift $rect $dx $dy]]
+                dict lappend placed $key [list [dict get $p net] $rect]
             }
         }
         foreach item [lindex $fit 1] {
             dict lappend placed [lindex $item 0] [list [dict get $p net] [lindex $item 1]]
         }
         dict set s bridges [lindex $fit 1]
-        dict set s x [expr {[dict get $found x] + $dx}]
-        dict set s ty $ty
         lappend straps $s
     }
     return $straps
 }
 
-# The places to try on pin p, middle first: dicts of x and the rectangles m1, via1, m2, via2, m3 in the
-# cell's coordinates. tend is the y where the strap ends (the far edge of its track).
-proc ::danis::block::candidates {p tend r} {
+# The places to try on pin p, middle first: dicts of x and the rectangles m1, via1, m2, via2, m3 and
+# via3, absolute. ty and tw are the middle and width of the pin's track; the strap runs from the via
+# stack to the track's far edge, and at least m3_length.
+proc ::danis::block::candidates {p ty tw r} {
     dict with r {}
     lassign [dict get $p rect] x1 y1 x2 y2
     set layer [dict get $p layer]
-    set up [dict get $p up]
     set hs [expr {$strap / 2}]
+    set h3 [expr {$via3 / 2}]
     set v [expr {$layer eq "metal3" ? $strap : ($layer eq "metal2" ? $via2 : $via1)}]
     set mid [expr {($x1 + $x2) / 2}]
     set xs [list $mid]
@@ -691,14 +841,18 @@ proc ::danis::block::candidates {p tend r} {
         if {$mid + $d + $v / 2 <= $x2} {lappend xs [expr {$mid + $d}]}
         if {$mid - $d - $v / 2 >= $x1} {lappend xs [expr {$mid - $d}]}
     }
+    set t1 [expr {$ty - $tw / 2}]
+    set t2 [expr {$ty + $tw / 2}]
+    set up [expr {$ty > ($y1 + $y2) / 2}]
     set out {}
     if {$layer eq "metal3"} {
-        # The strap overlaps the pin by up to a strap's width, from its edge nearer the channel.
+        # The strap overlaps the pin by up to a strap's width, from its edge nearer the track.
         set over [expr {min($strap, $y2 - $y1)}]
+        set ys [expr {$up ? [list [expr {$y2 - $over}] $y2] : [list $y1 [expr {$y1 + $over}]]}]
         foreach x $xs {
-            set m3 [expr {$up ? [list [expr {$x - $hs}] [expr {$y2 - $over}] [expr {$x + $hs}] $tend] \
-                : [list [expr {$x - $hs}] $tend [expr {$x + $hs}] [expr {$y1 + $over}]]}]
-            lappend out [dict create x $x m1 "" via1 "" m2 "" via2 "" m3 $m3]
+            set m3 [strap_rect $x {*}$ys $t1 $t2 $up $r]
+            lappend out [dict create x $x m1 "" via1 "" m2 "" via2 "" m3 $m3 \
+                via3 [list [expr {$x - $h3}] [expr {$ty - $h3}] [expr {$x + $h3}] [expr {$ty + $h3}]]]
         }
         return $out
     }
@@ -710,56 +864,49 @@ proc ::danis::block::candidates {p tend r} {
     set hp [expr {$pad / 2}]
     set h2 [expr {$via2 / 2}]
     foreach x $xs {
+        set v3 [list [expr {$x - $h3}] [expr {$ty - $h3}] [expr {$x + $h3}] [expr {$ty + $h3}]]
         foreach y $ys {
-            set m3 [expr {$up ? [list [expr {$x - $hs}] [expr {$y - $hp}] [expr {$x + $hs}] $tend] \
-                : [list [expr {$x - $hs}] $tend [expr {$x + $hs}] [expr {$y + $hp}]]}]
+            set m3 [strap_rect $x [expr {$y - $hp}] [expr {$y + $hp}] $t1 $t2 $up $r]
             set m2 [list [expr {$x - $hp}] [expr {$y - $hp}] [expr {$x + $hp}] [expr {$y + $hp}]]
             set v2 [list [expr {$x - $h2}] [expr {$y - $h2}] [expr {$x + $h2}] [expr {$y + $h2}]]
             if {$layer eq "metal2"} {
-                lappend out [dict create x $x m1 "" via1 "" m2 $m2 via2 $v2 m3 $m3]
+                lappend out [dict create x $x m1 "" via1 "" m2 $m2 via2 $v2 m3 $m3 via3 $v3]
                 continue
             }
             set v1 [list [expr {$x - $h1}] [expr {$y - $h1}] [expr {$x + $h1}] [expr {$y + $h1}]]
             set e [expr {$h1 + $via1_side}]
             foreach m1 [list [list [expr {$x - $e}] [expr {$y - $h1}] [expr {$x + $e}] [expr {$y + $h1}]] \
                     [list [expr {$x - $h1}] [expr {$y - $e}] [expr {$x + $h1}] [expr {$y + $e}]]] {
-                lappend out [dict create x $x m1 $m1 via1 $v1 m2 $m2 via2 $v2 m3 $m3]
+                lappend out [dict create x $x m1 $m1 via1 $v1 m2 $m2 via2 $v2 m3 $m3 via3 $v3]
             }
         }
     }
     return $out
 }
 
-# The cell's metal and subcell boxes that a via or strap on pin p can come near: those within 1 um
-# of the pin's rectangle stretched to tend (the strap's end), so that a long pin is searched fast.
-# A dict of m1, m2, m3 and blocked.
-proc ::danis::block::near {p tend} {
-    set m [dict get $p member]
-    lassign [dict get $p rect] x1 y1 x2 y2
-    set w [list [expr {$x1 - 200}] [expr {min($y1, $tend) - 200}] [expr {$x2 + 200}] [expr {max($y2, $tend) + 200}]]
-    set out [dict create m1 {} m2 {} m3 {} blocked {}]
-    foreach c {m1 m2 m3} {
-        if {![dict exists $m mag metal $c]} continue
-        foreach rect [dict get $m mag metal $c] {
-            if {[touches $rect $w]} {dict lappend out $c $rect}
-        }
+# A strap at x from the pin's piece y1 y2 to the far edge of the track t1 t2, lengthened past the
+# track to m3_length where it is shorter.
+proc ::danis::block::strap_rect {x y1 y2 t1 t2 up r} {
+    set hs [expr {[dict get $r strap] / 2}]
+    set lo [expr {min($y1, $t1)}]
+    set hi [expr {max($y2, $t2)}]
+    set short [expr {[dict get $r m3_length] - ($hi - $lo)}]
+    if {$short > 0} {
+        if {$up} {incr hi $short} else {incr lo -$short}
     }
-    foreach rect [dict get $m mag blocked] {
-        if {[touches $rect $w]} {dict lappend out blocked $rect}
-    }
-    return $out
+    return [list [expr {$x - $hs}] $lo [expr {$x + $hs}] $hi]
 }
 
-# Whether candidate cand on pin p (its cell's origin at dx dy) keeps its spacing from the cell's metal
-# near it (local, from near; but for the pin's own piece and what touches it), from the cell's
-# subcells, and from the plan's metal: another net's always; the same net's where they do not join
-# and no bridge can join them. Returns "" where it does not, else the bridges that it needs: {c rect}
-# in absolute units.
-proc ::danis::block::fits {cand p local dx dy placed r} {
+# Whether candidate cand on pin p keeps its spacing from the cells' metal near it (local, from near;
+# but for the pin's own piece and what touches it), from the cells' subcells, and from the plan's
+# metal: another net's always; the same net's where they do not join and no bridge can join them.
+# The via 3's metal 4 keeps its spacing from the tracks of other nets. Returns "" where it does not,
+# else {ok bridges}, the bridges a list of {c rect}.
+proc ::danis::block::fits {cand p local placed r} {
     dict with r {}
     set pinrect [dict get $p rect]
     set pinc [dict get {metal1 m1 metal2 m2 metal3 m3} [dict get $p layer]]
-    set space [dict create m1 $m1_space m2 $m2_space m3 $m3_space]
+    set space [dict create m1 $m1_space m2 $m2_space m3 $m3_space m4 $m4_space]
     set width [dict create m1 $m1_width m2 $m2_width m3 $m3_width]
     set net [dict get $p net]
     set bridges {}
@@ -767,23 +914,32 @@ proc ::danis::block::fits {cand p local dx dy placed r} {
         set rect [dict get $cand $c]
         if {$rect eq ""} continue
         set s [dict get $space $c]
-        foreach other [dict get $local $c] {
+        foreach item [dict get $local $c] {
+            lassign $item owner other
             if {$c eq $pinc && [touches $other $pinrect]} continue
             if {[gap $rect $other] < $s} {return ""}
         }
-        foreach other [dict get $local blocked] {
-            if {[gap $rect $other] < $s} {return ""}
+        # subcells are kit devices, with metal 1 at most: metal 3 may cross them
+        if {$c ne "m3"} {
+            foreach other [dict get $local blocked] {
+                if {[gap $rect $other] < $s} {return ""}
+            }
         }
-        set abs [shift $rect $dx $dy]
         foreach item [dict get $placed $c] {
             lassign $item onet other
-            if {[gap $abs $other] >= $s || ($onet eq $net && [joined $abs $other])} continue
+            if {[gap $rect $other] >= $s || ($onet eq $net && [joined $rect $other])} continue
             if {$onet ne $net} {return ""}
             # Two pieces of one net nearer than the spacing: a bridge across the gap joins them.
-            set b [bridge $abs $other [dict get $width $c]]
+            set b [bridge $rect $other [dict get $width $c]]
             if {$b eq ""} {return ""}
             lappend bridges [list $c $b]
         }
+    }
+    lassign [dict get $cand via3] v1 v2 v3 v4
+    set m4 [list [expr {$v1 - $via3_m4}] [expr {$v2 - $via3_m4}] [expr {$v3 + $via3_m4}] [expr {$v4 + $via3_m4}]]
+    foreach item [dict get $placed m4] {
+        lassign $item onet other
+        if {$onet ne $net && [gap $m4 $other] < $m4_space} {return ""}
     }
     return [list ok $bridges]
 }
@@ -804,66 +960,135 @@ proc ::danis::block::bridge {a b width} {
     return ""
 }
 
-# The tracks, trunks, vias and labels that join the straps, and the plan in um.
-proc ::danis::block::wires {subckt geo straps rails r} {
+# A riser for every net with two tracks or more, rails first (in the placement's order), then
+# by name: a metal 3 strap's width, from the bottom edge of the net's lowest track to the top edge of
+# its highest, in the free column nearest the middle of the net's straps. A column is free where the
+# riser keeps metal 3's spacing from every cell's metal 3 and from the plan's metal 3, the net's own
+# included. Returns a list of {net x y1 y2}, 5 nm units.
+proc ::danis::block::place_risers {straps bands rows metal rails r} {
     dict with r {}
-    set rows [dict get $geo rows]
-    # Each track spans its straps (a strap's half width past the outer ones, which encloses their
-    # vias); a net's channels.
+    set hs [expr {$strap / 2}]
+    set width [tcl::mathfunc::max {*}[lmap row $rows {dict get $row width}]]
     set spans [dict create]
-    set chans [dict create]
+    set xs [dict create]
+    set bandsof [dict create]
+    foreach band $bands {
+        dict for {key t} [dict get $band tracks] {
+            set net [lindex $key 0]
+            lassign $t y w
+            dict lappend spans $net [expr {$y - $w / 2}] [expr {$y + $w / 2}]
+            dict set xs $net [list]
+            dict incr bandsof $net
+        }
+    }
+    set taken {}
     foreach s $straps {
-        set key [list [dict get $s channel] [dict get $s net]]
-        dict lappend spans $key [dict get $s x]
-        dict set chans [dict get $s net] [dict get $s channel] 1
+        dict lappend xs [dict get $s net] [dict get $s x]
+        lappend taken [dict get $s m3]
+        foreach item [dict get $s bridges] {
+            if {[lindex $item 0] eq "m3"} {lappend taken [lindex $item 1]}
+        }
     }
-    # Trunks, left of the rows: rails first (in the placement's order), then by name.
-    set signals {}
-    dict for {net cs} $chans {
-        if {[dict size $cs] > 1 && $net ni $rails} {lappend signals $net}
-    }
-    set joined {}
+    set order {}
     foreach net $rails {
-        if {[dict exists $chans $net] && [dict size [dict get $chans $net]] > 1} {lappend joined $net}
+        if {[dict exists $bandsof $net] && [dict get $bandsof $net] > 1} {lappend order $net}
     }
-    lappend joined {*}[lsort -dictionary $signals]
-    set trunkx [dict create]
-    set x [expr {-$trunk_gap}]
-    foreach net $joined {
-        set w [expr {$net in $rails ? $rail : $track}]
-        dict set trunkx $net [list [expr {$x - $w / 2}] $w]
-        set x [expr {$x - $w - $m3_space}]
+    set signals {}
+    dict for {net n} $bandsof {
+        if {$n > 1 && $net ni $rails} {lappend signals $net}
+    }
+    lappend order {*}[lsort -dictionary $signals]
+    set risers {}
+    foreach net $order {
+        set y1 [tcl::mathfunc::min {*}[dict get $spans $net]]
+        set y2 [tcl::mathfunc::max {*}[dict get $spans $net]]
+        set column [list 0 $y1 $width $y2]
+        set local [near $metal $column]
+        set obstacles [concat [lmap item [dict get $local m3] {lindex $item 1}] $taken]
+        # Centres that the riser may not take: open intervals around each obstacle it would pass.
+        set banned {}
+        foreach o $obstacles {
+            lassign $o o1 o2 o3 o4
+            if {$o4 + $m3_space <= $y1 || $o2 - $m3_space >= $y2} continue
+            lappend banned [list [expr {$o1 - $m3_space - $hs}] [expr {$o3 + $m3_space + $hs}]]
+        }
+        set sorted [lsort -integer -index 0 [lsort -integer -index 1 $banned]]
+        set free {}
+        set from $hs
+        foreach b $sorted {
+            lassign $b b1 b2
+            if {$b1 >= $from} {lappend free [list $from $b1]}
+            set from [expr {max($from, $b2)}]
+        }
+        lappend free [list $from [expr {$width - $hs}]]
+        set xlist [lsort -integer [dict get $xs $net]]
+        set want [lindex $xlist [expr {[llength $xlist] / 2}]]
+        set best ""
+        foreach f $free {
+            lassign $f f1 f2
+            if {$f2 < $f1} continue
+            set x [expr {min(max($want, $f1), $f2)}]
+            if {$best eq "" || abs($x - $want) < abs($best - $want)} {set best $x}
+        }
+        if {$best eq ""} {
+            error "danis: no column for the riser of net $net clear of the cells' metal 3 and the plan's"
+        }
+        lappend risers [list $net $best $y1 $y2]
+        lappend taken [list [expr {$best - $hs}] $y1 [expr {$best + $hs}] $y2]
+    }
+    return $risers
+}
+
+# The tracks, vias and labels that join the straps and risers, and the plan in um.
+proc ::danis::block::wires {subckt rows bands straps risers r} {
+    dict with r {}
+    set hs [expr {$strap / 2}]
+    set h3 [expr {$via3 / 2}]
+    set width [tcl::mathfunc::max {*}[lmap row $rows {dict get $row width}]]
+    # Each track spans its straps and riser (a strap's half width past the outer ones, which encloses
+    # their vias 3), and at least metal 4's least area.
+    set spans [dict create]
+    foreach s $straps {
+        dict lappend spans [list [dict get $s channel] [dict get $s net] [dict get $s side]] [dict get $s x]
+    }
+    set riserx [dict create]
+    foreach item $risers {
+        dict set riserx [lindex $item 0] [lindex $item 1]
     }
     set paint {}
     set vias {}
     set tracks {}
-    set hs [expr {$strap / 2}]
-    set h2 [expr {$via2 / 2}]
-    dict for {key xs} $spans {
-        lassign $key c net
-        lassign [dict get $geo tracks $key] y w
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $hs}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $hs}]
-        if {[dict exists $trunkx $net]} {
-            lassign [dict get $trunkx $net] tx tw
-            set x1 [expr {min($x1, $tx - $tw / 2)}]
-            lappend vias [list via2 [expr {$tx - $h2}] [expr {$y - $h2}] [expr {$tx + $h2}] [expr {$y + $h2}]]
+    set c 0
+    foreach band $bands {
+        dict for {key t} [dict get $band tracks] {
+            lassign $key net side
+            lassign $t y w
+            set xs [dict get $spans [list $c $net $side]]
+            if {[dict exists $riserx $net]} {
+                set x [dict get $riserx $net]
+                lappend xs $x
+                lappend vias [list via3 [expr {$x - $h3}] [expr {$y - $h3}] [expr {$x + $h3}] [expr {$y + $h3}]]
+            }
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - $hs}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $hs}]
+            set least [expr {$w == $rail ? $m4_rail_length : $m4_length}]
+            set short [expr {$least - ($x2 - $x1)}]
+            if {$short > 0} {
+                set x1 [expr {max($x1 - ($short + 1) / 2, 0)}]
+                set x2 [expr {$x1 + $least}]
+                if {$x2 > $width} {
+                    set x2 $width
+                    set x1 [expr {$width - $least}]
+                }
+            }
+            lappend tracks [list $net $c $y $x1 $x2 $w]
+            lappend paint [list metal4 $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]]
         }
-        lappend tracks [list $net $c $y $x1 $x2 $w]
-        lappend paint [list metal2 $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]]
+        incr c
     }
-    set trunks {}
-    foreach net $joined {
-        lassign [dict get $trunkx $net] tx tw
-        set ys {}
-        foreach t $tracks {
-            lassign $t tnet - y - - w
-            if {$tnet eq $net} {lappend ys [expr {$y - $w / 2}] [expr {$y + $w / 2}]}
-        }
-        set y1 [tcl::mathfunc::min {*}$ys]
-        set y2 [tcl::mathfunc::max {*}$ys]
-        lappend trunks [list $net $tx $y1 $y2 $tw]
-        lappend paint [list metal3 [expr {$tx - $tw / 2}] $y1 [expr {$tx + $tw / 2}] $y2]
+    foreach item $risers {
+        lassign $item net x y1 y2
+        lappend paint [list metal3 [expr {$x - $hs}] $y1 [expr {$x + $hs}] $y2]
     }
     set out [dict create straps {}]
     foreach s $straps {
@@ -874,17 +1099,14 @@ proc ::danis::block::wires {subckt geo straps rails r} {
             lassign $item c rect
             lappend paint [list [dict get {m1 metal1 m2 metal2 m3 metal3} $c] {*}$rect]
         }
-        foreach key {via1 via2} {
+        foreach key {via1 via2 via3} {
             if {[dict get $s $key] ne ""} {lappend vias [list $key {*}[dict get $s $key]]}
         }
-        set x [dict get $s x]
-        set y [dict get $s ty]
-        lappend vias [list via2 [expr {$x - $h2}] [expr {$y - $h2}] [expr {$x + $h2}] [expr {$y + $h2}]]
         lassign [dict get $s m3] - y1 - y2
         dict lappend out straps [list [dict get $s inst] [dict get $s pin] [dict get $s net] \
-            [dict get $s channel] [um $x] [um $y1] [um $y2]]
+            [dict get $s channel] [um [dict get $s x]] [um $y1] [um $y2]]
     }
-    # Labels: each net on its trunk, or else on its lowest track; the ports as ports.
+    # Labels: each net on its lowest track; the ports as ports.
     set nets [dict get $subckt ports]
     foreach i [dict get $subckt instances] {
         foreach net [dict get $i nets] {
@@ -892,54 +1114,42 @@ proc ::danis::block::wires {subckt geo straps rails r} {
         }
     }
     set labels {}
+    set bottomup [lsort -integer -index 2 $tracks]
     foreach net $nets {
         set port [expr {[lsearch -exact [dict get $subckt ports] $net] + 1}]
-        set t [lsearch -inline -index 0 $trunks $net]
-        if {$t ne ""} {
-            lassign $t - tx y1 y2 tw
-            set rect [list metal3 [expr {$tx - $tw / 2}] $y1 [expr {$tx + $tw / 2}] $y2]
-        } else {
-            set t [lsearch -inline -index 0 [lsort -integer -index 1 $tracks] $net]
-            if {$t eq ""} {
-                error "danis: net $net has no track"
-            }
-            lassign $t - - y x1 x2 w
-            set rect [list metal2 $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]]
+        set t [lsearch -inline -index 0 $bottomup $net]
+        if {$t eq ""} {
+            error "danis: net $net has no track"
         }
-        lassign $rect layer a b c d
-        lappend labels [list $net $layer [um $a] [um $b] [um $c] [um $d] $port]
+        lassign $t - - y x1 x2 w
+        lappend labels [list $net metal4 [um $x1] [um [expr {$y - $w / 2}]] [um $x2] [um [expr {$y + $w / 2}]] $port]
     }
     # Instances and the outline.
     set instances {}
     set bbox ""
     foreach row $rows {
         foreach m [dict get $row members] {
-            set oy [expr {[dict get $row y] + [dict get $m oy]}]
-            lappend instances [list [dict get $m name] [dict get $m cell] [um [dict get $m ox]] [um $oy] \
-                [dict get $m flip]]
-            set b [shift [dict get $m mag bbox] [dict get $m ox] $oy]
+            lappend instances [list [dict get $m name] [dict get $m cell] [um [dict get $m ox]] \
+                [um [dict get $m oy]] [dict get $m flip]]
+            set b [shift [dict get $m mag bbox] [dict get $m ox] [dict get $m oy]]
             set bbox [expr {$bbox eq "" ? $b : [union $bbox $b]}]
         }
     }
     foreach item [concat $paint $vias] {
         set bbox [union $bbox [lrange $item 1 4]]
     }
-    lassign $bbox bx1 by1 bx2 by2
-    set chans [dict get $geo channels]
-    set bx1 [expr {min($bx1, 0)}]
-    set by1 [expr {min($by1, 0)}]
-    set by2 [expr {max($by2, [lindex $chans end 1])}]
+    set bbox [union $bbox {0 0 0 0}]
     dict set out name [dict get $subckt name]
-    dict set out bbox [list [um $bx1] [um $by1] [um $bx2] [um $by2]]
+    dict set out bbox [lmap v $bbox {um $v}]
     dict set out instances $instances
-    dict set out channels [lmap c $chans {list [um [lindex $c 0]] [um [lindex $c 1]] [lindex $c 2]}]
-    dict set out tracks [lmap t [lsort -integer -index 1 $tracks] {
+    dict set out bands [lmap b $bands {list [um [dict get $b y1]] [um [dict get $b y2]] [dict get $b nets]}]
+    dict set out tracks [lmap t $bottomup {
         lassign $t net c y x1 x2 w
         list $net $c [um $y] [um $x1] [um $x2] [um $w]
     }]
-    dict set out trunks [lmap t $trunks {
-        lassign $t net x y1 y2 w
-        list $net [um $x] [um $y1] [um $y2] [um $w]
+    dict set out risers [lmap item $risers {
+        lassign $item net x y1 y2
+        list $net [um $x] [um $y1] [um $y2] [um $strap]
     }]
     dict set out paint [lmap item [concat $paint $vias] {
         lassign $item layer a b c d
