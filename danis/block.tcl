@@ -53,7 +53,7 @@ namespace eval ::danis::block {
         m3_area     0.24
         m4_area     0.24
         track_space 0.30
-        track_gap   0.30
+        track_gap   0.50
         edge        2.00
         via_step    0.05
     }
@@ -702,7 +702,19 @@ proc ::danis::block::place_bands {rows sides depth out rails r} {
                 set edge [dict get $row y]
                 set start [expr {$outward ? $edge - $track_gap - $h : $edge + $d + $track_gap}]
             }
-            if {$start < $floor} {
+            # an inward side keeps off the straps of its row's other edge
+            if {$outward} {
+                set low $floor
+                set high $start
+            } elseif {$side == 0} {
+                set low [expr {max($floor, [dict get $row y] + [depth_of $depth [list [expr {$c - 1}] 1]] + $track_gap)}]
+                set high $start
+            } else {
+                set low $floor
+                set high [expr {[dict get $row y] + [dict get $row height] - $h \
+                    - [depth_of $depth [list [expr {$c + 1}] 0]] - $track_gap}]
+            }
+            if {$start < $low || $start > $high} {
                 error "danis: net [lindex $names 0] has no track: the [llength $names] tracks of band $c\
                     ([join $names {, }]) need [um $h] um and find no room over the rows"
             }
