@@ -55,6 +55,7 @@ namespace eval ::danis::block {
         track_space 0.30
         track_gap   0.50
         edge        2.00
+        riser_room  2.00
         via_step    0.05
     }
     # Magic's layers by the conductor that they carry: a contact carries both of its metals.
@@ -347,12 +348,13 @@ proc ::danis::block::touches {a b} {
 #   cell NAME           the subcircuit that it places
 #   spacing UM          the gap between cells in a row, and the least height of a channel
 #   rails NET ...       the supply nets, drawn as wide tracks and trunks
-#   row ?-flip? INST ...
-#                       one row of instances, left to right; the first row is the bottom one. With
+#   row ?-flip? SLOT ...
+#                       one row, left to right; the first row is the bottom one. A slot is an
+#                       instance, or a list of two stacked in one column from the row's line. With
 #                       -flip the row's cells stand upside down (mirrored in y) and hang from the
 #                       row's top, so that the pins at their bottom face the row above
-# Returns a dict of cell, spacing (5 nm units), rails, rows (each a list of instances) and flips (a 0
-# or 1 a row).
+# Returns a dict of cell, spacing (5 nm units), rails, rows (each a list of slots, each a list of
+# instances) and flips (a 0 or 1 a row).
 proc ::danis::block::read_place {path} {
     set text [::danis::datafile::text $path placement]
     set safe [interp create -safe]
@@ -406,6 +408,11 @@ proc ::danis::block::addrow {args} {
     if {[llength $args] == 0} {
         error "a row names no instance"
     }
+    foreach slot $args {
+        if {[catch {llength $slot} n] || $n < 1 || $n > 2} {
+            error "a slot of a row is one instance or a column of two: \"$slot\""
+        }
+    }
     dict lappend got rows $args
     dict lappend got flips $flip
 }
@@ -432,7 +439,7 @@ proc ::danis::block::check_place {place subckt} {
     set known [lmap i [dict get $subckt instances] {dict get $i name}]
     set seen {}
     foreach row [dict get $place rows] {
-        foreach inst $row {
+        foreach inst [concat {*}$row] {
             if {$inst ni $known} {
                 error "danis: the placement names $inst, which $name has no instance of"
             }
@@ -503,22 +510,26 @@ proc ::danis::block::plan {subckt place cells {overrides {}}} {
     set spacing [dict get $place spacing]
     set rails [dict get $place rails]
     set rows [place_rows $subckt $place $cells]
-    lassign [sides_of $rows [pins_of $subckt $rows] $r] sides depth
-    set arranged [arrange $rows $sides $depth $spacing $rails $r]
+    set pins [pins_of $subckt $rows $spacing]
+    set sides [sides_of $rows $pins $rails $r]
+    set arranged [arrange $rows $sides $spacing $r]
     set rows [place_rows $subckt $place $cells [dict get $arranged gaps]]
-    set pins [pins_of $subckt $rows]
-    set bands [place_bands $rows $sides $depth [dict get $arranged out] $rails $r]
+    set pins [pins_of $subckt $rows $spacing]
+    set sides [sides_of $rows $pins $rails $r]
+    set bands [place_bands $rows $sides [dict get $arranged out] $r]
     set metal [cell_metal $rows]
     set straps [place_straps $pins $bands $metal $r]
-    set risers [place_risers $straps $bands $rows $metal $rails $r]
+    lassign [place_risers $straps $bands $rows $metal $rails $r] risers bands
     return [wires $subckt $rows $bands $straps $risers $r]
 }
 
-# The rows, bottom first, stacked spacing apart from y = 0 (or with gaps below each row, from arrange):
-# each a dict of y (its bottom), height,
-# width and members (cells, each with its origin's x and y, in 5 nm units). A row's cells stand on its
-# bottom line; a flipped row's cells hang from its top line, so that the pins at their (mirrored)
-# bottom face the row above.
+# The rows, bottom first, stacked spacing apart from y = 0 (or with gaps below each row and above the
+# top one, from arrange): each a dict of y (its bottom), height, width, flip and members (cells, each
+# with its origin's x and y in 5 nm units, its box, its slot and its place in the slot's column). A
+# row's cells stand on its bottom line; a flipped row's cells hang from its top line, so that the pins
+# at their (mirrored) bottom face the row above. A slot's column is as wide as its widest cell and is
+# stacked from the row's line, its second cell mirrored against the first, so that the two face
+# each other.
 proc ::danis::block::place_rows {subckt place cells {gaps {}}} {
     set spacing [dict get $place spacing]
     set byname [dict create]
@@ -533,39 +544,58 @@ proc ::danis::block::place_rows {subckt place cells {gaps {}}} {
         set cursor 0
         set height 0
         set members {}
-        foreach name $row {
-            set i [dict get $byname $name]
-            set cell [dict get $i cell]
-            set c [dict get $cells $cell]
-            if {$flip} {
-                dict set c mag [flipped [dict get $c mag]]
+        set slot 0
+        foreach names $row {
+            set width 0
+            set stacked 0
+            set position 0
+            foreach name $names {
+                set i [dict get $byname $name]
+                set cell [dict get $i cell]
+                set c [dict get $cells $cell]
+                set mirrored [expr {$flip ^ ($position % 2)}]
+                if {$mirrored} {
+                    dict set c mag [flipped [dict get $c mag]]
+                }
+                lassign [dict get $c mag bbox] x1 y1 x2 y2
+                set pins [dict get $c pins]
+                set nets [dict get $i nets]
+                if {[llength $pins] != [llength $nets]} {
+                    error "danis: instance $name has [llength $nets] nets and its cell $cell [llength $pins] pins ($pins)"
+                }
+                lappend members [dict create name $name cell $cell ox [expr {$cursor - $x1}] base $stacked \
+                    flip $mirrored slot $slot position $position size [llength $names] \
+                    pins $pins nets $nets mag [dict get $c mag]]
+                set stacked [expr {$stacked + $y2 - $y1 + $spacing}]
+                set width [expr {max($width, $x2 - $x1)}]
+                incr position
             }
-            lassign [dict get $c mag bbox] x1 y1 x2 y2
-            set pins [dict get $c pins]
-            set nets [dict get $i nets]
-            if {[llength $pins] != [llength $nets]} {
-                error "danis: instance $name has [llength $nets] nets and its cell $cell [llength $pins] pins ($pins)"
-            }
-            lappend members [dict create name $name cell $cell ox [expr {$cursor - $x1}] flip $flip \
-                pins $pins nets $nets mag [dict get $c mag]]
-            set cursor [expr {$cursor + $x2 - $x1 + $spacing}]
-            set height [expr {max($height, $y2 - $y1)}]
+            set height [expr {max($height, $stacked - $spacing)}]
+            set cursor [expr {$cursor + $width + $spacing}]
+            incr slot
         }
         set members [lmap m $members {
             lassign [dict get $m mag bbox] - y1 - y2
-            dict set m oy [expr {$flip ? $y + $height - $y2 : $y - $y1}]
+            set base [dict get $m base]
+            dict set m oy [expr {$flip ? $y + $height - $base - $y2 : $y + $base - $y1}]
+            dict set m box [shift [dict get $m mag bbox] [dict get $m ox] [dict get $m oy]]
+            dict remove $m base
         }]
-        lappend rows [dict create y $y height $height width [expr {$cursor - $spacing}] members $members]
+        lappend rows [dict create y $y height $height width [expr {$cursor - $spacing}] flip $flip \
+            members $members]
         set y [expr {$y + $height + ([llength $gaps] ? [lindex $gaps $k] : $spacing)}]
     }
     return $rows
 }
 
 # Every pin of every instance: a dict of inst, pin, net, layer, rect (absolute), row, up (1 when it goes
-# to the band above its row) and channel (its band). A pin goes the way of its cell's nearer edge (the
-# stacks' D, S and B lie at their bottom, a one-row stack's G at its top, above its B): above and
-# below a cell, up to its row's edge, nothing else stands in the cell's column.
-proc ::danis::block::pins_of {subckt rows} {
+# to the band above its row), channel (its band), side (0 for a pin from the row below the band, 1
+# from the row above), escape and box (its cell's, absolute). A pin goes the way of its cell's nearer
+# edge (the stacks' D, S and B lie at their bottom, a one-row stack's G at its top, above its B): above
+# and below a lone cell, up to its row's edge, nothing else stands in the cell's column. A pin that
+# faces the other cell of its column goes the other way, and leaves its cell sideways (escape 1),
+# because its own cell's pins stand in its way.
+proc ::danis::block::pins_of {subckt rows spacing} {
     set pins {}
     set k 0
     foreach row $rows {
@@ -578,8 +608,20 @@ proc ::danis::block::pins_of {subckt rows} {
                 }
                 lassign $rect - y1 - y2
                 set up [expr {$y1 + $y2 - 2 * $by1 > 2 * $by2 - $y1 - $y2}]
+                # towards the row's line or away from it, and whether a cell of the column stands there
+                set away [expr {$up ^ [dict get $row flip]}]
+                set position [dict get $m position]
+                set escape 0
+                if {$away ? $position + 1 < [dict get $m size] : $position > 0} {
+                    set up [expr {1 - $up}]
+                    set escape 1
+                    if {$away ? $position > 0 : $position + 1 < [dict get $m size]} {
+                        error "danis: pin $pin of [dict get $m name] faces a cell of its column either way"
+                    }
+                }
                 lappend pins [dict create inst [dict get $m name] pin $pin net $net layer $layer \
-                    rect [shift $rect [dict get $m ox] [dict get $m oy]] row $k up $up channel [expr {$k + $up}]]
+                    rect [shift $rect [dict get $m ox] [dict get $m oy]] row $k up $up \
+                    channel [expr {$k + $up}] side [expr {1 - $up}] escape $escape box [dict get $m box]]
             }
         }
         incr k
@@ -593,42 +635,181 @@ proc ::danis::block::pins_of {subckt rows} {
     return $pins
 }
 
-# The bands, bottom first: band k lies at the boundary below row k (the last one above the top row).
-# Each band has two sides, a track for each net on each side that its pins reach: the lower side
-# holds the tracks of the row below's pins, the upper side those of the row above. A side lies over
-# its own row, inward of the row's edge pins, so that no strap crosses the other row's pins; where a
-# row has no room for both of its sides, the larger lies inward and the other outward, beyond the
-# edge pins, in the gap between the rows, which grows to hold it. Edge pins lie within edge of their
-# row's edge; deeper pins pass under the tracks. A net with two tracks or more is joined by its riser.
-# sides: {band side} -> nets, depth: {band side} -> the edge pins' depth, from sides_of.
-# Returns a dict of gaps (below each row, and above the top one) and out ({band side} -> 1 where
-# outward), 5 nm units.
-proc ::danis::block::arrange {rows sides depth spacing rails r} {
+# The sides of the bands: {band side} -> a dict of items (net -> {width x1 x2}, the x that its track
+# holds for its straps: its pins' span, or their cells' span and spacing beside them for a pin that
+# escapes) and depth (of the edge pins, those within edge of their row's edge). Band k lies at the
+# boundary below row k (the last one above the top row); side 0 holds the tracks of the row below's
+# pins, side 1 those of the row above.
+proc ::danis::block::sides_of {rows pins rails r} {
+    dict with r {}
+    set sides [dict create]
+    foreach p $pins {
+        set row [lindex $rows [dict get $p row]]
+        set key [list [dict get $p channel] [dict get $p side]]
+        if {![dict exists $sides $key]} {
+            dict set sides $key [dict create items {} depth 0]
+        }
+        lassign [dict get $p rect] x1 y1 x2 y2
+        if {[dict get $p escape]} {
+            lassign [dict get $p box] x1 - x2 -
+            set x1 [expr {$x1 - 2 * $strap}]
+            set x2 [expr {$x2 + 2 * $strap}]
+        }
+        set x1 [expr {$x1 - $strap / 2}]
+        set x2 [expr {$x2 + $strap / 2}]
+        set net [dict get $p net]
+        set w [expr {$net in $rails ? $rail : $track}]
+        if {[dict exists $sides $key items $net]} {
+            lassign [dict get $sides $key items $net] - a b
+            set x1 [expr {min($x1, $a)}]
+            set x2 [expr {max($x2, $b)}]
+        }
+        dict set sides $key items $net [list $w $x1 $x2]
+        set d [expr {[dict get $p up] ? [dict get $row y] + [dict get $row height] - $y1 : $y2 - [dict get $row y]}]
+        if {![dict get $p escape] && $d <= $edge && $d > [dict get $sides $key depth]} {
+            dict set sides $key depth $d
+        }
+    }
+    # a net of two tracks or more keeps room on each for its riser, about the middle of its pins
+    set centres [dict create]
+    foreach p $pins {
+        lassign [dict get $p rect] x1 - x2 -
+        dict lappend centres [dict get $p net] [expr {($x1 + $x2) / 2}]
+    }
+    set count [dict create]
+    dict for {key side} $sides {
+        foreach net [dict keys [dict get $side items]] {dict incr count $net}
+    }
+    dict for {key side} $sides {
+        dict for {net item} [dict get $side items] {
+            if {[dict get $count $net] < 2} continue
+            set xs [lsort -integer [dict get $centres $net]]
+            set x [lindex $xs [expr {[llength $xs] / 2}]]
+            lassign $item w x1 x2
+            dict set sides $key items $net [list $w [expr {min($x1, $x - $riser_room)}] [expr {max($x2, $x + $riser_room)}]]
+        }
+    }
+    # within the rows, and at least as long as metal 4's least area asks
+    set width [tcl::mathfunc::max {*}[lmap row $rows {dict get $row width}]]
+    dict for {key side} $sides {
+        dict for {net item} [dict get $side items] {
+            lassign $item w x1 x2
+            set least [expr {$w == $rail ? $m4_rail_length : $m4_length}]
+            if {$x2 - $x1 < $least} {
+                set x1 [expr {($x1 + $x2 - $least) / 2}]
+                set x2 [expr {$x1 + $least}]
+            }
+            set x1 [expr {max($x1, 0)}]
+            set x2 [expr {min($x2, $width)}]
+            dict set sides $key items $net [list $w $x1 [expr {max($x2, $x1 + $least)}]]
+        }
+    }
+    return $sides
+}
+
+# Pack tracks {net width x1 x2} from a base line: each at the least offset where it keeps metal 4's
+# spacing from those packed before it, the longest first (rails and long nets), so that short nets of
+# disjoint spans share a line. Returns a dict of net -> offset of its near edge.
+proc ::danis::block::pack {items r} {
+    set s [dict get $r track_space]
+    set order [lsort -integer -decreasing -index 0 [lmap {net item} $items {
+        lassign $item w x1 x2
+        list [expr {$x2 - $x1}] $net $w $x1 $x2
+    }]]
+    set done {}
+    set out [dict create]
+    foreach item $order {
+        lassign $item - net w x1 x2
+        set offset 0
+        set moved 1
+        while {$moved} {
+            set moved 0
+            foreach d $done {
+                lassign $d a1 a2 b1 b2
+                if {$a1 < $x2 + $s && $x1 < $a2 + $s && $b1 < $offset + $w + $s && $offset < $b2 + $s} {
+                    set offset [expr {$b2 + $s}]
+                    set moved 1
+                }
+            }
+        }
+        lappend done [list $x1 $x2 $offset [expr {$offset + $w}]]
+        dict set out $net $offset
+    }
+    return $out
+}
+
+# The height that a packing takes (the greatest far edge), 0 for none.
+proc ::danis::block::packed_height {items offsets} {
+    set h 0
+    dict for {net offset} $offsets {
+        set h [expr {max($h, $offset + [lindex [dict get $items $net] 0])}]
+    }
+    return $h
+}
+
+# Whether two packings from opposite lines height apart keep every pair of tracks that overlap in x
+# (with spacing) one over the other, the lower side's under the upper side's.
+proc ::danis::block::pair_fits {lower lowoff upper upoff height r} {
+    set s [dict get $r track_space]
+    dict for {net offset} $lowoff {
+        lassign [dict get $lower $net] w x1 x2
+        dict for {other uoffset} $upoff {
+            lassign [dict get $upper $other] uw u1 u2
+            if {$u1 < $x2 + $s && $x1 < $u2 + $s && $offset + $w + $s + $uoffset + $uw > $height} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+proc ::danis::block::side_items {sides key} {
+    return [expr {[dict exists $sides $key] ? [dict get $sides $key items] : {}}]
+}
+
+proc ::danis::block::side_depth {sides key} {
+    return [expr {[dict exists $sides $key] ? [dict get $sides $key depth] : 0}]
+}
+
+# Where each side lies: over its own row, inward of the row's edge pins, so that no strap crosses the
+# other row's pins; where a row has no room for both of its sides (the lower side of the band above
+# and the upper side of the band below), one of them or both lie outward, beyond the edge pins, in
+# the gap between the rows, which grows to hold them. Returns a dict of gaps (below each row, and
+# above the top one) and out ({band side} -> 1 where outward).
+proc ::danis::block::arrange {rows sides spacing r} {
     dict with r {}
     set nrows [llength $rows]
     set out [dict create]
     for {set k 0} {$k < $nrows} {incr k} {
         set row [lindex $rows $k]
-        set below [side_height $sides [list $k 1] $rails $r]
-        set above [side_height $sides [list [expr {$k + 1}] 0] $rails $r]
-        set room [expr {[dict get $row height] - [depth_of $depth [list $k 1]] \
-            - [depth_of $depth [list [expr {$k + 1}] 0]] - 2 * $track_gap}]
-        set need [expr {$below + $above + ($below > 0 && $above > 0 ? $track_space : 0)}]
-        if {$need <= $room} continue
-        if {max($below, $above) <= $room} {
-            if {$below <= $above} {dict set out [list $k 1] 1} else {dict set out [list [expr {$k + 1}] 0] 1}
+        set lowkey [list $k 1]
+        set upkey [list [expr {$k + 1}] 0]
+        set lower [side_items $sides $lowkey]
+        set upper [side_items $sides $upkey]
+        set room [expr {[dict get $row height] - [side_depth $sides $lowkey] - [side_depth $sides $upkey] \
+            - 2 * $track_gap}]
+        set lowoff [pack $lower $r]
+        set upoff [pack $upper $r]
+        set lh [packed_height $lower $lowoff]
+        set uh [packed_height $upper $upoff]
+        if {$lh <= $room && $uh <= $room && [pair_fits $lower $lowoff $upper $upoff $room $r]} continue
+        if {$lh <= $room && ($uh > $room || $lh >= $uh)} {
+            dict set out $upkey 1
+        } elseif {$uh <= $room} {
+            dict set out $lowkey 1
         } else {
-            dict set out [list $k 1] 1
-            dict set out [list [expr {$k + 1}] 0] 1
+            dict set out $lowkey 1
+            dict set out $upkey 1
         }
     }
     set gaps {}
     for {set c 0} {$c <= $nrows} {incr c} {
         set h 0
         foreach side {0 1} {
-            if {[dict exists $out [list $c $side]]} {
-                set h [expr {$h + [side_height $sides [list $c $side] $rails $r] + $track_gap + ($h > 0 ? $track_space - $track_gap : 0)}]
-            }
+            set key [list $c $side]
+            if {![dict exists $out $key]} continue
+            set items [side_items $sides $key]
+            set h [expr {$h + [packed_height $items [pack $items $r]] + $track_gap}]
         }
         if {$h > 0} {set h [expr {$h + $track_gap}]}
         lappend gaps [expr {$c > 0 && $c < $nrows ? max($h, $spacing) : $h}]
@@ -636,103 +817,50 @@ proc ::danis::block::arrange {rows sides depth spacing rails r} {
     return [dict create gaps $gaps out $out]
 }
 
-proc ::danis::block::side_height {sides key rails r} {
-    if {![dict exists $sides $key]} {return 0}
-    set h [expr {-[dict get $r track_space]}]
-    foreach net [dict get $sides $key] {
-        set h [expr {$h + ($net in $rails ? [dict get $r rail] : [dict get $r track]) + [dict get $r track_space]}]
-    }
-    return $h
-}
-
-proc ::danis::block::depth_of {depth key} {
-    return [expr {[dict exists $depth $key] ? [dict get $depth $key] : 0}]
-}
-
-# The nets of each band's side ({band side} -> names in dictionary order) and the depth of its edge
-# pins below their row's edge ({band side} -> depth), from the pins (pins_of).
-proc ::danis::block::sides_of {rows pins r} {
-    set sides [dict create]
-    set depth [dict create]
-    foreach p $pins {
-        set k [dict get $p row]
-        set up [dict get $p up]
-        set row [lindex $rows $k]
-        lassign [dict get $p rect] - y1 - y2
-        set key [list [expr {$k + $up}] [expr {1 - $up}]]
-        dict set sides $key [dict get $p net] 1
-        set d [expr {$up ? [dict get $row y] + [dict get $row height] - $y1 : $y2 - [dict get $row y]}]
-        if {$d <= [dict get $r edge] && $d > [depth_of $depth $key]} {
-            dict set depth $key $d
-        }
-    }
-    dict for {key names} $sides {
-        dict set sides $key [lsort -dictionary [dict keys $names]]
-    }
-    return [list $sides $depth]
-}
-
-# Lay each band's tracks, track_space apart, as arrange decided (rows placed with its gaps). A side
-# that runs into another within a row leaves its nets without a track, and the plan fails.
-# Returns a list of bands, each a dict of y1, y2, nets and tracks ({net side} -> {y width}, side 0 the
-# lower and 1 the upper), 5 nm units.
-proc ::danis::block::place_bands {rows sides depth out rails r} {
+# Lay each side's tracks as arrange decided (rows placed with its gaps). Returns a list of bands, each
+# a dict of y1, y2, nets and tracks ({net side} -> {y width x1 x2}), 5 nm units.
+proc ::danis::block::place_bands {rows sides out r} {
     dict with r {}
     set nrows [llength $rows]
     set bands {}
-    set floor [expr {-1000000000}]
     for {set c 0} {$c <= $nrows} {incr c} {
         set tracks [dict create]
         set nets {}
-        set y1 ""
-        set y2 ""
+        set ys {}
         foreach side {0 1} {
             set key [list $c $side]
-            if {![dict exists $sides $key]} continue
-            set names [dict get $sides $key]
-            set d [depth_of $depth $key]
-            set h [side_height $sides $key $rails $r]
+            set items [side_items $sides $key]
+            if {[dict size $items] == 0} continue
+            set offsets [pack $items $r]
+            set d [side_depth $sides $key]
             set outward [dict exists $out $key]
+            # the line that the side is packed from, and the way it grows
             if {$side == 0} {
                 set row [lindex $rows [expr {$c - 1}]]
                 set edge [expr {[dict get $row y] + [dict get $row height]}]
-                set start [expr {$outward ? $edge + $track_gap : $edge - $d - $track_gap - $h}]
+                set base [expr {$outward ? $edge + $track_gap : $edge - $d - $track_gap}]
+                set way [expr {$outward ? 1 : -1}]
             } else {
                 set row [lindex $rows $c]
                 set edge [dict get $row y]
-                set start [expr {$outward ? $edge - $track_gap - $h : $edge + $d + $track_gap}]
+                set base [expr {$outward ? $edge - $track_gap : $edge + $d + $track_gap}]
+                set way [expr {$outward ? -1 : 1}]
             }
-            # an inward side keeps off the straps of its row's other edge
-            if {$outward} {
-                set low $floor
-                set high $start
-            } elseif {$side == 0} {
-                set low [expr {max($floor, [dict get $row y] + [depth_of $depth [list [expr {$c - 1}] 1]] + $track_gap)}]
-                set high $start
-            } else {
-                set low $floor
-                set high [expr {[dict get $row y] + [dict get $row height] - $h \
-                    - [depth_of $depth [list [expr {$c + 1}] 0]] - $track_gap}]
-            }
-            if {$start < $low || $start > $high} {
-                error "danis: net [lindex $names 0] has no track: the [llength $names] tracks of band $c\
-                    ([join $names {, }]) need [um $h] um and find no room over the rows"
-            }
-            set cursor $start
-            foreach net $names {
-                set w [expr {$net in $rails ? $rail : $track}]
-                dict set tracks [list $net $side] [list [expr {$cursor + $w / 2}] $w]
-                set cursor [expr {$cursor + $w + $track_space}]
+            dict for {net offset} $offsets {
+                lassign [dict get $items $net] w x1 x2
+                set near [expr {$base + $way * $offset}]
+                set y [expr {$near + $way * $w / 2}]
+                dict set tracks [list $net $side] [list $y $w $x1 $x2]
+                lappend ys [expr {$y - $w / 2}] [expr {$y + $w / 2}]
                 if {$net ni $nets} {lappend nets $net}
             }
-            set floor [expr {$start + $h + $track_space}]
-            if {$y1 eq ""} {set y1 $start}
-            set y2 [expr {$start + $h}]
         }
-        if {$y1 eq ""} {
-            set y1 [set y2 [expr {$c < $nrows ? [dict get [lindex $rows $c] y] : $floor}]]
+        if {[llength $ys] == 0} {
+            set at [expr {$c < $nrows ? [dict get [lindex $rows $c] y] : [dict get [lindex $rows end] y] + [dict get [lindex $rows end] height]}]
+            set ys [list $at $at]
         }
-        lappend bands [dict create y1 $y1 y2 $y2 nets $nets tracks $tracks]
+        lappend bands [dict create y1 [tcl::mathfunc::min {*}$ys] y2 [tcl::mathfunc::max {*}$ys] \
+            nets [lsort -dictionary $nets] tracks $tracks]
     }
     return $bands
 }
@@ -778,42 +906,49 @@ proc ::danis::block::near {metal w} {
 }
 
 # Place a via stack, strap and via 3 for every pin, narrow pins first (they have the fewest places).
-# Each place on the pin is tried from its middle outwards: the via's metal 1 (0.03 um beyond the via
-# on two opposite sides, along x or y), metal 2 pad and metal 3 strap must keep their spacing from the
-# cells' metal near them and from the plan's metal, and stay off the cells' subcells, and the via 3's
-# metal 4 from the tracks of other nets; metal of the same net that comes nearer than the spacing is
-# joined to it by a bridge (fits).
-# Returns a list of straps: dicts of inst, pin, net, channel, x, ty (its track's middle), the
+# Each place on the pin is tried from its middle outwards, then (for a pin that escapes, or one with
+# no place on it) beside its cell, reached by a metal 2 leg: the via's metal 1 (0.03 um beyond the via
+# on two opposite sides, along x or y), metal 2 pad or leg and metal 3 strap must keep their spacing
+# from the cells' metal near them and from the plan's metal, and stay off the cells' subcells; the
+# via 3's metal 4, and the track where it must grow to reach it, keep theirs from the tracks of other
+# nets. Metal of the same net that comes nearer than the spacing is joined to it by a bridge (fits).
+# Returns a list of straps: dicts of inst, pin, net, channel, side, x, ty (its track's middle), the
 # rectangles m1, via1, m2, via2, m3 and via3 (absolute, 5 nm units; empty where none) and bridges.
 proc ::danis::block::place_straps {pins bands metal r} {
     dict with r {}
-    # The plan's metal so far: conductor -> list of {net rect}; each track as a line across the block.
+    # The plan's metal so far: conductor -> list of {net rect}; each track over the x it holds.
     set placed [dict create m1 {} m2 {} m3 {} m4 {}]
-    set far 100000000
     foreach band $bands {
         dict for {key t} [dict get $band tracks] {
-            lassign $t y w
-            dict lappend placed m4 [list [lindex $key 0] [list -$far [expr {$y - $w / 2}] $far [expr {$y + $w / 2}]]]
+            lassign $t y w x1 x2
+            dict lappend placed m4 [list [lindex $key 0] [list $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]]]
         }
     }
     set order [lsort -integer -index 0 [lmap p $pins {
         lassign [dict get $p rect] x1 - x2 -
-        list [expr {$x2 - $x1}] $p
+        list [expr {[dict get $p escape] ? 0 : $x2 - $x1}] $p
     }]]
     set straps {}
     foreach item $order {
         set p [lindex $item 1]
-        set side [expr {1 - [dict get $p up]}]
-        lassign [dict get [lindex $bands [dict get $p channel]] tracks [list [dict get $p net] $side]] ty tw
-        lassign [dict get $p rect] x1 y1 x2 y2
-        set local [near $metal [list $x1 [expr {min($y1, $ty - $tw)}] $x2 [expr {max($y2, $ty + $tw)}]]]
+        set side [dict get $p side]
+        set line [dict get [lindex $bands [dict get $p channel]] tracks [list [dict get $p net] $side]]
+        lassign $line ty tw
+        lassign [dict get $p box] x1 y1 x2 y2
+        set reach [expr {3 * $strap}]
+        set local [near $metal [list [expr {$x1 - $reach}] [expr {min($y1, $ty - $tw)}] \
+            [expr {$x2 + $reach}] [expr {max($y2, $ty + $tw)}]]]
         set found ""
-        foreach cand [candidates $p $ty $tw $r] {
-            set fit [fits $cand $p $local $placed $r]
-            if {$fit ne ""} {
-                set found $cand
-                break
+        set ways [expr {[dict get $p escape] ? {beside} : {on beside}}]
+        foreach way $ways {
+            foreach cand [candidates $p $ty $tw $way $r] {
+                set fit [fits $cand $p $line $local $placed $r]
+                if {$fit ne ""} {
+                    set found $cand
+                    break
+                }
             }
+            if {$found ne ""} break
         }
         if {$found eq ""} {
             error "danis: no place for a via and strap on pin [dict get $p pin] of [dict get $p inst]\
@@ -831,16 +966,19 @@ proc ::danis::block::place_straps {pins bands metal r} {
         foreach item [lindex $fit 1] {
             dict lappend placed [lindex $item 0] [list [dict get $p net] [lindex $item 1]]
         }
+        dict lappend placed m4 [list [dict get $p net] [lindex $fit 2]]
         dict set s bridges [lindex $fit 1]
         lappend straps $s
     }
     return $straps
 }
 
-# The places to try on pin p, middle first: dicts of x and the rectangles m1, via1, m2, via2, m3 and
+# The places to try on pin p, nearest first: dicts of x and the rectangles m1, via1, m2, via2, m3 and
 # via3, absolute. ty and tw are the middle and width of the pin's track; the strap runs from the via
-# stack to the track's far edge, and at least m3_length.
-proc ::danis::block::candidates {p ty tw r} {
+# stack to the track's far edge, and at least m3_length. way on: the stack stands on the pin, the
+# strap over it; way beside: the via 1 stands on the pin and a metal 2 leg leads to the strap beside
+# the pin's cell, at most three straps' widths from its edge.
+proc ::danis::block::candidates {p ty tw way r} {
     dict with r {}
     lassign [dict get $p rect] x1 y1 x2 y2
     set layer [dict get $p layer]
@@ -858,6 +996,7 @@ proc ::danis::block::candidates {p ty tw r} {
     set up [expr {$ty > ($y1 + $y2) / 2}]
     set out {}
     if {$layer eq "metal3"} {
+        if {$way eq "beside"} {return {}}
         # The strap overlaps the pin by up to a strap's width, from its edge nearer the track.
         set over [expr {min($strap, $y2 - $y1)}]
         set ys [expr {$up ? [list [expr {$y2 - $over}] $y2] : [list $y1 [expr {$y1 + $over}]]}]
@@ -875,20 +1014,32 @@ proc ::danis::block::candidates {p ty tw r} {
         : [list [expr {$y1 + $h1}] [expr {$y2 - $h1}] $ymid]}]
     set hp [expr {$pad / 2}]
     set h2 [expr {$via2 / 2}]
-    foreach x $xs {
+    # the strap's x: on the pin, or beside the cell, nearest its edges first
+    if {$way eq "on"} {
+        set places [lmap x $xs {list $x $x}]
+    } else {
+        lassign [dict get $p box] b1 - b2 -
+        set places {}
+        set x0 $mid
+        for {set d $hs} {$d <= 3 * $strap} {incr d $via_step} {
+            lappend places [list $x0 [expr {$b1 - $d}]] [list $x0 [expr {$b2 + $d}]]
+        }
+    }
+    foreach place $places {
+        lassign $place x0 x
         set v3 [list [expr {$x - $h3}] [expr {$ty - $h3}] [expr {$x + $h3}] [expr {$ty + $h3}]]
         foreach y $ys {
             set m3 [strap_rect $x [expr {$y - $hp}] [expr {$y + $hp}] $t1 $t2 $up $r]
-            set m2 [list [expr {$x - $hp}] [expr {$y - $hp}] [expr {$x + $hp}] [expr {$y + $hp}]]
+            set m2 [list [expr {min($x0, $x) - $hp}] [expr {$y - $hp}] [expr {max($x0, $x) + $hp}] [expr {$y + $hp}]]
             set v2 [list [expr {$x - $h2}] [expr {$y - $h2}] [expr {$x + $h2}] [expr {$y + $h2}]]
             if {$layer eq "metal2"} {
                 lappend out [dict create x $x m1 "" via1 "" m2 $m2 via2 $v2 m3 $m3 via3 $v3]
                 continue
             }
-            set v1 [list [expr {$x - $h1}] [expr {$y - $h1}] [expr {$x + $h1}] [expr {$y + $h1}]]
+            set v1 [list [expr {$x0 - $h1}] [expr {$y - $h1}] [expr {$x0 + $h1}] [expr {$y + $h1}]]
             set e [expr {$h1 + $via1_side}]
-            foreach m1 [list [list [expr {$x - $e}] [expr {$y - $h1}] [expr {$x + $e}] [expr {$y + $h1}]] \
-                    [list [expr {$x - $h1}] [expr {$y - $e}] [expr {$x + $h1}] [expr {$y + $e}]]] {
+            foreach m1 [list [list [expr {$x0 - $e}] [expr {$y - $h1}] [expr {$x0 + $e}] [expr {$y + $h1}]] \
+                    [list [expr {$x0 - $h1}] [expr {$y - $e}] [expr {$x0 + $h1}] [expr {$y + $e}]]] {
                 lappend out [dict create x $x m1 $m1 via1 $v1 m2 $m2 via2 $v2 m3 $m3 via3 $v3]
             }
         }
@@ -912,9 +1063,10 @@ proc ::danis::block::strap_rect {x y1 y2 t1 t2 up r} {
 # Whether candidate cand on pin p keeps its spacing from the cells' metal near it (local, from near;
 # but for the pin's own piece and what touches it), from the cells' subcells, and from the plan's
 # metal: another net's always; the same net's where they do not join and no bridge can join them.
-# The via 3's metal 4 keeps its spacing from the tracks of other nets. Returns "" where it does not,
-# else {ok bridges}, the bridges a list of {c rect}.
-proc ::danis::block::fits {cand p local placed r} {
+# The via 3's metal 4, with the pin's track (y width x1 x2) grown to hold it, keeps its spacing from
+# the tracks of other nets. Returns "" where it does not, else {ok bridges m4}, the bridges a list of
+# {c rect}.
+proc ::danis::block::fits {cand p line local placed r} {
     dict with r {}
     set pinrect [dict get $p rect]
     set pinc [dict get {metal1 m1 metal2 m2 metal3 m3} [dict get $p layer]]
@@ -948,12 +1100,14 @@ proc ::danis::block::fits {cand p local placed r} {
         }
     }
     lassign [dict get $cand via3] v1 v2 v3 v4
-    set m4 [list [expr {$v1 - $via3_m4}] [expr {$v2 - $via3_m4}] [expr {$v3 + $via3_m4}] [expr {$v4 + $via3_m4}]]
+    lassign $line ty tw tx1 tx2
+    set m4 [list [expr {min($v1 - $via3_m4, $tx1)}] [expr {min($v2 - $via3_m4, $ty - $tw / 2)}] \
+        [expr {max($v3 + $via3_m4, $tx2)}] [expr {max($v4 + $via3_m4, $ty + $tw / 2)}]]
     foreach item [dict get $placed m4] {
         lassign $item onet other
         if {$onet ne $net && [gap $m4 $other] < $m4_space} {return ""}
     }
-    return [list ok $bridges]
+    return [list ok $bridges $m4]
 }
 
 # The rectangle that fills the gap between a and b, where they face each other over at least width;
@@ -972,50 +1126,78 @@ proc ::danis::block::bridge {a b width} {
     return ""
 }
 
-# A riser for every net with two tracks or more, rails first (in the placement's order), then
-# by name: a metal 3 strap's width, from the bottom edge of the net's lowest track to the top edge of
-# its highest, in the free column nearest the middle of the net's straps. A column is free where the
+# A riser for every net with two tracks or more, rails first (in the placement's order), then by
+# name: a metal 3 strap's width, from the bottom edge of the net's lowest track to the top edge of its
+# highest, in the free column nearest the middle of the net's straps. A column is free where the
 # riser keeps metal 3's spacing from every cell's metal 3 and from the plan's metal 3, the net's own
-# included. Returns a list of {net x y1 y2}, 5 nm units.
+# included, and where each of the net's tracks can grow to it on metal 4 clear of other nets' tracks.
+# Returns the risers ({net x y1 y2}, 5 nm units) and the bands, each track's x1 x2 grown over its
+# straps and riser.
 proc ::danis::block::place_risers {straps bands rows metal rails r} {
     dict with r {}
     set hs [expr {$strap / 2}]
     set width [tcl::mathfunc::max {*}[lmap row $rows {dict get $row width}]]
-    set spans [dict create]
-    set xs [dict create]
-    set bandsof [dict create]
+    # every track's extent, grown over its straps
+    set extent [dict create]
+    set c 0
     foreach band $bands {
         dict for {key t} [dict get $band tracks] {
-            set net [lindex $key 0]
-            lassign $t y w
-            dict lappend spans $net [expr {$y - $w / 2}] [expr {$y + $w / 2}]
-            dict set xs $net [list]
-            dict incr bandsof $net
+            lassign $key net side
+            lassign $t y w x1 x2
+            dict set extent [list $c $net $side] [list $y $w $x1 $x2]
         }
+        incr c
     }
+    set xs [dict create]
     set taken {}
     foreach s $straps {
-        dict lappend xs [dict get $s net] [dict get $s x]
+        set key [list [dict get $s channel] [dict get $s net] [dict get $s side]]
+        set x [dict get $s x]
+        lassign [dict get $extent $key] y w x1 x2
+        dict set extent $key [list $y $w [expr {min($x1, $x - $hs)}] [expr {max($x2, $x + $hs)}]]
+        dict lappend xs [dict get $s net] $x
         lappend taken [dict get $s m3]
         foreach item [dict get $s bridges] {
             if {[lindex $item 0] eq "m3"} {lappend taken [lindex $item 1]}
         }
     }
+    set count [dict create]
+    dict for {key t} $extent {
+        dict incr count [lindex $key 1]
+    }
     set order {}
     foreach net $rails {
-        if {[dict exists $bandsof $net] && [dict get $bandsof $net] > 1} {lappend order $net}
+        if {[dict exists $count $net] && [dict get $count $net] > 1} {lappend order $net}
     }
     set signals {}
-    dict for {net n} $bandsof {
+    dict for {net n} $count {
         if {$n > 1 && $net ni $rails} {lappend signals $net}
     }
     lappend order {*}[lsort -dictionary $signals]
     set risers {}
     foreach net $order {
-        set y1 [tcl::mathfunc::min {*}[dict get $spans $net]]
-        set y2 [tcl::mathfunc::max {*}[dict get $spans $net]]
-        set column [list 0 $y1 $width $y2]
-        set local [near $metal $column]
+        set mine [dict filter $extent script {key t} {expr {[lindex $key 1] eq $net}}]
+        set ys {}
+        # the x where every track of the net can grow to on metal 4
+        set low $hs
+        set high [expr {$width - $hs}]
+        dict for {key t} $mine {
+            lassign $t y w x1 x2
+            lappend ys [expr {$y - $w / 2}] [expr {$y + $w / 2}]
+            dict for {okey o} $extent {
+                if {[lindex $okey 1] eq $net} continue
+                lassign $o oy ow o1 o2
+                if {abs($oy - $y) >= ($w + $ow) / 2 + $m4_space} continue
+                if {$o2 <= $x1} {
+                    set low [expr {max($low, $o2 + $m4_space + $hs)}]
+                } elseif {$o1 >= $x2} {
+                    set high [expr {min($high, $o1 - $m4_space - $hs)}]
+                }
+            }
+        }
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+        set local [near $metal [list 0 $y1 $width $y2]]
         set obstacles [concat [lmap item [dict get $local m3] {lindex $item 1}] $taken]
         # Centres that the riser may not take: open intervals around each obstacle it would pass.
         set banned {}
@@ -1024,17 +1206,15 @@ proc ::danis::block::place_risers {straps bands rows metal rails r} {
             if {$o4 + $m3_space <= $y1 || $o2 - $m3_space >= $y2} continue
             lappend banned [list [expr {$o1 - $m3_space - $hs}] [expr {$o3 + $m3_space + $hs}]]
         }
-        set sorted [lsort -integer -index 0 [lsort -integer -index 1 $banned]]
         set free {}
-        set from $hs
-        foreach b $sorted {
+        set from $low
+        foreach b [lsort -integer -index 0 $banned] {
             lassign $b b1 b2
-            if {$b1 >= $from} {lappend free [list $from $b1]}
+            if {$b1 >= $from} {lappend free [list $from [expr {min($b1, $high)}]]}
             set from [expr {max($from, $b2)}]
         }
-        lappend free [list $from [expr {$width - $hs}]]
-        set xlist [lsort -integer [dict get $xs $net]]
-        set want [lindex $xlist [expr {[llength $xlist] / 2}]]
+        lappend free [list $from $high]
+        set want [expr {($low + $high) / 2}]
         set best ""
         foreach f $free {
             lassign $f f1 f2
@@ -1047,8 +1227,21 @@ proc ::danis::block::place_risers {straps bands rows metal rails r} {
         }
         lappend risers [list $net $best $y1 $y2]
         lappend taken [list [expr {$best - $hs}] $y1 [expr {$best + $hs}] $y2]
+        dict for {key t} $mine {
+            lassign $t y w x1 x2
+            dict set extent $key [list $y $w [expr {min($x1, $best - $hs)}] [expr {max($x2, $best + $hs)}]]
+        }
     }
-    return $risers
+    set c 0
+    set out {}
+    foreach band $bands {
+        dict for {key t} [dict get $band tracks] {
+            dict set band tracks $key [dict get $extent [list $c {*}$key]]
+        }
+        lappend out $band
+        incr c
+    }
+    return [list $risers $out]
 }
 
 # The tracks, vias and labels that join the straps and risers, and the plan in um.
@@ -1056,13 +1249,6 @@ proc ::danis::block::wires {subckt rows bands straps risers r} {
     dict with r {}
     set hs [expr {$strap / 2}]
     set h3 [expr {$via3 / 2}]
-    set width [tcl::mathfunc::max {*}[lmap row $rows {dict get $row width}]]
-    # Each track spans its straps and riser (a strap's half width past the outer ones, which encloses
-    # their vias 3), and at least metal 4's least area.
-    set spans [dict create]
-    foreach s $straps {
-        dict lappend spans [list [dict get $s channel] [dict get $s net] [dict get $s side]] [dict get $s x]
-    }
     set riserx [dict create]
     foreach item $risers {
         dict set riserx [lindex $item 0] [lindex $item 1]
@@ -1074,24 +1260,10 @@ proc ::danis::block::wires {subckt rows bands straps risers r} {
     foreach band $bands {
         dict for {key t} [dict get $band tracks] {
             lassign $key net side
-            lassign $t y w
-            set xs [dict get $spans [list $c $net $side]]
+            lassign $t y w x1 x2
             if {[dict exists $riserx $net]} {
                 set x [dict get $riserx $net]
-                lappend xs $x
                 lappend vias [list via3 [expr {$x - $h3}] [expr {$y - $h3}] [expr {$x + $h3}] [expr {$y + $h3}]]
-            }
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - $hs}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $hs}]
-            set least [expr {$w == $rail ? $m4_rail_length : $m4_length}]
-            set short [expr {$least - ($x2 - $x1)}]
-            if {$short > 0} {
-                set x1 [expr {max($x1 - ($short + 1) / 2, 0)}]
-                set x2 [expr {$x1 + $least}]
-                if {$x2 > $width} {
-                    set x2 $width
-                    set x1 [expr {$width - $least}]
-                }
             }
             lappend tracks [list $net $c $y $x1 $x2 $w]
             lappend paint [list metal4 $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]]
