@@ -41,7 +41,7 @@ namespace eval ::danis::block {
         pad         0.40
         strap       0.34
         track       0.40
-        rail        0.80
+        rail        0.60
         m1_space    0.14
         m2_space    0.14
         m3_space    0.30
@@ -53,7 +53,7 @@ namespace eval ::danis::block {
         m3_area     0.24
         m4_area     0.24
         track_space 0.30
-        track_gap   0.50
+        track_gap   0.40
         edge        2.00
         riser_room  2.00
         via_step    0.05
@@ -670,22 +670,29 @@ proc ::danis::block::sides_of {rows pins rails r} {
             dict set sides $key depth $d
         }
     }
-    # a net of two tracks or more keeps room on each for its riser, about the middle of its pins
-    set centres [dict create]
-    foreach p $pins {
-        lassign [dict get $p rect] x1 - x2 -
-        dict lappend centres [dict get $p net] [expr {($x1 + $x2) / 2}]
-    }
-    set count [dict create]
-    dict for {key side} $sides {
-        foreach net [dict keys [dict get $side items]] {dict incr count $net}
-    }
+    # a net of two tracks or more keeps room on each for its riser, where its tracks need the least
+    # length in all to reach it
+    set spans [dict create]
     dict for {key side} $sides {
         dict for {net item} [dict get $side items] {
-            if {[dict get $count $net] < 2} continue
-            set xs [lsort -integer [dict get $centres $net]]
-            set x [lindex $xs [expr {[llength $xs] / 2}]]
-            lassign $item w x1 x2
+            dict lappend spans $net [lrange $item 1 2]
+        }
+    }
+    dict for {net list} $spans {
+        if {[llength $list] < 2} continue
+        set best ""
+        foreach x [concat {*}$list] {
+            set cost 0
+            foreach span $list {
+                lassign $span a b
+                incr cost [expr {max(0, $a - $x, $x - $b)}]
+            }
+            if {$best eq "" || $cost < [lindex $best 1]} {set best [list $x $cost]}
+        }
+        set x [lindex $best 0]
+        dict for {key side} $sides {
+            if {![dict exists $side items $net]} continue
+            lassign [dict get $side items $net] w x1 x2
             dict set sides $key items $net [list $w [expr {min($x1, $x - $riser_room)}] [expr {max($x2, $x + $riser_room)}]]
         }
     }
@@ -771,11 +778,11 @@ proc ::danis::block::side_depth {sides key} {
     return [expr {[dict exists $sides $key] ? [dict get $sides $key depth] : 0}]
 }
 
-# Where each side lies: over its own row, inward of the row's edge pins, so that no strap crosses the
-# other row's pins; where a row has no room for both of its sides (the lower side of the band above
-# and the upper side of the band below), one of them or both lie outward, beyond the edge pins, in
-# the gap between the rows, which grows to hold them. Returns a dict of gaps (below each row, and
-# above the top one) and out ({band side} -> 1 where outward).
+# Where each track lies: over its own row, inward of the row's edge pins, so that no strap crosses the
+# other row's pins, as many as the row has room for with both of its sides (the lower side of the
+# band above and the upper side of the band below), the longest first; the rest lie outward, beyond
+# the edge pins, in the gap between the rows, which grows to hold them. Returns a dict of gaps (below
+# each row, and above the top one) and out ({band side} -> the nets that lie outward).
 proc ::danis::block::arrange {rows sides spacing r} {
     dict with r {}
     set nrows [llength $rows]
@@ -784,22 +791,30 @@ proc ::danis::block::arrange {rows sides spacing r} {
         set row [lindex $rows $k]
         set lowkey [list $k 1]
         set upkey [list [expr {$k + 1}] 0]
-        set lower [side_items $sides $lowkey]
-        set upper [side_items $sides $upkey]
         set room [expr {[dict get $row height] - [side_depth $sides $lowkey] - [side_depth $sides $upkey] \
             - 2 * $track_gap}]
-        set lowoff [pack $lower $r]
-        set upoff [pack $upper $r]
-        set lh [packed_height $lower $lowoff]
-        set uh [packed_height $upper $upoff]
-        if {$lh <= $room && $uh <= $room && [pair_fits $lower $lowoff $upper $upoff $room $r]} continue
-        if {$lh <= $room && ($uh > $room || $lh >= $uh)} {
-            dict set out $upkey 1
-        } elseif {$uh <= $room} {
-            dict set out $lowkey 1
-        } else {
-            dict set out $lowkey 1
-            dict set out $upkey 1
+        set order {}
+        foreach key [list $lowkey $upkey] {
+            dict for {net item} [side_items $sides $key] {
+                lassign $item w x1 x2
+                lappend order [list [expr {$x2 - $x1}] $key $net $item]
+            }
+        }
+        set inward [dict create $lowkey {} $upkey {}]
+        foreach entry [lsort -integer -decreasing -index 0 $order] {
+            lassign $entry - key net item
+            set trial $inward
+            dict set trial $key $net $item
+            set lower [dict get $trial $lowkey]
+            set upper [dict get $trial $upkey]
+            set lowoff [pack $lower $r]
+            set upoff [pack $upper $r]
+            if {[packed_height $lower $lowoff] <= $room && [packed_height $upper $upoff] <= $room
+                    && [pair_fits $lower $lowoff $upper $upoff $room $r]} {
+                set inward $trial
+            } else {
+                dict lappend out $key $net
+            }
         }
     }
     set gaps {}
@@ -808,13 +823,21 @@ proc ::danis::block::arrange {rows sides spacing r} {
         foreach side {0 1} {
             set key [list $c $side]
             if {![dict exists $out $key]} continue
-            set items [side_items $sides $key]
+            set items [outward_items $sides $out $key 1]
             set h [expr {$h + [packed_height $items [pack $items $r]] + $track_gap}]
         }
         if {$h > 0} {set h [expr {$h + $track_gap}]}
         lappend gaps [expr {$c > 0 && $c < $nrows ? max($h, $spacing) : $h}]
     }
     return [dict create gaps $gaps out $out]
+}
+
+# The items of a side that lie outward (outward 1) or inward (0), as arrange decided.
+proc ::danis::block::outward_items {sides out key outward} {
+    set moved [expr {[dict exists $out $key] ? [dict get $out $key] : {}}]
+    return [dict filter [side_items $sides $key] script {net item} {
+        expr {($net in $moved) == $outward}
+    }]
 }
 
 # Lay each side's tracks as arrange decided (rows placed with its gaps). Returns a list of bands, each
@@ -827,13 +850,12 @@ proc ::danis::block::place_bands {rows sides out r} {
         set tracks [dict create]
         set nets {}
         set ys {}
-        foreach side {0 1} {
+        foreach {side outward} {0 0 0 1 1 0 1 1} {
             set key [list $c $side]
-            set items [side_items $sides $key]
+            set items [outward_items $sides $out $key $outward]
             if {[dict size $items] == 0} continue
             set offsets [pack $items $r]
             set d [side_depth $sides $key]
-            set outward [dict exists $out $key]
             # the line that the side is packed from, and the way it grows
             if {$side == 0} {
                 set row [lindex $rows [expr {$c - 1}]]

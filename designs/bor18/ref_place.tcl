@@ -10,7 +10,8 @@
 # load amp_pl and amp_po, one above the other; RDY's pairs, each a column (XRIA over XRIB, XSIA over
 # XSIB). The resistors of one ratio stand together.
 # RDY's comparators (row 3) stand under their loads rdy_po and rdy_ps and the NOR (row 4), so that VH
-# and VS stay short; the NOR's columns pair an nfet and a pfet of one gate.
+# and VS stay short; the NOR's columns pair an nfet and a pfet of one gate. Row 4 keeps its nfets
+# left of its pfets, so that the tracks of VSS and VDD share a line there.
 # 1.5 um between cells keeps two n-wells 1.27 um apart (nwell.2a).
 cell bor18_ref
 spacing 1.5
@@ -18,5 +19,5 @@ rails VDD VSS
 row -flip XP1 XP2
 row XIN1 XIN2 XPL
 row -flip XP3 {XRIA XRIB} {XSIA XSIB} {XRNT XSNT} {XNB XNT} XPO
-row XRCF XPS XPU {XIP XNX} {XLK XPD} XNA XRPO {XRP1 XRN1} {XRP2 XRN2} {XRP3 XRN3} XSPO XRCC XCX
+row XRCF XCX {XLK XPD} XNA {XIP XNX} XPS XPU XRPO {XRP1 XRN1} {XRP2 XRN2} {XRP3 XRN3} XSPO XRCC
 row XPB XQ XR1 XR2A XR2L XR2B XR3 XRDF
