@@ -590,12 +590,13 @@ proc ::danis::block::place_rows {subckt place cells {gaps {}}} {
 
 # Every pin of every instance: a dict of inst, pin, net, layer, rect (absolute), row, up (1 when it goes
 # to the band above its row), channel (its band), side (0 for a pin from the row below the band, 1
-# from the row above), escape and box (its cell's, absolute). A pin goes the way of its cell's nearer
-# edge (the stacks' D, S and B lie at their bottom, a one-row stack's G at its top, above its B): above
-# and below a lone cell, up to its row's edge, nothing else stands in the cell's column. A pin that
-# faces the other cell of its column goes the other way, and leaves its cell sideways (escape 1),
-# because its own cell's pins stand in its way.
+# from the row above), escape, box (its cell's, absolute) and width (the rows'). A pin goes the way of
+# its cell's nearer edge (the stacks' D, S and B lie at their bottom, a one-row stack's G at its top,
+# above its B): above and below a lone cell, up to its row's edge, nothing else stands in the cell's
+# column. A pin that faces the other cell of its column goes the other way, and leaves its cell
+# sideways (escape 1), because its own cell's pins stand in its way.
 proc ::danis::block::pins_of {subckt rows spacing} {
+    set width [tcl::mathfunc::max {*}[lmap row $rows {dict get $row width}]]
     set pins {}
     set k 0
     foreach row $rows {
@@ -621,7 +622,8 @@ proc ::danis::block::pins_of {subckt rows spacing} {
                 }
                 lappend pins [dict create inst [dict get $m name] pin $pin net $net layer $layer \
                     rect [shift $rect [dict get $m ox] [dict get $m oy]] row $k up $up \
-                    channel [expr {$k + $up}] side [expr {1 - $up}] escape $escape box [dict get $m box]]
+                    channel [expr {$k + $up}] side [expr {1 - $up}] escape $escape box [dict get $m box] \
+                    width $width]
             }
         }
         incr k
@@ -840,8 +842,9 @@ proc ::danis::block::outward_items {sides out key outward} {
     }]
 }
 
-# Lay each side's tracks as arrange decided (rows placed with its gaps). Returns a list of bands, each
-# a dict of y1, y2, nets and tracks ({net side} -> {y width x1 x2}), 5 nm units.
+# Lay each side's tracks as arrange decided (rows placed with its gaps); a track laid inward where its
+# row has no room for it leaves its net without one, and the plan fails. Returns a list of bands,
+# each a dict of y1, y2, nets and tracks ({net side} -> {y width x1 x2}), 5 nm units.
 proc ::danis::block::place_bands {rows sides out r} {
     dict with r {}
     set nrows [llength $rows]
@@ -867,6 +870,18 @@ proc ::danis::block::place_bands {rows sides out r} {
                 set edge [dict get $row y]
                 set base [expr {$outward ? $edge - $track_gap : $edge + $d + $track_gap}]
                 set way [expr {$outward ? -1 : 1}]
+            }
+            # an inward side stays clear of its row's other edge pins
+            if {!$outward} {
+                set other [list [expr {$side ? $c + 1 : $c - 1}] [expr {1 - $side}]]
+                set room [expr {[dict get $row height] - $d - [side_depth $sides $other] - 2 * $track_gap}]
+                dict for {net offset} $offsets {
+                    if {$offset + [lindex [dict get $items $net] 0] > $room} {
+                        error "danis: net $net has no track: the tracks of band $c ([join [dict keys $items] {, }])\
+                            need [um [packed_height $items $offsets]] um over row [expr {$side ? $c : $c - 1}],\
+                            which has room for [um $room] um"
+                    }
+                }
             }
             dict for {net offset} $offsets {
                 lassign [dict get $items $net] w x1 x2
@@ -999,7 +1014,7 @@ proc ::danis::block::place_straps {pins bands metal r} {
 # via3, absolute. ty and tw are the middle and width of the pin's track; the strap runs from the via
 # stack to the track's far edge, and at least m3_length. way on: the stack stands on the pin, the
 # strap over it; way beside: the via 1 stands on the pin and a metal 2 leg leads to the strap beside
-# the pin's cell, at most three straps' widths from its edge.
+# the pin's cell, at most three straps' widths from its edge and within the rows.
 proc ::danis::block::candidates {p ty tw way r} {
     dict with r {}
     lassign [dict get $p rect] x1 y1 x2 y2
@@ -1043,8 +1058,11 @@ proc ::danis::block::candidates {p ty tw way r} {
         lassign [dict get $p box] b1 - b2 -
         set places {}
         set x0 $mid
+        set width [dict get $p width]
         for {set d $hs} {$d <= 3 * $strap} {incr d $via_step} {
-            lappend places [list $x0 [expr {$b1 - $d}]] [list $x0 [expr {$b2 + $d}]]
+            foreach x [list [expr {$b1 - $d}] [expr {$b2 + $d}]] {
+                if {$x >= $hs && $x <= $width - $hs} {lappend places [list $x0 $x]}
+            }
         }
     }
     foreach place $places {
