@@ -5,14 +5,19 @@
 # schematic, the cells' pin order (their .subckt lines) and pin rectangles (their port labels), and
 # computes a plan that danis/magic/block.tcl paints without further choices:
 #   rows      the cells of a row stand side by side, spacing apart, and the rows spacing apart; a row
-#             stands on its bottom line, a flipped row (mirrored in y) hangs from its top line;
-#   bands     each boundary between two rows, and the block's bottom and top edges, has a band of
-#             horizontal metal 4 tracks over the rows, one for each net that a pin sends there
-#             (supply rails wider); a pin goes to the band of its cell's nearer edge;
+#             stands on its bottom line, a flipped row (mirrored in y) hangs from its top line; a slot
+#             may stack two cells in a column, the second mirrored to face the first;
+#   bands     at each boundary between two rows, and at the block's bottom and top, horizontal metal 4
+#             tracks, one for each net that a pin sends there (supply rails wider), in two sides: the
+#             lower side for the row below, the upper side for the row above. A side lies over its own
+#             row, inward of the row's edge pins; tracks of disjoint x share a line, and what a row
+#             has no room for lies in the gap between the rows, which grows to hold it;
 #   straps    each pin reaches its track by a vertical metal 3 strap that ends in a via 3: a metal 1
-#             pin through a via 1 and a via 2 stacked on it, a metal 3 pin directly;
-#   risers    a net with tracks in two bands or more is joined by a vertical metal 3 riser over the
-#             rows, in a column clear of all other metal 3, through a via 3 on each of its tracks;
+#             pin through a via 1 and a via 2 stacked on it, a metal 3 pin directly. A pin goes the way
+#             of its cell's nearer edge; one that faces its column's other cell turns round and leaves
+#             sideways, by a metal 2 leg to a strap beside the column;
+#   risers    a net with two tracks or more is joined by a vertical metal 3 riser over the rows, in a
+#             column clear of all other metal 3, through a via 3 on each of its tracks;
 #   labels    every net of the subcircuit on its lowest track, its ports as ports.
 # The cells use metal 1 and 2 (the stacks' lanes, the PNP array's tracks) and metal 3 only on the PNP
 # array's bars, and no metal 4, so the tracks cross every cell and only the wells' spacing stays
@@ -96,6 +101,15 @@ proc ::danis::block::rules {{overrides {}}} {
             dict set r $key [expr {int(ceil($value / 0.000025 - 1e-6))}]
         } else {
             dict set r $key [du $value $key]
+        }
+    }
+    # a track carries a via 3 across it, with metal 3 (the strap's end) and metal 4 beyond it
+    dict with r {}
+    foreach {choice least what} [list track [expr {$via3 + 2 * max($via3_side, $via3_m4)}] "a via 3 and its enclosures" \
+            track $m4_width "metal 4's width" rail $m4_width "metal 4's width" strap $via3 "a via 3" \
+            strap $m3_width "metal 3's width"] {
+        if {[dict get $r $choice] < $least} {
+            error "danis: $choice = [um [dict get $r $choice]] um is narrower than $what ([um $least] um)"
         }
     }
     foreach {key area width} {m3_length m3_area strap m4_length m4_area track m4_rail_length m4_area rail} {

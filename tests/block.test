@@ -165,6 +165,9 @@ test block-3.9 {a band laid where the rows have no room for it leaves a net with
     set sides [danis::block::sides_of $rows [danis::block::pins_of $subckt $rows 200] VSS $r]
     danis::block::place_bands $rows $sides {} $r
 } -returnCodes error -match glob -result {*net IN has no track: the tracks of band 0 (*) need 1.100 um over row 0, which has room for 0.970 um}
+test block-3.14 {a track narrower than a via 3 with its metal 3 and 4 beyond it fails} -body {
+    danis::block::rules {track 0.36}
+} -returnCodes error -result {danis: track = 0.360 um is narrower than a via 3 and its enclosures (0.380 um)}
 test block-3.10 {a rule that the table does not hold fails} -body {
     plan_of good.tcl
     danis::block::rules {via9 0.2}

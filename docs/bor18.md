@@ -343,41 +343,58 @@ circuit saturates on purpose belong in this row. The bench took 42 s a point on 
 
 ### Its layout (bor18_ref)
 `danis block-layout designs/bor18/ref_place.tcl designs/bor18/bor18_ref.spice build/bor18`, the last line
-of `make bor18`, draws build/bor18/mag/bor18_ref.mag and build/bor18/gds/bor18_ref.gds in about 2 s.
+of `make bor18`, draws build/bor18/mag/bor18_ref.mag and build/bor18/gds/bor18_ref.gds in about 4 s.
 danis::block (danis/block.tcl, pure Tcl) reads the subcircuit, each cell's pin order (its .subckt line in
 build/bor18/spice) and pin rectangles (its port labels in build/bor18/mag), and computes the plan;
 danis/magic/block.tcl paints it. The cells stay subcells; nothing of them is redrawn.
 
+The cells hold metal 1 and 2 (the stacks' lanes, the PNP array's tracks), metal 3 only on the PNP
+array's bars and no metal 4, so the horizontal tracks run on metal 4 over the rows and the rows stand
+only the wells' spacing apart. Each pin reaches its net's track by a vertical metal 3 strap, and a net
+with more than one track is joined by a vertical metal 3 riser over the rows.
+
 | part | what |
 |---|---|
-| rows | designs/bor18/ref_place.tcl: six rows, cells 1.5 um apart (n-wells 1.27 um apart, nwell.2a), bottoms on one line; ref_p1 and ref_p2 (the longest row, 172 um) at the bottom; rows 1, 3, 5 and 6 (from 1) flipped in y, so that each faces the row above and shares its channel; RDY's comparators and its NOR face one channel (VH and VS stay short); the NOR, the PNP array and the resistors on top |
-| channels | below each row and above the top one: a metal 2 track a net that a pin sends there, 0.4 um wide (VDD and VSS 0.8 um), 0.3 um apart and 0.3 um from the rows; at least 1.5 um high between two rows |
-| straps | from each pin a vertical metal 3 strap, 0.34 um wide, to its net's track: on a metal 1 pin through a via 1 with a via 2 stacked on it, on the PNP array's metal 3 bars directly; a pin goes the way of its cell's nearer edge |
-| trunks | a net with tracks in two channels or more: a vertical metal 3 trunk left of the rows, a via 2 on each of its tracks |
-| labels | every net of the subcircuit on its trunk or lowest track, VG, A, B and X among them; the subcircuit's ports as ports |
+| rows | designs/bor18/ref_place.tcl: five rows, cells 1.5 um apart and rows 1.5 um apart (n-wells 1.27 um apart, nwell.2a); ref_p1 and ref_p2 (the longest row, 172 um) at the bottom; the amplifier's stacks in rows 2 and 3, amp_pl under amp_po; the 10 um stacks in row 4; the resistors, the PNP array and ref_pb on top. A row stands on its bottom line; a flipped row (1 and 3) hangs from its top, so that its pins face the row above |
+| columns | a slot in braces stacks two small cells, the second mirrored to face the first: RDY's pairs, the tails, the NOR's pfet and nfet of one gate, the start-up's small stacks. A gate that faces its column's other cell turns round and leaves sideways: a via 1 on the pin, a metal 2 leg past the cell's edge, the strap beside the column |
+| bands | at each boundary between rows, and at the block's bottom and top, two sides of tracks: the lower side for the pins of the row below, the upper side for those of the row above. A side lies over its own row, inward of the row's edge pins (the stacks' D, S and B bars, within 2 um of the edge), so that no strap crosses the other row's pins |
+| tracks | metal 4, 0.4 um wide (VDD and VSS 0.6 um), 0.3 um apart, the first 0.4 um beyond the edge pins. Each holds the x of its pins (and of its riser), and tracks of disjoint x share a line. A row keeps inward as many tracks as it has room for with both of its sides, the longest first; the rest lie in the gap between the rows, which grows to hold them |
+| straps | from each pin a vertical metal 3 strap, 0.34 um wide, to its track, ending in a via 3: on a metal 1 pin through a via 1 with a via 2 stacked on it, on the PNP array's metal 3 bars directly. A pin goes the way of its cell's nearer edge |
+| risers | a net with two tracks or more: a vertical metal 3 riser over the rows, a via 3 on each of its tracks, in a column clear of all other metal 3 where each of its tracks can grow to it. Each track keeps 2 um either side of the x where the net's tracks need least length in all to reach it |
+| labels | every net of the subcircuit on its lowest track, on metal 4, VG, A, B and X among them; the subcircuit's ports as ports |
 
-Metal 3 crosses every cell, because only the PNP array uses it (its bars); the plan's metal 2 lies in the
-channels and in the pads of the vias on metal 1 pins. Each place of a via on a pin, from the pin's middle outwards, is checked against the cell's
-own metal read from its .mag (spacing 0.14 um on metal 1 and 2, 0.30 um on metal 3) and the plan's metal;
-where it comes nearer than the spacing to the plan's metal of its own net, a bridge fills the gap
-(with RDY's cells, straps of VSS, VDD and VG from the two rows at one channel needed it). A pin with no such place fails the plan and is
-named.
+Each place of a via stack and strap, from the pin's middle outwards and then beside the cell, is
+checked against the metal of the cells near it, read from their .mag (spacing 0.14 um on metal 1 and
+2, 0.30 um on metal 3), and against the plan's metal; the via 3's metal 4, with its track grown to hold
+it, keeps 0.30 um from the tracks of other nets. Where a strap comes nearer than the spacing to metal of
+its own net, a bridge fills the gap. A pin with no place fails the plan and is named; a track laid where
+its row has no room fails it too, naming the net. The kit's PNP devices, the only subcells, hold metal 1
+alone, so straps may cross them on metal 3; no via is placed on them.
+
+The rule values (metal 4 width and spacing 0.30 um, least area 0.24 um2 on metal 3 and 4, via 3 drawn
+0.32 um with metal 3 beyond it by 0.03 um on two opposite sides and metal 4 by 0.005 um) are those of
+$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, kept in danis::block's rule table.
+
+Row 4 holds the most nets for its height (10 um): its own sides send VH, X and RN2 below it and VH, X,
+VS and SN above it into the gaps, and only the gap above it grows (1.9 um). The placement is redone
+when the cells' widths change: each row is filled up to the width of ref_p1 and ref_p2 with cells of
+about its height, and `danis block-layout` prints the block's size.
 
 Sign-off of the layout alone: a scratch configuration build/scratch/layout/ref.toml (signoff/bor18.limits.toml,
 the library of signoff/bor18.toml, bor18_ref with this layout), `signoff run build/scratch/layout/ref.toml
---only drc,lvs,pex -j 4`, 2026-12-25; 13 to 15 s on 4 cores:
+--only drc,lvs,pex -j 2` (2026-12-26, commit 81190d3), 16 s on 2 cores. The plan before it is the same
+run on a copy of the layout drawn at 6288cbc:
 
-| schematic | drawn (um) | area_um2 | its cells | drc | lvs | pex wiring |
-|---|---|---|---|---|---|---|
-| before RDY (at 50e57eb, on a copy of that commit) | 180.500 x 157.025 | 28,289 | 17,451 (62 %) | no violation | 1,047 devices, 3 ports match | 2,386 fF |
-| with RDY (0a84b54) and its 11 instances placed (80e642e) | 181.900 x 165.575 | 30,064 | 20,225 (67 %) | no violation | 1,153 devices, 4 ports match | 2,735 fF |
-| with RDY as built now (two comparators, VREF's filter, RH from outside; this commit), in signoff/bor18.toml | 181.900 x 181.170 | 32,900 | 19,374 (59 %) | no violation | passes, 5 ports | 2,820 fF |
+| layout | drawn (um) | area_um2 | its cells | drc | lvs | pex wiring | VH | VS |
+|---|---|---|---|---|---|---|---|---|
+| metal 2 channels between six rows, metal 3 trunks left of them (6288cbc) | 181.900 x 181.170 | 32,900 | 19,374 (59 %) | no violation | passes, 5 ports | 2,820 fF | 23.0 fF | 24.4 fF |
+| metal 4 tracks over five rows (81190d3) | 172.000 x 138.575 | 23,887 | 19,374 (81 %) | no violation | passes, 5 ports | 2,671 fF | 24.7 fF | 25.1 fF |
 
-area_um2 is signoff's figure; its cells are the sum of the cells' own area_um2. The rest is the
-channels (25.4 um of the height without RDY, 33.4 um with it), the trunks left of the rows (8.5 um of
-the width for 10 nets, 9.9 um for 12) and rows shorter than the longest.
+area_um2 is signoff's figure; its cells are the sum of the cells' own area_um2. VH and VS are the sums
+of the capacitors on each net in the extracted netlist (build/signoff/ref/netlists/bor18_ref.spice),
+couplings included. The reference is now under its 24,000 um2 line in the floorplan; the five rows take
+132.2 um of the height, the gaps 6.4 um.
 
-signoff/bor18.toml now gives bor18_ref this layout: drc, lvs and pex pass there, and every bench of the
-reference runs on its extraction. The reference alone takes 32,900 um2 of the block's 40,000 um2
-(area_um2); the plan budgeted about 28,000 um2 for the whole block (architecture, section 5.3): the
-matching devices (R13), the larger PNP (R22) and the channels, a third of the cell, are the gap. Open.
+signoff/bor18.toml gives bor18_ref the layout that `make bor18` draws, and every bench of the reference runs
+on its extraction. The benches have not been run on this layout yet: the figures of "The reference on its
+extracted layout" are those of the layout at 6288cbc.
