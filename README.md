@@ -24,8 +24,9 @@ What is built today:
   (designs/bor18/cells.tcl) and its xhigh_po resistors (designs/bor18/res.tcl), all drawn and signed
   off, with the block's pred bench; its schematic and its layout bor18_ref, drawn from the schematic
   and a placement (`danis block-layout`, designs/bor18/ref_place.tcl): its cells as subcells in rows,
-  wired by metal 3 straps to metal 4 tracks over the rows; DRC, LVS and extraction pass in signoff/bor18.toml, and its
-  benches (ref, headroom, rdy, refstart, refwake, refdip) run on the extracted layout.
+  wired by metal 3 straps to metal 4 tracks over the rows; DRC, LVS and extraction pass in
+  signoff/bor18.toml, and its benches (ref, headroom, rdy, refstart, refwake, refdip) run on the
+  extracted layout.
 
 signoff/pending lists every part that is not built or not met yet.
 
