@@ -396,5 +396,15 @@ couplings included. The reference is now under its 24,000 um2 line in the floorp
 132.2 um of the height, the gaps 6.4 um.
 
 signoff/bor18.toml gives bor18_ref the layout that `make bor18` draws, and every bench of the reference runs
-on its extraction. The benches have not been run on this layout yet: the figures of "The reference on its
-extracted layout" are those of the layout at 6288cbc.
+on its extraction. The figures of "The reference on its extracted layout" are those of the layout at
+6288cbc. RDY's benches on this layout, from a scratch configuration build/scratch/rdy/rdy.toml (the one
+above with the rdy and refdip benches and their rows, copied from signoff/bor18.toml), `signoff run
+build/scratch/rdy/rdy.toml --only spec -j 2` (2026-12-26, the layout of 81190d3; 11.0 minutes on 2 cores),
+5 corners x -40/27/125 C:
+
+| figure | least | greatest | row | at 6288cbc |
+|---|---|---|---|---|
+| rdy_fall_v | 1.399 V | 1.410 V (sf, 125 C) | rdy_threshold_v, 1.30 to 1.45 V: met | 1.397 to 1.407 V |
+| rdy_hold_frac | 0.912 (sf, 125 C) | 0.990 | dip_rdy_hold_frac, at least 0.5: met | 0.930 to 0.981 |
+| rdy_low_us | 0.58 us (ss, -40 C) | 1.54 us | dip_rdy_drop_us, at least 1 us: missed at 5 of 15 points | missed at 6 |
+| rdy_fall_us | 0.62 us | 1.50 us (ss, -40 C) | at most 1 us: missed at 7 of 15 points | 0.67 to 1.60 us, missed at 10 |
