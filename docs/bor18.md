@@ -253,13 +253,13 @@ left the physical range with the first step size and were made again (the bench'
 
 ngspice applies no temperature coefficient to the resistors' bodies (R6): VREF's flatness above is
 ngspice's, not the card's. With the card's body coefficient applied as a length factor on every
-segment (`tclsh tools/card_tc.tcl`, schematic, tt, VDD 1.8 V, 2026-12-25):
+segment (`tclsh tools/card_tc.tcl`, schematic with the 2 : 16 array, tt, VDD 1.8 V, 2026-12-26):
 
 | temp (C) | body factor | VREF, ngspice (mV) | VREF, card (mV) | shift (mV) | at the 1.6 V trip (mV) |
 |---|---|---|---|---|---|
-| -40 | 1.1720 | 598.78 | 597.39 | -1.39 | -3.7 |
+| -40 | 1.1720 | 598.02 | 596.54 | -1.49 | -4.0 |
 | +27 | 0.9951 | 600.44 | 600.49 | +0.06 | +0.2 |
-| +125 | 0.7800 | 598.99 | 602.96 | +3.97 | +10.6 |
+| +125 | 0.7800 | 597.83 | 602.10 | +4.27 | +11.4 |
 
 The plan's hand estimate (issue 7, case 2) was +11 mV and -4 mV at the trip. The resistors scale
 alike, so the ratios R3/R1 and R3/R2 hold; the shift is VEB's, at the PNPs' changed current.
