@@ -4,8 +4,9 @@
 # minus its knee, the abs(Vds) at which its current is 1 % below its value at the top of its own vds
 # range, with its gate at the block's abs(Vgs). Two ngspice runs a point:
 #   op     the block at its operating point; prints the voltage of every node that a source touches
-#   probe  each source's cell alone, source and bulk at 0 V, gate at the op's Vgs, its drain swept
-#          from 0 to the top of its vds range; writes each sweep to a file of its own
+#   probe  every source's cell alone, source and bulk at 0 V, gate at the op's Vgs; one DC sweep
+#          moves all their drains together from 0 V, each held at the top of its own vds range
+#          once there, and writes every drain's voltage and current to one file
 # and the margin is the op's abs(Vds) minus the knee found in the sweep.
 
 package require danis::desc
@@ -13,7 +14,7 @@ package require danis::util
 package require danis::spice
 
 namespace eval ::danis::headroom {
-    namespace export sources knee margin
+    namespace export sources knee op_deck probe_deck sweeps
     # The sweep's step, V, and the current's drop that marks the knee.
     variable step 0.02
     variable drop 0.01
@@ -91,22 +92,71 @@ proc ::danis::headroom::op_deck {header netlist instance nodesets probes} {
     return [join $lines \n]\n
 }
 
-# The probe deck: each source {name cell vgs top} with source and bulk at 0 V, its gate at vgs (signed)
-# and its drain swept from 0 to top (signed), written to sweep_NAME.txt as vds, id.
+# The probe deck: each source {name cell vgs top} with source and bulk at 0 V and its gate at vgs
+# (signed). One sweep of VSWEEP from 0 to the largest abs(top), in steps of the sweep's step, drives
+# every drain: abs(Vds) follows VSWEEP up to the last step at or below the source's own abs(top) and
+# stays there, so each source sees the points that a sweep of its own would give it. Written to
+# sweep.txt: VSWEEP, then each source's drain voltage and current, in the order of rows.
 proc ::danis::headroom::probe_deck {header netlist rows} {
     variable step
     set lines [list "* headroom: each sized source alone at its operating gate voltage" ".include $header" \
-        ".include $netlist"]
-    set control {}
+        ".include $netlist" "VSWEEP sweep 0 0"]
+    set stop 0.0
+    set vectors {}
     foreach row $rows {
         lassign $row name cell vgs top
-        lappend lines "VG_$name g_$name 0 $vgs" "VD_$name d_$name 0 0" "X_$name d_$name g_$name 0 0 $cell"
-        set s [expr {$top < 0 ? -1 : 1}]
-        lappend control "dc VD_$name 0 $top [expr {$s * $step}]" \
-            "wrdata sweep_$name.txt abs(i(VD_$name))"
+        set last [expr {$step * floor(abs($top) / $step + 1e-6)}]
+        set sign [expr {$top < 0 ? "-" : ""}]
+        lappend lines "VG_$name g_$name 0 $vgs" "B_$name e_$name 0 v = ${sign}min(v(sweep), $last)" \
+            "VD_$name e_$name d_$name 0" "X_$name d_$name g_$name 0 0 $cell"
+        lappend vectors v(d_$name) i(VD_$name)
+        set stop [expr {max($stop, abs($top))}]
     }
-    lappend lines ".control" "set num_threads = 1" "set wr_singlescale" {*}$control ".endc" ".end"
+    lappend lines ".control" "set num_threads = 1" "set wr_singlescale" "set wr_vecnames" \
+        "dc VSWEEP 0 $stop $step" "wrdata sweep.txt $vectors" ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# The sweep file of the probe deck, for the rows that made it: a dict of name -> {vds id ...}, each
+# source's points up to the top of its own range. An error where a column or a number is missing.
+proc ::danis::headroom::sweeps {text rows} {
+    variable step
+    set lines [split [string trim $text] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set want [expr {1 + 2 * [llength $rows]}]
+    if {[llength $names] != $want} {
+        error "danis: the sweep file has [llength $names] columns, not $want"
+    }
+    set points [dict create]
+    foreach row $rows {
+        dict set points [lindex $row 0] {}
+    }
+    set count 0
+    foreach line [lrange $lines 1 end] {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $want} {
+            error "danis: a line of the sweep file has [llength $values] values, not $want: \"$line\""
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "danis: \"$value\" in the sweep file is not a number"
+            }
+        }
+        set sweep [lindex $values 0]
+        set column 1
+        foreach row $rows {
+            lassign $row name cell vgs top
+            if {abs($sweep) <= abs($top) + 1e-6 * $step} {
+                dict lappend points $name {*}[lrange $values $column [expr {$column + 1}]]
+            }
+            incr column 2
+        }
+        incr count
+    }
+    if {$count < 2} {
+        error "danis: the sweep file holds $count points"
+    }
+    return $points
 }
 
 package provide danis::headroom 0.1

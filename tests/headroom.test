@@ -37,10 +37,43 @@ test headroom-2.2 {a subcircuit that instances no sized source fails} -body {
 test headroom-2.3 {a source's instance without four ports fails} -body {
     danis::headroom::sources ".subckt t A B\nXP1 A VG VDD ref_p1\n.ends\n" t $records
 } -returnCodes error -match glob -result {*has the ports D G S B and its cell*}
-test headroom-3.1 {the probe deck: gate at the op's Vgs, drain swept from 0 to the signed top} -body {
-    set deck [danis::headroom::probe_deck h.spice n.spice {{ref_p1 ref_p1 -0.9 -1.45}}]
+test headroom-3.1 {the probe deck: gate at the op's Vgs, drain following the sweep up to its signed top} -body {
+    set deck [danis::headroom::probe_deck h.spice n.spice {{ref_p1 ref_p1 -0.9 -1.45} {amp_nb amp_nb 0.5 0.6}}]
     list [regexp -line {^VG_ref_p1 g_ref_p1 0 -0.9$} $deck] [regexp -line {^X_ref_p1 d_ref_p1 g_ref_p1 0 0 ref_p1$} $deck] \
-        [regexp -line {^dc VD_ref_p1 0 -1.45 -0.02$} $deck]
-} -result {1 1 1}
+        [regexp -line {^B_ref_p1 e_ref_p1 0 v = -min\(v\(sweep\), 1.44\)$} $deck] \
+        [regexp -line {^B_amp_nb e_amp_nb 0 v = min\(v\(sweep\), 0.6\)$} $deck] \
+        [regexp -line {^dc VSWEEP 0 1.45 0.02$} $deck] [regexp -all -line {^dc } $deck]
+} -result {1 1 1 1 1 1}
+
+# A sweep file of two sources, tops -0.05 V and 0.03 V: three points of VSWEEP, 0.02 V apart.
+set rows {{ref_p1 ref_p1 -0.9 -0.05} {amp_nb amp_nb 0.5 0.03}}
+set text " v(sweep) v(d_ref_p1) i(vd_ref_p1) v(d_amp_nb) i(vd_amp_nb)
+ 0.00 0.00 1e-12 0.00 2e-12
+ 0.02 -0.02 5e-8 0.02 6e-8
+ 0.04 -0.04 7e-8 0.02 6e-8
+"
+test headroom-4.1 {the sweep file: each source's points up to the top of its own range} -body {
+    danis::headroom::sweeps $text $rows
+} -result {ref_p1 {0.00 1e-12 -0.02 5e-8 -0.04 7e-8} amp_nb {0.00 2e-12 0.02 6e-8}}
+test headroom-4.2 {the sweep file: the sources in the other order give the same points} -body {
+    set swapped " v(sweep) v(d_amp_nb) i(vd_amp_nb) v(d_ref_p1) i(vd_ref_p1)
+ 0.00 0.00 2e-12 0.00 1e-12
+ 0.02 0.02 6e-8 -0.02 5e-8
+ 0.04 0.02 6e-8 -0.04 7e-8
+"
+    danis::headroom::sweeps $swapped [lreverse $rows]
+} -result {amp_nb {0.00 2e-12 0.02 6e-8} ref_p1 {0.00 1e-12 -0.02 5e-8 -0.04 7e-8}}
+test headroom-4.3 {a sweep file with a column missing fails} -body {
+    danis::headroom::sweeps " v(sweep) v(d_ref_p1) i(vd_ref_p1)\n 0 0 0\n 0.02 -0.02 5e-8\n" $rows
+} -returnCodes error -result {danis: the sweep file has 3 columns, not 5}
+test headroom-4.4 {a short line in the sweep file fails} -body {
+    danis::headroom::sweeps [string map {"0.04 -0.04 7e-8 0.02 6e-8" "0.04 -0.04 7e-8"} $text] $rows
+} -returnCodes error -match glob -result {*has 3 values, not 5*}
+test headroom-4.5 {a garbled value in the sweep file fails} -body {
+    danis::headroom::sweeps [string map {5e-8 5e-8x} $text] $rows
+} -returnCodes error -result {danis: "5e-8x" in the sweep file is not a number}
+test headroom-4.6 {an empty sweep fails} -body {
+    danis::headroom::sweeps " v(sweep) v(d_ref_p1) i(vd_ref_p1) v(d_amp_nb) i(vd_amp_nb)\n" $rows
+} -returnCodes error -result {danis: the sweep file holds 0 points}
 
 cleanupTests

@@ -2,8 +2,9 @@
 # section 5.1): a command that signoff runs at each corner and temperature.
 #
 # Circuit: the reference bor18_ref between VDD and VSS, VDD = 1.55 V, the bottom of its regulation.
-# Then each of its sized sources alone, source and bulk at 0 V, its gate at the Vgs it has in the
-# reference, its drain swept from 0 V to the top of its own vds range (designs/bor18/sources.tcl).
+# Then all of its sized sources alone in one deck, source and bulk at 0 V, each gate at the Vgs it has
+# in the reference; one DC sweep takes every drain from 0 V to the top of its own vds range
+# (designs/bor18/sources.tcl) and holds it there while the others go on.
 # Measures, a source at a time (danis::headroom):
 #   vds_mv     its abs(Vds) in the reference
 #   knee_mv    the abs(Vds) at which its current is 1 % below its value at the top of its vds range
@@ -84,9 +85,9 @@ if {[catch {
     }
     ::danis::util::write_atomic $alone $text
     run [::danis::headroom::probe_deck $::env(SIGNOFF_HEADER) $alone $rows] probe
+    set sweeps [::danis::headroom::sweeps [::danis::util::read_file [file join $::env(SIGNOFF_DIR) sweep.txt]] $rows]
     foreach {cell vds} $ops {
-        set points [regexp -all -inline {\S+} [::danis::util::read_file [file join $::env(SIGNOFF_DIR) sweep_$cell.txt]]]
-        set knee [::danis::headroom::knee $points]
+        set knee [::danis::headroom::knee [dict get $sweeps $cell]]
         puts "* $cell"
         puts [format "vds_mv = %.3f" [expr {1000 * $vds}]]
         puts [format "knee_mv = %.3f" [expr {1000 * $knee}]]

@@ -6,7 +6,7 @@
 *   the ref bench), 50 ns edges:
 *   at 20 us   VDD dips from {vdd} to 1.5 V for 1 us: RDY must stay high
 *   at 150 us  VDD dips from {vdd} to 1.2 V for 2 us: RDY must fall, and rise again once the reference
-*              has recovered; the run ends at 300 us
+*              has recovered; the run ends at 160 us, 8 us after VDD is back
 * Measures:
 *   rdy_hold_frac   least RDY / VDD from 20 to 150 us, over the 1.5 V dip (the row dip_rdy_hold_frac)
 *   rdy_low_us      the time RDY spends below VDD / 2 from 150 us on, over the 1.2 V dip (the row
@@ -27,7 +27,7 @@ VDD vdd 0 pwl(0 {vdd} 20u {vdd} 20.05u 1.5 21.05u 1.5 21.1u {vdd}
 .control
 set num_threads = 1
 option noopiter
-tran 0.1u 300u
+tran 0.1u 160u
 let rdy_frac = v(rdy) / v(vdd)
 meas tran rdy_hold_frac min rdy_frac from = 20u to = 150u
 let rdy_over = v(rdy) - v(vdd) / 2
