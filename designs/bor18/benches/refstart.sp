@@ -6,9 +6,9 @@
 *   1 us, by alterparam and reset) and stays there. The 1 V/ms run ends 20 us after the ramp (1.82 ms),
 *   the 1 us run 150 us after it (151 us). Steps of at most 2 us and 0.2 us.
 * Integration: gear. With the default trapezoidal rule the 1 V/ms run at ff, -40 C stopped on "Timestep
-*   too small" at 1.02 ms (extracted): at the start-up's kick near 1.0 V a step landed on the xhigh_po
-*   model's negative-resistance branch, an inner node of R3's string at -3.1 kV, VREF at 2 V above VDD
-*   (tests/cases/kick, tests/kick.test).
+*   too small" at 1.02 ms (extracted): at the start-up's kick near 1.0 V a cut step landed on the
+*   xhigh_po model's negative-resistance branch, an inner node of res_rdf's string at -3.1 kV and VREF
+*   at 2 V, above VDD (docs/bor18.md, Numerics; tests/kick.test).
 * Measures, one line a run:
 *   startup_us    the time from VDD crossing 1.6 V (the trip point, where the release delay may start)
 *                 until RDY is above VDD/2 and VREF within 1 % of its running value, both for good; 0

@@ -25,7 +25,7 @@ What is built today:
   off, with the block's pred bench; its schematic and its layout bor18_ref, drawn from the schematic
   and a placement (`danis block-layout`, designs/bor18/ref_place.tcl): its cells as subcells in rows,
   wired in channels on metal 2 and 3; DRC, LVS and extraction pass in signoff/bor18.toml, and its
-  benches (ref, headroom, rdy, refstart, refwake, refdip) run on the extracted layout.
+  benches (ref, headroom, rdy, refstart, refdip) run on the extracted layout.
 
 signoff/pending lists every part that is not built or not met yet.
 

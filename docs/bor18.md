@@ -278,13 +278,15 @@ node), where a mirror's current mismatch falls only with gate area. Open: a thir
 sigma budget between the reference, the comparator and the ladder (R8, R13).
 
 ### The start-up (ref_startup_us, ref_startup_rdy_frac)
-The refstart bench powers the reference up from all nodes at 0 V at 1 V/ms and in 1 us; the row
+The refstart bench powers the reference up from all nodes at 0 V twice in one ngspice run: VDD rises
+to 1.8 V at 1 V/ms (run to 1.82 ms, 20 us past the ramp) and in 1 us (run to 151 us). The row
 ref_startup_us is the time from VDD crossing 1.6 V until RDY is high and VREF within 1 % of its
 running value, for good, at most 20 us: the least release delay (delay_us), so that the reference
-settles before the release timer can end (architecture, section 5.3, recovery). The refwake bench,
-the 1 us power-up alone, holds ref_startup_rdy_frac: RDY high 150 us after it. The fault no_startup
-leaves su_pd out of the schematic and the placement; the reference then stays at zero current (VREF 0
-V, RDY low, 300 us, schematic, tt, 27 C, 2026-12-25).
+settles before the release timer can end (architecture, section 5.3, recovery). The running value is
+VREF at the end of the 1 V/ms run. The row ref_startup_rdy_frac reads RDY/VDD at the end of the 1 us
+run, 150 us after the power-up. The fault no_startup leaves su_pd out of the schematic and the
+placement; the reference then stays at zero current (VREF 0 V, RDY low, 300 us, schematic, tt, 27 C,
+2026-12-25), and ref_startup_rdy_frac fails.
 
 At 1 V/ms the reference regulates from about 1.2 V up and is settled when VDD reaches 1.6 V (0 us).
 After a 1 us ramp it is not: the start-up pulls VG down while VDD rises, the core overshoots (VREF at
@@ -316,17 +318,31 @@ at -3.2 kV in an operating point at tt, -40 C. The benches keep steps short wher
 (rdy: 0.5 us; refstart: 0.2 us on the 1 us ramp), give nodesets for every node of the running state,
 and never count a run that ends away from the running VREF (0.5 to 0.7 V) as settled.
 
-Each run of the reference costs about 10 s of ngspice set-up for its 1,100 device instances (R16).
-A plain first Newton step made the xhigh_po bodies' voltage-coefficient expressions overflow in 5 of 40
-mismatch samples, which voids a run; the bench starts from nodesets near the operating point and
-gmin stepping (noopiter), and then ran all 55 points.
+The refstart bench integrates with gear, not the default trapezoidal rule. With the trapezoidal rule
+and steps of up to 2 us, its 1 V/ms run at ff, -40 C stopped on "Timestep too small" at 1.019 ms
+(extracted, `signoff sim signoff/bor18.toml refstart --corner ff --at temp=-40`, 6288cbc, 2026-12-26).
+The saved points show the cause. At 0.996 ms, as the start-up pulled VG from 0.41 to 0.06 V within
+5 us, the next step (1 us) was cut three times by eight to 2 ns, the cut that ngspice makes when Newton
+does not converge. The point accepted then had an inner node of RDY's filter resistor res_rdf (a string
+of segments from VREF) at -3.1 kV, where the segments' body factor is negative, and VREF at 1.96 V with
+VDD at 1.0 V. The run could not go on from there. A smaller model shows the same (tests/cases/kick/
+core.spice: the core, amplifier and start-up with each stack cut to one copy, about 200 instances, 5
+to 10 s a run; scratch decks, 2026-12-26, not committed). With the bench's old settings (trapezoidal,
+1 V/ms to 2 ms, 1 V/us to 201 us) VREF ended outside 0.5 to 0.7 V in 9 of the 15 1 V/ms runs and in
+one of the 15 fast ones, with an inner node of R3's string at about 2 kV. With gear (1 V/ms to 1.82 ms,
+1 us to 151 us) it did so in none of the 30. At ff, -40 C up to 1.1 ms, the trapezoidal rule took 7.0
+Newton iterations a time point and gear 3.3. tests/kick.test holds both outcomes at ff, -40 C. On the
+extracted reference the bench with gear ran the ff, -40 C point in one try (49 s, against 114 s for
+the old bench's failed try and its retry).
 
 ### The headroom table (headroom_margin_mv)
 `signoff run signoff/bor18.toml -j 8` (2026-12-25, the run above), on the extracted reference at VDD =
 1.55 V, 5 corners x -40/27/125 C; each source's abs(Vds) in the reference minus its knee (1 % below its
 current at the top of its own vds range, gate at its Vgs in the reference; swept in 20 mV steps,
 interpolated; the sources alone from their netlists of `make bor18`, which LVS holds equal to the
-extracted devices):
+extracted devices). Each point takes two ngspice runs: the reference's operating point, then all
+sources alone in one deck, where one DC sweep takes every drain up together and holds each at the
+top of its own range:
 
 | source | least margin | where | its abs(Vds) | its knee | why |
 |---|---|---|---|---|---|
@@ -339,7 +355,13 @@ extracted devices):
 
 The row is missed. Open: the tails' vds range and output resistance asked of the sizer (a 1 % knee
 under 0.12 V needs about 1 GOhm at 25 nA over 0.33 V), and whether a diode and a pull-up that the
-circuit saturates on purpose belong in this row. The bench took 42 s a point on the schematic.
+circuit saturates on purpose belong in this row. The bench took 42 s a point on the schematic with a
+sweep of its own for each source. With the one sweep it takes 21.6 s at tt, 27 C on the extracted
+reference against 62.8 s before, the sources' run 12.7 s against 53.3 s. Its 42 figures are the same
+to the printed digit but two: rdy_ps's knee reads 323.068 mV against 323.069 mV, its margin 1,091.726
+mV against 1,091.725 mV
+(`signoff sim signoff/bor18.toml headroom --corner tt --at temp=27`, 2026-12-26). The sources now share one Newton
+solve, so each point converges to the same tolerance along a different path.
 
 ### Its layout (bor18_ref)
 `danis block-layout designs/bor18/ref_place.tcl designs/bor18/bor18_ref.spice build/bor18`, the last line

@@ -18,10 +18,9 @@ stands in signoff/pending.
 | bor18_ref.spice | the reference's schematic, hand-written from the cells above |
 | ref_place.tcl | the reference's placement: rows of its instances, the spacing, the rails; `danis block-layout` draws bor18_ref from it and the schematic |
 | benches/ref.sp | the reference at its operating point: VREF, its regulation, its supply current |
-| benches/headroom.tcl | the headroom bench: every sized source's abs(Vds) against its knee at VDD = 1.55 V |
+| benches/headroom.tcl | the headroom bench: every sized source's abs(Vds) against its knee at VDD = 1.55 V, all knees from one DC sweep |
 | benches/rdy.sp | RDY's threshold on a 1 V/ms falling ramp |
-| benches/refstart.sp | the reference's start-up from all nodes at 0 V, ramps of 1 V/ms and 1 us |
-| benches/refwake.sp | the 1 us power-up alone, short: RDY high 150 us after it (and the fault no_startup) |
+| benches/refstart.sp | the reference's start-up from all nodes at 0 V, ramps of 1 V/ms and 1 us; RDY high 150 us after the 1 us one (and the fault no_startup) |
 | benches/refdip.sp | dips of VDD to 1.5 V (RDY holds) and 1.2 V (RDY drops) |
 | pred_post.tcl | the post script of the pred bench (build/bor18/pred.sp, written from sources.tcl and sizes.tcl) |
 
