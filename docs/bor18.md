@@ -333,7 +333,11 @@ one of the 15 fast ones, with an inner node of R3's string at about 2 kV. With g
 1 us to 151 us) it did so in none of the 30. At ff, -40 C up to 1.1 ms, the trapezoidal rule took 7.0
 Newton iterations a time point and gear 3.3. tests/kick.test holds both outcomes at ff, -40 C. On the
 extracted reference the bench with gear ran the ff, -40 C point in one try (49 s, against 114 s for
-the old bench's failed try and its retry).
+the old bench's failed try and its retry). In `signoff run signoff/bor18.toml -j 2` (b7b785e,
+2026-12-26) every one of the 15 points ran once, without an ngspice error and with VREF, A and VG in
+range: 0 us at 1 V/ms everywhere, 49.3 us (fs, -40 C) to 95.4 us (sf, -40 C) after the 1 us ramp, and
+RDY/VDD 0.997 to 1.000 at 151 us. The fault no_startup failed ref_startup_rdy_frac at all 15 points
+(RDY/VDD at most 6.8e-8).
 
 ### The headroom table (headroom_margin_mv)
 `signoff run signoff/bor18.toml -j 8` (2026-12-25, the run above), on the extracted reference at VDD =
