@@ -2,8 +2,9 @@
 #
 # For each device and unit length, the decks of char/ are filled in and run in parallel (danis::spice):
 #   bias    each stack's current at abs(Vgs) = abs(Vds) = 0.9 V (tt, 27 C)
-#   grid    I-V grid of every finger width and depth: the full grid at tt 27 C, a coarse grid at the
-#           other process corners and at -40 and 125 C; one deck a device, unit length and process
+#   grid    I-V grid of every finger width of the unit and every depth: the full grid at tt 27 C, a
+#           coarse grid at the other process corners and at -40 and 125 C; one deck a device, unit
+#           length and process
 #   delay   pulse delay of every stack (tt, 27 C)
 #   mirror  simple mirror of two equal stacks fed with the stack's own current (tt, 27 C)
 #   match   random matching: 200 mirrors of one stack in one deck, at two biases (tt_mm, 27 C)
@@ -42,8 +43,9 @@ namespace eval ::danis::char {
     variable matching_set {{1 1} {4 1} {16 1} {1 2} {4 2} {16 2}}
     variable nano 20e-9
     # Pulse delay: load, and the transient's step, stop and largest step by unit length (s). The stop
-    # is about three times the slowest delay seen (1.5 ns for units under 0.5 um, 12 ns at 1 um); a
-    # stack slower than that fails its measure, and so the run, rather than reading short.
+    # is about three times the slowest delay seen (1.5 ns for units under 0.5 um, 12 ns at 1 um,
+    # 130 ns at 4 um); a stack slower than that fails its measure, and so the run, rather than
+    # reading short.
     # Drawn diffusions on an output node (predictions of the sizer): a dummy device of each finger
     # width, gate and bulk at 0 V and both ends on the node, and two junction probes of one Wmin
     # device with only a drain diffusion, of area probe_area (um2) or of perimeter probe_perim (um)
@@ -55,6 +57,7 @@ namespace eval ::danis::char {
     variable delay_time {
         short {tstep 1e-13 tstop 5e-9 tmax 2e-12}
         long  {tstep 1e-12 tstop 4e-8 tmax 2e-11}
+        longest {tstep 1e-11 tstop 4e-7 tmax 2e-10}
     }
 }
 
@@ -69,7 +72,7 @@ proc ::danis::char::options {args} {
     if {[llength $args] % 2} {
         error "danis: char options come in pairs: $args"
     }
-    set opts [dict create -devices $devices -widths $::danis::desc::widths -depths $depths \
+    set opts [dict create -devices $devices -widths [::danis::desc::all_widths] -depths $depths \
         -processes $processes -kit sky130A -j 1 -out build/char]
     foreach {key value} $args {
         if {![dict exists $opts $key]} {
@@ -88,8 +91,12 @@ proc ::danis::char::options {args} {
     if {[llength [dict get $opts -devices]] == 0} {
         error "danis: char needs at least one device"
     }
+    set known [::danis::desc::all_widths]
     foreach w [dict get $opts -widths] {
-        ::danis::desc::normalize [dict create device nfet_01v8 n 1 w $w]
+        if {![string is integer -strict $w] || $w ni $known} {
+            error "danis: finger width w = \"$w\" x Wmin is not on the characterised list of any unit\
+                ([join $known {, }])"
+        }
     }
     foreach n [dict get $opts -depths] {
         ::danis::desc::normalize [dict create device nfet_01v8 n $n w 1]
@@ -133,6 +140,27 @@ proc ::danis::char::ltag {lunit} {
 # Sign of the drive: pfet stacks are driven with negative voltages.
 proc ::danis::char::sign {device} {
     return [expr {[string match p* $device] ? -1 : 1}]
+}
+
+# The stacks {w n} of a unit: the widths asked for that the unit has, each at every depth asked for.
+proc ::danis::char::unit_stacks {device lunit widths depths} {
+    set out {}
+    foreach w [::danis::desc::widths_of $device $lunit] {
+        if {$w ni $widths} continue
+        foreach n $depths {
+            lappend out [list $w $n]
+        }
+    }
+    return $out
+}
+
+# The finger widths of a unit's stacks, in their order.
+proc ::danis::char::stack_widths {stacks} {
+    set out {}
+    foreach wn $stacks {
+        if {[lindex $wn 0] ni $out} {lappend out [lindex $wn 0]}
+    }
+    return $out
 }
 
 proc ::danis::char::stacktag {w n} {
@@ -198,14 +226,14 @@ proc ::danis::char::deck_grid {device lunit process stacks raw} {
         lappend lines "VM_$t d d_$t 0" "X_$t d_$t g 0 0 [cellof $device $lunit $w $n]"
         lappend vectors i(vm_$t)
     }
-    lappend lines {*}[diffusion_lines $device $lunit]
+    lappend lines {*}[diffusion_lines $device $lunit [stack_widths $stacks]]
     set sweeps {}
     set files {}
     set diffusion {}
     foreach temp $temps {
         set path [file join $raw ${name}_[ttag $temp]_diffusion.dat]
         lappend sweeps "option temp=$temp" "dc [sweep VJ $diffusion_v $s]" \
-            "wrdata $path [diffusion_vectors]"
+            "wrdata $path [diffusion_vectors [stack_widths $stacks]]"
         lappend diffusion [list $path $temp]
         if {$process eq "tt" && $temp == 27} {
             foreach part {low high} {
@@ -226,19 +254,19 @@ proc ::danis::char::deck_grid {device lunit process stacks raw} {
     set deck [fill grid.sp [dict create DEVICE $device LUNIT $lunit PROCESS $process LIB [library] \
         SUBCKTS [subckts $device $lunit $stacks] STACKS [join $lines \n] SWEEPS [join $sweeps \n]]]
     return [dict create name $name deck $deck expect done kind grid device $device lunit $lunit \
-        process $process files $files diffusion $diffusion]
+        process $process files $files diffusion $diffusion widths [stack_widths $stacks]]
 }
 
 # The instances of the drawn-diffusion sweep, on the node j driven by VJ: a dummy of each finger
 # width (DW_w) and the two junction probes (PA: drain area, PP: drain perimeter), each through its
 # own ammeter. The probes' source has no area or perimeter, so only their drain junction counts.
-proc ::danis::char::diffusion_lines {device lunit} {
+proc ::danis::char::diffusion_lines {device lunit widths} {
     variable probe_area
     variable probe_perim
     set model [::danis::desc::kitdevice $device]
     set wmin $::danis::desc::wmin
     set lines [list "VJ j 0 0"]
-    foreach w $::danis::desc::widths {
+    foreach w $widths {
         set wum [format %.2f [expr {$w * $wmin}]]
         lappend lines "VMJ_dw$w j j_dw$w 0" "XJ_dw$w j_dw$w 0 j_dw$w 0 $model w=$wum l=$lunit"
     }
@@ -249,9 +277,9 @@ proc ::danis::char::diffusion_lines {device lunit} {
     return $lines
 }
 
-proc ::danis::char::diffusion_vectors {} {
+proc ::danis::char::diffusion_vectors {widths} {
     set out {}
-    foreach w $::danis::desc::widths {
+    foreach w $widths {
         lappend out i(vmj_dw$w)
     }
     return [concat $out i(vmj_pa) i(vmj_pp)]
@@ -299,7 +327,7 @@ proc ::danis::char::deck_delay {device lunit stacks} {
         lappend measures "meas tran delay_$t trig v(g) val=$half $gedge=1 targ v(d_$t) val=$half $dedge=1"
         lappend expect delay_$t
     }
-    set time [dict get $delay_time [expr {$lunit < 0.5 ? "short" : "long"}]]
+    set time [dict get $delay_time [expr {$lunit < 0.5 ? "short" : ($lunit < 2 ? "long" : "longest")}]]
     set deck [fill delay.sp [dict create DEVICE $device LUNIT $lunit LIB [library] \
         SUBCKTS [subckts $device $lunit $stacks] STACKS [join $lines \n] RAIL $rail \
         TSTEP [dict get $time tstep] TSTOP [dict get $time tstop] TMAX [dict get $time tmax] \
@@ -464,12 +492,13 @@ proc ::danis::char::diffusion_rows {job s} {
     foreach file [dict get $job diffusion] {
         lassign $file path temp
         set data [read_wrdata $path]
-        foreach name [list v-sweep {*}[diffusion_vectors]] {
+        set widths [dict get $job widths]
+        foreach name [list v-sweep {*}[diffusion_vectors $widths]] {
             if {![dict exists $data $name]} {
                 error "danis: $path has no column $name"
             }
         }
-        set dummies [lmap w $::danis::desc::widths {dict get $data i(vmj_dw$w)}]
+        set dummies [lmap w $widths {dict get $data i(vmj_dw$w)}]
         set k 0
         foreach v [dict get $data v-sweep] {
             set row [list $temp [vkey $v]]
@@ -597,30 +626,28 @@ proc ::danis::char::run {args} {
     set out [dict get $opts -out]
     set raw [file normalize [file join $out raw]]
     file mkdir $raw
-    set stacks {}
-    foreach w [dict get $opts -widths] {
-        foreach n [dict get $opts -depths] {
-            lappend stacks [list $w $n]
-        }
-    }
     set units {}
+    set result [dict create]
     foreach device [dict get $opts -devices] {
         foreach lunit [dict get $::danis::desc::lunits $device] {
-            lappend units [list $device $lunit]
+            set unit [list $device $lunit]
+            lappend units $unit
+            dict set result stacks $unit [unit_stacks $device $lunit [dict get $opts -widths] \
+                [dict get $opts -depths]]
         }
     }
-    set result [dict create stacks $stacks]
 
     # First the input currents of the mirrors, then every other deck at once, longest first;
     # each deck's data is read as it ends, while the others run.
     set bias {}
     foreach unit $units {
-        lappend bias [deck_bias {*}$unit $stacks]
+        lappend bias [deck_bias {*}$unit [dict get $result stacks $unit]]
     }
     runjobs $bias [dict get $opts -j] 1
     set decks {}
     foreach unit $units {
         lassign $unit device lunit
+        set stacks [dict get $result stacks $unit]
         set currents [dict get $result currents $unit]
         foreach process [dict get $opts -processes] {
             lappend decks [deck_grid $device $lunit $process $stacks $raw]
@@ -640,10 +667,11 @@ proc ::danis::char::run {args} {
     foreach unit $units {
         lassign $unit device lunit
         set base [file join $out ${device}_[ltag $lunit]]
+        set stacks [dict get $result stacks $unit]
         set grids [dict get $result grids $unit]
         dict set tables $base.tsv [table_grid $device $lunit $stacks $grids $made]
         dict set tables ${base}_figures.tsv [table_figures $device $lunit $stacks $grids $made]
-        dict set tables ${base}_diffusion.tsv [table_diffusion $device $lunit \
+        dict set tables ${base}_diffusion.tsv [table_diffusion $device $lunit [stack_widths $stacks] \
             [dict get $result diffusion $unit] $made]
         dict set tables ${base}_bench.tsv [table_bench $device $lunit $stacks \
             [dict get $result delays $unit] [dict get $result mirrors $unit] $made]
@@ -662,8 +690,8 @@ proc ::danis::char::run {args} {
 proc ::danis::char::absorb {job figures} {
     variable result
     variable temps
-    set stacks [dict get $result stacks]
     set unit [list [dict get $job device] [dict get $job lunit]]
+    set stacks [dict get $result stacks $unit]
     switch -- [dict get $job kind] {
         bias {
             foreach wn $stacks {
@@ -751,7 +779,7 @@ proc ::danis::char::table_grid {device lunit stacks grids made} {
         $columns $rows]
 }
 
-proc ::danis::char::table_diffusion {device lunit diffusion made} {
+proc ::danis::char::table_diffusion {device lunit widths diffusion made} {
     variable probe_area
     variable probe_perim
     set rows {}
@@ -760,7 +788,7 @@ proc ::danis::char::table_diffusion {device lunit diffusion made} {
             lappend rows [list $process {*}[lrange $row 0 1] {*}[lmap i [lrange $row 2 end] {format %.6e $i}]]
         }
     }
-    set columns [list process temp v {*}[lmap w $::danis::desc::widths {string cat dummy_w $w}] \
+    set columns [list process temp v {*}[lmap w $widths {string cat dummy_w $w}] \
         junction_a_per_um2 junction_a_per_um]
     return [::danis::table::format [list \
         "DANIS characterisation: currents of the drawn diffusions on a node of $device stacks, unit length $lunit um" \

@@ -6,8 +6,8 @@
 #   device    nfet_01v8 | pfet_01v8 | nfet_01v8_lvt | pfet_01v8_lvt
 #   n         depth, 1 to 8
 #   f         fingers a device, 1 to 4
-#   w         finger width as a multiple of Wmin (0.42 um), from the characterised list
-#   lunit     unit length in um (0.15 or 1; 0.35 or 1 for pfet_01v8_lvt)
+#   w         finger width as a multiple of Wmin (0.42 um), from the characterised list of its unit
+#   lunit     unit length in um (0.15, 1 or 4; 0.15 or 1 for nfet_01v8_lvt, 0.35 or 1 for pfet_01v8_lvt)
 #   topology  A (one shared diffusion, device after device) or B (interdigitated)
 #   copies    M, parallel copies of the whole stack, 1 to 32, drawn in rows of at most 8 (rows)
 #   kit       the process kit; only sky130A is on this machine
@@ -16,17 +16,24 @@
 # This file is plain Tcl 8.6 with no package dependencies, so that Magic's interpreter can source it too.
 
 namespace eval ::danis::desc {
-    namespace export normalize cellname nodes devices kitdevice width_um
+    namespace export normalize cellname nodes devices kitdevice width_um widths_of
     # Minimum device width of the 1.8 V devices, um.
     variable wmin 0.42
-    # Finger widths characterised, in Wmin. A width off this list has no table behind it.
+    # Finger widths characterised on every unit, in Wmin. A width off a unit's list has no table
+    # behind it.
     variable widths {1 2 3 4 6 8 12 16}
     # Unit lengths that each device may use, um.
     variable lunits {
-        nfet_01v8     {0.15 1}
-        pfet_01v8     {0.15 1}
+        nfet_01v8     {0.15 1 4}
+        pfet_01v8     {0.15 1 4}
         nfet_01v8_lvt {0.15 1}
         pfet_01v8_lvt {0.35 1}
+    }
+    # Wider fingers on the long units of nfet_01v8 and pfet_01v8, in Wmin: a large gate area in fewer
+    # kit instances.
+    variable wide {
+        nfet_01v8 {1 {24 32} 4 {24 32}}
+        pfet_01v8 {1 {24 32} 4 {24 32}}
     }
     variable kits {sky130A}
     # Copies of a stack, and copies a row of the layout.
@@ -54,7 +61,6 @@ proc ::danis::desc::check {params} {
     variable keys
     variable kits
     variable lunits
-    variable widths
     variable maxcopies
     if {[catch {dict size $params}]} {
         error "danis: a stack description must be a dict of key value pairs, got \"$params\""
@@ -80,9 +86,6 @@ proc ::danis::desc::check {params} {
     checkint n $n 1 8 "depth n"
     checkint f $f 1 4 "fingers f"
     checkint copies $copies 1 $maxcopies "copies"
-    if {![string is integer -strict $w] || $w ni $widths} {
-        error "danis: finger width w = \"$w\" x Wmin is not on the characterised list ([join $widths {, }])"
-    }
     if {![string is double -strict $lunit]} {
         error "danis: unit length lunit = \"$lunit\" is not a number"
     }
@@ -96,6 +99,11 @@ proc ::danis::desc::check {params} {
     if {!$ok} {
         error "danis: unit length lunit = $lunit um is not allowed for $device\
             (allowed: [join [dict get $lunits $device] {, }] um)"
+    }
+    set allowed [widths_of $device $lunit]
+    if {![string is integer -strict $w] || $w ni $allowed} {
+        error "danis: finger width w = \"$w\" x Wmin is not on the characterised list of $device at\
+            $lunit um ([join $allowed {, }])"
     }
     set topology [string toupper $topology]
     if {$topology ni {A B}} {
@@ -116,6 +124,36 @@ proc ::danis::desc::checkint {key value lo hi what} {
     if {![string is integer -strict $value] || $value < $lo || $value > $hi} {
         error "danis: $what = \"$value\" is outside $lo to $hi"
     }
+}
+
+# The finger widths characterised for a device at a unit length, in Wmin, narrowest first.
+proc ::danis::desc::widths_of {device lunit} {
+    variable widths
+    variable wide
+    set out $widths
+    if {[dict exists $wide $device]} {
+        dict for {length more} [dict get $wide $device] {
+            if {abs($lunit - $length) < 1e-9} {
+                lappend out {*}$more
+            }
+        }
+    }
+    return $out
+}
+
+# Every finger width that some unit has, narrowest first.
+proc ::danis::desc::all_widths {} {
+    variable widths
+    variable wide
+    set out $widths
+    dict for {device byunit} $wide {
+        dict for {length more} $byunit {
+            foreach w $more {
+                if {$w ni $out} {lappend out $w}
+            }
+        }
+    }
+    return [lsort -integer $out]
 }
 
 # The cell's name says what it is: stk_n_a_n4_f1_w6 is an nfet_01v8 stack in topology A, four deep,

@@ -24,10 +24,11 @@
 # sizer predicts each member's output current over its vds, its output resistance and leakage; at
 # tt, 27 C its sigma (a mirror's from both gate areas, its own and the reference's). Every bound of
 # every member is held at its worst corner (danis::worst). Candidates are every unit stack (listed
-# finger width, depth 1 to 8, allowed unit length) and every number of reference devices (1 to 4
-# fingers x 1 to 32 copies); a mirror takes the whole number of devices nearest its ratio, and each
-# member the arrangement (fingers, copies, topology) of least area for its devices. Of the
-# candidates that meet every bound, the least total area wins, then the least n.
+# finger width of its unit, depth 1 to 8, allowed unit length) and every number of reference devices
+# (1 to 4 fingers x 1 to 32 copies); a mirror takes the whole number of devices nearest its ratio,
+# and each member the arrangement (fingers, copies, topology) of least area for its devices. Of the
+# candidates that meet every bound, the least total area wins, then the fewest kit instances (depth x
+# fingers x copies over the members), then the least n.
 
 package require danis::desc
 package require danis::fit
@@ -277,7 +278,7 @@ proc ::danis::size::units {members} {
     set first [lindex $members 0 1]
     set out {}
     foreach lunit [dict get $first lunit] {
-        foreach w $::danis::desc::widths {
+        foreach w [::danis::desc::widths_of [dict get $first device] $lunit] {
             for {set n 1} {$n <= 8} {incr n} {
                 set p [dict create lunit $lunit w $w n $n]
                 set keep 1
@@ -350,6 +351,7 @@ proc ::danis::size::group_candidates {members} {
         }
         dict for {kref refopt} [dict get $options $refname] {
             set total [dict get $refopt area]
+            set count [instances $refopt]
             set chosen [dict create $refname $refopt]
             set ok 1
             foreach member [lrange $members 1 end] {
@@ -362,10 +364,11 @@ proc ::danis::size::group_candidates {members} {
                 }
                 dict set chosen $name [dict get $counts $k]
                 set total [expr {$total + [dict get $counts $k area]}]
+                incr count [instances [dict get $counts $k]]
             }
             if {$ok} {
-                lappend out [dict create unit $unit kref $kref area $total n [lindex $unit 2] \
-                    members $chosen]
+                lappend out [dict create unit $unit kref $kref area $total instances $count \
+                    n [lindex $unit 2] members $chosen]
             }
         }
     }
@@ -384,9 +387,7 @@ proc ::danis::size::group_candidates {members} {
         }
         error "danis: no stack matches the pins of [join [lmap m $members {lindex $m 0}] {, }]"
     }
-    # Least total area first, then least depth: sorted by depth, then stably by area.
-    set keyed [lmap c $out {list [dict get $c area] [dict get $c n] $c}]
-    return [lmap item [lsort -real -index 0 [lsort -integer -index 1 $keyed]] {lindex $item 2}]
+    return [lsort -command [namespace current]::compare $out]
 }
 
 # The device counts k (of a mirror) and kref (of its reference) whose ratio is nearest ratio:
@@ -406,14 +407,40 @@ proc ::danis::size::nearest_ratio {ratio krefs ks} {
     return $best
 }
 
-# 1 when evaluation a is the better of two: least area, then least depth.
-proc ::danis::size::better {a b} {
+# Kit instances of a candidate, or of one member's {params area}: depth x fingers x copies.
+proc ::danis::size::instances {item} {
+    if {[dict exists $item instances]} {
+        return [dict get $item instances]
+    }
+    set p [dict merge {f 1 copies 1} [dict get $item params]]
+    return [expr {[dict get $p n] * [dict get $p f] * [dict get $p copies]}]
+}
+
+proc ::danis::size::depth {item} {
+    return [expr {[dict exists $item n] ? [dict get $item n] : [dict get $item params n]}]
+}
+
+# The order of two candidates (or evaluations), -1 when a comes first: least area, then fewest kit
+# instances, then least depth. Areas within 1e-9 um2 are equal, so that rounding picks no winner.
+proc ::danis::size::compare {a b} {
     set da [dict get $a area]
     set db [dict get $b area]
     if {abs($da - $db) > 1e-9} {
-        return [expr {$da < $db}]
+        return [expr {$da < $db ? -1 : 1}]
     }
-    return [expr {[dict get $a params n] < [dict get $b params n]}]
+    set ia [instances $a]
+    set ib [instances $b]
+    if {$ia != $ib} {
+        return [expr {$ia < $ib ? -1 : 1}]
+    }
+    set na [depth $a]
+    set nb [depth $b]
+    return [expr {$na < $nb ? -1 : ($na > $nb ? 1 : 0)}]
+}
+
+# 1 when a is the better of two.
+proc ::danis::size::better {a b} {
+    return [expr {[compare $a $b] < 0}]
 }
 
 # ---------------------------------------------------------------------------------------------

@@ -61,6 +61,11 @@ proc ::danis::sizeout::devices {results r} {
     return "$k [expr {$k == 1 ? {device} : {devices}}] to $kref (ratio [format %.4g [dict get $spec ratio]])"
 }
 
+# Kit instances of a stack, its dummies left out: N x F x copies.
+proc ::danis::sizeout::instances {params} {
+    return [expr {[dict get $params n] * [dict get $params f] * [dict get $params copies]}]
+}
+
 proc ::danis::sizeout::eng {value unit} {
     set a [expr {abs($value)}]
     foreach {scale prefix} {1e12 T 1e9 G 1e6 M 1e3 k 1 "" 1e-3 m 1e-6 u 1e-9 n 1e-12 p 1e-15 f} {
@@ -78,9 +83,10 @@ proc ::danis::sizeout::report {results specfile} {
         "Predictions are the tables' (danis::fit); the worst corner is over tt, ss, ff, sf, fs at -40, 27, 125 C." ""]
     lappend md "A mirror shares its reference's unit stack; its gate is on the reference's diode, and its" \
         "devices (fingers x copies) stand to the reference's in its ratio." ""
-    lappend md "| source | device | cell | w (Wmin) | F | N | L unit (um) | topology | copies | area (um2) | Vgs at tt (V) | gate from |"
-    lappend md "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend md "| source | device | cell | w (Wmin) | F | N | L unit (um) | topology | copies | area (um2) | kit instances | Vgs at tt (V) | gate from |"
+    lappend md "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     set rows {}
+    set total 0
     foreach r $results {
         lassign $r name spec e
         set p [dict get $e params]
@@ -89,8 +95,11 @@ proc ::danis::sizeout::report {results specfile} {
             "[dict get $e ref]'s diode, [devices $results $r]"}]
         lappend md "| $name | [dict get $p device] | [::danis::desc::cellname [dict remove $p name]] |\
             [dict get $p w] | [dict get $p f] | [dict get $p n] | [dict get $p lunit] | [dict get $p topology] |\
-            [dict get $p copies] | [format %.2f [dict get $e area]] | [format %.3f [dict get $tt vgs]] | $from |"
+            [dict get $p copies] | [format %.2f [dict get $e area]] | [instances $p] |\
+            [format %.3f [dict get $tt vgs]] | $from |"
+        incr total [instances $p]
     }
+    lappend md "" "Kit instances are N x F x copies of each source, dummies left out: $total in all."
     lappend md "" "| source | figure | bound | at tt, 27 C | worst | worst corner |" "|---|---|---|---|---|---|"
     foreach r $results {
         lassign $r name spec e

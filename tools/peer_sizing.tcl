@@ -65,7 +65,7 @@ proc ::danis::peer::main {argv} {
         # DANIS: every listed width's own table at the same gate bias.
         set t0 [clock microseconds]
         set best {}
-        foreach w $::danis::desc::widths {
+        foreach w [::danis::desc::widths_of [dict get $p device] [dict get $p lunit]] {
             set pw [::danis::fit::id [dict replace $unit w $w] tt 27 $vgs $lo]
             if {[llength $best] == 0 || abs($pw - $target) < abs([lindex $best 1] - $target)} {
                 set best [list $w $pw]
