@@ -44,7 +44,7 @@ namespace eval ::danis::char {
     variable nano 20e-9
     # Pulse delay: load, and the transient's step, stop and largest step by unit length (s). The stop
     # is about three times the slowest delay seen (1.5 ns for units under 0.5 um, 12 ns at 1 um,
-    # 130 ns at 4 um); a stack slower than that fails its measure, and so the run, rather than
+    # 103 ns at 4 um); a stack slower than that fails its measure, and so the run, rather than
     # reading short.
     # Drawn diffusions on an output node (predictions of the sizer): a dummy device of each finger
     # width, gate and bulk at 0 V and both ends on the node, and two junction probes of one Wmin

@@ -201,6 +201,43 @@ proc ::danis::charreport::section_table2 {dir device lunit {refs {}}} {
     return $lines
 }
 
+# The 4 um unit's Table II, and the wide fingers against 16 x Wmin at tt, 27 C.
+proc ::danis::charreport::section_long {dir} {
+    set lines {}
+    lappend lines "## Long units and wide fingers" ""
+    lappend lines "nfet_01v8 and pfet_01v8 have a 4 um unit beside the study's lengths, and fingers of 24 and" \
+        "32 x Wmin on their 1 and 4 um units: a long channel of large gate area in few kit instances" \
+        "(two 4 um units have the gate of eight 1 um units, with one diffusion gap instead of seven)." ""
+    foreach device {nfet_01v8 pfet_01v8} {
+        lappend lines "### $device, unit length 4 um" ""
+        lappend lines {*}[section_table2 $dir $device 4] ""
+    }
+    lappend lines "### Wide fingers" "" \
+        "Current at abs(Vgs) = abs(Vds) = 0.9 V and output slope over 0.9 to 1.8 V, tt, 27 C, each over the" \
+        "same stack's at 16 x Wmin a finger; a channel that scales with its width gives 1.5 and 2." \
+        "The fits read each width's own column and assume no scaling from one width to another." ""
+    lappend lines "| device | unit length (um) | N | Id at 16 x Wmin (A) | Id, 24 over 16 | Id, 32 over 16 | Slope, 24 over 16 | Slope, 32 over 16 |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
+    foreach device {nfet_01v8 pfet_01v8} {
+        foreach lunit {1 4} {
+            set fig [load $dir $device $lunit _figures]
+            foreach n {1 2 8} {
+                set at [dict create process tt temp 27 n $n]
+                set id16 [pick $fig current_a [dict merge $at {w 16}]]
+                set sl16 [pick $fig slope_s [dict merge $at {w 16}]]
+                set row "| $device | $lunit | $n | [format %.3e $id16] |"
+                foreach column {current_a slope_s} base [list $id16 $sl16] {
+                    foreach w {24 32} {
+                        append row " [num [expr {[pick $fig $column [dict merge $at [dict create w $w]]] / $base}] 3] |"
+                    }
+                }
+                lappend lines $row
+            }
+        }
+    }
+    return $lines
+}
+
 proc ::danis::charreport::section_matching {dir units} {
     set lines {}
     lappend lines "| device | unit length (um) | W (Wmin) | N | sigma / mean at 0.9 V (%) | sigma / mean at 20 nA (%) | mean ratio at 0.9 V | mean ratio at 20 nA |"
@@ -293,8 +330,8 @@ proc ::danis::charreport::write {dir fixture out {plots 1}} {
     lappend lines "## What was run" ""
     lappend lines "| item | value |" "|---|---|"
     lappend lines "| devices | nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt |" \
-        "| unit lengths | 0.15 and 1 um (0.35 and 1 um for pfet_01v8_lvt) |" \
-        "| finger widths | 1, 2, 3, 4, 6, 8, 12, 16 x Wmin (Wmin = 0.42 um) |" \
+        "| unit lengths | 0.15, 1 and 4 um for nfet_01v8 and pfet_01v8; 0.15 and 1 um for nfet_01v8_lvt; 0.35 and 1 um for pfet_01v8_lvt |" \
+        "| finger widths | 1, 2, 3, 4, 6, 8, 12, 16 x Wmin on every unit (Wmin = 0.42 um); 24 and 32 x Wmin more on the 1 and 4 um units of nfet_01v8 and pfet_01v8 |" \
         "| depths | N = 1 to 8 |" \
         "| full grid | tt, 27 C: abs(Vgs) in 5 mV steps to 0.9 V and 25 mV steps to 1.8 V, abs(Vds) in 50 mV steps |" \
         "| coarse grid | tt, ss, ff, sf, fs at -40, 27 and 125 C (tt at 27 C has the full grid): 50 mV x 0.1 V |" \
@@ -308,6 +345,7 @@ proc ::danis::charreport::write {dir fixture out {plots 1}} {
         lappend lines "### [lindex $unit 0], unit length [lindex $unit 1] um (no published numbers)" ""
         lappend lines {*}[section_table2 $dir {*}$unit] ""
     }
+    lappend lines {*}[section_long $dir] ""
     lappend lines "## Random matching" ""
     lappend lines "Sample sigma of Iout / Iin over its mean, over 200 mirrors in one deck (tt with mismatch, 27 C," \
         "output at 1.8 V), with Iin the stack's current at 0.9 V, then 20 nA on the same draw." \

@@ -55,7 +55,7 @@ set lib [danis::char::library]
 set ::danis::spice::rundir [scratch char-checks]
 set istack [table_value nfet_01v8_l0p15_figures.tsv current_a {process tt temp 27 w 6 n 2}]
 set decks {}
-foreach name {op_stack op_gds op_mirror pnp_mult res_temp} {
+foreach name {op_stack op_gds op_mirror pnp_mult res_temp op_long} {
     set text [danis::util::read_file [file join $::cases char $name.sp]]
     lappend decks [dict create name $name deck [string map [list @LIB@ $lib @IIN@ $istack] $text]]
 }
@@ -92,6 +92,13 @@ test char-1.5 {mirror matching of a 2-stack against an .op of the mirror written
     set op [expr {100.0 * (1.0 - abs($iout - $istack) / $istack)}]
     expr {abs($table - $op) < 0.1}
 } -result 1
+test char-1.7 {current and slope of a 4 um 2-stack of 32 x Wmin against an .op deck written apart, within 1 %} -body {
+    set cur [table_value pfet_01v8_l4_figures.tsv current_a {process tt temp 27 w 32 n 2}]
+    set slope [table_value pfet_01v8_l4_figures.tsv slope_s {process tt temp 27 w 32 n 2}]
+    set r $check(op_long)
+    set hand [expr {([dict get $r i_top] - [dict get $r i_bias]) / 0.9}]
+    list [expr {[pct $cur [dict get $r i_bias]] < 1}] [expr {[pct $slope $hand] < 1}]
+} -result {1 1}
 test char-1.6 {the mirror's gate sits at the study's bias, 0.9 V, when fed with the stack's own current} -body {
     expr {abs([dict get $check(op_mirror) vg] - 0.9) < 0.001}
 } -result 1
@@ -147,6 +154,23 @@ test char-3.2 {figures at every process and temperature, normalised to the minim
     llength [dict keys $keys]
 } -result 15
 
+# The wide fingers are on the 1 and 4 um units of nfet_01v8 and pfet_01v8 only, each at every depth,
+# with a dummy of each width in the diffusion table.
+test char-3.3 {24 and 32 x Wmin on the long units, and on no other} -body {
+    set out {}
+    foreach device {nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt} {
+        foreach lunit [dict get $::danis::desc::lunits $device] {
+            set tag ${device}_[danis::char::ltag $lunit]
+            set grid [dict get [danis::table::read [file join $::chardir $tag.tsv] process] columns]
+            set dummies [dict get [danis::table::read [file join $::chardir ${tag}_diffusion.tsv] process] columns]
+            set wide [llength [lsearch -all -regexp $grid {^w(24|32)_n[1-8]$}]]
+            set wide_dummies [llength [lsearch -all -regexp $dummies {^dummy_w(24|32)$}]]
+            if {$wide > 0} {lappend out "$tag $wide $wide_dummies"}
+        }
+    }
+    set out
+} -result {{nfet_01v8_l1 16 2} {nfet_01v8_l4 16 2} {pfet_01v8_l1 16 2} {pfet_01v8_l4 16 2}}
+
 # Hand calculation: {1 2 3 4} has mean 2.5 and sample sigma sqrt(5/3) = 1.2910.
 test char-4.1 {mean and sample sigma} -body {
     lmap v [danis::char::stats {1 2 3 4}] {format %.4f $v}
@@ -184,6 +208,7 @@ foreach {case options message} {
     nokit {-kit nokit} {kit "nokit" is not on this machine}
     depth9 {-depths {1 9}} {depth n = "9" is outside 1 to 8}
     width_off_list {-widths {1 5}} {w = "5" x Wmin is not on the characterised list}
+    width_past_widest {-widths {1 33}} {w = "33" x Wmin is not on the characterised list of any unit}
     no_minimum {-widths {2 4}} {needs width 1 and depth 1}
     process {-processes {tt xx}} {unknown process corner "xx"}
     option {-temps {27}} {unknown char option "-temps"}

@@ -30,6 +30,13 @@ test desc-1.8 {copies in rows of at most eight} {
 } {1 8 {5 4} {8 8} {6 6 5} {7 7 6} {8 8 8 8}}
 
 # Bad input: each is an error that names what is wrong.
+test desc-1.9 {name of a 4 um stack of the widest finger} {
+    danis::desc::cellname {device pfet_01v8 n 2 w 32 lunit 4 copies 10}
+} stk_p_a_n2_f1_w32_l4_m10
+test desc-1.10 {the widths of each unit: 24 and 32 x Wmin on the 1 and 4 um units of nfet_01v8 and pfet_01v8} {
+    list [danis::desc::widths_of nfet_01v8 0.15] [danis::desc::widths_of pfet_01v8 4] \
+        [danis::desc::widths_of nfet_01v8 1.0] [danis::desc::widths_of nfet_01v8_lvt 1]
+} {{1 2 3 4 6 8 12 16} {1 2 3 4 6 8 12 16 24 32} {1 2 3 4 6 8 12 16 24 32} {1 2 3 4 6 8 12 16}}
 test desc-2.1 {unknown device} -body {
     danis::desc::normalize {device nfet_03v3 n 2 w 6}
 } -returnCodes error -match glob -result {*unknown device "nfet_03v3"*}
@@ -69,6 +76,18 @@ test desc-2.10 {no device} -body {
 test desc-2.11 {a unit length the device does not allow} -body {
     danis::desc::normalize {device pfet_01v8_lvt n 2 w 6 lunit 0.15}
 } -returnCodes error -match glob -result {*lunit = 0.15 um is not allowed for pfet_01v8_lvt*}
+test desc-2.15 {32 x Wmin at 0.15 um, a width the unit does not have} -body {
+    danis::desc::normalize {device nfet_01v8 n 2 w 32}
+} -returnCodes error -match glob -result {*w = "32" x Wmin is not on the characterised list of nfet_01v8 at 0.15 um*}
+test desc-2.16 {33 x Wmin at 4 um, just past the widest} -body {
+    danis::desc::normalize {device pfet_01v8 n 2 w 33 lunit 4}
+} -returnCodes error -match glob -result {*w = "33" x Wmin is not on the characterised list of pfet_01v8 at 4 um*}
+test desc-2.17 {24 x Wmin on an lvt device's 1 um unit} -body {
+    danis::desc::normalize {device nfet_01v8_lvt n 2 w 24 lunit 1}
+} -returnCodes error -match glob -result {*w = "24" x Wmin is not on the characterised list of nfet_01v8_lvt at 1 um*}
+test desc-2.18 {a 4 um unit on an lvt device} -body {
+    danis::desc::normalize {device pfet_01v8_lvt n 2 w 6 lunit 4}
+} -returnCodes error -match glob -result {*lunit = 4 um is not allowed for pfet_01v8_lvt*}
 test desc-2.12 {a topology that is neither A nor B} -body {
     danis::desc::normalize {device nfet_01v8 n 2 w 6 topology C}
 } -returnCodes error -match glob -result {*topology "C" is neither A nor B*}
@@ -82,7 +101,7 @@ test desc-2.14 {a depth that is not a number} -body {
 # Cell lists.
 test desc-3.1 {the library's list reads} {
     llength [danis::desc::read_list [file join $::root designs stacks cells.tcl]]
-} 47
+} 50
 test desc-3.2 {a missing list} -body {
     danis::desc::read_list [file join $::cases no_such_list.tcl]
 } -returnCodes error -match glob -result {*cannot read the cell list*}

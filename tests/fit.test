@@ -7,8 +7,8 @@ source [file join [file dirname [info script]] setup.tcl]
 
 set ::danis::fit::chardir [file join $::root build char]
 
-proc grid_value {stack process temp vgs vds} {
-    set t [danis::table::read [file join $::root build char nfet_01v8_l0p15.tsv] process]
+proc grid_value {stack process temp vgs vds {table nfet_01v8_l0p15}} {
+    set t [danis::table::read [file join $::root build char $table.tsv] process]
     set col [lsearch -exact [dict get $t columns] $stack]
     foreach row [dict get $t rows] {
         lassign $row p tc g d
@@ -27,6 +27,11 @@ test fit-1.1 {at a grid point the lookup is the table's value} -body {
 test fit-1.2 {at a coarse point of another corner too} -body {
     set table [grid_value w1_n1 ss 125 0.9 0.9]
     set fit [danis::fit::channel {device nfet_01v8 n 1 w 1} ss 125 0.9 0.9]
+    expr {abs($fit - $table) / $table < 1e-6}
+} -result 1
+test fit-1.6 {at a grid point of the 4 um unit's widest finger too} -body {
+    set table [grid_value w32_n2 ff -40 0.9 1.2 pfet_01v8_l4]
+    set fit [danis::fit::channel {device pfet_01v8 n 2 w 32 lunit 4} ff -40 0.9 1.2]
     expr {abs($fit - $table) / $table < 1e-6}
 } -result 1
 # Hand calculation: halfway between two Vgs points the lookup is their geometric mean (linear in
@@ -58,6 +63,9 @@ test fit-2.2 {off the grid in Vds fails} -body {
 test fit-2.3 {a width not on the list fails} -body {
     danis::fit::id {device nfet_01v8 n 1 w 5} tt 27 0.9 0.9
 } -returnCodes error -match glob -result {*not on the characterised list*}
+test fit-2.7 {a width of the long units asked of the 0.15 um unit fails} -body {
+    danis::fit::id {device nfet_01v8 n 1 w 24} tt 27 0.9 0.9
+} -returnCodes error -match glob -result {*w = "24" x Wmin is not on the characterised list of nfet_01v8 at 0.15 um*}
 test fit-2.4 {a depth not characterised fails} -body {
     danis::fit::id {device nfet_01v8 n 9 w 1} tt 27 0.9 0.9
 } -returnCodes error -match glob -result {*depth n = "9" is outside 1 to 8*}

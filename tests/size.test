@@ -13,7 +13,7 @@ test size-1.2 {a garbled number fails} -body {
     danis::size::number 20x current
 } -returnCodes error -match glob -result {*current = "20x" is not a number*}
 
-# The choice: least area, then least depth; unequal values in both orders.
+# The choice: least area, then fewest kit instances, then least depth; unequal values in both orders.
 test size-2.1 {the smaller area wins, in either order} {
     set a {area 10.0 params {n 4}}
     set b {area 12.0 params {n 1}}
@@ -24,6 +24,44 @@ test size-2.2 {at equal area the lesser depth wins, in either order} {
     set b {area 10.0 params {n 3}}
     list [danis::size::better $a $b] [danis::size::better $b $a]
 } {1 0}
+
+test size-2.3 {at equal area the fewer kit instances win over the lesser depth, in either order} {
+    set a {area 10.0 instances 8 n 2}
+    set b {area 10.0 instances 6 n 3}
+    list [danis::size::better $a $b] [danis::size::better $b $a]
+} {0 1}
+test size-2.4 {a member's kit instances are depth x fingers x copies, in either order} {
+    set a {area 10.0 params {n 2 f 2 copies 2}}
+    set b {area 10.0 params {n 3 f 1 copies 2}}
+    list [danis::size::instances $a] [danis::size::instances $b] [danis::size::better $a $b] \
+        [danis::size::better $b $a]
+} {8 6 0 1}
+test size-2.5 {areas 1e-12 um2 apart are equal, and the kit instances decide} {
+    set a {area 10.0 instances 8 n 1}
+    set b {area 10.000000000001 instances 6 n 1}
+    list [danis::size::better $a $b] [danis::size::better $b $a]
+} {0 1}
+test size-2.6 {at equal area and instances the lesser depth wins, in either order} {
+    set a {area 10.0 instances 8 n 4}
+    set b {area 10.0 instances 8 n 2}
+    list [danis::size::better $a $b] [danis::size::better $b $a]
+} {0 1}
+test size-2.7 {the candidates are ordered by area, then kit instances, whatever their first order} {
+    set a {area 10.0 instances 8 n 2 name a}
+    set b {area 10.0 instances 6 n 3 name b}
+    set c {area 9.0 instances 12 n 4 name c}
+    list [lmap x [lsort -command danis::size::compare [list $a $b $c]] {dict get $x name}] \
+        [lmap x [lsort -command danis::size::compare [list $c $b $a]] {dict get $x name}]
+} {{c b a} {c b a}}
+# Hand count: a reference of 3 x 2 = 6 instances and its 1:2 mirror of twice its devices, 12.
+test size-2.8 {a group's kit instances are summed over its members} -body {
+    set members [danis::size::resolve {
+        {ref {device nfet_01v8 current 100n vds {0.3 1.5} pin {w 1 n 3 lunit 0.15 f 1 copies 2}}}
+        {mir {device nfet_01v8 kind mirror of ref ratio 2 vds {0.3 1.5} pin {f 1}}}
+    }]
+    set cands [danis::size::group_candidates $members]
+    list [llength $cands] [dict get [lindex $cands 0] instances]
+} -result {1 18}
 
 test size-3.1 {a pin is honoured} -body {
     set r [danis::size::size [danis::size::parse -name p -device pfet_01v8 -current 20n -vds 0.7:1.8 \
@@ -132,6 +170,22 @@ test size-6.3 {the Pelgrom fit at its fitted rows lies within its stated error} 
     }
     expr {$worst <= [dict get $c err_pct] + 1e-9}
 } -result 1
+
+# The report counts each source's kit instances and their sum.
+test size-7.2 {the report gives each source's kit instances and their sum} -body {
+    set r [danis::size::size [danis::size::resolve {
+        {ref {device nfet_01v8 current 100n vds {0.3 1.5} pin {w 1 n 3 lunit 0.15 f 1 copies 2}}}
+        {mir {device nfet_01v8 kind mirror of ref ratio 2 vds {0.3 1.5} pin {f 1}}}
+    }]]
+    set md [dict get [danis::sizeout::report $r test] md]
+    set counts {}
+    foreach line [split $md \n] {
+        if {[regexp {^\| (ref|mir) \| nfet_01v8 \|} $line]} {
+            lappend counts [string trim [lindex [split $line |] 11]]
+        }
+    }
+    list $counts [string match "*dummies left out: 18 in all.*" $md]
+} -result {{6 12} 1}
 
 # The record: read back as a cell list, each cell named after its source.
 test size-7.1 {the size record reads back as cells named after their sources} -body {
@@ -302,6 +356,19 @@ test size-10.11 {a mirror with both a ratio and a current fails} -body {
 test size-10.12 {a mirror that names no reference fails} -body {
     danis::size::resolve {{m {device nfet_01v8 kind mirror ratio 2 vds {0.3 1.5}}}}
 } -returnCodes error -match glob -result {*m: a mirror names the source it mirrors (of)*}
+
+# The 4 um unit: a reference and its 1:0.5 mirror on it, each wired to the reference's diode, within
+# 10 % of ngspice.
+set long {
+    {ref {device pfet_01v8 current 200n vds {0.7 1.45} rout_min 500meg lunit 4}}
+    {mir {device pfet_01v8 kind mirror of ref ratio 0.5 vds {0.8 1.3} rout_min 1G}}
+}
+test size-10.14 {a 4 um reference and its 1:0.5 mirror within 10 % of ngspice} -body {
+    set ::danis::spice::rundir [scratch size-long]
+    set r [size_specs $long]
+    list [dict get [lindex $r 0 2] params lunit] [dict get [lindex $r 1 2] params lunit] \
+        [check_over $r ref] [check_over $r mir]
+} -result {4 4 {} {}}
 
 test size-10.13 {a unit length written 1.0 in one member and 1 in the other is one unit length} -body {
     set r [size_specs {

@@ -68,3 +68,9 @@ cell {device pfet_01v8_lvt n 2 f 3 w 8 lunit 0.35 topology B}
 # More than eight copies: two rows of eight, joined by the lanes of metal 2 (the matching devices of
 # bor18's reference are of this kind).
 cell {device pfet_01v8 n 4 f 1 w 8 lunit 1 copies 16}
+
+# The long units: 4 um of each device, and fingers of 32 x Wmin, the widest, in one row and in two
+# rows of five copies (the kind that bor18's sized sources take).
+cell {device nfet_01v8 n 2 f 1 w 32 lunit 4}
+cell {device pfet_01v8 n 2 f 2 w 8 lunit 4 topology B}
+cell {device pfet_01v8 n 2 f 1 w 32 lunit 4 copies 10}

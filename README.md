@@ -9,9 +9,10 @@ It is to be proven on bor18, a 1.8 V brown-out and power-on-reset block.
 What is built today:
 - the stack description, the netlist writer and the ngspice runner (danis::spice);
 - the layout generator: topologies A and B, 1 to 4 fingers, 1 to 32 copies (in rows of at most 8),
-  N = 1 to 8; the stacks library of 47 cells, signed off for DRC, LVS, extraction and the pred rows;
+  N = 1 to 8; the stacks library of 50 cells, signed off for DRC, LVS, extraction and the pred rows;
 - the characterisation of the stacks (step 1): I-V grids, figures, delay, mirror and random matching
-  tables for nfet_01v8, pfet_01v8 and their lvt versions (docs/characterisation.md);
+  tables for nfet_01v8, pfet_01v8 and their lvt versions, with a 4 um unit and fingers of 24 and
+  32 x Wmin on the 1 and 4 um units of nfet_01v8 and pfet_01v8 (docs/characterisation.md);
 - the fits, the worst-corner selector and the sizer with its size record (step 2, docs/sizing.md): a
   mirror is sized with its reference, as a ratio of whole devices of the reference's unit stack, and
   the predictions hold the drawn drain's junctions and dummies;
@@ -88,7 +89,7 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 ## Cell names
 
 `stk_n_a_n4_f1_w6` is an nfet_01v8 stack in topology A, four deep, one finger, 6 x Wmin a finger, at the
-default unit length 0.15 um. A suffix `_l1` names a 1 um unit length, `_m2` two copies.
+default unit length 0.15 um. A suffix `_l1` names a 1 um unit length, `_l4` a 4 um one, `_m2` two copies.
 A sized source's cell takes the source's name (designs/*/sizes.tcl).
 
 ## The locked specification

@@ -24,7 +24,7 @@ One `source NAME {key value ...}` line a source in a spec file, or the command l
 | current_tol_pct | largest output-current error over vds at the worst corner, % | 10 |
 | sigma_max_pct | largest sigma over the mean of Iout/Iin at tt, 27 C, % | none |
 | leakage_max | largest abs(Id) at Vgs = 0, abs(Vds) = hi, at the worst corner, A | none |
-| lunit | unit lengths allowed, um | the device's (0.15 and 1; 0.35 and 1 for pfet_01v8_lvt) |
+| lunit | unit lengths allowed, um | the device's (0.15, 1 and 4 for nfet_01v8 and pfet_01v8; 0.15 and 1 for nfet_01v8_lvt; 0.35 and 1 for pfet_01v8_lvt) |
 | pin | fixes any of w, f, n, lunit, topology, copies | none |
 
 An unknown device, key or option, the kit nokit, a spec that no candidate meets, a mirror's ratio that no
@@ -80,12 +80,14 @@ Tests size-10.2 and size-10.3 hold this 1:4 mirror and a 1:0.5 mirror within 10 
 - The prediction of a drawn cell is its stack's channel current and the currents of its drawn drain
   (finding R20): the drain regions' junctions, by area and by perimeter, and the dummies whose both ends
   sit on D (topology B's end dummies). The areas, perimeters and dummies come from the generator's own
-  row (danis::area::drain); test area-2.1 holds them equal to Magic's extraction of all 47 library cells.
+  row (danis::area::drain); test area-2.1 holds them equal to Magic's extraction of all 50 library cells.
   Their currents come from the diffusion table that each grid deck of the characterisation writes.
-- Each bound is held at its worst corner (danis::worst). Candidates are every unit stack (listed finger
-  width, depth 1 to 8, allowed unit length) and every count of reference devices (1 to 4 fingers x 1 to 32
-  copies); each member takes the arrangement (fingers, copies, topology) of least area for its count.
-  Of the candidates that meet every bound, the least total area wins, then the least depth.
+- Each bound is held at its worst corner (danis::worst). Candidates are every unit stack (a finger width
+  listed for the unit, depth 1 to 8, allowed unit length) and every count of reference devices (1 to 4
+  fingers x 1 to 32 copies); each member takes the arrangement (fingers, copies, topology) of least area
+  for its count. Of the candidates that meet every bound, the least total area wins, then the fewest kit
+  instances (depth x fingers x copies, summed over the group's members, dummies left out), then the least
+  depth (tests size-2.1 to size-2.8). The report gives each source's kit instances and their sum.
 
 ## The nearest candidate
 
