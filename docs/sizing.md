@@ -239,6 +239,11 @@ sigma falls faster with width than the area law (nfet_01v8, 1 um, N = 1: 7.77 % 
 16 x Wmin, where the law gives a ratio of 4), so one A_VT cannot hold both ends.
 pfet_01v8 at 1 um, the unit of bor18's loop devices, fits within 4 %.
 
+The 4 um units, fitted by danis::fit::pelgrom to the matching tables of the characterisation at 7e2e4ce
+(the same six stacks at both biases): nfet_01v8 3.69 mV um and 2.57 % um, largest error 76 % at its 12
+rows; pfet_01v8 5.84 mV um and 0.00 % um, within 3 % at its 12 rows. The 0.15 and 1 um coefficients of
+that run are those of the table above.
+
 | stack | K' (A/V2) | Vth (V) | lambda (1/V) | largest error at its points (%) |
 |---|---|---|---|---|
 | stk_n_a_n1_f1_w1 | 1.13e-4 | 0.219 | 0.189 | 5.1 |
