@@ -106,6 +106,6 @@ test cli-1.1 {an unknown command} -body {
 test cli-1.2 {the table of the library} -body {
     lassign [run_danis cells [file join $::root designs stacks cells.tcl]] status out
     list $status [llength [lsearch -all [split $out \n] "| stk_*"]]
-} -result {0 47}
+} -result {0 50}
 
 cleanupTests

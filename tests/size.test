@@ -174,8 +174,9 @@ test size-6.3 {the Pelgrom fit at its fitted rows lies within its stated error} 
 # The report counts each source's kit instances and their sum.
 test size-7.2 {the report gives each source's kit instances and their sum} -body {
     set r [danis::size::size [danis::size::resolve {
-        {ref {device nfet_01v8 current 100n vds {0.3 1.5} pin {w 1 n 3 lunit 0.15 f 1 copies 2}}}
-        {mir {device nfet_01v8 kind mirror of ref ratio 2 vds {0.3 1.5} pin {f 1}}}
+        {ref {device nfet_01v8 current 100n vds {0.3 1.5} current_tol_pct 30
+            pin {w 1 n 3 lunit 0.15 f 1 copies 2}}}
+        {mir {device nfet_01v8 kind mirror of ref ratio 2 vds {0.3 1.5} current_tol_pct 30 pin {f 1}}}
     }]]
     set md [dict get [danis::sizeout::report $r test] md]
     set counts {}

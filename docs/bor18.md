@@ -174,23 +174,32 @@ How it came to this, each step a schematic or extracted run of 2026-12-25 (build
 ### Its sources, sized by DANIS
 `danis size designs/bor18/sources.tcl` (record designs/bor18/sizes.tcl; about 10 s on one core):
 
-| source | kind | current | vds (V) | bound | stack | area (um2) |
-|---|---|---|---|---|---|---|
-| ref_p1 | source | 200 nA | 0.7 to 1.45 | rout 500 MOhm | stk_p_a_n8_f1_w16_l1_m29 | 3,257.4 |
-| ref_p2 | mirror of ref_p1, 29 : 29 | 200 nA | 0.7 to 1.45 | rout 500 MOhm, sigma 1 % | same | 3,257.4 |
-| ref_p3 | mirror of ref_p1, 15 : 29 | 103 nA | 0.8 to 1.3 | rout 1 GOhm, sigma 0.5 % | m15 | 1,653.8 |
-| ref_pb | mirror of ref_p1, 4 : 29 | 27.6 nA | 0.8 to 1.45 | current within 20 % | m4 | 424.9 |
-| ref_ps, ref_pu | mirror of ref_p1, 1 : 29 | 6.9 nA | 0.1 to 1.8 | current within 50 % | one copy | 116.2 each |
-| amp_nb | source | 25 nA | 0.12 to 0.6 | | stk_n_a_n2_f1_w2_l1 | 17.1 |
-| amp_nt | mirror of amp_nb, 1 : 1 | 25 nA | 0.12 to 0.45 | rout 100 MOhm | same | 17.1 |
-| amp_pl | source | 12.5 nA | 0.5 to 1.1 | | stk_p_a_n7_f1_w16_l1_m10 | 935.9 |
-| amp_po | mirror of amp_pl, 1 : 1 | 12.5 nA | 0.5 to 1.2 | rout 5 GOhm, sigma 0.9 % | same | 935.9 |
-| rdy_nt | mirror of amp_nb, 2 : 1 | 50 nA | 0.12 to 0.45 | | stk_n_a_n2_f1_w2_l1_m2 | 29.0 |
-| rdy_po | mirror of ref_p1, 4 : 29 | 27.6 nA | 0.1 to 1.8 | current within 50 % | stk_p_a_n8_f1_w16_l1_m4 | 424.9 |
-| rdy_ns | mirror of amp_nb, 1 : 1 | 25 nA | 0.12 to 0.45 | | stk_n_a_n2_f1_w2_l1 | 17.1 |
-| rdy_ps | mirror of ref_p1, 2 : 29 | 13.8 nA | 0.1 to 1.8 | current within 50 % | stk_p_a_n8_f1_w16_l1_m2 | 218.6 |
+| source | kind | current | vds (V) | bound | stack | kit instances | area (um2) |
+|---|---|---|---|---|---|---|---|
+| ref_p1 | source | 200 nA | 0.7 to 1.45 | rout 500 MOhm, 1 um units | stk_p_a_n6_f1_w32_l1_m21 | 126 | 2,839.5 |
+| ref_p2 | mirror of ref_p1, 21 : 21 | 200 nA | 0.7 to 1.45 | rout 500 MOhm, sigma 1 % | same | 126 | 2,839.5 |
+| ref_p3 | mirror of ref_p1, 11 : 21 | 105 nA | 0.8 to 1.3 | rout 1 GOhm, sigma 0.5 % | m11 | 66 | 1,645.0 |
+| ref_pb | mirror of ref_p1, 3 : 21 | 28.6 nA | 0.8 to 1.45 | current within 20 % | m3 | 18 | 416.7 |
+| ref_ps, ref_pu | mirror of ref_p1, 1 : 21 | 9.5 nA | 0.1 to 1.8 | current within 50 % | one copy | 6 each | 154.0 each |
+| amp_nb | source | 25 nA | 0.12 to 0.6 | | stk_n_a_n2_f1_w2_l1 | 2 | 15.1 |
+| amp_nt | mirror of amp_nb, 1 : 1 | 25 nA | 0.12 to 0.45 | rout 100 MOhm | same | 2 | 15.1 |
+| amp_pl | source | 12.5 nA | 0.5 to 1.1 | | stk_p_a_n8_f1_w16_l4 | 8 | 356.1 |
+| amp_po | mirror of amp_pl, 1 : 1 | 12.5 nA | 0.5 to 1.2 | rout 5 GOhm, sigma 0.9 % | same | 8 | 356.1 |
+| rdy_nt | mirror of amp_nb, 2 : 1 | 50 nA | 0.12 to 0.45 | | stk_n_a_n2_f1_w2_l1_m2 | 4 | 26.3 |
+| rdy_po | mirror of ref_p1, 3 : 21 | 28.6 nA | 0.1 to 1.8 | current within 50 % | stk_p_a_n6_f1_w32_l1_m3 | 18 | 416.7 |
+| rdy_ns | mirror of amp_nb, 1 : 1 | 25 nA | 0.12 to 0.45 | | stk_n_a_n2_f1_w2_l1 | 2 | 15.1 |
+| rdy_ps | mirror of ref_p1, 1 : 21 | 9.5 nA | 0.1 to 1.8 | current within 50 % | stk_p_a_n6_f1_w32_l1 | 6 | 154.0 |
 
-Areas are signoff's (CELL.area_um2). Asked first, a symmetrical amplifier with three 0.5 % mirrors came
+The record holds 398 kit instances (N x F x copies, dummies left out) in 9,402.8 um2 of the area
+model's outlines, where the record of 6288cbc held 830 in 11,412.6 um2 (stk_p_a_n8_f1_w16_l1_m29 for
+ref_p1's group, stk_p_a_n7_f1_w16_l1_m10 for amp_pl and amp_po). ref_p1's group stays on 1 um units,
+which ref_p1's spec names; the 24 and 32 x Wmin fingers take it from eight units deep to six.
+Areas above are danis::area's. Two things do not hold on this record yet, and tests/misses lists
+them: the reference's layout, where danis::block finds no place for the strap of ref_pu's S pin
+(block-4.1), and the reference's operating point, which the ref bench finds in its high-current state
+with amp_pl's 4 um load at abs(Vgs) 0.98 V (bor18-2.1).
+
+Asked first, a symmetrical amplifier with three 0.5 % mirrors came
 to 22,900 um2, and an nfet output mirror of 10 GOhm at 12.5 nA was out of reach (3.3 GOhm at ss, -40 C
 with 12,165 um2): the single-stage amplifier above replaced it.
 
