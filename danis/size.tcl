@@ -11,6 +11,8 @@
 #   current_tol_pct  largest error of the output current over vds at the worst corner (default 10)
 #   sigma_max_pct    largest random sigma over the mean of Iout/Iin at tt, 27 C (optional)
 #   leakage_max      largest abs(Id) at Vgs = 0, abs(Vds) = hi at the worst corner, A (optional)
+#   vgs_max          largest abs(Vgs) of the gate (the reference's diode) at the worst corner, V
+#                    (optional)
 #   lunit            the unit lengths allowed (default: the device's)
 #   pin              fixes any of w, f, n, lunit, topology, copies
 #   kit              the process kit (sky130A)
@@ -40,7 +42,7 @@ package require danis::char
 namespace eval ::danis::size {
     namespace export read_specs parse size
     variable keys {device kind current of ratio vds rout_min current_tol_pct sigma_max_pct
-        leakage_max lunit pin kit}
+        leakage_max vgs_max lunit pin kit}
     variable corners {}
     foreach process {tt ss ff sf fs} {
         foreach temp {-40 27 125} {
@@ -112,7 +114,7 @@ proc ::danis::size::normalize {name spec} {
             error "danis: source $name has no current"
         }
     }
-    foreach key {current ratio rout_min current_tol_pct sigma_max_pct leakage_max} {
+    foreach key {current ratio rout_min current_tol_pct sigma_max_pct leakage_max vgs_max} {
         if {[dict exists $s $key]} {
             set v [number [dict get $s $key] "source $name: $key"]
             if {$v <= 0} {
@@ -225,7 +227,7 @@ proc ::danis::size::resolve {specs} {
 # -sigma 3 -leakage 1p -tol 10 -lunit 1 -pin {n 4}.
 proc ::danis::size::parse {args} {
     set map {-device device -current current -vds vds -rout rout_min -sigma sigma_max_pct
-        -leakage leakage_max -tol current_tol_pct -lunit lunit -pin pin -kind kind -kit kit}
+        -leakage leakage_max -vgs vgs_max -tol current_tol_pct -lunit lunit -pin pin -kind kind -kit kit}
     set name src
     set spec {}
     if {[llength $args] % 2} {
@@ -474,6 +476,9 @@ proc ::danis::size::checks {spec} {
     if {[dict exists $spec leakage_max]} {
         lappend out [list leakage_max leakage lower [dict get $spec leakage_max]]
     }
+    if {[dict exists $spec vgs_max]} {
+        lappend out [list vgs_max vgs lower [dict get $spec vgs_max]]
+    }
     return $out
 }
 
@@ -564,7 +569,7 @@ proc ::danis::size::evaluate {cand specs corners {quick 0}} {
     foreach name $names {
         set spec [dict get $specs $name]
         set worst [dict create]
-        foreach {figure sense} {current_err_pct lower rout higher leakage lower} {
+        foreach {figure sense} {current_err_pct lower rout higher leakage lower vgs lower} {
             set values [dict create]
             foreach corner $corners {
                 dict set values [join $corner /] [dict get $at $name $corner $figure]
@@ -754,6 +759,7 @@ proc ::danis::size::figure {bound value} {
         current_tol_pct - sigma_max_pct {return "[format %.4g $value] %"}
         rout_min {return "[format %.4g $value] Ohm"}
         leakage_max - current {return "[format %.4g $value] A"}
+        vgs_max {return "[format %.4g $value] V"}
         default {return [format %.4g $value]}
     }
 }

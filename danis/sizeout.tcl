@@ -104,7 +104,8 @@ proc ::danis::sizeout::report {results specfile} {
     foreach r $results {
         lassign $r name spec e
         set tt [dict get $e at {tt 27}]
-        foreach {figure bound unit} {current_err_pct current_tol_pct % rout rout_min Ohm leakage leakage_max A} {
+        foreach {figure bound unit} {current_err_pct current_tol_pct % rout rout_min Ohm leakage leakage_max A
+                vgs vgs_max V} {
             lassign [dict get $e worst $figure] corner worst
             set b [expr {[dict exists $spec $bound] ?
                 ($figure eq "rout" ? ">= " : "<= ") : ""}]

@@ -436,4 +436,31 @@ test size-11.3 {a rout bound just out of reach names the candidate of the highes
     list [expr {$reached >= $bound / 1.05}] [expr {abs($reached - $best) <= 1e-3 * $best}]
 } -result {1 1}
 
+# The gate's bound: the largest abs(Vgs) of the reference's diode at its worst corner. amp_pl's
+# spec of bor18 (12.5 nA, vds 0.5 to 1.1 V) alone takes a 4 um stack whose diode needs 1.15 V at
+# sf, -40 C; a bound 1 % under that takes another stack, which holds it.
+set load {device pfet_01v8 current 12.5n vds {0.5 1.1}}
+test size-12.1 {a vgs_max just under the free choice's worst abs(Vgs) takes a stack that holds it} -body {
+    set free [lindex [size_specs [list [list load $load]]] 0 2]
+    set worst [lindex [dict get $free worst vgs] 1]
+    set bound [expr {0.99 * $worst}]
+    set held [lindex [size_specs [list [list load [dict replace $load vgs_max $bound]]]] 0 2]
+    list [expr {[dict get $held params] ne [dict get $free params]}] \
+        [expr {[lindex [dict get $held worst vgs] 1] <= $bound}] [expr {[dict get $held area] >= [dict get $free area]}]
+} -result {1 1 1}
+test size-12.2 {a vgs_max no stack reaches fails, naming the bound} -body {
+    size_specs [list [list load [dict replace $load vgs_max 0.3]]]
+} -returnCodes error -match glob -result {*source load: no candidate meets vgs_max = 0.3 V*}
+test size-12.3 {a garbled vgs_max fails} -body {
+    size_specs [list [list load [dict replace $load vgs_max 1.1x]]]
+} -returnCodes error -match glob -result {*source load: vgs_max = "1.1x" is not a number*}
+test size-12.4 {a vgs_max of 0 fails} -body {
+    size_specs [list [list load [dict replace $load vgs_max 0]]]
+} -returnCodes error -match glob -result {*source load: vgs_max must be above 0*}
+test size-12.5 {the report gives the gate's abs(Vgs) beside its bound} -body {
+    set r [size_specs [list [list load [dict replace $load vgs_max 1.1]]]]
+    set md [dict get [danis::sizeout::report $r test] md]
+    regexp -line {^\| load \| vgs \| <= 1\.1 V \| \S+ mV \| \S+ (m)?V \| \S+ \|$} $md
+} -result 1
+
 cleanupTests

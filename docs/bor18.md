@@ -197,7 +197,9 @@ which ref_p1's spec names; the 24 and 32 x Wmin fingers take it from eight units
 Areas above are danis::area's. Two things do not hold on this record yet, and tests/misses lists
 them: the reference's layout, where danis::block finds no place for the strap of ref_pu's S pin
 (block-4.1), and the reference's operating point, which the ref bench finds in its high-current state
-with amp_pl's 4 um load at abs(Vgs) 0.98 V (bor18-2.1).
+with amp_pl's 4 um load at abs(Vgs) 0.98 V (bor18-2.1). The spec bounds no gate voltage: sized from a
+copy of it with vgs_max 1.05 V on amp_pl, the load is stk_p_a_n3_f1_w32_l4_m2 (abs(Vgs) 0.86 V at tt,
+27 C, 1.05 V at sf, -40 C), the record holds 394 kit instances, and the ref bench reads VREF 608.9 mV.
 
 Asked first, a symmetrical amplifier with three 0.5 % mirrors came
 to 22,900 um2, and an nfet output mirror of 10 GOhm at 12.5 nA was out of reach (3.3 GOhm at ss, -40 C

@@ -24,6 +24,7 @@ One `source NAME {key value ...}` line a source in a spec file, or the command l
 | current_tol_pct | largest output-current error over vds at the worst corner, % | 10 |
 | sigma_max_pct | largest sigma over the mean of Iout/Iin at tt, 27 C, % | none |
 | leakage_max | largest abs(Id) at Vgs = 0, abs(Vds) = hi, at the worst corner, A | none |
+| vgs_max | largest abs(Vgs) of the gate (the reference's diode) at the worst corner, V | none |
 | lunit | unit lengths allowed, um | the device's (0.15, 1 and 4 for nfet_01v8 and pfet_01v8; 0.15 and 1 for nfet_01v8_lvt; 0.35 and 1 for pfet_01v8_lvt) |
 | pin | fixes any of w, f, n, lunit, topology, copies | none |
 
