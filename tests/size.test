@@ -13,7 +13,7 @@ test size-1.2 {a garbled number fails} -body {
     danis::size::number 20x current
 } -returnCodes error -match glob -result {*current = "20x" is not a number*}
 
-# The choice: least area, then least depth; unequal values in both orders.
+# The choice: least area, then fewest kit instances, then least depth; unequal values in both orders.
 test size-2.1 {the smaller area wins, in either order} {
     set a {area 10.0 params {n 4}}
     set b {area 12.0 params {n 1}}
@@ -24,6 +24,44 @@ test size-2.2 {at equal area the lesser depth wins, in either order} {
     set b {area 10.0 params {n 3}}
     list [danis::size::better $a $b] [danis::size::better $b $a]
 } {1 0}
+
+test size-2.3 {at equal area the fewer kit instances win over the lesser depth, in either order} {
+    set a {area 10.0 instances 8 n 2}
+    set b {area 10.0 instances 6 n 3}
+    list [danis::size::better $a $b] [danis::size::better $b $a]
+} {0 1}
+test size-2.4 {a member's kit instances are depth x fingers x copies, in either order} {
+    set a {area 10.0 params {n 2 f 2 copies 2}}
+    set b {area 10.0 params {n 3 f 1 copies 2}}
+    list [danis::size::instances $a] [danis::size::instances $b] [danis::size::better $a $b] \
+        [danis::size::better $b $a]
+} {8 6 0 1}
+test size-2.5 {areas 1e-12 um2 apart are equal, and the kit instances decide} {
+    set a {area 10.0 instances 8 n 1}
+    set b {area 10.000000000001 instances 6 n 1}
+    list [danis::size::better $a $b] [danis::size::better $b $a]
+} {0 1}
+test size-2.6 {at equal area and instances the lesser depth wins, in either order} {
+    set a {area 10.0 instances 8 n 4}
+    set b {area 10.0 instances 8 n 2}
+    list [danis::size::better $a $b] [danis::size::better $b $a]
+} {0 1}
+test size-2.7 {the candidates are ordered by area, then kit instances, whatever their first order} {
+    set a {area 10.0 instances 8 n 2 name a}
+    set b {area 10.0 instances 6 n 3 name b}
+    set c {area 9.0 instances 12 n 4 name c}
+    list [lmap x [lsort -command danis::size::compare [list $a $b $c]] {dict get $x name}] \
+        [lmap x [lsort -command danis::size::compare [list $c $b $a]] {dict get $x name}]
+} {{c b a} {c b a}}
+# Hand count: a reference of 3 x 2 = 6 instances and its 1:2 mirror of twice its devices, 12.
+test size-2.8 {a group's kit instances are summed over its members} -body {
+    set members [danis::size::resolve {
+        {ref {device nfet_01v8 current 100n vds {0.3 1.5} pin {w 1 n 3 lunit 0.15 f 1 copies 2}}}
+        {mir {device nfet_01v8 kind mirror of ref ratio 2 vds {0.3 1.5} pin {f 1}}}
+    }]
+    set cands [danis::size::group_candidates $members]
+    list [llength $cands] [dict get [lindex $cands 0] instances]
+} -result {1 18}
 
 test size-3.1 {a pin is honoured} -body {
     set r [danis::size::size [danis::size::parse -name p -device pfet_01v8 -current 20n -vds 0.7:1.8 \
@@ -132,6 +170,23 @@ test size-6.3 {the Pelgrom fit at its fitted rows lies within its stated error} 
     }
     expr {$worst <= [dict get $c err_pct] + 1e-9}
 } -result 1
+
+# The report counts each source's kit instances and their sum.
+test size-7.2 {the report gives each source's kit instances and their sum} -body {
+    set r [danis::size::size [danis::size::resolve {
+        {ref {device nfet_01v8 current 100n vds {0.3 1.5} current_tol_pct 30
+            pin {w 1 n 3 lunit 0.15 f 1 copies 2}}}
+        {mir {device nfet_01v8 kind mirror of ref ratio 2 vds {0.3 1.5} current_tol_pct 30 pin {f 1}}}
+    }]]
+    set md [dict get [danis::sizeout::report $r test] md]
+    set counts {}
+    foreach line [split $md \n] {
+        if {[regexp {^\| (ref|mir) \| nfet_01v8 \|} $line]} {
+            lappend counts [string trim [lindex [split $line |] 11]]
+        }
+    }
+    list $counts [string match "*dummies left out: 18 in all.*" $md]
+} -result {{6 12} 1}
 
 # The record: read back as a cell list, each cell named after its source.
 test size-7.1 {the size record reads back as cells named after their sources} -body {
@@ -303,6 +358,19 @@ test size-10.12 {a mirror that names no reference fails} -body {
     danis::size::resolve {{m {device nfet_01v8 kind mirror ratio 2 vds {0.3 1.5}}}}
 } -returnCodes error -match glob -result {*m: a mirror names the source it mirrors (of)*}
 
+# The 4 um unit: a reference and its 1:0.5 mirror on it, each wired to the reference's diode, within
+# 10 % of ngspice.
+set long {
+    {ref {device pfet_01v8 current 200n vds {0.7 1.45} rout_min 500meg lunit 4}}
+    {mir {device pfet_01v8 kind mirror of ref ratio 0.5 vds {0.8 1.3} rout_min 1G}}
+}
+test size-10.14 {a 4 um reference and its 1:0.5 mirror within 10 % of ngspice} -body {
+    set ::danis::spice::rundir [scratch size-long]
+    set r [size_specs $long]
+    list [dict get [lindex $r 0 2] params lunit] [dict get [lindex $r 1 2] params lunit] \
+        [check_over $r ref] [check_over $r mir]
+} -result {4 4 {} {}}
+
 test size-10.13 {a unit length written 1.0 in one member and 1 in the other is one unit length} -body {
     set r [size_specs {
         {ref {device pfet_01v8 current 250n vds {0.3 1.0} lunit 1.0}}
@@ -367,5 +435,32 @@ test size-11.3 {a rout bound just out of reach names the candidate of the highes
     regexp {reaches ([0-9.e+-]+) Ohm} $message -> reached
     list [expr {$reached >= $bound / 1.05}] [expr {abs($reached - $best) <= 1e-3 * $best}]
 } -result {1 1}
+
+# The gate's bound: the largest abs(Vgs) of the reference's diode at its worst corner. amp_pl's
+# spec of bor18 (12.5 nA, vds 0.5 to 1.1 V) alone takes a 4 um stack whose diode needs 1.15 V at
+# sf, -40 C; a bound 1 % under that takes another stack, which holds it.
+set load {device pfet_01v8 current 12.5n vds {0.5 1.1}}
+test size-12.1 {a vgs_max just under the free choice's worst abs(Vgs) takes a stack that holds it} -body {
+    set free [lindex [size_specs [list [list load $load]]] 0 2]
+    set worst [lindex [dict get $free worst vgs] 1]
+    set bound [expr {0.99 * $worst}]
+    set held [lindex [size_specs [list [list load [dict replace $load vgs_max $bound]]]] 0 2]
+    list [expr {[dict get $held params] ne [dict get $free params]}] \
+        [expr {[lindex [dict get $held worst vgs] 1] <= $bound}] [expr {[dict get $held area] >= [dict get $free area]}]
+} -result {1 1 1}
+test size-12.2 {a vgs_max no stack reaches fails, naming the bound} -body {
+    size_specs [list [list load [dict replace $load vgs_max 0.3]]]
+} -returnCodes error -match glob -result {*source load: no candidate meets vgs_max = 0.3 V*}
+test size-12.3 {a garbled vgs_max fails} -body {
+    size_specs [list [list load [dict replace $load vgs_max 1.1x]]]
+} -returnCodes error -match glob -result {*source load: vgs_max = "1.1x" is not a number*}
+test size-12.4 {a vgs_max of 0 fails} -body {
+    size_specs [list [list load [dict replace $load vgs_max 0]]]
+} -returnCodes error -match glob -result {*source load: vgs_max must be above 0*}
+test size-12.5 {the report gives the gate's abs(Vgs) beside its bound} -body {
+    set r [size_specs [list [list load [dict replace $load vgs_max 1.1]]]]
+    set md [dict get [danis::sizeout::report $r test] md]
+    regexp -line {^\| load \| vgs \| <= 1\.1 V \| \S+ mV \| \S+ (m)?V \| \S+ \|$} $md
+} -result 1
 
 cleanupTests
