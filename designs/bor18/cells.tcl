@@ -2,14 +2,15 @@
 # amplifier pair and its start-up. The sized sources are in the size record designs/bor18/sizes.tcl.
 # Read as data by danis::desc::read_list; drawn by the generator and netlisted like the sources.
 
-# The loop amplifier's nfet_01v8 pair, 8 x 1 um deep, 6.72 um fingers: amp_in1 (gate B, the load's
-# diode side) 10 copies, amp_in2 (gate A, the output side) 11. The 1.1 ratio gives the pair an offset
-# of n VT ln 1.1, about 3.2 mV at 27 C, that pulls VG down while A and B are equal: where the PNPs
-# carry nothing and A = B = I x R2, the loop then raises the current instead of resting there. At
-# the operating point it adds to dVBE as a PTAT voltage. 538 and 591 um2 of gate keep the pair's own
+# The loop amplifier's nfet_01v8 pair, 2 x 4 um deep (the gate of 8 x 1 um in a quarter of the
+# instances), 6.72 um fingers: amp_in1 (gate B, the load's diode side) 10 copies, amp_in2 (gate A, the
+# output side) 11. The 1.1 ratio gives the pair an offset of n VT ln 1.1, about 3.2 mV at 27 C, that
+# pulls VG down while A and B are equal: where the PNPs carry nothing and A = B = I x R2, the loop then
+# raises the current instead of resting there. At the operating point it adds to dVBE as a PTAT
+# voltage. 538 and 591 um2 of gate keep the pair's own
 # mismatch near 0.2 mV.
-cell {name amp_in1 device nfet_01v8 n 8 f 1 w 16 lunit 1 copies 10}
-cell {name amp_in2 device nfet_01v8 n 8 f 1 w 16 lunit 1 copies 11}
+cell {name amp_in1 device nfet_01v8 n 2 f 1 w 16 lunit 4 copies 10}
+cell {name amp_in2 device nfet_01v8 n 2 f 1 w 16 lunit 4 copies 11}
 
 # The start-up. X is pulled up by ref_ps once the core carries any current, and held low at power-up
 # by su_cap (about 100 fF to VSS) and su_leak (off, its leakage only). While X is low, su_ip pulls the

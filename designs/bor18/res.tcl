@@ -1,7 +1,7 @@
 # The resistors of bor18's reference, read as data by danis::res::read_list; drawn (danis/magic/res.tcl)
 # and netlisted (danis/resnet.tcl) from these lines. Each is segments x l of one xhigh_po device
 # (about 2 kOhm a square): R1 carries dVBE (plus the pair's offset) at 100 nA, R2a and R2b VEB, R3 the
-# core's current times 15/29 to make VREF. The lengths flatten VREF over -40 to 125 C in ngspice (which
+# core's current times 12/23 to make VREF. The lengths flatten VREF over -40 to 125 C in ngspice (which
 # applies no temperature coefficient to the body) and set it at 0.6 V, with the 2 : 16 array of
 # pnp_05v5_W0p68L0p68 (schematic runs of 2026-12-26). R1 is 1.41 um wide so that its mismatch
 # (4.64 %/sqrt(w l)) stays at 0.2 %.
@@ -11,7 +11,7 @@ resistor {name res_r1 device res_xhigh_po_1p41 segments 10 l 40.0}
 resistor {name res_r2ah device res_xhigh_po_0p35 segments 6 l 39.45}
 resistor {name res_r2al device res_xhigh_po_0p35 segments 14 l 39.45}
 resistor {name res_r2b device res_xhigh_po_0p35 segments 20 l 39.45}
-resistor {name res_r3 device res_xhigh_po_0p35 segments 20 l 36.65}
+resistor {name res_r3 device res_xhigh_po_0p35 segments 20 l 36.35}
 # RDY's divider of VDD, a stand-in of the trim ladder's tap (architecture, section 5.2): the block draws
 # RH from its ladder of about 6 MOhm, whose current the budget already holds; the reference's benches
 # put these two cells outside bor18_ref, at the ladder's impedance. 12 segments from VDD to RH and 9

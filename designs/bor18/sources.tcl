@@ -8,7 +8,7 @@
 # Q1's emitter (node A) and R2a, ref_p2 the node B (R1 to Q8, and R2b), ref_p3 R3 (VREF). Each branch
 # carries dVBE/R1 + VEB/R2, 200 nA. abs(Vds) = VDD - VEB: 0.79 to 1.40 V; ref_p3's VDD - VREF.
 # ref_p3's mismatch to ref_p1 is VREF's; ref_p2's moves dVBE by VT x its error (R13: 0.5 % into R3).
-source ref_p1 {device pfet_01v8 kind source current 200n vds {0.7 1.45} rout_min 500meg lunit 1}
+source ref_p1 {device pfet_01v8 kind source current 200n vds {0.7 1.45} rout_min 500meg}
 source ref_p2 {device pfet_01v8 kind mirror of ref_p1 ratio 1 vds {0.7 1.45} rout_min 500meg sigma_max_pct 1}
 source ref_p3 {device pfet_01v8 kind mirror of ref_p1 ratio 0.5 vds {0.8 1.3} rout_min 1G sigma_max_pct 0.5}
 # The amplifier's bias, into amp_nb's diode.
@@ -23,10 +23,12 @@ source ref_pu {device pfet_01v8 kind mirror of ref_p1 current 7n vds {0.1 1.8} c
 # amp_pl the diode and amp_po the output into VG. VG = VDD - VSG of the core: 0.52 V (sf, -40 C,
 # VDD 1.55 V) to 1.16 V (ff, 125 C, VDD 1.8 V). Both drains of the pair follow VDD (amp_pl's diode and
 # VG), so that VDD moves the pair alike on both sides. The load's mismatch is the amplifier's offset:
-# sigma x n VT, 0.9 % is 0.3 mV at 12.5 nA.
+# sigma x n VT, 0.9 % is 0.3 mV at 12.5 nA. amp_pl's diode sets XL, the drain of amp_in1: at 1.55 V
+# and 0.98 V of VSG (8 x 4 um deep) XL fell too low, and the reference settled in its high-current
+# state (schematic, tt, 27 C, 2026-12-26), so its gate is held under 1.05 V.
 source amp_nb {device nfet_01v8 kind source current 25n vds {0.12 0.6}}
 source amp_nt {device nfet_01v8 kind mirror of amp_nb ratio 1 vds {0.12 0.45} rout_min 100meg}
-source amp_pl {device pfet_01v8 kind source current 12.5n vds {0.5 1.1}}
+source amp_pl {device pfet_01v8 kind source current 12.5n vds {0.5 1.1} vgs_max 1.05}
 source amp_po {device pfet_01v8 kind mirror of amp_pl ratio 1 vds {0.5 1.2} rout_min 5G sigma_max_pct 0.9}
 
 # RDY's comparator (architecture, section 5.1; finding R15): VDD is above RDY's threshold when the
