@@ -77,14 +77,30 @@ proc ::danis::headroom::knee {points} {
 }
 
 # The op deck of a block: the header and netlist files included, the block instanced as given, VDD
-# at 1.55 V, nodesets, and each probe printed as v_LABEL (probes: a dict of label -> vector).
-proc ::danis::headroom::op_deck {header netlist instance nodesets probes} {
+# at 1.55 V, nodesets, and each probe printed as v_LABEL (probes: a dict of label -> vector). The
+# block is solved at 1.8 V first and taken down to 1.55 V from there: solved at 1.55 V directly, the
+# reference found its high-current state at sf, 27 C (extracted, 2026-12-26). A guard
+# {vector low high} solves once more, with the nodes shunted harder, where the first solution puts
+# vector off that range: gmin stepping can land on the xhigh_po bodies' negative branch or on a
+# second state of the block.
+proc ::danis::headroom::op_deck {header netlist instance nodesets probes {guard {}}} {
     set lines [list "* headroom: the block at VDD = 1.55 V" ".include $header" ".include $netlist" \
         $instance "VDD vdd 0 1.55"]
     if {$nodesets ne ""} {
         lappend lines ".nodeset $nodesets"
     }
-    lappend lines ".control" "set num_threads = 1" "option noopiter" "op"
+    lappend lines ".control" "set num_threads = 1" "option noopiter rshunt=1e14" "alter vdd dc = 1.8"
+    foreach vdd {1.8 1.55} {
+        if {$vdd == 1.55} {
+            lappend lines "alter vdd dc = 1.55"
+        }
+        lappend lines "op"
+        if {$guard ne ""} {
+            lassign $guard vector low high
+            lappend lines "if $vector < $low or $vector > $high" "  option rshunt=1e12" "  reset" \
+                "  alter vdd dc = $vdd" "  op" "end"
+        }
+    }
     dict for {label vector} $probes {
         lappend lines "echo \"v_$label = \$&$vector\""
     }

@@ -76,4 +76,30 @@ test headroom-4.6 {an empty sweep fails} -body {
     danis::headroom::sweeps " v(sweep) v(d_ref_p1) i(vd_ref_p1) v(d_amp_nb) i(vd_amp_nb)\n" $rows
 } -returnCodes error -result {danis: the sweep file holds 0 points}
 
+# The op deck solves at 1.8 V and then at 1.55 V; its guard solves each once more where the guarded
+# vector lies off its range. A divider of two 1 MOhm resistors puts v(m) at 0.9 and 0.775 V: inside
+# 0.3 to 0.9 V two solves, outside 0.1 to 0.2 V four, and both print 0.775 V.
+proc guard_run {guard} {
+    set dir [scratch headroom-guard]
+    danis::util::write_atomic [file join $dir h.spice] "* none\n"
+    danis::util::write_atomic [file join $dir n.spice] ".subckt div a m\nR1 a m 1meg\nR2 m 0 1meg\n.ends div\n"
+    set deck [danis::headroom::op_deck [file join $dir h.spice] [file join $dir n.spice] "XD vdd m div" "" \
+        {M v(m)} $guard]
+    set deck [string map {"\nop\n" "\nop\nlet const.solves = const.solves + 1\n"
+        "\n  op\n" "\n  op\n  let const.solves = const.solves + 1\n"
+        "set num_threads = 1" "set num_threads = 1\nlet solves = 0"
+        ".endc" "print const.solves\n.endc"} $deck]
+    danis::util::write_atomic [file join $dir op.sp] $deck
+    set out [exec ngspice -b [file join $dir op.sp] 2>@1]
+    regexp -line {^v_M = (\S+)$} $out -> v
+    regexp -line {solves = (\S+)$} $out -> n
+    list [format %.3f $v] [expr {int($n)}]
+}
+test headroom-5.1 {the op deck's guard: one solve a supply inside the range, a second outside it} -body {
+    list [guard_run {v(m) 0.3 0.9}] [guard_run {v(m) 0.1 0.2}]
+} -result {{0.775 2} {0.775 4}}
+test headroom-5.2 {the op deck without a guard holds no second solve} -body {
+    regexp {reset} [danis::headroom::op_deck h.spice n.spice "XD vdd m div" "" {M v(m)}]
+} -result 0
+
 cleanupTests

@@ -2,22 +2,22 @@
 # (danis block-layout): rows of slots from the bottom up, left to right; a slot in braces is a
 # column of two cells, the second mirrored to face the first.
 # The tracks run on metal 4 over the rows, so the rows stand only the wells' spacing apart and the
-# block's width is its longest row, ref_p1 and ref_p2 (172 um). The other rows are filled up to that
-# width: the amplifier's stacks (19.4 um) in rows 2 and 3, the 10 um stacks in row 4 and the
-# resistors, the PNP array and ref_pb (45 um) on top; the smallest stacks stand two to a column
-# beside them. A flipped row hangs from its top and faces the row above.
+# block's width is its longest row, ref_p1 and ref_p2 (152 um). ref_p3, which mirrors them into R3,
+# stands right above them with ref_pb; the amplifier's pair, its load and RDY's small stacks fill the
+# next two rows, the 10 um stacks the fifth, the PNP array and the resistors the top.
 # Matched pairs stand side by side: ref_p1 and ref_p2; the amplifier's pair amp_in1 and amp_in2; its
-# load amp_pl and amp_po, one above the other; RDY's pairs, each a column (XRIA over XRIB, XSIA over
-# XSIB). The resistors of one ratio stand together.
-# RDY's comparators (row 3) stand under their loads rdy_po and rdy_ps and the NOR (row 4), so that VH
-# and VS stay short; the NOR's columns pair an nfet and a pfet of one gate. Row 4 keeps its nfets
-# left of its pfets, so that the tracks of VSS and VDD share a line there.
+# load amp_pl and amp_po; RDY's pairs, each a column (XRIA over XRIB, XSIA over XSIB). The resistors of
+# one ratio stand together.
+# RDY's comparators (row 4, flipped) face their loads rdy_po and rdy_ps and the NOR (row 5), so that VH
+# and VS stay short; the NOR's columns pair an nfet and a pfet of one gate. Row 5 keeps its nfets left
+# of its pfets, so that the tracks of VSS and VDD share a line there.
 # 1.5 um between cells keeps two n-wells 1.27 um apart (nwell.2a).
 cell bor18_ref
 spacing 1.5
 rails VDD VSS
 row -flip XP1 XP2
-row XIN1 XIN2 XPL
-row -flip XP3 {XRIA XRIB} {XSIA XSIB} {XRNT XSNT} {XNB XNT} XPO
+row XP3 XPB
+row XIN1 XIN2
+row -flip XPL XPO {XRIA XRIB} {XSIA XSIB} {XRNT XSNT} {XNB XNT}
 row XRCF XCX {XLK XPD} XNA {XIP XNX} XPS XPU XRPO {XRP1 XRN1} {XRP2 XRN2} {XRP3 XRN3} XSPO XRCC
-row XPB XQ XR1 XR2A XR2L XR2B XR3 XRDF
+row XQ XR1 XR2A XR2L XR2B XR3 XRDF

@@ -15,9 +15,9 @@ size ref_pu {device pfet_01v8 n 2 f 1 w 16 lunit 4 topology A copies 1 kit sky13
 size amp_nb {device nfet_01v8 n 2 f 1 w 2 lunit 1 topology A copies 1 kit sky130A}
 # amp_nt mirrors amp_nb: 1 device to 1 (ratio 1)
 size amp_nt {device nfet_01v8 n 2 f 1 w 2 lunit 1 topology A copies 1 kit sky130A}
-size amp_pl {device pfet_01v8 n 3 f 1 w 32 lunit 4 topology A copies 2 kit sky130A}
-# amp_po mirrors amp_pl: 2 devices to 2 (ratio 1)
-size amp_po {device pfet_01v8 n 3 f 1 w 32 lunit 4 topology A copies 2 kit sky130A}
+size amp_pl {device pfet_01v8 n 7 f 1 w 16 lunit 1 topology A copies 10 kit sky130A}
+# amp_po mirrors amp_pl: 10 devices to 10 (ratio 1)
+size amp_po {device pfet_01v8 n 7 f 1 w 16 lunit 1 topology A copies 10 kit sky130A}
 # rdy_nt mirrors amp_nb: 2 devices to 1 (ratio 2)
 size rdy_nt {device nfet_01v8 n 2 f 1 w 2 lunit 1 topology A copies 2 kit sky130A}
 # rdy_po mirrors ref_p1: 3 devices to 23 (ratio 0.14)

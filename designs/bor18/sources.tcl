@@ -23,12 +23,15 @@ source ref_pu {device pfet_01v8 kind mirror of ref_p1 current 7n vds {0.1 1.8} c
 # amp_pl the diode and amp_po the output into VG. VG = VDD - VSG of the core: 0.52 V (sf, -40 C,
 # VDD 1.55 V) to 1.16 V (ff, 125 C, VDD 1.8 V). Both drains of the pair follow VDD (amp_pl's diode and
 # VG), so that VDD moves the pair alike on both sides. The load's mismatch is the amplifier's offset:
-# sigma x n VT, 0.9 % is 0.3 mV at 12.5 nA. amp_pl's diode sets XL, the drain of amp_in1: at 1.55 V
-# and 0.98 V of VSG (8 x 4 um deep) XL fell too low, and the reference settled in its high-current
-# state (schematic, tt, 27 C, 2026-12-26), so its gate is held under 1.05 V.
+# sigma x n VT, 0.9 % is 0.3 mV at 12.5 nA. amp_pl's diode sets XL, the drain of amp_in1, and its
+# stack sets the load's pole; both decide whether the loop comes back from the 1 us power-up's
+# overshoot. Runs of 2026-12-26: at 0.98 V of VSG (8 x 4 um deep) the schematic settled in its
+# high-current state; on the extracted layout 3 x 4 um deep (vgs_max 1.05) left it dead after the
+# overshoot at sf, -40 C (VREF 10 mV at 150 us); 7 x 1 um of 32 x Wmin found the high-current state in
+# the ref bench's operating point at tt, 27 C. The load of 6288cbc, pinned below, came back at all 15 points.
 source amp_nb {device nfet_01v8 kind source current 25n vds {0.12 0.6}}
 source amp_nt {device nfet_01v8 kind mirror of amp_nb ratio 1 vds {0.12 0.45} rout_min 100meg}
-source amp_pl {device pfet_01v8 kind source current 12.5n vds {0.5 1.1} vgs_max 1.05}
+source amp_pl {device pfet_01v8 kind source current 12.5n vds {0.5 1.1} vgs_max 1.05 pin {n 7 w 16 lunit 1 copies 10}}
 source amp_po {device pfet_01v8 kind mirror of amp_pl ratio 1 vds {0.5 1.2} rout_min 5G sigma_max_pct 0.9}
 
 # RDY's comparator (architecture, section 5.1; finding R15): VDD is above RDY's threshold when the

@@ -56,7 +56,8 @@ if {[catch {
         }
     }
     set op [run [::danis::headroom::op_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
-        "XB vdd 0 vref rdy rh bor18_ref\nVRH rh 0 [expr {1.55 * 9 / 21.0}]" $nodesets $probes] op]
+        "XB vdd 0 vref rdy rh bor18_ref\nVRH rh 0 [expr {1.55 * 9 / 21.0}]" $nodesets $probes \
+        {v(vref) 0.3 0.9}] op]
     set v [dict create VDD 1.55 VSS 0.0]
     foreach node [dict keys $probes] {
         if {![regexp -line "^v_$node = (\\S+)\$" $op -> value] || ![string is double -strict $value]} {

@@ -6,11 +6,11 @@
 *   section 5.1). The operating point starts from the running state (nodesets near the typical
 *   operating point), on the running side of the start-up, and through gmin stepping from the first
 *   iteration (noopiter): a plain first Newton step made the resistors' voltage-coefficient
-*   expressions overflow in some mismatch samples, which voids the run. A shunt of 1e15 Ohm on every
-*   node (1.8 fA at 1.8 V) keeps gmin stepping off the xhigh_po bodies' negative branch: without it
-*   the 2 : 16 array's reference settled at tt, -40 C with a tap of R2a at 2.8 kV. One mismatch sample
-*   of 40 still found that branch (VREF at -10 V); a solution with VREF off 0.3 to 0.9 V is solved
-*   once more with 1e12 Ohm (at most 1.8 pA a node), which found the running state there.
+*   expressions overflow in some mismatch samples, which voids the run. A shunt of 1e14 Ohm on every
+*   node (18 fA at 1.8 V) keeps that from erroring, but gmin stepping still lands on the xhigh_po
+*   bodies' negative branch (VREF at -10 V) or on the high-current state (VREF at VDD) at times: a
+*   solution with VREF off 0.3 to 0.9 V is solved once more with 1e12 Ohm (at most 1.8 pA a node).
+*   15 of the 55 runs of 2026-12-26 took the second try, and each found the running state there.
 * Measures:
 *   vref_mv       VREF at VDD = {vdd}
 *   iq_ua         the reference's supply current at VDD = {vdd}, through VIQ: the divider's left out
@@ -30,7 +30,7 @@ VDD vdd 0 {vdd}
 
 .control
 set num_threads = 1
-option noopiter rshunt=1e15
+option noopiter rshunt=1e14
 op
 * a solution off the running range is the bodies' negative branch: once more, shunted harder
 let tries = 1

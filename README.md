@@ -17,9 +17,9 @@ What is built today:
   mirror is sized with its reference, as a ratio of whole devices of the reference's unit stack, and
   the predictions hold the drawn drain's junctions and dummies;
 - the layout tables and the area model (step 3, docs/layout-tables.md);
-- bor18's first cell (step 5, docs/bor18.md): the PNP array, 1 : 8 common centroid with dummies and a
-  substrate guard ring, drawn and netlisted from one description, signed off in signoff/bor18.toml with
-  its dVBE bench; the guard ring query `danis ring`;
+- bor18's first cell (step 5, docs/bor18.md): the PNP array of pnp_05v5_W0p68L0p68, 1 : 8 drawn as
+  2 : 16 in common centroid with dummies and a substrate guard ring, drawn and netlisted from one
+  description, signed off in signoff/bor18.toml with its dVBE bench; the guard ring query `danis ring`;
 - bor18's reference with RDY (step 5, docs/bor18.md): its current sources sized by DANIS
   (designs/bor18/sources.tcl into the committed record designs/bor18/sizes.tcl), its other stacks
   (designs/bor18/cells.tcl) and its xhigh_po resistors (designs/bor18/res.tcl), all drawn and signed
@@ -62,7 +62,7 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 
 | path | what |
 |---|---|
-| danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util; pnp (PNP array description), pnpnet (its netlist), ring (the guard ring's geometry), res (resistor description), resnet (its netlist), datafile (reading their description files), headroom (the headroom bench's measurement), block (a block's placement and wiring plan from its schematic and its cells' pins) |
+| danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util; pnp (PNP array description), pnpnet (its netlist), pnpcard (the PNP card's emission coefficient, for the dVBE bench), ring (the guard ring's geometry), res (resistor description), resnet (its netlist), datafile (reading their description files), headroom (the headroom bench's measurement), block (a block's placement and wiring plan from its schematic and its cells' pins) |
 | danis/magic/ | the Magic side: stack.tcl draws one stack cell, library.tcl a cell list; pnp.tcl draws a PNP array, pnplayout.tcl runs it; res.tcl draws a resistor, reslayout.tcl a list; block.tcl draws a block from its plan, blocklayout.tcl runs it; paint.tcl holds their painting helpers; ringcheck.tcl is the guard ring query |
 | bin/danis | the command line: netlist, layout, cells, pnp-netlist, pnp-layout, res-netlist, res-layout, block-layout, ring, pred-deck, pred-deck-sized, char, char-report, size, tables (`danis help`) |
 | char/ | the characterisation's ngspice control-script templates |
@@ -76,7 +76,8 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 | docs/characterisation.md | the study's Tables I and II on SKY130 beside the reference document's, generated |
 | docs/sizing.md | the sizer: spec, predictions, outputs, checks in ngspice, time, the usual method beside it |
 | docs/layout-tables.md | the study's Tables III to V and Fig. 5 on SKY130 beside the reference document's, generated |
-| docs/bor18.md | bor18's cells as built: the PNP array, its dVBE figures, its guard ring query |
+| docs/bor18.md | bor18's cells as built: the PNP array, its dVBE figures, its guard ring query; the reference, its sources, benches and layout; the block's floorplan |
+| docs/attempts/ | the recorded attempts of rows out of reach, which signoff/bor18.toml names |
 | tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`), the reference-table extractor, peer_sizing.tcl (the usual method beside DANIS), sigma_check.tcl (predicted sigma beside mismatch runs), review_cases.tcl (the second review's sizing cases), pnp_devices.tcl (dVBE of each kit PNP, schematic), headroom_pair.tcl (the headroom table of bor18's amplifier pair), card_tc.tcl (VREF with the card's resistor coefficient) |
 
 ## Developers' targets

@@ -185,34 +185,39 @@ How it came to this, each step a schematic or extracted run of 2026-12-25 (build
 | the NOR's nfets lvt (kept for the fall) | at ff, 125 C the one on VH conducts at VH's low level (0.17 V), 160 nA through the NOR: ref_iq_ua 0.99 uA | nfet_01v8 again: RDY falls 0.67 to 1.60 us after VDD over the 15 points, rdy_fall_us missed at 10 of them (the run below) |
 
 ### Its sources, sized by DANIS
-`danis size designs/bor18/sources.tcl` (record designs/bor18/sizes.tcl; about 10 s on one core):
+`danis size designs/bor18/sources.tcl` (record designs/bor18/sizes.tcl, `make bor18-record`, 2026-12-26):
 
 | source | kind | current | vds (V) | bound | stack | kit instances | area (um2) |
 |---|---|---|---|---|---|---|---|
-| ref_p1 | source | 200 nA | 0.7 to 1.45 | rout 500 MOhm, 1 um units | stk_p_a_n6_f1_w32_l1_m21 | 126 | 2,839.5 |
-| ref_p2 | mirror of ref_p1, 21 : 21 | 200 nA | 0.7 to 1.45 | rout 500 MOhm, sigma 1 % | same | 126 | 2,839.5 |
-| ref_p3 | mirror of ref_p1, 11 : 21 | 105 nA | 0.8 to 1.3 | rout 1 GOhm, sigma 0.5 % | m11 | 66 | 1,645.0 |
-| ref_pb | mirror of ref_p1, 3 : 21 | 28.6 nA | 0.8 to 1.45 | current within 20 % | m3 | 18 | 416.7 |
-| ref_ps, ref_pu | mirror of ref_p1, 1 : 21 | 9.5 nA | 0.1 to 1.8 | current within 50 % | one copy | 6 each | 154.0 each |
+| ref_p1 | source | 200 nA | 0.7 to 1.45 | rout 500 MOhm | stk_p_a_n2_f1_w16_l4_m23 | 46 | 2,165.3 |
+| ref_p2 | mirror of ref_p1, 23 : 23 | 200 nA | 0.7 to 1.45 | rout 500 MOhm, sigma 1 % | same | 46 | 2,165.3 |
+| ref_p3 | mirror of ref_p1, 12 : 23 | 104.3 nA | 0.8 to 1.3 | rout 1 GOhm, sigma 0.5 % | stk_p_a_n2_f3_w16_l4_m4 | 24 | 1,103.2 |
+| ref_pb | mirror of ref_p1, 3 : 23 | 26.1 nA | 0.8 to 1.45 | current within 20 % | m3 | 6 | 284.0 |
+| ref_ps, ref_pu | mirror of ref_p1, 1 : 23 | 8.7 nA | 0.1 to 1.8 | current within 50 % | one copy | 2 each | 103.7 each |
 | amp_nb | source | 25 nA | 0.12 to 0.6 | | stk_n_a_n2_f1_w2_l1 | 2 | 15.1 |
 | amp_nt | mirror of amp_nb, 1 : 1 | 25 nA | 0.12 to 0.45 | rout 100 MOhm | same | 2 | 15.1 |
-| amp_pl | source | 12.5 nA | 0.5 to 1.1 | | stk_p_a_n8_f1_w16_l4 | 8 | 356.1 |
-| amp_po | mirror of amp_pl, 1 : 1 | 12.5 nA | 0.5 to 1.2 | rout 5 GOhm, sigma 0.9 % | same | 8 | 356.1 |
+| amp_pl | source | 12.5 nA | 0.5 to 1.1 | abs(Vgs) at most 1.05 V; pinned: 7 x 1 um, 16 x Wmin, 10 copies | stk_p_a_n7_f1_w16_l1_m10 | 70 | 935.9 |
+| amp_po | mirror of amp_pl, 10 : 10 | 12.5 nA | 0.5 to 1.2 | rout 5 GOhm, sigma 0.9 % | same | 70 | 935.9 |
 | rdy_nt | mirror of amp_nb, 2 : 1 | 50 nA | 0.12 to 0.45 | | stk_n_a_n2_f1_w2_l1_m2 | 4 | 26.3 |
-| rdy_po | mirror of ref_p1, 3 : 21 | 28.6 nA | 0.1 to 1.8 | current within 50 % | stk_p_a_n6_f1_w32_l1_m3 | 18 | 416.7 |
+| rdy_po | mirror of ref_p1, 3 : 23 | 26.1 nA | 0.1 to 1.8 | current within 50 % | stk_p_a_n2_f1_w16_l4_m3 | 6 | 284.0 |
 | rdy_ns | mirror of amp_nb, 1 : 1 | 25 nA | 0.12 to 0.45 | | stk_n_a_n2_f1_w2_l1 | 2 | 15.1 |
-| rdy_ps | mirror of ref_p1, 1 : 21 | 9.5 nA | 0.1 to 1.8 | current within 50 % | stk_p_a_n6_f1_w32_l1 | 6 | 154.0 |
+| rdy_ps | mirror of ref_p1, 2 : 23 | 17.4 nA | 0.1 to 1.8 | current within 50 % | stk_p_a_n2_f1_w16_l4_m2 | 4 | 193.4 |
 
-The record holds 398 kit instances (N x F x copies, dummies left out) in 9,402.8 um2 of the area
-model's outlines, where the record of 6288cbc held 830 in 11,412.6 um2 (stk_p_a_n8_f1_w16_l1_m29 for
-ref_p1's group, stk_p_a_n7_f1_w16_l1_m10 for amp_pl and amp_po). ref_p1's group stays on 1 um units,
-which ref_p1's spec names; the 24 and 32 x Wmin fingers take it from eight units deep to six.
-Areas above are danis::area's. Two things do not hold on this record yet, and tests/misses lists
-them: the reference's layout, where danis::block finds no place for the strap of ref_pu's S pin
-(block-4.1), and the reference's operating point, which the ref bench finds in its high-current state
-with amp_pl's 4 um load at abs(Vgs) 0.98 V (bor18-2.1). The spec bounds no gate voltage: sized from a
-copy of it with vgs_max 1.05 V on amp_pl, the load is stk_p_a_n3_f1_w32_l4_m2 (abs(Vgs) 0.86 V at tt,
-27 C, 1.05 V at sf, -40 C), the record holds 394 kit instances, and the ref bench reads VREF 608.9 mV.
+Areas are danis::area's outlines. The record holds 286 kit instances (N x F x copies, dummies left out),
+where the record of 6288cbc held 830 (stk_p_a_n8_f1_w16_l1_m29 for ref_p1's group and the same
+stk_p_a_n7_f1_w16_l1_m10 for amp_pl and amp_po, all on 1 um units, which ref_p1's spec then named).
+The steps that led there, each on the reference with the 2 : 16 array:
+
+| record | kit instances | what the reference did |
+|---|---|---|
+| the 4 um unit and wide fingers, ref_p1's group pinned to 1 um units | 398 | amp_pl took stk_p_a_n8_f1_w16_l4 (abs(Vgs) 0.98 V, 0.76 V before): XL, amp_in1's drain, fell so low that the ref bench found the high-current state (VREF 1.80 V, 1.0 mA; schematic, tt, 27 C) |
+| ref_p1's group unpinned (2 x 4 um), amp_pl's gate held to 1.05 V at its worst corner (vgs_max): stk_p_a_n3_f1_w32_l4_m2 | 158 | after the 1 us power-up's overshoot the loop died at sf, -40 C (VREF 10 mV at 150 us) and left the physical range at tt, -40 C: ref_startup_rdy_frac, met before, missed at 2 of 15 points (extracted) |
+| the same, amp_pl on 1 um units: stk_p_a_n7_f1_w32_l1_m5 | 216 | all five corners came back at -40 C, but the ref bench's and refdip's operating points found the high-current state at tt, 27 C |
+| ref_p1's group on 1 um units again, 6 x 1 um of 32 x Wmin | 394 | the ref and headroom benches' operating points did not converge at -40 C within 26 CPU-minutes; stopped |
+| ref_p1's group on 4 um units, amp_pl pinned to the load of 6288cbc | 286 | every row as "The reference on its extracted layout" gives it |
+
+The amplifier's pair (designs/bor18/cells.tcl) moved to 2 x 4 um units at its gate area, 42 kit
+instances instead of 168. The extracted reference holds 504 device instances, where it held 1,153.
 
 Asked first, a symmetrical amplifier with three 0.5 % mirrors came
 to 22,900 um2, and an nfet output mirror of 10 GOhm at 12.5 nA was out of reach (3.3 GOhm at ss, -40 C
@@ -238,29 +243,29 @@ its knee. The prototype put the tail at 0.118 V at fs, 125 C, just under the 0.1
 holds: open, with the reference's headroom table.
 
 ### The reference on its extracted layout
-`signoff run signoff/bor18.toml -j 8` (2026-12-25, the commit that puts bor18_ref's layout in
-signoff/bor18.toml; 10.6 minutes on 8 cores, 70 CPU-minutes for the whole configuration), 5 corners x
--40/27/125 C on the extracted reference:
+`signoff run signoff/bor18.toml -j 8` (2026-12-26, the commit that lands the 2 : 16 array, the re-sized
+sources and the metal 4 layout; 3 minutes 14 s on 8 cores, 20.8 CPU-minutes for the whole
+configuration), 5 corners x -40/27/125 C on the extracted reference:
 
 | figure | least | greatest | row |
 |---|---|---|---|
-| VREF at VDD 1.8 V | 597.75 mV (sf, -40 C) | 603.60 mV (ss, 125 C) | printed |
-| vref_reg_mv, VREF(1.55 V) - VREF(1.8 V) | -0.142 mV (sf, 125 C) | 0.017 mV (fs, -40 C) | -2 to 2 mV: met |
-| iq_ua, the reference's supply current (the ladder's stand-in left out) | 0.594 uA (ss, -40 C) | 0.839 uA (ff, 125 C) | at most 0.9 uA: met |
-| sigma/mean of VREF, 40 samples, tt, 27 C | | 0.880 % | at most 0.75 %: missed |
-| rdy_fall_v, RDY's fall on the 1 V/ms ramp | 1.397 V (sf, -40 C) | 1.407 V (sf, 125 C) | rdy_threshold_v, 1.30 to 1.45 V: met |
-| VREF where RDY falls | 593.1 mV (sf, -40 C) | 598.4 mV (ss, 125 C) | printed |
-| rdy_hold_frac, least RDY/VDD over a 1 us dip to 1.5 V | 0.930 (sf, 125 C) | 0.981 | dip_rdy_hold_frac, at least 0.5: met |
-| rdy_low_us, RDY low over a 2 us dip to 1.2 V | 0.53 us (ss, -40 C) | 1.55 us (ff, 125 C) | dip_rdy_drop_us, at least 1 us: missed at 6 points |
-| rdy_fall_us, from VDD through 1.40 V to RDY's fall | 0.67 us (ff, 125 C) | 1.60 us (ss, -40 C) | at most 1 us: missed at 10 points |
-| RDY back after the 1.2 V dip, from VDD's return | 0.07 us | 0.18 us | printed |
-| refwake: RDY/VDD 150 us after a 1 us power-up | 0.997 | 1.000 | ref_startup_rdy_frac, at least 0.5: met |
+| VREF at VDD 1.8 V | 595.96 mV (sf, -40 C) | 600.37 mV (ss, 27 C) | printed |
+| vref_reg_mv, VREF(1.55 V) - VREF(1.8 V) | -0.493 mV (sf, -40 C) | -0.131 mV | -2 to 2 mV: met |
+| iq_ua, the reference's supply current (the ladder's stand-in left out) | 0.591 uA (ss, -40 C) | 0.829 uA (ff, 125 C) | at most 0.9 uA: met |
+| sigma/mean of VREF, 40 samples, tt, 27 C | | 0.765 % | at most 0.75 %: missed |
+| rdy_fall_v, RDY's fall on the 1 V/ms ramp | 1.388 V (ff, -40 C) | 1.407 V (fs, 27 C) | rdy_threshold_v, 1.30 to 1.45 V: met |
+| VREF where RDY falls | 558.6 mV (sf, -40 C) | 596.4 mV (fs, 27 C) | printed |
+| rdy_hold_frac, least RDY/VDD over a 1 us dip to 1.5 V | 0.957 (sf, 125 C) | 0.990 | dip_rdy_hold_frac, at least 0.5: met |
+| rdy_low_us, RDY low over a 2 us dip to 1.2 V | 0.18 us (ss, -40 C) | 6.37 us (ff, -40 C) | dip_rdy_drop_us, at least 1 us: missed at 4 points |
+| rdy_fall_us, from VDD through 1.40 V to RDY's fall | 0.74 us (ff, 125 C) | 1.92 us (ss, -40 C) | at most 1 us: missed at 11 points |
+| RDY back after the 1.2 V dip, from VDD's return | 0.06 us | 7.9 us (tt, -40 C) | printed |
+| refstart: RDY/VDD 150 us after a 1 us power-up | 0.997 | 1.000 | ref_startup_rdy_frac, at least 0.5: met |
 | refstart, 1 V/ms | 0 us | 0 us | ref_startup_us |
-| refstart, 1 us | 49.0 us (fs, -40 C) | 97.2 us (sf, -40 C) | ref_startup_us, at most 20 us: missed |
+| refstart, 1 us | 34.7 us (fs, 27 C) | 123.3 us (sf, -40 C) | ref_startup_us, at most 20 us: missed |
 
 The fault no_startup is caught (signoff's faults check, same run): without su_pd the power-up leaves
-RDY low. Each refstart run was made once or twice: two of the 1 V/ms runs and some of the 1 us runs
-left the physical range with the first step size and were made again (the bench's tries).
+RDY low at all 15 points. In the ref bench 15 of the 55 runs took the operating point's second solve
+(designs/bor18/benches/ref.sp).
 
 ngspice applies no temperature coefficient to the resistors' bodies (R6): VREF's flatness above is
 ngspice's, not the card's. With the card's body coefficient applied as a length factor on every
@@ -269,13 +274,13 @@ segment (`tclsh tools/card_tc.tcl`, schematic with the 2 : 16 array, tt, VDD 1.8
 | temp (C) | body factor | VREF, ngspice (mV) | VREF, card (mV) | shift (mV) | at the 1.6 V trip (mV) |
 |---|---|---|---|---|---|
 | -40 | 1.1720 | 598.02 | 596.54 | -1.49 | -4.0 |
-| +27 | 0.9951 | 600.44 | 600.49 | +0.06 | +0.2 |
+| +27 | 0.9951 | 600.98 | 601.05 | +0.06 | +0.2 |
 | +125 | 0.7800 | 597.83 | 602.10 | +4.27 | +11.4 |
 
 The plan's hand estimate (issue 7, case 2) was +11 mV and -4 mV at the trip. The resistors scale
 alike, so the ratios R3/R1 and R3/R2 hold; the shift is VEB's, at the PNPs' changed current.
 
-The mismatch budget, from the parts' own figures (a calculation; the 40-sample figure is 0.91 %):
+The mismatch budget of the first build, from the parts' own figures (a calculation, with the larger PNP; the 40-sample figure was 0.91 %):
 
 | part | its sigma | into VREF |
 |---|---|---|
@@ -296,6 +301,7 @@ The row needs the larger terms cut: ref_p3 and R3 first.
 | 1 | as built: ref_p2 1 %, ref_p3 0.5 %, amp_po 0.9 % | 0.911 % (40 samples, schematic) | 10,732 um2 |
 | 1, with RDY | the same loop, RDY added, on the extracted layout | 0.880 % (40 samples) | 10,732 um2 of the loop's sources |
 | 2 | the sizer asked for ref_p2 0.5 %, ref_p3 0.35 %, amp_po 0.5 % (`danis size` on a copy of sources.tcl, 2026-12-25) | not simulated | 34,400 um2 (ref_p1 and ref_p2 9,321 each, ref_p3 4,715, amp_pl and amp_po 4,678 each): beyond what the block's 40,000 um2 leaves for them |
+| 3 | the same bounds on the 2 : 16 array of pnp_05v5_W0p68L0p68 and the 4 um units (ref_p1's group 2 x 4 um, 23 copies), extracted, 2026-12-26 | 0.765 % (40 samples; its PNP term 0.355 %) | 8,346 um2 |
 
 The 1.55 V supply keeps the core's pfets in weak inversion (VG must stay above the amplifier's tail
 node), where a mirror's current mismatch falls only with gate area. Open: a third attempt, and the
@@ -364,26 +370,36 @@ RDY/VDD 0.997 to 1.000 at 151 us. The fault no_startup failed ref_startup_rdy_fr
 (RDY/VDD at most 6.8e-8).
 
 ### The headroom table (headroom_margin_mv)
-`signoff run signoff/bor18.toml -j 8` (2026-12-25, the run above), on the extracted reference at VDD =
+`signoff run signoff/bor18.toml -j 8` (2026-12-26, the run above), on the extracted reference at VDD =
 1.55 V, 5 corners x -40/27/125 C; each source's abs(Vds) in the reference minus its knee (1 % below its
 current at the top of its own vds range, gate at its Vgs in the reference; swept in 20 mV steps,
 interpolated; the sources alone from their netlists of `make bor18`, which LVS holds equal to the
-extracted devices). Each point takes two ngspice runs: the reference's operating point, then all
-sources alone in one deck, where one DC sweep takes every drain up together and holds each at the
-top of its own range:
+extracted devices). Each point takes two ngspice runs: the reference's operating point (solved at
+1.8 V, then at 1.55 V from there, each once more where VREF lies off 0.3 to 0.9 V), then all sources
+alone in one deck, where one DC sweep takes every drain up together and holds each at the top of its
+own range:
 
 | source | least margin | where | its abs(Vds) | its knee | why |
 |---|---|---|---|---|---|
-| ref_ps | -454 mV | ff, -40 C | 0 mV | 454 mV | the start-up's pull-up of X: X sits at VDD once the core runs, so its Vds is 0 V by design |
-| rdy_ns | -282 mV | fs, 125 C | 74 mV | 356 mV | RDY's second tail: the pair's gates at 0.45 to 0.6 V leave its drain low, and its current rises past the 1 % knee over 0.12 to 0.45 V |
-| amp_nt | -249 mV | fs, 125 C | 107 mV | 356 mV | the amplifier's tail: its current rises about 10 % from 0.2 to 0.45 V (100 MOhm asked) |
-| rdy_nt | -238 mV | fs, -40 C | 137 mV | 374 mV | RDY's first tail, as amp_nt |
-| amp_nb | -101 mV | sf, 125 C | 401 mV | 501 mV | a diode: its Vds is its Vgs, under the knee of its own 0.12 to 0.6 V range when hot |
-| the other 9 | 337 mV | amp_pl, fs, 125 C | | | |
+| ref_ps | -400 mV | ss, -40 C | 0 mV | 400 mV | the start-up's pull-up of X: X sits at VDD once the core runs, so its Vds is 0 V by design |
+| rdy_ns | -317 mV | sf, 27 C | 43 mV | 360 mV | the high-current state (below) |
+| rdy_po | -280 mV | sf, 27 C | 0 mV | 280 mV | the high-current state (below) |
+| rdy_nt | -238 mV | fs, -40 C | 136 mV | 374 mV | RDY's first tail: its current rises past the 1 % knee over 0.12 to 0.45 V |
+| ref_p3 | -175 mV | sf, 27 C | 34 mV | 209 mV | the high-current state (below) |
+| amp_nt | -172 mV | fs, 125 C | 184 mV | 356 mV | the amplifier's tail, as rdy_nt (100 MOhm asked) |
+| amp_nb | -104 mV | sf, 125 C | 397 mV | 502 mV | a diode: its Vds is its Vgs, under the knee of its own 0.12 to 0.6 V range when hot |
+| the other 7 | 84 mV | ref_p1, sf, 27 C | 309 mV | 225 mV | ref_p1 in the high-current state; 332 mV (amp_pl, fs, 125 C) elsewhere |
 
-The row is missed. Open: the tails' vds range and output resistance asked of the sizer (a 1 % knee
-under 0.12 V needs about 1 GOhm at 25 nA over 0.33 V), and whether a diode and a pull-up that the
-circuit saturates on purpose belong in this row. The bench took 42 s a point on the schematic with a
+At sf, 27 C the operating point at 1.55 V is the reference's high-current state (VREF 1.516 V): taken
+down from the running state at 1.8 V in steps of 5 mV it stays there to 1.555 V (VREF 599.1 mV) and
+jumps at 1.55 V, and the second solve from the nodesets finds the same state. The ref bench, whose RH
+comes from the ladder's stand-in rather than a fixed source, found the running state at 1.55 V on its
+second solve there (VREF 599.09 mV). The figures of ref_p3, rdy_po, rdy_ns and ref_p1 at that point are
+the high-current state's, not the running one's.
+
+The row is missed. Open: the operating point at sf, 27 C; the tails' vds range and output resistance
+asked of the sizer (a 1 % knee under 0.12 V needs about 1 GOhm at 25 nA over 0.33 V); and whether a
+diode and a pull-up that the circuit saturates on purpose belong in this row. The bench took 42 s a point on the schematic with a
 sweep of its own for each source. With the one sweep it takes 21.6 s at tt, 27 C on the extracted
 reference against 62.8 s before, the sources' run 12.7 s against 53.3 s. Its 42 figures are the same
 to the printed digit but two: rdy_ps's knee reads 323.068 mV against 323.069 mV, its margin 1,091.726
@@ -405,7 +421,7 @@ with more than one track is joined by a vertical metal 3 riser over the rows.
 
 | part | what |
 |---|---|
-| rows | designs/bor18/ref_place.tcl: five rows, cells 1.5 um apart and rows 1.5 um apart (n-wells 1.27 um apart, nwell.2a); ref_p1 and ref_p2 (the longest row, 172 um) at the bottom; the amplifier's stacks in rows 2 and 3, amp_pl under amp_po; the 10 um stacks in row 4; the resistors, the PNP array and ref_pb on top. A row stands on its bottom line; a flipped row (1 and 3) hangs from its top, so that its pins face the row above |
+| rows | designs/bor18/ref_place.tcl: six rows, cells 1.5 um apart and rows 1.5 um apart (n-wells 1.27 um apart, nwell.2a); ref_p1 and ref_p2 (the longest row, 151.8 um) at the bottom; ref_p3 and ref_pb above them; the amplifier's pair in row 3, its load and RDY's small columns in row 4; the 10 um stacks in row 5; the PNP array and the resistors on top. A row stands on its bottom line; a flipped row (1 and 4) hangs from its top, so that its pins face the row above |
 | columns | a slot in braces stacks two small cells, the second mirrored to face the first: RDY's pairs, the tails, the NOR's pfet and nfet of one gate, the start-up's small stacks. A gate that faces its column's other cell turns round and leaves sideways: a via 1 on the pin, a metal 2 leg past the cell's edge, the strap beside the column |
 | bands | at each boundary between rows, and at the block's bottom and top, two sides of tracks: the lower side for the pins of the row below, the upper side for those of the row above. A side lies over its own row, inward of the row's edge pins (the stacks' D, S and B bars, within 2 um of the edge), so that no strap crosses the other row's pins |
 | tracks | metal 4, 0.4 um wide (VDD and VSS 0.6 um), 0.3 um apart, the first 0.4 um beyond the edge pins. Each holds the x of its pins (and of its riser), and tracks of disjoint x share a line. A row keeps inward as many tracks as it has room for with both of its sides, the longest first; the rest lie in the gap between the rows, which grows to hold them |
@@ -425,10 +441,9 @@ The rule values (metal 4 width and spacing 0.30 um, least area 0.24 um2 on metal
 0.32 um with metal 3 beyond it by 0.03 um on two opposite sides and metal 4 by 0.005 um) are those of
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, kept in danis::block's rule table.
 
-Row 4 holds the most nets for its height (10 um): its own sides send VH, X and RN2 below it and VH, X,
-VS and SN above it into the gaps, and only the gap above it grows (1.9 um). The placement is redone
-when the cells' widths change: each row is filled up to the width of ref_p1 and ref_p2 with cells of
-about its height, and `danis block-layout` prints the block's size.
+The placement is redone when the cells' widths change: each row is filled up to the width of ref_p1
+and ref_p2 with cells of about its height, and `danis block-layout` prints the block's size in a few
+seconds.
 
 Sign-off of the layout alone: a scratch configuration build/scratch/layout/ref.toml (signoff/bor18.limits.toml,
 the library of signoff/bor18.toml, bor18_ref with this layout), `signoff run build/scratch/layout/ref.toml
@@ -439,18 +454,18 @@ run on a copy of the layout drawn at 6288cbc:
 |---|---|---|---|---|---|---|---|---|
 | metal 2 channels between six rows, metal 3 trunks left of them (6288cbc) | 181.900 x 181.170 | 32,900 | 19,374 (59 %) | no violation | passes, 5 ports | 2,820 fF | 23.0 fF | 24.4 fF |
 | metal 4 tracks over five rows (81190d3) | 172.000 x 138.575 | 23,887 | 19,374 (81 %) | no violation | passes, 5 ports | 2,671 fF | 24.7 fF | 25.1 fF |
+| metal 4 tracks over six rows, the re-sized sources and the 2 : 16 array (`signoff run signoff/bor18.toml -j 8`, 2026-12-26) | 151.840 x 141.375 | 21,514 | 15,535 (72 %) | no violation | passes, 5 ports | 2,085 fF | not read | not read |
 
 area_um2 is signoff's figure; its cells are the sum of the cells' own area_um2. VH and VS are the sums
 of the capacitors on each net in the extracted netlist (build/signoff/ref/netlists/bor18_ref.spice),
-couplings included. The reference is now under its 24,000 um2 line in the floorplan; the five rows take
-132.2 um of the height, the gaps 6.4 um.
+couplings included. The reference is under its 24,000 um2 line in the floorplan (below).
 
-signoff/bor18.toml gives bor18_ref the layout that `make bor18` draws, and every bench of the reference runs
-on its extraction. The figures of "The reference on its extracted layout" are those of the layout at
-6288cbc. RDY's benches on this layout, from a scratch configuration build/scratch/rdy/rdy.toml (the one
-above with the rdy and refdip benches and their rows, copied from signoff/bor18.toml), `signoff run
-build/scratch/rdy/rdy.toml --only spec -j 2` (2026-12-26, the layout of 81190d3; 11.0 minutes on 2 cores),
-5 corners x -40/27/125 C:
+signoff/bor18.toml gives bor18_ref the layout that `make bor18` draws, and every bench of the reference
+runs on its extraction ("The reference on its extracted layout" gives the figures). RDY's benches on the
+layout of 81190d3, with the cells of 6288cbc, from a scratch configuration build/scratch/rdy/rdy.toml
+(the rdy and refdip benches and their rows, copied from signoff/bor18.toml), `signoff run
+build/scratch/rdy/rdy.toml --only spec -j 2` (2026-12-26; 11.0 minutes on 2 cores), 5 corners x
+-40/27/125 C:
 
 | figure | least | greatest | row | at 6288cbc |
 |---|---|---|---|---|
@@ -458,3 +473,19 @@ build/scratch/rdy/rdy.toml --only spec -j 2` (2026-12-26, the layout of 81190d3;
 | rdy_hold_frac | 0.912 (sf, 125 C) | 0.990 | dip_rdy_hold_frac, at least 0.5: met | 0.930 to 0.981 |
 | rdy_low_us | 0.58 us (ss, -40 C) | 1.54 us | dip_rdy_drop_us, at least 1 us: missed at 5 of 15 points | missed at 6 |
 | rdy_fall_us | 0.62 us | 1.50 us (ss, -40 C) | at most 1 us: missed at 7 of 15 points | 0.67 to 1.60 us, missed at 10 |
+
+## The block's floorplan
+
+Each part of bor18 with signoff's area_um2 where it is drawn, or an estimate with its arithmetic until
+it is; each issue that draws a part replaces its line. The block's line is 34,000 um2, 15 % under the
+specification's 40,000 um2.
+
+| part | area (um2) | source |
+|---|---|---|
+| reference with RDY (bor18_ref, the PNP array and its resistors included) | 21,514 | drawn: bor18_ref.area_um2 of `signoff run signoff/bor18.toml -j 8`, 2026-12-26 |
+| ladder and mux | 3,000 | estimate: about 5 MOhm of the ladder on xhigh_po_0p35 at 2 kOhm a square is 2,500 squares, at 0.34 um2 a square as res_r2b is drawn (765.9 um2 for 2,254 squares), 850 um2; 16 step segments of at least 15 um2 of body on xhigh_po_1p41, three times their body with heads and spacing, 960 um2; the mux, 30 switches of about 15 um2, 450 um2; a quarter more for wiring |
+| comparator with hysteresis and deglitch | 2,000 | estimate: the plan's line; a pair and load of about 125 um2 each, sized sources of RDY's comparators' size (15 to 300 um2), the deglitch's capacitor and the hysteresis switch |
+| release timer (source, MIM over its own devices, switch, Schmitt) | 2,500 | estimate: 2 pF of cap_mim_m3_1 at 2 fF/um2 is 1,000 um2 of plate over the timer's devices, the 4-deep source and its diode, the switch, the Schmitt trigger and their wiring below metal 3 |
+| output stage | 500 | estimate: the RSTN buffer and its pull-down, logic of L 0.35 um or more |
+| top-level wiring and spacing | 2,000 | estimate: the plan's line, tracks between the parts on metal 4 |
+| total | 31,514 | against 34,000 |
