@@ -269,13 +269,14 @@ RDY low at all 15 points. In the ref bench 15 of the 55 runs took the operating 
 
 ngspice applies no temperature coefficient to the resistors' bodies (R6): VREF's flatness above is
 ngspice's, not the card's. With the card's body coefficient applied as a length factor on every
-segment (`tclsh tools/card_tc.tcl`, schematic with the 2 : 16 array, tt, VDD 1.8 V, 2026-12-26):
+segment (`tclsh tools/card_tc.tcl`, schematic with the 2 : 16 array and the re-sized sources, tt, VDD 1.8
+V, 2026-12-26):
 
 | temp (C) | body factor | VREF, ngspice (mV) | VREF, card (mV) | shift (mV) | at the 1.6 V trip (mV) |
 |---|---|---|---|---|---|
-| -40 | 1.1720 | 598.02 | 596.54 | -1.49 | -4.0 |
-| +27 | 0.9951 | 600.98 | 601.05 | +0.06 | +0.2 |
-| +125 | 0.7800 | 597.83 | 602.10 | +4.27 | +11.4 |
+| -40 | 1.1720 | 596.79 | 595.33 | -1.46 | -3.9 |
+| +27 | 0.9951 | 599.91 | 599.97 | +0.06 | +0.2 |
+| +125 | 0.7800 | 596.93 | 601.18 | +4.24 | +11.4 |
 
 The plan's hand estimate (issue 7, case 2) was +11 mV and -4 mV at the trip. The resistors scale
 alike, so the ratios R3/R1 and R3/R2 hold; the shift is VEB's, at the PNPs' changed current.

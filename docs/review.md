@@ -27,10 +27,10 @@ A row says 'covered' only where that test or run exists and passes now.
 
 | id | finding, in short | status | test or run |
 |---|---|---|---|
-| R13 | the reference's loop devices were budgeted 6 to 19 times too small for the untrimmed sigma | the sizer's part covered; the block's row missed | Copies up to 32, drawn in rows of at most 8 (tests desc-1.7, desc-1.8, desc-2.13, layout-1.6, area-2.3); the area model counts the rows (test size-5.1). A source of sigma_max_pct 0.5 at 20 nA on pfet_01v8 1 um is sized: stk_p_a_n8_f1_w16_l1_m31, predicted 0.500 %, 0.530 % in 200 samples of its own mirror (test size-9.3). vref_sigma_pct over 40 samples on the extracted reference: 0.880 % against 0.75 % (`signoff run signoff/bor18.toml -j 8`, 2026-12-25); 0.911 % on its schematic before RDY; the sizer asked for tighter mirrors gives 34,400 um2 of sources (docs/bor18.md, "The reference on its extracted layout"); two attempts, open (bor18:spec:vref_sigma_pct) |
+| R13 | the reference's loop devices were budgeted 6 to 19 times too small for the untrimmed sigma | the sizer's part covered; the block's row missed | Copies up to 32, drawn in rows of at most 8 (tests desc-1.7, desc-1.8, desc-2.13, layout-1.6, area-2.3); the area model counts the rows (test size-5.1). A source of sigma_max_pct 0.5 at 20 nA on pfet_01v8 1 um is sized: stk_p_a_n8_f1_w16_l1_m31, predicted 0.500 %, 0.530 % in 200 samples of its own mirror (test size-9.3). vref_sigma_pct over 40 samples on the extracted reference: 0.880 % against 0.75 % (`signoff run signoff/bor18.toml -j 8`, 2026-12-25); 0.911 % on its schematic before RDY; the sizer asked for tighter mirrors gives 34,400 um2 of sources (docs/bor18.md, "The reference on its extracted layout"); two attempts, open (bor18:spec:vref_sigma_pct). The third attempt, the 2 : 16 array and the 4 um units (`signoff run signoff/bor18.toml -j 8`, 2026-12-26): 0.765 % |
 | R14 | an 11 mV step had no room for the ladder's own mismatch | open: step 6 | trim_step_mc_mv over 40 samples; 500 samples with mc500 (step 10) |
-| R15 | RDY was tied to the reference's regulation floor | RDY built; two of its rows missed | RDY = NOR(VH, SU, VS): VDD above 1.40 V by comparator 1 (RH, the ladder's tap at 9/21 of VDD, against VREF filtered), the start-up let go, and VREF not sagging (comparator 2: VREF filtered against 3/4 of VEB). On the extracted reference, 15 points: RDY falls at 1.397 to 1.407 V on the 1 V/ms ramp (rdy_threshold_v, 1.30 to 1.45 V, met); a 1 us dip to 1.5 V leaves RDY at 0.93 of VDD or more (met); a 2 us dip to 1.2 V drops RDY at every point, for 0.53 to 1.55 us (dip_rdy_drop_us, at least 1 us, missed at 6), and RDY falls 0.67 to 1.60 us after VDD (rdy_fall_us, at most 1 us, missed at 10): VH, lifted by 27.6 nA, holds about 50 fF. The attempts that led here, among them a reference sagging under its floor at -40 C and raising RDY at 1.23 V, are in docs/bor18.md ("RDY"). ref_window_mv and the block's dip and restart benches come with steps 6 and 7 |
-| R16 | the CI run table left out the project's rows and priced too small a netlist | measured at each landing | CI wall times below. ngspice takes about 1 MB and 10 to 20 ms of set-up a device instance (a flat deck of 1,000 instances: 24.2 s and 1.1 GB, 2026-12-25). On the extracted reference (1,100 devices and 2,820 fF of wiring), 2026-12-25: one point of the refdip transient (300 us) about 60 s; one refstart point (a 2 ms and a 200 us transient from 0 V) 40 to 120 s, 6 minutes with 0.5 us steps; the ref bench's 15 points and 40 samples about 7 CPU-minutes; the whole of signoff/bor18.toml 10.6 minutes on 8 cores, 70 CPU-minutes |
+| R15 | RDY was tied to the reference's regulation floor | RDY built; two of its rows missed | RDY = NOR(VH, SU, VS): VDD above 1.40 V by comparator 1 (RH, the ladder's tap at 9/21 of VDD, against VREF filtered), the start-up let go, and VREF not sagging (comparator 2: VREF filtered against 3/4 of VEB). On the extracted reference, 15 points: RDY falls at 1.397 to 1.407 V on the 1 V/ms ramp (rdy_threshold_v, 1.30 to 1.45 V, met); a 1 us dip to 1.5 V leaves RDY at 0.93 of VDD or more (met); a 2 us dip to 1.2 V drops RDY at every point, for 0.53 to 1.55 us (dip_rdy_drop_us, at least 1 us, missed at 6), and RDY falls 0.67 to 1.60 us after VDD (rdy_fall_us, at most 1 us, missed at 10): VH, lifted by 27.6 nA, holds about 50 fF. The attempts that led here, among them a reference sagging under its floor at -40 C and raising RDY at 1.23 V, are in docs/bor18.md ("RDY"). ref_window_mv and the block's dip and restart benches come with steps 6 and 7. On the re-sized reference (2026-12-26): RDY falls at 1.388 to 1.407 V (met); dip_rdy_drop_us 0.18 to 6.37 us (missed at 4); rdy_fall_us 0.74 to 1.92 us (missed at 11); comparator 2 now compares against 7/10 of VEB (docs/bor18.md) |
+| R16 | the CI run table left out the project's rows and priced too small a netlist | measured at each landing | CI wall times below. ngspice takes about 1 MB and 10 to 20 ms of set-up a device instance (a flat deck of 1,000 instances: 24.2 s and 1.1 GB, 2026-12-25). On the extracted reference (1,100 devices and 2,820 fF of wiring), 2026-12-25: one point of the refdip transient (300 us) about 60 s; one refstart point (a 2 ms and a 200 us transient from 0 V) 40 to 120 s, 6 minutes with 0.5 us steps; the ref bench's 15 points and 40 samples about 7 CPU-minutes; the whole of signoff/bor18.toml 10.6 minutes on 8 cores, 70 CPU-minutes. At 2026-12-26 (the reference of 504 instances, R25): the whole configuration 3 minutes 14 s on 8 cores, 20.8 CPU-minutes |
 | R17 | the checks of R13 and R15 came a step after the design they judge | the step 5 rows measured in step 5 | vref_sigma_pct, RDY's rows and the reference's dip and start-up benches run on the extracted reference in signoff/bor18.toml (step 5, issue 11); this table uses the plan's step numbers |
 | R18 | a mirror was sized as a stack of its own, not as a ratio of its reference's unit stack | covered | danis::size sizes a reference and its mirrors together on one unit stack, a mirror a whole number of its devices; --check drives it from its reference's diode. The review's 1:4 pfet_01v8 mirror of 250 nA: before, 140 nA (14 % of 1 uA) on the reference's diode while --check said 0.00 %; after, 4 devices to 1, within 0.01 % of ngspice in current on the reference's diode (docs/sizing.md, "Mirrors"; tests size-10.1, size-10.2). A 1:0.5 mirror: size-10.3. A ratio no count gives: size-10.4, size-10.5. A mirror's bound deepening its reference: size-10.7 |
 | R19 | matching was the sample sigma of Iout/Iin, not over its mean | covered | The matching tables and the Pelgrom fit use sigma over the mean (tests char-4.5 to char-4.9: 1.9 and 2.1 give 7.07 %; one sample and none fail). pfet_01v8 0.15 um, 4 x Wmin, N = 1 at 20 nA: 260.11 % before, 21.86 % after (docs/characterisation.md). The fits' largest error at their rows: 155 % before, 86 % after (docs/sizing.md, "The fits"). A second point: a 0.15 um nfet_01v8 mirror at its own 1 uA, 4.97 % predicted, 5.14 % in 200 samples (test size-9.2) |
@@ -50,6 +50,8 @@ A row says 'covered' only where that test or run exists and passes now.
 |---|---|---|---|
 | R24 | the PNP array used a device the specification does not name | fixed | designs/bor18/pnp.tcl names pnp_05v5_W0p68L0p68, and danis::pnp accepts no other device (test pnp-3.11). The 2 : 16 array is 34.44 x 20.48 um, 713.9 um2; drc, lvs and pex pass (signoff/bor18.toml, 2026-12-26). The guard ring query passes on it and the fault no_guard_ring is caught (signoff's faults check). dvbe_card_err_pct (dVBE within -2 to 2 % of NF(T) (kT/q) ln 8, NF read from the kit's models_bjt.spice by danis::pnpcard, test pnpcard-1.1): 1.16 % to 1.61 % (ss, -40 C) at 15 points on the extracted array, met. The review's check of a missing device does not hold for 2 : 16: one Q8 device of sixteen left out reads -1.67 % to -1.95 %, inside the row (tests bor18-1.6.*, listed misses); one Q1 device left out reads about +33 % and fails it (test bor18-1.7). dvbe_err_pct: R22 |
 | R26 | with the named PNP the trim no longer covers +-4 sigma with margin | the array's term measured; the trim's rows open: issue 12 | 2 : 16 in common centroid: sigma(dVBE) = 0.422 mV over 40 samples at tt, 27 C (stretch row dvbe_sigma_mv), against 0.336 mV from the card (docs/bor18.md, "The dVBE bench"). Into VREF through the PTAT half of the core's current: 0.355 %, 5.7 mV at the trip; VEB's 0.397 mV adds 0.5 mV. The plan's estimate was 5.4 mV. The reference re-balanced on the array: R1 40.0 um segments (was 37.0), R3 36.65 um (was 36.85), R2a's tap at 7/10 of VEB (was 3/4): VREF 596.8 to 601.4 mV over 5 process corners and -40, 27, 125 C (schematic, nominal R and C, 2026-12-26) |
+| R25 | CI cannot end within 60 minutes on 2 cores once the block's benches exist | bor18's configuration within its 30 CPU-minutes; the complete block's table still over 45 minutes on 2 cores, its next lever named | A 4 um unit for nfet_01v8 and pfet_01v8 and fingers of 24 and 32 x Wmin on the 1 and 4 um units in the characterisation, fits, generator and sizer, which breaks a tie of area on the fewest kit instances (tests size-2.3 to size-2.8, size-10.14; three cells join the stacks library, SIGNOFF PASS). bor18's sized sources: 286 kit instances, 830 before (docs/bor18.md, "Its sources, sized by DANIS", with the four records tried); the amplifier's pair on 4 um units (42 instead of 168). The extracted reference: 504 device instances, 1,153 before. Benches: refwake read from refstart's 1 us power-up (no_startup caught there), the headroom bench's sources in one sweep, shorter stop times, refstart on gear (one try at every point; tests/kick.test). bor18's configuration: 20.8 CPU-minutes, 3 minutes 14 s on 8 cores (2026-12-26), against 90 CPU-minutes at 6288cbc. Measured per run on the extracted reference (`signoff sim signoff/bor18.toml BENCH --corner tt --at temp=27`, 2026-12-26, CPU time while CI ran beside it): the ref bench's two operating points 9.6 s a run (393 s for its 41 runs), refstart's 1.8 ms and 151 us transients 16.3 s, refdip's 160 us of dips 16.3 s. Re-priced from these, a calculation: the plan's 401 runs at 10 s a DC run and 16 to 25 s a transient (a trim run holds a 27 C trim and two ramps) come to about 120 CPU-minutes, about 60 minutes on 2 cores with the reference alone, over the plan's 45. The next lever: each trim run reads all three temperatures from one sample (ngspice sets the temperature between analyses), so the 120 runs of trip_error_mc_mv and hysteresis_mc_mv become 40, about 33 CPU-minutes less; named here for step 6, not built |
+| R27 | the reference's line cannot be met with channel routing | fixed | danis::block lays the horizontal tracks on metal 4 over the rows, each metal 3 strap joined by a via 3, risers on metal 3 (tests block-3.7 to block-3.14). bor18_ref: 151.84 x 141.375 um, 21,514 um2, its cells 72 % of its box; drc, lvs and pex pass (`signoff run signoff/bor18.toml -j 8`, 2026-12-26). The floorplan table in docs/bor18.md totals 31,514 um2 against 34,000 |
 
 ## Budget of the untrimmed trip sigma (R8, R13)
 
@@ -115,6 +117,6 @@ Case 4 concerns the characterisation and the fits, which are built; it is fixed 
 | case | what fails in the plan | rule | check, and its pending row |
 |---|---|---|---|
 | 1 | RDY low forces reset but leaves CMPO high through the 3 us deglitch and VCAP charged, so RSTN releases as soon as RDY returns, with no release delay; the same hole at power-up | while RDY is low, CMPO is forced low and VCAP is held at 0 V, so that every rise of RDY starts a full release delay | project row: a VDD dip to 1.2 V for 2 us from a released state, then RSTN low for 20 to 200 us after RDY returns (bor18:spec:rdy_restart_delay_us) |
-| 2 | the PTAT current is dVBE / R, so the card's resistor coefficient moves VEB (+8.5 mV at 125 C, -3.2 mV at -40 C), about +11 mV and -4 mV at the 1.6 V trip; ngspice does not show it and the 27 C trim cannot remove it | the trim bench is also run with the card's coefficients on every res_xhigh_po, and the PTAT/CTAT ratio is chosen so that both runs meet +-25 mV | project row: trip error with the card's coefficients at -40, 27 and 125 C (bor18:spec:trip_error_card_tc_mv). The reference's part, run (tools/card_tc.tcl; the reference's schematic at tt, every xhigh_po body lengthened by the card's factor 1.172 at -40 C and 0.780 at 125 C): with the 2 : 16 array of pnp_05v5_W0p68L0p68 (2026-12-26) VREF moves -1.49 mV at -40 C and +4.27 mV at 125 C, -4.0 mV and +11.4 mV at the 1.6 V trip, against the hand estimate of -4 mV and +11 mV; with the larger PNP it was -3.7 and +10.6 mV (2026-12-25) |
+| 2 | the PTAT current is dVBE / R, so the card's resistor coefficient moves VEB (+8.5 mV at 125 C, -3.2 mV at -40 C), about +11 mV and -4 mV at the 1.6 V trip; ngspice does not show it and the 27 C trim cannot remove it | the trim bench is also run with the card's coefficients on every res_xhigh_po, and the PTAT/CTAT ratio is chosen so that both runs meet +-25 mV | project row: trip error with the card's coefficients at -40, 27 and 125 C (bor18:spec:trip_error_card_tc_mv). The reference's part, run (tools/card_tc.tcl; the reference's schematic at tt, every xhigh_po body lengthened by the card's factor 1.172 at -40 C and 0.780 at 125 C): with the 2 : 16 array of pnp_05v5_W0p68L0p68 and the re-sized sources (2026-12-26) VREF moves -1.46 mV at -40 C and +4.24 mV at 125 C, -3.9 mV and +11.4 mV at the 1.6 V trip, against the hand estimate of -4 mV and +11 mV; with the larger PNP it was -3.7 and +10.6 mV (2026-12-25) |
 | 3 | no bench powers the block up from 0 V; the por bench scores a block that never starts as 0, and is a stretch row; the other benches can start from a powered operating point | a binding power-up bench: all nodes at 0 V, VDD to {vdd} in 1 us and at 1 V/ms, every corner and temperature; RSTN stays low through the release delay, then goes high | project row (bor18:spec:startup_release_us) |
 | 4 | random matching at one strong bias (abs(Vgs) = 0.9 V) cannot separate A_VT from A_beta, so a nanoamp mirror's sigma can be predicted 3x too low | random matching also at a nanoamp bias; both Pelgrom coefficients fitted to both biases; one sized mirror's predicted sigma checked against a mismatch run at its own current | fixed: 200 mirrors a deck at the stack's 0.9 V current and at 20 nA (build/char/*_matching.tsv); danis::fit::pelgrom fits A_VT and A_beta to both biases; test size-9.1 checks src_slow (pfet_01v8, 4 x 1 um, 8 x Wmin, 20 nA): predicted 3.89 %, 3.75 % in 200 samples at 20 nA (run of 2026-12-25 at commit 1b9f777) |
