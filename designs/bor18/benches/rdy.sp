@@ -2,8 +2,8 @@
 *
 * Circuit: the reference between VDD and VSS; VREF and RDY unloaded; RH from the divider res_rdh and
 *   res_rdl across VDD, the stand-in of the trim ladder's tap.
-* Stimulus: VDD at 1.5 V for 20 us, then falling at 1 V/ms to 1.25 V, where the run ends (architecture,
-*   section 5.1: RDY's threshold within 1.30 to 1.45 V, 1 V/ms ramps). The run starts from the running
+* Stimulus: VDD at 1.5 V for 20 us, then falling at 1 V/ms to 1.25 V, where the run ends (RDY's
+*   threshold lies within 1.30 to 1.45 V). The run starts from the running
 *   operating point at 1.5 V (nodesets as in the ref bench). A threshold outside 1.25 to 1.5 V finds no
 *   edge, and its measure voids the run. The ramp stays above the start-up's
 *   kicks near 1.15 V, where a step of more than 0.2 us threw a Newton iteration onto the xhigh_po
