@@ -38,7 +38,7 @@ test pnpcard-2.6 {a missing model file fails} -body {
 # dVBE at 27 C against NF(T) (kT/q) ln 8: NF = 1.028 (1 - 3 x 1.972e-6 - 9 x 8.8e-7) = 1.027986,
 # kT/q at 300.15 K = 25.8650 mV, ln 8 = 2.079442: 55.2897 mV; 55.971 mV is 1.2318 % above, a calculation.
 test pnpcard-3.1 {the post's figure from a log against a calculation, within 0.001 points} -body {
-    set e [danis::pnpcard::post [file join $::cases pnpcard run_27.log] $design]
+    set e [danis::pnpcard::post [file join $::cases pnpcard run_27.txt] $design]
     expr {abs($e - 1.2318) < 0.001}
 } -result 1
 # A dVBE of the card's value gives 0 %; 2.1 % above it and 2.1 % below it give +2.1 and -2.1 %, either
@@ -49,13 +49,13 @@ test pnpcard-3.2 {a dVBE just past the row on either side reads as past it, with
     lmap f {1.0 1.021 0.979} {format %.4f [danis::pnpcard::error_pct $card 27 8 [expr {$f * $ideal}]]}
 } -result {0.0000 2.1000 -2.1000}
 test pnpcard-3.3 {a log without dvbe_mv fails} -body {
-    danis::pnpcard::post [file join $::cases pnpcard run_short.log] $design
+    danis::pnpcard::post [file join $::cases pnpcard run_short.txt] $design
 } -returnCodes error -match glob -result {*figure dvbe_mv was not printed*}
 test pnpcard-3.4 {a log with dvbe_mv = nan fails} -body {
-    danis::pnpcard::post [file join $::cases pnpcard run_nan.log] $design
+    danis::pnpcard::post [file join $::cases pnpcard run_nan.txt] $design
 } -returnCodes error -match glob -result {*figure dvbe_mv = "nan" is not a number*}
 test pnpcard-3.5 {a missing log fails} -body {
-    danis::pnpcard::post [file join $::cases pnpcard nothere.log] $design
+    danis::pnpcard::post [file join $::cases pnpcard nothere.txt] $design
 } -returnCodes error -match glob -result {danis: cannot read *}
 
 cleanupTests

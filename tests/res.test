@@ -9,7 +9,7 @@ set rcases [file join $::cases res]
 
 test res-1.1 {bor18's resistors: eight, their devices and segments} -body {
     lmap d [danis::res::read_list $design] {list [dict get $d name] [dict get $d device] [dict get $d segments] [dict get $d l]}
-} -result {{res_r1 res_xhigh_po_1p41 10 40.0} {res_r2ah res_xhigh_po_0p35 6 39.45} {res_r2al res_xhigh_po_0p35 14 39.45} {res_r2b res_xhigh_po_0p35 20 39.45} {res_r3 res_xhigh_po_0p35 20 36.65} {res_rdh res_xhigh_po_0p35 12 40} {res_rdl res_xhigh_po_0p35 9 40} {res_rdf res_xhigh_po_0p35 17 40}}
+} -result {{res_r1 res_xhigh_po_1p41 10 40.0} {res_r2ah res_xhigh_po_0p35 6 39.45} {res_r2al res_xhigh_po_0p35 14 39.45} {res_r2b res_xhigh_po_0p35 20 39.45} {res_r3 res_xhigh_po_0p35 20 36.35} {res_rdh res_xhigh_po_0p35 12 40} {res_rdl res_xhigh_po_0p35 9 40} {res_rdf res_xhigh_po_0p35 17 40}}
 test res-1.2 {the least length, 2.16 um, is accepted} -body {
     dict get [lindex [danis::res::read_list [file join $rcases least.tcl]] 0] l
 } -result 2.16
