@@ -49,8 +49,8 @@ SIGNOFF OPEN means that all that failed is listed in signoff/pending; it is not 
 ## Two commands
 
     make         # the main job: draws the stacks library and its netlists, prints their table,
-                 # characterises the stacks into build/char (385 s with -j 4 on 4 cores at
-                 # 7e2e4ce; 267 s before its 4 um units and wide fingers),
+                 # characterises the stacks into build/char (173 s on 8 cores in `.ci/run` at
+                 # 5596106),
                  # sizes the example sources, makes the layout tables and builds bor18's cells
     make test    # the test command: builds everything from source, runs tcltest and signoff
 
