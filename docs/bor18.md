@@ -370,6 +370,16 @@ range: 0 us at 1 V/ms everywhere, 49.3 us (fs, -40 C) to 95.4 us (sf, -40 C) aft
 RDY/VDD 0.997 to 1.000 at 151 us. The fault no_startup failed ref_startup_rdy_frac at all 15 points
 (RDY/VDD at most 6.8e-8).
 
+On the re-sized reference (the sources of "Its sources, sized by DANIS"; 2026-12-26) the 1 us ramp
+settles in 34.7 us (fs, 27 C) to 123.3 us (sf, -40 C), and RDY/VDD is 0.997 to 1.000 at 151 us. Two of
+the records tried on the way showed how the loop fails after the overshoot: with amp_pl on 4 um units
+the amplifier drove VG up past the running point while its own bias, mirrored from the core, fell
+with the core's current, and at sf, -40 C the loop came to rest at about 5 nA a branch (VREF 10 mV, A
+and B at 22 mV, the pair off); the start-up's enable SU, pulled up by ref_pu's share of that current,
+had reached only 0.3 V after 150 us, too little for su_pd. Three or six devices for ref_pu sped it up
+but had not settled by 150 us (extracted copies, not committed). The start-up's enable rests on the
+core's own current, which is open.
+
 ### The headroom table (headroom_margin_mv)
 `signoff run signoff/bor18.toml -j 8` (2026-12-26, the run above), on the extracted reference at VDD =
 1.55 V, 5 corners x -40/27/125 C; each source's abs(Vds) in the reference minus its knee (1 % below its
