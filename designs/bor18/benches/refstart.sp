@@ -39,7 +39,7 @@ while const.runs < 2
   if const.runs = 0
     tran 1u 1.82m 0 2u uic
   else
-    tran 0.2u 151u uic
+    tran 0.2u 151u 0 0.2u uic
   end
 
   let top = vecmax(v(vref))
