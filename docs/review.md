@@ -85,6 +85,7 @@ A term is moved from the trip to VREF by the divider, trip = VREF x 1.6 V / 0.6 
 | `.ci/run` | 2 (`taskset -c 0,1`) | 2030.4 s (characterisation 528.9 s) | commit 7ef5a7e, fresh clone, 2026-12-25 |
 | `.ci/run` | 8 | 1113.1 s (characterisation 136.0 s) | commit f48c907 (issue 11: the reference's layout and RDY in signoff/bor18.toml, its benches on the extracted layout), fresh clone, 2026-12-25; 113 CPU-minutes |
 | `.ci/run` | 8 | 831.4 s (characterisation 173.0 s) | commit 5596106 (the 2 : 16 array, the 4 um units, the re-sized reference on metal 4, the cheaper benches), fresh clone, 2026-12-26; 69.6 CPU-minutes, tcltest 388 passed with 5 listed misses, SIGNOFF PASS stacks, SIGNOFF OPEN bor18 |
+| `.ci/run` | 2 (`taskset -c 0,1`) | 2453.2 s (characterisation 688.2 s) | commit 5596106, fresh clone, 2026-12-26; rc 0, tcltest 388 passed, SIGNOFF PASS stacks, SIGNOFF OPEN bor18 (60.0 minutes at c9289b4) |
 
 The characterisation's target is 180 s on 8 cores.
 It took 142.5 s, 151.0 s and 433.2 s in the 8-core runs above; earlier runs on the same machine took 193.6 s to 207 s.
@@ -111,7 +112,7 @@ At 5596106 the reference holds 504 device instances (1,153 before), its benches 
 sooner, and signoff/bor18.toml takes 20.8 CPU-minutes, 3 minutes 14 s on 8 cores (`signoff run
 signoff/bor18.toml -j 8`, 2026-12-26). The characterisation's 4 um units and wide fingers cost 173.0 s
 on 8 cores, within its 180 s target, against 136.0 s at f48c907; `.ci/run` took 13.9 minutes on 8 cores,
-69.6 CPU-minutes.
+69.6 CPU-minutes, and 40.9 minutes on 2, within the plan's 45.
 
 ## Second review of the plan (issue 7)
 
