@@ -89,12 +89,9 @@ proc ::danis::headroom::op_deck {header netlist instance nodesets probes {guard 
     if {$nodesets ne ""} {
         lappend lines ".nodeset $nodesets"
     }
-    lappend lines ".control" "set num_threads = 1" "option noopiter rshunt=1e14" "alter vdd dc = 1.8"
+    lappend lines ".control" "set num_threads = 1" "option noopiter rshunt=1e14"
     foreach vdd {1.8 1.55} {
-        if {$vdd == 1.55} {
-            lappend lines "alter vdd dc = 1.55"
-        }
-        lappend lines "op"
+        lappend lines "alter vdd dc = $vdd" "op"
         if {$guard ne ""} {
             lassign $guard vector low high
             lappend lines "if $vector < $low or $vector > $high" "  option rshunt=1e12" "  reset" \
