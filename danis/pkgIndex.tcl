@@ -10,6 +10,7 @@ foreach {pkg file} {
     danis::res     res.tcl
     danis::resnet  resnet.tcl
     danis::headroom headroom.tcl
+    danis::trip    trip.tcl
     danis::block   block.tcl
     danis::spice   spice.tcl
     danis::table   table.tcl

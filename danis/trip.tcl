@@ -1,0 +1,189 @@
+# danis::trip -- the trip points of a block with a 4-bit trim, read on supply ramps in ngspice, and what
+# every code reaches from the DC ratios of its tap.
+
+package require danis::util
+
+namespace eval ::danis::trip {
+    namespace export pins ramp deck figures trips codes card card_factor card_netlist
+    # the supply ramp, V/s
+    variable rate 1000.0
+}
+
+# Lines that drive TRIM0..TRIM3 of the block: each follows vdd times its bit, and the bits are sources
+# that a control script can alter (alter vbit0 dc = 1).
+proc ::danis::trip::pins {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        error "danis: trim code \"$code\" is not a whole number from 0 to 15"
+    }
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "VBIT$bit bit$bit 0 dc [expr {($code >> $bit) & 1}]" \
+            "BTRIM$bit trim$bit 0 v = v(vdd) * v(bit$bit)"
+    }
+    return $lines
+}
+
+# A pwl of VDD: held at start for hold seconds, then to each level of levels in turn at the ramp's
+# rate. Returns {pwl stop}, stop the time at the last level.
+proc ::danis::trip::ramp {start hold levels} {
+    variable rate
+    foreach value [list $start $hold {*}$levels] {
+        if {![string is double -strict $value]} {
+            error "danis: ramp value \"$value\" is no number"
+        }
+    }
+    if {$hold < 0} {
+        error "danis: a ramp's hold of $hold s is negative"
+    }
+    set points [list 0 $start]
+    set t $hold
+    set v $start
+    if {$hold > 0} {
+        lappend points [format %.9g $t] $start
+    }
+    foreach level $levels {
+        set t [expr {$t + abs($level - $v) / $rate}]
+        lappend points [format %.9g $t] $level
+        set v $level
+    }
+    return [list "pwl([join $points { }])" [format %.9g $t]]
+}
+
+# A ramp deck: the block's instance line (its supply on vdd and 0, trim pins trim0..trim3), the trim
+# code, temp, the dc supply of an op and the pwl of the ramp, nodesets, and the control lines before
+# and after the transient (ops, meas and echo). Integrates with gear on steps of at most step seconds.
+proc ::danis::trip::deck {title header netlist instance code temp dc pwl stop step nodesets before after} {
+    set lines [list "* $title" ".include $header" ".include $netlist" ".temp $temp" $instance \
+        {*}[pins $code] "VDD vdd 0 dc $dc $pwl" "BHALF half 0 v = v(vdd) / 2"]
+    if {$nodesets ne ""} {
+        lappend lines ".nodeset $nodesets"
+    }
+    lappend lines ".control" "set num_threads = 1" "option method=gear" {*}$before \
+        "tran $step [format %.9g $stop] 0 $step" {*}$after ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# The values of names in an ngspice run's output, each from a line "name = number": a dict. An error
+# where a name is missing, printed twice or not a number.
+proc ::danis::trip::figures {text names} {
+    set out [dict create]
+    foreach name $names {
+        set found [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text]
+        if {[llength $found] == 0} {
+            error "danis: the run printed no $name"
+        }
+        if {[llength $found] > 2} {
+            error "danis: the run printed $name more than once"
+        }
+        set value [lindex $found 1]
+        if {![string is double -strict $value]} {
+            error "danis: the run printed $name = $value, which is no number"
+        }
+        dict set out $name $value
+    }
+    return $out
+}
+
+# The falling trip of every code from the trip u of code c0 and the taps' ratios (VTAP / VDD, one a
+# code from 0 up): the comparator turns where VTAP reaches the same VREF, so the trip scales as
+# 1 / ratio.
+proc ::danis::trip::trips {u ratios c0} {
+    if {![string is double -strict $u] || $u <= 0} {
+        error "danis: the trip \"$u\" is no positive number"
+    }
+    if {[llength $ratios] < 2} {
+        error "danis: [llength $ratios] tap ratio: at least two codes are needed"
+    }
+    if {![string is integer -strict $c0] || $c0 < 0 || $c0 >= [llength $ratios]} {
+        error "danis: the untrimmed code \"$c0\" is none of the [llength $ratios] codes"
+    }
+    foreach r $ratios {
+        if {![string is double -strict $r] || $r <= 0 || $r >= 1} {
+            error "danis: the tap ratio \"$r\" is not between 0 and 1"
+        }
+    }
+    set reference [lindex $ratios $c0]
+    return [lmap r $ratios {expr {$u * $reference / $r}}]
+}
+
+# What the codes reach, from trips: a dict of step (the largest change between adjacent codes), up
+# (the highest trip minus code c0's) and down (code c0's trip minus the lowest).
+proc ::danis::trip::codes {u ratios c0} {
+    set trips [trips $u $ratios $c0]
+    set step 0.0
+    for {set c 1} {$c < [llength $trips]} {incr c} {
+        set step [expr {max($step, abs([lindex $trips $c] - [lindex $trips $c-1]))}]
+    }
+    set own [lindex $trips $c0]
+    return [dict create step $step up [expr {[tcl::mathfunc::max {*}$trips] - $own}] \
+        down [expr {$own - [tcl::mathfunc::min {*}$trips]}]]
+}
+
+# The body coefficients of res_xhigh_po from the kit's models (the continuous models_resistors.spice,
+# with its sheet resistance from parameters_res_nom.spice): a dict of tc1, tc2 and tnom. The card
+# gives tc1 as an expression of the sheet resistance, -A - B x rs, which is read as such and no
+# other way.
+proc ::danis::trip::card {{models {}} {parameters {}}} {
+    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set dir [file join $root sky130A libs.tech combined continuous]
+    if {$models eq ""} {set models [file join $dir models_resistors.spice]}
+    if {$parameters eq ""} {set parameters [file join $dir parameters_res_nom.spice]}
+    set text [::danis::util::read_file $models]
+    set start [string first ".subckt  sky130_fd_pr__res_xhigh_po " $text]
+    set stop [string first ".ends sky130_fd_pr__res_xhigh_po" $text]
+    if {$start < 0 || $stop < $start} {
+        error "danis: $models holds no subcircuit sky130_fd_pr__res_xhigh_po"
+    }
+    set body [string range $text $start $stop]
+    set number {[-+]?[0-9.]+(?:e[-+]?[0-9]+)?}
+    set form [string map [list N $number] {^\.model resbody r tc1 = \{(N)-(N)\*sw_sky130_fd_pr__res_xhigh_po_rs\} tc2 = (N) tnom = (N)\s*$}]
+    if {[regexp -all -line {^\.model resbody } $body] != 1 || ![regexp -line $form $body -> a b tc2 tnom]} {
+        error "danis: the model resbody of res_xhigh_po in $models is not in the form tc1 = (A - B x rs), tc2, tnom"
+    }
+    set text [::danis::util::read_file $parameters]
+    set form [string map [list N $number] {^\.param sw_sky130_fd_pr__res_xhigh_po_rs = \{(N)\+corner_factor}]
+    if {![regexp -line $form $text -> rs]} {
+        error "danis: $parameters gives no sheet resistance of res_xhigh_po"
+    }
+    foreach value [list $a $b $tc2 $tnom $rs] {
+        if {![string is double -strict $value]} {
+            error "danis: a coefficient of res_xhigh_po reads \"$value\", no number"
+        }
+    }
+    return [dict create tc1 [expr {$a - $b * $rs}] tc2 $tc2 tnom $tnom]
+}
+
+# The card's body factor at temp (C): 1 + tc1 dT + tc2 dT^2, dT = temp - tnom.
+proc ::danis::trip::card_factor {card temp} {
+    set dt [expr {$temp - [dict get $card tnom]}]
+    return [expr {1.0 + [dict get $card tc1] * $dt + [dict get $card tc2] * $dt * $dt}]
+}
+
+# A netlist's text with every res_xhigh_po instance's l scaled by the card's body factor at temp:
+# ngspice applies no coefficient to the body, so a longer body stands in for it (the heads, under
+# 0.1 % of a segment, keep their own). An error where the netlist holds no such instance, or one
+# without a plain l.
+proc ::danis::trip::card_netlist {text temp {card {}}} {
+    if {$card eq ""} {
+        set card [card]
+    }
+    set f [card_factor $card $temp]
+    set out {}
+    set count 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^X\S*(\s+\S+){3}\s+sky130_fd_pr__res_xhigh_po_\S+} $line]} {
+            if {![regexp {^(.*\sl=)(\S+)(.*)$} $line -> head l tail] || ![string is double -strict $l]} {
+                error "danis: no plain l on the resistor line \"$line\""
+            }
+            set line $head[format %.6g [expr {$l * $f}]]$tail
+            incr count
+        }
+        lappend out $line
+    }
+    if {$count == 0} {
+        error "danis: the netlist holds no res_xhigh_po instance"
+    }
+    return [join $out \n]
+}
+
+package provide danis::trip 0.1

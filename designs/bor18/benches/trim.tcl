@@ -1,0 +1,71 @@
+# The trim bench of bor18, a command that signoff runs at each corner, temperature and sample: the
+# product's trim at 27 C, then the trimmed falling and rising trip points at the run's temperature.
+# With the argument card, every res_xhigh_po segment's length is scaled by the card's body coefficient
+# at each run's temperature (trimcard, the row trip_error_card_tc_mv).
+set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
+lappend auto_path [file join $root danis]
+package require danis::trip
+package require danis::trim
+package require danis::util
+
+set card [expr {[lindex $argv 0] eq "card"}]
+set instance "XB vdd 0 trim0 trim1 trim2 trim3 rstn bor18"
+set step 0.5e-6
+
+# the running state at the top of the ramp
+set nodesets "v(xb.xr.vg) = 0.8 v(xb.xr.a) = 0.6 v(xb.xr.b) = 0.6 v(xb.xr.nb8) = 0.55 v(xb.vref) = 0.6\
+    v(xb.xr.t) = 0.2 v(xb.xr.xl) = 0.8 v(xb.vbn) = 0.5 v(xb.xr.x) = 1.72 v(xb.xr.su) = 0 v(xb.xr.vh) = 0.2\
+    v(xb.rdy) = 1.72 v(xb.rh) = 0.737 v(xb.xr.vf) = 0.6 v(xb.xr.a70) = 0.46 v(xb.xr.t2) = 0.2\
+    v(xb.xr.t3) = 0.15 v(xb.xr.vs) = 0.1 v(xb.cmpo) = 1.72 v(rstn) = 1.72"
+
+proc run {deck name} {
+    set t0 [clock milliseconds]
+    set path [file join $::env(SIGNOFF_DIR) $name.sp]
+    ::danis::util::write_atomic $path $deck
+    if {[catch {exec sh -c {cd "$0" && ngspice -b "$1" 2>&1} $::env(SIGNOFF_DIR) $path} out]
+            || [regexp -line {^Error} $out]} {
+        error "ngspice failed on $path:\n$out"
+    }
+    puts stderr [format "trim: %s run took %.1f s" $name [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return $out
+}
+
+# The run's netlist, its xhigh_po segments scaled to temp where the card's coefficient is asked for.
+proc netlist {temp} {
+    if {!$::card} {
+        return $::env(SIGNOFF_NETLIST)
+    }
+    set path [file join $::env(SIGNOFF_DIR) card_$temp.spice]
+    ::danis::util::write_atomic $path [::danis::trip::card_netlist \
+        [::danis::util::read_file $::env(SIGNOFF_NETLIST)] $temp]
+    return $path
+}
+
+if {[catch {
+    set temp $::env(SIGNOFF_TEMP)
+    set c0 [::danis::trim::c0]
+    set fall {meas tran fall_v find v(vdd) when v(rstn)=v(half) fall=1}
+    set rise {meas tran rise_v find v(vdd) when v(xb.cmpo)=v(half) rise=1}
+
+    # the 27 C trim on the untrimmed code
+    lassign [::danis::trip::ramp 1.72 10e-6 {1.48}] pwl stop
+    set out [run [::danis::trip::deck "trim: code $c0 on a falling ramp at 27 C" $::env(SIGNOFF_HEADER) \
+        [netlist 27] $instance $c0 27 1.72 $pwl $stop $step $nodesets {} \
+        [list $fall {echo "fall_v = $&fall_v"}]] untrimmed]
+    set untrimmed [expr {1000 * [dict get [::danis::trip::figures $out fall_v] fall_v]}]
+    set code [::danis::trim::code $untrimmed]
+
+    # back at the run's temperature on the trimmed code
+    lassign [::danis::trip::ramp 1.72 10e-6 {1.48 1.72}] pwl stop
+    set out [run [::danis::trip::deck "trim: code $code on a falling and a rising ramp at $temp C" \
+        $::env(SIGNOFF_HEADER) [netlist $temp] $instance $code $temp 1.72 $pwl $stop $step $nodesets {} \
+        [list $fall $rise {echo "fall_v = $&fall_v"} {echo "rise_v = $&rise_v"}]] trimmed]
+    set v [::danis::trip::figures $out {fall_v rise_v}]
+    puts [format "untrimmed_mv = %.3f" $untrimmed]
+    puts "code = $code"
+    puts [format "error_mv = %.3f" [expr {1000 * [dict get $v fall_v] - 1600}]]
+    puts [format "hysteresis_mv = %.3f" [expr {1000 * ([dict get $v rise_v] - [dict get $v fall_v])}]]
+} err]} {
+    puts stderr "trim: $err"
+    exit 1
+}

@@ -1,0 +1,121 @@
+source [file join [file dirname [info script]] setup.tcl]
+package require danis::trip
+
+# trim pins
+test trip-1.1 {code 8 sets TRIM3 alone, each pin following vdd times its bit} -body {
+    set lines [danis::trip::pins 8]
+    list [llength $lines] [lsearch -all -inline $lines VBIT*] [lindex $lines 7]
+} -result {8 {{VBIT0 bit0 0 dc 0} {VBIT1 bit1 0 dc 0} {VBIT2 bit2 0 dc 0} {VBIT3 bit3 0 dc 1}} {BTRIM3 trim3 0 v = v(vdd) * v(bit3)}}
+test trip-1.2 {code 5 sets TRIM0 and TRIM2} -body {
+    lmap line [lsearch -all -inline [danis::trip::pins 5] VBIT*] {lindex $line end}
+} -result {1 0 1 0}
+test trip-1.3 {code 16, one past the last, fails} -body {
+    danis::trip::pins 16
+} -returnCodes error -result {danis: trim code "16" is not a whole number from 0 to 15}
+test trip-1.4 {code -1 fails} -body {
+    danis::trip::pins -1
+} -returnCodes error -match glob -result {*"-1" is not a whole number*}
+test trip-1.5 {a garbled code fails} -body {
+    danis::trip::pins 8x
+} -returnCodes error -match glob -result {*"8x" is not a whole number*}
+
+# supply ramp
+test trip-2.1 {a hold, a fall of 0.2 V and a rise of 0.2 V at 1 V/ms} -body {
+    danis::trip::ramp 1.7 10e-6 {1.5 1.7}
+} -result {{pwl(0 1.7 1e-05 1.7 0.00021 1.5 0.00041 1.7)} 0.00041}
+test trip-2.2 {no hold} -body {
+    danis::trip::ramp 1.7 0 {1.6}
+} -result {{pwl(0 1.7 0.0001 1.6)} 0.0001}
+test trip-2.3 {a negative hold fails} -body {
+    danis::trip::ramp 1.7 -1e-6 {1.6}
+} -returnCodes error -match glob -result {*hold of -1e-6 s is negative}
+test trip-2.4 {a garbled level fails} -body {
+    danis::trip::ramp 1.7 0 {1.6 1.5V}
+} -returnCodes error -result {danis: ramp value "1.5V" is no number}
+
+# deck
+test trip-3.1 {the deck: temperature after the header, pins, supply, gear steps, the lines before and after} -body {
+    set deck [danis::trip::deck "t" h.spice n.spice "XB vdd 0 trim0 trim1 trim2 trim3 rstn bor18" 8 27 1.8 \
+        "pwl(0 1.7 1e-4 1.6)" 1e-4 5e-7 "v(rstn) = 1.8" {op} {{meas tran fall_v find v(vdd) when v(rstn)=v(half) fall=1}}]
+    list [regexp {\.include h\.spice\n\.include n\.spice\n\.temp 27\n} $deck] \
+        [regexp -line {^VDD vdd 0 dc 1.8 pwl\(0 1.7 1e-4 1.6\)$} $deck] \
+        [regexp -line {^VBIT3 bit3 0 dc 1$} $deck] [regexp -line {^\.nodeset v\(rstn\) = 1.8$} $deck] \
+        [regexp {\noption method=gear\nop\ntran 5e-7 0.0001 0 5e-7\n} $deck] \
+        [regexp {fall=1\n\.endc\n\.end\n$} $deck]
+} -result {1 1 1 1 1 1}
+
+# printed figures
+test trip-4.1 {figures read from a run's output} -body {
+    danis::trip::figures "fall_v = 1.6012\nnoise\nrise_v = 1.6534e+00\n" {fall_v rise_v}
+} -result {fall_v 1.6012 rise_v 1.6534e+00}
+test trip-4.2 {a figure missing fails} -body {
+    danis::trip::figures "fall_v = 1.6012\n" {fall_v rise_v}
+} -returnCodes error -result {danis: the run printed no rise_v}
+test trip-4.3 {a failed measure fails} -body {
+    danis::trip::figures "fall_v = failed\n" {fall_v}
+} -returnCodes error -result {danis: the run printed fall_v = failed, which is no number}
+test trip-4.4 {a figure printed twice fails} -body {
+    danis::trip::figures "fall_v = 1.6\nfall_v = 1.7\n" {fall_v}
+} -returnCodes error -result {danis: the run printed fall_v more than once}
+
+# what the codes reach; hand calculation: u = 1600 mV at code 1, ratios 0.40, 0.375, 0.36: trips
+# 1600 x 0.375 / 0.40 = 1500, 1600 and 1600 x 0.375 / 0.36 = 1666.67 mV; steps 100 and 66.67
+test trip-5.1 {each code's trip, as the hand calculation gives it} -body {
+    lmap t [danis::trip::trips 1600 {0.40 0.375 0.36} 1] {format %.2f $t}
+} -result {1500.00 1600.00 1666.67}
+test trip-5.2 {step, up and down, the larger step first} -body {
+    dict map {k v} [danis::trip::codes 1600 {0.40 0.375 0.36} 1] {format %.2f $v}
+} -result {step 100.00 up 66.67 down 100.00}
+test trip-5.3 {the same codes in the other order: the larger step second} -body {
+    dict map {k v} [danis::trip::codes 1600 {0.36 0.375 0.40} 1] {format %.2f $v}
+} -result {step 100.00 up 66.67 down 100.00}
+test trip-5.4 {up and down at unequal distances, both ways} -body {
+    list [dict map {k v} [danis::trip::codes 1600 {0.375 0.36 0.35} 0] {format %.2f $v}] \
+        [dict map {k v} [danis::trip::codes 1600 {0.40 0.39 0.375} 2] {format %.2f $v}]
+} -result {{step 66.67 up 114.29 down 0.00} {step 61.54 up 0.00 down 100.00}}
+test trip-5.5 {a ratio of 1, just past the range, fails} -body {
+    danis::trip::trips 1600 {0.40 1.0} 0
+} -returnCodes error -result {danis: the tap ratio "1.0" is not between 0 and 1}
+test trip-5.6 {a garbled ratio fails} -body {
+    danis::trip::trips 1600 {0.40 0.3x} 0
+} -returnCodes error -match glob -result {*"0.3x" is not between 0 and 1}
+test trip-5.7 {an untrimmed code past the last fails} -body {
+    danis::trip::trips 1600 {0.40 0.39} 2
+} -returnCodes error -match glob -result {*code "2" is none of the 2 codes}
+test trip-5.8 {a single code fails} -body {
+    danis::trip::trips 1600 {0.40} 0
+} -returnCodes error -match glob -result {*at least two codes*}
+test trip-5.9 {a trip of 0 fails} -body {
+    danis::trip::trips 0 {0.40 0.39} 0
+} -returnCodes error -match glob -result {*"0" is no positive number}
+
+# the card's body coefficient; the kit's card: tc1 = -1.47e-3 - 5e-7 x 2000 = -2.47e-3, tc2 = 2.7e-6,
+# tnom 25 C, so at 125 C: 1 - 0.247 + 0.027 = 0.780 and at -40 C: 1 + 0.16055 + 0.0114075 = 1.1719575
+test trip-6.1 {the kit's card and its factor at -40 and 125 C, as the hand calculation gives them} -body {
+    set card [danis::trip::card]
+    list $card [format %.7f [danis::trip::card_factor $card -40]] [format %.4f [danis::trip::card_factor $card 125]]
+} -result {{tc1 -0.00247 tc2 2.7e-6 tnom 25} 1.1719575 0.7800}
+test trip-6.2 {a tc1 in another form fails} -body {
+    danis::trip::card [file join $::cases trip resistors_expression.spice]
+} -returnCodes error -match glob -result {*is not in the form tc1 = (A - B x rs)*}
+test trip-6.3 {a model given twice fails} -body {
+    danis::trip::card [file join $::cases trip resistors_twice.spice]
+} -returnCodes error -match glob -result {*is not in the form*}
+test trip-6.4 {parameters without the sheet resistance fail} -body {
+    danis::trip::card {} [file join $::cases trip parameters_none.spice]
+} -returnCodes error -match glob -result {*gives no sheet resistance of res_xhigh_po}
+test trip-6.5 {a missing model file fails} -body {
+    danis::trip::card [file join $::cases trip none.spice]
+} -returnCodes error -match glob -result {*none.spice*}
+test trip-6.6 {a netlist's xhigh_po lengths scaled, other lines kept} -body {
+    danis::trip::card_netlist "X4 a b VSS sky130_fd_pr__res_xhigh_po_0p35 l=39.45\nX5 a b VSS sky130_fd_pr__res_xhigh_po_1p41 l=40\nM1 a b c d n" 125 \
+        {tc1 -0.00247 tc2 2.7e-6 tnom 25}
+} -result "X4 a b VSS sky130_fd_pr__res_xhigh_po_0p35 l=30.771\nX5 a b VSS sky130_fd_pr__res_xhigh_po_1p41 l=31.2\nM1 a b c d n"
+test trip-6.7 {a netlist without an xhigh_po instance fails} -body {
+    danis::trip::card_netlist "M1 a b c d n" 125 {tc1 -0.00247 tc2 2.7e-6 tnom 25}
+} -returnCodes error -result {danis: the netlist holds no res_xhigh_po instance}
+test trip-6.8 {a resistor with a garbled l fails} -body {
+    danis::trip::card_netlist "X4 a b VSS sky130_fd_pr__res_xhigh_po_0p35 l=3x" 125 {tc1 -0.00247 tc2 2.7e-6 tnom 25}
+} -returnCodes error -match glob -result {danis: no plain l on the resistor line*}
+
+cleanupTests
