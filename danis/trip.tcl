@@ -4,7 +4,7 @@
 package require danis::util
 
 namespace eval ::danis::trip {
-    namespace export pins ramp deck figures trips codes card card_factor card_netlist
+    namespace export pins ramp deck retrim code_file figures trips codes card card_factor card_netlist
     # the supply ramp, V/s
     variable rate 1000.0
 }
@@ -60,6 +60,33 @@ proc ::danis::trip::deck {title header netlist instance code temp dc pwl stop st
     }
     lappend lines ".control" "set num_threads = 1" "option method=gear" {*}$before \
         "tran $step [format %.9g $stop] 0 $step" {*}$after ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Control lines that set a new code in the middle of a run: a command (a list, the trip in V
+# appended) writes the file code.cir (code_file) from the trip that figure holds, ngspice sources it
+# and goes back to the block, whose bits and temperature are then changed.
+proc ::danis::trip::retrim {command figure temp} {
+    if {![string is double -strict $temp]} {
+        error "danis: temperature \"$temp\" is no number"
+    }
+    # sourcing a file loads it as a circuit of its own, so the block is circuit 2 afterwards
+    set lines [list "shell [join $command { }] \$&$figure code.cir" "source code.cir" "setcirc 2" \
+        {echo "code = $code"}]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "alter vbit$bit dc = \$bit$bit"
+    }
+    lappend lines "option temp = $temp"
+    return $lines
+}
+
+# The file that retrim sources: the code and its bits as control variables.
+proc ::danis::trip::code_file {code} {
+    set lines [list "* trim code $code" ".control" "set code = $code"]
+    foreach line [lsearch -all -inline [pins $code] VBIT*] {
+        lappend lines "set bit[string index [lindex $line 0] end] = [lindex $line end]"
+    }
+    lappend lines ".endc"
     return [join $lines \n]\n
 }
 
