@@ -9,6 +9,7 @@ foreach {pkg file} {
     danis::ring    ring.tcl
     danis::res     res.tcl
     danis::resnet  resnet.tcl
+    danis::ladder  ladder.tcl
     danis::headroom headroom.tcl
     danis::trip    trip.tcl
     danis::block   block.tcl

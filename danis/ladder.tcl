@@ -1,0 +1,369 @@
+# danis::ladder -- bor18's divider and trim ladder (designs/bor18/trim.tcl): reading and checking its
+# description, its design arithmetic, and the schematic, resistor list and placement of bor18_ladder
+# that `danis ladder` builds from it.
+
+package require danis::res
+package require danis::util
+
+namespace eval ::danis::ladder {
+    namespace export read check ohms trips code_of
+    # one value each, and the commands that may repeat
+    variable scalars {vref step sign c0 hysteresis rh}
+    variable codes 16
+    variable least_body 15.0
+    # the kit's xhigh_po at zero bias (sky130_fd_pr__res_xhigh_po__base): rsheet l / w plus one end
+    variable rsheet 2000.0
+    # the generator's stacks of the mux, the inverters and the hysteresis switch (designs/bor18/cells.tcl)
+    variable stacks {switch lad_sw invp lad_ip invn lad_in short lad_hs}
+    variable ports {VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 CMPO VTAP RH}
+}
+
+# The file's commands, in order, as {command args}.
+proc ::danis::ladder::commands {path} {
+    set text [::danis::datafile::text $path "ladder description"]
+    set safe [interp create -safe]
+    variable found {}
+    foreach command {vref step sign c0 hysteresis rh segment code} {
+        interp alias $safe $command {} ::danis::ladder::collect $command
+    }
+    set failed [catch {$safe eval $text} err]
+    interp delete $safe
+    set out $found
+    set found {}
+    if {$failed} {
+        error "danis: $path: $err"
+    }
+    return $out
+}
+
+proc ::danis::ladder::collect {command args} {
+    variable found
+    lappend found [list $command {*}$args]
+    return
+}
+
+# Read and check the description at path; return it as a dict (vref step sign c0 hysteresis rh
+# segments codes), segments from VDD down, codes the tap node of each code from 0.
+proc ::danis::ladder::read {path} {
+    if {[catch {check [commands $path]} d]} {
+        if {[string match "danis: *" $d]} {
+            error $d
+        }
+        error "danis: $path: $d"
+    }
+    return $d
+}
+
+proc ::danis::ladder::check {commands} {
+    variable scalars
+    variable codes
+    variable least_body
+    variable ports
+    set d [dict create segments {}]
+    set bycode {}
+    foreach item $commands {
+        set args [lassign $item command]
+        switch -- $command {
+            segment {
+                if {[llength $args] != 1} {
+                    error "segment takes one description"
+                }
+                set s [lindex $args 0]
+                if {[catch {dict size $s}]} {
+                    error "segment must be a dict of key value pairs"
+                }
+                if {![dict exists $s bottom]} {
+                    error "segment [expr {[dict exists $s name] ? [dict get $s name] : {}}]: the key \"bottom\" is missing"
+                }
+                set bottom [dict get $s bottom]
+                set s [::danis::res::check [dict remove $s bottom]]
+                dict set s bottom $bottom
+                dict lappend d segments $s
+            }
+            code {
+                if {[llength $args] != 2} {
+                    error "code takes a code and a node"
+                }
+                lassign $args code node
+                if {![string is integer -strict $code]} {
+                    error "code \"$code\" is not a whole number"
+                }
+                lappend bycode $code $node
+            }
+            default {
+                if {[llength $args] != 1} {
+                    error "$command takes one value"
+                }
+                if {[dict exists $d $command]} {
+                    error "$command is given twice"
+                }
+                dict set d $command [lindex $args 0]
+            }
+        }
+    }
+    foreach key $scalars {
+        if {![dict exists $d $key]} {
+            error "the key \"$key\" is missing"
+        }
+    }
+    dict with d {}
+    foreach {key value} [list vref $vref step $step] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$key = \"$value\" is no positive number"
+        }
+    }
+    if {$sign ni {1 -1}} {
+        error "sign = \"$sign\" is neither 1 nor -1"
+    }
+    if {![string is integer -strict $c0] || $c0 < 0 || $c0 >= $codes} {
+        error "c0 = \"$c0\" is no code from 0 to [expr {$codes - 1}]"
+    }
+
+    # segments and their nodes
+    if {[llength $segments] < 2} {
+        error "the ladder has fewer than two segments"
+    }
+    set nodes {}
+    set names {}
+    foreach s $segments {
+        set name [dict get $s name]
+        set bottom [dict get $s bottom]
+        if {$name in $names} {
+            error "segment $name is listed twice"
+        }
+        lappend names $name
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $bottom]} {
+            error "segment $name: bottom \"$bottom\" is no node name"
+        }
+        if {$bottom in $nodes || ($bottom in $ports && $bottom ne $rh) || [string match -nocase mux* $bottom]
+                || [string match -nocase TRIMB* $bottom] || $bottom eq "CMPOB"} {
+            if {$bottom ne "VSS" || $name ne [dict get [lindex $segments end] name]} {
+                error "segment $name: bottom node $bottom is taken"
+            }
+        }
+        lappend nodes $bottom
+    }
+    if {[lindex $nodes end] ne "VSS"} {
+        error "the last segment ends at [lindex $nodes end], not VSS"
+    }
+    if {$hysteresis ne [lindex $names 0]} {
+        error "the hysteresis segment \"$hysteresis\" is not the first from VDD"
+    }
+    set taps [lrange $nodes 1 end-1]
+    if {$rh ni $taps} {
+        error "RH's tap \"$rh\" is no node between two segments below the hysteresis segment"
+    }
+
+    # code taps, listed from code 0 up
+    set list {}
+    set expect 0
+    foreach {code node} $bycode {
+        if {$code < 0 || $code >= $codes} {
+            error "code $code is out of 0 to [expr {$codes - 1}]"
+        }
+        if {$code < $expect} {
+            error "code $code is given twice"
+        }
+        if {$code > $expect} {
+            if {[lsearch -exact [dict keys $bycode] $expect] >= 0} {
+                error "code $code is out of order (code $expect comes first)"
+            }
+            error "code $expect is missing"
+        }
+        if {$node ni $taps} {
+            error "code $code: \"$node\" is no node between two segments below the hysteresis segment"
+        }
+        if {$node in $list} {
+            error "code $code: node $node is the tap of another code"
+        }
+        if {$node eq $rh} {
+            error "code $code: node $node is RH's tap"
+        }
+        lappend list $node
+        incr expect
+    }
+    if {$expect < $codes} {
+        error "code $expect is missing"
+    }
+    dict set d codes $list
+
+    # the step segments, between two code taps, carry the trim's mismatch
+    set above [lindex $nodes 0]
+    foreach s [lrange $segments 1 end] {
+        set bottom [dict get $s bottom]
+        if {$above in $list && $bottom in $list} {
+            set body [body $s]
+            if {$body < $least_body - 1e-9} {
+                error "step segment [dict get $s name]: [format %.2f $body] um2 of body, under $least_body um2"
+            }
+        }
+        set above $bottom
+    }
+    return $d
+}
+
+# Drawn body area of a segment, um2 (all its segments).
+proc ::danis::ladder::body {s} {
+    set w [dict get [::danis::res::kitentry [dict get $s device]] w]
+    return [expr {[dict get $s segments] * $w * ([dict get $s l] - $::danis::res::lend)}]
+}
+
+# Resistance of one kit device of length l (as the model takes it), Ohm, at zero bias and no variation:
+# the body rsheet l / w and the end's rcon.
+proc ::danis::ladder::ohms {device l} {
+    variable rsheet
+    set w [dict get [::danis::res::kitentry $device] w]
+    set rcon [expr {-46.62 / ($w * $w) + 331.73 / $w + 20.576}]
+    return [expr {$rsheet * $l / $w + $rcon}]
+}
+
+proc ::danis::ladder::segment_ohms {s} {
+    return [expr {[dict get $s segments] * [ohms [dict get $s device] [dict get $s l]]}]
+}
+
+# Resistance below each node to VSS, a dict node -> Ohm, and the total.
+proc ::danis::ladder::below {d} {
+    set out [dict create]
+    set sum 0.0
+    foreach s [lreverse [dict get $d segments]] {
+        set sum [expr {$sum + [segment_ohms $s]}]
+        dict set out top:[dict get $s name] $sum
+    }
+    set segments [dict get $d segments]
+    for {set k 0} {$k < [llength $segments] - 1} {incr k} {
+        set s [lindex $segments $k]
+        dict set out [dict get $s bottom] [dict get $out top:[dict get [lindex $segments $k+1] name]]
+    }
+    dict set out VDD $sum
+    return $out
+}
+
+# The design's falling trip of every code, V, at VREF vref (default the description's): the tap at
+# VREF with the hysteresis segment shorted.
+proc ::danis::ladder::trips {d {vref ""}} {
+    if {$vref eq ""} {
+        set vref [dict get $d vref]
+    }
+    set below [below $d]
+    set short [expr {[dict get $below VDD] - [segment_ohms [lindex [dict get $d segments] 0]]}]
+    return [lmap node [dict get $d codes] {expr {$vref * $short / [dict get $below $node]}}]
+}
+
+# Rising over falling trip (the switch open against shorted), and RH's share of VDD with it open.
+proc ::danis::ladder::ratios {d} {
+    set below [below $d]
+    set total [dict get $below VDD]
+    set h [segment_ohms [lindex [dict get $d segments] 0]]
+    return [dict create hysteresis [expr {$total / ($total - $h)}] rh [expr {[dict get $below [dict get $d rh]] / $total}] \
+        total $total]
+}
+
+# The product's one-pass trim: the code for a falling trip u (mV) measured at c0.
+proc ::danis::ladder::code_of {d u} {
+    if {![string is double -strict $u]} {
+        error "danis: the trip \"$u\" is no number of mV"
+    }
+    dict with d {}
+    set code [expr {$c0 + $sign * round((1600.0 - $u) / $step)}]
+    return [expr {max(0, min(15, $code))}]
+}
+
+# The resistor list of the ladder's segments, in the form of designs/bor18/res.tcl.
+proc ::danis::ladder::resistor_list {d} {
+    set lines {}
+    foreach s [dict get $d segments] {
+        lappend lines "resistor [list [dict remove $s bottom]]"
+    }
+    return [join $lines \n]\n
+}
+
+# The subcircuit bor18_ladder.
+proc ::danis::ladder::schematic {d} {
+    variable stacks
+    dict with stacks {}
+    set rh [dict get $d rh]
+    set lines [list "* bor18_ladder: written by danis::ladder from designs/bor18/trim.tcl; rebuilt, not edited" \
+        ".subckt bor18_ladder VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 CMPO VTAP RH"]
+    set top VDD
+    foreach s [dict get $d segments] {
+        set bottom [dict get $s bottom]
+        if {$bottom eq $rh} {
+            set bottom RH
+        }
+        lappend lines "XR[dict get $s name] $top $bottom VSS [dict get $s name]"
+        set top $bottom
+    }
+    set hs [dict get [lindex [dict get $d segments] 0] bottom]
+    lappend lines "XHS $hs CMPOB VDD VDD $short" "XCP CMPOB CMPO VDD VDD $invp" "XCN CMPOB CMPO VSS VSS $invn"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "XIP$bit TRIMB$bit TRIM$bit VDD VDD $invp" "XIN$bit TRIMB$bit TRIM$bit VSS VSS $invn"
+    }
+
+    # the tree: level 0 picks between taps, the root drives VTAP
+    set inputs [dict get $d codes]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set outputs {}
+        for {set k 0} {$k < [llength $inputs] / 2} {incr k} {
+            set out [expr {$bit == 3 ? "VTAP" : "MUX${bit}_$k"}]
+            lassign [lrange $inputs [expr {2 * $k}] [expr {2 * $k + 1}]] low high
+            lappend lines "XS${bit}_${k}L $out TRIMB$bit $low VSS $switch" "XS${bit}_${k}H $out TRIM$bit $high VSS $switch"
+            lappend outputs $out
+        }
+        set inputs $outputs
+    }
+    lappend lines ".ends bor18_ladder"
+    return [join $lines \n]\n
+}
+
+# The placement of bor18_ladder for danis::block: the step segments in one row over the level 0
+# switches, the rest of the mux and the inverters above them, the long segments on top.
+proc ::danis::ladder::placement {d} {
+    set segments [dict get $d segments]
+    set codes [dict get $d codes]
+    set steps {}
+    set long {}
+    set above [dict get [lindex $segments 0] bottom]
+    foreach s [lrange $segments 1 end] {
+        if {$above in $codes && [dict get $s bottom] in $codes} {
+            lappend steps XR[dict get $s name]
+        } else {
+            lappend long XR[dict get $s name]
+        }
+        set above [dict get $s bottom]
+    }
+    set level0 {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend level0 XS0_${k}L XS0_${k}H
+    }
+    set logic {}
+    for {set bit 1} {$bit < 4} {incr bit} {
+        for {set k 0} {$k < 8 >> $bit} {incr k} {
+            lappend logic XS${bit}_${k}L XS${bit}_${k}H
+        }
+    }
+    set inverters {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend inverters "XIN$bit XIP$bit"
+    }
+    lappend inverters "XCN XCP"
+    set lines [list "# bor18_ladder's placement, written by danis::ladder; rebuilt, not edited" \
+        "cell bor18_ladder" "spacing 1.5" "rails VDD VSS" \
+        "row $level0" "row $logic" "row -flip $inverters XHS" "row $steps" \
+        "row XR[dict get [lindex $segments 0] name] $long"]
+    return [join $lines \n]\n
+}
+
+# Write the ladder's resistor list (dir/ladder_res.tcl), placement (dir/ladder_place.tcl) and schematic
+# (dir/spice/bor18_ladder.spice); return their paths.
+proc ::danis::ladder::write {path dir} {
+    set d [read $path]
+    set out [list [file join $dir ladder_res.tcl] [file join $dir ladder_place.tcl] \
+        [file join $dir spice bor18_ladder.spice]]
+    file mkdir [file join $dir spice]
+    foreach file $out text [list [resistor_list $d] [placement $d] [schematic $d]] {
+        ::danis::util::write_atomic $file $text
+    }
+    return $out
+}
+
+package provide danis::ladder 0.1
