@@ -315,41 +315,29 @@ proc ::danis::ladder::schematic {d} {
     return [join $lines \n]\n
 }
 
-# The placement of bor18_ladder for danis::block: the step segments in one row over the level 0
-# switches, the rest of the mux and the inverters above them, the long segments on top.
+# The placement of bor18_ladder for danis::block, three rows from the bottom: the mux's upper levels
+# and the inverters; the leaves and the first level, flipped so that their drains and sources face
+# the resistors; the resistors, from VSS on the left to VDD on the right, each over its switches.
+# Every tap joins two rows, so each needs a riser: 3 um between cells leaves the risers their columns
+# (1.5 to 2.75 um left some tap without one).
 proc ::danis::ladder::placement {d} {
-    set segments [dict get $d segments]
-    set codes [dict get $d codes]
-    set steps {}
-    set long {}
-    set above [dict get [lindex $segments 0] bottom]
-    foreach s [lrange $segments 1 end] {
-        if {$above in $codes && [dict get $s bottom] in $codes} {
-            lappend steps XR[dict get $s name]
-        } else {
-            lappend long XR[dict get $s name]
-        }
-        set above [dict get $s bottom]
+    set upper {XS2_1H XS2_1L XS3_0H XS3_0L XS2_0H XS2_0L}
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        lappend upper XIN$bit XIP$bit
     }
-    set level0 {}
-    for {set k 0} {$k < 8} {incr k} {
-        lappend level0 XS0_${k}L XS0_${k}H
-    }
-    set logic {}
-    for {set bit 1} {$bit < 4} {incr bit} {
-        for {set k 0} {$k < 8 >> $bit} {incr k} {
-            lappend logic XS${bit}_${k}L XS${bit}_${k}H
+    lappend upper XCN XCP
+    set leaves {}
+    for {set k 7} {$k >= 0} {incr k -1} {
+        lappend leaves XS0_${k}H XS0_${k}L
+        if {$k % 2} {
+            lappend leaves XS1_[expr {$k / 2}]H XS1_[expr {$k / 2}]L
         }
     }
-    set inverters {}
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend inverters "XIN$bit XIP$bit"
-    }
-    lappend inverters "XCN XCP"
+    lappend leaves XHS
+    set resistors [lreverse [lmap s [dict get $d segments] {string cat XR [dict get $s name]}]]
     set lines [list "# bor18_ladder's placement, written by danis::ladder; rebuilt, not edited" \
-        "cell bor18_ladder" "spacing 1.5" "rails VDD VSS" \
-        "row $level0" "row $logic" "row -flip $inverters XHS" "row $steps" \
-        "row XR[dict get [lindex $segments 0] name] $long"]
+        "cell bor18_ladder" "spacing 3.0" "rails VDD VSS" \
+        "row $upper" "row -flip $leaves" "row $resistors"]
     return [join $lines \n]\n
 }
 

@@ -17,9 +17,11 @@ set centre [expr {1.600 + $step / 2}]
 set hysteresis 0.050
 set rh_share [expr {9.0 / 21}]
 set bulk_device res_xhigh_po_0p35
-set bulk_l 26.0
+set bulk_l 13.0
 set step_device res_xhigh_po_1p41
-set least_l 10.80
+# two segments a step, 5.48 um each: 15.0 um2 of body
+set step_segments 2
+set least_l 5.48
 
 proc ohms {device l} {::danis::ladder::ohms $device $l}
 
@@ -38,9 +40,10 @@ proc length {device r how} {
     return [grid [expr {($r - $rcon) * $w / $::danis::ladder::rsheet}] $how]
 }
 
+# An even count of segments puts both ends of a resistor at its bottom, next to the mux.
 proc bulk {r how} {
     global bulk_device bulk_l
-    set n [expr {max(1, round($r / [ohms $bulk_device $bulk_l]))}]
+    set n [expr {max(2, 2 * int(ceil($r / [ohms $bulk_device $bulk_l] / 2)))}]
     set l [length $bulk_device [expr {$r / $n}] $how]
     return [list $n $l [expr {$n * [ohms $bulk_device $l]}]]
 }
@@ -51,7 +54,7 @@ for {set c 0} {$c < 16} {incr c} {
 
 # The least step segment, code 15's, sets the ladder's resistance: the ladder without the hysteresis
 # segment, r_short, is the least for which that segment holds its least_l.
-set r_short [expr {[ohms $step_device $least_l] / ($vref * (1 / [lindex $trip 14] - 1 / [lindex $trip 15]))}]
+set r_short [expr {$step_segments * [ohms $step_device $least_l] / ($vref * (1 / [lindex $trip 14] - 1 / [lindex $trip 15]))}]
 
 # bottom segment, rounded up so that r_short does not shrink
 lassign [bulk [expr {$vref * $r_short / [lindex $trip 15]}] up] n_b l_b r_b
@@ -63,8 +66,8 @@ set steps {}
 set r $r_b
 set upper [lindex $trip 15]
 for {set c 14} {$c >= 0} {incr c -1} {
-    set l [length $step_device [expr {$vref * $r_short / ($upper - $step) - $r}] down]
-    set r [expr {$r + [ohms $step_device $l]}]
+    set l [length $step_device [expr {($vref * $r_short / ($upper - $step) - $r) / $step_segments}] down]
+    set r [expr {$r + $step_segments * [ohms $step_device $l]}]
     set upper [expr {$vref * $r_short / $r}]
     set steps [linsert $steps 0 $l]
 }
@@ -97,7 +100,7 @@ lappend lines "segment {name lad_h device $bulk_device segments $n_h l $l_h bott
 lappend lines "segment {name lad_u device $bulk_device segments $n_u l $l_u bottom RH}"
 lappend lines "segment {name lad_m device $bulk_device segments $n_m l $l_m bottom K0}"
 for {set c 1} {$c < 16} {incr c} {
-    lappend lines "segment {name lad_s$c device $step_device segments 1 l [lindex $steps $c-1] bottom K$c}"
+    lappend lines "segment {name lad_s$c device $step_device segments $step_segments l [lindex $steps $c-1] bottom K$c}"
 }
 lappend lines "segment {name lad_b device $bulk_device segments $n_b l $l_b bottom VSS}"
 lappend lines ""

@@ -12,25 +12,25 @@ c0 8
 # segments from VDD down, each named by its bottom node
 hysteresis lad_h
 rh RH
-segment {name lad_h device res_xhigh_po_0p35 segments 1 l 36.145 bottom HS}
-segment {name lad_u device res_xhigh_po_0p35 segments 25 l 25.785 bottom RH}
-segment {name lad_m device res_xhigh_po_0p35 segments 2 l 26.985 bottom K0}
-segment {name lad_s1 device res_xhigh_po_1p41 segments 1 l 13.125 bottom K1}
-segment {name lad_s2 device res_xhigh_po_1p41 segments 1 l 12.935 bottom K2}
-segment {name lad_s3 device res_xhigh_po_1p41 segments 1 l 12.750 bottom K3}
-segment {name lad_s4 device res_xhigh_po_1p41 segments 1 l 12.570 bottom K4}
-segment {name lad_s5 device res_xhigh_po_1p41 segments 1 l 12.390 bottom K5}
-segment {name lad_s6 device res_xhigh_po_1p41 segments 1 l 12.215 bottom K6}
-segment {name lad_s7 device res_xhigh_po_1p41 segments 1 l 12.045 bottom K7}
-segment {name lad_s8 device res_xhigh_po_1p41 segments 1 l 11.880 bottom K8}
-segment {name lad_s9 device res_xhigh_po_1p41 segments 1 l 11.715 bottom K9}
-segment {name lad_s10 device res_xhigh_po_1p41 segments 1 l 11.555 bottom K10}
-segment {name lad_s11 device res_xhigh_po_1p41 segments 1 l 11.395 bottom K11}
-segment {name lad_s12 device res_xhigh_po_1p41 segments 1 l 11.245 bottom K12}
-segment {name lad_s13 device res_xhigh_po_1p41 segments 1 l 11.090 bottom K13}
-segment {name lad_s14 device res_xhigh_po_1p41 segments 1 l 10.945 bottom K14}
-segment {name lad_s15 device res_xhigh_po_1p41 segments 1 l 10.800 bottom K15}
-segment {name lad_b device res_xhigh_po_0p35 segments 16 l 25.745 bottom VSS}
+segment {name lad_h device res_xhigh_po_0p35 segments 4 l 9.225 bottom HS}
+segment {name lad_u device res_xhigh_po_0p35 segments 52 l 12.710 bottom RH}
+segment {name lad_m device res_xhigh_po_0p35 segments 6 l 9.200 bottom K0}
+segment {name lad_s1 device res_xhigh_po_1p41 segments 2 l 6.675 bottom K1}
+segment {name lad_s2 device res_xhigh_po_1p41 segments 2 l 6.580 bottom K2}
+segment {name lad_s3 device res_xhigh_po_1p41 segments 2 l 6.485 bottom K3}
+segment {name lad_s4 device res_xhigh_po_1p41 segments 2 l 6.390 bottom K4}
+segment {name lad_s5 device res_xhigh_po_1p41 segments 2 l 6.300 bottom K5}
+segment {name lad_s6 device res_xhigh_po_1p41 segments 2 l 6.210 bottom K6}
+segment {name lad_s7 device res_xhigh_po_1p41 segments 2 l 6.120 bottom K7}
+segment {name lad_s8 device res_xhigh_po_1p41 segments 2 l 6.035 bottom K8}
+segment {name lad_s9 device res_xhigh_po_1p41 segments 2 l 5.950 bottom K9}
+segment {name lad_s10 device res_xhigh_po_1p41 segments 2 l 5.865 bottom K10}
+segment {name lad_s11 device res_xhigh_po_1p41 segments 2 l 5.785 bottom K11}
+segment {name lad_s12 device res_xhigh_po_1p41 segments 2 l 5.705 bottom K12}
+segment {name lad_s13 device res_xhigh_po_1p41 segments 2 l 5.630 bottom K13}
+segment {name lad_s14 device res_xhigh_po_1p41 segments 2 l 5.550 bottom K14}
+segment {name lad_s15 device res_xhigh_po_1p41 segments 2 l 5.480 bottom K15}
+segment {name lad_b device res_xhigh_po_0p35 segments 34 l 12.420 bottom VSS}
 
 # the tap of each code, from code 0 up
 code 0 K0
