@@ -29,6 +29,7 @@ BOR18_CELLS := designs/bor18/cells.tcl
 BOR18_RES := designs/bor18/res.tcl
 BOR18_REF := designs/bor18/bor18_ref.spice
 BOR18_REF_PLACE := designs/bor18/ref_place.tcl
+BOR18_TRIM := designs/bor18/trim.tcl
 
 .PHONY: all setup layout netlist table char char-report size size-record tables tables-report bor18 bor18-size bor18-record test lock clean fixtures
 
@@ -73,7 +74,8 @@ tables-report: setup
 
 # bor18's cells, each drawn and netlisted from its own description: the PNP array, the sized sources
 # of the committed size record, the stacks that are no source, and the resistors; then the reference
-# drawn from its schematic and placement, with those cells as subcells.
+# drawn from its schematic and placement, with those cells as subcells; the trim ladder's resistors,
+# schematic and placement written from its description, and the ladder drawn from them.
 bor18: setup
 	$(DANIS) pnp-layout $(BOR18_PNP) build/bor18
 	$(DANIS) pnp-netlist $(BOR18_PNP) build/bor18/spice
@@ -84,6 +86,10 @@ bor18: setup
 	$(DANIS) res-layout $(BOR18_RES) build/bor18
 	$(DANIS) res-netlist $(BOR18_RES) build/bor18/spice
 	$(DANIS) block-layout $(BOR18_REF_PLACE) $(BOR18_REF) build/bor18
+	$(DANIS) ladder $(BOR18_TRIM) build/bor18
+	$(DANIS) res-layout build/bor18/ladder_res.tcl build/bor18
+	$(DANIS) res-netlist build/bor18/ladder_res.tcl build/bor18/spice
+	$(DANIS) block-layout build/bor18/ladder_place.tcl build/bor18/spice/bor18_ladder.spice build/bor18
 	$(DANIS) pred-deck-sized $(BOR18_SOURCES) $(BOR18_SIZES) build/bor18/pred.sp
 
 # A fresh sizing of bor18's sources from the tables, which signoff's [[rebuilt]] holds equal to the

@@ -50,3 +50,13 @@ cell {name rdy_cc device pfet_01v8 n 3 f 1 w 16 lunit 1}
 cell {name rdy_cf device nfet_01v8_lvt n 4 f 1 w 16 lunit 1 copies 4}
 cell {name rdy_np device pfet_01v8 n 1 f 1 w 1 lunit 1}
 cell {name rdy_nn device nfet_01v8 n 1 f 1 w 4 lunit 1}
+
+# The trim ladder's mux and hysteresis switch (bor18_ladder, written by danis::ladder from
+# designs/bor18/trim.tcl). The mux's nfets and the inverters are 1 um long: an off switch's leakage
+# flows through the tap's impedance (about 1.6 MOhm), and a short pfet leaks. lad_hs shorts the
+# hysteresis segment (about 210 kOhm) and is 16 fingers wide, so that its on resistance stays near
+# 0.1 % of it.
+cell {name lad_sw device nfet_01v8 n 1 f 1 w 1 lunit 1}
+cell {name lad_ip device pfet_01v8 n 1 f 1 w 1 lunit 1}
+cell {name lad_in device nfet_01v8 n 1 f 1 w 1 lunit 1}
+cell {name lad_hs device pfet_01v8 n 1 f 1 w 16 lunit 1}
