@@ -1,12 +1,10 @@
-# danis::ladder -- bor18's divider and trim ladder (designs/bor18/trim.tcl): reading and checking its
-# description, its design arithmetic, and the schematic, resistor list and placement of bor18_ladder
-# that `danis ladder` builds from it.
+# danis::ladder -- bor18's divider and trim ladder, and the views of bor18_ladder.
 
 package require danis::res
 package require danis::util
 
 namespace eval ::danis::ladder {
-    namespace export read check ohms trips code_of
+    namespace export read check ohms trips ratios write
     # one value each, and the commands that may repeat
     variable scalars {vref step sign c0 hysteresis rh}
     variable codes 16
@@ -199,6 +197,15 @@ proc ::danis::ladder::check {commands} {
         }
         set above $bottom
     }
+
+    # the taps' order against the sign
+    set trips [trips $d]
+    for {set code 1} {$code < $codes} {incr code} {
+        set move [expr {[lindex $trips $code] - [lindex $trips $code-1]}]
+        if {$move * $sign <= 0} {
+            error "code $code moves the trip against sign $sign"
+        }
+    }
     return $d
 }
 
@@ -256,16 +263,6 @@ proc ::danis::ladder::ratios {d} {
     set h [segment_ohms [lindex [dict get $d segments] 0]]
     return [dict create hysteresis [expr {$total / ($total - $h)}] rh [expr {[dict get $below [dict get $d rh]] / $total}] \
         total $total]
-}
-
-# The product's one-pass trim: the code for a falling trip u (mV) measured at c0.
-proc ::danis::ladder::code_of {d u} {
-    if {![string is double -strict $u]} {
-        error "danis: the trip \"$u\" is no number of mV"
-    }
-    dict with d {}
-    set code [expr {$c0 + $sign * round((1600.0 - $u) / $step)}]
-    return [expr {max(0, min(15, $code))}]
 }
 
 # The resistor list of the ladder's segments, in the form of designs/bor18/res.tcl.

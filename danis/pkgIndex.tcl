@@ -12,6 +12,7 @@ foreach {pkg file} {
     danis::ladder  ladder.tcl
     danis::headroom headroom.tcl
     danis::trip    trip.tcl
+    danis::trim    trim.tcl
     danis::block   block.tcl
     danis::spice   spice.tcl
     danis::table   table.tcl
