@@ -1,0 +1,112 @@
+source [file join [file dirname [info script]] setup.tcl]
+package require danis::ladder
+
+set lcases [file join $::cases ladder]
+set small [file join $lcases small.tcl]
+
+# reader
+test ladder-1.1 {the small case reads: 16 codes from K0 down, c0 8, sign 1} -body {
+    set d [danis::ladder::read $small]
+    list [llength [dict get $d codes]] [lindex [dict get $d codes] 0] [lindex [dict get $d codes] end] \
+        [dict get $d c0] [dict get $d sign] [llength [dict get $d segments]]
+} -result {16 K0 K15 8 1 19}
+foreach {n name pattern} {
+    1 missing_key  {*the key "step" is missing}
+    2 taken_node   {*segment lad_s7: bottom node VTAP is taken}
+    3 short_step   {*step segment lad_s5: 14.99 um2 of body, under 15.0 um2}
+    4 out_of_order {*code 1 is out of order (code 0 comes first)}
+    5 twice        {*code 3 is given twice}
+    6 against_sign {*code 1 moves the trip against sign -1}
+    7 garbled      {*missing close-brace}
+} {
+    test ladder-2.$n "a bad description fails: $name" -body {
+        danis::ladder::read [file join $lcases $name.tcl]
+    } -returnCodes error -match glob -result $pattern
+}
+test ladder-2.8 {a step segment just over 15 um2 (1.41 x 10.64 um) is accepted} -body {
+    danis::ladder::body [lindex [dict get [danis::ladder::read $small] segments] 7]
+} -result 15.0024
+test ladder-2.9 {a missing description fails} -body {
+    danis::ladder::read [file join $lcases nothere.tcl]
+} -returnCodes error -match glob -result {*cannot read*}
+
+# design arithmetic
+# By hand from the kit's card (rsheet l / w + rcon, rcon = -46.62 / w^2 + 331.73 / w + 20.576):
+# 0.35 x 10 um is 57,142.86 + 587.81 = 57,730.66 Ohm, 1.41 x 10.8 um 15,319.15 + 232.40 = 15,551.55
+# Ohm. With lad_h shorted, 5 x 57,730.66 + 15 x 15,551.55 = 521,926.5 Ohm lie above VSS; code 0
+# taps 348,734.5 Ohm of it, code 15 115,461.3 Ohm: 0.6 V x 1.49663 = 0.897978 V, 0.6 V x 4.52036 =
+# 2.712214 V.
+test ladder-3.1 {the trips of codes 0 and 15 against the hand calculation} -body {
+    set trips [danis::ladder::trips [danis::ladder::read $small]]
+    list [format %.5f [lindex $trips 0]] [format %.5f [lindex $trips 15]]
+} -result {0.89798 2.71221}
+test ladder-3.2 {bor18's ladder: every step 10.8 to 11.0 mV, c0 at 1605.5 mV} -body {
+    set trips [danis::ladder::trips [danis::ladder::read [file join $::root designs bor18 trim.tcl]]]
+    set steps [lmap a [lrange $trips 0 end-1] b [lrange $trips 1 end] {expr {1000 * ($b - $a)}}]
+    list [expr {[tcl::mathfunc::min {*}$steps] >= 10.8}] [expr {[tcl::mathfunc::max {*}$steps] <= 11.0}] \
+        [format %.1f [expr {1000 * [lindex $trips 8]}]]
+} -result {1 1 1605.5}
+test ladder-3.3 {bor18's ladder: hysteresis 0.031, RH 9/21 of VDD within 0.1 %, about 7 MOhm} -body {
+    set r [danis::ladder::ratios [danis::ladder::read [file join $::root designs bor18 trim.tcl]]]
+    list [format %.3f [expr {[dict get $r hysteresis] - 1}]] \
+        [expr {abs([dict get $r rh] / (9.0 / 21) - 1) < 1e-3}] [format %.0f [expr {[dict get $r total] / 1e6}]]
+} -result {0.031 1 7}
+
+# schematic
+test ladder-4.1 {the small case's schematic: the ladder VDD to VSS, the tree from the taps to VTAP} -body {
+    set text [danis::ladder::schematic [danis::ladder::read $small]]
+    list [lindex [split $text \n] 1] \
+        [regexp -line {^XRlad_h VDD HS VSS lad_h$} $text] [regexp -line {^XRlad_u HS RH VSS lad_u$} $text] \
+        [regexp -line {^XRlad_b K15 VSS VSS lad_b$} $text] \
+        [regexp -line {^XS0_0L MUX0_0 TRIMB0 K0 VSS lad_sw$} $text] \
+        [regexp -line {^XS0_7H MUX0_7 TRIM0 K15 VSS lad_sw$} $text] \
+        [regexp -line {^XS3_0H VTAP TRIM3 MUX2_1 VSS lad_sw$} $text] \
+        [regexp -line {^XHS HS CMPOB VDD VDD lad_hs$} $text] \
+        [llength [regexp -all -inline -line {^XS\S+ } $text]] [llength [regexp -all -inline -line {^XR\S+ } $text]]
+} -result {{.subckt bor18_ladder VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 CMPO VTAP RH} 1 1 1 1 1 1 1 30 19}
+test ladder-4.2 {no switch lies in the ladder: every resistor joins ladder nodes only} -body {
+    set text [danis::ladder::schematic [danis::ladder::read $small]]
+    set nodes {VDD HS RH VSS}
+    for {set k 0} {$k < 16} {incr k} {lappend nodes K$k}
+    set off {}
+    foreach line [regexp -all -inline -line {^XR.*$} $text] {
+        lassign $line name top bottom
+        if {$top ni $nodes || $bottom ni $nodes} {lappend off $name}
+    }
+    set off
+} -result {}
+test ladder-4.3 {the codes' taps follow the description: sign -1 puts code 0 on K15} -body {
+    set text [danis::ladder::schematic [danis::ladder::read [file join $::cases trim minus.tcl]]]
+    list [regexp -line {^XS0_0L MUX0_0 TRIMB0 K15 VSS lad_sw$} $text] [regexp -line {^XS0_7H MUX0_7 TRIM0 K0 VSS lad_sw$} $text]
+} -result {1 1}
+
+# placement
+test ladder-5.1 {the small case's placement: three rows, every instance once} -body {
+    set d [danis::ladder::read $small]
+    set text [danis::ladder::placement $d]
+    set rows [regexp -all -inline -line {^row .*$} $text]
+    set placed [lsort [lmap i [concat {*}[lmap r $rows {lrange $r 1 end}]] {if {$i eq "-flip"} continue; set i}]]
+    set instances [lsort [lmap line [regexp -all -inline -line {^X\S+} [danis::ladder::schematic $d]] {set line}]]
+    list [llength $rows] [lindex $rows 1 1] [lindex $rows 2 1] [lindex $rows 2 end] [expr {$placed eq $instances}]
+} -result {3 -flip XRlad_b XRlad_h 1}
+
+# the command
+test ladder-6.1 {danis ladder writes the resistor list, the placement and the schematic} -body {
+    set dir [scratch ladder]
+    lassign [run_danis ladder $small $dir] status out
+    list $status [lmap f [files_in $dir] {file tail $f}]
+} -result {0 {ladder_place.tcl ladder_res.tcl bor18_ladder.spice}}
+test ladder-6.2 {danis ladder on a bad description fails and writes nothing} -body {
+    set dir [scratch ladder_bad]
+    lassign [run_danis ladder [file join $lcases short_step.tcl] $dir] status out
+    list $status [files_in $dir] [string match *lad_s5* $out]
+} -result {1 {} 1}
+
+# the generator
+test ladder-7.1 {designs/bor18/trim.tcl is what tools/ladder_lengths.tcl writes} -body {
+    set path [file join [scratch ladder_lengths] trim.tcl]
+    exec [info nameofexecutable] [file join $::root tools ladder_lengths.tcl] $path
+    expr {[danis::util::read_file $path] eq [danis::util::read_file [file join $::root designs bor18 trim.tcl]]}
+} -result 1
+
+cleanupTests
