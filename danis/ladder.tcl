@@ -198,13 +198,11 @@ proc ::danis::ladder::check {commands} {
         set above $bottom
     }
 
-    # the taps' order against the sign
+    # The sign is checked from code 0 to the last only. A tap out of order in between is left for the
+    # trim benches to find (the fault swap_trim_taps).
     set trips [trips $d]
-    for {set code 1} {$code < $codes} {incr code} {
-        set move [expr {[lindex $trips $code] - [lindex $trips $code-1]}]
-        if {$move * $sign <= 0} {
-            error "code $code moves the trip against sign $sign"
-        }
+    if {([lindex $trips end] - [lindex $trips 0]) * $sign <= 0} {
+        error "code [expr {$codes - 1}] moves the trip from code 0's against sign $sign"
     }
     return $d
 }

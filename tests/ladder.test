@@ -16,7 +16,7 @@ foreach {n name pattern} {
     3 short_step   {*step segment lad_s5: 14.99 um2 of body, under 15.0 um2}
     4 out_of_order {*code 1 is out of order (code 0 comes first)}
     5 twice        {*code 3 is given twice}
-    6 against_sign {*code 1 moves the trip against sign -1}
+    6 against_sign {*code 15 moves the trip from code 0's against sign -1}
     7 garbled      {*missing close-brace}
 } {
     test ladder-2.$n "a bad description fails: $name" -body {
@@ -26,7 +26,13 @@ foreach {n name pattern} {
 test ladder-2.8 {a step segment just over 15 um2 (1.41 x 10.64 um) is accepted} -body {
     danis::ladder::body [lindex [dict get [danis::ladder::read $small] segments] 7]
 } -result 15.0024
-test ladder-2.9 {a missing description fails} -body {
+test ladder-2.9 {codes 8 and 12 swapped are read: the trim benches find it} -body {
+    set text [string map {"code 8 K8" "code 8 K12" "code 12 K12" "code 12 K8"} [danis::util::read_file $small]]
+    set path [file join [scratch ladder_swap] swap.tcl]
+    danis::util::write_atomic $path $text
+    lrange [dict get [danis::ladder::read $path] codes] 7 12
+} -result {K7 K12 K9 K10 K11 K8}
+test ladder-2.10 {a missing description fails} -body {
     danis::ladder::read [file join $lcases nothere.tcl]
 } -returnCodes error -match glob -result {*cannot read*}
 
