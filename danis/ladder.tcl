@@ -321,11 +321,23 @@ proc ::danis::ladder::placement {d} {
         lappend upper XIN$bit XIP$bit
     }
     lappend upper XCN XCP
+    # each leaf under its own tap, so that a tap out of order moves its switch with it
+    set nodes [lmap s [dict get $d segments] {dict get $s bottom}]
+    set byplace {}
+    set code 0
+    foreach node [dict get $d codes] {
+        lappend byplace [list [lsearch -exact $nodes $node] XS0_[expr {$code / 2}][expr {$code % 2 ? "H" : "L"}]]
+        incr code
+    }
     set leaves {}
-    for {set k 7} {$k >= 0} {incr k -1} {
-        lappend leaves XS0_${k}H XS0_${k}L
-        if {$k % 2} {
-            lappend leaves XS1_[expr {$k / 2}]H XS1_[expr {$k / 2}]L
+    set done {}
+    foreach item [lsort -integer -decreasing -index 0 $byplace] {
+        set leaf [lindex $item 1]
+        lappend leaves $leaf
+        regexp {XS0_(\d+)} $leaf -> pair
+        dict incr done $pair
+        if {[dict get $done $pair] == 2 && "XS1_[expr {$pair / 2}]H" ni $leaves} {
+            lappend leaves XS1_[expr {$pair / 2}]H XS1_[expr {$pair / 2}]L
         }
     }
     lappend leaves XHS
