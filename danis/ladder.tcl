@@ -9,8 +9,13 @@ namespace eval ::danis::ladder {
     variable scalars {vref step sign c0 hysteresis rh}
     variable codes 16
     variable least_body 15.0
-    # the kit's xhigh_po at zero bias (sky130_fd_pr__res_xhigh_po__base): rsheet l / w plus one end
+    # sky130_fd_pr__res_xhigh_po of the combined models at tt, zero bias: the sheet, the length and
+    # width lost, the narrow devices' current crowding, and each of the two heads
     variable rsheet 2000.0
+    variable dl 0.0592
+    variable dw 0.056
+    variable crowding {0.0672 0.69}
+    variable head 188.2
     # the generator's stacks of the mux, the inverters and the hysteresis switch (designs/bor18/cells.tcl)
     variable stacks {switch lad_sw invp lad_ip invn lad_in short lad_hs}
     variable ports {VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 CMPO VTAP RH}
@@ -213,13 +218,32 @@ proc ::danis::ladder::body {s} {
     return [expr {[dict get $s segments] * $w * ([dict get $s l] - $::danis::res::lend)}]
 }
 
-# Resistance of one kit device of length l (as the model takes it), Ohm, at zero bias and no variation:
-# the body rsheet l / w and the end's rcon.
+# Resistance of one kit device of length l (as the model takes it), Ohm, at tt and zero bias: the
+# body rsheet (l - dl) / weff and two heads.
 proc ::danis::ladder::ohms {device l} {
     variable rsheet
+    variable dl
+    return [expr {$rsheet * ($l - $dl) / [weff $device] + [heads $device]}]
+}
+
+# The length of one device of resistance r, um, unrounded.
+proc ::danis::ladder::length {device r} {
+    variable rsheet
+    variable dl
+    return [expr {($r - [heads $device]) * [weff $device] / $rsheet + $dl}]
+}
+
+proc ::danis::ladder::weff {device} {
+    variable dw
+    variable crowding
     set w [dict get [::danis::res::kitentry $device] w]
-    set rcon [expr {-46.62 / ($w * $w) + 331.73 / $w + 20.576}]
-    return [expr {$rsheet * $l / $w + $rcon}]
+    lassign $crowding slope below
+    return [expr {$w - $dw - $slope * max($below - $w, 0)}]
+}
+
+proc ::danis::ladder::heads {device} {
+    variable head
+    return [expr {2 * $head / ([weff $device] + 1.41)}]
 }
 
 proc ::danis::ladder::segment_ohms {s} {

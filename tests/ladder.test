@@ -37,15 +37,15 @@ test ladder-2.10 {a missing description fails} -body {
 } -returnCodes error -match glob -result {*cannot read*}
 
 # design arithmetic
-# By hand from the kit's card (rsheet l / w + rcon, rcon = -46.62 / w^2 + 331.73 / w + 20.576):
-# 0.35 x 10 um is 57,142.86 + 587.81 = 57,730.66 Ohm, 1.41 x 10.8 um 15,319.15 + 232.40 = 15,551.55
-# Ohm. With lad_h shorted, 5 x 57,730.66 + 15 x 15,551.55 = 521,926.5 Ohm lie above VSS; code 0
-# taps 348,734.5 Ohm of it, code 15 115,461.3 Ohm: 0.6 V x 1.49663 = 0.897978 V, 0.6 V x 4.52036 =
-# 2.712214 V.
+# By hand from the combined models' sky130_fd_pr__res_xhigh_po at tt (body 2000 (l - 0.0592) / weff,
+# weff = w - 0.056 - 0.0672 (0.69 - w) under 0.69 um, two heads of 188.2 / (weff + 1.41)): 0.35 x 10 um
+# is 73,322.71 + 223.89 = 73,546.61 Ohm, 1.41 x 10.8 um 15,865.29 + 136.18 = 16,001.47 Ohm. With lad_h
+# shorted, 5 x 73,546.61 + 15 x 16,001.47 = 607,755.0 Ohm lie above VSS; code 0 taps 387,115.2 Ohm of
+# it, code 15 147,093.2 Ohm: 0.6 V x 1.569959 = 0.941975 V, 0.6 V x 4.131768 = 2.479061 V.
 test ladder-3.1 {the trips of codes 0 and 15 against the hand calculation} -body {
     set trips [danis::ladder::trips [danis::ladder::read $small]]
     list [format %.5f [lindex $trips 0]] [format %.5f [lindex $trips 15]]
-} -result {0.89798 2.71221}
+} -result {0.94198 2.47906}
 test ladder-3.2 {bor18's ladder: every step 10.8 to 11.0 mV, c0 at 1605.5 mV} -body {
     set trips [danis::ladder::trips [danis::ladder::read [file join $::root designs bor18 trim.tcl]]]
     set steps [lmap a [lrange $trips 0 end-1] b [lrange $trips 1 end] {expr {1000 * ($b - $a)}}]
