@@ -335,17 +335,18 @@ proc ::danis::ladder::schematic {d} {
 }
 
 # The placement of bor18_ladder for danis::block, three rows from the bottom: the mux's upper levels
-# and the inverters; the leaves and the first level, flipped so that their drains and sources face
-# the resistors; the resistors, from VSS on the left to VDD on the right, each over its switches.
-# Every tap joins two rows, so each needs a riser: 3 um between cells leaves the risers their columns
-# (1.5 to 2.75 um left some tap without one).
+# and the inverters; the leaves, each under its own tap; the resistors, from VSS on the left to VDD on
+# the right. Both lower rows are flipped, so that the gates share one band and the leaves' drains and
+# sources face the resistors. Every tap joins two rows, so each needs a riser: at 1.5 um between
+# cells some found no column, at 2 um every one does (also with the taps of swap_trim_taps).
 proc ::danis::ladder::placement {d} {
-    set upper {XS2_1H XS2_1L XS3_0H XS3_0L XS2_0H XS2_0L}
+    set upper {XS1_3H XS1_3L XS1_2H XS1_2L XS2_1H XS2_1L XS3_0H XS3_0L XS2_0H XS2_0L XS1_1H XS1_1L XS1_0H XS1_0L}
     for {set bit 3} {$bit >= 0} {incr bit -1} {
         lappend upper XIN$bit XIP$bit
     }
     lappend upper XCN XCP
-    # each leaf under its own tap, so that a tap out of order moves its switch with it
+
+    # a tap out of order takes its switch with it
     set nodes [lmap s [dict get $d segments] {dict get $s bottom}]
     set byplace {}
     set code 0
@@ -353,22 +354,13 @@ proc ::danis::ladder::placement {d} {
         lappend byplace [list [lsearch -exact $nodes $node] XS0_[expr {$code / 2}][expr {$code % 2 ? "H" : "L"}]]
         incr code
     }
-    set leaves {}
-    set done {}
-    foreach item [lsort -integer -decreasing -index 0 $byplace] {
-        set leaf [lindex $item 1]
-        lappend leaves $leaf
-        regexp {XS0_(\d+)} $leaf -> pair
-        dict incr done $pair
-        if {[dict get $done $pair] == 2 && "XS1_[expr {$pair / 2}]H" ni $leaves} {
-            lappend leaves XS1_[expr {$pair / 2}]H XS1_[expr {$pair / 2}]L
-        }
-    }
+    set leaves [lmap item [lsort -integer -decreasing -index 0 $byplace] {lindex $item 1}]
     lappend leaves XHS
+
     set resistors [lreverse [lmap s [dict get $d segments] {string cat XR [dict get $s name]}]]
     set lines [list "# bor18_ladder's placement, written by danis::ladder; rebuilt, not edited" \
-        "cell bor18_ladder" "spacing 3.0" "rails VDD VSS" \
-        "row $upper" "row -flip $leaves" "row $resistors"]
+        "cell bor18_ladder" "spacing 2.0" "rails VDD VSS" \
+        "row -flip $upper" "row -flip $leaves" "row $resistors"]
     return [join $lines \n]\n
 }
 

@@ -93,8 +93,16 @@ test ladder-5.1 {the small case's placement: three rows, every instance once} -b
     set rows [regexp -all -inline -line {^row .*$} $text]
     set placed [lsort [lmap i [concat {*}[lmap r $rows {lrange $r 1 end}]] {if {$i eq "-flip"} continue; set i}]]
     set instances [lsort [lmap line [regexp -all -inline -line {^X\S+} [danis::ladder::schematic $d]] {set line}]]
-    list [llength $rows] [lindex $rows 1 1] [lindex $rows 2 1] [lindex $rows 2 end] [expr {$placed eq $instances}]
-} -result {3 -flip XRlad_b XRlad_h 1}
+    list [llength $rows] [lindex $rows 0 1] [lindex $rows 1 1] [lindex $rows 1 2] [lindex $rows 2 1] \
+        [lindex $rows 2 end] [expr {$placed eq $instances}]
+} -result {3 -flip -flip XS0_7H XRlad_b XRlad_h 1}
+test ladder-5.2 {a tap out of order takes its leaf with it: codes 8 and 12 swapped} -body {
+    set text [string map {"code 8 K8" "code 8 K12" "code 12 K12" "code 12 K8"} [danis::util::read_file $small]]
+    set path [file join [scratch ladder_swap_place] swap.tcl]
+    danis::util::write_atomic $path $text
+    set row [lindex [regexp -all -inline -line {^row .*$} [danis::ladder::placement [danis::ladder::read $path]]] 1]
+    lrange $row 2 11
+} -result {XS0_7H XS0_7L XS0_6H XS0_4L XS0_5H XS0_5L XS0_4H XS0_6L XS0_3H XS0_3L}
 
 # the command
 test ladder-6.1 {danis ladder writes the resistor list, the placement and the schematic} -body {

@@ -59,4 +59,4 @@ cell {name rdy_nn device nfet_01v8 n 1 f 1 w 4 lunit 1}
 cell {name lad_sw device nfet_01v8 n 1 f 1 w 1 lunit 1}
 cell {name lad_ip device pfet_01v8 n 1 f 1 w 1 lunit 1}
 cell {name lad_in device nfet_01v8 n 1 f 1 w 1 lunit 1}
-cell {name lad_hs device pfet_01v8 n 1 f 1 w 16 lunit 1}
+cell {name lad_hs device pfet_01v8 n 1 f 4 w 4 lunit 1}
