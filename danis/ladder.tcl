@@ -364,6 +364,32 @@ proc ::danis::ladder::placement {d} {
     return [join $lines \n]\n
 }
 
+# The table that designs/bor18/benches/ladder_dc.sp prints: a dict of closed, open and rhfrac, each a
+# list of the 16 codes' ratios. A missing or unread row fails.
+proc ::danis::ladder::dc_ratios {text} {
+    variable codes
+    set number {[-+]?[0-9]+\.[0-9]+e[-+][0-9]+}
+    set rows [dict create]
+    foreach line [split $text \n] {
+        if {[regexp "^(\\d+)\\s+($number)\\s+($number)\\s+($number)\\s*$" $line -> code closed open rh]} {
+            dict set rows $code [list $closed $open $rh]
+        } elseif {[regexp {^\d+\s} $line]} {
+            error "danis: the ladder's DC table has an unread row: \"$line\""
+        }
+    }
+    set out [dict create closed {} open {} rhfrac {}]
+    for {set code 0} {$code < $codes} {incr code} {
+        if {![dict exists $rows $code]} {
+            error "danis: the ladder's DC table has no row for code $code"
+        }
+        lassign [dict get $rows $code] closed open rh
+        dict lappend out closed $closed
+        dict lappend out open $open
+        dict lappend out rhfrac $rh
+    }
+    return $out
+}
+
 # Write the ladder's resistor list (dir/ladder_res.tcl), placement (dir/ladder_place.tcl) and schematic
 # (dir/spice/bor18_ladder.spice); return their paths.
 proc ::danis::ladder::write {path dir} {

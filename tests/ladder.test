@@ -116,6 +116,23 @@ test ladder-6.2 {danis ladder on a bad description fails and writes nothing} -bo
     list $status [files_in $dir] [string match *lad_s5* $out]
 } -result {1 {} 1}
 
+# the DC table of designs/bor18/benches/ladder_dc.sp (tests/cases/ladder/dc_table.txt: its printed
+# table on the extracted ladder, tt, 27 C)
+set table [danis::util::read_file [file join $lcases dc_table.txt]]
+test ladder-8.1 {the DC table reads: 16 codes, code 8's ratio, RH's} -body {
+    set r [danis::ladder::dc_ratios $table]
+    list [llength [dict get $r closed]] [lindex [dict get $r closed] 8] [lindex [dict get $r rhfrac] 0]
+} -result {16 3.736214780e-01 4.288152441e-01}
+test ladder-8.2 {a table without code 15 fails} -body {
+    danis::ladder::dc_ratios [regsub -line {^15\t.*$} $table {}]
+} -returnCodes error -result {danis: the ladder's DC table has no row for code 15}
+test ladder-8.3 {an unread row fails} -body {
+    danis::ladder::dc_ratios [string map {3.736214780e-01 nan} $table]
+} -returnCodes error -match glob -result {*unread row: "8	*}
+test ladder-8.4 {an empty output fails} -body {
+    danis::ladder::dc_ratios "Error: no such vector"
+} -returnCodes error -result {danis: the ladder's DC table has no row for code 0}
+
 # the generator
 test ladder-7.1 {designs/bor18/trim.tcl is what tools/ladder_lengths.tcl writes} -body {
     set path [file join [scratch ladder_lengths] trim.tcl]

@@ -7,8 +7,8 @@
 *   cp build/signoff/bor18/netlists/bor18_ladder.spice build/scratch/ladder/
 *   printf '.lib %s tt\n.temp 27\n' $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice > build/scratch/ladder/corner.spice
 *   ngspice -b designs/bor18/benches/ladder_dc.sp
-* Prints ratio_C (CMPO high, the hysteresis segment shorted: the falling trip's ratio), open_C (CMPO
-* low) and rh_frac (RH / VDD, CMPO low) at VDD = 1.8 V.
+* Prints a table at VDD = 1.8 V, a line a code: closed (VTAP / VDD with CMPO high, the hysteresis
+* segment shorted: the falling trip's ratio), open (CMPO low) and rhfrac (RH / VDD, CMPO low).
 .include build/scratch/ladder/corner.spice
 .include build/scratch/ladder/bor18_ladder.spice
 .option gmin=1e-18
@@ -22,6 +22,10 @@ VCMPO cmpo 0 1.8
 
 .control
 set num_threads = 1
+set numdgt = 9
+let closed = vector(16)
+let open = vector(16)
+let rhfrac = vector(16)
 foreach cmpo 1.8 0
   alter vcmpo dc = $cmpo
   let code = 0
@@ -43,16 +47,15 @@ foreach cmpo 1.8 0
     alter vt2 dc = $&v2
     alter vt3 dc = $&v3
     op
-    let ratio = v(vtap) / v(vdd)
-    let rhf = v(rh) / v(vdd)
     if $cmpo > 1
-      echo "ratio_$&code = $&ratio"
+      let closed[code] = v(vtap) / v(vdd)
     else
-      echo "open_$&code = $&ratio"
+      let open[code] = v(vtap) / v(vdd)
+      let rhfrac[code] = v(rh) / v(vdd)
     end
     let code = code + 1
   end
 end
-echo "rh_frac = $&rhf"
+print closed open rhfrac
 .endc
 .end
