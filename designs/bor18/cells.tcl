@@ -53,9 +53,8 @@ cell {name rdy_nn device nfet_01v8 n 1 f 1 w 4 lunit 1}
 
 # The trim ladder's mux and hysteresis switch (bor18_ladder, written by danis::ladder from
 # designs/bor18/trim.tcl). The mux's nfets and the inverters are 1 um long: an off switch's leakage
-# flows through the tap's impedance (about 1.6 MOhm), and a short pfet leaks. lad_hs shorts the
-# hysteresis segment (about 210 kOhm) and is 16 fingers wide, so that its on resistance stays near
-# 0.1 % of it.
+# flows through the tap's impedance (1.6 MOhm at code 8), and a short pfet leaks. lad_hs shorts the
+# hysteresis segment (217 kOhm) with four 1.68 um fingers, about 1 % of it when on.
 cell {name lad_sw device nfet_01v8 n 1 f 1 w 1 lunit 1}
 cell {name lad_ip device pfet_01v8 n 1 f 1 w 1 lunit 1}
 cell {name lad_in device nfet_01v8 n 1 f 1 w 1 lunit 1}
