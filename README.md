@@ -27,7 +27,10 @@ What is built today:
   and a placement (`danis block-layout`, designs/bor18/ref_place.tcl): its cells as subcells in rows,
   wired by metal 3 straps to metal 4 tracks over the rows; DRC, LVS and extraction pass in
   signoff/bor18.toml, and its benches (ref, headroom, rdy, refstart, refdip) run on the extracted
-  layout.
+  layout;
+- bor18's trim ladder and mux bor18_ladder (issue 12, docs/bor18.md): described once in
+  designs/bor18/trim.tcl, netlisted and drawn from it (`danis ladder`), signed off for DRC, LVS and
+  extraction; the product's trim code danis::trim.
 
 signoff/pending lists every part that is not built or not met yet.
 
@@ -62,14 +65,14 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 
 | path | what |
 |---|---|
-| danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util; pnp (PNP array description), pnpnet (its netlist), pnpcard (the PNP card's emission coefficient, for the dVBE bench), ring (the guard ring's geometry), res (resistor description), resnet (its netlist), datafile (reading their description files), headroom (the headroom bench's measurement), block (a block's placement and wiring plan from its schematic and its cells' pins) |
+| danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util; pnp (PNP array description), pnpnet (its netlist), pnpcard (the PNP card's emission coefficient, for the dVBE bench), ring (the guard ring's geometry), res (resistor description), resnet (its netlist), datafile (reading their description files), headroom (the headroom bench's measurement), block (a block's placement and wiring plan from its schematic and its cells' pins), ladder (the trim ladder's description, its arithmetic and bor18_ladder's schematic, resistor list and placement), trim (the product's one-pass trim code) |
 | danis/magic/ | the Magic side: stack.tcl draws one stack cell, library.tcl a cell list; pnp.tcl draws a PNP array, pnplayout.tcl runs it; res.tcl draws a resistor, reslayout.tcl a list; block.tcl draws a block from its plan, blocklayout.tcl runs it; paint.tcl holds their painting helpers; ringcheck.tcl is the guard ring query |
-| bin/danis | the command line: netlist, layout, cells, pnp-netlist, pnp-layout, res-netlist, res-layout, block-layout, ring, pred-deck, pred-deck-sized, char, char-report, size, tables (`danis help`) |
+| bin/danis | the command line: netlist, layout, cells, pnp-netlist, pnp-layout, res-netlist, res-layout, block-layout, ladder, ring, pred-deck, pred-deck-sized, char, char-report, size, tables (`danis help`) |
 | char/ | the characterisation's ngspice control-script templates |
 | plots/ | the gnuplot scripts of the docs' plots |
 | designs/examples/ | example source specs for `danis size` and their committed size record |
 | designs/stacks/cells.tcl | the stacks library's cell list |
-| designs/bor18/ | bor18's descriptions (pnp.tcl, sources.tcl, sizes.tcl, cells.tcl, res.tcl), the reference's schematic (bor18_ref.spice) and placement (ref_place.tcl), benches (benches/, pred_post.tcl) and design rules (README.md) |
+| designs/bor18/ | bor18's descriptions (pnp.tcl, sources.tcl, sizes.tcl, cells.tcl, res.tcl, trim.tcl), the reference's schematic (bor18_ref.spice) and placement (ref_place.tcl), benches (benches/, pred_post.tcl) and design rules (README.md) |
 | signoff/ | stacks.toml and bor18.toml (the project's configurations), the specification's locked files, pending |
 | tests/ | tcltest files, all.tcl (the runner), misses, cases/ (our inputs), fixtures/ (inputs from elsewhere) |
 | docs/review.md | the project's review table: each design-review finding and the test or run that covers it |
@@ -78,7 +81,7 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 | docs/layout-tables.md | the study's Tables III to V and Fig. 5 on SKY130 beside the reference document's, generated |
 | docs/bor18.md | bor18's cells as built: the PNP array, its dVBE figures, its guard ring query; the reference, its sources, benches and layout; the block's floorplan |
 | docs/attempts/ | the recorded attempts of rows out of reach, which signoff/bor18.toml names |
-| tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`), the reference-table extractor, peer_sizing.tcl (the usual method beside DANIS), sigma_check.tcl (predicted sigma beside mismatch runs), review_cases.tcl (the second review's sizing cases), pnp_devices.tcl (dVBE of each kit PNP, schematic), headroom_pair.tcl (the headroom table of bor18's amplifier pair), card_tc.tcl (VREF with the card's resistor coefficient) |
+| tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`), the reference-table extractor, peer_sizing.tcl (the usual method beside DANIS), sigma_check.tcl (predicted sigma beside mismatch runs), review_cases.tcl (the second review's sizing cases), pnp_devices.tcl (dVBE of each kit PNP, schematic), headroom_pair.tcl (the headroom table of bor18's amplifier pair), card_tc.tcl (VREF with the card's resistor coefficient), ladder_lengths.tcl (writes designs/bor18/trim.tcl from the ladder's design values), ladder_dc.tcl (the extracted ladder's tap ratios beside the design's trips) |
 
 ## Developers' targets
 
