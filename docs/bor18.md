@@ -536,8 +536,9 @@ sheet resistance, gave steps of about 8.9 mV on the extracted ladder.
 
 The off switches' leakage flows through the tap's source impedance, 1.62 MOhm at K8. One lad_sw
 leaks 18.1 pA at abs(Vds) 1.8 V at ff, 125 C (the characterisation's tables), so all 30 at that
-current would move K8 by 0.9 mV, 2.4 mV at the trip. In the mux they see at most 0.17 V, and the
-extracted ladder's trips at ff, 125 C lie within 0.037 mV of those at tt, 125 C at every code.
+current would move K8 by 0.9 mV, 2.4 mV at the trip. In the mux they see at most 70 mV (K0 to K15
+at 1.8 V), and the extracted ladder's trips at ff, 125 C lie within 0.037 mV of those at tt, 125 C at
+every code.
 
 ### The DC check
 `tclsh tools/ladder_dc.tcl` runs designs/bor18/benches/ladder_dc.sp on the extracted ladder of
