@@ -335,16 +335,14 @@ proc ::danis::ladder::schematic {d} {
 }
 
 # The placement of bor18_ladder for danis::block, three rows from the bottom: the mux's upper levels
-# and the inverters; the leaves, each under its own tap; the resistors, from VSS on the left to VDD on
-# the right. Both lower rows are flipped, so that the gates share one band and the leaves' drains and
-# sources face the resistors. Every tap joins two rows, so each needs a riser: at 1.5 um between
-# cells some found no column, at 2 um every one does (also with the taps of swap_trim_taps).
+# and three inverters; the leaves, each under its own tap, with lad_hs and two inverters; the
+# resistors, from VSS on the left to VDD on the right, the step segments two to a column. Both lower
+# rows are flipped, so that the gates share one band and the leaves face the resistors. Every tap
+# has a riser: at 1.5 um between cells some found no column, at 2 um every one does (also with the
+# taps of swap_trim_taps).
 proc ::danis::ladder::placement {d} {
-    set upper {XS1_3H XS1_3L XS1_2H XS1_2L XS2_1H XS2_1L XS3_0H XS3_0L XS2_0H XS2_0L XS1_1H XS1_1L XS1_0H XS1_0L}
-    for {set bit 3} {$bit >= 0} {incr bit -1} {
-        lappend upper XIN$bit XIP$bit
-    }
-    lappend upper XCN XCP
+    set upper {XIN3 XIP3 XIN2 XIP2 XS1_3H XS1_3L XS1_2H XS1_2L XS2_1H XS2_1L XS3_0H XS3_0L XS2_0H XS2_0L
+        XS1_1H XS1_1L XS1_0H XS1_0L XIN1 XIP1}
 
     # a tap out of order takes its switch with it
     set nodes [lmap s [dict get $d segments] {dict get $s bottom}]
@@ -354,13 +352,32 @@ proc ::danis::ladder::placement {d} {
         lappend byplace [list [lsearch -exact $nodes $node] XS0_[expr {$code / 2}][expr {$code % 2 ? "H" : "L"}]]
         incr code
     }
-    set leaves [lmap item [lsort -integer -decreasing -index 0 $byplace] {lindex $item 1}]
-    lappend leaves XHS
+    set leaves [list XIN0 XIP0 {*}[lmap item [lsort -integer -decreasing -index 0 $byplace] {lindex $item 1}] \
+        XHS XCN XCP]
 
-    set resistors [lreverse [lmap s [dict get $d segments] {string cat XR [dict get $s name]}]]
+    # step segments, those between two code taps, in columns of two
+    set codes [dict get $d codes]
+    set resistors {}
+    set column {}
+    set above ""
+    foreach s [lreverse [dict get $d segments]] {
+        set top [expr {[lsearch -exact $nodes [dict get $s bottom]] - 1}]
+        set name XR[dict get $s name]
+        if {$top >= 0 && [lindex $nodes $top] in $codes && [dict get $s bottom] in $codes} {
+            lappend column $name
+            if {[llength $column] == 2} {
+                lappend resistors [list {*}$column]
+                set column {}
+            }
+            continue
+        }
+        lappend resistors {*}$column $name
+        set column {}
+    }
+    lappend resistors {*}$column
     set lines [list "# bor18_ladder's placement, written by danis::ladder; rebuilt, not edited" \
         "cell bor18_ladder" "spacing 2.0" "rails VDD VSS" \
-        "row -flip $upper" "row -flip $leaves" "row $resistors"]
+        "row -flip [join $upper]" "row -flip $leaves" "row $resistors"]
     return [join $lines \n]\n
 }
 

@@ -91,17 +91,17 @@ test ladder-5.1 {the small case's placement: three rows, every instance once} -b
     set d [danis::ladder::read $small]
     set text [danis::ladder::placement $d]
     set rows [regexp -all -inline -line {^row .*$} $text]
-    set placed [lsort [lmap i [concat {*}[lmap r $rows {lrange $r 1 end}]] {if {$i eq "-flip"} continue; set i}]]
+    set placed [lsort [regexp -all -inline {X[^\s\}]+} [join $rows]]]
     set instances [lsort [lmap line [regexp -all -inline -line {^X\S+} [danis::ladder::schematic $d]] {set line}]]
-    list [llength $rows] [lindex $rows 0 1] [lindex $rows 1 1] [lindex $rows 1 2] [lindex $rows 2 1] \
-        [lindex $rows 2 end] [expr {$placed eq $instances}]
-} -result {3 -flip -flip XS0_7H XRlad_b XRlad_h 1}
+    list [llength $rows] [lindex $rows 0 1] [lindex $rows 1 1] [lindex $rows 1 4] [lindex $rows 2 1] \
+        [lindex $rows 2 2] [lindex $rows 2 end] [expr {$placed eq $instances}]
+} -result {3 -flip -flip XS0_7H XRlad_b {XRlad_s15 XRlad_s14} XRlad_h 1}
 test ladder-5.2 {a tap out of order takes its leaf with it: codes 8 and 12 swapped} -body {
     set text [string map {"code 8 K8" "code 8 K12" "code 12 K12" "code 12 K8"} [danis::util::read_file $small]]
     set path [file join [scratch ladder_swap_place] swap.tcl]
     danis::util::write_atomic $path $text
     set row [lindex [regexp -all -inline -line {^row .*$} [danis::ladder::placement [danis::ladder::read $path]]] 1]
-    lrange $row 2 11
+    lrange $row 4 13
 } -result {XS0_7H XS0_7L XS0_6H XS0_4L XS0_5H XS0_5L XS0_4H XS0_6L XS0_3H XS0_3L}
 
 # the command
@@ -122,12 +122,12 @@ set table [danis::util::read_file [file join $lcases dc_table.txt]]
 test ladder-8.1 {the DC table reads: 16 codes, code 8's ratio, RH's} -body {
     set r [danis::ladder::dc_ratios $table]
     list [llength [dict get $r closed]] [lindex [dict get $r closed] 8] [lindex [dict get $r rhfrac] 0]
-} -result {16 3.736214780e-01 4.288152441e-01}
+} -result {16 3.736148676e-01 4.288077255e-01}
 test ladder-8.2 {a table without code 15 fails} -body {
     danis::ladder::dc_ratios [regsub -line {^15\t.*$} $table {}]
 } -returnCodes error -result {danis: the ladder's DC table has no row for code 15}
 test ladder-8.3 {an unread row fails} -body {
-    danis::ladder::dc_ratios [string map {3.736214780e-01 nan} $table]
+    danis::ladder::dc_ratios [string map {3.736148676e-01 nan} $table]
 } -returnCodes error -match glob -result {*unread row: "8	*}
 test ladder-8.4 {an empty output fails} -body {
     danis::ladder::dc_ratios "Error: no such vector"

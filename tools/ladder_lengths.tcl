@@ -17,7 +17,7 @@ set centre [expr {1.600 + $step / 2}]
 set hysteresis 0.050
 set rh_share [expr {9.0 / 21}]
 set bulk_device res_xhigh_po_0p35
-set bulk_l 13.0
+set bulk_l 19.5
 set step_device res_xhigh_po_1p41
 # two segments a step, 5.48 um each: 15.0 um2 of body
 set step_segments 2

@@ -12,8 +12,8 @@ c0 8
 # segments from VDD down, each named by its bottom node
 hysteresis lad_h
 rh RH
-segment {name lad_h device res_xhigh_po_0p35 segments 4 l 7.380 bottom HS}
-segment {name lad_u device res_xhigh_po_0p35 segments 42 l 12.530 bottom RH}
+segment {name lad_h device res_xhigh_po_0p35 segments 2 l 14.735 bottom HS}
+segment {name lad_u device res_xhigh_po_0p35 segments 28 l 18.780 bottom RH}
 segment {name lad_m device res_xhigh_po_0p35 segments 4 l 11.035 bottom K0}
 segment {name lad_s1 device res_xhigh_po_1p41 segments 2 l 6.650 bottom K1}
 segment {name lad_s2 device res_xhigh_po_1p41 segments 2 l 6.555 bottom K2}
@@ -30,7 +30,7 @@ segment {name lad_s12 device res_xhigh_po_1p41 segments 2 l 5.700 bottom K12}
 segment {name lad_s13 device res_xhigh_po_1p41 segments 2 l 5.625 bottom K13}
 segment {name lad_s14 device res_xhigh_po_1p41 segments 2 l 5.550 bottom K14}
 segment {name lad_s15 device res_xhigh_po_1p41 segments 2 l 5.480 bottom K15}
-segment {name lad_b device res_xhigh_po_0p35 segments 26 l 12.935 bottom VSS}
+segment {name lad_b device res_xhigh_po_0p35 segments 18 l 18.670 bottom VSS}
 
 # the tap of each code, from code 0 up
 code 0 K0
