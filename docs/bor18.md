@@ -507,11 +507,11 @@ step from the same description.
 
 | segment | device | segments x l (um) | resistance (kOhm) | bottom node |
 |---|---|---|---|---|
-| lad_h | res_xhigh_po_0p35 | 4 x 7.380 | 216.9 | HS |
-| lad_u | res_xhigh_po_0p35 | 42 x 12.530 | 3,872.7 | RH |
+| lad_h | res_xhigh_po_0p35 | 2 x 14.735 | 216.9 | HS |
+| lad_u | res_xhigh_po_0p35 | 28 x 18.780 | 3,872.6 | RH |
 | lad_m | res_xhigh_po_0p35 | 4 x 11.035 | 324.7 | K0 |
 | lad_s1 to lad_s15 | res_xhigh_po_1p41 | 2 x 6.650 to 2 x 5.480 | 19.74 to 16.29 | K1 to K15 |
-| lad_b | res_xhigh_po_0p35 | 26 x 12.935 | 2,475.1 | VSS |
+| lad_b | res_xhigh_po_0p35 | 18 x 18.670 | 2,474.9 | VSS |
 
 Code c takes tap Kc, so a higher code takes a lower tap and raises the trip (sign +1). The mux is a
 binary tree of nfet_01v8 switches with TRIM0 at the leaves, and the comparator's gate is its only
@@ -525,8 +525,8 @@ the mux.
 The lengths come from the resistance of the combined models' xhigh_po at tt and zero bias
 (danis::ladder::ohms): 2000 Ohm (l - 0.0592 um) / weff and two heads of 188.2 Ohm um / (weff + 1.41 um),
 with weff = w - 0.056 um, less 0.0672 (0.69 um - w) below 0.69 um. The width lost and the crowding
-term make a 0.35 um line 29 % more resistive than its drawn width says. A first description, sized with the plain
-sheet resistance, gave steps of about 8.9 mV on the extracted ladder.
+term make a 0.35 um line 29 % more resistive than its drawn width says. A first description, sized
+with the plain sheet resistance, gave steps of about 8.9 mV on the extracted ladder.
 
 | cell | device | role |
 |---|---|---|
@@ -542,34 +542,34 @@ every code.
 
 ### The DC check
 `tclsh tools/ladder_dc.tcl` runs designs/bor18/benches/ladder_dc.sp on the extracted ladder of
-`signoff run signoff/bor18.toml --only pex` (f50727b, 2026-12-26, 4.5 s) at tt, 27 C, VDD = 1.8 V.
+`signoff run signoff/bor18.toml --only pex` (b4736db, 2026-12-26, 3.8 s) at tt, 27 C, VDD = 1.8 V.
 VTAP / VDD is read at each code with CMPO high; the trip is the description's VREF over it, and the
 hysteresis column is the rising trip (CMPO low) minus the falling one, at a fixed VREF. The design
 trip is danis::ladder::trips.
 
 | code | tap | design trip (mV) | VTAP / VDD | trip (mV) | difference (mV) | step (mV) | hysteresis (mV) |
 |---|---|---|---|---|---|---|---|
-| 0 | K0 | 1517.530 | 0.3952751 | 1517.677 | +0.148 |  | 46.81 |
-| 1 | K1 | 1528.527 | 0.3924317 | 1528.673 | +0.146 | 10.996 | 47.15 |
-| 2 | K2 | 1539.525 | 0.3896288 | 1539.671 | +0.145 | 10.997 | 47.49 |
-| 3 | K3 | 1550.521 | 0.3868663 | 1550.665 | +0.144 | 10.994 | 47.83 |
-| 4 | K4 | 1561.519 | 0.3841420 | 1561.662 | +0.143 | 10.997 | 48.17 |
-| 5 | K5 | 1572.516 | 0.3814560 | 1572.658 | +0.142 | 10.996 | 48.50 |
-| 6 | K6 | 1583.509 | 0.3788084 | 1583.650 | +0.141 | 10.992 | 48.84 |
-| 7 | K7 | 1594.504 | 0.3761968 | 1594.644 | +0.140 | 10.994 | 49.18 |
-| 8 | K8 | 1605.497 | 0.3736215 | 1605.636 | +0.139 | 10.992 | 49.52 |
-| 9 | K9 | 1616.494 | 0.3710801 | 1616.632 | +0.138 | 10.996 | 49.86 |
-| 10 | K10 | 1627.492 | 0.3685728 | 1627.629 | +0.137 | 10.998 | 50.20 |
-| 11 | K11 | 1638.489 | 0.3660996 | 1638.625 | +0.136 | 10.996 | 50.54 |
-| 12 | K12 | 1649.481 | 0.3636600 | 1649.618 | +0.136 | 10.993 | 50.88 |
-| 13 | K13 | 1660.475 | 0.3612530 | 1660.609 | +0.134 | 10.991 | 51.22 |
-| 14 | K14 | 1671.468 | 0.3588776 | 1671.601 | +0.133 | 10.992 | 51.56 |
-| 15 | K15 | 1682.467 | 0.3565319 | 1682.598 | +0.131 | 10.998 | 51.90 |
+| 0 | K0 | 1517.551 | 0.3952696 | 1517.698 | +0.147 |  | 46.82 |
+| 1 | K1 | 1528.549 | 0.3924261 | 1528.695 | +0.146 | 10.997 | 47.16 |
+| 2 | K2 | 1539.548 | 0.3896231 | 1539.693 | +0.145 | 10.998 | 47.50 |
+| 3 | K3 | 1550.544 | 0.3868604 | 1550.688 | +0.144 | 10.995 | 47.84 |
+| 4 | K4 | 1561.543 | 0.3841361 | 1561.686 | +0.143 | 10.998 | 48.18 |
+| 5 | K5 | 1572.541 | 0.3814500 | 1572.683 | +0.142 | 10.997 | 48.52 |
+| 6 | K6 | 1583.535 | 0.3788023 | 1583.676 | +0.141 | 10.993 | 48.86 |
+| 7 | K7 | 1594.530 | 0.3761906 | 1594.670 | +0.140 | 10.994 | 49.20 |
+| 8 | K8 | 1605.524 | 0.3736149 | 1605.664 | +0.140 | 10.994 | 49.54 |
+| 9 | K9 | 1616.522 | 0.3710737 | 1616.660 | +0.138 | 10.996 | 49.88 |
+| 10 | K10 | 1627.522 | 0.3685664 | 1627.658 | +0.137 | 10.998 | 50.22 |
+| 11 | K11 | 1638.519 | 0.3660930 | 1638.655 | +0.136 | 10.997 | 50.56 |
+| 12 | K12 | 1649.512 | 0.3636536 | 1649.647 | +0.134 | 10.992 | 50.89 |
+| 13 | K13 | 1660.507 | 0.3612462 | 1660.640 | +0.133 | 10.994 | 51.23 |
+| 14 | K14 | 1671.500 | 0.3588707 | 1671.633 | +0.132 | 10.992 | 51.57 |
+| 15 | K15 | 1682.500 | 0.3565250 | 1682.631 | +0.131 | 10.998 | 51.91 |
 
-The extracted trips lie 0.131 to 0.148 mV above the design's, and every step is 10.991 to 10.998 mV.
-RH is 0.4288152 of VDD (design 0.4286987; 9/21 is 0.4285714), so RH reaches VREF at VDD = 1.399 V. At
-c0 the hysteresis is 49.52 mV against 50.16 mV designed, the rest across lad_hs. At 125 C the trips
-lie 1.64 to 1.71 mV higher at tt and 1.60 to 1.68 mV at ff (`tclsh tools/ladder_dc.tcl tt 125`,
+The extracted trips lie 0.131 to 0.147 mV above the design's, and every step is 10.992 to 10.998 mV.
+RH is 0.4288077 of VDD (design 0.4286911; 9/21 is 0.4285714), so RH reaches VREF at VDD = 1.399 V. At
+c0 the hysteresis is 49.54 mV against 50.18 mV designed, the rest across lad_hs. At 125 C the trips
+lie 1.64 to 1.72 mV higher at tt and 1.60 to 1.69 mV at ff (`tclsh tools/ladder_dc.tcl tt 125`,
 `... ff 125`); since both corners agree, this is the resistor model's temperature dependence, not
 leakage.
 
@@ -578,21 +578,22 @@ leakage.
 
 | row | cells |
 |---|---|
-| 1 (bottom, flipped) | the mux's levels 1 to 3 (14 switches) and the five inverters |
-| 2 (flipped) | the 16 leaves, each under its own tap, and lad_hs |
-| 3 | the resistors, lad_b on the left to lad_h on the right |
+| 1 (bottom, flipped) | the mux's levels 1 to 3 (14 switches) and the inverters of TRIM1 to TRIM3 |
+| 2 (flipped) | the 16 leaves, each under its own tap, lad_hs and the inverters of TRIM0 and CMPO |
+| 3 | the resistors, lad_b on the left to lad_h on the right, the step segments two to a column |
 
 Every tap joins a leaf in row 2 and the resistors in row 3, so each has a metal 3 riser between its
-two tracks. At 1.5 um between cells some tap found no column for it; at 2 um every one does, with the
-taps as described and with those of swap_trim_taps. The drawn cell is 146.71 x 39.955 um, of which its
-cells are 2,268 um2 (39 %); the small stacks hold no track over them, so the bands take 13 um of the
-height. `signoff run signoff/bor18.toml --only drc,lvs,pex -j 2` (2026-12-26, 43 s on 2 cores): drc,
-lvs and pex pass for all 61 cells.
+tracks. At 1.5 um between cells some tap found no column for it; at 2 um every one does, with the
+taps as described and with those of swap_trim_taps. The upper step segment of each column faces the
+top of the block, so its taps' risers cross the resistor row. The drawn cell is 103.695 x 50.005 um,
+of which its cells are 2,167 um2 (42 %); the small stacks hold no track over them, so the bands below
+and between the switch rows take 9 um of the height. `signoff run signoff/bor18.toml --only
+drc,lvs,pex -j 2` (2026-12-26, 41 s on 2 cores): drc, lvs and pex pass for all 61 cells.
 
 The fault swap_trim_taps (tests/faults/swap_trim_taps.patch) swaps the taps of codes 8 and 12 in
 trim.tcl. `make bor18` then builds schematic and layout from the patched description, and
-`signoff run signoff/bor18.toml --only lvs -j 2` passes on them (2026-12-26). The single-shot trim
-lands about four steps low; its [[fault]] entry comes with the trim bench.
+`signoff run signoff/bor18.toml --only drc,lvs -j 2` passes on them (2026-12-26). The single-shot trim
+then lands four steps low, -38.5 to -49.5 mV off; its [[fault]] entry comes with the trim bench.
 
 ## The block's floorplan
 
@@ -603,9 +604,9 @@ specification's 40,000 um2.
 | part | area (um2) | source |
 |---|---|---|
 | reference with RDY (bor18_ref, the PNP array and its resistors included) | 21,514 | drawn: bor18_ref.area_um2 of `signoff run signoff/bor18.toml -j 8`, 2026-12-26 |
-| ladder and mux (bor18_ladder) | 5,867 | drawn: bor18_ladder.area_um2 of `signoff run signoff/bor18.toml --only drc,lvs,pex -j 2`, 2026-12-26; over the plan's 3,000 |
+| ladder and mux (bor18_ladder) | 5,178 | drawn: bor18_ladder.area_um2 of `signoff run signoff/bor18.toml --only drc,lvs,pex -j 2`, 2026-12-26; over the plan's 3,000 |
 | comparator with hysteresis and deglitch | 2,000 | estimate: the plan's line; a pair and load of about 125 um2 each, sized sources of RDY's comparators' size (15 to 300 um2), the deglitch's capacitor and the hysteresis switch |
 | release timer (source, MIM over its own devices, switch, Schmitt) | 2,500 | estimate: 2 pF of cap_mim_m3_1 at 2 fF/um2 is 1,000 um2 of plate over the timer's devices, the 4-deep source and its diode, the switch, the Schmitt trigger and their wiring below metal 3 |
 | output stage | 500 | estimate: the RSTN buffer and its pull-down, logic of L 0.35 um or more |
 | top-level wiring and spacing | 2,000 | estimate: the plan's line, tracks between the parts on metal 4 |
-| total | 34,381 | over the 34,000 line by 381, inside 40,000 |
+| total | 33,692 | against 34,000 |
