@@ -335,8 +335,8 @@ proc ::danis::ladder::schematic {d} {
 }
 
 # The placement of bor18_ladder for danis::block, three rows from the bottom: the mux's upper levels
-# and three inverters; the leaves, each under its own tap, with lad_hs and two inverters; the
-# resistors, from VSS on the left to VDD on the right, the step segments two to a column. Both lower
+# and three inverters; the leaves, each under its own tap, and two inverters; the resistors, from VSS
+# on the left to VDD on the right, the step segments two to a column, and lad_hs beside lad_h. Both lower
 # rows are flipped, so that the gates share one band and the leaves face the resistors. Every tap
 # has a riser: at 1.5 um between cells some found no column, at 2 um every one does (also with the
 # taps of swap_trim_taps).
@@ -353,7 +353,7 @@ proc ::danis::ladder::placement {d} {
         incr code
     }
     set leaves [list XIN0 XIP0 {*}[lmap item [lsort -integer -decreasing -index 0 $byplace] {lindex $item 1}] \
-        XHS XCN XCP]
+        XCN XCP]
 
     # step segments, those between two code taps, in columns of two
     set codes [dict get $d codes]
@@ -374,7 +374,7 @@ proc ::danis::ladder::placement {d} {
         lappend resistors {*}$column $name
         set column {}
     }
-    lappend resistors {*}$column
+    lappend resistors {*}$column XHS
     set lines [list "# bor18_ladder's placement, written by danis::ladder; rebuilt, not edited" \
         "cell bor18_ladder" "spacing 2.0" "rails VDD VSS" \
         "row -flip [join $upper]" "row -flip $leaves" "row $resistors"]

@@ -95,7 +95,7 @@ test ladder-5.1 {the small case's placement: three rows, every instance once} -b
     set instances [lsort [lmap line [regexp -all -inline -line {^X\S+} [danis::ladder::schematic $d]] {set line}]]
     list [llength $rows] [lindex $rows 0 1] [lindex $rows 1 1] [lindex $rows 1 4] [lindex $rows 2 1] \
         [lindex $rows 2 2] [lindex $rows 2 end] [expr {$placed eq $instances}]
-} -result {3 -flip -flip XS0_7H XRlad_b {XRlad_s15 XRlad_s14} XRlad_h 1}
+} -result {3 -flip -flip XS0_7H XRlad_b {XRlad_s15 XRlad_s14} XHS 1}
 test ladder-5.2 {a tap out of order takes its leaf with it: codes 8 and 12 swapped} -body {
     set text [string map {"code 8 K8" "code 8 K12" "code 12 K12" "code 12 K8"} [danis::util::read_file $small]]
     set path [file join [scratch ladder_swap_place] swap.tcl]
