@@ -542,7 +542,7 @@ every code.
 
 ### The DC check
 `tclsh tools/ladder_dc.tcl` runs designs/bor18/benches/ladder_dc.sp on the extracted ladder of
-`signoff run signoff/bor18.toml --only pex` (b4736db, 2026-12-26, 3.8 s) at tt, 27 C, VDD = 1.8 V.
+`signoff run signoff/bor18.toml --only pex` (94e550b, 2026-12-26, 3.8 s) at tt, 27 C, VDD = 1.8 V.
 VTAP / VDD is read at each code with CMPO high; the trip is the description's VREF over it, and the
 hysteresis column is the rising trip (CMPO low) minus the falling one, at a fixed VREF. The design
 trip is danis::ladder::trips.
@@ -579,16 +579,16 @@ leakage.
 | row | cells |
 |---|---|
 | 1 (bottom, flipped) | the mux's levels 1 to 3 (14 switches) and the inverters of TRIM1 to TRIM3 |
-| 2 (flipped) | the 16 leaves, each under its own tap, lad_hs and the inverters of TRIM0 and CMPO |
-| 3 | the resistors, lad_b on the left to lad_h on the right, the step segments two to a column |
+| 2 (flipped) | the 16 leaves, each under its own tap, and the inverters of TRIM0 and CMPO |
+| 3 | the resistors, lad_b on the left to lad_h on the right, the step segments two to a column; lad_hs |
 
 Every tap joins a leaf in row 2 and the resistors in row 3, so each has a metal 3 riser between its
 tracks. At 1.5 um between cells some tap found no column for it; at 2 um every one does, with the
 taps as described and with those of swap_trim_taps. The upper step segment of each column faces the
-top of the block, so its taps' risers cross the resistor row. The drawn cell is 103.695 x 50.005 um,
-of which its cells are 2,167 um2 (42 %); the small stacks hold no track over them, so the bands below
+top of the block, so its taps' risers cross the resistor row. The drawn cell is 98.615 x 50.545 um,
+of which its cells are 2,167 um2 (44 %); the small stacks hold no track over them, so the bands below
 and between the switch rows take 9 um of the height. `signoff run signoff/bor18.toml --only
-drc,lvs,pex -j 2` (2026-12-26, 41 s on 2 cores): drc, lvs and pex pass for all 61 cells.
+drc,lvs,pex -j 2` (2026-12-26, 36 s on 2 cores): drc, lvs and pex pass for all 61 cells.
 
 The fault swap_trim_taps (tests/faults/swap_trim_taps.patch) swaps the taps of codes 8 and 12 in
 trim.tcl. `make bor18` then builds schematic and layout from the patched description, and
@@ -604,9 +604,9 @@ specification's 40,000 um2.
 | part | area (um2) | source |
 |---|---|---|
 | reference with RDY (bor18_ref, the PNP array and its resistors included) | 21,514 | drawn: bor18_ref.area_um2 of `signoff run signoff/bor18.toml -j 8`, 2026-12-26 |
-| ladder and mux (bor18_ladder) | 5,178 | drawn: bor18_ladder.area_um2 of `signoff run signoff/bor18.toml --only drc,lvs,pex -j 2`, 2026-12-26; over the plan's 3,000 |
+| ladder and mux (bor18_ladder) | 4,979 | drawn: bor18_ladder.area_um2 of `signoff run signoff/bor18.toml --only drc,lvs,pex -j 2`, 2026-12-26; over the plan's 3,000 |
 | comparator with hysteresis and deglitch | 2,000 | estimate: the plan's line; a pair and load of about 125 um2 each, sized sources of RDY's comparators' size (15 to 300 um2), the deglitch's capacitor and the hysteresis switch |
 | release timer (source, MIM over its own devices, switch, Schmitt) | 2,500 | estimate: 2 pF of cap_mim_m3_1 at 2 fF/um2 is 1,000 um2 of plate over the timer's devices, the 4-deep source and its diode, the switch, the Schmitt trigger and their wiring below metal 3 |
 | output stage | 500 | estimate: the RSTN buffer and its pull-down, logic of L 0.35 um or more |
 | top-level wiring and spacing | 2,000 | estimate: the plan's line, tracks between the parts on metal 4 |
-| total | 33,692 | against 34,000 |
+| total | 33,493 | against 34,000 |
