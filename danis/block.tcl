@@ -362,18 +362,21 @@ proc ::danis::block::touches {a b} {
 #   cell NAME           the subcircuit that it places
 #   spacing UM          the gap between cells in a row, and the least height of a channel
 #   rails NET ...       the supply nets, drawn as wide tracks and trunks
+#   ports left|right    every port's lowest track runs to that edge of the block and keeps its
+#                       line to itself from there to its far end, so that the level above can
+#                       join it at the edge without crossing the block
 #   row ?-flip? SLOT ...
 #                       one row, left to right; the first row is the bottom one. A slot is an
 #                       instance, or a list of two stacked in one column from the row's line. With
 #                       -flip the row's cells stand upside down (mirrored in y) and hang from the
 #                       row's top, so that the pins at their bottom face the row above
-# Returns a dict of cell, spacing (5 nm units), rails, rows (each a list of slots, each a list of
-# instances) and flips (a 0 or 1 a row).
+# Returns a dict of cell, spacing (5 nm units), rails, ports (the edge, or "" without the key), rows
+# (each a list of slots, each a list of instances) and flips (a 0 or 1 a row).
 proc ::danis::block::read_place {path} {
     set text [::danis::datafile::text $path placement]
     set safe [interp create -safe]
     variable got [dict create rows {} flips {}]
-    foreach command {cell spacing rails} {
+    foreach command {cell spacing rails ports} {
         interp alias $safe $command {} ::danis::block::setkey $command
     }
     interp alias $safe row {} ::danis::block::addrow
@@ -391,6 +394,11 @@ proc ::danis::block::read_place {path} {
     }
     if {![dict exists $d rails]} {
         dict set d rails {}
+    }
+    if {![dict exists $d ports]} {
+        dict set d ports ""
+    } elseif {[dict get $d ports] ni {left right}} {
+        error "danis: $path: ports = \"[dict get $d ports]\" is no edge (left or right)"
     }
     if {[llength [dict get $d rows]] == 0} {
         error "danis: $path places no row"
@@ -525,11 +533,12 @@ proc ::danis::block::plan {subckt place cells {overrides {}}} {
     set rails [dict get $place rails]
     set rows [place_rows $subckt $place $cells]
     set pins [pins_of $subckt $rows $spacing]
-    set sides [sides_of $rows $pins $rails $r]
+    set escapes [list [dict get $place ports] [dict get $subckt ports]]
+    set sides [sides_of $rows $pins $rails $r $escapes]
     set arranged [arrange $rows $sides $spacing $r]
     set rows [place_rows $subckt $place $cells [dict get $arranged gaps]]
     set pins [pins_of $subckt $rows $spacing]
-    set sides [sides_of $rows $pins $rails $r]
+    set sides [sides_of $rows $pins $rails $r $escapes]
     set bands [place_bands $rows $sides [dict get $arranged out] $r]
     set metal [cell_metal $rows]
     set straps [place_straps $pins $bands $metal $r]
@@ -655,8 +664,9 @@ proc ::danis::block::pins_of {subckt rows spacing} {
 # holds for its straps: its pins' span, or their cells' span and spacing beside them for a pin that
 # escapes) and depth (of the edge pins, those within edge of their row's edge). Band k lies at the
 # boundary below row k (the last one above the top row); side 0 holds the tracks of the row below's
-# pins, side 1 those of the row above.
-proc ::danis::block::sides_of {rows pins rails r} {
+# pins, side 1 those of the row above. escapes is {edge ports}: with an edge (left or right), each
+# port's lowest track runs to it.
+proc ::danis::block::sides_of {rows pins rails r {escapes {{} {}}}} {
     dict with r {}
     set sides [dict create]
     foreach p $pins {
@@ -714,6 +724,15 @@ proc ::danis::block::sides_of {rows pins rails r} {
     }
     # within the rows, and at least as long as metal 4's least area asks
     set width [tcl::mathfunc::max {*}[lmap row $rows {dict get $row width}]]
+    lassign $escapes escape ports
+    if {$escape ne ""} {
+        foreach net $ports {
+            set keys [dict keys [dict filter $sides script {key side} {dict exists $side items $net}]]
+            set lowest [lindex [lsort -integer -index 0 [lsort -integer -index 1 $keys]] 0]
+            lassign [dict get $sides $lowest items $net] w x1 x2
+            dict set sides $lowest items $net [expr {$escape eq "left" ? [list $w 0 $x2] : [list $w $x1 $width]}]
+        }
+    }
     dict for {key side} $sides {
         dict for {net item} [dict get $side items] {
             lassign $item w x1 x2

@@ -12,7 +12,8 @@
 * 1.40 V). Comparator 2: the same pair on rdy_ns, loaded by rdy_ps on the VF side, pulls VS low while
 * VF is above A70 (7/10 of VEB, a tap of R2a): the reference is not sagging under its floor.
 * RDY = NOR(VH, SU, VS): VDD above the threshold, the start-up let go, and VREF not sagging.
-.subckt bor18_ref VDD VSS VREF RDY RH
+* VBN, the gate of amp_nb's diode, is a port: the comparator mirrors its tails from it.
+.subckt bor18_ref VDD VSS VREF RDY RH VBN
 * The core.
 XP1 A VG VDD VDD ref_p1
 XP2 B VG VDD VDD ref_p2

@@ -12,9 +12,11 @@
 # and VS stay short; the NOR's columns pair an nfet and a pfet of one gate. Row 5 keeps its nfets left
 # of its pfets, so that the tracks of VSS and VDD share a line there.
 # 1.5 um between cells keeps two n-wells 1.27 um apart (nwell.2a).
+# Every port's lowest track runs to the left edge, where the top level joins it.
 cell bor18_ref
 spacing 1.5
 rails VDD VSS
+ports left
 row -flip XP1 XP2
 row XP3 XPB
 row XIN1 XIN2

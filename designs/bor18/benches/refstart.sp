@@ -1,6 +1,6 @@
 * The reference's start-up: bor18_ref from all nodes at 0 V, VDD rising to {vdd} at 1 V/ms, then in 1 us
 *
-* Circuit: the reference between VDD and VSS; VREF and RDY unloaded; RH from the divider res_rdh and
+* Circuit: the reference between VDD and VSS; VREF, RDY and VBN unloaded; RH from the divider res_rdh and
 *   res_rdl across VDD, the stand-in of the trim ladder's tap.
 * Stimulus: every node at 0 V (uic); VDD rises from 0 V to {vdd} in the time rise ({vdd} / 1 V/ms, then
 *   1 us, by alterparam and reset) and stays there. The 1 V/ms run ends 20 us after the ramp (1.82 ms),
@@ -23,7 +23,7 @@
 *   wild          1 where VREF, A or VG left -1 to 2.5 V, which no physical run does (printed); such a
 *                 run reads as not started, its rdy_end_frac as 0
 .param rise = {vdd / 1e3}
-XREF vdd 0 vref rdy rh bor18_ref
+XREF vdd 0 vref rdy rh vbn bor18_ref
 XRDH vdd rh 0 res_rdh
 XRDL rh 0 0 res_rdl
 VDD vdd 0 pwl(0 0 {rise} {vdd})
