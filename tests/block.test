@@ -51,7 +51,16 @@ test block-1.10 {a missing layout fails} -body {
 # The placement.
 test block-2.1 {the good placement: cell, spacing in 5 nm units, rails, rows} -body {
     danis::block::read_place [file join $bcases good.tcl]
-} -result {rows {{X1 X2} X3} flips {0 0} cell top spacing 200 rails VSS}
+} -result {rows {{X1 X2} X3} flips {0 0} cell top spacing 200 rails VSS ports {}}
+test block-2.8 {ports left: the placement names the edge} -body {
+    dict get [danis::block::read_place [file join $bcases escape.tcl]] ports
+} -result left
+test block-2.9 {ports right: the placement names the edge} -body {
+    dict get [danis::block::read_place [file join $bcases escape_right.tcl]] ports
+} -result right
+test block-2.10 {ports with an edge that a block does not have fails} -body {
+    plan_of badedge.tcl
+} -returnCodes error -match glob -result {*ports = "up" is no edge (left or right)}
 foreach {n name pattern} {
     2 missing  {*instance X3 of top is not placed}
     3 unknown  {*the placement names X9, which top has no instance of}
@@ -191,6 +200,16 @@ test block-3.11 {pins that face each other in a column are led out sideways} -bo
 test block-3.12 {a column of three cells fails} -body {
     plan_of three.tcl
 } -returnCodes error -match glob -result {*a slot of a row is one instance or a column of two: "X1 X2 X3"}
+
+# Each port's label lies on its lowest track, which runs to the named edge of the block (0 and 3.0 um):
+# OUT's track, 1.83 to 3.0 um without the key, runs from 0 with ports left; IN's, 0 to 1.17 um, runs
+# to 3.0 um with ports right. N1 is no port and keeps its span.
+test block-3.15 {ports left and right: every port's track reaches that edge} -body {
+    lmap place {good.tcl escape.tcl escape_right.tcl} {
+        set p [plan_of $place]
+        lmap l [dict get $p labels] {list [lindex $l 0] [lindex $l 2] [lindex $l 4]}
+    }
+} -result {{{IN 0.000 1.170} {OUT 1.830 3.000} {VSS 0.000 1.170} {N1 0.000 3.000}} {{IN 0.000 1.170} {OUT 0.000 3.000} {VSS 0.000 1.170} {N1 0.000 3.000}} {{IN 0.000 3.000} {OUT 1.830 3.000} {VSS 0.000 3.000} {N1 0.000 3.000}}}
 
 # The reference as make bor18 builds it: every instance of its schematic placed once, every port labelled.
 test block-4.1 {the reference's plan places every instance of its schematic and labels its ports} -body {
