@@ -12,6 +12,7 @@ foreach {pkg file} {
     danis::headroom headroom.tcl
     danis::trip    trip.tcl
     danis::block   block.tcl
+    danis::top     top.tcl
     danis::spice   spice.tcl
     danis::table   table.tcl
     danis::char    char.tcl

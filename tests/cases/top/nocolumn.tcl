@@ -1,0 +1,3 @@
+# No column.
+cell duo
+spacing 2.0

@@ -1,0 +1,9 @@
+* duo: a test top level of two blocks blk in a column (tests/top.test). MID joins them.
+.subckt duo VDD VSS IN OUT
+XA VDD VSS IN MID blk
+XB VDD VSS MID OUT blk
+.ends duo
+* A top level whose block has no netlist.
+.subckt lost VDD VSS
+XA VDD VSS none
+.ends lost

@@ -1,0 +1,4 @@
+# XC is no instance of duo.
+cell duo
+spacing 2.0
+column XA XB XC
