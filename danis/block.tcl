@@ -543,7 +543,7 @@ proc ::danis::block::plan {subckt place cells {overrides {}}} {
     set metal [cell_metal $rows]
     set straps [place_straps $pins $bands $metal $r]
     lassign [place_risers $straps $bands $rows $metal $rails $r] risers bands
-    return [wires $subckt $rows $bands $straps $risers $r]
+    return [wires $subckt $rows $bands $straps $risers $r [dict get $place ports]]
 }
 
 # The rows, bottom first, stacked spacing apart from y = 0 (or with gaps below each row and above the
@@ -1317,8 +1317,10 @@ proc ::danis::block::place_risers {straps bands rows metal rails r} {
     return [list $risers $out]
 }
 
-# The tracks, vias and labels that join the straps and risers, and the plan in um.
-proc ::danis::block::wires {subckt rows bands straps risers r} {
+# The tracks, vias and labels that join the straps and risers, and the plan in um. With an escape edge
+# (left or right), each port's lowest track is stretched to that edge of the outline, past the vias'
+# metal 1 that may stand out of the rows.
+proc ::danis::block::wires {subckt rows bands straps risers r {escape ""}} {
     dict with r {}
     set hs [expr {$strap / 2}]
     set h3 [expr {$via3 / 2}]
@@ -1338,8 +1340,7 @@ proc ::danis::block::wires {subckt rows bands straps risers r} {
                 set x [dict get $riserx $net]
                 lappend vias [list via3 [expr {$x - $h3}] [expr {$y - $h3}] [expr {$x + $h3}] [expr {$y + $h3}]]
             }
-            lappend tracks [list $net $c $y $x1 $x2 $w]
-            lappend paint [list metal4 $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]]
+            lappend tracks [list $net $c $y $x1 $x2 $w $side]
         }
         incr c
     }
@@ -1363,6 +1364,43 @@ proc ::danis::block::wires {subckt rows bands straps risers r} {
         dict lappend out straps [list [dict get $s inst] [dict get $s pin] [dict get $s net] \
             [dict get $s channel] [um [dict get $s x]] [um $y1] [um $y2]]
     }
+    # Instances and the outline.
+    set instances {}
+    set bbox ""
+    foreach row $rows {
+        foreach m [dict get $row members] {
+            lappend instances [list [dict get $m name] [dict get $m cell] [um [dict get $m ox]] \
+                [um [dict get $m oy]] [dict get $m flip]]
+            set b [shift [dict get $m mag bbox] [dict get $m ox] [dict get $m oy]]
+            set bbox [expr {$bbox eq "" ? $b : [union $bbox $b]}]
+        }
+    }
+    foreach item [concat $paint $vias] {
+        set bbox [union $bbox [lrange $item 1 4]]
+    }
+    foreach t $tracks {
+        lassign $t - - y x1 x2 w
+        set bbox [union $bbox [list $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]]]
+    }
+    set bbox [union $bbox {0 0 0 0}]
+
+    # escaped tracks to the outline's edge
+    if {$escape ne ""} {
+        foreach net [dict get $subckt ports] {
+            set mine [lsearch -all -index 0 -exact $tracks $net]
+            set k [lindex [lsort -integer -command [list apply {{tracks a b} {
+                lassign [lindex $tracks $a] - ca - - - - sa
+                lassign [lindex $tracks $b] - cb - - - - sb
+                expr {$ca != $cb ? $ca - $cb : $sa - $sb}
+            }} $tracks] $mine] 0]
+            lset tracks $k [expr {$escape eq "left" ? 3 : 4}] [lindex $bbox [expr {$escape eq "left" ? 0 : 2}]]
+        }
+    }
+    set paint [concat [lmap t $tracks {
+        lassign $t - - y x1 x2 w
+        list metal4 $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
+    }] $paint]
+
     # Labels: each net on its lowest track; the ports as ports.
     set nets [dict get $subckt ports]
     foreach i [dict get $subckt instances] {
@@ -1381,21 +1419,6 @@ proc ::danis::block::wires {subckt rows bands straps risers r} {
         lassign $t - - y x1 x2 w
         lappend labels [list $net metal4 [um $x1] [um [expr {$y - $w / 2}]] [um $x2] [um [expr {$y + $w / 2}]] $port]
     }
-    # Instances and the outline.
-    set instances {}
-    set bbox ""
-    foreach row $rows {
-        foreach m [dict get $row members] {
-            lappend instances [list [dict get $m name] [dict get $m cell] [um [dict get $m ox]] \
-                [um [dict get $m oy]] [dict get $m flip]]
-            set b [shift [dict get $m mag bbox] [dict get $m ox] [dict get $m oy]]
-            set bbox [expr {$bbox eq "" ? $b : [union $bbox $b]}]
-        }
-    }
-    foreach item [concat $paint $vias] {
-        set bbox [union $bbox [lrange $item 1 4]]
-    }
-    set bbox [union $bbox {0 0 0 0}]
     dict set out name [dict get $subckt name]
     dict set out bbox [lmap v $bbox {um $v}]
     dict set out instances $instances
