@@ -62,9 +62,9 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 
 | path | what |
 |---|---|
-| danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util; pnp (PNP array description), pnpnet (its netlist), pnpcard (the PNP card's emission coefficient, for the dVBE bench), ring (the guard ring's geometry), res (resistor description), resnet (its netlist), datafile (reading their description files), headroom (the headroom bench's measurement), block (a block's placement and wiring plan from its schematic and its cells' pins) |
-| danis/magic/ | the Magic side: stack.tcl draws one stack cell, library.tcl a cell list; pnp.tcl draws a PNP array, pnplayout.tcl runs it; res.tcl draws a resistor, reslayout.tcl a list; block.tcl draws a block from its plan, blocklayout.tcl runs it; paint.tcl holds their painting helpers; ringcheck.tcl is the guard ring query |
-| bin/danis | the command line: netlist, layout, cells, pnp-netlist, pnp-layout, res-netlist, res-layout, block-layout, ring, pred-deck, pred-deck-sized, char, char-report, size, tables (`danis help`) |
+| danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util; pnp (PNP array description), pnpnet (its netlist), pnpcard (the PNP card's emission coefficient, for the dVBE bench), ring (the guard ring's geometry), res (resistor description), resnet (its netlist), datafile (reading their description files), headroom (the headroom bench's measurement), block (a block's placement and wiring plan from its schematic and its cells' pins), top (a top level's plan: blocks in a column joined by a channel at their left edge) |
+| danis/magic/ | the Magic side: stack.tcl draws one stack cell, library.tcl a cell list; pnp.tcl draws a PNP array, pnplayout.tcl runs it; res.tcl draws a resistor, reslayout.tcl a list; block.tcl draws a block from its plan, blocklayout.tcl runs it; top.tcl draws a top level, toplayout.tcl runs it; paint.tcl holds their painting helpers; ringcheck.tcl is the guard ring query |
+| bin/danis | the command line: netlist, layout, cells, pnp-netlist, pnp-layout, res-netlist, res-layout, block-layout, top-layout, ring, pred-deck, pred-deck-sized, char, char-report, size, tables (`danis help`) |
 | char/ | the characterisation's ngspice control-script templates |
 | plots/ | the gnuplot scripts of the docs' plots |
 | designs/examples/ | example source specs for `danis size` and their committed size record |

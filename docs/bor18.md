@@ -485,6 +485,27 @@ build/scratch/rdy/rdy.toml --only spec -j 2` (2026-12-26; 11.0 minutes on 2 core
 | rdy_low_us | 0.58 us (ss, -40 C) | 1.54 us | dip_rdy_drop_us, at least 1 us: missed at 5 of 15 points | missed at 6 |
 | rdy_fall_us | 0.62 us | 1.50 us (ss, -40 C) | at most 1 us: missed at 7 of 15 points | 0.67 to 1.60 us, missed at 10 |
 
+## The top level (bor18)
+
+The schematic designs/bor18/bor18.spice instances the reference (XR), the ladder (XL), the comparator
+(XC) and the output stage (XO). `danis top-layout designs/bor18/top_place.tcl designs/bor18/bor18.spice
+build/bor18` stacks the four blocks in one column and draws a channel at their left edge, one vertical
+metal 3 line a net. Every block is drawn with `ports left`, so each of its ports has a metal 4 track
+that runs to the block's left edge. A metal 4 stub carries that track to its net's line, where a via 3
+joins them. The top's pins VDD, VSS, TRIM0 to TRIM3 and RSTN are labelled on their lines, and so are
+VREF, VTAP, CMPO, RDY, RH and VBN. The channel adds 0.64 um of width a net (13 nets) and the placement's
+2 um of spacing.
+
+signoff's extracted netlist of bor18 is flat. Its ports keep the schematic's names, the top's internal
+nets are named in lower case (vref, vtap, cmpo, rdy, rh, vbn) and a net inside a block takes the
+instance's name before it (the reference's VG is xr_vg). A bench that instances bor18 as XB probes
+v(xb.vref) and v(xb.xr_vg), never v(xb.xr.vg).
+
+Before the ladder and the comparator existed, the command was tried on the reference and a stand-in of
+its own cells (tests/cases/top/standin, drawn into build/scratch/standin and signed off from a scratch
+configuration, `signoff run build/scratch/standin.toml --only drc,lvs,pex -j 1`, 2026-12-26, 36 s):
+DRC, LVS and extraction passed, and the stand-in top measured 29,845 um2 (bor18s.area_um2).
+
 ## The block's floorplan
 
 Each part of bor18 with signoff's area_um2 where it is drawn, or an estimate with its arithmetic until

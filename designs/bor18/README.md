@@ -16,7 +16,9 @@ stands in signoff/pending.
 | cells.tcl | the reference's stacks that are no source: the amplifier's pair, the start-up, RDY's pair, capacitors and NOR |
 | res.tcl | the reference's resistors R1, R2a (two cells), R2b, R3, RDY's filter, and the stand-in of the ladder's tap: xhigh_po segments in series |
 | bor18_ref.spice | the reference's schematic, hand-written from the cells above |
-| ref_place.tcl | the reference's placement: rows of its instances, the spacing, the rails; `danis block-layout` draws bor18_ref from it and the schematic |
+| ref_place.tcl | the reference's placement: rows of its instances, the spacing, the rails, its ports run to its left edge; `danis block-layout` draws bor18_ref from it and the schematic |
+| bor18.spice | the top level bor18, hand-written: the reference, the ladder, the comparator and the output stage |
+| top_place.tcl | the top level's placement: its blocks in one column; `danis top-layout` draws bor18 from it and bor18.spice, with a channel of metal 3 lines at the blocks' left edge |
 | benches/ref.sp | the reference at its operating point: VREF, its regulation, its supply current |
 | benches/headroom.tcl | the headroom bench: every sized source's abs(Vds) against its knee at VDD = 1.55 V, all knees from one DC sweep |
 | benches/rdy.sp | RDY's threshold on a 1 V/ms falling ramp |
