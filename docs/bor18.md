@@ -494,7 +494,8 @@ metal 3 line a net. Every block is drawn with `ports left`, so each of its ports
 that runs to the block's left edge. A metal 4 stub carries that track to its net's line, where a via 3
 joins them. The top's pins VDD, VSS, TRIM0 to TRIM3 and RSTN are labelled on their lines, and so are
 VREF, VTAP, CMPO, RDY, RH and VBN. The channel adds 0.64 um of width a net (13 nets) and the placement's
-2 um of spacing.
+1.5 um of spacing, which is also the gap between two blocks (the blocks' own spacing between cells,
+which keeps two n-wells apart).
 
 signoff's extracted netlist of bor18 is flat. Its ports keep the schematic's names, the top's internal
 nets are named in lower case (vref, vtap, cmpo, rdy, rh, vbn) and a net inside a block takes the
