@@ -23,6 +23,7 @@ foreach {n name pattern} {
     5 offgrid  {*spacing = "2.002" is no length of 0 um or more on the 5 nm grid}
     6 nocolumn {*says no column}
     7 lost     {*no netlist of block none beside *}
+    8 loose    {*net NC reaches no block}
 } {
     test top-1.$n "a bad placement fails: $name" -body {
         top_of $name.tcl

@@ -7,3 +7,7 @@ XB VDD VSS MID OUT blk
 .subckt lost VDD VSS
 XA VDD VSS none
 .ends lost
+* A top level whose port NC reaches no block.
+.subckt loose VDD VSS NC
+XA VDD VSS IN MID blk
+.ends loose
