@@ -362,18 +362,21 @@ proc ::danis::block::touches {a b} {
 #   cell NAME           the subcircuit that it places
 #   spacing UM          the gap between cells in a row, and the least height of a channel
 #   rails NET ...       the supply nets, drawn as wide tracks and trunks
+#   ports left|right    every port's lowest track runs to that edge of the block and keeps its
+#                       line to itself from there to its far end, so that the level above can
+#                       join it at the edge without crossing the block
 #   row ?-flip? SLOT ...
 #                       one row, left to right; the first row is the bottom one. A slot is an
 #                       instance, or a list of two stacked in one column from the row's line. With
 #                       -flip the row's cells stand upside down (mirrored in y) and hang from the
 #                       row's top, so that the pins at their bottom face the row above
-# Returns a dict of cell, spacing (5 nm units), rails, rows (each a list of slots, each a list of
-# instances) and flips (a 0 or 1 a row).
+# Returns a dict of cell, spacing (5 nm units), rails, ports (the edge, or "" without the key), rows
+# (each a list of slots, each a list of instances) and flips (a 0 or 1 a row).
 proc ::danis::block::read_place {path} {
     set text [::danis::datafile::text $path placement]
     set safe [interp create -safe]
     variable got [dict create rows {} flips {}]
-    foreach command {cell spacing rails} {
+    foreach command {cell spacing rails ports} {
         interp alias $safe $command {} ::danis::block::setkey $command
     }
     interp alias $safe row {} ::danis::block::addrow
@@ -391,6 +394,11 @@ proc ::danis::block::read_place {path} {
     }
     if {![dict exists $d rails]} {
         dict set d rails {}
+    }
+    if {![dict exists $d ports]} {
+        dict set d ports ""
+    } elseif {[dict get $d ports] ni {left right}} {
+        error "danis: $path: ports = \"[dict get $d ports]\" is no edge (left or right)"
     }
     if {[llength [dict get $d rows]] == 0} {
         error "danis: $path places no row"
@@ -525,16 +533,17 @@ proc ::danis::block::plan {subckt place cells {overrides {}}} {
     set rails [dict get $place rails]
     set rows [place_rows $subckt $place $cells]
     set pins [pins_of $subckt $rows $spacing]
-    set sides [sides_of $rows $pins $rails $r]
+    set escapes [list [dict get $place ports] [dict get $subckt ports]]
+    set sides [sides_of $rows $pins $rails $r $escapes]
     set arranged [arrange $rows $sides $spacing $r]
     set rows [place_rows $subckt $place $cells [dict get $arranged gaps]]
     set pins [pins_of $subckt $rows $spacing]
-    set sides [sides_of $rows $pins $rails $r]
+    set sides [sides_of $rows $pins $rails $r $escapes]
     set bands [place_bands $rows $sides [dict get $arranged out] $r]
     set metal [cell_metal $rows]
     set straps [place_straps $pins $bands $metal $r]
     lassign [place_risers $straps $bands $rows $metal $rails $r] risers bands
-    return [wires $subckt $rows $bands $straps $risers $r]
+    return [wires $subckt $rows $bands $straps $risers $r [dict get $place ports]]
 }
 
 # The rows, bottom first, stacked spacing apart from y = 0 (or with gaps below each row and above the
@@ -655,8 +664,9 @@ proc ::danis::block::pins_of {subckt rows spacing} {
 # holds for its straps: its pins' span, or their cells' span and spacing beside them for a pin that
 # escapes) and depth (of the edge pins, those within edge of their row's edge). Band k lies at the
 # boundary below row k (the last one above the top row); side 0 holds the tracks of the row below's
-# pins, side 1 those of the row above.
-proc ::danis::block::sides_of {rows pins rails r} {
+# pins, side 1 those of the row above. escapes is {edge ports}: with an edge (left or right), each
+# port's lowest track runs to it.
+proc ::danis::block::sides_of {rows pins rails r {escapes {{} {}}}} {
     dict with r {}
     set sides [dict create]
     foreach p $pins {
@@ -714,6 +724,15 @@ proc ::danis::block::sides_of {rows pins rails r} {
     }
     # within the rows, and at least as long as metal 4's least area asks
     set width [tcl::mathfunc::max {*}[lmap row $rows {dict get $row width}]]
+    lassign $escapes escape ports
+    if {$escape ne ""} {
+        foreach net $ports {
+            set keys [dict keys [dict filter $sides script {key side} {dict exists $side items $net}]]
+            set lowest [lindex [lsort -integer -index 0 [lsort -integer -index 1 $keys]] 0]
+            lassign [dict get $sides $lowest items $net] w x1 x2
+            dict set sides $lowest items $net [expr {$escape eq "left" ? [list $w 0 $x2] : [list $w $x1 $width]}]
+        }
+    }
     dict for {key side} $sides {
         dict for {net item} [dict get $side items] {
             lassign $item w x1 x2
@@ -1298,8 +1317,10 @@ proc ::danis::block::place_risers {straps bands rows metal rails r} {
     return [list $risers $out]
 }
 
-# The tracks, vias and labels that join the straps and risers, and the plan in um.
-proc ::danis::block::wires {subckt rows bands straps risers r} {
+# The tracks, vias and labels that join the straps and risers, and the plan in um. With an escape edge
+# (left or right), each port's lowest track is stretched to that edge of the outline, past the vias'
+# metal 1 that may stand out of the rows.
+proc ::danis::block::wires {subckt rows bands straps risers r {escape ""}} {
     dict with r {}
     set hs [expr {$strap / 2}]
     set h3 [expr {$via3 / 2}]
@@ -1319,8 +1340,7 @@ proc ::danis::block::wires {subckt rows bands straps risers r} {
                 set x [dict get $riserx $net]
                 lappend vias [list via3 [expr {$x - $h3}] [expr {$y - $h3}] [expr {$x + $h3}] [expr {$y + $h3}]]
             }
-            lappend tracks [list $net $c $y $x1 $x2 $w]
-            lappend paint [list metal4 $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]]
+            lappend tracks [list $net $c $y $x1 $x2 $w $side]
         }
         incr c
     }
@@ -1344,6 +1364,43 @@ proc ::danis::block::wires {subckt rows bands straps risers r} {
         dict lappend out straps [list [dict get $s inst] [dict get $s pin] [dict get $s net] \
             [dict get $s channel] [um [dict get $s x]] [um $y1] [um $y2]]
     }
+    # Instances and the outline.
+    set instances {}
+    set bbox ""
+    foreach row $rows {
+        foreach m [dict get $row members] {
+            lappend instances [list [dict get $m name] [dict get $m cell] [um [dict get $m ox]] \
+                [um [dict get $m oy]] [dict get $m flip]]
+            set b [shift [dict get $m mag bbox] [dict get $m ox] [dict get $m oy]]
+            set bbox [expr {$bbox eq "" ? $b : [union $bbox $b]}]
+        }
+    }
+    foreach item [concat $paint $vias] {
+        set bbox [union $bbox [lrange $item 1 4]]
+    }
+    foreach t $tracks {
+        lassign $t - - y x1 x2 w
+        set bbox [union $bbox [list $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]]]
+    }
+    set bbox [union $bbox {0 0 0 0}]
+
+    # escaped tracks to the outline's edge
+    if {$escape ne ""} {
+        foreach net [dict get $subckt ports] {
+            set mine [lsearch -all -index 0 -exact $tracks $net]
+            set k [lindex [lsort -integer -command [list apply {{tracks a b} {
+                lassign [lindex $tracks $a] - ca - - - - sa
+                lassign [lindex $tracks $b] - cb - - - - sb
+                expr {$ca != $cb ? $ca - $cb : $sa - $sb}
+            }} $tracks] $mine] 0]
+            lset tracks $k [expr {$escape eq "left" ? 3 : 4}] [lindex $bbox [expr {$escape eq "left" ? 0 : 2}]]
+        }
+    }
+    set paint [concat [lmap t $tracks {
+        lassign $t - - y x1 x2 w
+        list metal4 $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
+    }] $paint]
+
     # Labels: each net on its lowest track; the ports as ports.
     set nets [dict get $subckt ports]
     foreach i [dict get $subckt instances] {
@@ -1362,21 +1419,6 @@ proc ::danis::block::wires {subckt rows bands straps risers r} {
         lassign $t - - y x1 x2 w
         lappend labels [list $net metal4 [um $x1] [um [expr {$y - $w / 2}]] [um $x2] [um [expr {$y + $w / 2}]] $port]
     }
-    # Instances and the outline.
-    set instances {}
-    set bbox ""
-    foreach row $rows {
-        foreach m [dict get $row members] {
-            lappend instances [list [dict get $m name] [dict get $m cell] [um [dict get $m ox]] \
-                [um [dict get $m oy]] [dict get $m flip]]
-            set b [shift [dict get $m mag bbox] [dict get $m ox] [dict get $m oy]]
-            set bbox [expr {$bbox eq "" ? $b : [union $bbox $b]}]
-        }
-    }
-    foreach item [concat $paint $vias] {
-        set bbox [union $bbox [lrange $item 1 4]]
-    }
-    set bbox [union $bbox {0 0 0 0}]
     dict set out name [dict get $subckt name]
     dict set out bbox [lmap v $bbox {um $v}]
     dict set out instances $instances

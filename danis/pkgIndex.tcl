@@ -14,6 +14,7 @@ foreach {pkg file} {
     danis::trip    trip.tcl
     danis::trim    trim.tcl
     danis::block   block.tcl
+    danis::top     top.tcl
     danis::spice   spice.tcl
     danis::table   table.tcl
     danis::char    char.tcl

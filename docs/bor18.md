@@ -594,6 +594,27 @@ The fault swap_trim_taps (tests/faults/swap_trim_taps.patch) swaps the taps of c
 trim.tcl. `make bor18` then builds schematic and layout from the patched description, and
 `signoff run signoff/bor18.toml --only drc,lvs -j 2` passes on them (2026-12-26). The single-shot trim
 then lands four steps low, -38.5 to -49.5 mV off; its [[fault]] entry comes with the trim bench.
+## The top level (bor18)
+
+The schematic designs/bor18/bor18.spice instances the reference (XR), the ladder (XL), the comparator
+(XC) and the output stage (XO). `danis top-layout designs/bor18/top_place.tcl designs/bor18/bor18.spice
+build/bor18` stacks the four blocks in one column and draws a channel at their left edge, one vertical
+metal 3 line a net. Every block is drawn with `ports left`, so each of its ports has a metal 4 track
+that runs to the block's left edge. A metal 4 stub carries that track to its net's line, where a via 3
+joins them. The top's pins VDD, VSS, TRIM0 to TRIM3 and RSTN are labelled on their lines, and so are
+VREF, VTAP, CMPO, RDY, RH and VBN. The channel adds 0.64 um of width a net (13 nets) and the placement's
+1.5 um of spacing, which is also the gap between two blocks (the blocks' own spacing between cells,
+which keeps two n-wells apart).
+
+signoff's extracted netlist of bor18 is flat. Its ports keep the schematic's names, the top's internal
+nets are named in lower case (vref, vtap, cmpo, rdy, rh, vbn) and a net inside a block takes the
+instance's name before it (the reference's VG is xr_vg). A bench that instances bor18 as XB probes
+v(xb.vref) and v(xb.xr_vg), never v(xb.xr.vg).
+
+Before the ladder and the comparator existed, the command was tried on the reference and a stand-in of
+its own cells (tests/cases/top/standin, drawn into build/scratch/standin and signed off from a scratch
+configuration, `signoff run build/scratch/standin.toml --only drc,lvs,pex -j 1`, 2026-12-26, 36 s):
+DRC, LVS and extraction passed, and the stand-in top measured 29,845 um2 (bor18s.area_um2).
 
 ## The block's floorplan
 
