@@ -1,14 +1,14 @@
-* bor18_cmp: the comparator of bor18 with its deglitch (architecture, section 5.2), hand-written.
-* VTAP above VREF (VDD above the trip) pulls OA low, DG high and CMPO high. Once OA rises, cmp_nd
-* discharges DG, and CMPO falls about 3 us later. RDY low forces CMPO low at once.
+* bor18_cmp: the comparator of bor18 with its deglitch, hand-written
+* VTAP above VREF (VDD above the trip) pulls OA low, DG high and CMPO high at once. Once OA rises,
+* cmp_nd discharges DG, and CMPO falls about 3 us later. RDY low forces CMPO low at once.
 .subckt bor18_cmp VDD VSS VTAP VREF RDY VBN CMPO
-* the pair and its load
+* pair and load
 XNT T VBN VSS VSS cmp_nt
 XIA OA VTAP T VSS cmp_in
 XIB OB VREF T VSS cmp_in
 XPL OB OB VDD VDD cmp_pl
 XPO OA OB VDD VDD cmp_po
-* the deglitch
+* deglitch
 XPS DG OA VDD VDD cmp_ps
 XNS DG OA DS VSS cmp_ns
 XND DS VBN VSS VSS cmp_nd

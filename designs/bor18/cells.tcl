@@ -52,26 +52,26 @@ cell {name rdy_np device pfet_01v8 n 1 f 1 w 1 lunit 1}
 cell {name rdy_nn device nfet_01v8 n 1 f 1 w 4 lunit 1}
 
 # The comparator bor18_cmp. cmp_in is its pair, one instance on VTAP and one on VREF: nfet_01v8_lvt,
-# the device that the headroom table leaves a tail at 0.6 V inputs and VDD = 1.3 V
-# (`tclsh tools/headroom_cmp.tcl`), 4 x 1 um deep, 6 copies of 6.72 um, 161 um2 of gate a side for
-# about 0.5 mV of offset sigma.
+# the device that leaves the tail most room at 0.6 V on the gates (`tclsh tools/headroom_cmp.tcl`),
+# 4 x 1 um deep, 6 copies of 6.72 um, 161 um2 of gate a side.
 cell {name cmp_in device nfet_01v8_lvt n 4 f 1 w 16 lunit 1 copies 6}
 
-# The deglitch: a current-starved inverter from OA into the capacitor cmp_cg at DG. cmp_ps (two devices
-# of cmp_pl's stack) pulls DG up at once while OA is low; once OA rises, cmp_ns lets cmp_nd (26 nA from
-# VBN) discharge cmp_cg, and the NAND turns when DG has fallen about 1 V. cmp_ns is 2 x 1 um deep so that
-# OA's low level (the tail node, about 0.3 V) leaves it off at ff, 125 C.
-cell {name cmp_ps device pfet_01v8 n 2 f 1 w 32 lunit 1 copies 2}
+# The deglitch, a current-starved inverter from OA into the capacitor cmp_cg at DG. cmp_ps pulls DG up
+# at once while OA is low; once OA rises, cmp_ns lets cmp_nd (26 nA from VBN) discharge cmp_cg, and
+# the NAND turns when DG has fallen about 0.9 V. cmp_ps and cmp_ns are small because OA's slew sets
+# the rise: two copies of cmp_pl's stack on OA held the rise to 10 us (schematic, tt, 27 C). cmp_ns is
+# 2 x 1 um deep so that OA's low level (the tail node, about 0.25 V) leaves it off at ff, 125 C.
+cell {name cmp_ps device pfet_01v8 n 1 f 1 w 2 lunit 1}
 cell {name cmp_ns device nfet_01v8 n 2 f 1 w 1 lunit 1}
-cell {name cmp_cg device nfet_01v8 n 1 f 1 w 16 lunit 1}
-# CMPO = AND(DG, RDY): a NAND and an inverter of 1 um logic devices, so that RDY forces CMPO low at once.
+cell {name cmp_cg device nfet_01v8 n 1 f 1 w 8 lunit 1}
+# CMPO = AND(DG, RDY), a NAND and an inverter of 1 um logic devices, so that RDY forces CMPO low at once
 cell {name cmp_lp device pfet_01v8 n 1 f 1 w 1 lunit 1}
 cell {name cmp_ln device nfet_01v8 n 1 f 1 w 2 lunit 1}
 
 # The output stage bor18_out: RSTN = AND(CMPO, RDY), a NAND and an inverter. While the inputs are low
-# the NAND's pfets hold NR at VDD and out_pd pulls RSTN down, from VDD = 0.6 V up, where the pfets'
-# 0.6 V of Vsg still outweighs the off series nfets. Logic pfets of 1 um (a 0.15 um pfet leaks
-# 160 nA/um at ff, 125 C); out_pd four times as wide as out_lp.
+# the NAND's pfets hold NR at VDD and out_pd pulls RSTN down from VDD = 0.6 V up, where the pfets'
+# 0.6 V of Vsg still outweighs the off series nfets. Logic pfets of 1 um, because a 0.15 um pfet
+# leaks 160 nA/um at ff, 125 C. out_pd is four times as wide as out_lp.
 cell {name out_lp device pfet_01v8 n 1 f 1 w 1 lunit 1}
 cell {name out_ln device nfet_01v8 n 1 f 1 w 2 lunit 1}
 cell {name out_pd device nfet_01v8 n 1 f 1 w 4 lunit 1}
