@@ -6,6 +6,6 @@ XP1 NR CMPO VDD VDD out_lp
 XP2 NR RDY VDD VDD out_lp
 XN1 NR CMPO NM VSS out_ln
 XN2 NM RDY VSS VSS out_ln
-XP3 RSTN NR VDD VDD out_lp
+XP3 RSTN NR VDD VDD out_pp
 XN3 RSTN NR VSS VSS out_pd
 .ends bor18_out

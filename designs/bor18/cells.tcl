@@ -69,9 +69,12 @@ cell {name cmp_lp device pfet_01v8 n 1 f 1 w 1 lunit 1}
 cell {name cmp_ln device nfet_01v8 n 1 f 1 w 2 lunit 1}
 
 # The output stage bor18_out: RSTN = AND(CMPO, RDY), a NAND and an inverter. While the inputs are low
-# the NAND's pfets hold NR at VDD and out_pd pulls RSTN down from VDD = 0.6 V up, where the pfets'
-# 0.6 V of Vsg still outweighs the off series nfets. Logic pfets of 1 um, because a 0.15 um pfet
-# leaks 160 nA/um at ff, 125 C. out_pd is four times as wide as out_lp.
-cell {name out_lp device pfet_01v8 n 1 f 1 w 1 lunit 1}
+# the NAND's pfets (out_lp) pull NR up with VDD and out_pd pulls RSTN down, from VDD = 0.6 V up. On a
+# 1 V/ms power-up from 0 V the race below 0.6 V is between NR's pull-up and RSTN's, so out_lp is wide,
+# RSTN's pull-up out_pp is 4 x 1 um deep and out_pd is nfet_01v8_lvt: with three equal 1 um pfets and an
+# nfet_01v8 pull-down RSTN reached 0.2 V at VDD = 0.64 V (schematic, tt, -40 C). Logic pfets of 1 um,
+# because a 0.15 um pfet leaks 160 nA/um at ff, 125 C.
+cell {name out_lp device pfet_01v8 n 1 f 1 w 8 lunit 1}
 cell {name out_ln device nfet_01v8 n 1 f 1 w 2 lunit 1}
-cell {name out_pd device nfet_01v8 n 1 f 1 w 4 lunit 1}
+cell {name out_pp device pfet_01v8 n 4 f 1 w 1 lunit 1}
+cell {name out_pd device nfet_01v8_lvt n 1 f 1 w 8 lunit 1}
