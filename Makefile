@@ -29,6 +29,10 @@ BOR18_CELLS := designs/bor18/cells.tcl
 BOR18_RES := designs/bor18/res.tcl
 BOR18_REF := designs/bor18/bor18_ref.spice
 BOR18_REF_PLACE := designs/bor18/ref_place.tcl
+BOR18_CMP := designs/bor18/bor18_cmp.spice
+BOR18_CMP_PLACE := designs/bor18/cmp_place.tcl
+BOR18_OUT := designs/bor18/bor18_out.spice
+BOR18_OUT_PLACE := designs/bor18/out_place.tcl
 
 .PHONY: all setup layout netlist table char char-report size size-record tables tables-report bor18 bor18-size bor18-record test lock clean fixtures
 
@@ -73,7 +77,8 @@ tables-report: setup
 
 # bor18's cells, each drawn and netlisted from its own description: the PNP array, the sized sources
 # of the committed size record, the stacks that are no source, and the resistors; then the reference
-# drawn from its schematic and placement, with those cells as subcells.
+# drawn from its schematic and placement, with those cells as subcells, and so are the comparator and
+# the output stage.
 bor18: setup
 	$(DANIS) pnp-layout $(BOR18_PNP) build/bor18
 	$(DANIS) pnp-netlist $(BOR18_PNP) build/bor18/spice
@@ -84,6 +89,8 @@ bor18: setup
 	$(DANIS) res-layout $(BOR18_RES) build/bor18
 	$(DANIS) res-netlist $(BOR18_RES) build/bor18/spice
 	$(DANIS) block-layout $(BOR18_REF_PLACE) $(BOR18_REF) build/bor18
+	$(DANIS) block-layout $(BOR18_CMP_PLACE) $(BOR18_CMP) build/bor18
+	$(DANIS) block-layout $(BOR18_OUT_PLACE) $(BOR18_OUT) build/bor18
 	$(DANIS) pred-deck-sized $(BOR18_SOURCES) $(BOR18_SIZES) build/bor18/pred.sp
 
 # A fresh sizing of bor18's sources from the tables, which signoff's [[rebuilt]] holds equal to the

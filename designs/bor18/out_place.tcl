@@ -1,0 +1,6 @@
+# The placement of bor18's output stage (designs/bor18/bor18_out.spice), read by danis::block
+# (danis block-layout): one row of three columns, each pfet over the nfet of its gate.
+cell bor18_out
+spacing 1.5
+rails VDD VSS
+row {XP1 XN1} {XP2 XN2} {XP3 XN3}
