@@ -58,12 +58,13 @@ cell {name cmp_in device nfet_01v8_lvt n 4 f 1 w 16 lunit 1 copies 6}
 
 # The deglitch, a current-starved inverter from OA into the capacitor cmp_cg at DG. cmp_ps pulls DG up
 # at once while OA is low; once OA rises, cmp_ns lets cmp_nd (26 nA from VBN) discharge cmp_cg, and
-# the NAND turns when DG has fallen about 0.9 V. cmp_ps and cmp_ns are small because OA's slew sets
-# the rise: two copies of cmp_pl's stack on OA held the rise to 10 us (schematic, tt, 27 C). cmp_ns is
-# 2 x 1 um deep so that OA's low level (the tail node, about 0.25 V) leaves it off at ff, 125 C.
+# the NAND turns when DG has fallen about 0.9 V. OA's own swing, about 2.5 us, is most of the delay,
+# so cmp_cg is small. cmp_ps and cmp_ns are small because OA's slew also sets the rise: two copies of
+# cmp_pl's stack on OA held the rise to 10 us (schematic, tt, 27 C). cmp_ns is 2 x 1 um deep so that
+# OA's low level (the tail node, about 0.25 V) leaves it off at ff, 125 C.
 cell {name cmp_ps device pfet_01v8 n 1 f 1 w 2 lunit 1}
 cell {name cmp_ns device nfet_01v8 n 2 f 1 w 1 lunit 1}
-cell {name cmp_cg device nfet_01v8 n 1 f 1 w 8 lunit 1}
+cell {name cmp_cg device nfet_01v8 n 1 f 1 w 4 lunit 1}
 # CMPO = AND(DG, RDY), a NAND and an inverter of 1 um logic devices, so that RDY forces CMPO low at once
 cell {name cmp_lp device pfet_01v8 n 1 f 1 w 1 lunit 1}
 cell {name cmp_ln device nfet_01v8 n 1 f 1 w 2 lunit 1}

@@ -26,10 +26,10 @@ size rdy_po {device pfet_01v8 n 2 f 1 w 16 lunit 4 topology A copies 3 kit sky13
 size rdy_ns {device nfet_01v8 n 2 f 1 w 2 lunit 1 topology A copies 1 kit sky130A}
 # rdy_ps mirrors ref_p1: 2 devices to 23 (ratio 0.07)
 size rdy_ps {device pfet_01v8 n 2 f 1 w 16 lunit 4 topology A copies 2 kit sky130A}
-# cmp_nt mirrors amp_nb: 4 devices to 1 (ratio 4)
-size cmp_nt {device nfet_01v8 n 2 f 1 w 2 lunit 1 topology A copies 4 kit sky130A}
-size cmp_pl {device pfet_01v8 n 3 f 1 w 24 lunit 1 topology A copies 5 kit sky130A}
+# cmp_nt mirrors amp_nb: 8 devices to 1 (ratio 8)
+size cmp_nt {device nfet_01v8 n 2 f 1 w 2 lunit 1 topology A copies 8 kit sky130A}
+size cmp_pl {device pfet_01v8 n 2 f 1 w 32 lunit 1 topology A copies 5 kit sky130A}
 # cmp_po mirrors cmp_pl: 5 devices to 5 (ratio 1)
-size cmp_po {device pfet_01v8 n 3 f 1 w 24 lunit 1 topology A copies 5 kit sky130A}
+size cmp_po {device pfet_01v8 n 2 f 1 w 32 lunit 1 topology A copies 5 kit sky130A}
 # cmp_nd mirrors amp_nb: 1 device to 1 (ratio 1)
 size cmp_nd {device nfet_01v8 n 2 f 1 w 2 lunit 1 topology A copies 1 kit sky130A}

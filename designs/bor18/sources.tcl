@@ -53,14 +53,15 @@ source rdy_ns {device nfet_01v8 kind mirror of amp_nb ratio 1 vds {0.12 0.45}}
 source rdy_ps {device pfet_01v8 kind mirror of ref_p1 current 14n vds {0.1 1.8} current_tol_pct 50}
 
 # The comparator bor18_cmp: VTAP against VREF on an nfet_01v8_lvt pair (cmp_in, designs/bor18/cells.tcl)
-# on the tail cmp_nt, four of amp_nb's unit, loaded by the pfet mirror cmp_pl (the diode, on VREF's side)
-# and cmp_po (on VTAP's side, the output OA). The load's mismatch is the comparator's offset, sigma x n
-# VT: 1.5 % is about 0.5 mV. The tail's 104 nA sets how fast OA swings: at 26 nA the pair took 9 us to
-# lift OA after a 20 mV step (schematic, tt, 27 C). cmp_pl's Vsg is held to 1.0 V so that the pair
-# keeps its drains above the tail from RDY's threshold up.
-source cmp_nt {device nfet_01v8 kind mirror of amp_nb ratio 4 vds {0.12 0.45}}
-source cmp_pl {device pfet_01v8 kind source current 52n vds {0.4 1.0} vgs_max 1.0}
+# on the tail cmp_nt, eight of amp_nb's unit, loaded by the pfet mirror cmp_pl (the diode, on VREF's
+# side) and cmp_po (on VTAP's side, the output OA). The load's mismatch is the comparator's offset.
+# The tail's 209 nA sets how fast OA swings, and with it most of the deglitch and all of the rise. A
+# 20 mV step took CMPO 4.2 to 4.9 us to rise on a 104 nA tail and 2.3 to 2.7 us on this one
+# (extracted, 15 points, 2026-12-26). cmp_pl's Vsg is held to 1.0 V so that the pair keeps its drains
+# above the tail from RDY's threshold up.
+source cmp_nt {device nfet_01v8 kind mirror of amp_nb ratio 8 vds {0.12 0.45}}
+source cmp_pl {device pfet_01v8 kind source current 104n vds {0.4 1.0} vgs_max 1.0}
 source cmp_po {device pfet_01v8 kind mirror of cmp_pl ratio 1 vds {0.2 1.2} sigma_max_pct 1.5}
 
-# The deglitch: cmp_nd discharges the capacitor cmp_cg once OA says low; its current sets the delay.
+# The deglitch: cmp_nd discharges the capacitor cmp_cg once OA has risen.
 source cmp_nd {device nfet_01v8 kind mirror of amp_nb ratio 1 vds {0.4 1.8} current_tol_pct 20}
