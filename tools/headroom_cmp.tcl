@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-# The headroom table of bor18's comparator pair at 0.6 V inputs and VDD = 1.3 V, from the
-# characterisation's tables (build/char): the pair's stack of cmp_in (designs/bor18/cells.tcl) in each
-# device at half the tail's current, the load cmp_pl of the size record as a diode.
+# The headroom table of bor18's comparator pair at 0.6 V inputs, from the characterisation's tables
+# (build/char): the pair's stack of cmp_in (designs/bor18/cells.tcl) in each device at half the
+# tail's current, the load cmp_pl of the size record as a diode.
 #   nfet pair: tail = 0.6 - VGS, out = VDD - VSG(cmp_pl) - tail
 #   pfet pair: tail = VDD - 0.6 - VSG (its load, an nfet diode, is not drawn)
 #   tclsh tools/headroom_cmp.tcl [VDD]
@@ -12,7 +12,7 @@ set ::danis::fit::chardir [file join $root build char]
 
 set vdd [expr {$argc > 0 ? [lindex $argv 0] : 1.3}]
 set input 0.6
-set half 13e-9
+set half 104e-9
 
 proc named {path name} {
     foreach p [danis::desc::read_list $path] {
@@ -32,9 +32,9 @@ foreach device {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt} {
     foreach corner {tt ss ff sf fs} {
         foreach temp {-40 27 125} {
             set where "$corner [format %+d $temp] C"
-            # a stack that carries the current at the grid's least Vgs has no gate control there
+            # no Vgs of the grid carries the current: the stack has no gate control there
             if {[catch {danis::fit::vgs_for $p $corner $temp $half 0.3} vgs]} {
-                set tmin [list {} "no Vgs carries 13 nA at $where"]
+                set tmin [list {} "no Vgs carries [expr {round($half * 1e9)}] nA at $where"]
                 break
             }
             if {[string match n* $device]} {
