@@ -12,6 +12,8 @@ proc row_bounds {path name} {
     set text [danis::util::read_file $path]
     foreach block [split [string map {[[spec]] \x01} $text] \x01] {
         if {[regexp -line "^name = \"$name\"\\s*$" $block]} {
+            set lo {}
+            set hi {}
             regexp -line {^min = (\S+)\s*$} $block -> lo
             regexp -line {^max = (\S+)\s*$} $block -> hi
             return [list $lo $hi]
@@ -151,5 +153,61 @@ test bor18-2.1 {ref bench: vref_reg_mv is vref155_mv - vref_mv; VREF near 0.6 V;
     list [expr {abs($reg - ($v155 - $v18)) < 1e-3}] [expr {$v18 > 590 && $v18 < 610}] \
         [expr {abs([values $pairs iq_ua] - $count) < 0.1 * $count}]
 } -result {1 1 1}
+
+# The comparator's bench (designs/bor18/benches/cmp.sp) on the comparator's schematic, tt, 27 C.
+set cmpdeck [file join $::root designs bor18 benches cmp.sp]
+set cmpsch [file join $::root designs bor18 bor18_cmp.spice]
+
+# A copy of the comparator's schematic with each line that matches a pattern replaced, in a scratch
+# file; a pattern that matches no line is an error.
+proc cmp_copy {name edits} {
+    set text [danis::util::read_file $::cmpsch]
+    foreach {pattern line} $edits {
+        if {![regsub -line $pattern $text $line text]} {
+            error "no line $pattern in the comparator's schematic"
+        }
+    }
+    set path [file join [scratch bor18-cmp-$name] bor18_cmp.spice]
+    danis::util::write_atomic $path $text
+    return $path
+}
+
+test bor18-3.1 {cmp bench: the deglitch meets deglitch_us, CMPO rises sooner, a 1 us dip leaves CMPO high, RDY forces it low} -body {
+    lassign [row_bounds $config deglitch_us] lo
+    set pairs [run_bench $cmpdeck $cmpsch 27 $refcells]
+    set deglitch [values $pairs deglitch_us]
+    list [expr {$deglitch >= $lo && $deglitch < 6}] [expr {[values $pairs rise_us] < $deglitch}] \
+        [expr {[values $pairs dip_frac] > 0.9}] [expr {abs([values $pairs offset_mv]) < 10}] \
+        [expr {[values $pairs rdy_fall_ns] < 100}]
+} -result {1 1 1 1 1}
+# Without its capacitor, and with cmp_nd's gate on VDD, DG falls as soon as OA rises (0.72 us).
+test bor18-3.2 {a comparator without its deglitch fails deglitch_us} -body {
+    lassign [row_bounds $config deglitch_us] lo
+    set copy [cmp_copy nodeglitch {{^XND .*$} {XND DS VDD VSS VSS cmp_nd} {^XCG .*$} {}}]
+    set pairs [run_bench $cmpdeck $copy 27 $refcells]
+    expr {[values $pairs deglitch_us] < $lo}
+} -result 1
+# With CMPO tied to VDD through the output's pfet it never falls: the bench prints no deglitch_us.
+test bor18-3.3 {a comparator whose CMPO never falls gives no deglitch_us} -body {
+    set copy [cmp_copy stuck {{^XLP3 .*$} {XLP3 CMPO VSS VDD VDD cmp_lp} {^XLN3 .*$} {}}]
+    set pairs [run_bench $cmpdeck $copy 27 $refcells]
+    llength [values $pairs deglitch_us]
+} -result 0
+test bor18-3.4 {a copy of the comparator's schematic that names a line it does not hold fails} -body {
+    cmp_copy none {{^XQQ .*$} {}}
+} -returnCodes error -result {no line ^XQQ .*$ in the comparator's schematic}
+
+# The output stage's bench (designs/bor18/benches/out.sp) at tt, -40 C, its coldest and hardest
+# point: RSTN held under 10 % of 0.6 V from VDD = 0.6 V up. The stage as first drawn
+# (tests/cases/bor18_out_equal.spice) let RSTN rise to 0.2 V there.
+set outdeck [file join $::root designs bor18 benches out.sp]
+test bor18-4.1 {out bench: RSTN stays under 0.06 V from VDD = 0.6 V up} -body {
+    set pairs [run_bench $outdeck [file join $::root designs bor18 bor18_out.spice] -40 $refcells]
+    expr {[values $pairs rstn_max_v] < 0.06}
+} -result 1
+test bor18-4.2 {out bench: the output stage as first drawn rises over 0.06 V} -body {
+    set pairs [run_bench $outdeck [file join $::cases bor18_out_equal.spice] -40]
+    expr {[values $pairs rstn_max_v] > 0.06}
+} -result 1
 
 cleanupTests
