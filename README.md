@@ -28,6 +28,10 @@ What is built today:
   wired by metal 3 straps to metal 4 tracks over the rows; DRC, LVS and extraction pass in
   signoff/bor18.toml, and its benches (ref, headroom, rdy, refstart, refdip) run on the extracted
   layout.
+- bor18's comparator bor18_cmp (VTAP against VREF, with a deglitch of about 3 us on CMPO's fall) and
+  its output stage bor18_out (RSTN low while CMPO or RDY is low), each with its cells, its schematic
+  and a one-row layout drawn by `danis block-layout`, signed off for DRC, LVS and extraction, with
+  the benches cmp and out on the extracted layout (docs/bor18.md).
 
 signoff/pending lists every part that is not built or not met yet.
 
@@ -69,16 +73,16 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 | plots/ | the gnuplot scripts of the docs' plots |
 | designs/examples/ | example source specs for `danis size` and their committed size record |
 | designs/stacks/cells.tcl | the stacks library's cell list |
-| designs/bor18/ | bor18's descriptions (pnp.tcl, sources.tcl, sizes.tcl, cells.tcl, res.tcl), the reference's schematic (bor18_ref.spice) and placement (ref_place.tcl), benches (benches/, pred_post.tcl) and design rules (README.md) |
+| designs/bor18/ | bor18's descriptions (pnp.tcl, sources.tcl, sizes.tcl, cells.tcl, res.tcl), the schematics of the reference, the comparator and the output stage (bor18_ref.spice, bor18_cmp.spice, bor18_out.spice) and their placements (ref_place.tcl, cmp_place.tcl, out_place.tcl), benches (benches/, pred_post.tcl) and design rules (README.md) |
 | signoff/ | stacks.toml and bor18.toml (the project's configurations), the specification's locked files, pending |
 | tests/ | tcltest files, all.tcl (the runner), misses, cases/ (our inputs), fixtures/ (inputs from elsewhere) |
 | docs/review.md | the project's review table: each design-review finding and the test or run that covers it |
 | docs/characterisation.md | the study's Tables I and II on SKY130 beside the reference document's, generated |
 | docs/sizing.md | the sizer: spec, predictions, outputs, checks in ngspice, time, the usual method beside it |
 | docs/layout-tables.md | the study's Tables III to V and Fig. 5 on SKY130 beside the reference document's, generated |
-| docs/bor18.md | bor18's cells as built: the PNP array, its dVBE figures, its guard ring query; the reference, its sources, benches and layout; the block's floorplan |
+| docs/bor18.md | bor18's cells as built: the PNP array, its dVBE figures, its guard ring query; the reference, its sources, benches and layout; the comparator and the output stage; the block's floorplan |
 | docs/attempts/ | the recorded attempts of rows out of reach, which signoff/bor18.toml names |
-| tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`), the reference-table extractor, peer_sizing.tcl (the usual method beside DANIS), sigma_check.tcl (predicted sigma beside mismatch runs), review_cases.tcl (the second review's sizing cases), pnp_devices.tcl (dVBE of each kit PNP, schematic), headroom_pair.tcl (the headroom table of bor18's amplifier pair), card_tc.tcl (VREF with the card's resistor coefficient) |
+| tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`), the reference-table extractor, peer_sizing.tcl (the usual method beside DANIS), sigma_check.tcl (predicted sigma beside mismatch runs), review_cases.tcl (the second review's sizing cases), pnp_devices.tcl (dVBE of each kit PNP, schematic), headroom_pair.tcl (the headroom table of bor18's amplifier pair), headroom_cmp.tcl (the same for the comparator's pair), card_tc.tcl (VREF with the card's resistor coefficient) |
 
 ## Developers' targets
 
