@@ -2,7 +2,7 @@
 
 bor18 is the 1.8 V brown-out and power-on-reset block (architecture, section 5).
 It is built cell by cell; signoff/bor18.toml signs off each built cell, and signoff/pending holds the rest.
-Built: the PNP array and the reference with RDY.
+Built: the PNP array, the reference with RDY, the comparator and the output stage.
 
 ## The PNP array bor18_pnp
 
@@ -485,6 +485,127 @@ build/scratch/rdy/rdy.toml --only spec -j 2` (2026-12-26; 11.0 minutes on 2 core
 | rdy_low_us | 0.58 us (ss, -40 C) | 1.54 us | dip_rdy_drop_us, at least 1 us: missed at 5 of 15 points | missed at 6 |
 | rdy_fall_us | 0.62 us | 1.50 us (ss, -40 C) | at most 1 us: missed at 7 of 15 points | 0.67 to 1.60 us, missed at 10 |
 
+## The comparator (bor18_cmp) and the output stage (bor18_out)
+
+### The comparator
+bor18_cmp compares the ladder's tap VTAP with VREF. Its pair cmp_in (nfet_01v8_lvt, 4 x 1 um deep,
+6 copies of 6.72 um a side, designs/bor18/cells.tcl) sits on the tail cmp_nt and is loaded by the pfet
+mirror cmp_pl (the diode, on VREF's side) and cmp_po (the output OA, on VTAP's side). The tail and the
+deglitch's sink are mirrored from VBN, the gate of the reference's amp_nb diode. OA feeds a
+current-starved inverter. While OA is low, cmp_ps pulls DG up at once. Once OA rises, cmp_ns lets
+cmp_nd (26 nA) discharge the gate capacitor cmp_cg, and CMPO falls when DG passes the NAND's
+threshold. CMPO = AND(DG, RDY), so RDY low forces CMPO low within nanoseconds. Hysteresis is not in
+this cell. The ladder's switch, driven by CMPO, gives it.
+
+| port | what |
+|---|---|
+| VDD, VSS | supply |
+| VTAP | the ladder's tap (0.375 of VDD at the 1.6 V trip) |
+| VREF | the reference's output, about 0.6 V |
+| RDY | the reference's ready signal; low forces CMPO low |
+| VBN | the gate of the reference's amp_nb diode, the bias of cmp_nt and cmp_nd |
+| CMPO | high while VTAP is above VREF and RDY is high; rises at once, falls about 3 us after VTAP falls under VREF |
+
+Its sources, sized by DANIS (`make bor18-record`, 2026-12-26; the columns as in the reference's table):
+
+| source | kind | current | vds (V) | bound | stack | kit instances | area (um2) |
+|---|---|---|---|---|---|---|---|
+| cmp_nt | mirror of amp_nb, 8 : 1 | 209 nA | 0.12 to 0.45 | | stk_n_a_n2_f1_w2_l1_m8 | 16 | 95.2 |
+| cmp_pl | source | 104 nA | 0.4 to 1.0 | abs(Vgs) at most 1.0 V | stk_p_a_n2_f1_w32_l1_m5 | 10 | 276.3 |
+| cmp_po | mirror of cmp_pl, 5 : 5 | 104 nA | 0.2 to 1.2 | sigma 1.5 % (1.46 % predicted) | same | 10 | 276.3 |
+| cmp_nd | mirror of amp_nb, 1 : 1 | 26.1 nA | 0.4 to 1.8 | current within 20 % | stk_n_a_n2_f1_w2_l1 | 2 | 15.1 |
+
+The pair's headroom at VDD = 1.4 V, about RDY's threshold, from the characterisation's tables at half
+the tail's current (`tclsh tools/headroom_cmp.tcl 1.4`): with nfet_01v8_lvt the tail's least Vds is
+0.157 V (fs, -40 C) and the output's 0.184 V (sf, -40 C). With nfet_01v8 the tail would keep 0.054 V,
+under cmp_nt's 0.12 V.
+
+How it came to this, each a run of 2026-12-26 (build/scratch, not committed):
+
+| attempt | what was seen | change |
+|---|---|---|
+| a 26 nA tail, the load at 13 nA with abs(Vgs) at most 0.9 V, cmp_ps two copies of cmp_pl's stack | CMPO never fell after VTAP stepped 20 mV under VREF: cmp_ps's 53.8 um2 of gate (about 450 fF) held OA at 0.55 V 15 us after the step (schematic, tt, 27 C) | cmp_ps a 1 um logic pfet |
+| the small cmp_ps | deglitch 9.0 us, rise 10.6 us (schematic, tt, 27 C) | a 104 nA tail, the load at 52 nA and 1.0 V |
+| the 104 nA tail | deglitch 2.8 to 3.5 us on the schematic but 4.4 to 6.6 us extracted, rise 4.2 to 4.9 us: the drains' junctions and wiring double OA's capacitance (15 points) | cmp_cg halved: 3.7 to 6.0 us, the rise unchanged |
+| a 209 nA tail, the load at 104 nA | the figures below | kept |
+
+OA's swing is most of the deglitch, and all of the rise. A copy without cmp_cg and with cmp_nd fully
+on falls 0.72 us after the step (schematic, tt, 27 C; tests/bor18.test).
+
+### The comparator's bench (designs/bor18/benches/cmp.sp)
+The comparator alone from {vdd}, RDY high, VREF from a 0.6 V source and VBN from a diode of amp_nb's
+stack fed with 26.1 nA (ref_pb's 3/23 of ref_p1's 200 nA). The source and the diode belong to the
+bench, not to the block. VTAP steps 20 mV under VREF and back, dips 20 mV under it for 1 us, then
+falls slowly through VREF at 0.375 mV/us, the tap's slope on the 1 V/ms ramp of VDD.
+
+| figure | what |
+|---|---|
+| deglitch_us | from VTAP falling through VREF to CMPO falling through VDD/2 (the row deglitch_us, at least 1.5 us) |
+| rise_us | from VTAP rising through VREF to CMPO rising through VDD/2 |
+| dip_frac | least CMPO/VDD over the 1 us dip and the 10 us after it |
+| offset_mv | VTAP - VREF where OA rises through VDD/2 on the slow ramp; it holds OA's delay on that ramp |
+| rdy_fall_ns | from RDY falling through VDD/2 to CMPO falling through VDD/2 |
+
+`signoff run signoff/bor18.toml --only drc,lvs,pex,spec -j 2` (2026-12-26, 12.7 minutes for the
+whole configuration on 2 cores), 5 corners x -40/27/125 C on the extracted comparator; the rows at
+VDD = 1.6 V from `signoff sim signoff/bor18.toml cmp --at vdd=1.6 --at temp=-40,27,125`, and the
+mismatch from `signoff sim signoff/bor18.toml cmp --corner tt --samples 40` (tt, 27 C), the same day:
+
+| figure | least | greatest | row |
+|---|---|---|---|
+| deglitch_us | 2.82 us (sf, -40 C) | 3.98 us (fs, 125 C) | deglitch_us, at least 1.5 us: met |
+| deglitch_us at VDD = 1.6 V | 2.42 us (ff, -40 C) | 3.35 us (fs, 125 C) | printed |
+| rise_us | 2.26 us (ff, -40 C) | 2.66 us (ss, 125 C) | printed |
+| dip_frac | 0.999999 | 1 | printed |
+| offset_mv | -3.05 mV (ss, -40 C) | -1.58 mV (ff, 125 C) | printed |
+| offset_mv, 40 samples | -3.92 mV | -1.17 mV | sigma 0.668 mV |
+| deglitch_us, 40 samples | 2.72 us | 3.86 us | sigma 0.321 us |
+| rdy_fall_ns | 5.4 ns (ff, 125 C) | 7.5 ns (sf, -40 C) | printed |
+
+At the tap's 0.375 of VDD, the offset's sigma of 0.668 mV is 1.78 mV at the trip point, inside the
+comparator's 2 mV of the sigma budget (finding R8). Its spread over the 15 points (1.47 mV) moves
+the falling trip by 3.9 mV, and the deglitch's (1.16 us) by 1.2 mV more on the 1 V/ms ramp.
+The trim takes out the value at 27 C.
+
+### The output stage
+bor18_out gives RSTN = AND(CMPO, RDY) through a NAND (out_lp, out_ln) and an inverter (out_pp,
+out_pd). On a power-up from 0 V with both inputs low, NR must rise with VDD before RSTN's pull-up
+does, so the NAND's pfets are 3.36 um wide, RSTN's pull-up out_pp is 4 x 1 um deep and 0.42 um wide,
+and the pull-down out_pd is nfet_01v8_lvt. All its pfets are 1 um long. As first drawn, with three
+equal 0.42 um pfets and an nfet_01v8 pull-down, RSTN reached 0.2 V at VDD = 0.64 V (schematic, tt,
+-40 C; tests/cases/bor18_out_equal.spice).
+
+| port | what |
+|---|---|
+| VDD, VSS | supply |
+| CMPO | the comparator's output (the release timer's, from part 4) |
+| RDY | the reference's ready signal |
+| RSTN | the block's reset, active low: low while CMPO or RDY is low |
+
+Its bench (designs/bor18/benches/out.sp) ramps VDD from 0 V to 1.8 V in 1 ms from all nodes at 0 V,
+CMPO and RDY at 0 V, and prints rstn_under_v (the highest RSTN while VDD is below 0.6 V) and
+rstn_max_v (the highest from VDD = 0.6 V on). No row reads it. `signoff sim signoff/bor18.toml out
+--at temp=-40,27,125` (2026-12-26), 5 corners x -40/27/125 C on the extracted stage:
+
+| figure | least | greatest |
+|---|---|---|
+| rstn_under_v | 0.8 mV (sf, 125 C) | 108.5 mV (fs, -40 C) |
+| rstn_max_v | 0.3 uV (sf, 125 C) | 18.3 mV (fs, -40 C) |
+
+### Their layouts
+`make bor18` draws both with `danis block-layout`, from their schematics and placements
+(designs/bor18/cmp_place.tcl, out_place.tcl), each in one row of columns. Both pass drc, lvs and pex
+in `signoff run signoff/bor18.toml --only drc,lvs,pex,spec -j 2` (2026-12-26):
+
+| cell | drawn (um) | area_um2 | its cells | pex wiring |
+|---|---|---|---|---|
+| bor18_cmp | 102.420 x 22.140 | 2,278.5 | 1,459.1 (64 %) | 272.9 fF |
+| bor18_out | 16.110 x 11.990 | 195.1 | 111.4 (57 %) | 33.8 fF |
+
+The comparator is 14 % over its 2,000 um2 line. The pair (two 336.1 um2 cells) and the load (two
+276.3 um2 cells) are 84 % of its cells. Three rows (the pair, the load, the logic) took 69.000 x
+40.570 um, 2,799 um2 (`danis block-layout`, 2026-12-26).
+
 ## The block's floorplan
 
 Each part of bor18 with signoff's area_um2 where it is drawn, or an estimate with its arithmetic until
@@ -495,8 +616,8 @@ specification's 40,000 um2.
 |---|---|---|
 | reference with RDY (bor18_ref, the PNP array and its resistors included) | 21,514 | drawn: bor18_ref.area_um2 of `signoff run signoff/bor18.toml -j 8`, 2026-12-26 |
 | ladder and mux | 3,000 | estimate: about 5 MOhm of the ladder on xhigh_po_0p35 at 2 kOhm a square is 2,500 squares, at 0.34 um2 a square as res_r2b is drawn (765.9 um2 for 2,254 squares), 850 um2; 16 step segments of at least 15 um2 of body on xhigh_po_1p41, three times their body with heads and spacing, 960 um2; the mux, 30 switches of about 15 um2, 450 um2; a quarter more for wiring |
-| comparator with hysteresis and deglitch | 2,000 | estimate: the plan's line; a pair and load of about 125 um2 each, sized sources of RDY's comparators' size (15 to 300 um2), the deglitch's capacitor and the hysteresis switch |
+| comparator with deglitch (bor18_cmp; the hysteresis switch is the ladder's) | 2,279 | drawn: bor18_cmp.area_um2 of `signoff run signoff/bor18.toml --only drc,lvs,pex,spec -j 2`, 2026-12-26 |
 | release timer (source, MIM over its own devices, switch, Schmitt) | 2,500 | estimate: 2 pF of cap_mim_m3_1 at 2 fF/um2 is 1,000 um2 of plate over the timer's devices, the 4-deep source and its diode, the switch, the Schmitt trigger and their wiring below metal 3 |
-| output stage | 500 | estimate: the RSTN buffer and its pull-down, logic of L 0.35 um or more |
+| output stage (bor18_out) | 195 | drawn: bor18_out.area_um2 of the same run |
 | top-level wiring and spacing | 2,000 | estimate: the plan's line, tracks between the parts on metal 4 |
-| total | 31,514 | against 34,000 |
+| total | 31,488 | against 34,000 |
