@@ -584,13 +584,16 @@ equal 0.42 um pfets and an nfet_01v8 pull-down, RSTN reached 0.2 V at VDD = 0.64
 
 Its bench (designs/bor18/benches/out.sp) ramps VDD from 0 V to 1.8 V in 1 ms from all nodes at 0 V,
 CMPO and RDY at 0 V, and prints rstn_under_v (the highest RSTN while VDD is below 0.6 V) and
-rstn_max_v (the highest from VDD = 0.6 V on). No row reads it. `signoff sim signoff/bor18.toml out
+rstn_max_v (the highest from VDD = 0.6 V on). Then both inputs rise (rstn_high_v, RSTN 20 us later)
+and CMPO falls (rstn_fall_ns, from CMPO to RSTN through VDD/2). No row reads it. `signoff sim signoff/bor18.toml out
 --at temp=-40,27,125` (2026-12-26), 5 corners x -40/27/125 C on the extracted stage:
 
 | figure | least | greatest |
 |---|---|---|
 | rstn_under_v | 0.8 mV (sf, 125 C) | 108.5 mV (fs, -40 C) |
 | rstn_max_v | 0.3 uV (sf, 125 C) | 18.3 mV (fs, -40 C) |
+| rstn_high_v | 1.798 V (ff, 125 C) | 1.803 V (ff, -40 C) |
+| rstn_fall_ns | 2 ns | 3 ns (tt, ss and sf, 27 C) |
 
 ### Their layouts
 `make bor18` draws both with `danis block-layout`, from their schematics and placements
