@@ -567,6 +567,11 @@ comparator's 2 mV of the sigma budget (finding R8). Its spread over the 15 point
 the falling trip by 3.9 mV, and the deglitch's (1.16 us) by 1.2 mV more on the 1 V/ms ramp.
 The trim takes out the value at 27 C.
 
+VTAP sees the pair's gate, which the ladder's tap resistance must charge: 1.10 pF with VTAP 20 mV over
+VREF, 0.51 pF 20 mV under it, and 4.84 pF at balance, where OA's gain multiplies the gate-drain
+overlap (AC at 1 kHz on the extracted comparator, tt, 27 C, 2026-12-26; a scratch deck, not
+committed).
+
 ### The output stage
 bor18_out gives RSTN = AND(CMPO, RDY) through a NAND (out_lp, out_ln) and an inverter (out_pp,
 out_pd). On a power-up from 0 V with both inputs low, NR must rise with VDD before RSTN's pull-up
