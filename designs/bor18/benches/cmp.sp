@@ -16,6 +16,7 @@
 *   dip_frac     least CMPO/VDD over the 1 us dip and the 10 us after it
 *   offset_mv    VTAP - VREF where the pair's output OA rises through VDD/2 on the slow ramp
 *   rdy_fall_ns  from RDY falling through VDD/2 to CMPO falling through VDD/2
+*   iq_na        the comparator's supply current at 4 us, CMPO high (the bench's 26.1 nA left out)
 XCMP vdd 0 vtap vref rdy vbn cmpo bor18_cmp
 XNB vbn vbn 0 0 amp_nb
 IBN vdd vbn 26.1n
@@ -44,10 +45,13 @@ let offset_mv = 1000 * (vtap_oa - 0.6)
 meas tran t_rdy when v(rdy) = half fall = 1
 meas tran t_cmpo_rdy when v(cmpo) = half fall = 1 from = 119u
 let rdy_fall_ns = 1e9 * (t_cmpo_rdy - t_rdy)
+meas tran i_vdd find i(vdd) at = 4u
+let iq_na = -1e9 * i_vdd - 26.1
 echo "deglitch_us = $&deglitch_us"
 echo "rise_us = $&rise_us"
 echo "dip_frac = $&dip_frac"
 echo "offset_mv = $&offset_mv"
 echo "rdy_fall_ns = $&rdy_fall_ns"
+echo "iq_na = $&iq_na"
 .endc
 .end

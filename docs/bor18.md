@@ -545,6 +545,7 @@ falls slowly through VREF at 0.375 mV/us, the tap's slope on the 1 V/ms ramp of 
 | dip_frac | least CMPO/VDD over the 1 us dip and the 10 us after it |
 | offset_mv | VTAP - VREF where OA rises through VDD/2 on the slow ramp; it holds OA's delay on that ramp |
 | rdy_fall_ns | from RDY falling through VDD/2 to CMPO falling through VDD/2 |
+| iq_na | the comparator's supply current with CMPO high, the bench's 26.1 nA left out |
 
 `signoff run signoff/bor18.toml --only drc,lvs,pex,spec -j 2` (2026-12-26, 12.7 minutes for the
 whole configuration on 2 cores), 5 corners x -40/27/125 C on the extracted comparator; the rows at
@@ -561,6 +562,7 @@ mismatch from `signoff sim signoff/bor18.toml cmp --corner tt --samples 40` (tt,
 | offset_mv, 40 samples | -3.92 mV | -1.17 mV | sigma 0.668 mV |
 | deglitch_us, 40 samples | 2.72 us | 3.86 us | sigma 0.321 us |
 | rdy_fall_ns | 5.4 ns (ff, 125 C) | 7.5 ns (sf, -40 C) | printed |
+| iq_na | 191.4 nA (fs, -40 C) | 218.4 nA (sf, 125 C) | printed; from `signoff sim signoff/bor18.toml cmp --at temp=-40,27,125` |
 
 At the tap's 0.375 of VDD, the offset's sigma of 0.668 mV is 1.78 mV at the trip point, inside the
 comparator's 2 mV of the sigma budget (finding R8). Its spread over the 15 points (1.47 mV) moves
