@@ -61,7 +61,7 @@ cell {name cmp_in device nfet_01v8_lvt n 4 f 1 w 16 lunit 1 copies 6}
 # the NAND turns when DG has fallen about 0.9 V. OA's own swing, about 2.5 us, is most of the delay,
 # so cmp_cg is small. cmp_ps and cmp_ns are small because OA's slew also sets the rise: two copies of
 # cmp_pl's stack on OA held the rise to 10 us (schematic, tt, 27 C). cmp_ns is 2 x 1 um deep so that
-# OA's low level (the tail node, about 0.25 V) leaves it off at ff, 125 C.
+# it barely conducts at OA's low level, 0.21 V (sf, -40 C) to 0.36 V (ff, 125 C) on the extracted cell.
 cell {name cmp_ps device pfet_01v8 n 1 f 1 w 2 lunit 1}
 cell {name cmp_ns device nfet_01v8 n 2 f 1 w 1 lunit 1}
 cell {name cmp_cg device nfet_01v8 n 1 f 1 w 4 lunit 1}
