@@ -60,7 +60,7 @@ cell {name cmp_in device nfet_01v8_lvt n 4 f 1 w 16 lunit 1 copies 6}
 # at once while OA is low; once OA rises, cmp_ns lets cmp_nd (26 nA from VBN) discharge cmp_cg, and
 # the NAND turns when DG has fallen about 0.9 V. OA's own swing is most of the delay (CMPO's rise, all
 # swing, takes 2.3 to 2.7 us), so cmp_cg is small. cmp_ps and cmp_ns are small because OA drives their
-# gates: with two copies of cmp_pl's stack as cmp_ps, OA rose 0.3 V in 15 us and CMPO never fell
+# gates: with two copies of cmp_pl's stack as cmp_ps, OA rose 0.25 V in 15 us and CMPO never fell
 # (schematic, tt, 27 C, on a 26 nA tail). cmp_ns is 2 x 1 um deep so that
 # it barely conducts at OA's low level, 0.21 V (sf, -40 C) to 0.36 V (ff, 125 C) on the extracted cell.
 cell {name cmp_ps device pfet_01v8 n 1 f 1 w 2 lunit 1}
