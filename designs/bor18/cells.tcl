@@ -59,3 +59,33 @@ cell {name lad_sw device nfet_01v8 n 1 f 1 w 1 lunit 1}
 cell {name lad_ip device pfet_01v8 n 1 f 1 w 1 lunit 1}
 cell {name lad_in device nfet_01v8 n 1 f 1 w 1 lunit 1}
 cell {name lad_hs device pfet_01v8 n 1 f 4 w 4 lunit 1}
+
+# The comparator bor18_cmp. cmp_in is its pair, one instance on VTAP and one on VREF: nfet_01v8_lvt,
+# the device that leaves the tail most room at 0.6 V on the gates (`tclsh tools/headroom_cmp.tcl`),
+# 4 x 1 um deep, 6 copies of 6.72 um, 161 um2 of gate a side.
+cell {name cmp_in device nfet_01v8_lvt n 4 f 1 w 16 lunit 1 copies 6}
+
+# The deglitch, a current-starved inverter from OA into the capacitor cmp_cg at DG. cmp_ps pulls DG up
+# at once while OA is low; once OA rises, cmp_ns lets cmp_nd (26 nA from VBN) discharge cmp_cg, and
+# the NAND turns when DG has fallen about 0.9 V. OA's own swing is most of the delay (CMPO's rise, all
+# swing, takes 2.3 to 2.7 us), so cmp_cg is small. cmp_ps and cmp_ns are small because OA drives their
+# gates: with two copies of cmp_pl's stack as cmp_ps, OA rose 0.25 V in 15 us and CMPO never fell
+# (schematic, tt, 27 C, on a 26 nA tail). cmp_ns is 2 x 1 um deep so that
+# it barely conducts at OA's low level, 0.21 V (sf, -40 C) to 0.36 V (ff, 125 C) on the extracted cell.
+cell {name cmp_ps device pfet_01v8 n 1 f 1 w 2 lunit 1}
+cell {name cmp_ns device nfet_01v8 n 2 f 1 w 1 lunit 1}
+cell {name cmp_cg device nfet_01v8 n 1 f 1 w 4 lunit 1}
+# CMPO = AND(DG, RDY), a NAND and an inverter of 1 um logic devices, so that RDY forces CMPO low at once
+cell {name cmp_lp device pfet_01v8 n 1 f 1 w 1 lunit 1}
+cell {name cmp_ln device nfet_01v8 n 1 f 1 w 2 lunit 1}
+
+# The output stage bor18_out: RSTN = AND(CMPO, RDY), a NAND and an inverter. While the inputs are low
+# the NAND's pfets (out_lp) pull NR up with VDD and out_pd pulls RSTN down, from VDD = 0.6 V up. On a
+# 1 V/ms power-up from 0 V the race below 0.6 V is between NR's pull-up and RSTN's, so out_lp is wide,
+# RSTN's pull-up out_pp is 4 x 1 um deep and out_pd is nfet_01v8_lvt: with three equal 1 um pfets and an
+# nfet_01v8 pull-down RSTN reached 0.2 V at VDD = 0.64 V (schematic, tt, -40 C). Logic pfets of 1 um,
+# because a 0.15 um pfet leaks 160 nA/um at ff, 125 C.
+cell {name out_lp device pfet_01v8 n 1 f 1 w 8 lunit 1}
+cell {name out_ln device nfet_01v8 n 1 f 1 w 2 lunit 1}
+cell {name out_pp device pfet_01v8 n 4 f 1 w 1 lunit 1}
+cell {name out_pd device nfet_01v8_lvt n 1 f 1 w 8 lunit 1}
