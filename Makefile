@@ -34,6 +34,8 @@ BOR18_CMP := designs/bor18/bor18_cmp.spice
 BOR18_CMP_PLACE := designs/bor18/cmp_place.tcl
 BOR18_OUT := designs/bor18/bor18_out.spice
 BOR18_OUT_PLACE := designs/bor18/out_place.tcl
+BOR18_TOP := designs/bor18/bor18.spice
+BOR18_TOP_PLACE := designs/bor18/top_place.tcl
 
 .PHONY: all setup layout netlist table char char-report size size-record tables tables-report bor18 bor18-size bor18-record test lock clean fixtures
 
@@ -80,7 +82,7 @@ tables-report: setup
 # of the committed size record, the stacks that are no source, and the resistors; then the reference
 # drawn from its schematic and placement, with those cells as subcells, and so are the comparator and
 # the output stage; the trim ladder's resistors, schematic and placement written from its description,
-# and the ladder drawn from them.
+# and the ladder drawn from them; last the top level bor18, the four blocks in a column.
 bor18: setup
 	$(DANIS) pnp-layout $(BOR18_PNP) build/bor18
 	$(DANIS) pnp-netlist $(BOR18_PNP) build/bor18/spice
@@ -97,6 +99,7 @@ bor18: setup
 	$(DANIS) block-layout build/bor18/ladder_place.tcl build/bor18/spice/bor18_ladder.spice build/bor18
 	$(DANIS) block-layout $(BOR18_CMP_PLACE) $(BOR18_CMP) build/bor18
 	$(DANIS) block-layout $(BOR18_OUT_PLACE) $(BOR18_OUT) build/bor18
+	$(DANIS) top-layout $(BOR18_TOP_PLACE) $(BOR18_TOP) build/bor18
 	$(DANIS) pred-deck-sized $(BOR18_SOURCES) $(BOR18_SIZES) build/bor18/pred.sp
 
 # A fresh sizing of bor18's sources from the tables, which signoff's [[rebuilt]] holds equal to the

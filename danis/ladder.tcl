@@ -376,7 +376,7 @@ proc ::danis::ladder::placement {d} {
     }
     lappend resistors {*}$column XHS
     set lines [list "# bor18_ladder's placement, written by danis::ladder; rebuilt, not edited" \
-        "cell bor18_ladder" "spacing 2.0" "rails VDD VSS" \
+        "cell bor18_ladder" "spacing 2.0" "rails VDD VSS" "ports left" \
         "row -flip [join $upper]" "row -flip $leaves" "row $resistors"]
     return [join $lines \n]\n
 }

@@ -6,4 +6,5 @@
 cell bor18_cmp
 spacing 1.5
 rails VDD VSS
+ports left
 row {XIA XIB} {XPL XNT} {XPO XND} {XPS XNS} XCG {XLP1 XLN1} {XLP2 XLN2} {XLP3 XLN3}

@@ -3,4 +3,5 @@
 cell bor18_out
 spacing 1.5
 rails VDD VSS
+ports left
 row {XP1 XN1} {XP2 XN2} {XP3 XN3}

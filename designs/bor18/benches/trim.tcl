@@ -17,10 +17,10 @@ set rise {meas tran rise_v find v(vdd) when v(xb.cmpo)=v(half) rise=1}
 set report {{echo "fall_v = $&fall_v"} {echo "rise_v = $&rise_v"}}
 
 # the running state at the top of the ramp
-set nodesets "v(xb.xr.vg) = 0.8 v(xb.xr.a) = 0.6 v(xb.xr.b) = 0.6 v(xb.xr.nb8) = 0.55 v(xb.vref) = 0.6\
-    v(xb.xr.t) = 0.2 v(xb.xr.xl) = 0.8 v(xb.vbn) = 0.5 v(xb.xr.x) = 1.72 v(xb.xr.su) = 0 v(xb.xr.vh) = 0.2\
-    v(xb.rdy) = 1.72 v(xb.rh) = 0.737 v(xb.xr.vf) = 0.6 v(xb.xr.a70) = 0.46 v(xb.xr.t2) = 0.2\
-    v(xb.xr.t3) = 0.15 v(xb.xr.vs) = 0.1 v(xb.cmpo) = 1.72 v(rstn) = 1.72"
+set nodesets "v(xb.xr_vg) = 0.8 v(xb.xr_a) = 0.6 v(xb.xr_b) = 0.6 v(xb.xr_nb8) = 0.55 v(xb.vref) = 0.6\
+    v(xb.xr_t) = 0.2 v(xb.xr_xl) = 0.8 v(xb.vbn) = 0.5 v(xb.xr_x) = 1.72 v(xb.xr_su) = 0 v(xb.xr_vh) = 0.2\
+    v(xb.rdy) = 1.72 v(xb.rh) = 0.737 v(xb.xr_vf) = 0.6 v(xb.xr_a70) = 0.46 v(xb.xr_t2) = 0.2\
+    v(xb.xr_t3) = 0.15 v(xb.xr_vs) = 0.1 v(xb.cmpo) = 1.72 v(rstn) = 1.72"
 
 proc run {deck name} {
     set t0 [clock milliseconds]

@@ -10,8 +10,8 @@
 *                ref_window_mv); the hysteresis switch is open there, as CMPO is low
 XB vdd 0 0 0 0 0 rstn bor18
 VDD vdd 0 pwl(0 1.3 10u 1.3 330u 1.62 550u 1.4)
-.nodeset v(xb.xr.vg) = 0.8 v(xb.xr.a) = 0.6 v(xb.xr.b) = 0.6 v(xb.xr.nb8) = 0.55 v(xb.vref) = 0.6
-+ v(xb.xr.t) = 0.2 v(xb.xr.xl) = 0.8 v(xb.vbn) = 0.5 v(xb.xr.x) = 1.3 v(xb.xr.su) = 0
+.nodeset v(xb.xr_vg) = 0.8 v(xb.xr_a) = 0.6 v(xb.xr_b) = 0.6 v(xb.xr_nb8) = 0.55 v(xb.vref) = 0.6
++ v(xb.xr_t) = 0.2 v(xb.xr_xl) = 0.8 v(xb.vbn) = 0.5 v(xb.xr_x) = 1.3 v(xb.xr_su) = 0
 + v(xb.rdy) = 0 v(xb.cmpo) = 0 v(rstn) = 0
 
 .control
