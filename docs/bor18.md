@@ -2,8 +2,8 @@
 
 bor18 is the 1.8 V brown-out and power-on-reset block (architecture, section 5).
 It is built cell by cell; signoff/bor18.toml signs off each built cell, and signoff/pending holds the rest.
-Built: the PNP array, the reference with RDY, and the trim ladder with its mux.
-Built: the PNP array, the reference with RDY, the comparator and the output stage.
+Built: the PNP array, the reference with RDY, the trim ladder with its mux, the comparator and the
+output stage.
 
 ## The PNP array bor18_pnp
 
