@@ -2,7 +2,7 @@
 *
 * Circuit: the output stage, RSTN unloaded.
 * Stimulus: VDD rising from 0 V to 1.8 V in 1 ms from all nodes at 0 V, CMPO and RDY at 0 V; then, at
-*   1.8 V, both inputs rise at 1.02 ms (10 ns edges), and CMPO falls at 1.05 ms.
+*   1.8 V, both inputs rise at 1.02 ms (10 ns edges), and CMPO falls at 1.05 ms (1 ns edge).
 * Measures:
 *   rstn_under_v  highest RSTN while VDD is below 0.6 V
 *   rstn_max_v    highest RSTN from VDD = 0.6 V to the end of the ramp
@@ -10,12 +10,12 @@
 *   rstn_fall_ns  from CMPO falling through VDD/2 to RSTN falling through VDD/2
 XOUT vdd 0 cmpo rdy rstn bor18_out
 VDD vdd 0 pwl(0 0 1m 1.8)
-VCMPO cmpo 0 pwl(0 0 1.02m 0 1.02001m 1.8 1.05m 1.8 1.05001m 0)
+VCMPO cmpo 0 pwl(0 0 1.02m 0 1.02001m 1.8 1.05m 1.8 1.050001m 0)
 VRDY rdy 0 pwl(0 0 1.02m 0 1.02001m 1.8)
 
 .control
 set num_threads = 1
-tran 1u 1.06m 0 1u uic
+tran 1u 1.06m 0 0.1u uic
 meas tran rstn_under_v max v(rstn) from = 0 to = 333.3u
 meas tran rstn_max_v max v(rstn) from = 333.3u to = 1m
 meas tran rstn_high_v find v(rstn) at = 1.04m
