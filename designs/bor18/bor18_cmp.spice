@@ -1,6 +1,6 @@
 * bor18_cmp: the comparator of bor18 with its deglitch, hand-written
 * VTAP above VREF (VDD above the trip) pulls OA low, DG high and CMPO high at once. Once OA rises,
-* cmp_nd discharges DG, and CMPO falls about 3 us later. RDY low forces CMPO low at once.
+* cmp_nd discharges DG, and CMPO falls 3 to 4.5 us later. RDY low forces CMPO low at once.
 .subckt bor18_cmp VDD VSS VTAP VREF RDY VBN CMPO
 * pair and load
 XNT T VBN VSS VSS cmp_nt

@@ -635,7 +635,7 @@ this cell. The ladder's switch, driven by CMPO, gives it.
 | VREF | the reference's output, about 0.6 V |
 | RDY | the reference's ready signal; low forces CMPO low |
 | VBN | the gate of the reference's amp_nb diode, the bias of cmp_nt and cmp_nd |
-| CMPO | high while VTAP is above VREF and RDY is high; rises at once, falls about 3 us after VTAP falls under VREF |
+| CMPO | high while VTAP is above VREF and RDY is high; rises within 3 us, falls 2.7 to 4.4 us after VTAP falls 20 mV under VREF |
 
 Its sources, sized by DANIS (`make bor18-record`, 2026-12-26; the columns as in the reference's table):
 
@@ -678,40 +678,39 @@ falls slowly through VREF at 0.375 mV/us, the tap's slope on the 1 V/ms ramp of 
 | rdy_fall_ns | from RDY falling through VDD/2 to CMPO falling through VDD/2 |
 | iq_na | the comparator's supply current with CMPO high, the bench's 26.1 nA left out |
 
-`signoff run signoff/bor18.toml --only drc,lvs,pex,spec -j 2` (2026-12-26, 12.7 minutes for the
-whole configuration on 2 cores), 5 corners x -40/27/125 C on the extracted comparator; the rows at
-VDD = 1.6 V from `signoff sim signoff/bor18.toml cmp --at vdd=1.6 --at temp=-40,27,125`, and the
-mismatch from `signoff sim signoff/bor18.toml cmp --corner tt --samples 40` (tt, 27 C), the same day:
+`signoff run signoff/bor18.toml --only lock,drc,lvs,pex,spec,rebuilt -j 2` (2026-12-26, RUNTIME
+for the whole configuration on 2 cores) gives the row, and `signoff sim signoff/bor18.toml cmp --at
+temp=-40,27,125` the same day every figure, 5 corners x -40/27/125 C on the extracted comparator. The
+line at VDD = 1.6 V is from `signoff sim signoff/bor18.toml cmp --at vdd=1.6 --at temp=-40,27,125`,
+the mismatch from `signoff sim signoff/bor18.toml cmp --corner tt --samples 40` (tt, 27 C):
 
 | figure | least | greatest | row |
 |---|---|---|---|
-| deglitch_us | 2.82 us (sf, -40 C) | 3.98 us (fs, 125 C) | deglitch_us, at least 1.5 us: met |
-| deglitch_us at VDD = 1.6 V | 2.42 us (ff, -40 C) | 3.35 us (fs, 125 C) | printed |
-| rise_us | 2.26 us (ff, -40 C) | 2.66 us (ss, 125 C) | printed |
-| dip_frac | 0.999999 | 1 | printed |
-| offset_mv | -3.05 mV (ss, -40 C) | -1.58 mV (ff, 125 C) | printed |
-| offset_mv, 40 samples | -3.92 mV | -1.17 mV | sigma 0.668 mV |
-| deglitch_us, 40 samples | 2.72 us | 3.86 us | sigma 0.321 us |
-| rdy_fall_ns | 5.4 ns (ff, 125 C) | 7.5 ns (sf, -40 C) | printed |
-| iq_na | 191.4 nA (fs, -40 C) | 218.4 nA (sf, 125 C) | printed; from `signoff sim signoff/bor18.toml cmp --at temp=-40,27,125` |
+| deglitch_us | 3.09 us (sf, -40 C) | 4.41 us (fs, 125 C) | deglitch_us, at least 1.5 us: met |
+| deglitch_us at VDD = 1.6 V | 2.66 us (ff, -40 C) | 3.70 us (fs, 125 C) | printed |
+| rise_us | 2.46 us (ff, -40 C) | 2.88 us (ss, 125 C) | printed |
+| dip_frac | 0.99996 | 0.99997 | printed |
+| offset_mv | -3.30 mV (ss, -40 C) | -1.83 mV (ff, 125 C) | printed |
+| offset_mv, 40 samples | -4.19 mV | -1.42 mV | mean -2.79 mV, sigma 0.672 mV |
+| deglitch_us, 40 samples | 3.01 us | 4.26 us | sigma 0.355 us |
+| rdy_fall_ns | 6.3 ns (ff, 125 C) | 8.2 ns (ss, 125 C) | printed |
+| iq_na | 191.4 nA (fs, -40 C) | 218.4 nA (sf, 125 C) | printed |
 
-At the tap's 0.375 of VDD, the offset's sigma of 0.668 mV is 1.78 mV at the trip point, inside the
+At the tap's 0.375 of VDD, the offset's sigma of 0.672 mV is 1.79 mV at the trip point, inside the
 comparator's 2 mV of the sigma budget (finding R8). Its spread over the 15 points (1.47 mV) moves
-the falling trip by 3.9 mV, and the deglitch's (1.16 us) by 1.2 mV more on the 1 V/ms ramp.
-The trim takes out the value at 27 C.
+the falling trip by 3.9 mV, and the deglitch's spread (1.32 us) moves it by 1.3 mV more on the
+1 V/ms ramp. The trim takes out the value at 27 C.
 
 VTAP sees the pair's gate, which the ladder's tap resistance must charge: 1.10 pF with VTAP 20 mV over
-VREF, 0.51 pF 20 mV under it, and 4.84 pF at balance, where OA's gain multiplies the gate-drain
+VREF, 0.51 pF 20 mV under it, and 4.82 pF at balance, where OA's gain multiplies the gate-drain
 overlap (AC at 1 kHz on the extracted comparator, tt, 27 C, 2026-12-26; a scratch deck, not
 committed).
 
 ### The output stage
 bor18_out gives RSTN = AND(CMPO, RDY) through a NAND (out_lp, out_ln) and an inverter (out_pp,
 out_pd). On a power-up from 0 V with both inputs low, NR must rise with VDD before RSTN's pull-up
-does, so the NAND's pfets are 3.36 um wide, RSTN's pull-up out_pp is 4 x 1 um deep and 0.42 um wide,
-and the pull-down out_pd is nfet_01v8_lvt. All its pfets are 1 um long. As first drawn, with three
-equal 0.42 um pfets and an nfet_01v8 pull-down, RSTN reached 0.2 V at VDD = 0.64 V (schematic, tt,
--40 C; tests/cases/bor18_out_equal.spice).
+does. The NAND's pfets out_lp are pfet_01v8_lvt, 4 x 1 um deep and 0.42 um wide, and RSTN's pull-up
+out_pp is a pfet_01v8 of the same stack. All its pfets are 1 um long.
 
 | port | what |
 |---|---|
@@ -720,28 +719,39 @@ equal 0.42 um pfets and an nfet_01v8 pull-down, RSTN reached 0.2 V at VDD = 0.64
 | RDY | the reference's ready signal |
 | RSTN | the block's reset, active low: low while CMPO or RDY is low |
 
+How it came to this, each a run of 2026-12-26 (build/scratch, not committed, but for the first):
+
+| attempt | what was seen | change |
+|---|---|---|
+| three equal 0.42 um pfet_01v8, a 1.68 um nfet_01v8 pull-down (tests/cases/bor18_out_equal.spice) | RSTN at 0.2 V at VDD = 0.64 V (schematic, tt, -40 C) | the NAND's pfets 3.36 um, out_pp 4 x 1 um deep, out_pd a 3.36 um nfet_01v8_lvt |
+| that stage | rstn_max_v at most 18.3 mV (extracted, 15 points); once drawn with `ports left`, whose tracks couple 2.25 fF from VDD to RSTN, 0.162 V at fs, -40 C, where NR stood at 0.25 V at VDD = 0.6 V | the NAND's pfets pfet_01v8_lvt |
+| the lvt pfets of 3.36 um | RSTN held, but 156 nA of supply current with RSTN high at fs, 125 C (61 nA at ff), the lvt pfets' leakage | the lvt pfets 4 x 1 um deep and 0.42 um wide (7.5 nA); out_pd nfet_01v8 again |
+
 Its bench (designs/bor18/benches/out.sp) ramps VDD from 0 V to 1.8 V in 1 ms from all nodes at 0 V,
 CMPO and RDY at 0 V, and prints rstn_under_v (the highest RSTN while VDD is below 0.6 V) and
 rstn_max_v (the highest from VDD = 0.6 V on). Then both inputs rise (rstn_high_v, RSTN 20 us later)
-and CMPO falls (rstn_fall_ns, from CMPO to RSTN through VDD/2). No row reads it. `signoff sim signoff/bor18.toml out
---at temp=-40,27,125` (2026-12-26), 5 corners x -40/27/125 C on the extracted stage:
+and CMPO falls (rstn_fall_ns, from CMPO to RSTN through VDD/2). No row reads it. `signoff sim
+signoff/bor18.toml out --at temp=-40,27,125` (2026-12-26), 5 corners x -40/27/125 C on the
+extracted stage; the supply current with both inputs high from an operating point on the same
+netlist (a scratch deck):
 
 | figure | least | greatest |
 |---|---|---|
-| rstn_under_v | 0.8 mV (sf, 125 C) | 108.5 mV (fs, -40 C) |
-| rstn_max_v | 0.3 uV (sf, 125 C) | 18.3 mV (fs, -40 C) |
-| rstn_high_v | 1.798 V (ff, 125 C) | 1.803 V (ff, -40 C) |
-| rstn_fall_ns | 2 ns | 3 ns (tt, ss and sf, 27 C) |
+| rstn_under_v | 5.0 mV (sf, 125 C) | 221.5 mV (sf, -40 C) |
+| rstn_max_v | 0.66 uV (sf, 125 C) | 4.1 uV (fs, -40 C) |
+| rstn_high_v | 1.799 V (ff, 125 C) | 1.801 V (ss, 27 C) |
+| rstn_fall_ns | 5 ns (ff, -40 C) | 9 ns (ss, 125 C) |
+| supply current, RSTN high, at 125 C | 2.9 nA (ff) | 7.5 nA (fs) |
 
 ### Their layouts
 `make bor18` draws both with `danis block-layout`, from their schematics and placements
-(designs/bor18/cmp_place.tcl, out_place.tcl), each in one row of columns. Both pass drc, lvs and pex
-in `signoff run signoff/bor18.toml --only drc,lvs,pex,spec -j 2` (2026-12-26):
+(designs/bor18/cmp_place.tcl, out_place.tcl), each in one row of columns, with `ports left` for the
+top level. Both pass drc, lvs and pex in the run above:
 
 | cell | drawn (um) | area_um2 | its cells | pex wiring |
 |---|---|---|---|---|
-| bor18_cmp | 102.420 x 22.140 | 2,278.5 | 1,459.1 (64 %) | 272.9 fF |
-| bor18_out | 16.110 x 11.990 | 195.1 | 111.4 (57 %) | 33.8 fF |
+| bor18_cmp | 102.420 x 22.140 | 2,278.5 | 1,459.1 (64 %) | 313.5 fF |
+| bor18_out | 23.370 x 11.570 | 272.4 | 119.6 (44 %) | 40.8 fF |
 
 The comparator is 14 % over its 2,000 um2 line. The pair (two 336.1 um2 cells) and the load (two
 276.3 um2 cells) are 84 % of its cells. Three rows (the pair, the load, the logic) took 69.000 x
@@ -757,8 +767,8 @@ specification's 40,000 um2.
 |---|---|---|
 | reference with RDY (bor18_ref, the PNP array and its resistors included) | 21,514 | drawn: bor18_ref.area_um2 of `signoff run signoff/bor18.toml -j 8`, 2026-12-26 |
 | ladder and mux (bor18_ladder) | 4,979 | drawn: bor18_ladder.area_um2 of `signoff run signoff/bor18.toml --only drc,lvs,pex -j 2`, 2026-12-26; over the plan's 3,000 |
-| comparator with deglitch (bor18_cmp; the hysteresis switch is the ladder's) | 2,279 | drawn: bor18_cmp.area_um2 of `signoff run signoff/bor18.toml --only drc,lvs,pex,spec -j 2`, 2026-12-26 |
+| comparator with deglitch (bor18_cmp; the hysteresis switch is the ladder's) | 2,279 | drawn: bor18_cmp.area_um2 of `signoff run signoff/bor18.toml --only lock,drc,lvs,pex,spec,rebuilt -j 2`, 2026-12-26; over the plan's 2,000 |
 | release timer (source, MIM over its own devices, switch, Schmitt) | 2,500 | estimate: 2 pF of cap_mim_m3_1 at 2 fF/um2 is 1,000 um2 of plate over the timer's devices, the 4-deep source and its diode, the switch, the Schmitt trigger and their wiring below metal 3 |
-| output stage (bor18_out) | 195 | drawn: bor18_out.area_um2 of the same run |
+| output stage (bor18_out) | 272 | drawn: bor18_out.area_um2 of the same run |
 | top-level wiring and spacing | 2,000 | estimate: the plan's line, tracks between the parts on metal 4 |
-| total | 33,467 | against 34,000 |
+| total | 33,544 | against 34,000 |
