@@ -1,5 +1,6 @@
 * bor18_cmp: the comparator of bor18 with its deglitch, hand-written
-* VTAP above VREF (VDD above the trip) pulls OA low, DG high and CMPO high at once. Once OA rises,
+* VTAP above VREF (VDD above the trip) pulls OA low, DG high and CMPO high, with no deglitch on the
+* way. Once OA rises,
 * cmp_nd discharges DG, and CMPO falls 3 to 4.5 us later. RDY low forces CMPO low at once.
 .subckt bor18_cmp VDD VSS VTAP VREF RDY VBN CMPO
 * pair and load
