@@ -3,7 +3,8 @@
 # For every sized source of a block, at VDD = 1.55 V: its abs(Vds) in the block's operating point,
 # minus its knee, the abs(Vds) at which its current is 1 % below its value at the top of its own vds
 # range, with its gate at the block's abs(Vgs). Two ngspice runs a point:
-#   op     the block at its operating point; prints the voltage of every node that a source touches
+#   op     the block at its operating point, solved at 1.8 V and swept down to 1.55 V; prints the
+#          voltage of every node that a source touches
 #   probe  every source's cell alone, source and bulk at 0 V, gate at the op's Vgs; one DC sweep
 #          moves all their drains together from 0 V, each held at the top of its own vds range
 #          once there, and writes every drain's voltage and current to one file
@@ -18,6 +19,8 @@ namespace eval ::danis::headroom {
     # The sweep's step, V, and the current's drop that marks the knee.
     variable step 0.02
     variable drop 0.01
+    # The op deck's supply step from 1.8 V down to 1.55 V, V.
+    variable sweep_step 0.01
 }
 
 # The sized sources of a hand-written subcircuit: every instance line whose cell a size record names,
@@ -77,29 +80,33 @@ proc ::danis::headroom::knee {points} {
 }
 
 # The op deck of a block: the header and netlist files included, the block instanced as given, VDD
-# at 1.55 V, nodesets, and each probe printed as v_LABEL (probes: a dict of label -> vector). The
-# block is solved at 1.8 V first and taken down to 1.55 V from there: solved at 1.55 V directly, the
-# reference found its high-current state at sf, 27 C (extracted, 2026-12-26). A guard
-# {vector low high} solves once more, with the nodes shunted harder, where the first solution puts
-# vector off that range: gmin stepping can land on the xhigh_po bodies' negative branch or on a
-# second state of the block.
+# at 1.8 V, nodesets, and each probe printed as v_LABEL (probes: a dict of label -> vector) at 1.55 V.
+# The block is solved at 1.8 V and taken down to 1.55 V by a DC sweep, each step starting from the one
+# before. An op at 1.55 V starts afresh through gmin stepping (noopiter), whatever was solved before,
+# and found the reference's high-current state at sf, 27 C (extracted, 2026-12-26); the sweep stays
+# on the running state. A guard {vector low high} solves at 1.8 V once more, with the nodes shunted
+# harder, where the first solution puts vector off that range, and prints guard_off = 1 where the
+# sweep ends off it.
 proc ::danis::headroom::op_deck {header netlist instance nodesets probes {guard {}}} {
+    variable sweep_step
     set lines [list "* headroom: the block at VDD = 1.55 V" ".include $header" ".include $netlist" \
-        $instance "VDD vdd 0 1.55"]
+        $instance "VDD vdd 0 1.8"]
     if {$nodesets ne ""} {
         lappend lines ".nodeset $nodesets"
     }
-    lappend lines ".control" "set num_threads = 1" "option noopiter rshunt=1e14"
-    foreach vdd {1.8 1.55} {
-        lappend lines "alter vdd dc = $vdd" "op"
-        if {$guard ne ""} {
-            lassign $guard vector low high
-            lappend lines "if $vector < $low or $vector > $high" "  option rshunt=1e12" "  reset" \
-                "  alter vdd dc = $vdd" "  op" "end"
-        }
+    lappend lines ".control" "set num_threads = 1" "option noopiter rshunt=1e14" "op"
+    if {$guard ne ""} {
+        lassign $guard vector low high
+        lappend lines "if $vector < $low or $vector > $high" "  option rshunt=1e12" "  reset" "  op" "end"
     }
+    set last [expr {round((1.8 - 1.55) / $sweep_step)}]
+    lappend lines "dc vdd 1.8 1.55 -$sweep_step"
     dict for {label vector} $probes {
-        lappend lines "echo \"v_$label = \$&$vector\""
+        lappend lines "let p_$label = $vector\[$last\]" "echo \"v_$label = \$&p_$label\""
+    }
+    if {$guard ne ""} {
+        lappend lines "let guard = $vector\[$last\]" "if guard < $low or guard > $high" \
+            "  echo \"guard_off = 1\"" "end"
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n

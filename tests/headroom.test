@@ -76,9 +76,9 @@ test headroom-4.6 {an empty sweep fails} -body {
     danis::headroom::sweeps " v(sweep) v(d_ref_p1) i(vd_ref_p1) v(d_amp_nb) i(vd_amp_nb)\n" $rows
 } -returnCodes error -result {danis: the sweep file holds 0 points}
 
-# The op deck solves at 1.8 V and then at 1.55 V; its guard solves each once more where the guarded
-# vector lies off its range. A divider of two 1 MOhm resistors puts v(m) at 0.9 and 0.775 V: inside
-# 0.3 to 0.9 V two solves, outside 0.1 to 0.2 V four, and both print 0.775 V.
+# The op deck solves at 1.8 V and sweeps VDD down to 1.55 V; its guard solves at 1.8 V once more where
+# the guarded vector lies off its range there, and flags a sweep that ends off it. A divider of two
+# 1 MOhm resistors puts v(m) at 0.9 V and then 0.775 V.
 proc guard_run {guard} {
     set dir [scratch headroom-guard]
     danis::util::write_atomic [file join $dir h.spice] "* none\n"
@@ -93,13 +93,22 @@ proc guard_run {guard} {
     set out [exec ngspice -b [file join $dir op.sp] 2>@1]
     regexp -line {^v_M = (\S+)$} $out -> v
     regexp -line {solves = (\S+)$} $out -> n
-    list [format %.3f $v] [expr {int($n)}]
+    list [format %.3f $v] [expr {int($n)}] [regexp -line {^guard_off = 1$} $out]
 }
-test headroom-5.1 {the op deck's guard: one solve a supply inside the range, a second outside it} -body {
+test headroom-5.1 {the op deck's guard: one solve inside the range at 1.8 V, a second outside it} -body {
     list [guard_run {v(m) 0.3 0.9}] [guard_run {v(m) 0.1 0.2}]
-} -result {{0.775 2} {0.775 4}}
-test headroom-5.2 {the op deck without a guard holds no second solve} -body {
-    regexp {reset} [danis::headroom::op_deck h.spice n.spice "XD vdd m div" "" {M v(m)}]
-} -result 0
+} -result {{0.775 1 0} {0.775 2 1}}
+test headroom-5.2 {the op deck without a guard holds no second solve and no flag} -body {
+    set deck [danis::headroom::op_deck h.spice n.spice "XD vdd m div" "" {M v(m)}]
+    list [regexp {reset} $deck] [regexp {guard_off} $deck]
+} -result {0 0}
+test headroom-5.3 {the guard's flag at 1.55 V, just past its top and just under it} -body {
+    list [guard_run {v(m) 0.3 0.774}] [guard_run {v(m) 0.3 0.776}]
+} -result {{0.775 2 1} {0.775 2 0}}
+test headroom-5.4 {the op deck reaches 1.55 V by a sweep from 1.8 V, not by a second op} -body {
+    set deck [danis::headroom::op_deck h.spice n.spice "XD vdd m div" "" {M v(m)}]
+    list [regexp -all -line {^op$} $deck] [regexp -line {^dc vdd 1.8 1.55 -0.01$} $deck] \
+        [regexp -line {^let p_M = v\(m\)\[25\]$} $deck] [regexp {alter} $deck]
+} -result {1 1 1 0}
 
 cleanupTests

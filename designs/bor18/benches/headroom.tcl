@@ -1,7 +1,8 @@
 # The headroom bench of bor18's reference (signoff/bor18.toml, bench headroom; architecture,
 # section 5.1): a command that signoff runs at each corner and temperature.
 #
-# Circuit: the reference bor18_ref between VDD and VSS, VDD = 1.55 V, the bottom of its regulation.
+# Circuit: the reference bor18_ref between VDD and VSS, solved at 1.8 V and swept down to VDD = 1.55 V,
+# the bottom of its regulation.
 # Then all of its sized sources alone in one deck, source and bulk at 0 V, each gate at the Vgs it has
 # in the reference; one DC sweep takes every drain from 0 V to the top of its own vds range
 # (designs/bor18/sources.tcl) and holds it there while the others go on.
@@ -9,7 +10,7 @@
 #   vds_mv     its abs(Vds) in the reference
 #   knee_mv    the abs(Vds) at which its current is 1 % below its value at the top of its vds range
 #   margin_mv  vds_mv - knee_mv, the row headroom_margin_mv
-# Exits 1 when a run fails or a figure cannot be read.
+# Exits 1 when a run fails, a figure cannot be read, or the sweep leaves the running state.
 set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 lappend auto_path [file join $root danis]
 package require danis::headroom
@@ -58,6 +59,9 @@ if {[catch {
     set op [run [::danis::headroom::op_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
         "XB vdd 0 vref rdy rh bor18_ref\nVRH rh 0 [expr {1.55 * 9 / 21.0}]" $nodesets $probes \
         {v(vref) 0.3 0.9}] op]
+    if {[regexp -line {^guard_off = 1$} $op]} {
+        error "the op run left the running state (VREF off 0.3 to 0.9 V) on its way down to 1.55 V"
+    }
     set v [dict create VDD 1.55 VSS 0.0]
     foreach node [dict keys $probes] {
         if {![regexp -line "^v_$node = (\\S+)\$" $op -> value] || ![string is double -strict $value]} {
