@@ -96,8 +96,8 @@ proc ::danis::headroom::op_deck {header netlist instance nodesets probes {guard 
     }
     lappend lines ".control" "set num_threads = 1" "option noopiter rshunt=1e14" "op"
     if {$guard ne ""} {
-        lassign $guard vector low high
-        lappend lines "if $vector < $low or $vector > $high" "  option rshunt=1e12" "  reset" "  op" "end"
+        lassign $guard guarded low high
+        lappend lines "if $guarded < $low or $guarded > $high" "  option rshunt=1e12" "  reset" "  op" "end"
     }
     set last [expr {round((1.8 - 1.55) / $sweep_step)}]
     lappend lines "dc vdd 1.8 1.55 -$sweep_step"
@@ -105,7 +105,7 @@ proc ::danis::headroom::op_deck {header netlist instance nodesets probes {guard 
         lappend lines "let p_$label = $vector\[$last\]" "echo \"v_$label = \$&p_$label\""
     }
     if {$guard ne ""} {
-        lappend lines "let guard = $vector\[$last\]" "if guard < $low or guard > $high" \
+        lappend lines "let guard = $guarded\[$last\]" "if guard < $low or guard > $high" \
             "  echo \"guard_off = 1\"" "end"
     }
     lappend lines ".endc" ".end"

@@ -79,12 +79,12 @@ test headroom-4.6 {an empty sweep fails} -body {
 # The op deck solves at 1.8 V and sweeps VDD down to 1.55 V; its guard solves at 1.8 V once more where
 # the guarded vector lies off its range there, and flags a sweep that ends off it. A divider of two
 # 1 MOhm resistors puts v(m) at 0.9 V and then 0.775 V.
-proc guard_run {guard} {
+proc guard_run {guard {probes {M v(m)}}} {
     set dir [scratch headroom-guard]
     danis::util::write_atomic [file join $dir h.spice] "* none\n"
     danis::util::write_atomic [file join $dir n.spice] ".subckt div a m\nR1 a m 1meg\nR2 m 0 1meg\n.ends div\n"
     set deck [danis::headroom::op_deck [file join $dir h.spice] [file join $dir n.spice] "XD vdd m div" "" \
-        {M v(m)} $guard]
+        $probes $guard]
     set deck [string map {"\nop\n" "\nop\nlet const.solves = const.solves + 1\n"
         "\n  op\n" "\n  op\n  let const.solves = const.solves + 1\n"
         "set num_threads = 1" "set num_threads = 1\nlet solves = 0"
@@ -105,7 +105,10 @@ test headroom-5.2 {the op deck without a guard holds no second solve and no flag
 test headroom-5.3 {the guard's flag at 1.55 V, just past its top and just under it} -body {
     list [guard_run {v(m) 0.3 0.774}] [guard_run {v(m) 0.3 0.776}]
 } -result {{0.775 2 1} {0.775 2 0}}
-test headroom-5.4 {the op deck reaches 1.55 V by a sweep from 1.8 V, not by a second op} -body {
+test headroom-5.4 {the flag reads the guarded vector, not the last probe} -body {
+    list [guard_run {v(m) 0.3 0.774} {M v(m) S v(vdd)}] [guard_run {v(m) 0.3 0.776} {M v(m) S v(vdd)}]
+} -result {{0.775 2 1} {0.775 2 0}}
+test headroom-5.5 {the op deck reaches 1.55 V by a sweep from 1.8 V, not by a second op} -body {
     set deck [danis::headroom::op_deck h.spice n.spice "XD vdd m div" "" {M v(m)}]
     list [regexp -all -line {^op$} $deck] [regexp -line {^dc vdd 1.8 1.55 -0.01$} $deck] \
         [regexp -line {^let p_M = v\(m\)\[25\]$} $deck] [regexp {alter} $deck]
