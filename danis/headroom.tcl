@@ -94,7 +94,10 @@ proc ::danis::headroom::op_deck {header netlist instance nodesets probes {guard 
     if {$nodesets ne ""} {
         lappend lines ".nodeset $nodesets"
     }
-    lappend lines ".control" "set num_threads = 1" "option noopiter rshunt=1e14" "op"
+    # itl2 lifted: with signoff's ngbehavior=hsa a sweep step of the extracted reference took more
+    # than the default 50 iterations, and each failed step fell back to gmin stepping, which found
+    # the xhigh_po bodies' negative branch at 1.55 V (tt, 125 C, 2026-12-26).
+    lappend lines ".control" "set num_threads = 1" "option noopiter rshunt=1e14 itl2=500" "op"
     if {$guard ne ""} {
         lassign $guard guarded low high
         lappend lines "if $guarded < $low or $guarded > $high" "  option rshunt=1e12" "  reset" "  op" "end"

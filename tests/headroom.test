@@ -111,7 +111,7 @@ test headroom-5.4 {the flag reads the guarded vector, not the last probe} -body 
 test headroom-5.5 {the op deck reaches 1.55 V by a sweep from 1.8 V, not by a second op} -body {
     set deck [danis::headroom::op_deck h.spice n.spice "XD vdd m div" "" {M v(m)}]
     list [regexp -all -line {^op$} $deck] [regexp -line {^dc vdd 1.8 1.55 -0.01$} $deck] \
-        [regexp -line {^let p_M = v\(m\)\[25\]$} $deck] [regexp {alter} $deck]
-} -result {1 1 1 0}
+        [regexp -line {^let p_M = v\(m\)\[25\]$} $deck] [regexp {alter} $deck] [regexp {itl2=500} $deck]
+} -result {1 1 1 0 1}
 
 cleanupTests
