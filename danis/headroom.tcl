@@ -3,7 +3,7 @@
 # For every sized source of a block, at VDD = 1.55 V: its abs(Vds) in the block's operating point,
 # minus its knee, the abs(Vds) at which its current is 1 % below its value at the top of its own vds
 # range, with its gate at the block's abs(Vgs). Two ngspice runs a point:
-#   op     the block at its operating point, solved at 1.8 V and swept down to 1.55 V; prints the
+#   op     the block at its operating point, solved at 1.8 V and ramped down to 1.55 V; prints the
 #          voltage of every node that a source touches
 #   probe  every source's cell alone, source and bulk at 0 V, gate at the op's Vgs; one DC sweep
 #          moves all their drains together from 0 V, each held at the top of its own vds range
@@ -19,8 +19,10 @@ namespace eval ::danis::headroom {
     # The sweep's step, V, and the current's drop that marks the knee.
     variable step 0.02
     variable drop 0.01
-    # The op deck's supply step from 1.8 V down to 1.55 V, V.
-    variable sweep_step 0.01
+    # The op deck's ramp from 1.8 V down to 1.55 V and its hold there, us: 1 mV/us against the
+    # reference loop's 12 to 16 us, and the hold six of those.
+    variable ramp_us 250
+    variable hold_us 100
 }
 
 # The sized sources of a hand-written subcircuit: every instance line whose cell a size record names,
@@ -81,34 +83,33 @@ proc ::danis::headroom::knee {points} {
 
 # The op deck of a block: the header and netlist files included, the block instanced as given, VDD
 # at 1.8 V, nodesets, and each probe printed as v_LABEL (probes: a dict of label -> vector) at 1.55 V.
-# The block is solved at 1.8 V and taken down to 1.55 V by a DC sweep, each step starting from the one
-# before. An op at 1.55 V starts afresh through gmin stepping (noopiter), whatever was solved before,
-# and found the reference's high-current state at sf, 27 C (extracted, 2026-12-26); the sweep stays
-# on the running state. A guard {vector low high} solves at 1.8 V once more, with the nodes shunted
-# harder, where the first solution puts vector off that range, and prints guard_off = 1 where the
-# sweep ends off it.
+# The block is solved at 1.8 V and taken down to 1.55 V by a slow transient ramp, then held there.
+# An op at 1.55 V starts afresh through gmin stepping (noopiter) and found the reference's
+# high-current state at sf, 27 C; a DC sweep from 1.8 V, under signoff's ngbehavior=hsa, failed its
+# steps and fell back to gmin stepping at each, which found the xhigh_po bodies' negative branch
+# (extracted, tt, 27 C and 125 C, 2026-12-26). A guard {vector low high} solves at 1.8 V once more,
+# with the nodes shunted harder, where the first solution puts vector off that range, and prints
+# guard_off = 1 where the ramp ends off it.
 proc ::danis::headroom::op_deck {header netlist instance nodesets probes {guard {}}} {
-    variable sweep_step
+    variable ramp_us
+    variable hold_us
+    set stop [expr {$ramp_us + $hold_us}]
     set lines [list "* headroom: the block at VDD = 1.55 V" ".include $header" ".include $netlist" \
-        $instance "VDD vdd 0 1.8"]
+        $instance "VDD vdd 0 PWL(0 1.8 ${ramp_us}u 1.55)"]
     if {$nodesets ne ""} {
         lappend lines ".nodeset $nodesets"
     }
-    # itl2 lifted: with signoff's ngbehavior=hsa a sweep step of the extracted reference took more
-    # than the default 50 iterations, and each failed step fell back to gmin stepping, which found
-    # the xhigh_po bodies' negative branch at 1.55 V (tt, 125 C, 2026-12-26).
-    lappend lines ".control" "set num_threads = 1" "option noopiter rshunt=1e14 itl2=500" "op"
+    lappend lines ".control" "set num_threads = 1" "option noopiter rshunt=1e14 method=gear" "op"
     if {$guard ne ""} {
         lassign $guard guarded low high
         lappend lines "if $guarded < $low or $guarded > $high" "  option rshunt=1e12" "  reset" "  op" "end"
     }
-    set last [expr {round((1.8 - 1.55) / $sweep_step)}]
-    lappend lines "dc vdd 1.8 1.55 -$sweep_step"
+    lappend lines "tran [expr {$stop / 100.0}]u ${stop}u"
     dict for {label vector} $probes {
-        lappend lines "let p_$label = $vector\[$last\]" "echo \"v_$label = \$&p_$label\""
+        lappend lines "meas tran p_$label find $vector at=${stop}u" "echo \"v_$label = \$&p_$label\""
     }
     if {$guard ne ""} {
-        lappend lines "let guard = $guarded\[$last\]" "if guard < $low or guard > $high" \
+        lappend lines "meas tran guard find $guarded at=${stop}u" "if guard < $low or guard > $high" \
             "  echo \"guard_off = 1\"" "end"
     }
     lappend lines ".endc" ".end"

@@ -76,8 +76,8 @@ test headroom-4.6 {an empty sweep fails} -body {
     danis::headroom::sweeps " v(sweep) v(d_ref_p1) i(vd_ref_p1) v(d_amp_nb) i(vd_amp_nb)\n" $rows
 } -returnCodes error -result {danis: the sweep file holds 0 points}
 
-# The op deck solves at 1.8 V and sweeps VDD down to 1.55 V; its guard solves at 1.8 V once more where
-# the guarded vector lies off its range there, and flags a sweep that ends off it. A divider of two
+# The op deck solves at 1.8 V and ramps VDD down to 1.55 V; its guard solves at 1.8 V once more where
+# the guarded vector lies off its range there, and flags a ramp that ends off it. A divider of two
 # 1 MOhm resistors puts v(m) at 0.9 V and then 0.775 V.
 proc guard_run {guard {probes {M v(m)}}} {
     set dir [scratch headroom-guard]
@@ -108,10 +108,11 @@ test headroom-5.3 {the guard's flag at 1.55 V, just past its top and just under 
 test headroom-5.4 {the flag reads the guarded vector, not the last probe} -body {
     list [guard_run {v(m) 0.3 0.774} {M v(m) S v(vdd)}] [guard_run {v(m) 0.3 0.776} {M v(m) S v(vdd)}]
 } -result {{0.775 2 1} {0.775 2 0}}
-test headroom-5.5 {the op deck reaches 1.55 V by a sweep from 1.8 V, not by a second op} -body {
+test headroom-5.5 {the op deck reaches 1.55 V by a ramp from 1.8 V and a hold, not by a second op} -body {
     set deck [danis::headroom::op_deck h.spice n.spice "XD vdd m div" "" {M v(m)}]
-    list [regexp -all -line {^op$} $deck] [regexp -line {^dc vdd 1.8 1.55 -0.01$} $deck] \
-        [regexp -line {^let p_M = v\(m\)\[25\]$} $deck] [regexp {alter} $deck] [regexp {itl2=500} $deck]
-} -result {1 1 1 0 1}
+    list [regexp -all -line {^op$} $deck] [regexp -line {^VDD vdd 0 PWL\(0 1.8 250u 1.55\)$} $deck] \
+        [regexp -line {^tran 3.5u 350u$} $deck] [regexp -line {^meas tran p_M find v\(m\) at=350u$} $deck] \
+        [regexp {alter|dc vdd} $deck]
+} -result {1 1 1 1 0}
 
 cleanupTests

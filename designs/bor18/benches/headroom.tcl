@@ -1,7 +1,7 @@
 # The headroom bench of bor18's reference (signoff/bor18.toml, bench headroom; architecture,
 # section 5.1): a command that signoff runs at each corner and temperature.
 #
-# Circuit: the reference bor18_ref between VDD and VSS, solved at 1.8 V and swept down to VDD = 1.55 V,
+# Circuit: the reference bor18_ref between VDD and VSS, solved at 1.8 V and ramped down to VDD = 1.55 V,
 # the bottom of its regulation.
 # Then all of its sized sources alone in one deck, source and bulk at 0 V, each gate at the Vgs it has
 # in the reference; one DC sweep takes every drain from 0 V to the top of its own vds range
@@ -10,7 +10,7 @@
 #   vds_mv     its abs(Vds) in the reference
 #   knee_mv    the abs(Vds) at which its current is 1 % below its value at the top of its vds range
 #   margin_mv  vds_mv - knee_mv, the row headroom_margin_mv
-# Exits 1 when a run fails, a figure cannot be read, or the sweep leaves the running state.
+# Exits 1 when a run fails, a figure cannot be read, or the ramp leaves the running state.
 set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 lappend auto_path [file join $root danis]
 package require danis::headroom
