@@ -381,42 +381,46 @@ but had not settled by 150 us (extracted copies, not committed). The start-up's 
 core's own current, which is open.
 
 ### The headroom table (headroom_margin_mv)
-`signoff run signoff/bor18.toml -j 8` (2026-12-26, the run above), on the extracted reference at VDD =
-1.55 V, 5 corners x -40/27/125 C; each source's abs(Vds) in the reference minus its knee (1 % below its
-current at the top of its own vds range, gate at its Vgs in the reference; swept in 20 mV steps,
-interpolated; the sources alone from their netlists of `make bor18`, which LVS holds equal to the
-extracted devices). Each point takes two ngspice runs: the reference's operating point (solved at
-1.8 V, then at 1.55 V from there, each once more where VREF lies off 0.3 to 0.9 V), then all sources
-alone in one deck, where one DC sweep takes every drain up together and holds each at the top of its
-own range:
+`signoff run signoff/bor18.toml --only pex,spec -j 3` (2026-12-26, the commit that ramps the operating
+point down; 7 minutes 2 s on 3 cores for every row), on the extracted reference at VDD = 1.55 V, 5
+corners x -40/27/125 C. Each source's abs(Vds) in the reference is set against its knee, where its
+current is 1 % below its value at the top of its own vds range with its gate at its Vgs in the
+reference (20 mV steps, interpolated; the sources alone from their netlists of `make bor18`, which LVS
+holds equal to the extracted devices). Each point takes two ngspice runs. The first solves the
+reference at 1.8 V (once more, shunted harder, where VREF lies off 0.3 to 0.9 V) and takes VDD down to
+1.55 V on a 250 us ramp with a 100 us hold; the bench fails where VREF then lies off that range. The
+second runs all sources alone in one deck, where one DC sweep takes every drain up together and holds
+each at the top of its own range.
 
-| source | least margin | where | its abs(Vds) | its knee | why |
-|---|---|---|---|---|---|
-| ref_ps | -400 mV | ss, -40 C | 0 mV | 400 mV | the start-up's pull-up of X: X sits at VDD once the core runs, so its Vds is 0 V by design |
-| rdy_ns | -317 mV | sf, 27 C | 43 mV | 360 mV | the high-current state (below) |
-| rdy_po | -280 mV | sf, 27 C | 0 mV | 280 mV | the high-current state (below) |
-| rdy_nt | -238 mV | fs, -40 C | 136 mV | 374 mV | RDY's first tail: its current rises past the 1 % knee over 0.12 to 0.45 V |
-| ref_p3 | -175 mV | sf, 27 C | 34 mV | 209 mV | the high-current state (below) |
-| amp_nt | -172 mV | fs, 125 C | 184 mV | 356 mV | the amplifier's tail, as rdy_nt (100 MOhm asked) |
-| amp_nb | -104 mV | sf, 125 C | 397 mV | 502 mV | a diode: its Vds is its Vgs, under the knee of its own 0.12 to 0.6 V range when hot |
-| the other 7 | 84 mV | ref_p1, sf, 27 C | 309 mV | 225 mV | ref_p1 in the high-current state; 332 mV (amp_pl, fs, 125 C) elsewhere |
+| source | least margin | where | its abs(Vds) | its knee | abs(Vds) over the 15 points | why |
+|---|---|---|---|---|---|---|
+| ref_ps | -399.6 mV | ss, -40 C | 0 mV | 399.6 mV | 0 to 0.2 mV | the start-up's pull-up of X: X sits at VDD once the core runs, so its Vds is 0 V by design |
+| rdy_ns | -255.0 mV | fs, 125 C | 101.3 mV | 356.3 mV | 101 to 182 mV | comparator 2's tail: T3 is A70 less the pair's VGS, under the 0.12 V of its range when hot |
+| rdy_nt | -238.4 mV | fs, -40 C | 136.0 mV | 374.4 mV | 136 to 337 mV | comparator 1's tail: its current rises past the 1 % knee over 0.12 to 0.45 V |
+| amp_nt | -172.0 mV | fs, 125 C | 184.3 mV | 356.3 mV | 184 to 311 mV | the amplifier's tail, as rdy_nt (100 MOhm asked) |
+| amp_nb | -104.2 mV | sf, 125 C | 397.4 mV | 501.6 mV | 397 to 630 mV | a diode: its Vds is its Vgs, under the knee of its own 0.12 to 0.6 V range when hot, and over the range's top at ss, -40 C |
+| the other 9 | 331.9 mV | amp_pl, fs, 125 C | 535.3 mV | 203.3 mV | | |
 
-At sf, 27 C the operating point at 1.55 V is the reference's high-current state (VREF 1.516 V): taken
-down from the running state at 1.8 V in steps of 5 mV it stays there to 1.555 V (VREF 599.1 mV) and
-jumps at 1.55 V, and the second solve from the nodesets finds the same state. The ref bench, whose RH
-comes from the ladder's stand-in rather than a fixed source, found the running state at 1.55 V on its
-second solve there (VREF 599.09 mV). The figures of ref_p3, rdy_po, rdy_ns and ref_p1 at that point are
-the high-current state's, not the running one's.
+ref_ps, rdy_ns, rdy_nt and amp_nt miss at all 15 points, amp_nb at 7. Every point ran on the running
+state (VREF 595.5 to 600.2 mV at 1.55 V, from ref_p3's Vds). In the run above a point's first ngspice
+run took 4.8 to 15.3 s and its second 0.7 to 5.2 s; the bench alone took 56 s for the 15 points on 3
+cores (`signoff sim signoff/bor18.toml headroom --at temp=-40,27,125 -j 3`, same figures).
 
-The row is missed. Open: the operating point at sf, 27 C; the tails' vds range and output resistance
-asked of the sizer (a 1 % knee under 0.12 V needs about 1 GOhm at 25 nA over 0.33 V); and whether a
-diode and a pull-up that the circuit saturates on purpose belong in this row. The bench took 42 s a point on the schematic with a
-sweep of its own for each source. With the one sweep it takes 21.6 s at tt, 27 C on the extracted
-reference against 62.8 s before, the sources' run 12.7 s against 53.3 s. Its 42 figures are the same
-to the printed digit but two: rdy_ps's knee reads 323.068 mV against 323.069 mV, its margin 1,091.726
-mV against 1,091.725 mV
-(`signoff sim signoff/bor18.toml headroom --corner tt --at temp=27`, 2026-12-26). The sources now share one Newton
-solve, so each point converges to the same tolerance along a different path.
+Two earlier ways to reach 1.55 V failed. An op at 1.55 V starts afresh through gmin stepping (noopiter)
+and found the reference's high-current state at sf, 27 C (VREF 1.516 V; `signoff run
+signoff/bor18.toml -j 8`, 2026-12-26, the run of "The reference on its extracted layout"), which
+gave ref_p3, rdy_po and rdy_ns margins of -175, -280 and -317 mV there. A DC sweep from 1.8 V down in
+10 mV steps held the running state in ngspice without signoff's settings, but under signoff's settings (ngbehavior=hsa)
+its steps did not converge within the iteration limit, each fell back to gmin stepping, and at tt,
+27 C two steps and at tt, 125 C the last one landed on the xhigh_po bodies' negative branch (VREF -1.7
+to -4.0 kV; `signoff sim signoff/bor18.toml headroom` and runs of its deck, 2026-12-26). The transient
+ramp steps from one time point to the next and takes about as long as one op.
+
+The row is missed. A tail in weak inversion is still exp(-Vds/VT) short of its saturated current,
+1 % at 4.6 VT (157 mV at 125 C) before any output conductance, so rdy_ns (101 mV) and amp_nt (184 mV)
+miss when hot. rdy_nt misses at -40 C on its output conductance: its current falls 1 % within 76 mV
+of its range's top, about 150 MOhm at 50 nA. Attempts are recorded as the row's files
+(docs/attempts/headroom_margin_mv).
 
 ### Its layout (bor18_ref)
 `danis block-layout designs/bor18/ref_place.tcl designs/bor18/bor18_ref.spice build/bor18`, the last line
