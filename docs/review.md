@@ -10,7 +10,7 @@ A row says 'covered' only where that test or run exists and passes now.
 
 | id | finding, in short | status | test or run |
 |---|---|---|---|
-| R1 | no headroom at the trip point with a self-biased core | part covered; the headroom row missed | The reference is current-mode (VREF 597.7 to 603.6 mV) and its layout is signed off. On the extracted reference, vref_reg_mv lies within -0.142 to 0.017 mV at all 15 points (met). The headroom bench at 1.55 V on the extracted reference (the table in docs/bor18.md, "The headroom table"): 9 of 14 sized sources have 337 mV or more; ref_ps (a pull-up at 0 V by design, -454 mV), the three tails amp_nt, rdy_nt, rdy_ns (-249, -238, -282 mV) and the diode amp_nb (-101 mV) miss (`signoff run signoff/bor18.toml -j 8`, 2026-12-25; bor18:spec:headroom_margin_mv). The amplifier's pair came from the headroom table (tools/headroom_pair.tcl): nfet_01v8, least tail Vds 0.139 V against 0.219 V for nfet_01v8_lvt. The PNP array's VEB at 100 nA runs from 398 mV (ff, 125 C) to 761 mV (ss, -40 C) on the extracted array (R22) |
+| R1 | no headroom at the trip point with a self-biased core | part covered; the headroom row missed | The reference is current-mode (VREF 597.7 to 603.6 mV) and its layout is signed off. On the extracted reference, vref_reg_mv lies within -0.142 to 0.017 mV at all 15 points (met). The headroom bench at 1.55 V on the extracted reference (the table in docs/bor18.md, "The headroom table"): 9 of 14 sized sources have 331.9 mV or more; ref_ps (a pull-up at 0 V by design, -399.6 mV), the three tails amp_nt, rdy_nt, rdy_ns (-172.0, -238.4, -255.0 mV) and the diode amp_nb (-104.2 mV) miss (`signoff run signoff/bor18.toml --only pex,spec -j 3`, 2026-12-26, every point on the running state; bor18:spec:headroom_margin_mv). The amplifier's pair came from the headroom table (tools/headroom_pair.tcl): nfet_01v8, least tail Vds 0.139 V against 0.219 V for nfet_01v8_lvt. The PNP array's VEB at 100 nA runs from 398 mV (ff, 125 C) to 761 mV (ss, -40 C) on the extracted array (R22) |
 | R2 | the tables need a width axis | covered | The characterisation tables have finger width as an axis, 1, 2, 3, 4, 6, 8, 12, 16 x Wmin (build/char/*.tsv, docs/characterisation.md). Predictions of 1, 6 and 32 x Wmin between grid points agree with ngspice within 2 %: test fit-3.1. The stacks library's pred rows pass in signoff (47 cells: at most 0.046 % in current and 0.30 % in rout at tt; `.ci/run` of a fresh clone at commit af2b654). Widths off the list are refused: tests desc-2.7, desc-2.8, cli-*-bad_width, char-5-width_off_list, fit-2.3. A device of F fingers is F instances of the finger width: test netlist-1.4. The usual one-width method misses a 4-deep pfet source by 32 % where DANIS is within 0.01 % (docs/sizing.md) |
 | R3 | an nfet stack cannot charge the timer's capacitor up | open: step 7 (release timer) | delay_us on the schematic |
 | R4 | delay_stack_1 needs a size record to patch | part covered; the fault is open: step 7 | danis size writes the size record (designs/examples/sizes.tcl for the examples), which the netlist writer and the generator read, never the spec; signoff's [[rebuilt]] holds it equal to a fresh sizing. The fault delay_stack_1 comes with the release timer (pending bor18:faults:delay_stack_1) |
