@@ -22,8 +22,8 @@ stk_n_a_n2_f1_w2_l1, then `make bor18` and `signoff run signoff/bor18.toml --onl
 | vref_sigma_pct | 0.765 % | 0.978 % |
 | ref_startup_us, 1 us ramp | 123.3 us (sf, -40 C) | 150.1 us (sf, -40 C) |
 
-vref_reg_mv and ref_iq_ua stayed met. The longer stacks put about 200 um2 of gate on VBN, which ref_pb's
-25 nA charges, and the amplifier's bias then lags the core's current after the power-up's overshoot:
-ref_startup_rdy_frac, met before, broke at sf, -40 C, and RDY's rows broke at ss. Reverted. The
+vref_reg_mv and ref_iq_ua stayed met. ref_startup_rdy_frac, met before, broke at sf, -40 C, and RDY's rows broke at ss. The longer stacks
+put about 200 um2 of gate on VBN, which ref_pb's 25 nA charges; a bias that lags the core's current
+after the power-up's overshoot is the likely cause, not shown by these runs. Reverted. The
 headroom figures show what the sizer's rout does for the tails; rdy_ns stays under its 157 mV of weak
 inversion at 125 C whatever its stack.
