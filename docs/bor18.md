@@ -184,6 +184,15 @@ How it came to this, each step a schematic or extracted run of 2026-12-25 (build
 | rdy_po at 41.4 nA | 1.09 us at ss, -40 C; ref_iq_ua 0.98 uA at ff, 125 C | kept at 27.6 nA |
 | the NOR's nfets lvt (kept for the fall) | at ff, 125 C the one on VH conducts at VH's low level (0.17 V), 160 nA through the NOR: ref_iq_ua 0.99 uA | nfet_01v8 again: RDY falls 0.67 to 1.60 us after VDD over the 15 points, rdy_fall_us missed at 10 of them (the run below) |
 
+The slowest fall, at ss, -40 C, comes from VH's pull-up rather than the comparator. The refdip deck of
+that point, rerun with VH, VG and VREF measured (extracted, build/scratch, 2026-12-26, not committed),
+shows RH under VF 3 ns after VDD passes 1.40 V; VH then climbs from its low level of 152 mV through
+0.3 V at 0.73 us and 0.5 V at 1.48 us, and RDY falls at 1.92 us with VH at 578 mV. The edge takes the
+core under its floor (VREF 468 mV 0.6 us after it) and VG does not follow VDD all the way: the core's
+abs(Vgs), which rdy_po mirrors, falls from 1.044 V to 1.025 V, about half of rdy_po's current at
+-40 C. A faster fall needs rdy_po's current kept through the edge or less on VH; the two levers tried
+before (41.4 nA, lvt nfets in the NOR) broke ref_iq_ua.
+
 ### Its sources, sized by DANIS
 `danis size designs/bor18/sources.tcl` (record designs/bor18/sizes.tcl, `make bor18-record`, 2026-12-26):
 
