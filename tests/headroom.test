@@ -76,15 +76,15 @@ test headroom-4.6 {an empty sweep fails} -body {
     danis::headroom::sweeps " v(sweep) v(d_ref_p1) i(vd_ref_p1) v(d_amp_nb) i(vd_amp_nb)\n" $rows
 } -returnCodes error -result {danis: the sweep file holds 0 points}
 
-# The op deck solves at 1.8 V and then at 1.55 V; its guard solves each once more where the guarded
-# vector lies off its range. A divider of two 1 MOhm resistors puts v(m) at 0.9 and 0.775 V: inside
-# 0.3 to 0.9 V two solves, outside 0.1 to 0.2 V four, and both print 0.775 V.
-proc guard_run {guard} {
+# The op deck solves at 1.8 V and ramps VDD down to 1.55 V; its guard solves at 1.8 V once more where
+# the guarded vector lies off its range there, and flags a ramp that ends off it. A divider of two
+# 1 MOhm resistors puts v(m) at 0.9 V and then 0.775 V.
+proc guard_run {guard {probes {M v(m)}}} {
     set dir [scratch headroom-guard]
     danis::util::write_atomic [file join $dir h.spice] "* none\n"
     danis::util::write_atomic [file join $dir n.spice] ".subckt div a m\nR1 a m 1meg\nR2 m 0 1meg\n.ends div\n"
     set deck [danis::headroom::op_deck [file join $dir h.spice] [file join $dir n.spice] "XD vdd m div" "" \
-        {M v(m)} $guard]
+        $probes $guard]
     set deck [string map {"\nop\n" "\nop\nlet const.solves = const.solves + 1\n"
         "\n  op\n" "\n  op\n  let const.solves = const.solves + 1\n"
         "set num_threads = 1" "set num_threads = 1\nlet solves = 0"
@@ -93,13 +93,26 @@ proc guard_run {guard} {
     set out [exec ngspice -b [file join $dir op.sp] 2>@1]
     regexp -line {^v_M = (\S+)$} $out -> v
     regexp -line {solves = (\S+)$} $out -> n
-    list [format %.3f $v] [expr {int($n)}]
+    list [format %.3f $v] [expr {int($n)}] [regexp -line {^guard_off = 1$} $out]
 }
-test headroom-5.1 {the op deck's guard: one solve a supply inside the range, a second outside it} -body {
+test headroom-5.1 {the op deck's guard: one solve inside the range at 1.8 V, a second outside it} -body {
     list [guard_run {v(m) 0.3 0.9}] [guard_run {v(m) 0.1 0.2}]
-} -result {{0.775 2} {0.775 4}}
-test headroom-5.2 {the op deck without a guard holds no second solve} -body {
-    regexp {reset} [danis::headroom::op_deck h.spice n.spice "XD vdd m div" "" {M v(m)}]
-} -result 0
+} -result {{0.775 1 0} {0.775 2 1}}
+test headroom-5.2 {the op deck without a guard holds no second solve and no flag} -body {
+    set deck [danis::headroom::op_deck h.spice n.spice "XD vdd m div" "" {M v(m)}]
+    list [regexp {reset} $deck] [regexp {guard_off} $deck]
+} -result {0 0}
+test headroom-5.3 {the guard's flag at 1.55 V, just past its top and just under it} -body {
+    list [guard_run {v(m) 0.3 0.774}] [guard_run {v(m) 0.3 0.776}]
+} -result {{0.775 2 1} {0.775 2 0}}
+test headroom-5.4 {the flag reads the guarded vector, not the last probe} -body {
+    list [guard_run {v(m) 0.3 0.774} {M v(m) S v(vdd)}] [guard_run {v(m) 0.3 0.776} {M v(m) S v(vdd)}]
+} -result {{0.775 2 1} {0.775 2 0}}
+test headroom-5.5 {the op deck reaches 1.55 V by a ramp from 1.8 V and a hold, not by a second op} -body {
+    set deck [danis::headroom::op_deck h.spice n.spice "XD vdd m div" "" {M v(m)}]
+    list [regexp -all -line {^op$} $deck] [regexp -line {^VDD vdd 0 PWL\(0 1.8 250u 1.55\)$} $deck] \
+        [regexp -line {^tran 3.5u 350u$} $deck] [regexp -line {^meas tran p_M find v\(m\) at=350u$} $deck] \
+        [regexp {alter|dc vdd} $deck]
+} -result {1 1 1 1 0}
 
 cleanupTests
