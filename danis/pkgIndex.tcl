@@ -12,6 +12,7 @@ foreach {pkg file} {
     danis::ladder  ladder.tcl
     danis::headroom headroom.tcl
     danis::trip    trip.tcl
+    danis::nodeset nodeset.tcl
     danis::trim    trim.tcl
     danis::block   block.tcl
     danis::top     top.tcl

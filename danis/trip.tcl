@@ -4,7 +4,7 @@
 package require danis::util
 
 namespace eval ::danis::trip {
-    namespace export pins ramp deck retrim code_file figures trips codes card card_factor card_netlist
+    namespace export pins ramp deck figures guard guarded trips codes card card_factor card_netlist
     # the supply ramp, V/s
     variable rate 1000.0
 }
@@ -63,33 +63,6 @@ proc ::danis::trip::deck {title header netlist instance code temp dc pwl stop st
     return [join $lines \n]\n
 }
 
-# Control lines that set a new code in the middle of a run: a command (a list, the trip in V
-# appended) writes the file code.cir (code_file) from the trip that figure holds, ngspice sources it
-# and goes back to the block, whose bits and temperature are then changed.
-proc ::danis::trip::retrim {command figure temp} {
-    if {![string is double -strict $temp]} {
-        error "danis: temperature \"$temp\" is no number"
-    }
-    # sourcing a file loads it as a circuit of its own, so the block is circuit 2 afterwards
-    set lines [list "shell [join $command { }] \$&$figure code.cir" "source code.cir" "setcirc 2" \
-        {echo "code = $code"}]
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines "alter vbit$bit dc = \$bit$bit"
-    }
-    lappend lines "option temp = $temp"
-    return $lines
-}
-
-# The file that retrim sources: the code and its bits as control variables.
-proc ::danis::trip::code_file {code} {
-    set lines [list "* trim code $code" ".control" "set code = $code"]
-    foreach line [lsearch -all -inline [pins $code] VBIT*] {
-        lappend lines "set bit[string index [lindex $line 0] end] = [lindex $line end]"
-    }
-    lappend lines ".endc"
-    return [join $lines \n]\n
-}
-
 # The values of names in an ngspice run's output, each from a line "name = number": a dict. An error
 # where a name is missing, printed twice or not a number.
 proc ::danis::trip::figures {text names} {
@@ -109,6 +82,31 @@ proc ::danis::trip::figures {text names} {
         dict set out $name $value
     }
     return $out
+}
+
+# Control lines after a transient that print the greatest magnitude each node of nodes reached, as
+# TAG_1_v, TAG_2_v and so on.
+proc ::danis::trip::guard {tag nodes} {
+    set lines {}
+    set index 0
+    foreach node $nodes {
+        incr index
+        lappend lines "let ${tag}_$index = abs(v($node))" "meas tran ${tag}_${index}_v max ${tag}_$index"
+    }
+    return $lines
+}
+
+# An error where a node that guard printed under tag reached more than limit volts: the kit's
+# xhigh_po resistance turns negative some tens of volts across, and a solve can settle there.
+proc ::danis::trip::guarded {text tag nodes limit} {
+    set index 0
+    foreach node $nodes {
+        incr index
+        set value [dict get [figures $text ${tag}_${index}_v] ${tag}_${index}_v]
+        if {$value > $limit} {
+            error "danis: v($node) reached $value V, past $limit V: the run left the circuit's state"
+        }
+    }
 }
 
 # The falling trip of every code from the trip u of code c0 and the taps' ratios (VTAP / VDD, one a

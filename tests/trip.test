@@ -44,34 +44,6 @@ test trip-3.1 {the deck: temperature after the header, pins, supply, gear steps,
         [regexp {fall=1\n\.endc\n\.end\n$} $deck]
 } -result {1 1 1 1 1 1}
 
-# a new code in the middle of a run
-test trip-3.2 {retrim: the script's code file sourced, the bits and the temperature changed} -body {
-    lrange [danis::trip::retrim {tclsh code.tcl} untrimmed_v 125] 0 end
-} -result {{shell tclsh code.tcl $&untrimmed_v code.cir} {source code.cir} {setcirc 2} {echo "code = $code"} {alter vbit0 dc = $bit0} {alter vbit1 dc = $bit1} {alter vbit2 dc = $bit2} {alter vbit3 dc = $bit3} {option temp = 125}}
-test trip-3.3 {retrim at a garbled temperature fails} -body {
-    danis::trip::retrim {tclsh code.tcl} untrimmed_v 12x
-} -returnCodes error -result {danis: temperature "12x" is no number}
-test trip-3.4 {the code file of code 6} -body {
-    danis::trip::code_file 6
-} -result "* trim code 6\n.control\nset code = 6\nset bit0 = 0\nset bit1 = 1\nset bit2 = 1\nset bit3 = 0\n.endc\n"
-test trip-3.5 {the code file of code 16 fails} -body {
-    danis::trip::code_file 16
-} -returnCodes error -match glob -result {*"16" is not a whole number*}
-test trip-3.6 {in ngspice: code 5 from a trip of 5 mV, set after the first op, and 125 C after 27 C} -body {
-    set dir [scratch trip-retrim]
-    set lines [list "* retrim" {*}[danis::trip::pins 0] "VDD vdd 0 1" "RT vdd 0 rtc 1k" \
-        ".model rtc r tc1 = 0.01 tnom = 27" ".control" "set num_threads = 1" "option temp = 27" "op" \
-        "let x = 0.005" "let i27 = -i(vdd)" "echo \"i27 = \$&i27\"" \
-        {*}[danis::trip::retrim [list [info nameofexecutable] [file join $::cases trip code.tcl]] x 125] \
-        "op" "let i125 = -i(vdd)" "echo \"i125 = \$&i125\"" "echo \"bits = \$&v(bit3) \$&v(bit2) \$&v(bit1) \$&v(bit0)\"" \
-        ".endc" ".end"]
-    danis::util::write_atomic [file join $dir retrim.sp] [join $lines \n]\n
-    set out [exec sh -c {cd "$0" && ngspice -b retrim.sp 2>&1} $dir]
-    set v [danis::trip::figures $out {i27 i125 code}]
-    regexp -line {^bits = (.*)$} $out -> bits
-    list [dict get $v code] [format %.4f [expr {[dict get $v i27] / [dict get $v i125]}]] $bits
-} -result {5 1.9800 {0 1 0 1}}
-
 # printed figures
 test trip-4.1 {figures read from a run's output} -body {
     danis::trip::figures "fall_v = 1.6012\nnoise\nrise_v = 1.6534e+00\n" {fall_v rise_v}

@@ -14,7 +14,7 @@ set step 0.011
 set c0 8
 set sign 1
 set centre [expr {1.600 + $step / 2}]
-set hysteresis 0.050
+set hysteresis 0.015
 set rh_share [expr {9.0 / 21}]
 set bulk_device res_xhigh_po_0p35
 set bulk_l 19.5

@@ -12,9 +12,9 @@ c0 8
 # segments from VDD down, each named by its bottom node
 hysteresis lad_h
 rh RH
-segment {name lad_h device res_xhigh_po_0p35 segments 2 l 14.735 bottom HS}
-segment {name lad_u device res_xhigh_po_0p35 segments 28 l 18.780 bottom RH}
-segment {name lad_m device res_xhigh_po_0p35 segments 4 l 11.035 bottom K0}
+segment {name lad_h device res_xhigh_po_0p35 segments 2 l 4.440 bottom HS}
+segment {name lad_u device res_xhigh_po_0p35 segments 28 l 19.095 bottom RH}
+segment {name lad_m device res_xhigh_po_0p35 segments 2 l 17.630 bottom K0}
 segment {name lad_s1 device res_xhigh_po_1p41 segments 2 l 6.650 bottom K1}
 segment {name lad_s2 device res_xhigh_po_1p41 segments 2 l 6.555 bottom K2}
 segment {name lad_s3 device res_xhigh_po_1p41 segments 2 l 6.460 bottom K3}
