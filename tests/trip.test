@@ -118,4 +118,25 @@ test trip-6.8 {a resistor with a garbled l fails} -body {
     danis::trip::card_netlist "X4 a b VSS sky130_fd_pr__res_xhigh_po_0p35 l=3x" 125 {tc1 -0.00247 tc2 2.7e-6 tnom 25}
 } -returnCodes error -match glob -result {danis: no plain l on the resistor line*}
 
+# guards; the limit of the trim bench, VDD + 0.1 V = 1.9 V
+test trip-7.1 {guard's lines for two nodes} -body {
+    danis::trip::guard guard {xb.vref xb.rh}
+} -result {{let guard_1 = abs(v(xb.vref))} {meas tran guard_1_v max guard_1} {let guard_2 = abs(v(xb.rh))} {meas tran guard_2_v max guard_2}}
+test trip-7.2 {a node just under the limit passes} -body {
+    danis::trip::guarded "guard_1_v = 1.8\nguard_2_v = 1.8999\n" guard {xb.vref xb.rh} 1.9
+} -result {}
+test trip-7.3 {a node just past the limit fails} -body {
+    danis::trip::guarded "guard_1_v = 1.8\nguard_2_v = 1.9001\n" guard {xb.vref xb.rh} 1.9
+} -returnCodes error -result {danis: v(xb.rh) reached 1.9001 V, past 1.9 V: the run left the circuit's state}
+test trip-7.4 {a guard's figure missing fails} -body {
+    danis::trip::guarded "guard_1_v = 1.8\n" guard {xb.vref xb.rh} 1.9
+} -returnCodes error -result {danis: the run printed no guard_2_v}
+test trip-7.5 {a garbled figure fails} -body {
+    danis::trip::guarded "guard_1_v = 1.8x\nguard_2_v = 1.8\n" guard {xb.vref xb.rh} 1.9
+} -returnCodes error -match glob -result {*guard_1_v = 1.8x, which is no number}
+test trip-7.6 {the figures as ngspice-45 prints a max measure, with the time after at=, pass} -body {
+    danis::trip::guarded "guard_1_v           =  1.800000e+00 at=  1.000000e-05\nguard_2_v           =  1.700000e+00 at=  2.000000e-05\n" \
+        guard {xb.vref xb.rh} 1.9
+} -result {}
+
 cleanupTests
