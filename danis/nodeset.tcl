@@ -117,49 +117,49 @@ proc ::danis::nodeset::items {values prefix} {
     return [join $out { }]
 }
 
-# A table of node voltages at some temperatures (tools/top_nodesets.tcl writes one): a dict of
-# temperature and of node and voltage. An error where the file holds anything else.
+# A table of node voltages at some corners and temperatures, as tools/top_nodesets.tcl writes one:
+# lines "point CORNER TEMP {NODE VOLTAGE ...}" and comments. Returns a dict of corner, of temperature,
+# and of node and voltage; an error where the file holds anything else.
 proc ::danis::nodeset::table {path} {
-    set text [::danis::util::read_file $path]
-    set safe [interp create -safe]
-    variable found [dict create]
-    interp alias $safe temp {} ::danis::nodeset::collect
-    set failed [catch {$safe eval $text} err]
-    interp delete $safe
-    set out $found
-    set found [dict create]
-    if {$failed} {
-        error "danis: $path: $err"
+    set lines [lsearch -all -inline -not -regexp [split [::danis::util::read_file $path] \n] {^\s*#}]
+    if {[catch {llength [join $lines \n]} count] || $count % 4 != 0} {
+        error "danis: $path: not a list of points"
+    }
+    set out [dict create]
+    foreach {word corner temp values} [join $lines \n] {
+        if {$word ne "point"} {
+            error "danis: $path: \"$word\" where a point was expected"
+        }
+        if {![string is double -strict $temp]} {
+            error "danis: $path: temperature \"$temp\" is no number"
+        }
+        if {[dict exists $out $corner $temp]} {
+            error "danis: $path: $corner at $temp C given twice"
+        }
+        if {[catch {dict size $values} size] || $size == 0} {
+            error "danis: $path: $corner at $temp C: no list of nodes and voltages"
+        }
+        dict for {node value} $values {
+            if {![string is double -strict $value]} {
+                error "danis: $path: $corner at $temp C: node $node has \"$value\", no number"
+            }
+        }
+        dict set out $corner $temp $values
     }
     if {[dict size $out] == 0} {
-        error "danis: $path: no temperature"
+        error "danis: $path: no point"
     }
     return $out
 }
 
-proc ::danis::nodeset::collect {temp values} {
-    variable found
-    if {![string is double -strict $temp]} {
-        error "temperature \"$temp\" is no number"
+# The table's voltages at a corner and temp: between its two nearest temperatures in proportion,
+# outside them those of the nearer end. A node missing at one of the two is left out.
+proc ::danis::nodeset::at {table corner temp} {
+    if {![dict exists $table $corner]} {
+        error "danis: the table of nodesets has no corner $corner"
     }
-    if {[dict exists $found $temp]} {
-        error "temperature $temp given twice"
-    }
-    if {[catch {dict size $values}] || [dict size $values] == 0} {
-        error "temperature $temp: no list of nodes and voltages"
-    }
-    dict for {node value} $values {
-        if {![string is double -strict $value]} {
-            error "temperature $temp: node $node has \"$value\", no number"
-        }
-    }
-    dict set found $temp $values
-}
-
-# The table's voltages at temp: between its two nearest temperatures in proportion, outside them
-# those of the nearer end. A node missing at one of the two is left out.
-proc ::danis::nodeset::at {table temp} {
-    set temps [lsort -real [dict keys $table]]
+    set points [dict get $table $corner]
+    set temps [lsort -real [dict keys $points]]
     set low [lindex $temps 0]
     set high $low
     foreach t $temps {
@@ -178,20 +178,20 @@ proc ::danis::nodeset::at {table temp} {
     }
     set share [expr {$high == $low ? 0.0 : ($temp - $low) / double($high - $low)}]
     set out [dict create]
-    dict for {node v0} [dict get $table $low] {
-        if {[dict exists $table $high $node]} {
-            set v1 [dict get $table $high $node]
+    dict for {node v0} [dict get $points $low] {
+        if {[dict exists $points $high $node]} {
+            set v1 [dict get $points $high $node]
             dict set out $node [expr {$v0 + ($v1 - $v0) * $share}]
         }
     }
     return $out
 }
 
-# The nodesets of a block's instance: the table's voltages at temp for its named nodes, the chains
-# of its resistors (text, the flat subcircuit) between them and its supply at vdd and 0, and each
-# resistor's inner ends (x0.t1 and x0.t2, in the kit's subcircuit) at its own ends' voltages.
-proc ::danis::nodeset::block {text table temp vdd prefix} {
-    set named [at $table $temp]
+# The nodesets of a block's instance: the table's voltages at corner and temp for its named nodes,
+# the chains of its resistors (text, the flat subcircuit) between them and its supply at vdd and 0,
+# and each resistor's inner ends (x0.t1 and x0.t2, in the kit's subcircuit) at its own ends' voltages.
+proc ::danis::nodeset::block {text table corner temp vdd prefix} {
+    set named [at $table $corner $temp]
     set known [dict merge $named [dict create VDD $vdd VSS 0.0]]
     set resistors [resistors $text]
     set values [dict merge [chains $resistors $known] $named]

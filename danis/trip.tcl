@@ -4,7 +4,7 @@
 package require danis::util
 
 namespace eval ::danis::trip {
-    namespace export pins ramp deck figures guard guarded trips codes card card_factor card_netlist
+    namespace export pins swept ramp deck figures guard guarded trips codes card card_factor card_netlist
     # the supply ramp, V/s
     variable rate 1000.0
 }
@@ -18,6 +18,21 @@ proc ::danis::trip::pins {code} {
     set lines {}
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines "VBIT$bit bit$bit 0 dc [expr {($code >> $bit) & 1}]" \
+            "BTRIM$bit trim$bit 0 v = v(vdd) * v(bit$bit)"
+    }
+    return $lines
+}
+
+# Lines that drive TRIM0..TRIM3 from one source, vcode, at code: a dc sweep of vcode from 0 to 15 steps
+# through every code.
+proc ::danis::trip::swept {code} {
+    pins $code
+    set lines [list "VCODE code 0 dc $code"]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set low [expr {1 << $bit}]
+        set high [expr {2 << $bit}]
+        # a quarter over the whole number, so that floor never rounds a code down
+        lappend lines "BBIT$bit bit$bit 0 v = floor((v(code) + 0.25) / $low) - 2 * floor((v(code) + 0.25) / $high)" \
             "BTRIM$bit trim$bit 0 v = v(vdd) * v(bit$bit)"
     }
     return $lines
@@ -52,9 +67,9 @@ proc ::danis::trip::ramp {start hold levels} {
 # A ramp deck: the block's instance line (its supply on vdd and 0, trim pins trim0..trim3), the trim
 # code, temp, the dc supply of an op and the pwl of the ramp, nodesets, and the control lines before
 # and after the transient (ops, meas and echo). Integrates with gear on steps of at most step seconds.
-proc ::danis::trip::deck {title header netlist instance code temp dc pwl stop step nodesets before after} {
+proc ::danis::trip::deck {title header netlist instance pins temp dc pwl stop step nodesets before after} {
     set lines [list "* $title" ".include $header" ".include $netlist" ".temp $temp" $instance \
-        {*}[pins $code] "VDD vdd 0 dc $dc $pwl" "BHALF half 0 v = v(vdd) / 2"]
+        {*}$pins "VDD vdd 0 dc $dc $pwl" "BHALF half 0 v = v(vdd) / 2"]
     if {$nodesets ne ""} {
         lappend lines ".nodeset $nodesets"
     }
@@ -91,7 +106,8 @@ proc ::danis::trip::guard {tag nodes} {
     set index 0
     foreach node $nodes {
         incr index
-        lappend lines "let ${tag}_$index = abs(v($node))" "meas tran ${tag}_${index}_v max ${tag}_$index"
+        lappend lines "let ${tag}_$index = abs(v($node))" "meas tran ${tag}_${index}_max max ${tag}_$index" \
+            "echo \"${tag}_${index}_v = \$&${tag}_${index}_max\""
     }
     return $lines
 }

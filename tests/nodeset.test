@@ -54,23 +54,23 @@ test nodeset-3.2 {no values, no items} -body {
 } -result {}
 
 # table
-test nodeset-4.1 {a good table read to a dict of temperature and of node and voltage} -body {
+test nodeset-4.1 {a good table read to a dict of corner, temperature, and node and voltage} -body {
     set t [danis::nodeset::table [file join $ncases table.tcl]]
-    lmap {temp values} $t {list $temp {*}$values}
+    lmap {temp values} [dict get $t tt] {list $temp {*}$values}
 } -result {{-40 a 0.5 b 1.0} {25 a 0.6 b 0.9} {125 a 1.0 b 0.7}}
 foreach {n name pattern} {
-    1 no_number     {*temperature 25: node b has "0.9V", no number}
-    2 twice         {*temperature 25 given twice}
-    3 empty_list    {*temperature 125: no list of nodes and voltages}
-    4 no_list       {*wrong # args*}
-    5 empty         {*empty.tcl: no temperature}
+    1 no_number     {*tt at 25 C: node b has "0.9V", no number}
+    2 twice         {*tt at 25 C given twice}
+    3 empty_list    {*tt at 125 C: no list of nodes and voltages}
+    4 no_list       {*not a list of points}
+    5 empty         {*empty.tcl: no point}
     6 nothere       {*cannot read*nothere.tcl}
 } {
     test nodeset-4.2.$n "a garbled table fails: $name" -body {
         danis::nodeset::table [file join $ncases $name.tcl]
     } -returnCodes error -match glob -result $pattern
 }
-test nodeset-4.3 {a table holding a command other than temp fails} -body {
+test nodeset-4.3 {a table holding a command other than point fails} -body {
     danis::nodeset::table [file join $ncases other_command.tcl]
 } -returnCodes error -match glob -result {*other_command.tcl*}
 
@@ -79,18 +79,21 @@ test nodeset-4.3 {a table holding a command other than temp fails} -body {
 foreach {n file} {1 table 2 falling} {
     test nodeset-5.$n "between, below and above the temperatures of $file.tcl" -body {
         set t [danis::nodeset::table [file join $ncases $file.tcl]]
-        list [volts [danis::nodeset::at $t 50]] [volts [danis::nodeset::at $t -55]] \
-            [volts [danis::nodeset::at $t 150]] [volts [danis::nodeset::at $t 25]]
+        list [volts [danis::nodeset::at $t tt 50]] [volts [danis::nodeset::at $t tt -55]] \
+            [volts [danis::nodeset::at $t tt 150]] [volts [danis::nodeset::at $t tt 25]]
     } -result {{a 0.7 b 0.85} {a 0.5 b 1} {a 1 b 0.7} {a 0.6 b 0.9}}
 }
 test nodeset-5.3 {a node missing at one of the two temperatures is left out} -body {
-    volts [danis::nodeset::at {25 {a 0.6 c 1.0} 125 {a 1.0}} 50]
+    volts [danis::nodeset::at {tt {25 {a 0.6 c 1.0} 125 {a 1.0}}} tt 50]
 } -result {a 0.7}
+test nodeset-5.4 {a corner the table does not hold fails} -body {
+    danis::nodeset::at {tt {25 {a 0.6}}} nokit 25
+} -returnCodes error -result {danis: the table of nodesets has no corner nokit}
 
 # block; hand calculation: four equal resistors VDD-a-vref-b-VSS with vref at 0.6 V: a halfway from
 # 1.8 to 0.6 V, 1.2 V, b halfway from 0.6 to 0 V, 0.3 V
 test nodeset-6.1 {a block's named values, chain values and resistors' inner ends, under the prefix} -body {
-    danis::nodeset::block [danis::util::read_file [file join $ncases flat.spice]] {27 {vref 0.6 out 1.8}} 27 1.8 xb.
+    danis::nodeset::block [danis::util::read_file [file join $ncases flat.spice]] {tt {27 {vref 0.6 out 1.8}}} tt 27 1.8 xb.
 } -result [join {
     {v(xb.a) = 1.2 v(xb.b) = 0.3 v(xb.vref) = 0.6 v(xb.out) = 1.8}
     {v(xb.xr1.x0.t1) = 1.8 v(xb.xr1.x0.t2) = 1.2 v(xb.xr2.x0.t1) = 1.2 v(xb.xr2.x0.t2) = 0.6}

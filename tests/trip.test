@@ -35,7 +35,7 @@ test trip-2.4 {a garbled level fails} -body {
 
 # deck
 test trip-3.1 {the deck: temperature after the header, pins, supply, gear steps, the lines before and after} -body {
-    set deck [danis::trip::deck "t" h.spice n.spice "XB vdd 0 trim0 trim1 trim2 trim3 rstn bor18" 8 27 1.8 \
+    set deck [danis::trip::deck "t" h.spice n.spice "XB vdd 0 trim0 trim1 trim2 trim3 rstn bor18" [danis::trip::pins 8] 27 1.8 \
         "pwl(0 1.7 1e-4 1.6)" 1e-4 5e-7 "v(rstn) = 1.8" {op} {{meas tran fall_v find v(vdd) when v(rstn)=v(half) fall=1}}]
     list [regexp {\.include h\.spice\n\.include n\.spice\n\.temp 27\n} $deck] \
         [regexp -line {^VDD vdd 0 dc 1.8 pwl\(0 1.7 1e-4 1.6\)$} $deck] \
@@ -121,7 +121,7 @@ test trip-6.8 {a resistor with a garbled l fails} -body {
 # guards; the limit of the trim bench, VDD + 0.1 V = 1.9 V
 test trip-7.1 {guard's lines for two nodes} -body {
     danis::trip::guard guard {xb.vref xb.rh}
-} -result {{let guard_1 = abs(v(xb.vref))} {meas tran guard_1_v max guard_1} {let guard_2 = abs(v(xb.rh))} {meas tran guard_2_v max guard_2}}
+} -result {{let guard_1 = abs(v(xb.vref))} {meas tran guard_1_max max guard_1} {echo "guard_1_v = $&guard_1_max"} {let guard_2 = abs(v(xb.rh))} {meas tran guard_2_max max guard_2} {echo "guard_2_v = $&guard_2_max"}}
 test trip-7.2 {a node just under the limit passes} -body {
     danis::trip::guarded "guard_1_v = 1.8\nguard_2_v = 1.8999\n" guard {xb.vref xb.rh} 1.9
 } -result {}
@@ -134,8 +134,8 @@ test trip-7.4 {a guard's figure missing fails} -body {
 test trip-7.5 {a garbled figure fails} -body {
     danis::trip::guarded "guard_1_v = 1.8x\nguard_2_v = 1.8\n" guard {xb.vref xb.rh} 1.9
 } -returnCodes error -match glob -result {*guard_1_v = 1.8x, which is no number}
-test trip-7.6 {the figures as ngspice-45 prints a max measure, with the time after at=, pass} -body {
-    danis::trip::guarded "guard_1_v           =  1.800000e+00 at=  1.000000e-05\nguard_2_v           =  1.700000e+00 at=  2.000000e-05\n" \
+test trip-7.6 {the guard's echo read beside the measure's own line, as ngspice-45 prints both} -body {
+    danis::trip::guarded "guard_1_max         =  1.800000e+00 at=  1.000000e-05\nguard_1_v = 1.8\nguard_2_max         =  1.700000e+00 at=  2.000000e-05\nguard_2_v = 1.7\n" \
         guard {xb.vref xb.rh} 1.9
 } -result {}
 

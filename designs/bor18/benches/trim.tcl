@@ -44,7 +44,8 @@ proc netlist {temp} {
 }
 
 proc nodesets {temp} {
-    return [::danis::nodeset::block [::danis::util::read_file [netlist $temp]] $::table $temp $::vdd xb.]
+    return [::danis::nodeset::block [::danis::util::read_file [netlist $temp]] $::table \
+        $::env(SIGNOFF_CORNER) $temp $::vdd xb.]
 }
 
 # One run at 27 C on the untrimmed code's falling ramp, the product's code from its trip, then a
@@ -53,14 +54,14 @@ proc trim {ladder temp} {
     set c0 [dict get $ladder c0]
     lassign [::danis::trip::ramp $::vdd 10e-6 {1.48}] pwl stop
     set out [run [::danis::trip::deck "trim: code $c0 on a falling ramp at 27 C" $::env(SIGNOFF_HEADER) \
-        [netlist 27] $::instance $c0 27 $::vdd $pwl $stop $::step [nodesets 27] {} \
+        [netlist 27] $::instance [::danis::trip::pins $c0] 27 $::vdd $pwl $stop $::step [nodesets 27] {} \
         [list [string map {fall_v untrimmed_v} $::fall] {*}[::danis::trip::guard guard $::guarded]]] \
         untrimmed]
     set untrimmed [dict get [::danis::trip::figures $out untrimmed_v] untrimmed_v]
     set code [::danis::trim::code $ladder [expr {1000 * $untrimmed}]]
     lassign [::danis::trip::ramp $::vdd 10e-6 {1.50 1.75}] pwl stop
     set out [run [::danis::trip::deck "trim: code $code on a falling and a rising ramp at $temp C" \
-        $::env(SIGNOFF_HEADER) [netlist $temp] $::instance $code $temp $::vdd $pwl $stop $::step \
+        $::env(SIGNOFF_HEADER) [netlist $temp] $::instance [::danis::trip::pins $code] $temp $::vdd $pwl $stop $::step \
         [nodesets $temp] {} [list $::fall $::rise {*}[::danis::trip::guard guard $::guarded]]] trimmed]
     return [dict merge [dict create untrimmed_v $untrimmed code $code] \
         [::danis::trip::figures $out {fall_v rise_v}]]

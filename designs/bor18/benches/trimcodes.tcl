@@ -4,28 +4,22 @@
 set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 lappend auto_path [file join $root danis]
 package require danis::ladder
+package require danis::nodeset
 package require danis::trip
 package require danis::util
 
 set instance "XB vdd 0 trim0 trim1 trim2 trim3 rstn bor18"
-set step 0.5e-6
-set nodesets "v(xb.xr_vg) = 0.8 v(xb.xr_a) = 0.6 v(xb.xr_b) = 0.6 v(xb.xr_nb8) = 0.55 v(xb.vref) = 0.6\
-    v(xb.xr_t) = 0.2 v(xb.xr_xl) = 0.8 v(xb.vbn) = 0.5 v(xb.xr_x) = 1.72 v(xb.xr_su) = 0 v(xb.xr_vh) = 0.2\
-    v(xb.rdy) = 1.72 v(xb.rh) = 0.737 v(xb.xr_vf) = 0.6 v(xb.xr_a70) = 0.46 v(xb.xr_t2) = 0.2\
-    v(xb.xr_t3) = 0.15 v(xb.xr_vs) = 0.1 v(xb.cmpo) = 1.72 v(rstn) = 1.72"
+set step 1e-6
+set vdd 1.8
+set guarded {xb.vref xb.vtap xb.rh xb.xl_hs}
 
-# an op at VDD's dc value for each code, then the code c0 again for the ramp
+# a dc sweep of the code at VDD's dc value, then the code c0 again for the ramp
 proc ratio_lines {c0} {
-    set lines {}
+    set lines [list "dc vcode 0 15 1" "let ratio = v(xb.vtap) / v(vdd)"]
     for {set code 0} {$code < 16} {incr code} {
-        for {set bit 0} {$bit < 4} {incr bit} {
-            lappend lines "alter vbit$bit dc = [expr {($code >> $bit) & 1}]"
-        }
-        lappend lines op "let ratio_$code = v(xb.vtap) / v(vdd)" "echo \"ratio_$code = \$&ratio_$code\""
+        lappend lines "echo \"ratio_$code = \$&ratio\[$code\]\""
     }
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines "alter vbit$bit dc = [expr {($c0 >> $bit) & 1}]"
-    }
+    lappend lines "alter vcode dc = $c0"
     return $lines
 }
 
@@ -33,11 +27,14 @@ if {[catch {
     set ladder [::danis::ladder::read [file join $root designs bor18 trim.tcl]]
     set c0 [dict get $ladder c0]
     set temp $::env(SIGNOFF_TEMP)
-    lassign [::danis::trip::ramp 1.72 10e-6 {1.48}] pwl stop
+    set table [::danis::nodeset::table [file join $root designs bor18 benches nodesets.tcl]]
+    set nodesets [::danis::nodeset::block [::danis::util::read_file $::env(SIGNOFF_NETLIST)] $table \
+        $::env(SIGNOFF_CORNER) $temp $vdd xb.]
+    lassign [::danis::trip::ramp $vdd 10e-6 {1.48}] pwl stop
     set deck [::danis::trip::deck "trimcodes: every code's tap ratio, then code $c0 on a falling ramp at $temp C" \
-        $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $instance $c0 $temp 1.8 $pwl $stop $step $nodesets \
+        $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $instance [::danis::trip::swept $c0] $temp $vdd $pwl $stop $step $nodesets \
         [ratio_lines $c0] [list {meas tran untrimmed_v find v(vdd) when v(rstn)=v(half) fall=1} \
-        {echo "untrimmed_v = $&untrimmed_v"}]]
+        {*}[::danis::trip::guard guard $guarded]]]
     set path [file join $::env(SIGNOFF_DIR) trimcodes.sp]
     ::danis::util::write_atomic $path $deck
     set t0 [clock milliseconds]
@@ -45,6 +42,7 @@ if {[catch {
             || [regexp -line {^Error} $out]} {
         error "ngspice failed on $path:\n$out"
     }
+    ::danis::trip::guarded $out guard $guarded [expr {$vdd + 0.1}]
     puts stderr [format "trimcodes: the run took %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
     set names [list untrimmed_v]
     for {set code 0} {$code < 16} {incr code} {

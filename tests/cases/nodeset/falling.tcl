@@ -1,13 +1,13 @@
 # the table of table.tcl, temperatures falling
-temp 125 {
+point tt 125 {
     a 1.0
     b 0.7
 }
-temp 25 {
+point tt 25 {
     a 0.6
     b 0.9
 }
-temp -40 {
+point tt -40 {
     a 0.5
     b 1.0
 }

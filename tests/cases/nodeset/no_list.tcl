@@ -1,4 +1,4 @@
-temp 25 {
+point tt 25 {
     a 0.6
 }
-temp 125
+point tt 125

@@ -1,4 +1,4 @@
-temp 25 {
+point tt 25 {
     a 0.6
     b 0.9V
 }

@@ -1,6 +1,6 @@
-temp 25 {
+point tt 25 {
     a 0.6
 }
-temp 25 {
+point tt 25 {
     a 0.7
 }
