@@ -4,9 +4,13 @@
 package require danis::util
 
 namespace eval ::danis::trip {
-    namespace export pins swept ramp deck figures guard guarded trips codes card card_factor card_netlist
+    namespace export pins ramp deck figures guard guarded trips codes card card_factor card_netlist
     # the supply ramp, V/s
     variable rate 1000.0
+    # At sign-off's 1e-18 S the inner nodes of an off stack all but float, and a Newton step from one
+    # can carry the ladder onto the kit xhigh_po's negative-resistance branch, tens of volts across a
+    # segment. 1e-12 S is 1 pA a volt at each junction, under a thousandth of the block's least current.
+    variable gmin 1e-12
 }
 
 # Lines that drive TRIM0..TRIM3 of the block: each follows vdd times its bit, and the bits are sources
@@ -18,21 +22,6 @@ proc ::danis::trip::pins {code} {
     set lines {}
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines "VBIT$bit bit$bit 0 dc [expr {($code >> $bit) & 1}]" \
-            "BTRIM$bit trim$bit 0 v = v(vdd) * v(bit$bit)"
-    }
-    return $lines
-}
-
-# Lines that drive TRIM0..TRIM3 from one source, vcode, at code: a dc sweep of vcode from 0 to 15 steps
-# through every code.
-proc ::danis::trip::swept {code} {
-    pins $code
-    set lines [list "VCODE code 0 dc $code"]
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set low [expr {1 << $bit}]
-        set high [expr {2 << $bit}]
-        # a quarter over the whole number, so that floor never rounds a code down
-        lappend lines "BBIT$bit bit$bit 0 v = floor((v(code) + 0.25) / $low) - 2 * floor((v(code) + 0.25) / $high)" \
             "BTRIM$bit trim$bit 0 v = v(vdd) * v(bit$bit)"
     }
     return $lines
@@ -73,7 +62,8 @@ proc ::danis::trip::deck {title header netlist instance pins temp dc pwl stop st
     if {$nodesets ne ""} {
         lappend lines ".nodeset $nodesets"
     }
-    lappend lines ".control" "set num_threads = 1" "option method=gear" {*}$before \
+    variable gmin
+    lappend lines ".control" "set num_threads = 1" "option method=gear gmin=$gmin" {*}$before \
         "tran $step [format %.9g $stop] 0 $step" {*}$after ".endc" ".end"
     return [join $lines \n]\n
 }

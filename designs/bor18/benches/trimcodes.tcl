@@ -13,13 +13,18 @@ set step 1e-6
 set vdd 1.8
 set guarded {xb.vref xb.vtap xb.rh xb.xl_hs}
 
-# a dc sweep of the code at VDD's dc value, then the code c0 again for the ramp
+# an op at VDD's dc value for each code, then the code c0 again for the ramp
 proc ratio_lines {c0} {
-    set lines [list "dc vcode 0 15 1" "let ratio = v(xb.vtap) / v(vdd)"]
+    set lines {}
     for {set code 0} {$code < 16} {incr code} {
-        lappend lines "echo \"ratio_$code = \$&ratio\[$code\]\""
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend lines "alter vbit$bit dc = [expr {($code >> $bit) & 1}]"
+        }
+        lappend lines op "let ratio_$code = v(xb.vtap) / v(vdd)" "echo \"ratio_$code = \$&ratio_$code\""
     }
-    lappend lines "alter vcode dc = $c0"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "alter vbit$bit dc = [expr {($c0 >> $bit) & 1}]"
+    }
     return $lines
 }
 
@@ -32,7 +37,7 @@ if {[catch {
         $::env(SIGNOFF_CORNER) $temp $vdd xb.]
     lassign [::danis::trip::ramp $vdd 10e-6 {1.48}] pwl stop
     set deck [::danis::trip::deck "trimcodes: every code's tap ratio, then code $c0 on a falling ramp at $temp C" \
-        $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $instance [::danis::trip::swept $c0] $temp $vdd $pwl $stop $step $nodesets \
+        $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $instance [::danis::trip::pins $c0] $temp $vdd $pwl $stop $step $nodesets \
         [ratio_lines $c0] [list {meas tran untrimmed_v find v(vdd) when v(rstn)=v(half) fall=1} \
         {*}[::danis::trip::guard guard $guarded]]]
     set path [file join $::env(SIGNOFF_DIR) trimcodes.sp]
