@@ -4,13 +4,16 @@
 package require danis::util
 
 namespace eval ::danis::trip {
-    namespace export pins ramp deck figures guard guarded trips codes card card_factor card_netlist
+    namespace export pins ramp powerup deck figures guard guarded state running solve trips codes card card_factor card_netlist
     # the supply ramp, V/s
     variable rate 1000.0
     # At sign-off's 1e-18 S the inner nodes of an off stack all but float, and a Newton step from one
     # can carry the ladder onto the kit xhigh_po's negative-resistance branch, tens of volts across a
     # segment. 1e-12 S is 1 pA a volt at each junction, under a thousandth of the block's least current.
     variable gmin 1e-12
+    # a power-up from 0 V: the rise, and the time at which the ramp then starts
+    variable rise 20e-6
+    variable settle 210e-6
 }
 
 # Lines that drive TRIM0..TRIM3 of the block: each follows vdd times its bit, and the bits are sources
@@ -53,10 +56,25 @@ proc ::danis::trip::ramp {start hold levels} {
     return [list "pwl([join $points { }])" [format %.9g $t]]
 }
 
+# A pwl and its stop (ramp's) after a power-up: VDD from 0 V to the pwl's first level in rise, held
+# there until settle, when the pwl begins. Returns {pwl stop offset}, offset the pwl's new start.
+proc ::danis::trip::powerup {pwl stop} {
+    variable rise
+    variable settle
+    if {![regexp {^pwl\((.*)\)$} $pwl -> body] || [llength $body] % 2 != 0 || [lindex $body 0] != 0} {
+        error "danis: \"$pwl\" is no pwl from time 0"
+    }
+    set points [list 0 0 [format %.9g $rise] [lindex $body 1]]
+    foreach {t v} $body {
+        lappend points [format %.9g [expr {$t + $settle}]] $v
+    }
+    return [list "pwl([join $points { }])" [format %.9g [expr {$stop + $settle}]] $settle]
+}
+
 # A ramp deck: the block's instance line (its supply on vdd and 0, trim pins trim0..trim3), the trim
 # code, temp, the dc supply of an op and the pwl of the ramp, nodesets, and the control lines before
 # and after the transient (ops, meas and echo). Integrates with gear on steps of at most step seconds.
-proc ::danis::trip::deck {title header netlist instance pins temp dc pwl stop step nodesets before after} {
+proc ::danis::trip::deck {title header netlist instance pins temp dc pwl stop step nodesets before after {uic 0}} {
     set lines [list "* $title" ".include $header" ".include $netlist" ".temp $temp" $instance \
         {*}$pins "VDD vdd 0 dc $dc $pwl" "BHALF half 0 v = v(vdd) / 2"]
     if {$nodesets ne ""} {
@@ -64,7 +82,7 @@ proc ::danis::trip::deck {title header netlist instance pins temp dc pwl stop st
     }
     variable gmin
     lappend lines ".control" "set num_threads = 1" "option method=gear gmin=$gmin" {*}$before \
-        "tran $step [format %.9g $stop] 0 $step" {*}$after ".endc" ".end"
+        "tran $step [format %.9g $stop] 0 $step[expr {$uic ? { uic} : {}}]" {*}$after ".endc" ".end"
     return [join $lines \n]\n
 }
 
@@ -113,6 +131,62 @@ proc ::danis::trip::guarded {text tag nodes limit} {
             error "danis: v($node) reached $value V, past $limit V: the run left the circuit's state"
         }
     }
+}
+
+# Control lines that print each node's voltage at time offset, as state_1, state_2 and so on; checks
+# is a list of {node least greatest}.
+proc ::danis::trip::state {offset checks} {
+    set lines {}
+    set index 0
+    foreach check $checks {
+        incr index
+        lappend lines "meas tran state_$index find v([lindex $check 0]) at=$offset"
+    }
+    return $lines
+}
+
+# An error where a node that state printed lies outside its range: the block is not in the state
+# that the bench starts from.
+proc ::danis::trip::running {text checks} {
+    set index 0
+    foreach check $checks {
+        incr index
+        lassign $check node least greatest
+        set value [dict get [figures $text state_$index] state_$index]
+        if {$value < $least || $value > $greatest} {
+            error "danis: v($node) at the ramp's start is $value V, outside $least to $greatest V"
+        }
+    }
+}
+
+# Runs the deck that build (a command, given op or powerup) writes, in path's folder, and returns
+# the figures names. The run from an operating point comes first; where ngspice fails, the start is
+# not the running state of checks, or a guarded node leaves the supply, the run from a power-up
+# follows, and its failure is the error.
+proc ::danis::trip::solve {path build names guarded checks limit} {
+    set reasons {}
+    foreach mode {op powerup} {
+        unset -nocomplain line
+        set t0 [clock milliseconds]
+        ::danis::util::write_atomic $path [{*}$build $mode]
+        set failed [catch {
+            if {[catch {exec sh -c {cd "$0" && ngspice -b "$1" 2>&1} [file dirname $path] $path} out]
+                    || [regexp -line {^Error.*$} $out line]} {
+                error "ngspice failed: [expr {[info exists line] ? $line : [lindex [split $out \n] end]}]"
+            }
+            running $out $checks
+            guarded $out guard $guarded $limit
+            set values [figures $out $names]
+        } err]
+        set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+        if {!$failed} {
+            puts stderr [format "%s: the run from %s took %.1f s" [file tail $path] $mode $seconds]
+            return $values
+        }
+        lappend reasons "from $mode: $err"
+        puts stderr [format "%s: the run from %s failed after %.1f s: %s" [file tail $path] $mode $seconds $err]
+    }
+    error "danis: $path: [join $reasons {; }]"
 }
 
 # The falling trip of every code from the trip u of code c0 and the taps' ratios (VTAP / VDD, one a

@@ -1,0 +1,36 @@
+# What the benches of the block bor18 share: its instance, the state a ramp starts from, and a deck
+# builder for danis::trip::solve. Sourced by trim.tcl, trimcodes.tcl and window.tcl.
+package require danis::nodeset
+package require danis::trip
+package require danis::util
+
+set instance "XB vdd 0 trim0 trim1 trim2 trim3 rstn bor18"
+set step 1e-6
+set vdd 1.8
+set limit [expr {$vdd + 0.1}]
+# nodes that stay within the supply in any state of the block
+set guarded {xb.vref xb.vtap xb.rh xb.xl_hs}
+# the running state at the top of a ramp
+set checks [list {xb.vref 0.45 0.75} [list xb.rdy 1.6 $limit] [list xb.cmpo 1.6 $limit] [list rstn 1.6 $limit]]
+
+proc nodesets {netlist table temp} {
+    return [::danis::nodeset::block [::danis::util::read_file $netlist] $table $::env(SIGNOFF_CORNER) $temp \
+        $::vdd xb.]
+}
+
+# A deck of the block on the ramp from VDD through levels, started from an operating point or from a
+# power-up (mode); every $from in before and measures becomes the ramp's start.
+proc top_deck {title netlist nodesets temp pins levels before measures mode} {
+    lassign [::danis::trip::ramp $::vdd 10e-6 $levels] pwl stop
+    set from 0
+    set dc $::vdd
+    if {$mode eq "powerup"} {
+        lassign [::danis::trip::powerup $pwl $stop] pwl stop from
+        set dc 0
+    }
+    set map [list {$from} $from]
+    set after [list {*}[string map $map $measures] {*}[::danis::trip::state $from $::checks] \
+        {*}[::danis::trip::guard guard $::guarded]]
+    return [::danis::trip::deck "$title, from $mode" $::env(SIGNOFF_HEADER) $netlist $::instance $pins \
+        $temp $dc $pwl $stop $::step $nodesets [string map $map $before] $after [expr {$mode eq "powerup"}]]
+}
