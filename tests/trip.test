@@ -139,4 +139,91 @@ test trip-7.6 {the guard's echo read beside the measure's own line, as ngspice-4
         guard {xb.vref xb.rh} 1.9
 } -result {}
 
+# power-up; the rise of 20 us and the settle of 210 us, so the hold's end at 1e-05 s moves to
+# 1e-05 + 210e-6 = 0.00022 s and the stop from 0.00011 s to 0.00032 s
+test trip-8.1 {a ramp from a power-up: 0 V, the first level after the rise, every later point and the stop shifted by the settle} -body {
+    danis::trip::powerup {*}[danis::trip::ramp 1.8 10e-6 {1.7}]
+} -result {{pwl(0 0 2e-05 1.8 0.00021 1.8 0.00022 1.8 0.00032 1.7)} 0.00032 210e-6}
+test trip-8.2 {a pwl that starts after time 0 fails} -body {
+    danis::trip::powerup "pwl(1e-6 1.8 1e-4 1.7)" 1e-4
+} -returnCodes error -result {danis: "pwl(1e-6 1.8 1e-4 1.7)" is no pwl from time 0}
+test trip-8.3 {a pwl without its parentheses fails} -body {
+    danis::trip::powerup "pwl 0 1.8 1e-4 1.7" 1e-4
+} -returnCodes error -match glob -result {*"pwl 0 1.8 1e-4 1.7" is no pwl from time 0}
+test trip-8.4 {an odd count of values fails} -body {
+    danis::trip::powerup "pwl(0 1.8 1e-4)" 1e-4
+} -returnCodes error -match glob -result {*"pwl(0 1.8 1e-4)" is no pwl from time 0}
+test trip-8.5 {a garbled time fails} -body {
+    danis::trip::powerup "pwl(0 1.8 1e-4x 1.7)" 1e-4
+} -returnCodes error -match glob -result {*}
+test trip-8.6 {a garbled level fails} -body {
+    danis::trip::powerup "pwl(0 1.8 1e-4 1.7x)" 1e-4
+} -returnCodes error -match glob -result {*1.7x*}
+
+# running state
+test trip-9.1 {state's lines for two checks at the ramp's start} -body {
+    danis::trip::state 210e-6 {{xb.vref 0.45 0.75} {rstn 1.6 1.9}}
+} -result {{meas tran state_1 find v(xb.vref) at=210e-6} {meas tran state_2 find v(rstn) at=210e-6}}
+
+test trip-10.1 {values just inside both ends pass} -body {
+    danis::trip::running "state_1 = 0.4501\nstate_2 = 1.8999\n" {{xb.vref 0.45 0.75} {rstn 1.6 1.9}}
+} -result {}
+test trip-10.2 {a value just under the least fails} -body {
+    danis::trip::running "state_1 = 0.4499\nstate_2 = 1.8\n" {{xb.vref 0.45 0.75} {rstn 1.6 1.9}}
+} -returnCodes error -result {danis: v(xb.vref) at the ramp's start is 0.4499 V, outside 0.45 to 0.75 V}
+test trip-10.3 {a value just over the greatest fails} -body {
+    danis::trip::running "state_1 = 0.6\nstate_2 = 1.9001\n" {{xb.vref 0.45 0.75} {rstn 1.6 1.9}}
+} -returnCodes error -result {danis: v(rstn) at the ramp's start is 1.9001 V, outside 1.6 to 1.9 V}
+test trip-10.4 {a missing state figure fails} -body {
+    danis::trip::running "state_1 = 0.6\n" {{xb.vref 0.45 0.75} {rstn 1.6 1.9}}
+} -returnCodes error -result {danis: the run printed no state_2}
+
+# solve on a resistor divider in ngspice; decks is a dict of mode -> {start ?line ...?}, the start
+# of that mode's ramp and lines added to its netlist
+set divider_checks {{mid 0.85 1.0}}
+proc divider {decks mode} {
+    lappend ::built $mode
+    set extra [lassign [dict get $decks $mode] start]
+    lassign [danis::trip::ramp $start 10e-6 [list [expr {$start - 0.1}]]] pwl stop
+    set from 0
+    set uic ""
+    if {$mode eq "powerup"} {
+        lassign [danis::trip::powerup $pwl $stop] pwl stop from
+        set uic " uic"
+    }
+    set lines [list "* divider, from $mode" "VDD vdd 0 $pwl" "R1 vdd mid 10k" "R2 mid 0 10k" {*}$extra \
+        .control "set num_threads = 1" "tran 1e-6 $stop 0 1e-6$uic" "meas tran mid_v find v(mid) at=$stop" \
+        {*}[danis::trip::state $from $::divider_checks] {*}[danis::trip::guard guard vdd] .endc .end]
+    return [join $lines \n]\n
+}
+
+proc solve_divider {decks} {
+    set ::built {}
+    set path [file join [scratch trip] divider.sp]
+    set values [danis::trip::solve $path [list divider $decks] mid_v vdd $::divider_checks 1.9]
+    list [format %.3f [dict get $values mid_v]] $::built [lindex [split [danis::util::read_file $path] \n] 0]
+}
+
+test trip-11.1 {the op run passes: its figures, and no powerup deck written} -body {
+    solve_divider {op 1.8 powerup 1.85}
+} -result {0.850 op {* divider, from op}}
+test trip-11.2 {the op run starts outside a check's range: the powerup run's figures} -body {
+    solve_divider {op 1.2 powerup 1.8}
+} -match glob -result {0.850 {op powerup} {* divider, from powerup}} \
+    -errorOutput {*the run from op failed after * s: danis: v(mid) at the ramp's start is 6.000000e-01 V, outside 0.85 to 1.0 V*}
+test trip-11.3 {both runs start outside the range: an error that names both modes} -body {
+    solve_divider {op 1.2 powerup 1.2}
+} -returnCodes error -match glob -result {danis: *divider.sp: from op: danis: v(mid) at the ramp's start is * V, outside 0.85 to 1.0 V; from powerup: danis: v(mid) at the ramp's start is * V, outside 0.85 to 1.0 V}
+test trip-11.4 {ngspice fails on a garbled op deck: the powerup run's figures} -body {
+    solve_divider {op {1.8 {X1 vdd mid nosuch}} powerup 1.85}
+} -match glob -result {0.875 {op powerup} {* divider, from powerup}} \
+    -errorOutput {*the run from op failed after * s: ngspice failed: *}
+test trip-11.5 {the supply past the guard's limit in the op run: the powerup run's figures} -body {
+    solve_divider {op 1.95 powerup 1.8}
+} -match glob -result {0.850 {op powerup} {* divider, from powerup}} \
+    -errorOutput {*the run from op failed after * s: danis: v(vdd) reached 1.95 V, past 1.9 V*}
+test trip-11.6 {two garbled decks: an error that gives ngspice's Error line for each mode} -body {
+    solve_divider {op {1.8 {X1 vdd mid nosuch}} powerup {1.8 {X1 vdd mid nosuch}}}
+} -returnCodes error -match glob -result {*from op: ngspice failed: Error: unknown subckt*; from powerup: ngspice failed: Error: unknown subckt*}
+
 cleanupTests
