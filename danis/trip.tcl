@@ -11,6 +11,9 @@ namespace eval ::danis::trip {
     # can carry the ladder onto the kit xhigh_po's negative-resistance branch, tens of volts across a
     # segment. 1e-12 S is 1 pA a volt at each junction, under a thousandth of the block's least current.
     variable gmin 1e-12
+    # With the default 7 a step at CMPO's edge settled on that branch at sf, -40 C; 1 costs a third
+    # more steps.
+    variable trtol 1
     # a power-up from 0 V: the rise, and the time at which the ramp then starts
     variable rise 20e-6
     variable settle 210e-6
@@ -61,7 +64,15 @@ proc ::danis::trip::ramp {start hold levels} {
 proc ::danis::trip::powerup {pwl stop} {
     variable rise
     variable settle
-    if {![regexp {^pwl\((.*)\)$} $pwl -> body] || [llength $body] % 2 != 0 || [lindex $body 0] != 0} {
+    if {![regexp {^pwl\((.*)\)$} $pwl -> body] || [llength $body] % 2 != 0} {
+        error "danis: \"$pwl\" is no pwl from time 0"
+    }
+    foreach value $body {
+        if {![string is double -strict $value]} {
+            error "danis: \"$pwl\" is no pwl from time 0"
+        }
+    }
+    if {[lindex $body 0] != 0} {
         error "danis: \"$pwl\" is no pwl from time 0"
     }
     set points [list 0 0 [format %.9g $rise] [lindex $body 1]]
@@ -81,7 +92,8 @@ proc ::danis::trip::deck {title header netlist instance pins temp dc pwl stop st
         lappend lines ".nodeset $nodesets"
     }
     variable gmin
-    lappend lines ".control" "set num_threads = 1" "option method=gear gmin=$gmin" {*}$before \
+    variable trtol
+    lappend lines ".control" "set num_threads = 1" "option method=gear gmin=$gmin trtol=$trtol" {*}$before \
         "tran $step [format %.9g $stop] 0 $step[expr {$uic ? { uic} : {}}]" {*}$after ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -170,8 +182,8 @@ proc ::danis::trip::solve {path build names guarded checks limit} {
         set t0 [clock milliseconds]
         ::danis::util::write_atomic $path [{*}$build $mode]
         set failed [catch {
-            if {[catch {exec sh -c {cd "$0" && ngspice -b "$1" 2>&1} [file dirname $path] $path} out]
-                    || [regexp -line {^Error.*$} $out line]} {
+            set crashed [catch {exec sh -c {cd "$0" && ngspice -b "$1" 2>&1} [file dirname $path] $path} out]
+            if {[regexp -line {^Error.*$} $out line] || $crashed} {
                 error "ngspice failed: [expr {[info exists line] ? $line : [lindex [split $out \n] end]}]"
             }
             running $out $checks

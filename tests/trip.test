@@ -40,7 +40,7 @@ test trip-3.1 {the deck: temperature after the header, pins, supply, gear steps,
     list [regexp {\.include h\.spice\n\.include n\.spice\n\.temp 27\n} $deck] \
         [regexp -line {^VDD vdd 0 dc 1.8 pwl\(0 1.7 1e-4 1.6\)$} $deck] \
         [regexp -line {^VBIT3 bit3 0 dc 1$} $deck] [regexp -line {^\.nodeset v\(rstn\) = 1.8$} $deck] \
-        [regexp {\noption method=gear gmin=1e-12\nop\ntran 5e-7 0.0001 0 5e-7\n} $deck] \
+        [regexp {\noption method=gear gmin=1e-12 trtol=1\nop\ntran 5e-7 0.0001 0 5e-7\n} $deck] \
         [regexp {fall=1\n\.endc\n\.end\n$} $deck]
 } -result {1 1 1 1 1 1}
 
