@@ -11,7 +11,8 @@ set measures {
     {meas tran fall_v find v(vdd) at=t_fall}
     {meas tran rdy_fall_v find v(vdd) at=t_rdy}
     {let window = v(xb.vref) - v(xb.vtap)}
-    {meas tran window_v min window from=$&t_fall to=$&t_rdy}
+    {meas tran window_least min window from=$&t_fall to=$&t_rdy}
+    {echo "window_v = $&window_least"}
 }
 
 if {[catch {

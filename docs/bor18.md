@@ -502,10 +502,12 @@ build/scratch/rdy/rdy.toml --only spec -j 2` (2026-12-26; 11.0 minutes on 2 core
 ## The trim ladder (bor18_ladder)
 
 ### Its circuit
-A res_xhigh_po ladder of 7.16 MOhm from VDD to VSS (0.25 uA at 1.8 V) and a 16-way nfet mux that
+A res_xhigh_po ladder of 7.01 MOhm from VDD to VSS (0.26 uA at 1.8 V) and a 16-way nfet mux that
 passes one of its taps to VTAP, the comparator's input. The ladder is described once, in
 designs/bor18/trim.tcl, which tools/ladder_lengths.tcl generates from the design values (VREF 0.5999 V,
-step 11.0 mV, c0 = 8, hysteresis 50 mV at 1.6 V, RH at 9/21 of VDD). `danis ladder` writes from it the
+step 11.0 mV, c0 = 8, static hysteresis 15 mV at 1.6 V, RH at 9/21 of VDD). The static hysteresis is
+the share of the 30 to 80 mV row that the ladder gives; the 1 V/ms ramp adds about 40 mV more (the
+section "The top level's benches"). `danis ladder` writes from it the
 schematic (build/bor18/spice/bor18_ladder.spice), the list of its resistors (build/bor18/ladder_res.tcl,
 drawn and netlisted like designs/bor18/res.tcl) and the placement (build/bor18/ladder_place.tcl), from
 which `danis block-layout` draws the cell. The product's trim, danis::trim, takes c0, the sign and the
@@ -521,9 +523,9 @@ step from the same description.
 
 | segment | device | segments x l (um) | resistance (kOhm) | bottom node |
 |---|---|---|---|---|
-| lad_h | res_xhigh_po_0p35 | 2 x 14.735 | 216.9 | HS |
-| lad_u | res_xhigh_po_0p35 | 28 x 18.780 | 3,872.6 | RH |
-| lad_m | res_xhigh_po_0p35 | 4 x 11.035 | 324.7 | K0 |
+| lad_h | res_xhigh_po_0p35 | 2 x 4.440 | 65.1 | HS |
+| lad_u | res_xhigh_po_0p35 | 28 x 19.095 | 3,937.7 | RH |
+| lad_m | res_xhigh_po_0p35 | 2 x 17.630 | 259.7 | K0 |
 | lad_s1 to lad_s15 | res_xhigh_po_1p41 | 2 x 6.650 to 2 x 5.480 | 19.74 to 16.29 | K1 to K15 |
 | lad_b | res_xhigh_po_0p35 | 18 x 18.670 | 2,474.9 | VSS |
 
@@ -531,7 +533,7 @@ Code c takes tap Kc, so a higher code takes a lower tap and raises the trip (sig
 binary tree of nfet_01v8 switches with TRIM0 at the leaves, and the comparator's gate is its only
 load, so no ladder current flows through a switch. With lad_h shorted the falling trip is VREF times
 the ladder below HS over the ladder below Kc; with lad_hs open the rising trip lies higher by R(lad_h)
-over the rest, 3.12 %. The step segments are graded so that every code moves the falling trip by the
+over the rest, 0.94 %. The step segments are graded so that every code moves the falling trip by the
 same step at VDD; each is two segments of xhigh_po_1p41 with 15.0 (lad_s15) to 18.3 um2 (lad_s1) of
 body. Every resistor has an even number of segments, so both of its ends lie at its bottom, next to
 the mux.
