@@ -175,7 +175,7 @@ proc ::danis::trip::running {text checks} {
 # the figures names. The run from an operating point comes first; where ngspice fails, the start is
 # not the running state of checks, or a guarded node leaves the supply, the run from a power-up
 # follows, and its failure is the error.
-proc ::danis::trip::solve {path build names guarded checks limit} {
+proc ::danis::trip::solve {path build names guarded checks limit {verify {}}} {
     set reasons {}
     foreach mode {op powerup} {
         unset -nocomplain line
@@ -189,6 +189,9 @@ proc ::danis::trip::solve {path build names guarded checks limit} {
             running $out $checks
             guarded $out guard $guarded $limit
             set values [figures $out $names]
+            if {$verify ne ""} {
+                {*}$verify $values
+            }
         } err]
         set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
         if {!$failed} {

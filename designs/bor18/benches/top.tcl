@@ -10,12 +10,27 @@ set vdd 1.8
 set limit [expr {$vdd + 0.1}]
 # nodes that stay within the supply in any state of the block
 set guarded {xb.vref xb.vtap xb.rh xb.xl_hs}
-# the running state at the top of a ramp
+# the running state at the top of a ramp, and VREF's spread over the hold before it
 set checks [list {xb.vref 0.45 0.75} [list xb.rdy 1.6 $limit] [list xb.cmpo 1.6 $limit] [list rstn 1.6 $limit]]
+set spread 1e-3
 
 proc nodesets {netlist table temp} {
     return [::danis::nodeset::block [::danis::util::read_file $netlist] $table $::env(SIGNOFF_CORNER) $temp \
         $::vdd xb.]
+}
+
+# VREF's least and greatest over the hold from start to end, printed as vref_spread_v
+proc spread_lines {start end} {
+    return [list "meas tran vref_least min v(xb.vref) from=$start to=$end" \
+        "meas tran vref_most max v(xb.vref) from=$start to=$end" "let vref_spread = vref_most - vref_least" \
+        {echo "vref_spread_v = $&vref_spread"}]
+}
+
+# An error where VREF moved by more than spread over the hold: the block had not settled
+proc settled {values} {
+    if {[dict get $values vref_spread_v] > $::spread} {
+        error "VREF moved [dict get $values vref_spread_v] V over the hold before the ramp: not settled"
+    }
 }
 
 # A deck of the block on the ramp from VDD through levels, started from an operating point or from a
@@ -29,8 +44,9 @@ proc top_deck {title netlist nodesets temp pins levels before measures mode} {
         set dc 0
     }
     set map [list {$from} $from]
+    set hold [expr {$mode eq "powerup" ? [list [expr {$from - 50e-6}] $from] : {0 10e-6}}]
     set after [list {*}[string map $map $measures] {*}[::danis::trip::state $from $::checks] \
-        {*}[::danis::trip::guard guard $::guarded]]
+        {*}[spread_lines {*}$hold] {*}[::danis::trip::guard guard $::guarded]]
     return [::danis::trip::deck "$title, from $mode" $::env(SIGNOFF_HEADER) $netlist $::instance $pins \
         $temp $dc $pwl $stop $::step $nodesets [string map $map $before] $after [expr {$mode eq "powerup"}]]
 }

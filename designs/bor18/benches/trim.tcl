@@ -27,8 +27,9 @@ proc run {name title temp code levels measures names} {
     set netlist [netlist $temp]
     set build [list top_deck $title $netlist [nodesets $netlist $::table $temp] $temp \
         [::danis::trip::pins $code] $levels {} $measures]
-    return [::danis::trip::solve [file join $::env(SIGNOFF_DIR) $name.sp] $build $names $::guarded \
-        $::checks $::limit]
+    set v [::danis::trip::solve [file join $::env(SIGNOFF_DIR) $name.sp] $build [list {*}$names vref_spread_v] \
+        $::guarded $::checks $::limit settled]
+    return [dict remove $v vref_spread_v]
 }
 
 # One run at 27 C on the untrimmed code's falling ramp, the product's code from its trip, then a

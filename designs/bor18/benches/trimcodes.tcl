@@ -27,7 +27,7 @@ if {[catch {
     set netlist $::env(SIGNOFF_NETLIST)
     set table [::danis::nodeset::table [file join $root designs bor18 benches nodesets.tcl]]
     set taps [dict get $ladder codes]
-    set names [list untrimmed_v vdd_v]
+    set names [list untrimmed_v vdd_v vref_spread_v]
     for {set code 0} {$code < [llength $taps]} {incr code} {
         lappend names tap_$code
     }
@@ -35,7 +35,7 @@ if {[catch {
         $netlist [nodesets $netlist $table $temp] $temp [::danis::trip::pins $c0] {1.48} {} \
         [list {*}$untrimmed {*}[tap_lines $taps]]]
     set v [::danis::trip::solve [file join $::env(SIGNOFF_DIR) trimcodes.sp] $build $names $guarded $checks \
-        $limit]
+        $limit settled]
     set ratios [lmap name [lsearch -all -inline $names tap_*] {expr {[dict get $v $name] / [dict get $v vdd_v]}}]
     set u [expr {1000 * [dict get $v untrimmed_v]}]
     set codes [::danis::trip::codes $u $ratios $c0]
