@@ -175,9 +175,9 @@ proc ::danis::trip::running {text checks} {
 # the figures names. The run from an operating point comes first; where ngspice fails, the start is
 # not the running state of checks, or a guarded node leaves the supply, the run from a power-up
 # follows, and its failure is the error.
-proc ::danis::trip::solve {path build names guarded checks limit {verify {}}} {
+proc ::danis::trip::solve {path build names guarded checks limit {verify {}} {modes {op powerup}}} {
     set reasons {}
-    foreach mode {op powerup} {
+    foreach mode $modes {
         unset -nocomplain line
         set t0 [clock milliseconds]
         ::danis::util::write_atomic $path [{*}$build $mode]

@@ -33,8 +33,11 @@ proc settled {values} {
     }
 }
 
-# A deck of the block on the ramp from VDD through levels, started from an operating point or from a
-# power-up (mode); every $from in before and measures becomes the ramp's start.
+# the runs a bench tries in turn: from an operating point, the same at reltol 1e-4, from a power-up
+set modes {op tight powerup}
+
+# A deck of the block on the ramp from VDD through levels, started from an operating point (op,
+# tight) or from a power-up; every $from in before and measures becomes the ramp's start.
 proc top_deck {title netlist nodesets temp pins levels before measures mode} {
     lassign [::danis::trip::ramp $::vdd 10e-6 $levels] pwl stop
     set from 0
@@ -42,6 +45,9 @@ proc top_deck {title netlist nodesets temp pins levels before measures mode} {
     if {$mode eq "powerup"} {
         lassign [::danis::trip::powerup $pwl $stop] pwl stop from
         set dc 0
+    }
+    if {$mode eq "tight"} {
+        set before [list "option reltol=1e-4" {*}$before]
     }
     set map [list {$from} $from]
     set hold [expr {$mode eq "powerup" ? [list [expr {$from - 50e-6}] $from] : {0 10e-6}}]

@@ -34,7 +34,12 @@ What is built today:
 - bor18's comparator bor18_cmp (VTAP against VREF, with a deglitch of about 3 us on CMPO's fall) and
   its output stage bor18_out (RSTN low while CMPO or RDY is low), each with its cells, its schematic
   and a one-row layout drawn by `danis block-layout`, signed off for DRC, LVS and extraction, with
-  the benches cmp and out on the extracted layout (docs/bor18.md).
+  the benches cmp and out on the extracted layout (docs/bor18.md);
+- bor18's first top level (issue 12, docs/bor18.md): its schematic designs/bor18/bor18.spice and its
+  layout, the four blocks in a column joined by a channel (`danis top-layout`), signed off for DRC,
+  LVS and extraction; the benches trim, trimcard, trimcodes and window on the extracted block, which
+  start from a table of its operating point (danis::nodeset, tools/top_nodesets.tcl) and fall back to
+  a power-up where that start fails (danis::trip::solve). The release timer is not built yet.
 
 signoff/pending lists every part that is not built or not met yet.
 
@@ -69,14 +74,14 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 
 | path | what |
 |---|---|
-| danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util; pnp (PNP array description), pnpnet (its netlist), pnpcard (the PNP card's emission coefficient, for the dVBE bench), ring (the guard ring's geometry), res (resistor description), resnet (its netlist), datafile (reading their description files), headroom (the headroom bench's measurement), block (a block's placement and wiring plan from its schematic and its cells' pins), ladder (the trim ladder's description, its arithmetic and bor18_ladder's schematic, resistor list and placement), trim (the product's one-pass trim code), top (a top level's plan: blocks in a column joined by a channel at their left edge) |
+| danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util; pnp (PNP array description), pnpnet (its netlist), pnpcard (the PNP card's emission coefficient, for the dVBE bench), ring (the guard ring's geometry), res (resistor description), resnet (its netlist), datafile (reading their description files), headroom (the headroom bench's measurement), block (a block's placement and wiring plan from its schematic and its cells' pins), ladder (the trim ladder's description, its arithmetic and bor18_ladder's schematic, resistor list and placement), trim (the product's one-pass trim code), top (a top level's plan: blocks in a column joined by a channel at their left edge), trip (the trip points on supply ramps: decks, guards, the run from an operating point or a power-up), nodeset (starting values from a table of named nets and the resistor chains) |
 | danis/magic/ | the Magic side: stack.tcl draws one stack cell, library.tcl a cell list; pnp.tcl draws a PNP array, pnplayout.tcl runs it; res.tcl draws a resistor, reslayout.tcl a list; block.tcl draws a block from its plan, blocklayout.tcl runs it; top.tcl draws a top level, toplayout.tcl runs it; paint.tcl holds their painting helpers; ringcheck.tcl is the guard ring query |
 | bin/danis | the command line: netlist, layout, cells, pnp-netlist, pnp-layout, res-netlist, res-layout, block-layout, top-layout, ladder, ring, pred-deck, pred-deck-sized, char, char-report, size, tables (`danis help`) |
 | char/ | the characterisation's ngspice control-script templates |
 | plots/ | the gnuplot scripts of the docs' plots |
 | designs/examples/ | example source specs for `danis size` and their committed size record |
 | designs/stacks/cells.tcl | the stacks library's cell list |
-| designs/bor18/ | bor18's descriptions (pnp.tcl, sources.tcl, sizes.tcl, cells.tcl, res.tcl, trim.tcl), the schematics of the reference, the comparator and the output stage (bor18_ref.spice, bor18_cmp.spice, bor18_out.spice) and their placements (ref_place.tcl, cmp_place.tcl, out_place.tcl), benches (benches/, pred_post.tcl) and design rules (README.md) |
+| designs/bor18/ | bor18's descriptions (pnp.tcl, sources.tcl, sizes.tcl, cells.tcl, res.tcl, trim.tcl), the schematics of the reference, the comparator, the output stage and the top level (bor18_ref.spice, bor18_cmp.spice, bor18_out.spice, bor18.spice) and their placements (ref_place.tcl, cmp_place.tcl, out_place.tcl, top_place.tcl), benches (benches/, pred_post.tcl) and design rules (README.md) |
 | signoff/ | stacks.toml and bor18.toml (the project's configurations), the specification's locked files, pending |
 | tests/ | tcltest files, all.tcl (the runner), misses, cases/ (our inputs), fixtures/ (inputs from elsewhere) |
 | docs/review.md | the project's review table: each design-review finding and the test or run that covers it |
@@ -85,7 +90,7 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 | docs/layout-tables.md | the study's Tables III to V and Fig. 5 on SKY130 beside the reference document's, generated |
 | docs/bor18.md | bor18's cells as built: the PNP array, its dVBE figures, its guard ring query; the reference, its sources, benches and layout; the comparator and the output stage; the block's floorplan |
 | docs/attempts/ | the recorded attempts of rows out of reach, which signoff/bor18.toml names |
-| tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`), the reference-table extractor, peer_sizing.tcl (the usual method beside DANIS), sigma_check.tcl (predicted sigma beside mismatch runs), review_cases.tcl (the second review's sizing cases), pnp_devices.tcl (dVBE of each kit PNP, schematic), headroom_pair.tcl (the headroom table of bor18's amplifier pair), headroom_cmp.tcl (the same for the comparator's pair), card_tc.tcl (VREF with the card's resistor coefficient), ladder_lengths.tcl (writes designs/bor18/trim.tcl from the ladder's design values), ladder_dc.tcl (the extracted ladder's tap ratios beside the design's trips) |
+| tools/ | setup.sh (installs what is missing), test.sh (the body of `make test`), the reference-table extractor, peer_sizing.tcl (the usual method beside DANIS), sigma_check.tcl (predicted sigma beside mismatch runs), review_cases.tcl (the second review's sizing cases), pnp_devices.tcl (dVBE of each kit PNP, schematic), headroom_pair.tcl (the headroom table of bor18's amplifier pair), headroom_cmp.tcl (the same for the comparator's pair), card_tc.tcl (VREF with the card's resistor coefficient), ladder_lengths.tcl (writes designs/bor18/trim.tcl from the ladder's design values), ladder_dc.tcl (the extracted ladder's tap ratios beside the design's trips), top_nodesets.tcl (writes designs/bor18/benches/nodesets.tcl, the extracted block's operating point at each corner and temperature) |
 
 ## Developers' targets
 

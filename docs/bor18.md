@@ -558,34 +558,34 @@ every code.
 
 ### The DC check
 `tclsh tools/ladder_dc.tcl` runs designs/bor18/benches/ladder_dc.sp on the extracted ladder of
-`signoff run signoff/bor18.toml --only pex` (94e550b, 2026-12-26, 3.8 s) at tt, 27 C, VDD = 1.8 V.
+`signoff run signoff/bor18.toml` at tt, 27 C, VDD = 1.8 V (2026-12-26, the 15 mV description).
 VTAP / VDD is read at each code with CMPO high; the trip is the description's VREF over it, and the
 hysteresis column is the rising trip (CMPO low) minus the falling one, at a fixed VREF. The design
 trip is danis::ladder::trips.
 
 | code | tap | design trip (mV) | VTAP / VDD | trip (mV) | difference (mV) | step (mV) | hysteresis (mV) |
 |---|---|---|---|---|---|---|---|
-| 0 | K0 | 1517.551 | 0.3952696 | 1517.698 | +0.147 |  | 46.82 |
-| 1 | K1 | 1528.549 | 0.3924261 | 1528.695 | +0.146 | 10.997 | 47.16 |
-| 2 | K2 | 1539.548 | 0.3896231 | 1539.693 | +0.145 | 10.998 | 47.50 |
-| 3 | K3 | 1550.544 | 0.3868604 | 1550.688 | +0.144 | 10.995 | 47.84 |
-| 4 | K4 | 1561.543 | 0.3841361 | 1561.686 | +0.143 | 10.998 | 48.18 |
-| 5 | K5 | 1572.541 | 0.3814500 | 1572.683 | +0.142 | 10.997 | 48.52 |
-| 6 | K6 | 1583.535 | 0.3788023 | 1583.676 | +0.141 | 10.993 | 48.86 |
-| 7 | K7 | 1594.530 | 0.3761906 | 1594.670 | +0.140 | 10.994 | 49.20 |
-| 8 | K8 | 1605.524 | 0.3736149 | 1605.664 | +0.140 | 10.994 | 49.54 |
-| 9 | K9 | 1616.522 | 0.3710737 | 1616.660 | +0.138 | 10.996 | 49.88 |
-| 10 | K10 | 1627.522 | 0.3685664 | 1627.658 | +0.137 | 10.998 | 50.22 |
-| 11 | K11 | 1638.519 | 0.3660930 | 1638.655 | +0.136 | 10.997 | 50.56 |
-| 12 | K12 | 1649.512 | 0.3636536 | 1649.647 | +0.134 | 10.992 | 50.89 |
-| 13 | K13 | 1660.507 | 0.3612462 | 1660.640 | +0.133 | 10.994 | 51.23 |
-| 14 | K14 | 1671.500 | 0.3588707 | 1671.633 | +0.132 | 10.992 | 51.57 |
-| 15 | K15 | 1682.500 | 0.3565250 | 1682.631 | +0.131 | 10.998 | 51.91 |
+| 0 | K0 | 1517.547 | 0.3952748 | 1517.678 | +0.131 |  | 13.65 |
+| 1 | K1 | 1528.545 | 0.3924313 | 1528.675 | +0.130 | 10.997 | 13.75 |
+| 2 | K2 | 1539.544 | 0.3896282 | 1539.673 | +0.129 | 10.998 | 13.85 |
+| 3 | K3 | 1550.540 | 0.3868656 | 1550.668 | +0.127 | 10.995 | 13.95 |
+| 4 | K4 | 1561.539 | 0.3841412 | 1561.666 | +0.126 | 10.998 | 14.05 |
+| 5 | K5 | 1572.537 | 0.3814551 | 1572.662 | +0.125 | 10.997 | 14.15 |
+| 6 | K6 | 1583.531 | 0.3788072 | 1583.655 | +0.124 | 10.993 | 14.25 |
+| 7 | K7 | 1594.527 | 0.3761956 | 1594.649 | +0.123 | 10.994 | 14.34 |
+| 8 | K8 | 1605.520 | 0.3736201 | 1605.642 | +0.121 | 10.992 | 14.44 |
+| 9 | K9 | 1616.518 | 0.3710786 | 1616.638 | +0.120 | 10.997 | 14.54 |
+| 10 | K10 | 1627.518 | 0.3685712 | 1627.637 | +0.119 | 10.998 | 14.64 |
+| 11 | K11 | 1638.515 | 0.3660978 | 1638.633 | +0.118 | 10.996 | 14.74 |
+| 12 | K12 | 1649.508 | 0.3636582 | 1649.626 | +0.118 | 10.993 | 14.84 |
+| 13 | K13 | 1660.503 | 0.3612510 | 1660.618 | +0.115 | 10.992 | 14.94 |
+| 14 | K14 | 1671.496 | 0.3588753 | 1671.611 | +0.115 | 10.993 | 15.04 |
+| 15 | K15 | 1682.496 | 0.3565297 | 1682.609 | +0.113 | 10.998 | 15.14 |
 
-The extracted trips lie 0.131 to 0.147 mV above the design's, and every step is 10.992 to 10.998 mV.
-RH is 0.4288077 of VDD (design 0.4286911; 9/21 is 0.4285714), so RH reaches VREF at VDD = 1.399 V. At
-c0 the hysteresis is 49.54 mV against 50.18 mV designed, the rest across lad_hs. At 125 C the trips
-lie 1.64 to 1.72 mV higher at tt and 1.60 to 1.69 mV at ff (`tclsh tools/ladder_dc.tcl tt 125`,
+The extracted trips lie 0.113 to 0.131 mV above the design's, and every step is 10.992 to 10.998 mV.
+RH is 0.4288135 of VDD (design 0.4286968; 9/21 is 0.4285714), so RH reaches VREF at VDD = 1.399 V. At
+c0 the static hysteresis is 14.44 mV against 15 mV designed, the rest across lad_hs. At 125 C the trips
+lie 1.65 to 1.73 mV higher at tt and 1.62 to 1.70 mV at ff (`tclsh tools/ladder_dc.tcl tt 125`,
 `... ff 125`); since both corners agree, this is the resistor model's temperature dependence, not
 leakage.
 
@@ -631,6 +631,79 @@ Before the ladder and the comparator existed, the command was tried on the refer
 its own cells (tests/cases/top/standin, drawn into build/scratch/standin and signed off from a scratch
 configuration, `signoff run build/scratch/standin.toml --only drc,lvs,pex -j 1`, 2026-12-26, 36 s):
 DRC, LVS and extraction passed, and the stand-in top measured 29,845 um2 (bor18s.area_um2).
+
+### The top level's benches
+Four command benches run on the extracted block (signoff/bor18.toml), each ramping VDD at 1 V/ms from
+{vdd}. They share designs/bor18/benches/top.tcl, which builds their decks with danis::trip and runs
+them with danis::trip::solve.
+
+| bench | ramp | figures | rows |
+|---|---|---|---|
+| trim | at 27 C, code 8, 1.8 to 1.48 V: the untrimmed falling trip; danis::trim picks the code; at the run's temperature, that code, 1.8 to 1.50 to 1.75 V | untrimmed_mv, code, error_mv (falling trip - 1600 mV), hysteresis_mv | trip_error_mv, hysteresis_mv and their 40-sample rows |
+| trimcard | the same, every res_xhigh_po length scaled by the card's tc1 and tc2 at each temperature | the same | trip_error_card_tc_mv |
+| trimcodes | code 8, 1.8 to 1.48 V; every code's tap over VDD at the ramp's start | untrimmed_mv, step_mv, up_mv, down_mv | trim_step_mv, trim_step_mc_mv, trim_up_mv, trim_down_mv, untrimmed_mean_mv, untrimmed_sigma_mv |
+| window | code 0, 1.8 to 1.33 V | fall_v, rdy_fall_v, window_mv (least VREF - VTAP from CMPO's fall to RDY's fall) | ref_window_mv |
+
+The falling trip is read where RSTN falls through VDD/2, the rising one where CMPO rises through it.
+Because the mux draws no current, the tap of code c is VTAP at code c, so trimcodes reads all 16
+taps from one operating point with the hysteresis switch closed. At tt, 27 C the step from code 8 to
+code 9 is 10.866 mV from the taps and 10.878 mV on the ramps (the trim run's untrimmed trip, 1586.436
+mV, against its trimmed trip at code 9, 1597.314 mV).
+
+**Operating point.** The kit's res_xhigh_po body is a behavioural resistance whose value falls to
+zero and then turns negative some tens of volts across a segment. Newton's method on the extracted
+block can settle there. In scratch runs of 2026-12-26 an operating point at tt, -40 C came out with
+the ladder's inner nodes at 100 to 2,000 V, another with VREF at 2.38 V, and transients at ss and sf,
+-40 C jumped there at CMPO's falling edge. At fs, 125 C gmin stepping also found a second solution with
+VREF at 1.773 V and RDY, CMPO and RSTN low. The benches guard against all of these:
+
+| measure | what it does |
+|---|---|
+| nodesets | designs/bor18/benches/nodesets.tcl holds the block's 85 named nets at each corner and at -40, 27 and 125 C, at VDD = 1.8 V, code 8 (generated by tools/top_nodesets.tcl); danis::nodeset interpolates it in temperature, gives each resistor chain's inner nodes their share of the chain's ends, and each kit resistor's inner ends (x0.t1, x0.t2) its own ends' voltages |
+| gmin 1e-12 S | at sign-off's 1e-18 S the inner nodes of off stacks are all but floating; 1e-12 S adds 1 pA a volt at each junction |
+| trtol 1 | at the default 7 a step at CMPO's edge landed on the negative branch at sf, -40 C |
+| state | VREF within 0.45 to 0.75 V, RDY, CMPO and RSTN above 1.6 V at the ramp's start, and VREF within 1 mV over the 10 us hold before it |
+| guard | VREF, VTAP, RH and HS never above VDD + 0.1 V in magnitude over the run |
+| power-up | a run that fails any of these is run again from 0 V: VDD rises to 1.8 V in 20 us, is held until 210 us, and the same ramp follows; its VREF must stay within 1 mV over the 50 us before the ramp. Where that run fails too, the bench fails |
+
+With these, the 15 points of trim, trimcodes and window ran (`signoff sim signoff/bor18.toml trim
+trimcodes window --at temp=-40,27,125 --samples 0 -j 8`, 2026-12-26). Four runs of 45 needed the
+power-up: trim's trimmed run at fs, 125 C, trimcodes at ff and fs, 125 C, and window at fs, 125 C.
+
+**Hysteresis on the ramp.** With the ladder's first description, 50 mV of static hysteresis, the trim
+bench read 90.4 mV at tt, 27 C and 87.2 to 99.6 mV at seven points from tt, -40 C to ss, 125 C
+(scratch runs, code 8). At tt, 27 C, VTAP crossed VREF at VDD = 1.5955 V on the way down, where the
+DC trip is 1.6056 V. VREF was 2.6 mV under its DC value there and 2.5 mV over it on the way up (0.5973
+and 0.6025 V against 0.5999 V). The likely cause, not isolated by these runs, is the large loop
+devices' gate lines, which must follow VDD: 1 V/ms on their 20 to 30 pF is 20 to 30 nA that the loop
+amplifier supplies. The tap's lag (1.6 MOhm
+on the pair's 4.8 pF at balance, 7.8 us) adds 3 mV, and CMPO fell 9.2 us after the crossing and rose
+11.1 us after it, about 10 mV each way. Together these are about 40 mV of the row's 30 to 80 mV, so
+the ladder's static hysteresis is now 15 mV.
+
+| figure (15 points) | least | greatest | row |
+|---|---|---|---|
+| trim.error_mv | -14.136 mV (ss, 125 C) | +5.159 mV (sf, 27 C) | trip_error_mv, -25 to 25 mV: met |
+| trim.hysteresis_mv | 47.684 mV (ff, -40 C) | 64.626 mV (ss, 125 C) | hysteresis_mv, 30 to 80 mV: met |
+| trim.code | 9 | 10 (sf) | |
+| trimcodes.step_mv | 10.782 mV (sf, 125 C) | 10.884 mV (fs, 27 C) | trim_step_mv, at most 12 mV: met |
+| trimcodes.untrimmed_mv | 1574.845 mV (sf, 125 C) | 1588.324 mV (fs, 27 C) | |
+| trimcodes.up_mv, down_mv | 75.312, 86.199 mV | 76.171, 87.051 mV | |
+| window.window_mv | 6.351 mV (ff, -40 C) | 8.541 mV (ss, 125 C) | ref_window_mv, above 0: met at 14 points; tt, -40 C ran out of the ramp (below) |
+| window.rdy_fall_v | 1.3856 V (ff, -40 C) | 1.4048 V (fs, 27 C) | |
+
+The trimmed trip lies 8 to 14 mV low at -40 and 125 C at every corner. The trim takes out the value at
+27 C, and VREF's curvature, the ladder's coefficient and the comparator's delay move it at both ends.
+window at tt, -40 C ran to 1.25 V at first and failed there: below RDY's fall the reference leaves
+regulation, and at 1.27 V the solve jumped to the negative branch. Its ramp now ends at 1.33 V, and
+that point gives 6.936 mV (`signoff sim ... window --corner tt --at temp=-40`).
+
+**Power-up at tt, -40 C.** From all nodes at 0 V with VDD rising to 1.8 V in 1 us, the extracted block
+does not settle (scratch run, 300 us). VREF rises to 1.8 V, decays to 0.2 V over 30 us while VG
+climbs past its running value, and is thrown back to 1.8 V; the cycle repeats every 36 us, and RDY
+rises only for moments near the bottom. On the reference alone the same power-up settles (refstart,
+123.3 us at the slowest point). The row that judges the block's power-up, startup_release_us, needs
+the release timer; until then this stands in signoff/pending.
 ## The comparator (bor18_cmp) and the output stage (bor18_out)
 
 ### The comparator
