@@ -171,11 +171,12 @@ proc ::danis::trip::running {text checks} {
     }
 }
 
-# Runs the deck that build (a command, given op or powerup) writes, in path's folder, and returns
-# the figures names. The run from an operating point comes first; where ngspice fails, the start is
-# not the running state of checks, or a guarded node leaves the supply, the run from a power-up
-# follows, and its failure is the error.
-proc ::danis::trip::solve {path build names guarded checks limit {verify {}} {modes {op powerup}}} {
+# Runs the deck that build (a command, given each of modes in turn, by default op and powerup)
+# writes, in path's folder, and returns the figures names of the first run that passes. A run fails
+# where ngspice fails, the start is not the running state of checks, a guarded node leaves the
+# supply, or verify (a command given the figures) fails; the last run's failure is the error. Where
+# final (a command given a failure's message) answers true, no further run is tried.
+proc ::danis::trip::solve {path build names guarded checks limit {verify {}} {modes {op powerup}} {final {}}} {
     set reasons {}
     foreach mode $modes {
         unset -nocomplain line
@@ -183,10 +184,17 @@ proc ::danis::trip::solve {path build names guarded checks limit {verify {}} {mo
         ::danis::util::write_atomic $path [{*}$build $mode]
         set failed [catch {
             set crashed [catch {exec sh -c {cd "$0" && ngspice -b "$1" 2>&1} [file dirname $path] $path} out]
+            # a wrong start explains a failed measure better than the measure's own line
+            set wrong [catch {running $out $checks} why]
+            if {$wrong && ![string match "*printed no*" $why]} {
+                error $why
+            }
             if {[regexp -line {^Error.*$} $out line] || $crashed} {
                 error "ngspice failed: [expr {[info exists line] ? $line : [lindex [split $out \n] end]}]"
             }
-            running $out $checks
+            if {$wrong} {
+                error $why
+            }
             guarded $out guard $guarded $limit
             set values [figures $out $names]
             if {$verify ne ""} {
@@ -200,6 +208,9 @@ proc ::danis::trip::solve {path build names guarded checks limit {verify {}} {mo
         }
         lappend reasons "from $mode: $err"
         puts stderr [format "%s: the run from %s failed after %.1f s: %s" [file tail $path] $mode $seconds $err]
+        if {$final ne "" && [{*}$final $err]} {
+            break
+        }
     }
     error "danis: $path: [join $reasons {; }]"
 }

@@ -226,4 +226,23 @@ test trip-11.6 {two garbled decks: an error that gives ngspice's Error line for 
     solve_divider {op {1.8 {X1 vdd mid nosuch}} powerup {1.8 {X1 vdd mid nosuch}}}
 } -returnCodes error -match glob -result {*from op: ngspice failed: Error: unknown subckt*; from powerup: ngspice failed: Error: unknown subckt*}
 
+# solve with final: a failure that final accepts ends the runs
+proc final_any {message} {
+    return [string match "*at the ramp's start*" $message]
+}
+test trip-11.7 {a start outside a check's range that final accepts: no powerup run, the op run's failure} -body {
+    set ::built {}
+    set path [file join [scratch trip] divider.sp]
+    list [catch {danis::trip::solve $path [list divider {op 1.2 powerup 1.8}] mid_v vdd $::divider_checks 1.9 \
+        {} {op powerup} final_any} message] $::built [string match "*from op: *at the ramp's start*" $message] \
+        [string match "*from powerup*" $message]
+} -result {1 op 1 0}
+test trip-11.8 {a failure that final does not accept: the powerup run follows} -body {
+    set ::built {}
+    set path [file join [scratch trip] divider.sp]
+    set values [danis::trip::solve $path [list divider {op 1.2 powerup 1.8}] mid_v vdd $::divider_checks 1.9 \
+        {} {op powerup} {string match nothing}]
+    list [format %.3f [dict get $values mid_v]] $::built
+} -result {0.850 {op powerup}}
+
 cleanupTests

@@ -29,8 +29,8 @@ source ref_pu {device pfet_01v8 kind mirror of ref_p1 current 7n vds {0.1 1.8} c
 # high-current state; on the extracted layout 3 x 4 um deep (vgs_max 1.05) left it dead after the
 # overshoot at sf, -40 C (VREF 10 mV at 150 us); 7 x 1 um of 32 x Wmin found the high-current state in
 # the ref bench's operating point at tt, 27 C. The load of 6288cbc, pinned below, came back at all 15 points.
-source amp_nb {device nfet_01v8 kind source current 25n vds {0.38 0.65}}
-source amp_nt {device nfet_01v8 kind mirror of amp_nb ratio 1 vds {0.18 0.35} rout_min 100meg}
+source amp_nb {device nfet_01v8 kind source current 25n vds {0.12 0.6}}
+source amp_nt {device nfet_01v8 kind mirror of amp_nb ratio 1 vds {0.12 0.45} rout_min 100meg}
 source amp_pl {device pfet_01v8 kind source current 12.5n vds {0.5 1.1} vgs_max 1.05 pin {n 7 w 16 lunit 1 copies 10}}
 source amp_po {device pfet_01v8 kind mirror of amp_pl ratio 1 vds {0.5 1.2} rout_min 5G sigma_max_pct 0.9}
 
@@ -42,14 +42,14 @@ source amp_po {device pfet_01v8 kind mirror of amp_pl ratio 1 vds {0.5 1.2} rout
 # once VDD falls below it, and RDY must fall within 1 us: 13.8 nA took 1.4 us on the schematic; 27.6
 # nA takes up to 1.3 us at -40 C on the extracted layout, where VH holds about 50 fF of wiring, and
 # 41.4 nA 1.09 us at ss, -40 C, for 28 nA more of supply current (2026-12-25).
-source rdy_nt {device nfet_01v8 kind mirror of amp_nb ratio 2 vds {0.13 0.35}}
+source rdy_nt {device nfet_01v8 kind mirror of amp_nb ratio 2 vds {0.12 0.45}}
 source rdy_po {device pfet_01v8 kind mirror of ref_p1 current 28n vds {0.1 1.8} current_tol_pct 50}
 # RDY's second comparator (sag): the same pair on the tail rdy_ns (one of amp_nb's unit, 27.6 nA)
 # compares VF (VREF filtered) with A70 (7/10 of VEB at node A); rdy_ps (two devices of ref_p1's stack,
 # 13.8 nA), half the tail, loads the VF side. Its output VS is high while VF is under A70: a reference
 # that sags under its floor (VREF falls with the current, VEB only with its logarithm) drops RDY,
 # where RH against a sagging VREF would raise it.
-source rdy_ns {device nfet_01v8 kind mirror of amp_nb ratio 1 vds {0.1 0.2}}
+source rdy_ns {device nfet_01v8 kind mirror of amp_nb ratio 1 vds {0.12 0.45}}
 source rdy_ps {device pfet_01v8 kind mirror of ref_p1 current 14n vds {0.1 1.8} current_tol_pct 50}
 
 # The comparator bor18_cmp: VTAP against VREF on an nfet_01v8_lvt pair (cmp_in, designs/bor18/cells.tcl)

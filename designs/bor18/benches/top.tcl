@@ -36,6 +36,12 @@ proc settled {values} {
 # the runs a bench tries in turn: from an operating point, the same at reltol 1e-4, from a power-up
 set modes {op tight powerup}
 
+# RDY low at the start with VREF in range is RDY's own answer at that VDD, which neither a tighter
+# tolerance nor a power-up changes
+proc final {message} {
+    return [regexp {v\(xb\.rdy\) at the ramp's start} $message]
+}
+
 # A deck of the block on the ramp from VDD through levels, started from an operating point (op,
 # tight) or from a power-up; every $from in before and measures becomes the ramp's start.
 proc top_deck {title netlist nodesets temp pins levels before measures mode} {

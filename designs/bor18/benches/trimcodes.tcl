@@ -35,7 +35,7 @@ if {[catch {
         $netlist [nodesets $netlist $table $temp] $temp [::danis::trip::pins $c0] {1.48} {} \
         [list {*}$untrimmed {*}[tap_lines $taps]]]
     set v [::danis::trip::solve [file join $::env(SIGNOFF_DIR) trimcodes.sp] $build $names $guarded $checks \
-        $limit settled $modes]
+        $limit settled $modes final]
     set ratios [lmap name [lsearch -all -inline $names tap_*] {expr {[dict get $v $name] / [dict get $v vdd_v]}}]
     set u [expr {1000 * [dict get $v untrimmed_v]}]
     set codes [::danis::trip::codes $u $ratios $c0]

@@ -698,6 +698,14 @@ window at tt, -40 C ran to 1.25 V at first and failed there: below RDY's fall th
 regulation, and at 1.27 V the solve jumped to the negative branch. Its ramp now ends at 1.33 V, and
 that point gives 6.936 mV (`signoff sim ... window --corner tt --at temp=-40`).
 
+**RDY low at -40 C over mismatch.** In the trim bench's 40 samples at tt, -40 C, the operating point
+at VDD = 1.8 V has RDY low in SAMPLES_LOW of them, so RSTN stays low and no trip is read. At those
+samples VS, comparator 2's output, is high although VF lies 39 to 50 mV above A70 (ops of the trimmed
+decks of samples 6, 8, 16 and 22, 2026-12-26); at the same point without mismatch VS is low with 47 mV
+between them. Comparator 2's threshold thus moves by more than its margin at -40 C under mismatch,
+and the block would hold its reset at 1.8 V. The rows trip_error_mc_mv and hysteresis_mc_mv have no
+figure at those samples, and the power-up run gives none either (below).
+
 **Power-up at tt, -40 C.** From all nodes at 0 V with VDD rising to 1.8 V in 1 us, the extracted block
 does not settle (scratch run, 300 us). VREF rises to 1.8 V, decays to 0.2 V over 30 us while VG
 climbs past its running value, and is thrown back to 1.8 V; the cycle repeats every 36 us, and RDY
