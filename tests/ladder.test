@@ -52,11 +52,11 @@ test ladder-3.2 {bor18's ladder: every step 10.8 to 11.0 mV, c0 at 1605.5 mV} -b
     list [expr {[tcl::mathfunc::min {*}$steps] >= 10.8}] [expr {[tcl::mathfunc::max {*}$steps] <= 11.0}] \
         [format %.1f [expr {1000 * [lindex $trips 8]}]]
 } -result {1 1 1605.5}
-test ladder-3.3 {bor18's ladder: hysteresis 0.031, RH 9/21 of VDD within 0.1 %, about 7 MOhm} -body {
+test ladder-3.3 {bor18's ladder: hysteresis 0.009, RH 9/21 of VDD within 0.1 %, about 7 MOhm} -body {
     set r [danis::ladder::ratios [danis::ladder::read [file join $::root designs bor18 trim.tcl]]]
     list [format %.3f [expr {[dict get $r hysteresis] - 1}]] \
         [expr {abs([dict get $r rh] / (9.0 / 21) - 1) < 1e-3}] [format %.0f [expr {[dict get $r total] / 1e6}]]
-} -result {0.031 1 7}
+} -result {0.009 1 7}
 
 # schematic
 test ladder-4.1 {the small case's schematic: the ladder VDD to VSS, the tree from the taps to VTAP} -body {

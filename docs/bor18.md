@@ -601,10 +601,11 @@ leakage.
 Every tap joins a leaf in row 2 and the resistors in row 3, so each has a metal 3 riser between its
 tracks. At 1.5 um between cells some tap found no column for it; at 2 um every one does, with the
 taps as described and with those of swap_trim_taps. The upper step segment of each column faces the
-top of the block, so its taps' risers cross the resistor row. The drawn cell is 98.615 x 50.545 um,
-of which its cells are 2,167 um2 (44 %); the small stacks hold no track over them, so the bands below
-and between the switch rows take 9 um of the height. `signoff run signoff/bor18.toml --only
-drc,lvs,pex -j 2` (2026-12-26, 36 s on 2 cores): drc, lvs and pex pass for all 61 cells.
+top of the block, so its taps' risers cross the resistor row. The first description's cell was 98.615 x
+50.545 um, of which its cells were 2,167 um2 (44 %); the small stacks hold no track over them, so the
+bands below and between the switch rows take 9 um of the height. With the 15 mV description and its
+ports led to the left edge for the top level, the cell is 5,032 um2, and drc, lvs and pex pass
+(`signoff run signoff/bor18.toml -j 8`, 2026-12-26).
 
 The fault swap_trim_taps (tests/faults/swap_trim_taps.patch) swaps the taps of codes 8 and 12 in
 trim.tcl. `make bor18` then builds schematic and layout from the patched description, and
@@ -698,13 +699,28 @@ window at tt, -40 C ran to 1.25 V at first and failed there: below RDY's fall th
 regulation, and at 1.27 V the solve jumped to the negative branch. Its ramp now ends at 1.33 V, and
 that point gives 6.936 mV (`signoff sim ... window --corner tt --at temp=-40`).
 
-**RDY low at -40 C over mismatch.** In the trim bench's 40 samples at tt, -40 C, the operating point
-at VDD = 1.8 V has RDY low in SAMPLES_LOW of them, so RSTN stays low and no trip is read. At those
-samples VS, comparator 2's output, is high although VF lies 39 to 50 mV above A70 (ops of the trimmed
-decks of samples 6, 8, 16 and 22, 2026-12-26); at the same point without mismatch VS is low with 47 mV
-between them. Comparator 2's threshold thus moves by more than its margin at -40 C under mismatch,
-and the block would hold its reset at 1.8 V. The rows trip_error_mc_mv and hysteresis_mc_mv have no
-figure at those samples, and the power-up run gives none either (below).
+**Over mismatch.** `signoff run signoff/bor18.toml -j 8` (2026-12-26, 36 minutes 52 s on 8 cores)
+ran the trim bench on 40 samples at tt and each temperature, and trimcodes on 40 samples at 27 C:
+
+| figure (40 samples) | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| trim.error_mv | -11.222 mV or more at 29; +184.004 mV at sample 2; no value at 10 | -5.630 to +5.002 mV | -21.271 to +3.619 mV |
+| trim.hysteresis_mv | 57.576 mV or less at 29; -130.661 mV at sample 2; no value at 10 | 51.785 to 61.426 mV | 55.407 to 64.177 mV |
+| trim.code | | 6 to 12 | |
+| trimcodes.untrimmed_mv | | 1553.113 to 1616.629 mV; mean 1582.636, sigma 15.322 mV | |
+| trimcodes.step_mv | | 10.777 to 11.389 mV | |
+| trimcodes.up_mv, down_mv | | at least 73.937 and 84.999 mV | |
+
+The goal trim_cover_sigma is 3.69 against 4. The untrimmed mean lies 17.4 mV under 1600 mV, the
+ramp's share, while the ladder is centred on the DC trip, so up has 17.4 mV less room than down.
+
+At -40 C comparator 2 of RDY decides the misses. At the samples without a value, the operating point
+at VDD = 1.8 V has RDY low, so RSTN stays low and no trip is read. In the ops of samples 1, 6, 8, 16,
+22 and 33, VS, comparator 2's output, is high although VF lies 39 to 50 mV above A70; at the same
+point without mismatch VS is low with 47 mV between them. At sample 2 RDY falls at VDD = 1.784 V on
+the ramp, which gives the +184 mV. Comparator 2's threshold thus moves by more than its margin at
+-40 C under mismatch, and such a block would hold its reset at 1.8 V. The bench takes RDY low at the
+start with VREF in range as the block's answer, and tries no further run for it.
 
 **Power-up at tt, -40 C.** From all nodes at 0 V with VDD rising to 1.8 V in 1 us, the extracted block
 does not settle (scratch run, 300 us). VREF rises to 1.8 V, decays to 0.2 V over 30 us while VG
@@ -856,15 +872,20 @@ The comparator is 14 % over its 2,000 um2 line. The pair (two 336.1 um2 cells) a
 ## The block's floorplan
 
 Each part of bor18 with signoff's area_um2 where it is drawn, or an estimate with its arithmetic until
-it is; each issue that draws a part replaces its line. The block's line is 34,000 um2, 15 % under the
-specification's 40,000 um2.
+it is. The block's line is 34,000 um2, 15 % under the specification's 40,000 um2.
 
 | part | area (um2) | source |
 |---|---|---|
-| reference with RDY (bor18_ref, the PNP array and its resistors included) | 21,514 | drawn: bor18_ref.area_um2 of `signoff run signoff/bor18.toml -j 8`, 2026-12-26 |
-| ladder and mux (bor18_ladder) | 4,979 | drawn: bor18_ladder.area_um2 of `signoff run signoff/bor18.toml --only drc,lvs,pex -j 2`, 2026-12-26; over the plan's 3,000 |
-| comparator with deglitch (bor18_cmp; the hysteresis switch is the ladder's) | 2,279 | drawn: bor18_cmp.area_um2 of `signoff run signoff/bor18.toml --only lock,drc,lvs,pex,spec,rebuilt -j 2`, 2026-12-26; over the plan's 2,000 |
+| reference with RDY (bor18_ref, the PNP array and its resistors included) | 21,514 | drawn |
+| ladder and mux (bor18_ladder) | 5,032 | drawn; over the plan's 3,000 |
+| comparator with deglitch (bor18_cmp; the hysteresis switch is the ladder's) | 2,279 | drawn; over the plan's 2,000 |
+| output stage (bor18_out) | 272 | drawn |
+| the top level's channel, spacing and the blocks' unequal widths | 8,230 | drawn: bor18's 37,327 less its four blocks; the plan's line was 2,000 |
+| the top level as drawn (bor18, 161.36 x 231.33 um) | 37,327 | area_um2 (at most 40,000): met |
 | release timer (source, MIM over its own devices, switch, Schmitt) | 2,500 | estimate: 2 pF of cap_mim_m3_1 at 2 fF/um2 is 1,000 um2 of plate over the timer's devices, the 4-deep source and its diode, the switch, the Schmitt trigger and their wiring below metal 3 |
-| output stage (bor18_out) | 272 | drawn: bor18_out.area_um2 of the same run |
-| top-level wiring and spacing | 2,000 | estimate: the plan's line, tracks between the parts on metal 4 |
-| total | 33,544 | against 34,000 |
+| total with the timer | 39,827 | against 34,000, and 173 um2 under the specification's 40,000 |
+
+The drawn areas are those of `signoff run signoff/bor18.toml -j 8` (2026-12-26). The column of four
+blocks is as wide as the reference (151.84 um) plus the channel, so the narrower ladder, comparator
+and output stage leave part of their rows empty. Placing the ladder and the comparator side by side
+is the next floorplan step before the timer is added.
