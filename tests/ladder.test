@@ -37,7 +37,7 @@ test ladder-2.10 {a missing description fails} -body {
 } -returnCodes error -match glob -result {*cannot read*}
 
 # design arithmetic
-# By hand from the combined models' sky130_fd_pr__res_xhigh_po at tt (body 2000 (l - 0.0592) / weff,
+# A hand calculation from the combined models' sky130_fd_pr__res_xhigh_po at tt (body 2000 (l - 0.0592) / weff,
 # weff = w - 0.056 - 0.0672 (0.69 - w) under 0.69 um, two heads of 188.2 / (weff + 1.41)): 0.35 x 10 um
 # is 73,322.71 + 223.89 = 73,546.61 Ohm, 1.41 x 10.8 um 15,865.29 + 136.18 = 16,001.47 Ohm. With lad_h
 # shorted, 5 x 73,546.61 + 15 x 16,001.47 = 607,755.0 Ohm lie above VSS; code 0 taps 387,115.2 Ohm of

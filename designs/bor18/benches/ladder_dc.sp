@@ -1,6 +1,6 @@
 * bor18_ladder at DC: VTAP / VDD at every code, the switch closed and open, and RH / VDD
 *
-* Run by hand from the project's root on the extracted ladder, with the corner and temperature in
+* tools/ladder_dc.tcl runs it from the project's root on the extracted ladder, with the corner and temperature in
 * build/scratch/ladder/corner.spice:
 *   signoff run signoff/bor18.toml --only pex
 *   mkdir -p build/scratch/ladder
