@@ -668,7 +668,7 @@ VREF at 1.773 V and RDY, CMPO and RSTN low. The benches guard against all of the
 | trtol 1 | at the default 7 a step at CMPO's edge landed on the negative branch at sf, -40 C |
 | state | VREF within 0.45 to 0.75 V, RDY, CMPO and RSTN above 1.6 V at the ramp's start, and VREF within 1 mV over the 10 us hold before it |
 | guard | VREF, VTAP, RH and HS never above VDD + 0.1 V in magnitude over the run |
-| power-up | a run that fails any of these is run again from 0 V: VDD rises to 1.8 V in 20 us, is held until 210 us, and the same ramp follows; its VREF must stay within 1 mV over the 50 us before the ramp. Where that run fails too, the bench fails |
+| retries | a run that fails any of these is run again at reltol 1e-4, and then from 0 V: VDD rises to 1.8 V in 20 us, is held until 210 us, and the same ramp follows, with VREF within 1 mV over the 50 us before the ramp. Where the last run fails too, the bench fails. RDY low at the start with VREF in range ends the runs at once, as it is the block's own answer |
 
 With these, the 15 points of trim, trimcodes and window ran (`signoff sim signoff/bor18.toml trim
 trimcodes window --at temp=-40,27,125 --samples 0 -j 8`, 2026-12-26). Four runs of 45 needed the
@@ -693,14 +693,15 @@ the ladder's static hysteresis is now 15 mV.
 | trimcodes.step_mv | 10.782 mV (sf, 125 C) | 10.884 mV (fs, 27 C) | trim_step_mv, at most 12 mV: met |
 | trimcodes.untrimmed_mv | 1574.845 mV (sf, 125 C) | 1588.324 mV (fs, 27 C) | |
 | trimcodes.up_mv, down_mv | 75.312, 86.199 mV | 76.171, 87.051 mV | |
-| window.window_mv | 6.351 mV (ff, -40 C) | 8.541 mV (ss, 125 C) | ref_window_mv, above 0: met at 14 points; tt, -40 C ran out of the ramp (below) |
+| window.window_mv | 6.351 mV (ff, -40 C) | 8.541 mV (ss, 125 C) | ref_window_mv, above 0: met (tt, -40 C below) |
 | window.rdy_fall_v | 1.3856 V (ff, -40 C) | 1.4048 V (fs, 27 C) | |
 
-The trimmed trip lies 8 to 14 mV low at -40 and 125 C at every corner. The trim takes out the value at
+The trimmed trip lies 2 to 14 mV low at -40 and 125 C at every corner, sf the least. The trim takes out the value at
 27 C, and VREF's curvature, the ladder's coefficient and the comparator's delay move it at both ends.
 window at tt, -40 C ran to 1.25 V at first and failed there: below RDY's fall the reference leaves
 regulation, and at 1.27 V the solve jumped to the negative branch. Its ramp now ends at 1.33 V, and
-that point gives 6.936 mV (`signoff sim ... window --corner tt --at temp=-40`).
+that point gives 6.936 mV (`signoff sim ... window --corner tt --at temp=-40`); the row is met at all
+15 points in `signoff run signoff/bor18.toml -j 8` of the same day.
 
 **Over mismatch.** `signoff run signoff/bor18.toml -j 8` (2026-12-26, 36 minutes 52 s on 8 cores)
 ran the trim bench on 40 samples at tt and each temperature, and trimcodes on 40 samples at 27 C:
