@@ -715,11 +715,16 @@ ran the trim bench on 40 samples at tt and each temperature, and trimcodes on 40
 | trimcodes.step_mv | | 10.777 to 11.389 mV | |
 | trimcodes.up_mv, down_mv | | at least 73.937 and 84.999 mV | |
 
+The card's coefficients (trimcard, 15 points) move the trimmed trip to -19.335 mV (sf, -40 C) to
++5.170 mV (fs, 125 C), within trip_error_card_tc_mv's -25 to 25 mV, with 46.5 to 63.2 mV of
+hysteresis. Against the trim bench at tt, the card moves the trimmed trip by +15.4 mV at 125 C and
+-6.3 mV at -40 C; the hand estimate was +11 and -4 mV (docs/review.md, issue 7 case 2).
+
 The goal trim_cover_sigma is 3.69 against 4. The untrimmed mean lies 17.4 mV under 1600 mV, the
 ramp's share, while the ladder is centred on the DC trip, so up has 17.4 mV less room than down.
 
-At -40 C comparator 2 of RDY decides the misses. At the samples without a value, the operating point
-at VDD = 1.8 V has RDY low, so RSTN stays low and no trip is read. In the ops of samples 1, 6, 8, 16,
+At -40 C comparator 2 of RDY decides the misses. At all 10 samples without a value, the operating
+point at VDD = 1.8 V has RDY low (4 nV to 20 uV), so RSTN stays low and no trip is read. In the ops of samples 1, 6, 8, 16,
 22 and 33, VS, comparator 2's output, is high although VF lies 39 to 50 mV above A70; at the same
 point without mismatch VS is low with 47 mV between them. At sample 2 RDY falls at VDD = 1.784 V on
 the ramp, which gives the +184 mV. Comparator 2's threshold thus moves by more than its margin at

@@ -125,6 +125,6 @@ Case 4 concerns the characterisation and the fits, which are built; it is fixed 
 | case | what fails in the plan | rule | check, and its pending row |
 |---|---|---|---|
 | 1 | RDY low forces reset but leaves CMPO high through the 3 us deglitch and VCAP charged, so RSTN releases as soon as RDY returns, with no release delay; the same hole at power-up | while RDY is low, CMPO is forced low and VCAP is held at 0 V, so that every rise of RDY starts a full release delay | project row: a VDD dip to 1.2 V for 2 us from a released state, then RSTN low for 20 to 200 us after RDY returns (bor18:spec:rdy_restart_delay_us) |
-| 2 | the PTAT current is dVBE / R, so the card's resistor coefficient moves VEB (+8.5 mV at 125 C, -3.2 mV at -40 C), about +11 mV and -4 mV at the 1.6 V trip; ngspice does not show it and the 27 C trim cannot remove it | the trim bench is also run with the card's coefficients on every res_xhigh_po, and the PTAT/CTAT ratio is chosen so that both runs meet +-25 mV | project row: trip error with the card's coefficients at -40, 27 and 125 C (bor18:spec:trip_error_card_tc_mv). The reference's part, run (tools/card_tc.tcl; the reference's schematic at tt, every xhigh_po body lengthened by the card's factor 1.172 at -40 C and 0.780 at 125 C): with the 2 : 16 array of pnp_05v5_W0p68L0p68 and the re-sized sources (2026-12-26) VREF moves -1.46 mV at -40 C and +4.24 mV at 125 C, -3.9 mV and +11.4 mV at the 1.6 V trip, against the hand estimate of -4 mV and +11 mV; with the larger PNP it was -3.7 and +10.6 mV (2026-12-25) |
+| 2 | the PTAT current is dVBE / R, so the card's resistor coefficient moves VEB (+8.5 mV at 125 C, -3.2 mV at -40 C), about +11 mV and -4 mV at the 1.6 V trip; ngspice does not show it and the 27 C trim cannot remove it | the trim bench is also run with the card's coefficients on every res_xhigh_po, and the PTAT/CTAT ratio is chosen so that both runs meet +-25 mV | project row: trip error with the card's coefficients at -40, 27 and 125 C (bor18:spec:trip_error_card_tc_mv). The reference's part, run (tools/card_tc.tcl; the reference's schematic at tt, every xhigh_po body lengthened by the card's factor 1.172 at -40 C and 0.780 at 125 C): with the 2 : 16 array of pnp_05v5_W0p68L0p68 and the re-sized sources (2026-12-26) VREF moves -1.46 mV at -40 C and +4.24 mV at 125 C, -3.9 mV and +11.4 mV at the 1.6 V trip, against the hand estimate of -4 mV and +11 mV; with the larger PNP it was -3.7 and +10.6 mV (2026-12-25). On the extracted block (trimcard, `signoff run` of `.ci/run`, 2026-12-26): trip_error_card_tc_mv -19.335 to +5.170 mV at the 15 points, met; against the plain trim bench at tt the card moves the trimmed trip by +15.4 mV at 125 C and -6.3 mV at -40 C, against the hand estimate of +11 and -4 mV |
 | 3 | no bench powers the block up from 0 V; the por bench scores a block that never starts as 0, and is a stretch row; the other benches can start from a powered operating point | a binding power-up bench: all nodes at 0 V, VDD to {vdd} in 1 us and at 1 V/ms, every corner and temperature; RSTN stays low through the release delay, then goes high | project row (bor18:spec:startup_release_us) |
 | 4 | random matching at one strong bias (abs(Vgs) = 0.9 V) cannot separate A_VT from A_beta, so a nanoamp mirror's sigma can be predicted 3x too low | random matching also at a nanoamp bias; both Pelgrom coefficients fitted to both biases; one sized mirror's predicted sigma checked against a mismatch run at its own current | fixed: 200 mirrors a deck at the stack's 0.9 V current and at 20 nA (build/char/*_matching.tsv); danis::fit::pelgrom fits A_VT and A_beta to both biases; test size-9.1 checks src_slow (pfet_01v8, 4 x 1 um, 8 x Wmin, 20 nA): predicted 3.89 %, 3.75 % in 200 samples at 20 nA (run of 2026-12-25 at commit 1b9f777) |
