@@ -610,10 +610,13 @@ ports led to the left edge for the top level, the cell is 5,032 um2, and drc, lv
 The fault swap_trim_taps (tests/faults/swap_trim_taps.patch) swaps the taps of codes 8 and 12 in
 trim.tcl. `make bor18` then builds schematic and layout from the patched description, and
 `signoff run signoff/bor18.toml --only drc,lvs -j 2` passes on them (2026-12-26). Its [[fault]] entry in
-signoff/bor18.toml runs the trim bench on the rebuilt block: the untrimmed code reads K12's trip,
-1628.6 to 1629.9 mV, the one-pass trim picks code 5, and the trimmed trip lands -46.2 to -55.2 mV
-off at the four points that had finished when the run was stopped (ss at -40 and 27 C, tt at 27 and 125 C;
-`signoff run signoff/bor18.toml --only faults -j 8`, 2026-12-26), so spec:trip_error_mv fails.
+signoff/bor18.toml runs the trim bench on the rebuilt block. In `.ci/run` (2026-12-26) the untrimmed
+code read K12's trip, 1626.8 to 1631.9 mV, the one-pass trim picked code 5, and the trimmed trip lay
+-38.2 to -57.3 mV off at 13 of the 15 points. At ff and tt, -40 C the faulty block gave no value: at ff
+its operating point at code 5 came out of gmin stepping with RDY low; at tt the runs from an operating
+point read no falling trip and the run from a power-up had VREF at 1.76 V at 210 us. A row with a run
+that gives no value errors rather than fails, and signoff's fault check asks for a failing row, so
+the fault stands in signoff/pending.
 ## The top level (bor18)
 
 The schematic designs/bor18/bor18.spice instances the reference (XR), the ladder (XL), the comparator
