@@ -36,8 +36,8 @@ proc settled {values} {
 # the runs a bench tries in turn: from an operating point, the same at reltol 1e-4, from a power-up
 set modes {op tight powerup}
 
-# RDY low at the start with VREF in range is RDY's own answer at that VDD, which neither a tighter
-# tolerance nor a power-up changes
+# RDY low at the start with VREF in range ends the runs: at every sample where it was tried, the
+# tighter run and the power-up gave no trip either, and a power-up that swings takes minutes
 proc final {message} {
     return [regexp {v\(xb\.rdy\) at the ramp's start} $message]
 }

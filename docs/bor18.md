@@ -671,7 +671,7 @@ VREF at 1.773 V and RDY, CMPO and RSTN low. The benches guard against all of the
 | trtol 1 | at the default 7 a step at CMPO's edge landed on the negative branch at sf, -40 C |
 | state | VREF within 0.45 to 0.75 V, RDY, CMPO and RSTN above 1.6 V at the ramp's start, and VREF within 1 mV over the 10 us hold before it |
 | guard | VREF, VTAP, RH and HS never above VDD + 0.1 V in magnitude over the run |
-| retries | a run that fails any of these is run again at reltol 1e-4, and then from 0 V: VDD rises to 1.8 V in 20 us, is held until 210 us, and the same ramp follows, with VREF within 1 mV over the 50 us before the ramp. Where the last run fails too, the bench fails. RDY low at the start with VREF in range ends the runs at once, as it is the block's own answer |
+| retries | a run that fails any of these is run again at reltol 1e-4, and then from 0 V: VDD rises to 1.8 V in 20 us, is held until 210 us, and the same ramp follows, with VREF within 1 mV over the 50 us before the ramp. Where the last run fails too, the bench fails. RDY low at the start with VREF in range ends the runs at once: where the tighter run and the power-up were tried there, they gave no trip either |
 
 With these, the 15 points of trim, trimcodes and window ran (`signoff sim signoff/bor18.toml trim
 trimcodes window --at temp=-40,27,125 --samples 0 -j 8`, 2026-12-26). Four runs of 45 needed the
@@ -731,8 +731,9 @@ point at VDD = 1.8 V has RDY low (4 nV to 20 uV), so RSTN stays low and no trip 
 22 and 33, VS, comparator 2's output, is high although VF lies 39 to 50 mV above A70; at the same
 point without mismatch VS is low with 47 mV between them. At sample 2 RDY falls at VDD = 1.784 V on
 the ramp, which gives the +184 mV. Comparator 2's threshold thus moves by more than its margin at
--40 C under mismatch, and such a block would hold its reset at 1.8 V. The bench takes RDY low at the
-start with VREF in range as the block's answer, and tries no further run for it.
+-40 C under mismatch, and such a block would hold its reset at 1.8 V. The bench tries no further run where RDY is low at the
+start with VREF in range. At these samples, in an earlier run of the same day, the tighter run and
+the power-up gave no trip either; whether RDY low is the only operating point there is not shown.
 
 **Power-up at tt, -40 C.** From all nodes at 0 V with VDD rising to 1.8 V in 1 us, the extracted block
 does not settle (scratch run, 300 us). VREF rises to 1.8 V, decays to 0.2 V over 30 us while VG
