@@ -88,10 +88,10 @@ A term is moved from the trip to VREF by the divider, trip = VREF x 1.6 V / 0.6 
 | `.ci/run` | 8 | 831.4 s (characterisation 173.0 s) | commit 5596106 (the 2 : 16 array, the 4 um units, the re-sized reference on metal 4, the cheaper benches), fresh clone, 2026-12-26; 69.6 CPU-minutes, tcltest 388 passed with 5 listed misses, SIGNOFF PASS stacks, SIGNOFF OPEN bor18 |
 | `.ci/run` | 2 (`taskset -c 0,1`) | 2453.2 s (characterisation 688.2 s) | commit 5596106, fresh clone, 2026-12-26; rc 0, tcltest 388 passed, SIGNOFF PASS stacks, SIGNOFF OPEN bor18 (60.0 minutes at c9289b4) |
 | `.ci/run` | 8 | 2260.5 s | commit b00507a (issue 12: the top level and its benches), fresh clone, 2026-12-26; 221.8 CPU-minutes; tcltest 536 passed, SIGNOFF PASS stacks, SIGNOFF FAIL bor18 (the fault check, swap_trim_taps not caught); rc 2 |
-| `.ci/run` | 8 | CI2_WALL | commit c8d9e91 (the same, swap_trim_taps in signoff/pending), fresh clone, 2026-12-26; CI2_REST |
+| `.ci/run` | 8 | 2152.9 s | commit c8d9e91 (the same, swap_trim_taps in signoff/pending), fresh clone, 2026-12-26; 203.7 CPU-minutes; tcltest 536 passed, SIGNOFF PASS stacks, SIGNOFF OPEN bor18; rc 0 |
 
 With the top level's benches `.ci/run` is past issue 12's 20 minutes on 8 cores. No 2-core run of it
-was made: at 222 CPU-minutes it would take close to two hours, past the 45 minutes asked; the trim
+was made: at 204 to 222 CPU-minutes it would take close to two hours, past the 45 minutes asked; the trim
 bench's 143 CPU-minutes are most of it (R16).
 The characterisation's target is 180 s on 8 cores.
 It took 142.5 s, 151.0 s and 433.2 s in the 8-core runs above; earlier runs on the same machine took 193.6 s to 207 s.
