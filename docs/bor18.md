@@ -721,7 +721,7 @@ ran the trim bench on 40 samples at tt and each temperature, and trimcodes on 40
 The card's coefficients (trimcard, 15 points) move the trimmed trip to -19.335 mV (sf, -40 C) to
 +5.170 mV (fs, 125 C), within trip_error_card_tc_mv's -25 to 25 mV, with 46.5 to 63.2 mV of
 hysteresis. Against the trim bench at tt, the card moves the trimmed trip by +15.4 mV at 125 C and
--6.3 mV at -40 C; the hand estimate was +11 and -4 mV (docs/review.md, issue 7 case 2).
+-6.3 mV at -40 C; the hand estimate was +11 and -4 mV ("DANIS: the project's review table", issue 7, case 2).
 
 The goal trim_cover_sigma is 3.69 against 4. The untrimmed mean lies 17.4 mV under 1600 mV, the
 ramp's share, while the ladder is centred on the DC trip, so up has 17.4 mV less room than down.

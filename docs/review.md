@@ -17,7 +17,7 @@ A row says 'covered' only where that test or run exists and passes now.
 | R5 | src_delay's example bounds out of reach | covered for the timer's kind of source | The example src_slow (pfet_01v8, 20 nA over 0.7 to 1.8 V, rout_min 0.5 GOhm, sigma_max_pct 4, 1 um units, N pinned at 4) is met: 3.9 GOhm at its worst corner (docs/sizing.md). A bound out of reach is an error naming the bound and the nearest candidate: test size-4-unmet |
 | R6 | ngspice ignores the res_xhigh_po temperature coefficient | test written, listed miss | test char-2.2 compares ngspice's R(T) of res_xhigh_po_0p35 (l = 10 um) with the card's tc1 and tc2: ngspice gives 1.00x at -40 and 125 C where the card gives 1.18x and 0.78x; listed in tests/misses while the gap stands. The hand budgets and the second simulation come with steps 5 and 8 |
 | R7 | the quiescent budget left out leakage and the resistor coefficient | the reference's part measured; the block's open: step 8 | The reference's supply current on its extracted layout, leakage included: 0.594 to 0.839 uA (ff, 125 C) over 15 points, ref_iq_ua (at most 0.9 uA) met; the plan's budget line is 0.6 uA typical, measured 0.687 uA at tt, 27 C. RDY's two comparators take 83 nA of it; its VDD sense is the trim ladder's tap, whose current is the ladder's budget line. A NOR of nfet_01v8_lvt conducted 160 nA at ff, 125 C and was replaced (docs/bor18.md, "RDY"). ngspice's run holds no resistor coefficient (R6): with the card's body factor (1.172 at -40 C, 0.780 at 125 C), the core's current moves with 1/R by -15 % at -40 C and +28 % at 125 C, a hand calculation: about -0.08 and +0.14 uA on the core's 0.5 uA, 0.98 uA at ff, 125 C, over the row's 0.9 uA (the row is ngspice's). iq_ua of the block over 15 points comes with step 8 |
-| R8 | the trim range did not cover +-4 sigma | measured on the block; the goal missed | On the extracted block over 40 samples at tt, 27 C (`signoff run signoff/bor18.toml -j 8`, 2026-12-26): untrimmed_mean_mv 1582.636 mV, untrimmed_sigma_mv 15.322 mV, trim_up_mv at least 73.937 mV, trim_down_mv at least 84.999 mV, so trim_cover_sigma is 3.69 against 4 (bor18:goals:trim_cover_sigma). The mean sits 17.4 mV under 1600 mV because the 1 V/ms ramp moves the trip (docs/bor18.md, "The top level's benches"), and the range is centred on the DC trip; centring the ladder on the ramp's trip would give about 5.2 by the same figures (arithmetic, not run). The budget of the untrimmed trip sigma stands below, term by term |
+| R8 | the trim range did not cover +-4 sigma | measured on the block; the goal missed | On the extracted block over 40 samples at tt, 27 C (`signoff run signoff/bor18.toml -j 8`, 2026-12-26): untrimmed_mean_mv 1582.636 mV, untrimmed_sigma_mv 15.322 mV, trim_up_mv at least 73.937 mV, trim_down_mv at least 84.999 mV, so trim_cover_sigma is 3.69 against 4 (bor18:goals:trim_cover_sigma). The mean sits 17.4 mV under 1600 mV because the 1 V/ms ramp moves the trip ("bor18: the block's cells as built", section "The top level's benches"), and the range is centred on the DC trip; centring the ladder on the ramp's trip would give about 5.2 by the same figures (arithmetic, not run). The budget of the untrimmed trip sigma stands below, term by term |
 | R9 | CI did not fit 2 cores | measured at each landing | .ci/run wall time on 8 cores and under `taskset -c 0,1`: see the table below |
 | R10 | layout input capacitance and its cross-check measured different things | part covered, one listed miss | in_C (wiring on G, from the extracted netlist) and cgg (the model's, ngspice) are columns of their own (docs/layout-tables.md). cgg of stk_n_a_n4_f1_w6 against Cox W L N F = 12.59 fF within 30 %: test tables-1.4. Cvss against a hand count of G's poly, li1 and met1 with the tech file's coefficients within 30 %: test tables-1.2. in_C against the same hand count: test tables-1.1, a listed miss (36 % over: the hand count leaves out G's coupling to S, D and n1) |
 | R11 | the PNP model ignores mult | covered | test char-2.1: one instance with mult=8 gives dVBE below 1 mV against a unit device at the same current; eight instances give kT/q ln 8 within 10 %. The PNP array's netlist writer makes every PNP its own instance, never mult (test pnp-4.1); the reference instances the array as a subcell, so its extracted netlist holds the 25 devices too (LVS of bor18_ref, signoff/bor18.toml). The dVBE bench on the extracted array meets dvbe_err_pct (-3 to 3 %) at all 15 points, at 100 nA and 1 uA: 1.07 % to 1.85 % (docs/bor18.md; `signoff sim signoff/bor18.toml dvbe` at commit 5ebe944; the same figures in the run of 2026-12-25 that signs the reference's layout). The same deck on a netlist whose Q8 is one instance with mult=8 prints about -100 % at both currents and fails the row (test bor18-1.2) |
