@@ -1,5 +1,5 @@
 # What the benches of the block bor18 share: its instance, the state a ramp starts from, and a deck
-# builder for danis::trip::solve. Sourced by trim.tcl, trimcodes.tcl and window.tcl.
+# builder and the call of danis::trip::solve with the block's checks. Sourced by trim.tcl, trimcodes.tcl and window.tcl.
 package require danis::nodeset
 package require danis::trip
 package require danis::util
@@ -61,4 +61,12 @@ proc top_deck {title netlist nodesets temp pins levels before measures mode} {
         {*}[spread_lines {*}$hold] {*}[::danis::trip::guard guard $::guarded]]
     return [::danis::trip::deck "$title, from $mode" $::env(SIGNOFF_HEADER) $netlist $::instance $pins \
         $temp $dc $pwl $stop $::step $nodesets [string map $map $before] $after [expr {$mode eq "powerup"}]]
+}
+
+# Runs build through danis::trip::solve with the block's checks, as name.sp in the run's folder, and
+# returns the figures names.
+proc solve_top {name build names} {
+    set v [::danis::trip::solve [file join $::env(SIGNOFF_DIR) $name.sp] $build [list {*}$names vref_spread_v] \
+        $::guarded $::checks $::limit settled $::modes final]
+    return [dict remove $v vref_spread_v]
 }

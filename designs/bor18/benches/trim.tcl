@@ -27,9 +27,7 @@ proc run {name title temp code levels measures names} {
     set netlist [netlist $temp]
     set build [list top_deck $title $netlist [nodesets $netlist $::table $temp] $temp \
         [::danis::trip::pins $code] $levels {} $measures]
-    set v [::danis::trip::solve [file join $::env(SIGNOFF_DIR) $name.sp] $build [list {*}$names vref_spread_v] \
-        $::guarded $::checks $::limit settled $::modes final]
-    return [dict remove $v vref_spread_v]
+    return [solve_top $name $build $names]
 }
 
 # One run at 27 C on the untrimmed code's falling ramp, the product's code from its trip, then a

@@ -27,15 +27,14 @@ if {[catch {
     set netlist $::env(SIGNOFF_NETLIST)
     set table [::danis::nodeset::table [file join $root designs bor18 benches nodesets.tcl]]
     set taps [dict get $ladder codes]
-    set names [list untrimmed_v vdd_v vref_spread_v]
+    set names [list untrimmed_v vdd_v]
     for {set code 0} {$code < [llength $taps]} {incr code} {
         lappend names tap_$code
     }
     set build [list top_deck "trimcodes: every code's tap, then code $c0 on a falling ramp at $temp C" \
         $netlist [nodesets $netlist $table $temp] $temp [::danis::trip::pins $c0] {1.48} {} \
         [list {*}$untrimmed {*}[tap_lines $taps]]]
-    set v [::danis::trip::solve [file join $::env(SIGNOFF_DIR) trimcodes.sp] $build $names $guarded $checks \
-        $limit settled $modes final]
+    set v [solve_top trimcodes $build $names]
     set ratios [lmap name [lsearch -all -inline $names tap_*] {expr {[dict get $v $name] / [dict get $v vdd_v]}}]
     set u [expr {1000 * [dict get $v untrimmed_v]}]
     set codes [::danis::trip::codes $u $ratios $c0]

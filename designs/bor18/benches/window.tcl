@@ -21,8 +21,7 @@ if {[catch {
     set table [::danis::nodeset::table [file join $root designs bor18 benches nodesets.tcl]]
     set build [list top_deck "window: code 0 on a falling ramp at $temp C" $netlist \
         [nodesets $netlist $table $temp] $temp [::danis::trip::pins 0] {1.33} {} $measures]
-    set v [::danis::trip::solve [file join $::env(SIGNOFF_DIR) window.sp] $build \
-        {fall_v rdy_fall_v window_v vref_spread_v} $guarded $checks $limit settled $modes final]
+    set v [solve_top window $build {fall_v rdy_fall_v window_v}]
     puts [format "fall_v = %.4f" [dict get $v fall_v]]
     puts [format "rdy_fall_v = %.4f" [dict get $v rdy_fall_v]]
     puts [format "window_mv = %.3f" [expr {1000 * [dict get $v window_v]}]]
