@@ -173,9 +173,10 @@ proc ::danis::trip::running {text checks} {
 
 # Runs the deck that build (a command, given each of modes in turn, by default op and powerup)
 # writes, in path's folder, and returns the figures names of the first run that passes. A run fails
-# where ngspice fails, the start is not the running state of checks, a guarded node leaves the
-# supply, or verify (a command given the figures) fails; the last run's failure is the error. Where
-# final (a command given a failure's message) answers true, no further run is tried.
+# where a guarded node leaves the supply, the start is not the running state of checks, ngspice
+# fails, or verify (a command given the figures) fails, the first of these that holds; the last
+# run's failure is the error. Where final (a command given a failure's message) answers true, no
+# further run is tried.
 proc ::danis::trip::solve {path build names guarded checks limit {verify {}} {modes {op powerup}} {final {}}} {
     set reasons {}
     foreach mode $modes {
@@ -184,7 +185,11 @@ proc ::danis::trip::solve {path build names guarded checks limit {verify {}} {mo
         ::danis::util::write_atomic $path [{*}$build $mode]
         set failed [catch {
             set crashed [catch {exec sh -c {cd "$0" && ngspice -b "$1" 2>&1} [file dirname $path] $path} out]
-            # a wrong start explains a failed measure better than the measure's own line
+            # a run off the circuit's state explains a wrong start, and a wrong start a failed measure
+            set off [catch {guarded $out guard $guarded $limit} away]
+            if {$off && ![string match "*printed no*" $away]} {
+                error $away
+            }
             set wrong [catch {running $out $checks} why]
             if {$wrong && ![string match "*printed no*" $why]} {
                 error $why
@@ -195,7 +200,9 @@ proc ::danis::trip::solve {path build names guarded checks limit {verify {}} {mo
             if {$wrong} {
                 error $why
             }
-            guarded $out guard $guarded $limit
+            if {$off} {
+                error $away
+            }
             set values [figures $out $names]
             if {$verify ne ""} {
                 {*}$verify $values

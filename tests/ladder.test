@@ -46,12 +46,12 @@ test ladder-3.1 {the trips of codes 0 and 15 against the hand calculation} -body
     set trips [danis::ladder::trips [danis::ladder::read $small]]
     list [format %.5f [lindex $trips 0]] [format %.5f [lindex $trips 15]]
 } -result {0.94198 2.47906}
-test ladder-3.2 {bor18's ladder: every step 10.8 to 11.0 mV, c0 at 1605.5 mV} -body {
+test ladder-3.2 {bor18's ladder: every step 10.8 to 11.0 mV, c0 at 1628.4 mV} -body {
     set trips [danis::ladder::trips [danis::ladder::read [file join $::root designs bor18 trim.tcl]]]
     set steps [lmap a [lrange $trips 0 end-1] b [lrange $trips 1 end] {expr {1000 * ($b - $a)}}]
     list [expr {[tcl::mathfunc::min {*}$steps] >= 10.8}] [expr {[tcl::mathfunc::max {*}$steps] <= 11.0}] \
         [format %.1f [expr {1000 * [lindex $trips 8]}]]
-} -result {1 1 1605.5}
+} -result {1 1 1628.4}
 test ladder-3.3 {bor18's ladder: hysteresis 0.009, RH 9/21 of VDD within 0.1 %, about 7 MOhm} -body {
     set r [danis::ladder::ratios [danis::ladder::read [file join $::root designs bor18 trim.tcl]]]
     list [format %.3f [expr {[dict get $r hysteresis] - 1}]] \

@@ -244,5 +244,13 @@ test trip-11.8 {a failure that final does not accept: the powerup run follows} -
         {} {op powerup} {string match nothing}]
     list [format %.3f [dict get $values mid_v]] $::built
 } -result {0.850 {op powerup}}
+test trip-11.9 {a wrong start with a guarded node past its limit: the guard's failure, which final does not accept} -body {
+    set ::built {}
+    set path [file join [scratch trip] divider.sp]
+    set values [danis::trip::solve $path [list divider {op 2.2 powerup 1.8}] mid_v vdd $::divider_checks 1.9 \
+        {} {op powerup} final_any]
+    list [format %.3f [dict get $values mid_v]] $::built
+} -match glob -result {0.850 {op powerup}} \
+    -errorOutput {*the run from op failed after * s: danis: v(vdd) reached 2.2 V, past 1.9 V*}
 
 cleanupTests

@@ -13,7 +13,11 @@ set vref 0.5999
 set step 0.011
 set c0 8
 set sign 1
-set centre [expr {1.600 + $step / 2}]
+# The untrimmed trip on the 1 V/ms falling ramp lies under the DC trip: its mean over 40 samples at tt,
+# 27 C was 1582.6 mV where the DC trip was 1605.5 mV. The DC trips are raised by that much so that the
+# ramp's trips centre on 1600 mV + step / 2, where code 8 leaves 7 steps up and 8 down.
+set ramp_offset 0.0229
+set centre [expr {1.600 + $step / 2 + $ramp_offset}]
 set hysteresis 0.015
 set rh_share [expr {9.0 / 21}]
 set bulk_device res_xhigh_po_0p35

@@ -22,10 +22,10 @@ size amp_po {device pfet_01v8 n 7 f 1 w 16 lunit 1 topology A copies 10 kit sky1
 size rdy_nt {device nfet_01v8 n 2 f 1 w 2 lunit 1 topology A copies 2 kit sky130A}
 # rdy_po mirrors ref_p1: 3 devices to 23 (ratio 0.14)
 size rdy_po {device pfet_01v8 n 2 f 1 w 16 lunit 4 topology A copies 3 kit sky130A}
-# rdy_ns mirrors amp_nb: 1 device to 1 (ratio 1)
-size rdy_ns {device nfet_01v8 n 2 f 1 w 2 lunit 1 topology A copies 1 kit sky130A}
-# rdy_ps mirrors ref_p1: 2 devices to 23 (ratio 0.07)
-size rdy_ps {device pfet_01v8 n 2 f 1 w 16 lunit 4 topology A copies 2 kit sky130A}
+# rdy_ns mirrors amp_nb: 2 devices to 1 (ratio 2)
+size rdy_ns {device nfet_01v8 n 2 f 1 w 2 lunit 1 topology A copies 2 kit sky130A}
+# rdy_ps mirrors ref_p1: 3 devices to 23 (ratio 0.14)
+size rdy_ps {device pfet_01v8 n 2 f 1 w 16 lunit 4 topology A copies 3 kit sky130A}
 # cmp_nt mirrors amp_nb: 8 devices to 1 (ratio 8)
 size cmp_nt {device nfet_01v8 n 2 f 1 w 2 lunit 1 topology A copies 8 kit sky130A}
 size cmp_pl {device pfet_01v8 n 2 f 1 w 32 lunit 1 topology A copies 5 kit sky130A}

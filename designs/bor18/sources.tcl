@@ -44,13 +44,14 @@ source amp_po {device pfet_01v8 kind mirror of amp_pl ratio 1 vds {0.5 1.2} rout
 # 41.4 nA 1.09 us at ss, -40 C, for 28 nA more of supply current (2026-12-25).
 source rdy_nt {device nfet_01v8 kind mirror of amp_nb ratio 2 vds {0.12 0.45}}
 source rdy_po {device pfet_01v8 kind mirror of ref_p1 current 28n vds {0.1 1.8} current_tol_pct 50}
-# RDY's second comparator (sag): the same pair on the tail rdy_ns (one of amp_nb's unit, 27.6 nA)
-# compares VF (VREF filtered) with A70 (7/10 of VEB at node A); rdy_ps (two devices of ref_p1's stack,
-# 13.8 nA), half the tail, loads the VF side. Its output VS is high while VF is under A70: a reference
-# that sags under its floor (VREF falls with the current, VEB only with its logarithm) drops RDY,
-# where RH against a sagging VREF would raise it.
-source rdy_ns {device nfet_01v8 kind mirror of amp_nb ratio 1 vds {0.12 0.45}}
-source rdy_ps {device pfet_01v8 kind mirror of ref_p1 current 14n vds {0.1 1.8} current_tol_pct 50}
+# RDY's second comparator (sag): the same pair on the tail rdy_ns (two of amp_nb's unit) compares VF
+# (VREF filtered) with A70 (7/10 of VEB at node A); rdy_ps loads the VF side. Its output VS is high
+# while VF is under A70: a reference that sags under its floor (VREF falls with the current, VEB only
+# with its logarithm) drops RDY, where RH against a sagging VREF would raise it. rdy_ps has three
+# devices of ref_p1's stack, as ref_pb has, whose current the tail's diode carries: half the tail at any
+# core current, as in comparator 1.
+source rdy_ns {device nfet_01v8 kind mirror of amp_nb ratio 2 vds {0.12 0.45}}
+source rdy_ps {device pfet_01v8 kind mirror of ref_p1 current 28n vds {0.1 1.8} current_tol_pct 50}
 
 # The comparator bor18_cmp: VTAP against VREF on an nfet_01v8_lvt pair (cmp_in, designs/bor18/cells.tcl)
 # on the tail cmp_nt, eight of amp_nb's unit, loaded by the pfet mirror cmp_pl (the diode, on VREF's

@@ -12,25 +12,25 @@ c0 8
 # segments from VDD down, each named by its bottom node
 hysteresis lad_h
 rh RH
-segment {name lad_h device res_xhigh_po_0p35 segments 2 l 4.440 bottom HS}
-segment {name lad_u device res_xhigh_po_0p35 segments 28 l 19.095 bottom RH}
-segment {name lad_m device res_xhigh_po_0p35 segments 2 l 17.630 bottom K0}
-segment {name lad_s1 device res_xhigh_po_1p41 segments 2 l 6.650 bottom K1}
-segment {name lad_s2 device res_xhigh_po_1p41 segments 2 l 6.555 bottom K2}
-segment {name lad_s3 device res_xhigh_po_1p41 segments 2 l 6.460 bottom K3}
-segment {name lad_s4 device res_xhigh_po_1p41 segments 2 l 6.370 bottom K4}
-segment {name lad_s5 device res_xhigh_po_1p41 segments 2 l 6.280 bottom K5}
-segment {name lad_s6 device res_xhigh_po_1p41 segments 2 l 6.190 bottom K6}
-segment {name lad_s7 device res_xhigh_po_1p41 segments 2 l 6.105 bottom K7}
-segment {name lad_s8 device res_xhigh_po_1p41 segments 2 l 6.020 bottom K8}
-segment {name lad_s9 device res_xhigh_po_1p41 segments 2 l 5.940 bottom K9}
-segment {name lad_s10 device res_xhigh_po_1p41 segments 2 l 5.860 bottom K10}
-segment {name lad_s11 device res_xhigh_po_1p41 segments 2 l 5.780 bottom K11}
+segment {name lad_h device res_xhigh_po_0p35 segments 2 l 4.560 bottom HS}
+segment {name lad_u device res_xhigh_po_0p35 segments 30 l 18.315 bottom RH}
+segment {name lad_m device res_xhigh_po_0p35 segments 4 l 10.475 bottom K0}
+segment {name lad_s1 device res_xhigh_po_1p41 segments 2 l 6.630 bottom K1}
+segment {name lad_s2 device res_xhigh_po_1p41 segments 2 l 6.535 bottom K2}
+segment {name lad_s3 device res_xhigh_po_1p41 segments 2 l 6.445 bottom K3}
+segment {name lad_s4 device res_xhigh_po_1p41 segments 2 l 6.355 bottom K4}
+segment {name lad_s5 device res_xhigh_po_1p41 segments 2 l 6.265 bottom K5}
+segment {name lad_s6 device res_xhigh_po_1p41 segments 2 l 6.180 bottom K6}
+segment {name lad_s7 device res_xhigh_po_1p41 segments 2 l 6.095 bottom K7}
+segment {name lad_s8 device res_xhigh_po_1p41 segments 2 l 6.015 bottom K8}
+segment {name lad_s9 device res_xhigh_po_1p41 segments 2 l 5.930 bottom K9}
+segment {name lad_s10 device res_xhigh_po_1p41 segments 2 l 5.850 bottom K10}
+segment {name lad_s11 device res_xhigh_po_1p41 segments 2 l 5.775 bottom K11}
 segment {name lad_s12 device res_xhigh_po_1p41 segments 2 l 5.700 bottom K12}
 segment {name lad_s13 device res_xhigh_po_1p41 segments 2 l 5.625 bottom K13}
 segment {name lad_s14 device res_xhigh_po_1p41 segments 2 l 5.550 bottom K14}
 segment {name lad_s15 device res_xhigh_po_1p41 segments 2 l 5.480 bottom K15}
-segment {name lad_b device res_xhigh_po_0p35 segments 18 l 18.670 bottom VSS}
+segment {name lad_b device res_xhigh_po_0p35 segments 18 l 18.925 bottom VSS}
 
 # the tap of each code, from code 0 up
 code 0 K0

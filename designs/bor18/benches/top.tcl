@@ -9,7 +9,10 @@ set step 1e-6
 set vdd 1.8
 set limit [expr {$vdd + 0.1}]
 # nodes that stay within the supply in any state of the block
-set guarded {xb.vref xb.vtap xb.rh xb.xl_hs}
+set guarded {xb.vref xb.vtap xb.rh xb.xl_hs xb.cmpo xb.rdy rstn}
+# A run's accepted time points, at most, as a multiple of the ramp's length in steps: a run that
+# needs more has left the block's path (one took 18 minutes), and its measures then fail.
+set points 3
 # the running state at the top of a ramp, and VREF's spread over the hold before it
 set checks [list {xb.vref 0.45 0.75} [list xb.rdy 1.6 $limit] [list xb.cmpo 1.6 $limit] [list rstn 1.6 $limit]]
 set spread 1e-3
@@ -33,7 +36,8 @@ proc settled {values} {
     }
 }
 
-# the runs a bench tries in turn: from an operating point, the same at reltol 1e-4, from a power-up
+# the runs a bench tries in turn: from an operating point, the same at reltol 1e-4 with source
+# stepping where the operating point needs stepping, from a power-up
 set modes {op tight powerup}
 
 # RDY low at the start with VREF in range ends the runs: at every sample where it was tried, the
@@ -42,8 +46,15 @@ proc final {message} {
     return [regexp {v\(xb\.rdy\) at the ramp's start} $message]
 }
 
+# the time at which a pwl's last segment starts
+proc turn {pwl} {
+    regexp {^pwl\((.*)\)$} $pwl -> body
+    return [lindex $body end-3]
+}
+
 # A deck of the block on the ramp from VDD through levels, started from an operating point (op,
-# tight) or from a power-up; every $from in before and measures becomes the ramp's start.
+# tight) or from a power-up; every $from in before and measures becomes the ramp's start, and every
+# $turn the start of its last segment.
 proc top_deck {title netlist nodesets temp pins levels before measures mode} {
     lassign [::danis::trip::ramp $::vdd 10e-6 $levels] pwl stop
     set from 0
@@ -53,9 +64,11 @@ proc top_deck {title netlist nodesets temp pins levels before measures mode} {
         set dc 0
     }
     if {$mode eq "tight"} {
-        set before [list "option reltol=1e-4" {*}$before]
+        # gmin stepping settled on the xhigh_po's negative branch where source stepping did not
+        set before [list "option reltol=1e-4 gminsteps=0" {*}$before]
     }
-    set map [list {$from} $from]
+    set before [list "stop after [expr {int($::points * $stop / $::step)}]" {*}$before]
+    set map [list {$from} $from {$turn} [turn $pwl]]
     set hold [expr {$mode eq "powerup" ? [list [expr {$from - 50e-6}] $from] : {0 10e-6}}]
     set after [list {*}[string map $map $measures] {*}[::danis::trip::state $from $::checks] \
         {*}[spread_lines {*}$hold] {*}[::danis::trip::guard guard $::guarded]]

@@ -11,6 +11,9 @@ source [file join $root designs bor18 benches top.tcl]
 set card [expr {[lindex $argv 0] eq "card"}]
 set fall {{meas tran fall_v find v(vdd) when v(rstn)=v(half) fall=1 from=$from}}
 set rise {{meas tran rise_v find v(vdd) when v(xb.cmpo)=v(half) rise=1 from=$from}}
+# each run ends once the edge it reads has passed
+set after_fall {{stop when time > $from when v(rstn) < 0.5}}
+set after_rise {{stop when time > $turn when v(xb.cmpo) > 1.2}}
 
 # the netlist, its xhigh_po bodies scaled to temp where the card is asked for
 proc netlist {temp} {
@@ -23,10 +26,10 @@ proc netlist {temp} {
     return $path
 }
 
-proc run {name title temp code levels measures names} {
+proc run {name title temp code levels ending measures names} {
     set netlist [netlist $temp]
     set build [list top_deck $title $netlist [nodesets $netlist $::table $temp] $temp \
-        [::danis::trip::pins $code] $levels {} $measures]
+        [::danis::trip::pins $code] $levels $ending $measures]
     return [solve_top $name $build $names]
 }
 
@@ -34,11 +37,11 @@ proc run {name title temp code levels measures names} {
 # run at the run's temperature with that code, falling and rising.
 proc trim {ladder temp} {
     set c0 [dict get $ladder c0]
-    set v [run untrimmed "trim: code $c0 on a falling ramp at 27 C" 27 $c0 {1.48} \
+    set v [run untrimmed "trim: code $c0 on a falling ramp at 27 C" 27 $c0 {1.48} $::after_fall \
         [string map {fall_v untrimmed_v} $::fall] untrimmed_v]
     set untrimmed [dict get $v untrimmed_v]
     set code [::danis::trim::code $ladder [expr {1000 * $untrimmed}]]
-    set v [run trimmed "trim: code $code on a falling and a rising ramp at $temp C" $temp $code {1.50 1.75} \
+    set v [run trimmed "trim: code $code on a falling and a rising ramp at $temp C" $temp $code {1.50 1.75} $::after_rise \
         [list {*}$::fall {*}$::rise] {fall_v rise_v}]
     return [dict merge [dict create untrimmed_v $untrimmed code $code] $v]
 }

@@ -20,7 +20,7 @@ if {[catch {
     set netlist $::env(SIGNOFF_NETLIST)
     set table [::danis::nodeset::table [file join $root designs bor18 benches nodesets.tcl]]
     set build [list top_deck "window: code 0 on a falling ramp at $temp C" $netlist \
-        [nodesets $netlist $table $temp] $temp [::danis::trip::pins 0] {1.33} {} $measures]
+        [nodesets $netlist $table $temp] $temp [::danis::trip::pins 0] {1.33} {{stop when time > $from when v(xb.rdy) < 0.5}} $measures]
     set v [solve_top window $build {fall_v rdy_fall_v window_v}]
     puts [format "fall_v = %.4f" [dict get $v fall_v]]
     puts [format "rdy_fall_v = %.4f" [dict get $v rdy_fall_v]]

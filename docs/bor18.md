@@ -166,7 +166,7 @@ RDY = NOR(VH, SU, VS), three conditions:
 |---|---|---|
 | VH | VDD is above 1.40 V | comparator 1: RH (9/21 of VDD, from the ladder) against VF, VREF through a 5 us filter (res_rdf, about 5 MOhm, into rdy_cf, about 0.9 pF); an nfet_01v8_lvt pair (rdy_in) on rdy_nt (55 nA), loaded on the RH side alone by rdy_po (27.6 nA, half the tail), so that it turns where RH = VF at any temperature |
 | SU | the start-up has let go | the start-up's own enable: the core carries current (X high) and VREF is above su_na's threshold |
-| VS | VF is above A70 | comparator 2: the same pair on rdy_ns (27.6 nA), loaded on the VF side by rdy_ps (13.8 nA); A70 is 7/10 of VEB, a tap of R2a (6 and 14 segments; at 3/4 it sat 8 mV under VREF at -40 C with the 2 : 16 array, whose VEB is 786 mV there). Under its floor the reference's current and VREF fall, VEB only by its logarithm, so a sagging VREF drops RDY |
+| VS | VF is above A70 | comparator 2: the same pair on rdy_ns (55 nA), loaded on the VF side by rdy_ps (27.6 nA, half the tail); A70 is 7/10 of VEB, a tap of R2a (6 and 14 segments; at 3/4 it sat 8 mV under VREF at -40 C with the 2 : 16 array, whose VEB is 786 mV there). Under its floor the reference's current and VREF fall, VEB only by its logarithm, so a sagging VREF drops RDY |
 
 The NOR's nfets are nfet_01v8_lvt, four times as wide as its three series pfets (L = 1 um), so that it
 turns before VH has risen far. rdy_cc (a pfet's gate from RH to VDD) passes part of a fast edge of
@@ -184,6 +184,7 @@ How it came to this, each step a schematic or extracted run of 2026-12-25 (build
 | the extracted layout | VH holds about 50 fF of wiring across three channels: RDY fell 1.8 us after VDD at tt, -40 C | the comparators and the NOR in two flipped rows that face one channel; the NOR's nfets lvt: 0.48 to 1.28 us at five points |
 | rdy_po at 41.4 nA | 1.09 us at ss, -40 C; ref_iq_ua 0.98 uA at ff, 125 C | kept at 27.6 nA |
 | the NOR's nfets lvt (kept for the fall) | at ff, 125 C the one on VH conducts at VH's low level (0.17 V), 160 nA through the NOR: ref_iq_ua 0.99 uA | nfet_01v8 again: RDY falls 0.67 to 1.60 us after VDD over the 15 points, rdy_fall_us missed at 10 of them (the run below) |
+| comparator 2 on the extracted block, 40 samples at tt, -40 C (2026-12-26) | the re-sized record had left rdy_ps two devices of ref_p1's 23: 18.6 nA in the operating point against the tail's 25.8 nA, 0.72 of it, so the pair turned with VF about 27 mV above A70, which lies 47 mV under VF at -40 C; at 10 of 40 samples VS was high at VDD = 1.8 V (tail 21.5 nA at sample 1) and RDY low | rdy_ps three devices (as ref_pb, whose current the tail's diode carries) and rdy_ns two units: half the tail again; the trim bench then read all 40 samples at -40 C |
 
 The slowest fall, at ss, -40 C, comes from VH's pull-up rather than the comparator. The refdip deck of
 that point, rerun with VH, VG and VREF measured (extracted, build/scratch, 2026-12-26, not committed),
@@ -210,10 +211,10 @@ before (41.4 nA, lvt nfets in the NOR) broke ref_iq_ua.
 | amp_po | mirror of amp_pl, 10 : 10 | 12.5 nA | 0.5 to 1.2 | rout 5 GOhm, sigma 0.9 % | same | 70 | 935.9 |
 | rdy_nt | mirror of amp_nb, 2 : 1 | 50 nA | 0.12 to 0.45 | | stk_n_a_n2_f1_w2_l1_m2 | 4 | 26.3 |
 | rdy_po | mirror of ref_p1, 3 : 23 | 26.1 nA | 0.1 to 1.8 | current within 50 % | stk_p_a_n2_f1_w16_l4_m3 | 6 | 284.0 |
-| rdy_ns | mirror of amp_nb, 1 : 1 | 25 nA | 0.12 to 0.45 | | stk_n_a_n2_f1_w2_l1 | 2 | 15.1 |
-| rdy_ps | mirror of ref_p1, 2 : 23 | 17.4 nA | 0.1 to 1.8 | current within 50 % | stk_p_a_n2_f1_w16_l4_m2 | 4 | 193.4 |
+| rdy_ns | mirror of amp_nb, 2 : 1 | 50 nA | 0.12 to 0.45 | | stk_n_a_n2_f1_w2_l1_m2 | 4 | 26.3 |
+| rdy_ps | mirror of ref_p1, 3 : 23 | 26.1 nA | 0.1 to 1.8 | current within 50 % | stk_p_a_n2_f1_w16_l4_m3 | 6 | 284.0 |
 
-Areas are danis::area's outlines. The record holds 286 kit instances (N x F x copies, dummies left out),
+Areas are danis::area's outlines. The record holds 290 kit instances (N x F x copies, dummies left out),
 where the record of 6288cbc held 830 (stk_p_a_n8_f1_w16_l1_m29 for ref_p1's group and the same
 stk_p_a_n7_f1_w16_l1_m10 for amp_pl and amp_po, all on 1 um units, which ref_p1's spec then named).
 The steps that led there, each on the reference with the 2 : 16 array:
@@ -272,6 +273,25 @@ configuration), 5 corners x -40/27/125 C on the extracted reference:
 | refstart: RDY/VDD 150 us after a 1 us power-up | 0.997 | 1.000 | ref_startup_rdy_frac, at least 0.5: met |
 | refstart, 1 V/ms | 0 us | 0 us | ref_startup_us |
 | refstart, 1 us | 34.7 us (fs, 27 C) | 123.3 us (sf, -40 C) | ref_startup_us, at most 20 us: missed |
+
+With comparator 2 of RDY at half its tail (rdy_ps three devices, rdy_ns two units; section "RDY"),
+`signoff run signoff/bor18.toml -j 8` of the same day gave, where the figures moved:
+
+| figure | least | greatest | row |
+|---|---|---|---|
+| iq_ua | 0.613 uA | 0.858 uA (ff, 125 C) | at most 0.9 uA: met |
+| sigma/mean of VREF, 40 samples, tt, 27 C | | 0.907 % | at most 0.75 %: missed |
+| rdy_fall_v | 1.379 V | 1.406 V (fs, 27 C) | rdy_threshold_v: met |
+| rdy_hold_frac | 0.928 (sf, 125 C) | 0.989 | dip_rdy_hold_frac: met |
+| rdy_low_us | 0.33 us (ss, -40 C) | 2.76 us | dip_rdy_drop_us: missed at 7 points |
+| rdy_fall_us | 0.72 us | 1.78 us (ss, -40 C) | missed at 10 points |
+| refstart, 1 us | | 104.5 us (sf, -40 C) | ref_startup_us: missed |
+
+vref_reg_mv (-0.493 to -0.131 mV) and ref_startup_rdy_frac (0.997 or more) held their figures. The
+comparator no longer pulls RDY down early in the 2 us dip, where with 27 mV of offset it flagged VF
+as sagging sooner; the dip's misses are the slow fall of rdy_fall_us. The reference alone's VREF
+does not see the comparator's currents, so the higher sigma/mean is likely the other draws of the
+samples (two more stacks number every later device differently), not isolated.
 
 The fault no_startup is caught (signoff's faults check, same run): without su_pd the power-up leaves
 RDY low at all 15 points. In the ref bench 15 of the 55 runs took the operating point's second solve
@@ -502,12 +522,15 @@ build/scratch/rdy/rdy.toml --only spec -j 2` (2026-12-26; 11.0 minutes on 2 core
 ## The trim ladder (bor18_ladder)
 
 ### Its circuit
-A res_xhigh_po ladder of 7.01 MOhm from VDD to VSS (0.26 uA at 1.8 V) and a 16-way nfet mux that
+A res_xhigh_po ladder of 7.20 MOhm from VDD to VSS (0.25 uA at 1.8 V) and a 16-way nfet mux that
 passes one of its taps to VTAP, the comparator's input. The ladder is described once, in
 designs/bor18/trim.tcl, which tools/ladder_lengths.tcl generates from the design values (VREF 0.5999 V,
-step 11.0 mV, c0 = 8, static hysteresis 15 mV at 1.6 V, RH at 9/21 of VDD). The static hysteresis is
-the share of the 30 to 80 mV row that the ladder gives; the 1 V/ms ramp adds about 40 mV more (the
-section "The top level's benches"). `danis ladder` writes from it the
+step 11.0 mV, c0 = 8, static hysteresis 15 mV at 1.6 V, RH at 9/21 of VDD, and the ramp's offset of
+22.9 mV). The static hysteresis is the share of the 30 to 80 mV row that the ladder gives; the 1 V/ms
+ramp adds about 40 mV more (the section "The top level's benches"). The ramp also lowers the falling
+trip: over 40 samples at tt, 27 C the untrimmed trip's mean was 1582.6 mV where code 8's DC trip was
+1605.5 mV. The DC trips are raised by that 22.9 mV, so that code 8's DC trip is 1628.4 mV and the
+ramp's untrimmed trips centre on 1605.5 mV, where code 8 has 7 steps above it and 8 below. `danis ladder` writes from it the
 schematic (build/bor18/spice/bor18_ladder.spice), the list of its resistors (build/bor18/ladder_res.tcl,
 drawn and netlisted like designs/bor18/res.tcl) and the placement (build/bor18/ladder_place.tcl), from
 which `danis block-layout` draws the cell. The product's trim, danis::trim, takes c0, the sign and the
@@ -523,18 +546,18 @@ step from the same description.
 
 | segment | device | segments x l (um) | resistance (kOhm) | bottom node |
 |---|---|---|---|---|
-| lad_h | res_xhigh_po_0p35 | 2 x 4.440 | 65.1 | HS |
-| lad_u | res_xhigh_po_0p35 | 28 x 19.095 | 3,937.7 | RH |
-| lad_m | res_xhigh_po_0p35 | 2 x 17.630 | 259.7 | K0 |
-| lad_s1 to lad_s15 | res_xhigh_po_1p41 | 2 x 6.650 to 2 x 5.480 | 19.74 to 16.29 | K1 to K15 |
-| lad_b | res_xhigh_po_0p35 | 18 x 18.670 | 2,474.9 | VSS |
+| lad_h | res_xhigh_po_0p35 | 2 x 4.560 | 66.8 | HS |
+| lad_u | res_xhigh_po_0p35 | 30 x 18.315 | 4,046.3 | RH |
+| lad_m | res_xhigh_po_0p35 | 4 x 10.475 | 308.2 | K0 |
+| lad_s1 to lad_s15 | res_xhigh_po_1p41 | 2 x 6.630 to 2 x 5.480 | 19.68 to 16.29 | K1 to K15 |
+| lad_b | res_xhigh_po_0p35 | 18 x 18.925 | 2,508.8 | VSS |
 
 Code c takes tap Kc, so a higher code takes a lower tap and raises the trip (sign +1). The mux is a
 binary tree of nfet_01v8 switches with TRIM0 at the leaves, and the comparator's gate is its only
 load, so no ladder current flows through a switch. With lad_h shorted the falling trip is VREF times
 the ladder below HS over the ladder below Kc; with lad_hs open the rising trip lies higher by R(lad_h)
 over the rest, 0.94 %. The step segments are graded so that every code moves the falling trip by the
-same step at VDD; each is two segments of xhigh_po_1p41 with 15.0 (lad_s15) to 18.3 um2 (lad_s1) of
+same step at VDD; each is two segments of xhigh_po_1p41 with 15.0 (lad_s15) to 18.2 um2 (lad_s1) of
 body. Every resistor has an even number of segments, so both of its ends lie at its bottom, next to
 the mux.
 
@@ -553,39 +576,39 @@ with the plain sheet resistance, gave steps of about 8.9 mV on the extracted lad
 The off switches' leakage flows through the tap's source impedance, 1.62 MOhm at K8. One lad_sw
 leaks 18.1 pA at abs(Vds) 1.8 V at ff, 125 C (the characterisation's tables), so all 30 at that
 current would move K8 by 0.9 mV, 2.4 mV at the trip. In the mux they see at most 70 mV (K0 to K15
-at 1.8 V), and the extracted ladder's trips at ff, 125 C lie within 0.037 mV of those at tt, 125 C at
+at 1.8 V), and the extracted ladder's trips at ff, 125 C lie within 0.035 mV of those at tt, 125 C at
 every code.
 
 ### The DC check
 `tclsh tools/ladder_dc.tcl` runs designs/bor18/benches/ladder_dc.sp on the extracted ladder of
-`signoff run signoff/bor18.toml` at tt, 27 C, VDD = 1.8 V (2026-12-26, the 15 mV description).
-VTAP / VDD is read at each code with CMPO high; the trip is the description's VREF over it, and the
-hysteresis column is the rising trip (CMPO low) minus the falling one, at a fixed VREF. The design
-trip is danis::ladder::trips.
+`signoff run signoff/bor18.toml` at tt, 27 C, VDD = 1.8 V (2026-12-26, the description with the ramp's
+offset). VTAP / VDD is read at each code with CMPO high; the trip is the description's VREF over it,
+and the hysteresis column is the rising trip (CMPO low) minus the falling one, at a fixed VREF. The
+design trip is danis::ladder::trips.
 
 | code | tap | design trip (mV) | VTAP / VDD | trip (mV) | difference (mV) | step (mV) | hysteresis (mV) |
 |---|---|---|---|---|---|---|---|
-| 0 | K0 | 1517.547 | 0.3952748 | 1517.678 | +0.131 |  | 13.65 |
-| 1 | K1 | 1528.545 | 0.3924313 | 1528.675 | +0.130 | 10.997 | 13.75 |
-| 2 | K2 | 1539.544 | 0.3896282 | 1539.673 | +0.129 | 10.998 | 13.85 |
-| 3 | K3 | 1550.540 | 0.3868656 | 1550.668 | +0.127 | 10.995 | 13.95 |
-| 4 | K4 | 1561.539 | 0.3841412 | 1561.666 | +0.126 | 10.998 | 14.05 |
-| 5 | K5 | 1572.537 | 0.3814551 | 1572.662 | +0.125 | 10.997 | 14.15 |
-| 6 | K6 | 1583.531 | 0.3788072 | 1583.655 | +0.124 | 10.993 | 14.25 |
-| 7 | K7 | 1594.527 | 0.3761956 | 1594.649 | +0.123 | 10.994 | 14.34 |
-| 8 | K8 | 1605.520 | 0.3736201 | 1605.642 | +0.121 | 10.992 | 14.44 |
-| 9 | K9 | 1616.518 | 0.3710786 | 1616.638 | +0.120 | 10.997 | 14.54 |
-| 10 | K10 | 1627.518 | 0.3685712 | 1627.637 | +0.119 | 10.998 | 14.64 |
-| 11 | K11 | 1638.515 | 0.3660978 | 1638.633 | +0.118 | 10.996 | 14.74 |
-| 12 | K12 | 1649.508 | 0.3636582 | 1649.626 | +0.118 | 10.993 | 14.84 |
-| 13 | K13 | 1660.503 | 0.3612510 | 1660.618 | +0.115 | 10.992 | 14.94 |
-| 14 | K14 | 1671.496 | 0.3588753 | 1671.611 | +0.115 | 10.993 | 15.04 |
-| 15 | K15 | 1682.496 | 0.3565297 | 1682.609 | +0.113 | 10.998 | 15.14 |
+| 0 | K0 | 1540.451 | 0.3894023 | 1540.566 | +0.115 |  | 13.87 |
+| 1 | K1 | 1551.446 | 0.3866435 | 1551.559 | +0.112 | 10.992 | 13.97 |
+| 2 | K2 | 1562.439 | 0.3839236 | 1562.551 | +0.111 | 10.992 | 14.07 |
+| 3 | K3 | 1573.436 | 0.3812409 | 1573.546 | +0.110 | 10.995 | 14.17 |
+| 4 | K4 | 1584.432 | 0.3785955 | 1584.541 | +0.109 | 10.995 | 14.27 |
+| 5 | K5 | 1595.425 | 0.3759874 | 1595.532 | +0.107 | 10.992 | 14.36 |
+| 6 | K6 | 1606.420 | 0.3734145 | 1606.526 | +0.106 | 10.994 | 14.46 |
+| 7 | K7 | 1617.414 | 0.3708768 | 1617.518 | +0.105 | 10.993 | 14.56 |
+| 8 | K8 | 1628.413 | 0.3683721 | 1628.516 | +0.104 | 10.998 | 14.66 |
+| 9 | K9 | 1639.405 | 0.3659028 | 1639.507 | +0.102 | 10.99 | 14.76 |
+| 10 | K10 | 1650.395 | 0.3634665 | 1650.496 | +0.101 | 10.989 | 14.86 |
+| 11 | K11 | 1661.391 | 0.3610612 | 1661.491 | +0.100 | 10.995 | 14.96 |
+| 12 | K12 | 1672.390 | 0.3586871 | 1672.489 | +0.098 | 10.998 | 15.06 |
+| 13 | K13 | 1683.389 | 0.3563439 | 1683.486 | +0.097 | 10.997 | 15.16 |
+| 14 | K14 | 1694.385 | 0.3540319 | 1694.480 | +0.096 | 10.994 | 15.26 |
+| 15 | K15 | 1705.384 | 0.3517488 | 1705.478 | +0.094 | 10.998 | 15.35 |
 
-The extracted trips lie 0.113 to 0.131 mV above the design's, and every step is 10.992 to 10.998 mV.
-RH is 0.4288135 of VDD (design 0.4286968; 9/21 is 0.4285714), so RH reaches VREF at VDD = 1.399 V. At
-c0 the static hysteresis is 14.44 mV against 15 mV designed, the rest across lad_hs. At 125 C the trips
-lie 1.65 to 1.73 mV higher at tt and 1.62 to 1.70 mV at ff (`tclsh tools/ladder_dc.tcl tt 125`,
+The extracted trips lie 0.094 to 0.115 mV above the design's, and every step is 10.989 to 10.998 mV.
+RH is 0.4287451 of VDD (design 0.4286285; 9/21 is 0.4285714), so RH reaches VREF at VDD = 1.399 V. At
+c0 the static hysteresis is 14.66 mV against 15 mV designed, the rest across lad_hs. At 125 C the trips
+lie 1.71 to 1.79 mV higher at tt and 1.68 to 1.75 mV at ff (`tclsh tools/ladder_dc.tcl tt 125`,
 `... ff 125`); since both corners agree, this is the resistor model's temperature dependence, not
 leakage.
 
@@ -603,20 +626,22 @@ tracks. At 1.5 um between cells some tap found no column for it; at 2 um every o
 taps as described and with those of swap_trim_taps. The upper step segment of each column faces the
 top of the block, so its taps' risers cross the resistor row. The first description's cell was 98.615 x
 50.545 um, of which its cells were 2,167 um2 (44 %); the small stacks hold no track over them, so the
-bands below and between the switch rows take 9 um of the height. With the 15 mV description and its
-ports led to the left edge for the top level, the cell is 5,032 um2, and drc, lvs and pex pass
-(`signoff run signoff/bor18.toml -j 8`, 2026-12-26).
+bands below and between the switch rows take 9 um of the height. With the 15 mV description centred on
+the ramp's trip and its ports led to the left edge for the top level, the cell is 5,200 um2, and drc,
+lvs and pex pass (`signoff run signoff/bor18.toml -j 8`, 2026-12-26).
 
 The fault swap_trim_taps (tests/faults/swap_trim_taps.patch) swaps the taps of codes 8 and 12 in
 trim.tcl. `make bor18` then builds schematic and layout from the patched description, and
 `signoff run signoff/bor18.toml --only drc,lvs -j 2` passes on them (2026-12-26). Its [[fault]] entry in
-signoff/bor18.toml runs the trim bench on the rebuilt block. In `.ci/run` (2026-12-26) the untrimmed
-code read K12's trip, 1626.8 to 1631.9 mV, the one-pass trim picked code 5, and the trimmed trip lay
--38.2 to -57.3 mV off at 13 of the 15 points. At ff and tt, -40 C the faulty block gave no value: at ff
-its operating point at code 5 came out of gmin stepping with RDY low; at tt the runs from an operating
-point read no falling trip and the run from a power-up had VREF at 1.76 V at 210 us. A row with a run
-that gives no value errors rather than fails, and signoff's fault check asks for a failing row, so
-the fault stands in signoff/pending.
+signoff/bor18.toml runs the trim bench on the rebuilt block. On the ladder centred on the ramp's trip,
+in `signoff run signoff/bor18.toml --only faults -j 8` (2026-12-26, stopped once the faulty block's
+15 points were in, before the check's verdict), its trimmed trip lay -37.5 to -56.5 mV off at every
+point, outside trip_error_mv's -25 to 25 mV. At ff, -40 C and fs, 125 C its first trimmed run settled
+on the xhigh_po's negative branch (RH at 290 V, out of gmin stepping), and the second, with source
+stepping, gave the figures. In the full run before source stepping was added, ff, -40 C gave no
+value; a row with a run that gives no value errors rather than fails, and signoff's fault check did
+not count the fault as caught.
+
 ## The top level (bor18)
 
 The schematic designs/bor18/bor18.spice instances the reference (XR), the ladder (XL), the comparator
@@ -653,9 +678,13 @@ them with danis::trip::solve.
 
 The falling trip is read where RSTN falls through VDD/2, the rising one where CMPO rises through it.
 Because the mux draws no current, the tap of code c is VTAP at code c, so trimcodes reads all 16
-taps from one operating point with the hysteresis switch closed. At tt, 27 C the step from code 8 to
-code 9 is 10.866 mV from the taps and 10.878 mV on the ramps (the trim run's untrimmed trip, 1586.436
-mV, against its trimmed trip at code 9, 1597.314 mV).
+taps from one operating point with the hysteresis switch closed. At tt, 27 C the step from code 7 to
+code 8 is 10.866 mV from the taps and 10.905 mV on the ramps (the trim run's untrimmed trip at code 8,
+1608.897 mV, against its trimmed trip at code 7, 1597.992 mV; the taps from a rerun of that point's
+trimcodes deck). Each run ends once the edge it reads has passed (ngspice's `stop when`: RSTN under
+0.5 V, or CMPO over 1.2 V after the ramp's last turn), and after at most three times the ramp's steps
+in accepted time points (`stop after`), where a run that has left the block's path ends and its
+measures fail. One such run, before this cap, took 18 minutes.
 
 **Operating point.** The kit's res_xhigh_po body is a behavioural resistance whose value falls to
 zero and then turns negative some tens of volts across a segment. Newton's method on the extracted
@@ -670,12 +699,17 @@ VREF at 1.773 V and RDY, CMPO and RSTN low. The benches guard against all of the
 | gmin 1e-12 S | at sign-off's 1e-18 S the inner nodes of off stacks are all but floating; 1e-12 S adds 1 pA a volt at each junction |
 | trtol 1 | at the default 7 a step at CMPO's edge landed on the negative branch at sf, -40 C |
 | state | VREF within 0.45 to 0.75 V, RDY, CMPO and RSTN above 1.6 V at the ramp's start, and VREF within 1 mV over the 10 us hold before it |
-| guard | VREF, VTAP, RH and HS never above VDD + 0.1 V in magnitude over the run |
-| retries | a run that fails any of these is run again at reltol 1e-4, and then from 0 V: VDD rises to 1.8 V in 20 us, is held until 210 us, and the same ramp follows, with VREF within 1 mV over the 50 us before the ramp. Where the last run fails too, the bench fails. RDY low at the start with VREF in range ends the runs at once: where the tighter run and the power-up were tried there, they gave no trip either |
+| guard | VREF, VTAP, RH, HS, CMPO, RDY and RSTN never above VDD + 0.1 V in magnitude over the run |
+| retries | a run that fails any of these is run again at reltol 1e-4, with source stepping in place of gmin stepping where its operating point needs stepping, and then from 0 V: VDD rises to 1.8 V in 20 us, is held until 210 us, and the same ramp follows, with VREF within 1 mV over the 50 us before the ramp. Where the last run fails too, the bench fails. RDY low at the start with VREF in range ends the runs at once: where the tighter run and the power-up were tried there, they gave no trip either |
 
-With these, the 15 points of trim, trimcodes and window ran (`signoff sim signoff/bor18.toml trim
-trimcodes window --at temp=-40,27,125 --samples 0 -j 8`, 2026-12-26). Four runs of 45 needed the
-power-up: trim's trimmed run at fs, 125 C, trimcodes at ff and fs, 125 C, and window at fs, 125 C.
+With these, every point of the four benches gave its figures in `signoff run signoff/bor18.toml -j 8`
+(2026-12-26, the runs below). In the trim bench the first run of the trimmed ramp failed at 18 of 135
+points, at 27 and 125 C over mismatch: at 16 ngspice stopped on the xhigh_po expression (a value
+near 1e160 out of range for ^, the negative branch) and at 2 the rising trip's measure found no
+value; the run at reltol 1e-4 then gave the figures at all 18. Steps of at most 2 and 10 us instead
+of 1 us were tried in scratch runs of the same day: at 2 us the first run failed at 3 of the 30
+points of trim and window, at 10 us at 13 of the 45 points of trim, trimcodes and window (the
+negative branch, or CMPO driven to 2.5 V with RDY low), so the step stays 1 us.
 
 **Hysteresis on the ramp.** With the ladder's first description, 50 mV of static hysteresis, the trim
 bench read 90.4 mV at tt, 27 C and 87.2 to 99.6 mV at seven points from tt, -40 C to ss, 125 C
@@ -690,53 +724,49 @@ the ladder's static hysteresis is now 15 mV.
 
 | figure (15 points) | least | greatest | row |
 |---|---|---|---|
-| trim.error_mv | -14.136 mV (ss, 125 C) | +5.159 mV (sf, 27 C) | trip_error_mv, -25 to 25 mV: met |
-| trim.hysteresis_mv | 47.684 mV (ff, -40 C) | 64.626 mV (ss, 125 C) | hysteresis_mv, 30 to 80 mV: met |
-| trim.code | 9 | 10 (sf) | |
-| trimcodes.step_mv | 10.782 mV (sf, 125 C) | 10.884 mV (fs, 27 C) | trim_step_mv, at most 12 mV: met |
-| trimcodes.untrimmed_mv | 1574.845 mV (sf, 125 C) | 1588.324 mV (fs, 27 C) | |
-| trimcodes.up_mv, down_mv | 75.312, 86.199 mV | 76.171, 87.051 mV | |
-| window.window_mv | 6.351 mV (ff, -40 C) | 8.541 mV (ss, 125 C) | ref_window_mv, above 0: met (tt, -40 C below) |
-| window.rdy_fall_v | 1.3856 V (ff, -40 C) | 1.4048 V (fs, 27 C) | |
+| trim.error_mv | -13.701 mV (sf, 125 C) | -0.083 mV (fs, 27 C) | trip_error_mv, -25 to 25 mV: met |
+| trim.hysteresis_mv | 48.009 mV (ff, -40 C) | 65.064 mV (ss, 125 C) | hysteresis_mv, 30 to 80 mV: met |
+| trim.code | 7 | 7 | |
+| trimcodes.step_mv | 10.778 mV | 10.884 mV (fs, 27 C) | trim_step_mv, at most 12 mV: met |
+| window.window_mv | 1.318 mV (sf, -40 C) | 8.582 mV (ss, 125 C) | ref_window_mv, above 0: met |
+| window.rdy_fall_v | 1.3763 V | 1.4051 V | |
 
-The trimmed trip lies 2 to 14 mV low at -40 and 125 C at every corner, sf the least. The trim takes out the value at
-27 C, and VREF's curvature, the ladder's coefficient and the comparator's delay move it at both ends.
+The trimmed trip lies 0.1 to 14 mV low at every point: the trim takes out the value at 27 C, up to
+half a step, and VREF's curvature, the ladder's coefficient and the comparator's delay move it at -40
+and 125 C, sf the most. The window is least at sf, -40 C, where RDY falls last (1.3763 V) and the
+reference sags before it; it was 6.35 mV there while comparator 2 of RDY turned early (below).
 window at tt, -40 C ran to 1.25 V at first and failed there: below RDY's fall the reference leaves
-regulation, and at 1.27 V the solve jumped to the negative branch. Its ramp now ends at 1.33 V, and
-that point gives 6.936 mV (`signoff sim ... window --corner tt --at temp=-40`); the row is met at all
-15 points in `signoff run signoff/bor18.toml -j 8` of the same day.
+regulation, and at 1.27 V the solve jumped to the negative branch; its ramp ends at 1.33 V.
 
-**Over mismatch.** `signoff run signoff/bor18.toml -j 8` (2026-12-26, 36 minutes 52 s on 8 cores)
-ran the trim bench on 40 samples at tt and each temperature, and trimcodes on 40 samples at 27 C:
+**Over mismatch.** `signoff run signoff/bor18.toml -j 8` (2026-12-26) ran the trim bench on 40
+samples at tt and each temperature, and trimcodes on 40 samples at 27 C:
 
 | figure (40 samples) | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| trim.error_mv | -11.222 mV or more at 29; +184.004 mV at sample 2; no value at 10 | -5.630 to +5.002 mV | -21.271 to +3.619 mV |
-| trim.hysteresis_mv | 57.576 mV or less at 29; -130.661 mV at sample 2; no value at 10 | 51.785 to 61.426 mV | 55.407 to 64.177 mV |
-| trim.code | | 6 to 12 | |
-| trimcodes.untrimmed_mv | | 1553.113 to 1616.629 mV; mean 1582.636, sigma 15.322 mV | |
-| trimcodes.step_mv | | 10.777 to 11.389 mV | |
-| trimcodes.up_mv, down_mv | | at least 73.937 and 84.999 mV | |
+| trim.error_mv | -14.970 to +2.899 mV | -4.726 to +5.364 mV | -16.159 to -3.053 mV |
+| trim.hysteresis_mv | 48.295 to 57.879 mV | 50.924 to 60.970 mV | 54.544 to 63.721 mV |
+| trim.code | | 5 to 11 | |
+| trimcodes.untrimmed_mv | | 1565.997 to 1632.354 mV; mean 1611.152, sigma 12.547 mV | |
+| trimcodes.step_mv | | 10.806 to 11.366 mV | |
+| trimcodes.up_mv, down_mv | | at least 74.079 and 84.531 mV | |
 
-The card's coefficients (trimcard, 15 points) move the trimmed trip to -19.335 mV (sf, -40 C) to
-+5.170 mV (fs, 125 C), within trip_error_card_tc_mv's -25 to 25 mV, with 46.5 to 63.2 mV of
-hysteresis. Against the trim bench at tt, the card moves the trimmed trip by +15.4 mV at 125 C and
--6.3 mV at -40 C; the hand estimate was +11 and -4 mV ("DANIS: the project's review table", issue 7, case 2).
+The goal trim_cover_sigma is min(74.079 + 11.152, 84.531 - 11.152) / 12.547 = 5.85, against at least 4.
+With the ladder centred on the DC trip it was 3.69 (untrimmed mean 1582.6 mV, sigma 15.3 mV).
 
-The goal trim_cover_sigma is 3.69 against 4. The untrimmed mean lies 17.4 mV under 1600 mV, the
-ramp's share, while the ladder is centred on the DC trip, so up has 17.4 mV less room than down.
+The card's coefficients (trimcard, 15 points) move the trimmed trip to -18.615 mV (sf, -40 C) to
++5.876 mV (fs, 125 C), within trip_error_card_tc_mv's -25 to 25 mV, with 46.9 to 63.7 mV of
+hysteresis.
 
-At -40 C comparator 2 of RDY decides the misses. At all 10 samples without a value, the operating
-point at VDD = 1.8 V has RDY low (4 nV to 20 uV), so RSTN stays low and no trip is read. In the ops of samples 1, 6, 8, 16,
-22 and 33, VS, comparator 2's output, is high although VF lies 39 to 50 mV above A70; at the same
-point without mismatch VS is low with 47 mV between them. At sample 2 RDY falls at VDD = 1.784 V on
-the ramp, which gives the +184 mV. Comparator 2's threshold thus moves by more than its margin at
--40 C under mismatch, and such a block would hold its reset at 1.8 V. The bench tries no further run where RDY is low at the
-start with VREF in range. At these samples, in an earlier run of the same day, the tighter run and
-the power-up gave no trip either; whether RDY low is the only operating point there is not shown.
+**RDY over mismatch at -40 C.** Before comparator 2 of RDY was made half its tail (section "RDY"),
+the same run found RDY low at VDD = 1.8 V at 10 of the 40 samples at -40 C, so that RSTN stayed low
+and no trip was read, and at one more RDY fell at 1.784 V on the ramp. In the operating point at tt,
+-40 C without mismatch rdy_ps carried 18.6 nA against the tail's 25.8 nA: the pair turned with VF
+about 27 mV above A70, where VF lies 47 mV above A70 at -40 C, and at sample 1 the tail's 21.5 nA left
+VS high with VF 48 mV above A70. With rdy_ps at three devices and rdy_ns at two units all 40 samples
+gave a trip at -40 C (the table above).
 
 **Power-up at tt, -40 C.** From all nodes at 0 V with VDD rising to 1.8 V in 1 us, the extracted block
-does not settle (scratch run, 300 us). VREF rises to 1.8 V, decays to 0.2 V over 30 us while VG
+does not settle (scratch run, 300 us, before comparator 2 of RDY was changed; not rerun since). VREF rises to 1.8 V, decays to 0.2 V over 30 us while VG
 climbs past its running value, and is thrown back to 1.8 V; the cycle repeats every 36 us, and RDY
 rises only for moments near the bottom. On the reference alone the same power-up settles (refstart,
 123.3 us at the slowest point). The row that judges the block's power-up, startup_release_us, needs
@@ -890,13 +920,13 @@ it is. The block's line is 34,000 um2, 15 % under the specification's 40,000 um2
 | part | area (um2) | source |
 |---|---|---|
 | reference with RDY (bor18_ref, the PNP array and its resistors included) | 21,514 | drawn |
-| ladder and mux (bor18_ladder) | 5,032 | drawn; over the plan's 3,000 |
+| ladder and mux (bor18_ladder) | 5,200 | drawn; over the plan's 3,000 |
 | comparator with deglitch (bor18_cmp; the hysteresis switch is the ladder's) | 2,279 | drawn; over the plan's 2,000 |
 | output stage (bor18_out) | 272 | drawn |
-| the top level's channel, spacing and the blocks' unequal widths | 8,230 | drawn: bor18's 37,327 less its four blocks; the plan's line was 2,000 |
-| the top level as drawn (bor18, 161.36 x 231.33 um) | 37,327 | area_um2 (at most 40,000): met |
+| the top level's channel, spacing and the blocks' unequal widths | 8,057 | drawn: bor18's 37,322 less its four blocks; the plan's line was 2,000 |
+| the top level as drawn (bor18) | 37,322 | area_um2 (at most 40,000): met |
 | release timer (source, MIM over its own devices, switch, Schmitt) | 2,500 | estimate: 2 pF of cap_mim_m3_1 at 2 fF/um2 is 1,000 um2 of plate over the timer's devices, the 4-deep source and its diode, the switch, the Schmitt trigger and their wiring below metal 3 |
-| total with the timer | 39,827 | against 34,000, and 173 um2 under the specification's 40,000 |
+| total with the timer | 39,822 | against 34,000, and 178 um2 under the specification's 40,000 |
 
 The drawn areas are those of `signoff run signoff/bor18.toml -j 8` (2026-12-26). The column of four
 blocks is as wide as the reference (151.84 um) plus the channel, so the narrower ladder, comparator
