@@ -48,7 +48,9 @@ proc final {message} {
 
 # the time at which a pwl's last segment starts
 proc turn {pwl} {
-    regexp {^pwl\((.*)\)$} $pwl -> body
+    if {![regexp {^pwl\((.*)\)$} $pwl -> body] || [llength $body] < 4} {
+        error "\"$pwl\" is no pwl of two points or more"
+    }
     return [lindex $body end-3]
 }
 
