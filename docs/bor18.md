@@ -766,11 +766,19 @@ VS high with VF 48 mV above A70. With rdy_ps at three devices and rdy_ns at two 
 gave a trip at -40 C (the table above).
 
 **Power-up at tt, -40 C.** From all nodes at 0 V with VDD rising to 1.8 V in 1 us, the extracted block
-does not settle (scratch run, 300 us, before comparator 2 of RDY was changed; not rerun since). VREF rises to 1.8 V, decays to 0.2 V over 30 us while VG
-climbs past its running value, and is thrown back to 1.8 V; the cycle repeats every 36 us, and RDY
-rises only for moments near the bottom. On the reference alone the same power-up settles (refstart,
-123.3 us at the slowest point). The row that judges the block's power-up, startup_release_us, needs
-the release timer; until then this stands in signoff/pending.
+does not settle (scratch runs of 300 and 200 us, 2026-12-26, the first before comparator 2 of RDY was
+changed and the second after it, alike). The cycle, about 36 us: VG rests at 0.83 V, 70 mV above its
+running value, with A and B within 4 mV of each other at 0.34 to 0.45 V, the PNPs all but off and
+the amplifier's tail node T at 0 V, so that the loop has no error to act on, and VREF, the core's
+small current into R3, sinks to 0.24 V. There the start-up's SU rises to 0.64 V, su_pd pulls VG to
+0.52 V within 2 us, VREF goes to 1.79 V and B to 1.78 V, and the loop lifts VG back to 0.83 V over
+about 20 us, past its running value of 0.76 V, into the same low state, while VREF falls back over
+about 30 us. RDY rises only for moments. On the reference
+alone the same power-up settles (refstart, 123.3 us at the slowest point). The start-up lets go on
+VREF above su_na's threshold, which this low state, with its PNPs off, also reaches; a release on the
+PNPs' own conduction (A70 against VF, as comparator 2 of RDY reads it) is the change to try. The row
+that judges the block's power-up, startup_release_us, needs the release timer; until then this stands
+in signoff/pending.
 ## The comparator (bor18_cmp) and the output stage (bor18_out)
 
 ### The comparator
