@@ -16,6 +16,8 @@ set points 3
 # the running state at the top of a ramp, and VREF's spread over the hold before it
 set checks [list {xb.vref 0.45 0.75} [list xb.rdy 1.6 $limit] [list xb.cmpo 1.6 $limit] [list rstn 1.6 $limit]]
 set spread 1e-3
+# a run that reads the falling trip ends once RSTN has fallen
+set after_fall {{stop when time > $from when v(rstn) < 0.5}}
 
 proc nodesets {netlist table temp} {
     return [::danis::nodeset::block [::danis::util::read_file $netlist] $table $::env(SIGNOFF_CORNER) $temp \

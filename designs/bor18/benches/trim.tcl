@@ -11,8 +11,7 @@ source [file join $root designs bor18 benches top.tcl]
 set card [expr {[lindex $argv 0] eq "card"}]
 set fall {{meas tran fall_v find v(vdd) when v(rstn)=v(half) fall=1 from=$from}}
 set rise {{meas tran rise_v find v(vdd) when v(xb.cmpo)=v(half) rise=1 from=$from}}
-# each run ends once the edge it reads has passed
-set after_fall {{stop when time > $from when v(rstn) < 0.5}}
+# the trimmed run ends once CMPO has risen on the way back up
 set after_rise {{stop when time > $turn when v(xb.cmpo) > 1.2}}
 
 # the netlist, its xhigh_po bodies scaled to temp where the card is asked for

@@ -32,7 +32,7 @@ if {[catch {
         lappend names tap_$code
     }
     set build [list top_deck "trimcodes: every code's tap, then code $c0 on a falling ramp at $temp C" \
-        $netlist [nodesets $netlist $table $temp] $temp [::danis::trip::pins $c0] {1.48} {{stop when time > $from when v(rstn) < 0.5}} \
+        $netlist [nodesets $netlist $table $temp] $temp [::danis::trip::pins $c0] {1.48} $::after_fall \
         [list {*}$untrimmed {*}[tap_lines $taps]]]
     set v [solve_top trimcodes $build $names]
     set ratios [lmap name [lsearch -all -inline $names tap_*] {expr {[dict get $v $name] / [dict get $v vdd_v]}}]
