@@ -20,7 +20,7 @@ One `source NAME {key value ...}` line a source in a spec file, or the command l
 | of | a mirror's reference: the source (or mirror) listed before it whose diode sets its gate | required for a mirror |
 | ratio | a mirror's Iout / Iref; a mirror may give its current instead | one of the two for a mirror |
 | vds | {lo hi}: the abs(Vds) range over which current and rout hold, V | required |
-| rout_min | least output resistance over vds at the worst corner, Ohm | none |
+| rout_min | least output resistance at the worst corner, as the chord (hi - lo) / (I(hi) - I(lo)) over vds, Ohm; the small-signal value near the low end of vds can be much lower | none |
 | current_tol_pct | largest output-current error over vds at the worst corner, % | 10 |
 | sigma_max_pct | largest sigma over the mean of Iout/Iin at tt, 27 C, % | none |
 | leakage_max | largest abs(Id) at Vgs = 0, abs(Vds) = hi, at the worst corner, A | none |
@@ -74,7 +74,7 @@ Tests size-10.2 and size-10.3 hold this 1:4 mirror and a 1:0.5 mirror within 10 
 ## What it predicts
 
 - At each of 15 corners (tt, ss, ff, sf, fs at -40, 27, 125 C): each member's output current at four
-  points over its vds, its output resistance over vds, and its leakage at Vgs = 0.
+  points over its vds, its output resistance over vds (the same chord), and its leakage at Vgs = 0.
 - At tt, 27 C: the sigma over the mean of Iout/Iin, from the Pelgrom fit of the device and unit length.
 - The lookup is linear in log(Id) along Vgs and linear along Vds, in the table of the finger width itself.
   A point off the grid, a width off the list or a depth not characterised is an error.
