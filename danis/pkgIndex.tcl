@@ -14,6 +14,7 @@ foreach {pkg file} {
     danis::trip    trip.tcl
     danis::nodeset nodeset.tcl
     danis::trim    trim.tcl
+    danis::por     por.tcl
     danis::block   block.tcl
     danis::top     top.tcl
     danis::spice   spice.tcl

@@ -16,7 +16,7 @@ set corners {tt {tt nom nom} ss {ss high high} ff {ff low low} sf {sf high low} 
 set vdd 1.8
 # the running state, where no table is at hand yet
 set start {xr_vg 0.8 xr_a 0.6 xr_b 0.6 xr_nb8 0.55 vref 0.6 xr_t 0.2 xr_xl 0.8 vbn 0.5 xr_x 1.8 xr_su 0
-    xr_vh 0.2 rdy 1.8 rh 0.77 xr_vf 0.6 xr_a70 0.46 xr_t2 0.2 xr_t3 0.15 xr_vs 0.1 cmpo 1.8}
+    xr_vh 0.2 rdy 1.8 rh 0.77 vf 0.6 xr_a70 0.46 xr_t2 0.2 xr_t3 0.15 xr_vs 0.1 xr_t4 0.2 xr_vl 0.1 cmpo 1.8}
 
 # the combined models of a corner, as the kit's continuous and corner files give them
 proc models {process res cap} {
@@ -34,12 +34,31 @@ proc models {process res cap} {
     return [join $lines \n]
 }
 
-proc deck {netlist corner temp nodesets} {
+# The options of each try in turn: an op that lands on the kit xhigh_po's negative branch (RH at
+# -282 V, ss, 27 C) is solved again at the benches' gmin, then without gmin stepping.
+set tries {{gmin=1e-18} {gmin=1e-12} {gmin=1e-12 reltol=1e-4 gminsteps=0}}
+
+proc deck {netlist corner temp nodesets options} {
     return [join [list "* bor18's operating point at $corner, $temp C" [models {*}[dict get $::corners $corner]] \
         ".include $netlist" \
-        ".temp $temp" ".option gmin=1e-18" "XB vdd 0 0 0 0 vdd rstn bor18" "VDD vdd 0 dc $::vdd" \
+        ".temp $temp" ".option $options" "XB vdd 0 0 0 0 vdd rstn bor18" "VDD vdd 0 dc $::vdd" \
         ".nodeset $nodesets" ".control" "set num_threads = 1" "set width = 400" "op" \
         "print all > op.txt" ".endc" ".end"] \n]\n
+}
+
+# The named nets of the first try whose op lies within the supply
+proc solve {dir netlist corner temp nodesets} {
+    set reasons {}
+    foreach options $::tries {
+        ::danis::util::write_atomic [file join $dir op.sp] [deck $netlist $corner $temp $nodesets $options]
+        file delete [file join $dir op.txt]
+        exec sh -c {cd "$0" && ngspice -b op.sp > op.log 2>&1} $dir
+        if {![catch {named [file join $dir op.txt]} values]} {
+            return $values
+        }
+        lappend reasons "$options: $values"
+    }
+    error "$corner, $temp C: [join $reasons {; }]"
 }
 
 # the block's named nets from ngspice's print all; an error where one lies outside the supply
@@ -80,10 +99,7 @@ if {[catch {
         foreach temp $temps {
             set from [expr {$corner eq "tt" ? "start" : "tt"}]
             set nodesets [::danis::nodeset::block $text $table $from $temp $vdd xb.]
-            ::danis::util::write_atomic [file join $dir op.sp] [deck $netlist $corner $temp $nodesets]
-            file delete [file join $dir op.txt]
-            exec sh -c {cd "$0" && ngspice -b op.sp > op.log 2>&1} $dir
-            set values [named [file join $dir op.txt]]
+            set values [solve $dir $netlist $corner $temp $nodesets]
             dict set table $corner $temp $values
             lappend lines "point $corner $temp \{"
             foreach node [lsort [dict keys $values]] {

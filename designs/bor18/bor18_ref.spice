@@ -1,19 +1,30 @@
-* bor18_ref: the reference of bor18 (architecture, section 5.1; docs/bor18.md), hand-written.
+* bor18_ref: the reference of bor18, hand-written.
 * A current-mode core: ref_p1, ref_p2 and ref_p3 on the gate line VG feed node A (Q1's emitter and
 * R2a), node B (R1 to Q8's emitters, and R2b) and R3 (VREF). The amplifier (amp_in1 on B, amp_in2 on A,
 * load amp_pl / amp_po, tail amp_nt biased by ref_pb into amp_nb) holds A and B equal. The start-up
 * pulls VG down through su_pd while X is low (no core current) or while VREF is below su_na's
 * threshold. Every instance is a cell of build/bor18 (make bor18): a sized source, a stack of
 * designs/bor18/cells.tcl, a resistor of designs/bor18/res.tcl, or the PNP array.
-* RDY (architecture, section 5.1; finding R15). RH is 9/21 of VDD, from outside: the block's trim
-* ladder, or in the benches its stand-in res_rdh and res_rdl; rdy_cc passes fast edges of VDD to RH.
-* Comparator 1: the pair of rdy_in (RH, and VF: VREF through the 5 us filter res_rdf, rdy_cf) on the
-* tail rdy_nt, loaded by rdy_po on the RH side alone, pulls VH low once RH is above VF (VDD above
-* 1.40 V). Comparator 2: the same pair on rdy_ns, loaded by rdy_ps on the VF side, pulls VS low while
-* VF is above A70 (7/10 of VEB, a tap of R2a): the reference is not sagging under its floor.
-* RDY = NOR(VH, SU, VS): VDD above the threshold, the start-up let go, and VREF not sagging.
-* VBN, the gate of amp_nb's diode, is a port: the comparator mirrors its tails from it.
-.subckt bor18_ref VDD VSS VREF RDY RH VBN
+* RDY. RH is 9/21 of VDD, from outside: the block's trim ladder, or in the benches its stand-in
+* res_rdh and res_rdl; rdy_cc passes fast edges of VDD to RH.
+* Comparator 1: rdy_in on RH against rdy_in on VF (VREF through the 5 us filter res_rdf, rdy_cf), an
+* eighth more (rdy_iq) on each side, on RH and on VREF itself, on the tail rdy_nt, loaded by rdy_po on
+* the RH side alone, pulls VH low once RH is above both (VDD above 1.40 V). The filter holds VF
+* through a dip that sags VREF; the eighth on VREF holds VH high at once while VREF runs far above its
+* value after the start-up's kick, where VF still lags.
+* Comparator 2: rdy_in on VF and A70 (7/10 of VEB, a tap of R2a) on rdy_ns, loaded by rdy_ps on the
+* VF side, pulls VS low while VF is above A70: the PNPs conduct and the reference is not sagging
+* under its floor.
+* Comparator 3: rdy_ih on A and on B, on a tail of amp_nt, loaded by one device of ref_p1's stack (a
+* third of the tail) on the B side, pulls VL low while A lies less than n VT ln 2 (about 18 mV at
+* 27 C) above B: the loop is closed. Under the core's headroom the loop opens with A above B, while
+* VREF can still lie between A70 and the tap.
+* RDY = NOR(VH, SU, VS, VL): VDD above the threshold, the start-up let go, VREF not sagging and the
+* loop closed.
+* VBN, the gate of amp_nb's diode, is a port: the comparator mirrors its tails from it. VF is a port:
+* the comparator reads the reference there, so that its input pair loads the filter and not R3, on
+* which the start-up senses VREF.
+.subckt bor18_ref VDD VSS VREF RDY RH VBN VF
 * The core.
 XP1 A VG VDD VDD ref_p1
 XP2 B VG VDD VDD ref_p2
@@ -47,16 +58,24 @@ XRNT T2 VBN VSS VSS rdy_nt
 XRIA VH RH T2 VSS rdy_in
 XRDF VREF VF VSS res_rdf
 XRCF VSS VF VSS VSS rdy_cf
+XRID VH RH T2 VSS rdy_iq
 XRIB VDD VF T2 VSS rdy_in
+XRIC VDD VREF T2 VSS rdy_iq
 XRPO VH VG VDD VDD rdy_po
 XSNT T3 VBN VSS VSS rdy_ns
 XSIA VS VF T3 VSS rdy_in
 XSIB VDD A70 T3 VSS rdy_in
 XSPO VS VG VDD VDD rdy_ps
+XLNT T4 VBN VSS VSS amp_nt
+XLIA VDD A T4 VSS rdy_ih
+XLIB VL B T4 VSS rdy_ih
+XLPO VL VG VDD VDD ref_pu
 XRP1 RN1 VH VDD VDD rdy_np
 XRP2 RN2 SU RN1 VDD rdy_np
-XRP3 RDY VS RN2 VDD rdy_np
+XRP3 RN3 VS RN2 VDD rdy_np
+XRP4 RDY VL RN3 VDD rdy_np
 XRN1 RDY VH VSS VSS rdy_nn
 XRN2 RDY SU VSS VSS rdy_nn
 XRN3 RDY VS VSS VSS rdy_nn
+XRN4 RDY VL VSS VSS rdy_nn
 .ends bor18_ref

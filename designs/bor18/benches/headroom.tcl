@@ -16,13 +16,13 @@ lappend auto_path [file join $root danis]
 package require danis::headroom
 package require danis::size
 
-# The reference's ports, as the op deck wires them (XB vdd 0 vref rdy rh vbn). RH, the trim ladder's tap,
+# The reference's ports, as the op deck wires them (XB vdd 0 vref rdy rh vbn vf). RH, the trim ladder's tap,
 # is held at its DC value 9/21 x 1.55 V by a source: the op needs no more of the ladder, and
 # SIGNOFF_NETLIST holds the reference alone.
-set ports {VDD vdd VSS 0 VREF vref RDY rdy RH rh VBN vbn}
+set ports {VDD vdd VSS 0 VREF vref RDY rdy RH rh VBN vbn VF vf}
 set nodesets "v(xb.vg) = 0.8 v(xb.a) = 0.6 v(xb.b) = 0.6 v(xb.nb8) = 0.55 v(vref) = 0.6\
     v(xb.t) = 0.2 v(xb.xl) = 0.8 v(vbn) = 0.5 v(xb.x) = 1.55 v(xb.su) = 0 v(xb.vh) = 0.2 v(rdy) = 1.55\
-    v(rh) = 0.664 v(xb.vf) = 0.6 v(xb.a70) = 0.46 v(xb.t2) = 0.2 v(xb.t3) = 0.15 v(xb.vs) = 0.1"
+    v(rh) = 0.664 v(vf) = 0.6 v(xb.a70) = 0.46 v(xb.t2) = 0.2 v(xb.t3) = 0.15 v(xb.vs) = 0.1"
 
 # Run a deck in ngspice; return what it printed.
 proc run {deck name} {
@@ -57,7 +57,7 @@ if {[catch {
         }
     }
     set op [run [::danis::headroom::op_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
-        "XB vdd 0 vref rdy rh vbn bor18_ref\nVRH rh 0 [expr {1.55 * 9 / 21.0}]" $nodesets $probes \
+        "XB vdd 0 vref rdy rh vbn vf bor18_ref\nVRH rh 0 [expr {1.55 * 9 / 21.0}]" $nodesets $probes \
         {v(vref) 0.3 0.9}] op]
     if {[regexp -line {^guard_off = 1$} $op]} {
         error "the op run left the running state (VREF off 0.3 to 0.9 V) on its way down to 1.55 V"

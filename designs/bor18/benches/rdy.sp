@@ -12,13 +12,13 @@
 * Measures:
 *   rdy_fall_v   VDD when RDY falls through VDD/2 on the falling ramp (the row rdy_threshold_v)
 *   vref_fall_mv VREF when RDY falls (printed: VREF's sag at the threshold)
-XREF vdd 0 vref rdy rh vbn bor18_ref
+XREF vdd 0 vref rdy rh vbn vf bor18_ref
 XRDH vdd rh 0 res_rdh
 XRDL rh 0 0 res_rdl
 VDD vdd 0 pwl(0 1.5 20u 1.5 270u 1.25)
 .nodeset v(xref.vg) = 0.8 v(xref.a) = 0.6 v(xref.b) = 0.6 v(xref.nb8) = 0.55 v(vref) = 0.6
 + v(xref.t) = 0.2 v(xref.xl) = 0.8 v(vbn) = 0.5 v(xref.x) = 1.5 v(xref.su) = 0
-+ v(xref.vh) = 0.2 v(rdy) = 1.5 v(rh) = 0.643 v(xref.vf) = 0.6 v(xref.a70) = 0.46
++ v(xref.vh) = 0.2 v(rdy) = 1.5 v(rh) = 0.643 v(vf) = 0.6 v(xref.a70) = 0.46
 + v(xref.t2) = 0.2 v(xref.t3) = 0.15 v(xref.vs) = 0.1
 
 .control

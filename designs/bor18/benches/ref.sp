@@ -19,13 +19,13 @@
 *   vg_v          the gate line at VDD = 1.55 V, for the headroom table
 *   op_tries, op155_tries   1, or 2 where the first solution was off the running range
 VIQ vdd vddr 0
-XREF vddr 0 vref rdy rh vbn bor18_ref
+XREF vddr 0 vref rdy rh vbn vf bor18_ref
 XRDH vdd rh 0 res_rdh
 XRDL rh 0 0 res_rdl
 VDD vdd 0 {vdd}
 .nodeset v(xref.vg) = 0.8 v(xref.a) = 0.6 v(xref.b) = 0.6 v(xref.nb8) = 0.55 v(vref) = 0.6
 + v(xref.t) = 0.2 v(xref.xl) = 0.8 v(vbn) = 0.5 v(xref.x) = {vdd} v(xref.su) = 0
-+ v(xref.vh) = 0.2 v(rdy) = {vdd} v(rh) = {vdd * 9 / 21} v(xref.vf) = 0.6 v(xref.a70) = 0.46
++ v(xref.vh) = 0.2 v(rdy) = {vdd} v(rh) = {vdd * 9 / 21} v(vf) = 0.6 v(xref.a70) = 0.46
 + v(xref.t2) = 0.2 v(xref.t3) = 0.15 v(xref.vs) = 0.1
 
 .control

@@ -14,14 +14,14 @@
 *   rdy_fall_us     from VDD falling through 1.40 V (RDY's design threshold) to RDY falling through
 *                   VDD / 2, on the 1.2 V dip (the row rdy_fall_us)
 *   rdy_return_us   from VDD back at {vdd} to RDY's last rise through VDD / 2 (printed)
-XREF vdd 0 vref rdy rh vbn bor18_ref
+XREF vdd 0 vref rdy rh vbn vf bor18_ref
 XRDH vdd rh 0 res_rdh
 XRDL rh 0 0 res_rdl
 VDD vdd 0 pwl(0 {vdd} 20u {vdd} 20.05u 1.5 21.05u 1.5 21.1u {vdd}
 + 150u {vdd} 150.05u 1.2 152.05u 1.2 152.1u {vdd})
 .nodeset v(xref.vg) = 0.8 v(xref.a) = 0.6 v(xref.b) = 0.6 v(xref.nb8) = 0.55 v(vref) = 0.6
 + v(xref.t) = 0.2 v(xref.xl) = 0.8 v(vbn) = 0.5 v(xref.x) = {vdd} v(xref.su) = 0
-+ v(xref.vh) = 0.2 v(rdy) = {vdd} v(rh) = {vdd * 9 / 21} v(xref.vf) = 0.6 v(xref.a70) = 0.46
++ v(xref.vh) = 0.2 v(rdy) = {vdd} v(rh) = {vdd * 9 / 21} v(vf) = 0.6 v(xref.a70) = 0.46
 + v(xref.t2) = 0.2 v(xref.t3) = 0.15 v(xref.vs) = 0.1
 
 .control

@@ -23,7 +23,7 @@
 *   wild          1 where VREF, A or VG left -1 to 2.5 V, which no physical run does (printed); such a
 *                 run reads as not started, its rdy_end_frac as 0
 .param rise = {vdd / 1e3}
-XREF vdd 0 vref rdy rh vbn bor18_ref
+XREF vdd 0 vref rdy rh vbn vf bor18_ref
 XRDH vdd rh 0 res_rdh
 XRDL rh 0 0 res_rdl
 VDD vdd 0 pwl(0 0 {rise} {vdd})

@@ -1,6 +1,7 @@
-# The window bench of bor18, a command that signoff runs at each corner, temperature and sample: VREF -
+# The window bench of bor18, a command that signoff runs at each corner, temperature and sample: VF -
 # VTAP at code 0, whose tap is the highest share of VDD, on a 1 V/ms falling ramp from {vdd}, from the
-# falling trip, where CMPO opens the hysteresis switch, down to RDY's fall. RSTN is unloaded.
+# falling trip, where CMPO opens the hysteresis switch, down to RDY's fall. VF is the reference as the
+# comparator reads it, VREF after RDY's filter. RSTN is unloaded.
 set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 lappend auto_path [file join $root danis]
 source [file join $root designs bor18 benches top.tcl]
@@ -10,7 +11,7 @@ set measures {
     {meas tran t_rdy when v(xb.rdy)=v(half) fall=1 from=$from}
     {meas tran fall_v find v(vdd) at=t_fall}
     {meas tran rdy_fall_v find v(vdd) at=t_rdy}
-    {let window = v(xb.vref) - v(xb.vtap)}
+    {let window = v(xb.vf) - v(xb.vtap)}
     {meas tran window_least min window from=$&t_fall to=$&t_rdy}
     {echo "window_v = $&window_least"}
 }

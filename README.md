@@ -39,7 +39,8 @@ What is built today:
   layout, the four blocks in a column joined by a channel (`danis top-layout`), signed off for DRC,
   LVS and extraction; the benches trim, trimcard, trimcodes and window on the extracted block, which
   start from a table of its operating point (danis::nodeset, tools/top_nodesets.tcl) and fall back to
-  a power-up where that start fails (danis::trip::solve). The release timer is not built yet.
+  a power-up where that start fails (danis::trip::solve), and the power-up bench por, which powers
+  the block up from 0 V and reads RSTN's release (danis::por). The release timer is not built yet.
 
 signoff/pending lists every part that is not built or not met yet.
 
@@ -74,7 +75,7 @@ set-up a fresh machine needs. `make test` prints signoff/pending and ends with t
 
 | path | what |
 |---|---|
-| danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util; pnp (PNP array description), pnpnet (its netlist), pnpcard (the PNP card's emission coefficient, for the dVBE bench), ring (the guard ring's geometry), res (resistor description), resnet (its netlist), datafile (reading their description files), headroom (the headroom bench's measurement), block (a block's placement and wiring plan from its schematic and its cells' pins), ladder (the trim ladder's description, its arithmetic and bor18_ladder's schematic, resistor list and placement), trim (the product's one-pass trim code), top (a top level's plan: blocks in a column joined by a channel at their left edge), trip (the trip points on supply ramps: decks, guards, the run from an operating point or a power-up), nodeset (starting values from a table of named nets and the resistor chains) |
+| danis/ | the Tcl package, one namespace a file: desc (stack description), netlist, spice, table, char (characterisation), charreport, fit, worst, size, sizeout, area, pred, tables, tablesreport, util; pnp (PNP array description), pnpnet (its netlist), pnpcard (the PNP card's emission coefficient, for the dVBE bench), ring (the guard ring's geometry), res (resistor description), resnet (its netlist), datafile (reading their description files), headroom (the headroom bench's measurement), block (a block's placement and wiring plan from its schematic and its cells' pins), ladder (the trim ladder's description, its arithmetic and bor18_ladder's schematic, resistor list and placement), trim (the product's one-pass trim code), top (a top level's plan: blocks in a column joined by a channel at their left edge), trip (the trip points on supply ramps: decks, guards, the run from an operating point or a power-up), nodeset (starting values from a table of named nets and the resistor chains), por (a power-up's supply and what RSTN, VREF and RDY do in it) |
 | danis/magic/ | the Magic side: stack.tcl draws one stack cell, library.tcl a cell list; pnp.tcl draws a PNP array, pnplayout.tcl runs it; res.tcl draws a resistor, reslayout.tcl a list; block.tcl draws a block from its plan, blocklayout.tcl runs it; top.tcl draws a top level, toplayout.tcl runs it; paint.tcl holds their painting helpers; ringcheck.tcl is the guard ring query |
 | bin/danis | the command line: netlist, layout, cells, pnp-netlist, pnp-layout, res-netlist, res-layout, block-layout, top-layout, ladder, ring, pred-deck, pred-deck-sized, char, char-report, size, tables (`danis help`) |
 | char/ | the characterisation's ngspice control-script templates |

@@ -159,16 +159,17 @@ schematic comes with the resistors):
 | the start-up releases on VREF, not on any current | releasing once any current flowed left the core in that resting state; releasing on the core's current alone (a mirror pulling SU up) latched the start-up on after a 1 us ramp (VG 0.18 V, VREF at VDD). su_na on VREF releases it at every corner on both ramps |
 | ref_p3 at 15 devices to ref_p1's 29 (0.517) | sigma_max_pct 0.5 into R3 (R13); 1,654 um2 |
 
-### RDY (architecture, section 5.1; finding R15)
-RDY = NOR(VH, SU, VS), three conditions:
+### RDY
+RDY = NOR(VH, SU, VS, VL), four conditions:
 
 | signal | low when | how |
 |---|---|---|
-| VH | VDD is above 1.40 V | comparator 1: RH (9/21 of VDD, from the ladder) against VF, VREF through a 5 us filter (res_rdf, about 5 MOhm, into rdy_cf, about 0.9 pF); an nfet_01v8_lvt pair (rdy_in) on rdy_nt (55 nA), loaded on the RH side alone by rdy_po (27.6 nA, half the tail), so that it turns where RH = VF at any temperature |
+| VH | VDD is above 1.40 V | comparator 1: RH (9/21 of VDD, from the ladder) against both VF, VREF through a 5 us filter (res_rdf, about 5 MOhm, into rdy_cf, about 0.9 pF), and VREF itself; an nfet_01v8_lvt pair, rdy_in on RH and two halves (rdy_ih) on VF and on VREF, on rdy_nt (55 nA), loaded on the RH side alone by rdy_po (27.6 nA, half the tail), so that it turns where RH = VF = VREF at any temperature. The filter holds VF through a dip that sags VREF; the half on VREF holds VH high while VREF runs far above its value after the start-up's kick and VF still lags |
 | SU | the start-up has let go | the start-up's own enable: the core carries current (X high) and VREF is above su_na's threshold |
-| VS | VF is above A70 | comparator 2: the same pair on rdy_ns (55 nA), loaded on the VF side by rdy_ps (27.6 nA, half the tail); A70 is 7/10 of VEB, a tap of R2a (6 and 14 segments; at 3/4 it sat 8 mV under VREF at -40 C with the 2 : 16 array, whose VEB is 786 mV there). Under its floor the reference's current and VREF fall, VEB only by its logarithm, so a sagging VREF drops RDY |
+| VS | VF is above A70 | comparator 2: the same pair on rdy_ns (55 nA), loaded on the VF side by rdy_ps (27.6 nA, half the tail); A70 is 7/10 of VEB, a tap of R2a (6 and 14 segments; at 3/4 it sat 8 mV under VREF at -40 C with the 2 : 16 array, whose VEB is 786 mV there). With the PNPs off, VREF is 0.48 of A (R3's 12/23 of R2's current) and under A70; under its floor the reference's current and VREF fall, VEB only by its logarithm, so a sagging VREF drops RDY |
+| VL | the loop is closed: A less than n VT ln 2 (about 18 mV at 27 C) above B | comparator 3: rdy_ih on A and on B on a tail of amp_nt (about 26 nA), loaded on the B side by one device of ref_p1's stack (a third of the tail). Under the core's headroom at low VDD the loop opens with A above B, and VREF can then lie between A70 and the tap (sf, 125 C, VDD 0.9 V: VREF 0.33 V, A70 0.30 V, A - B 40 mV, schematic) |
 
-The NOR's nfets are nfet_01v8_lvt, four times as wide as its three series pfets (L = 1 um), so that it
+The NOR's nfets are nfet_01v8, four times as wide as its four series pfets (L = 1 um), so that it
 turns before VH has risen far. rdy_cc (a pfet's gate from RH to VDD) passes part of a fast edge of
 VDD to RH at once.
 
@@ -650,12 +651,14 @@ build/bor18` stacks the four blocks in one column and draws a channel at their l
 metal 3 line a net. Every block is drawn with `ports left`, so each of its ports has a metal 4 track
 that runs to the block's left edge. A metal 4 stub carries that track to its net's line, where a via 3
 joins them. The top's pins VDD, VSS, TRIM0 to TRIM3 and RSTN are labelled on their lines, and so are
-VREF, VTAP, CMPO, RDY, RH and VBN. The channel adds 0.64 um of width a net (13 nets) and the placement's
+VREF, VF, VTAP, CMPO, RDY, RH and VBN. The comparator's reference input is VF, VREF after RDY's filter,
+so that the comparator's pair (about 1.4 pF of gate) loads the filter's capacitor and not R3, on which
+the start-up senses VREF. The channel adds 0.64 um of width a net (14 nets) and the placement's
 1.5 um of spacing, which is also the gap between two blocks (the blocks' own spacing between cells,
 which keeps two n-wells apart).
 
 signoff's extracted netlist of bor18 is flat. Its ports keep the schematic's names, the top's internal
-nets are named in lower case (vref, vtap, cmpo, rdy, rh, vbn) and a net inside a block takes the
+nets are named in lower case (vref, vf, vtap, cmpo, rdy, rh, vbn) and a net inside a block takes the
 instance's name before it (the reference's VG is xr_vg). A bench that instances bor18 as XB probes
 v(xb.vref) and v(xb.xr_vg), never v(xb.xr.vg).
 
@@ -674,7 +677,7 @@ them with danis::trip::solve.
 | trim | at 27 C, code 8, 1.8 to 1.48 V: the untrimmed falling trip; danis::trim picks the code; at the run's temperature, that code, 1.8 to 1.50 to 1.75 V | untrimmed_mv, code, error_mv (falling trip - 1600 mV), hysteresis_mv | trip_error_mv, hysteresis_mv and their 40-sample rows |
 | trimcard | the same, every res_xhigh_po length scaled by the card's tc1 and tc2 at each temperature | the same | trip_error_card_tc_mv |
 | trimcodes | code 8, 1.8 to 1.48 V; every code's tap over VDD at the ramp's start | untrimmed_mv, step_mv, up_mv, down_mv | trim_step_mv, trim_step_mc_mv, trim_up_mv, trim_down_mv, untrimmed_mean_mv, untrimmed_sigma_mv |
-| window | code 0, 1.8 to 1.33 V | fall_v, rdy_fall_v, window_mv (least VREF - VTAP from CMPO's fall to RDY's fall) | ref_window_mv |
+| window | code 0, 1.8 to 1.33 V | fall_v, rdy_fall_v, window_mv (least VF - VTAP from CMPO's fall to RDY's fall) | ref_window_mv |
 
 The falling trip is read where RSTN falls through VDD/2, the rising one where CMPO rises through it.
 Because the mux draws no current, the tap of code c is VTAP at code c, so trimcodes reads all 16

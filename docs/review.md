@@ -53,6 +53,12 @@ A row says 'covered' only where that test or run exists and passes now.
 | R25 | CI cannot end within 60 minutes on 2 cores once the block's benches exist | bor18's configuration within its 30 CPU-minutes; the complete block's table still over 45 minutes on 2 cores, its next lever named | A 4 um unit for nfet_01v8 and pfet_01v8 and fingers of 24 and 32 x Wmin on the 1 and 4 um units in the characterisation, fits, generator and sizer, which breaks a tie of area on the fewest kit instances (tests size-2.3 to size-2.8, size-10.14; three cells join the stacks library, SIGNOFF PASS). bor18's sized sources: 286 kit instances, 830 before (docs/bor18.md, "Its sources, sized by DANIS", with the four records tried); the amplifier's pair on 4 um units (42 instead of 168). The extracted reference: 504 device instances, 1,153 before. Benches: refwake read from refstart's 1 us power-up (no_startup caught there), the headroom bench's sources in one sweep, shorter stop times, refstart on gear (one try at every point; tests/kick.test). bor18's configuration: 20.8 CPU-minutes, 3 minutes 14 s on 8 cores (2026-12-26), against 90 CPU-minutes at 6288cbc. Measured per run on the extracted reference (`signoff sim signoff/bor18.toml BENCH --corner tt --at temp=27`, 2026-12-26, CPU time while CI ran beside it): the ref bench's two operating points 9.6 s a run (393 s for its 41 runs), refstart's 1.8 ms and 151 us transients 16.3 s, refdip's 160 us of dips 16.3 s. Re-priced from these, a calculation: the plan's 401 runs at 10 s a DC run and 16 to 25 s a transient (a trim run holds a 27 C trim and two ramps) come to about 120 CPU-minutes, about 60 minutes on 2 cores with the reference alone, over the plan's 45. The next lever: each trim run reads all three temperatures from one sample (ngspice sets the temperature between analyses), so the 120 runs of trip_error_mc_mv and hysteresis_mc_mv become 40, about 33 CPU-minutes less; named here for step 6, not built |
 | R27 | the reference's line cannot be met with channel routing | fixed | danis::block lays the horizontal tracks on metal 4 over the rows, each metal 3 strap joined by a via 3, risers on metal 3 (tests block-3.7 to block-3.14). bor18_ref: 151.84 x 141.375 um, 21,514 um2, its cells 72 % of its box; drc, lvs and pex pass (`signoff run signoff/bor18.toml -j 8`, 2026-12-26). The floorplan table in docs/bor18.md totals 31,514 um2 against 34,000 |
 
+## Fourth round (R30 to R37)
+
+| id | finding, in short | status | test or run |
+|---|---|---|---|
+| R32 | the block did not power up from 0 V | fixed: the comparator reads VF; RDY reads VREF and the loop's error too | por's rows at 15 points, dips at -40 C ("bor18: the block's cells as built", its power-up) |
+
 ## Budget of the untrimmed trip sigma (R8, R13)
 
 The plan's budget (architecture, section 5.3): at most 14 mV at the trip; trim covers +-4 sigma.
