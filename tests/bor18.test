@@ -141,15 +141,15 @@ set refsch [file join $::root designs bor18 bor18_ref.spice]
 # printed VREFs. iq_ua is the reference's own supply current (the divider that stands in for the trim
 # ladder is left out), against a count of its branches at their design currents: the core 200 + 200 +
 # 104.3 nA (ref_p3 is 12/23 of ref_p1), the amplifier's bias 26.1 and tail 26.1 (3/23), ref_pu 8.7
-# (ref_ps carries nothing once X sits at VDD), RDY's first two comparators 52.2 each and its third
-# 26.1 (their tails): 695.7 nA.
+# (ref_ps carries nothing once X sits at VDD), and RDY's two comparators 52.2 each (their tails):
+# 669.6 nA.
 # Within 10 %: a factor of 2, or a branch counted twice or left out of the bench's supply, fails it.
 test bor18-2.1 {ref bench: vref_reg_mv is vref155_mv - vref_mv; VREF near 0.6 V; iq within 10 % of the count of its branches} -body {
     set pairs [run_bench $refdeck $refsch 27 $refcells]
     set v18 [values $pairs vref_mv]
     set v155 [values $pairs vref155_mv]
     set reg [values $pairs vref_reg_mv]
-    set count [expr {(200 + 200 + 104.3 + 26.1 + 26.1 + 8.7 + 52.2 + 52.2 + 26.1) / 1000.0}]
+    set count [expr {(200 + 200 + 104.3 + 26.1 + 26.1 + 8.7 + 52.2 + 52.2) / 1000.0}]
     list [expr {abs($reg - ($v155 - $v18)) < 1e-3}] [expr {$v18 > 590 && $v18 < 610}] \
         [expr {abs([values $pairs iq_ua] - $count) < 0.1 * $count}]
 } -result {1 1 1}

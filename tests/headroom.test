@@ -30,7 +30,7 @@ test headroom-2.1 {the reference's sized sources, with their D, G and S} -body {
     set text [danis::util::read_file [file join $::root designs bor18 bor18_ref.spice]]
     set s [danis::headroom::sources $text bor18_ref $records]
     list [llength $s] [lindex $s 0] [lsearch -inline -index 1 $s amp_nt]
-} -result {16 {XP1 ref_p1 A VG VDD} {XNT amp_nt T VBN VSS}}
+} -result {14 {XP1 ref_p1 A VG VDD} {XNT amp_nt T VBN VSS}}
 test headroom-2.2 {a subcircuit that instances no sized source fails} -body {
     danis::headroom::sources ".subckt t A B\nXR1 A B VSS res_r1\n.ends\n" t $records
 } -returnCodes error -result {danis: the subcircuit t instances no sized source}

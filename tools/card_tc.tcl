@@ -54,9 +54,9 @@ proc vref {temp f tag} {
     puts $fh ".lib $lib tt\n.option gmin=1e-18\n.temp $temp"
     puts $fh [netlist $f]
     puts $fh ".include [file join $root designs bor18 bor18_ref.spice]"
-    puts $fh "XREF vdd 0 vref rdy rh vbn bor18_ref\nXRDH vdd rh 0 res_rdh\nXRDL rh 0 0 res_rdl\nVDD vdd 0 1.8"
+    puts $fh "XREF vdd 0 vref rdy rh vbn vf bor18_ref\nXRDH vdd rh 0 res_rdh\nXRDL rh 0 0 res_rdl\nVDD vdd 0 1.8"
     puts $fh ".nodeset v(xref.vg) = 0.8 v(xref.a) = 0.6 v(xref.b) = 0.6 v(vref) = 0.6 v(xref.x) = 1.8 v(xref.su) = 0"
-    puts $fh "+ v(xref.vh) = 0.2 v(rdy) = 1.8 v(rh) = 0.771 v(xref.vf) = 0.6 v(xref.a70) = 0.46 v(xref.t2) = 0.2 v(xref.t3) = 0.15 v(xref.vs) = 0.1"
+    puts $fh "+ v(xref.vh) = 0.2 v(rdy) = 1.8 v(rh) = 0.771 v(vf) = 0.6 v(xref.a70) = 0.46 v(xref.t2) = 0.2 v(xref.t3) = 0.15 v(xref.vs) = 0.1"
     puts $fh ".control\nset num_threads = 1\noption noopiter\nop\necho \"vref = \$&v(vref)\"\n.endc\n.end"
     close $fh
     if {[catch {exec ngspice -b $path 2>@1} out] || ![regexp -line {^vref = (\S+)$} $out -> v]} {

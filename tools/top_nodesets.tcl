@@ -16,7 +16,7 @@ set corners {tt {tt nom nom} ss {ss high high} ff {ff low low} sf {sf high low} 
 set vdd 1.8
 # the running state, where no table is at hand yet
 set start {xr_vg 0.8 xr_a 0.6 xr_b 0.6 xr_nb8 0.55 vref 0.6 xr_t 0.2 xr_xl 0.8 vbn 0.5 xr_x 1.8 xr_su 0
-    xr_vh 0.2 rdy 1.8 rh 0.77 vf 0.6 xr_a70 0.46 xr_t2 0.2 xr_t3 0.15 xr_vs 0.1 xr_t4 0.2 xr_vl 0.1 cmpo 1.8}
+    xr_vh 0.2 rdy 1.8 rh 0.77 vf 0.6 xr_a70 0.46 xr_t2 0.2 xr_t3 0.15 xr_vs 0.1 cmpo 1.8}
 
 # the combined models of a corner, as the kit's continuous and corner files give them
 proc models {process res cap} {

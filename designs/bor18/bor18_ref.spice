@@ -15,12 +15,7 @@
 * Comparator 2: rdy_in on VF and A70 (7/10 of VEB, a tap of R2a) on rdy_ns, loaded by rdy_ps on the
 * VF side, pulls VS low while VF is above A70: the PNPs conduct and the reference is not sagging
 * under its floor.
-* Comparator 3: rdy_ih on A and on B, on a tail of amp_nt, loaded by one device of ref_p1's stack (a
-* third of the tail) on the B side, pulls VL low while A lies less than n VT ln 2 (about 18 mV at
-* 27 C) above B: the loop is closed. Under the core's headroom the loop opens with A above B, while
-* VREF can still lie between A70 and the tap.
-* RDY = NOR(VH, SU, VS, VL): VDD above the threshold, the start-up let go, VREF not sagging and the
-* loop closed.
+* RDY = NOR(VH, SU, VS): VDD above the threshold, the start-up let go, and VREF not sagging.
 * VBN, the gate of amp_nb's diode, is a port: the comparator mirrors its tails from it. VF is a port:
 * the comparator reads the reference there, so that its input pair loads the filter and not R3, on
 * which the start-up senses VREF.
@@ -66,16 +61,10 @@ XSNT T3 VBN VSS VSS rdy_ns
 XSIA VS VF T3 VSS rdy_in
 XSIB VDD A70 T3 VSS rdy_in
 XSPO VS VG VDD VDD rdy_ps
-XLNT T4 VBN VSS VSS amp_nt
-XLIA VDD A T4 VSS rdy_ih
-XLIB VL B T4 VSS rdy_ih
-XLPO VL VG VDD VDD ref_pu
 XRP1 RN1 VH VDD VDD rdy_np
 XRP2 RN2 SU RN1 VDD rdy_np
-XRP3 RN3 VS RN2 VDD rdy_np
-XRP4 RDY VL RN3 VDD rdy_np
+XRP3 RDY VS RN2 VDD rdy_np
 XRN1 RDY VH VSS VSS rdy_nn
 XRN2 RDY SU VSS VSS rdy_nn
 XRN3 RDY VS VSS VSS rdy_nn
-XRN4 RDY VL VSS VSS rdy_nn
 .ends bor18_ref

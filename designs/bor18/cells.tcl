@@ -25,21 +25,19 @@ cell {name su_pd device nfet_01v8 n 1 f 1 w 2 lunit 1}
 
 # RDY. rdy_in is the pair of its comparators, two copies a side: in the first, gates on RH (drain
 # VH) and VF, VREF filtered (drain VDD), each side with an rdy_iq beside it, on RH and on VREF; in the
-# second, on VF (drain VS) and A70 (drain VDD); in the third, rdy_ih on A (drain VDD) and B (drain VL).
+# second, on VF (drain VS) and A70 (drain VDD).
 # nfet_01v8_lvt, 2 x 1 um deep, two 3.36 um fingers: at 0.6 V on their gates, the nfet_01v8 pair
 # first drawn (one 1.68 um finger) left its tail 34 mV at fs, -40 C, too little for the tail's
 # mirror, and the comparator turned with RH 39 mV above VREF, at VDD = 1.459 V (schematic run,
 # 2026-12-25).
-# RDY = NOR(VH, SU, VS, VL): high when VDD is above the threshold, the start-up has let go (VREF above
-# su_na's threshold, the core carrying current), VREF is not sagging and the loop is closed. The
-# NOR's nfets (rdy_nn) are four times as wide as its series pfets (rdy_np), so that it turns while VH
-# is still low. They are nfet_01v8: as nfet_01v8_lvt they turned RDY 0.2 to 0.5 us sooner at -40 C,
+# RDY = NOR(VH, SU, VS): high when VDD is above the threshold, the start-up has let go (VREF above
+# su_na's threshold, the core carrying current) and VREF is not sagging. The NOR's nfets (rdy_nn) are
+# four times as wide as its series pfets (rdy_np), so that it turns while VH is still low. They are
+# nfet_01v8: as nfet_01v8_lvt they turned RDY 0.2 to 0.5 us sooner at -40 C,
 # but at ff, 125 C the one on VH conducted at VH's low level (0.17 V, the pair's tail node), 160 nA
 # through the NOR (schematic, 2026-12-25). Its devices are logic of 1 um length, because a short pfet
 # leaks.
 cell {name rdy_in device nfet_01v8_lvt n 2 f 1 w 8 lunit 1 copies 2}
-# rdy_ih, one copy of rdy_in
-cell {name rdy_ih device nfet_01v8_lvt n 2 f 1 w 8 lunit 1 copies 1}
 # rdy_iq, an eighth of rdy_in: comparator 1's VREF device, and its match on RH. Small, so that a VREF
 # sagged in a dip takes little from the VF side, and VH rises at the pace it had without it.
 cell {name rdy_iq device nfet_01v8_lvt n 2 f 1 w 2 lunit 1 copies 1}

@@ -3,11 +3,10 @@
 # column of two cells, the second mirrored to face the first.
 # The tracks run on metal 4 over the rows, so the rows stand only the wells' spacing apart and the
 # block's width is its longest row, ref_p1 and ref_p2 (152 um). ref_p3, which mirrors them into R3,
-# stands right above them with ref_pb; the amplifier's pair (with comparator 3's load and rdy_cc
-# beside it), its load and RDY's small stacks fill the next two rows, the 10 um stacks the fifth, the
-# PNP array and the resistors the top.
+# stands right above them with ref_pb; the amplifier's pair, its load and RDY's small stacks fill the
+# next two rows, the 10 um stacks the fifth, the PNP array and the resistors the top.
 # Matched pairs stand side by side: ref_p1 and ref_p2; the amplifier's pair amp_in1 and amp_in2; its
-# load amp_pl and amp_po; RDY's pairs, each a column (XRIA over XRIB, XLIA over XLIB, XSIA over XSIB).
+# load amp_pl and amp_po; RDY's pairs, each a column (XRIA over XRIB, XRIC over XRID, XSIA over XSIB).
 # The resistors of one ratio stand together.
 # RDY's first two comparators (row 4, flipped) face their loads rdy_po and rdy_ps and the NOR (row 5),
 # so that VH and VS stay short; the NOR's columns pair an nfet and a pfet of one gate. VH's cells stand
@@ -21,7 +20,7 @@ rails VDD VSS
 ports left
 row -flip XP1 XP2
 row XP3 XPB
-row XIN1 XIN2 XLPO XRCC
-row -flip XPL XPO {XRIA XRIB} {XRID XRIC} {XSIA XSIB} {XRNT XSNT} {XNB XNT} {XLIA XLIB} XLNT
-row XRCF XCX {XLK XPD} XNA {XIP XNX} XPS XPU XRPO {XRP1 XRN1} {XRP2 XRN2} {XRP3 XRN3} {XRP4 XRN4} XSPO
+row XIN1 XIN2
+row -flip XPL XPO {XRIA XRIB} {XRIC XRID} {XSIA XSIB} {XRNT XSNT} {XNB XNT}
+row XRCF XCX {XLK XPD} XNA {XIP XNX} XPS XPU XRPO {XRP1 XRN1} {XRP2 XRN2} {XRP3 XRN3} XSPO XRCC
 row XQ XR1 XR2A XR2L XR2B XR3 XRDF

@@ -77,8 +77,8 @@ if {[catch {
         if {$spec eq ""} {error "no spec of $cell in sources.tcl"}
         set sign [expr {[string match p* [dict get $device $cell]] ? -1 : 1}]
         set top [expr {$sign * [lindex [dict get $spec vds] 1]}]
-        lappend rows [list $cell $cell [format %.6f [expr {[dict get $v $g] - [dict get $v $sn]}]] $top]
-        lappend ops $cell [expr {abs([dict get $v $d] - [dict get $v $sn])}]
+        lappend rows [list $inst $cell [format %.6f [expr {[dict get $v $g] - [dict get $v $sn]}]] $top]
+        lappend ops $inst $cell [expr {abs([dict get $v $d] - [dict get $v $sn])}]
     }
     # The sources alone: their netlists from make bor18 (build/bor18/spice). SIGNOFF_NETLIST holds the
     # reference, flat when extracted; for a DC sweep a cell's extracted netlist adds only capacitance
@@ -91,9 +91,9 @@ if {[catch {
     ::danis::util::write_atomic $alone $text
     run [::danis::headroom::probe_deck $::env(SIGNOFF_HEADER) $alone $rows] probe
     set sweeps [::danis::headroom::sweeps [::danis::util::read_file [file join $::env(SIGNOFF_DIR) sweep.txt]] $rows]
-    foreach {cell vds} $ops {
-        set knee [::danis::headroom::knee [dict get $sweeps $cell]]
-        puts "* $cell"
+    foreach {inst cell vds} $ops {
+        set knee [::danis::headroom::knee [dict get $sweeps $inst]]
+        puts "* $cell ($inst)"
         puts [format "vds_mv = %.3f" [expr {1000 * $vds}]]
         puts [format "knee_mv = %.3f" [expr {1000 * $knee}]]
         puts [format "margin_mv = %.3f" [expr {1000 * ($vds - $knee)}]]

@@ -23,9 +23,10 @@ set edge 1e-6
 set columns {vdd v(vdd) rstn v(rstn) vref v(xb.vref) rdy v(xb.rdy) vtap v(xb.vtap) rh v(xb.rh)}
 # nodes that stay within the supply in magnitude in any state of the block
 set guarded {vref rdy rstn vtap rh}
-# A run that fails is run again at reltol 1e-4: a step at the start-up's kick has carried the ladder
-# onto the kit xhigh_po's negative-resistance branch (RH at 6.7 V, tt, -40 C, on the schematic).
-set modes {{} reltol=1e-4}
+# A run that fails is run again at reltol 1e-4, then also at half the step: a step at the start-up's
+# kick has carried the ladder onto the kit xhigh_po's negative-resistance branch (RH at 6.7 V, tt,
+# -40 C, on the schematic), and Newton has stalled there ("Timestep too small", tt, -40 C, extracted).
+set modes {{{} 1} {reltol=1e-4 1} {reltol=1e-4 0.5}}
 
 # trim pins at code through 1 kOhm to VDD or VSS
 proc pins {code} {
@@ -58,13 +59,15 @@ proc run {title pwl stop step} {
     set reasons {}
     set index 0
     foreach mode $::modes {
+        lassign $mode options factor
         set t0 [clock milliseconds]
         set file [expr {[incr index] > 1 ? "${::name}_$index" : $::name}]
-        set deck [deck $title $::env(SIGNOFF_NETLIST) $::c0 $pwl $stop $step $mode $file]
+        set deck [deck $title $::env(SIGNOFF_NETLIST) $::c0 $pwl $stop [expr {$step * $factor}] $options $file]
         set failed [catch {attempt $file $deck} trace]
         set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
-        puts stderr [format "por: %s%s %s after %.1f s%s" $::name [expr {$mode eq "" ? "" : " at $mode"}] \
-            [expr {$failed ? "failed" : "ran"}] $seconds [expr {$failed ? ": $trace" : ""}]]
+        puts stderr [format "por: %s%s%s %s after %.1f s%s" $::name [expr {$options eq "" ? "" : " at $options"}] \
+            [expr {$factor == 1 ? "" : ", step x $factor"}] [expr {$failed ? "failed" : "ran"}] $seconds \
+            [expr {$failed ? ": $trace" : ""}]]
         if {!$failed} {
             return $trace
         }
@@ -81,7 +84,7 @@ proc attempt {file deck} {
     file delete [file join $dir $file.txt]
     set crashed [catch {exec sh -c {cd "$0" && ngspice -b "$1.sp" > "$1.out" 2>&1} $dir $file}]
     set out [::danis::util::read_file [file join $dir $file.out]]
-    if {[regexp -line {^Error.*$} $out line] || $crashed} {
+    if {[regexp -line {^(doAnalyses:.*|Error.*)$} $out line] || $crashed} {
         error "$file: ngspice failed: [expr {[info exists line] ? $line : [lindex [split [string trim $out] \n] end]}]"
     }
     set trace [::danis::por::trace [file join $dir $file.txt] $::columns]

@@ -160,16 +160,15 @@ schematic comes with the resistors):
 | ref_p3 at 15 devices to ref_p1's 29 (0.517) | sigma_max_pct 0.5 into R3 (R13); 1,654 um2 |
 
 ### RDY
-RDY = NOR(VH, SU, VS, VL), four conditions:
+RDY = NOR(VH, SU, VS), three conditions:
 
 | signal | low when | how |
 |---|---|---|
-| VH | VDD is above 1.40 V | comparator 1: RH (9/21 of VDD, from the ladder) against both VF, VREF through a 5 us filter (res_rdf, about 5 MOhm, into rdy_cf, about 0.9 pF), and VREF itself; an nfet_01v8_lvt pair, rdy_in on RH and two halves (rdy_ih) on VF and on VREF, on rdy_nt (55 nA), loaded on the RH side alone by rdy_po (27.6 nA, half the tail), so that it turns where RH = VF = VREF at any temperature. The filter holds VF through a dip that sags VREF; the half on VREF holds VH high while VREF runs far above its value after the start-up's kick and VF still lags |
+| VH | VDD is above 1.40 V | comparator 1: RH (9/21 of VDD, from the ladder) against both VF, VREF through a 5 us filter (res_rdf, about 5 MOhm, into rdy_cf, about 0.9 pF), and VREF itself; an nfet_01v8_lvt pair, rdy_in on RH and on VF, with an eighth more (rdy_iq) on each side, on RH and on VREF, on rdy_nt (55 nA), loaded on the RH side alone by rdy_po (27.6 nA, half the tail), so that it turns where RH = VF = VREF at any temperature. The filter holds VF through a dip that sags VREF; the eighth on VREF holds VH high while VREF runs above RH after the start-up's kick and VF still lags |
 | SU | the start-up has let go | the start-up's own enable: the core carries current (X high) and VREF is above su_na's threshold |
 | VS | VF is above A70 | comparator 2: the same pair on rdy_ns (55 nA), loaded on the VF side by rdy_ps (27.6 nA, half the tail); A70 is 7/10 of VEB, a tap of R2a (6 and 14 segments; at 3/4 it sat 8 mV under VREF at -40 C with the 2 : 16 array, whose VEB is 786 mV there). With the PNPs off, VREF is 0.48 of A (R3's 12/23 of R2's current) and under A70; under its floor the reference's current and VREF fall, VEB only by its logarithm, so a sagging VREF drops RDY |
-| VL | the loop is closed: A less than n VT ln 2 (about 18 mV at 27 C) above B | comparator 3: rdy_ih on A and on B on a tail of amp_nt (about 26 nA), loaded on the B side by one device of ref_p1's stack (a third of the tail). Under the core's headroom at low VDD the loop opens with A above B, and VREF can then lie between A70 and the tap (sf, 125 C, VDD 0.9 V: VREF 0.33 V, A70 0.30 V, A - B 40 mV, schematic) |
 
-The NOR's nfets are nfet_01v8, four times as wide as its four series pfets (L = 1 um), so that it
+The NOR's nfets are nfet_01v8, four times as wide as its three series pfets (L = 1 um), so that it
 turns before VH has risen far. rdy_cc (a pfet's gate from RH to VDD) passes part of a fast edge of
 VDD to RH at once.
 
@@ -668,9 +667,9 @@ configuration, `signoff run build/scratch/standin.toml --only drc,lvs,pex -j 1`,
 DRC, LVS and extraction passed, and the stand-in top measured 29,845 um2 (bor18s.area_um2).
 
 ### The top level's benches
-Four command benches run on the extracted block (signoff/bor18.toml), each ramping VDD at 1 V/ms from
-{vdd}. They share designs/bor18/benches/top.tcl, which builds their decks with danis::trip and runs
-them with danis::trip::solve.
+Four command benches read the trip on the extracted block (signoff/bor18.toml), each ramping VDD at
+1 V/ms from {vdd}. They share designs/bor18/benches/top.tcl, which builds their decks with danis::trip
+and runs them with danis::trip::solve. A fifth, por, powers the block up from 0 V (below).
 
 | bench | ramp | figures | rows |
 |---|---|---|---|
@@ -769,20 +768,36 @@ about 27 mV above A70, where VF lies 47 mV above A70 at -40 C, and at sample 1 t
 VS high with VF 48 mV above A70. With rdy_ps at three devices and rdy_ns at two units all 40 samples
 gave a trip at -40 C (the table above).
 
-**Power-up at tt, -40 C.** From all nodes at 0 V with VDD rising to 1.8 V in 1 us, the extracted block
-does not settle (scratch runs of 300 and 200 us, 2026-12-26, the first before comparator 2 of RDY was
-changed and the second after it, alike). The cycle, about 36 us: VG rests at 0.83 V, 70 mV above its
-running value, with A and B within 4 mV of each other at 0.34 to 0.45 V, the PNPs all but off and
-the amplifier's tail node T at 0 V, so that the loop has no error to act on, and VREF, the core's
-small current into R3, sinks to 0.24 V. There the start-up's SU rises to 0.64 V, su_pd pulls VG to
-0.52 V within 2 us, VREF goes to 1.79 V and B to 1.78 V, and the loop lifts VG back to 0.83 V over
-about 20 us, past its running value of 0.76 V, into the same low state, while VREF falls back over
-about 30 us. RDY rises only for moments. On the reference
-alone the same power-up settles (refstart, 123.3 us at the slowest point). The start-up lets go on
-VREF above su_na's threshold, which this low state, with its PNPs off, also reaches; a release on the
-PNPs' own conduction (A70 against VF, as comparator 2 of RDY reads it) is the change to try. The row
-that judges the block's power-up, startup_release_us, needs the release timer; until then this stands
-in signoff/pending.
+### The block's power-up (por)
+The por bench (designs/bor18/benches/por.tcl, danis::por) powers the extracted block up from all
+nodes at 0 V, with VDD from an ideal source through 10 Ohm, TRIM3 to TRIM0 at the untrimmed code 8
+through 1 kOhm each and RSTN on 50 fF. It integrates with gear at gmin 1e-12 S and trtol 1, as the
+other benches of the top level do, and makes two ngspice runs a point:
+
+| run | supply | step | windows |
+|---|---|---|---|
+| slow | 0 to {vdd} at 1 V/ms, then held for 100 us | at most 1 us | the whole run |
+| fast | 0 to {vdd} in 1 us, then held for 200 us; at -40 C then a dip to 0.9 V and one to 0 V, each with 1 us edges, 20 us low and 200 us after it | at most 0.2 us | the power-up; each dip from its start |
+
+Each window prints four figures, each judged by a binding project row at the 15 points:
+
+| figure | what | row |
+|---|---|---|
+| release_v | least VDD at which RSTN rises through VDD/2 with VDD at 0.6 V or more; 0 where it never rises | por_release_v, at least 1.575 V, the lowest falling trip that trip_error_mv allows |
+| rises | how many times RSTN rises so | por_rises, exactly 1 |
+| vref_err_pct | VREF's largest deviation over the window's last 50 us from its running value (the nodeset table's VREF at the point) | por_vref_err_pct, -1 to 1 % |
+| rdy_end_frac | RDY / VDD at the window's end | por_rdy_end_frac, at least 0.5 |
+
+The slow run also prints rstn_max_frac, the highest RSTN / VDD from 0.6 to 1.5 V (the stretch row
+por_hold_frac). RSTN high where VDD reaches 0.6 V counts as a rise there, and RSTN high at a dip's
+start is no rise, so a dip that never pulls RSTN low reads 0 rises. A run that fails (an ngspice
+error, or VREF, RDY, RSTN, VTAP or RH past VDD + 0.1 V in magnitude, the xhigh_po's negative branch)
+is run once more at reltol 1e-4; where that fails too, the bench fails. On the schematic at tt, 27 C
+the slow run's release_v (1.6566 V, the first point past the crossing) lies within 0.1 mV of ngspice's
+own `meas ... when v(rstn)=half rise=1` on the same run (1.65657 V).
+
+RESULTS_POR
+
 ## The comparator (bor18_cmp) and the output stage (bor18_out)
 
 ### The comparator

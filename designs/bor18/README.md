@@ -49,4 +49,4 @@ binding project row in signoff/bor18.toml when the block is built.
 | While RDY is low, CMPO is forced low and VCAP is held at 0 V; every rise of RDY starts a full release delay. | issue 7, case 1 | rdy_restart_delay_us |
 | The trimmed trip error stays within -25 to +25 mV with the card's temperature coefficients on every res_xhigh_po, at -40, 27 and 125 C; the PTAT/CTAT ratio is chosen to meet this and trip_error_mv together. | issue 7, case 2 | trip_error_card_tc_mv |
 | From all nodes at 0 V, with VDD rising to {vdd} in 1 us and at 1 V/ms, at every corner and temperature, RSTN stays low through the release delay and then goes high. | issue 7, case 3 | startup_release_us |
-| From all nodes at 0 V, with VDD rising at 1 V/ms and in 1 us, and after dips to 0.9 V and 0 V, RSTN stays low until VDD is above 1.575 V and then rises once, and the reference ends in regulation (VREF within 1 %, RDY high). The comparator reads VREF after RDY's filter, so that its pair does not load R3; RDY holds while VREF runs high after the start-up's kick and while the loop is open. | issue 34 | por_release_v, por_rises, por_vref_err_pct, por_rdy_end_frac |
+| From all nodes at 0 V, with VDD rising at 1 V/ms and in 1 us, and after dips to 0.9 V and 0 V, RSTN stays low until VDD is above 1.575 V and then rises once, and the reference ends in regulation (VREF within 1 %, RDY high). The comparator reads VREF after RDY's filter, so that its pair does not load R3; RDY holds while VREF runs above RH after the start-up's kick. | issue 34 | por_release_v, por_rises, por_vref_err_pct, por_rdy_end_frac |
