@@ -792,11 +792,50 @@ The slow run also prints rstn_max_frac, the highest RSTN / VDD from 0.6 to 1.5 V
 por_hold_frac). RSTN high where VDD reaches 0.6 V counts as a rise there, and RSTN high at a dip's
 start is no rise, so a dip that never pulls RSTN low reads 0 rises. A run that fails (an ngspice
 error, or VREF, RDY, RSTN, VTAP or RH past VDD + 0.1 V in magnitude, the xhigh_po's negative branch)
-is run once more at reltol 1e-4; where that fails too, the bench fails. On the schematic at tt, 27 C
+is run again at reltol 1e-4, then also at half the step; where the third fails too, the bench fails. On the schematic at tt, 27 C
 the slow run's release_v (1.6566 V, the first point past the crossing) lies within 0.1 mV of ngspice's
 own `meas ... when v(rstn)=half rise=1` on the same run (1.65657 V).
 
-RESULTS_POR
+`signoff sim signoff/bor18.toml por --at temp=-40,27,125 --samples 0 -j 6` on the extracted block
+(2026-12-27, the design as built):
+
+| point | 1 V/ms: RSTN rises at (V) | rises: 1 V/ms, 1 us, dip to 0.9 V, dip to 0 V | VREF off its value, largest (%) | RDY / VDD at the ends, least | highest RSTN / VDD, 0.6 to 1.5 V |
+|---|---|---|---|---|---|
+| tt, -40 C | 1.6569 | 1, 2, 3, 3 | +0.08 | 1.000 | 5.5e-06 |
+| tt, 27 C | 1.6667 | 1, 1 | -0.04 | 1.000 | 9.99e-07 |
+| tt, 125 C | 1.6607 | 1, 1 | -0.04 | 0.999 | 1.03e-06 |
+| ss, -40 C | 1.6615 | 1, 2, 2, 3 | +0.53 | 1.000 | 0.0864 |
+| ss, 27 C | 1.6709 | 1, 1 | -0.08 | 1.000 | 1.34e-06 |
+| ss, 125 C | 1.6644 | 1, 1 | -0.06 | 1.000 | 1.16e-06 |
+| ff, -40 C | 1.6523 | 1, 2, 2, 3 | -0.03 | 1.000 | 1.49e-06 |
+| ff, 27 C | 1.6624 | 1, 1 | -0.01 | 1.000 | 7.97e-07 |
+| ff, 125 C | 1.6569 | 1, 1 | -0.02 | 0.999 | 1.13e-06 |
+| sf, -40 C | 1.6570 | 1, 1, 2, 2 | +1.75 | 1.000 | 0.0789 |
+| sf, 27 C | 1.6990 | 1, 2 | -0.10 | 1.000 | 6.74e-07 |
+| sf, 125 C | 0.8784 | 2, 1 | -0.05 | 0.997 | 1.01 |
+| fs, -40 C | 1.6549 | 1, 2, 1, 4 | -0.01 | 1.000 | 4.12e-06 |
+| fs, 27 C | 1.6644 | 1, 1 | -0.01 | 1.000 | 1.46e-06 |
+| fs, 125 C | 1.6580 | 1, 1 | -0.03 | 1.000 | 1.33e-06 |
+
+On the 1 V/ms ramp RSTN rises once, at 1.652 to 1.699 V, at 14 of the 15 points, and RSTN / VDD stays
+at most 0.086 from 0.6 to 1.5 V there; VREF ends within 0.1 % of its value and RDY high in every
+window but two at sf, -40 C (0.53 % at ss, -40 C). The rows still fail at these points (the project's
+open items):
+
+| where | what RSTN does | why |
+|---|---|---|
+| sf, 125 C, 1 V/ms | rises at 0.878 V, falls, rises again at the trip | under the core's headroom near VDD = 0.9 V the loop opens with A about 40 mV above B and holds VREF at 0.33 V, between A70 (0.30 V) and the tap: RH lies above VREF and VF, so VH, VS and SU all say good, and CMPO follows VTAP above VF (schematic, sf, 125 C) |
+| -40 C and sf, 27 C, 1 us rise and dips | rises two to four times | after the start-up's kick VREF overshoots to 0.74 to 0.77 V, under RH, for tens of us; RDY rises, and CMPO, reading VF, which still lags under VTAP, says good for 2 to 10 us until VF passes VTAP |
+| -40 C, return from 0 V in 1 us | high at VDD 0.60 to 0.71 V for about 0.5 us, at all five points | the output stage: on a 1 us edge NR's pull-up (out_lp) lags RSTN's (out_pp) |
+| sf, -40 C, 1 us rise and the dip to 0 V | once or twice, VREF 1.75 % off 200 us after | the loop settles as slowly as in ref_startup_us (up to 120 us after the rise on the reference alone) |
+
+The release timer, restarted by every fall of CMPO, holds RSTN through the second case once it
+exists (step 7); the first needs RDY to see the open loop, and the third a faster pull-up of NR (a
+gate capacitor from NR to VDD, tried on the extracted netlist, made the stage ring with the 10 Ohm
+source instead). A comparator of A against B with a
+third of a tail as its load caught the first case on the schematic, but its output sat near the NOR's
+threshold at -40 C and RDY sagged on the trim bench's falling ramp at one of 40 samples (157 mV of
+trip error); it was taken out again.
 
 ## The comparator (bor18_cmp) and the output stage (bor18_out)
 
@@ -946,16 +985,16 @@ it is. The block's line is 34,000 um2, 15 % under the specification's 40,000 um2
 
 | part | area (um2) | source |
 |---|---|---|
-| reference with RDY (bor18_ref, the PNP array and its resistors included) | 21,514 | drawn |
+| reference with RDY (bor18_ref, the PNP array and its resistors included) | 21,575 | drawn |
 | ladder and mux (bor18_ladder) | 5,200 | drawn; over the plan's 3,000 |
 | comparator with deglitch (bor18_cmp; the hysteresis switch is the ladder's) | 2,279 | drawn; over the plan's 2,000 |
 | output stage (bor18_out) | 272 | drawn |
-| the top level's channel, spacing and the blocks' unequal widths | 8,057 | drawn: bor18's 37,322 less its four blocks; the plan's line was 2,000 |
-| the top level as drawn (bor18) | 37,322 | area_um2 (at most 40,000): met |
+| the top level's channel, spacing and the blocks' unequal widths | 8,209 | drawn: bor18's 37,535 less its four blocks; the plan's line was 2,000 |
+| the top level as drawn (bor18) | 37,535 | area_um2 (at most 40,000): met |
 | release timer (source, MIM over its own devices, switch, Schmitt) | 2,500 | estimate: 2 pF of cap_mim_m3_1 at 2 fF/um2 is 1,000 um2 of plate over the timer's devices, the 4-deep source and its diode, the switch, the Schmitt trigger and their wiring below metal 3 |
-| total with the timer | 39,822 | against 34,000, and 178 um2 under the specification's 40,000 |
+| total with the timer | 40,035 | against 34,000, and 35 um2 over the specification's 40,000: the floorplan must shrink before the timer is added |
 
-The drawn areas are those of `signoff run signoff/bor18.toml -j 8` (2026-12-26). The column of four
+The drawn areas are those of `signoff run signoff/bor18.toml --only drc,lvs,pex` (2026-12-27). The column of four
 blocks is as wide as the reference (151.84 um) plus the channel, so the narrower ladder, comparator
 and output stage leave part of their rows empty. Placing the ladder and the comparator side by side
 is the next floorplan step before the timer is added.

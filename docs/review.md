@@ -57,7 +57,7 @@ A row says 'covered' only where that test or run exists and passes now.
 
 | id | finding, in short | status | test or run |
 |---|---|---|---|
-| R32 | the block did not power up from 0 V | fixed: the comparator reads VF; RDY reads VREF and the loop's error too | por's rows at 15 points, dips at -40 C ("bor18: the block's cells as built", its power-up) |
+| R32 | the block did not power up from 0 V | comparator on VF, RDY reads VREF: one release at 1 V/ms at 14 of 15 points; 1 us open | the por rows ("bor18: the block's cells as built", its power-up) |
 
 ## Budget of the untrimmed trip sigma (R8, R13)
 
@@ -97,6 +97,12 @@ A term is moved from the trip to VREF by the divider, trip = VREF x 1.6 V / 0.6 
 | `.ci/run` | 8 | 2152.9 s | commit c8d9e91 (the same, swap_trim_taps in signoff/pending), fresh clone, 2026-12-26; 203.7 CPU-minutes; tcltest 536 passed, SIGNOFF PASS stacks, SIGNOFF OPEN bor18; rc 0 |
 | `.ci/run` | 8 | 3535.1 s | commit 02a95f7 (RDY's comparator 2 at half its tail, the ladder centred on the ramp's trip, source stepping), fresh clone, 2026-12-26; 319.5 CPU-minutes, with a local tcltest and a scratch ngspice run beside it for its first 25 minutes; tcltest 536 passed, 1 failed (bor18-2.1, the ref bench's branch count, mended in the next commit), SIGNOFF PASS stacks, SIGNOFF OPEN bor18 (faults 3 of 3 caught); rc 2 |
 
+The power-up bench por (15 points: a 1 V/ms run of 1.9 ms and a 1 us run of 201 us, at -40 C with
+the two dips 645 us, at most 1 and 0.2 us a step) took 26 minutes 24 s and 101 CPU-minutes in
+`signoff sim signoff/bor18.toml por -j 6` (2026-12-27): 2.6 to 3.8 minutes a point at 27 and 125 C, 7
+to 26 minutes at -40 C, where every point needed a second run of one of its two ramps. The -40 C
+points' retries set the bench's wall time; the next lever is a start from the table's operating
+point before the dips, which would save a third of a -40 C point's fast run.
 With the top level's benches `.ci/run` is past issue 12's 20 minutes on 8 cores. No 2-core run of it
 was made: at 204 to 320 CPU-minutes it would take two hours or more, past the 45 minutes asked; the trim
 bench's 134 to 143 CPU-minutes are most of it (R16).
