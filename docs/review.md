@@ -100,7 +100,7 @@ A term is moved from the trip to VREF by the divider, trip = VREF x 1.6 V / 0.6 
 The power-up bench por (15 points: a 1 V/ms run of 1.9 ms and a 1 us run of 201 us, at -40 C with
 the two dips 645 us, at most 1 and 0.2 us a step) took 26 minutes 24 s and 101 CPU-minutes in
 `signoff sim signoff/bor18.toml por -j 6` (2026-12-27): 2.6 to 3.8 minutes a point at 27 and 125 C, 7
-to 26 minutes at -40 C, where every point needed a second run of one of its two ramps. The -40 C
+to 26 minutes at -40 C, where 4 of 5 points needed a second run of one of their two ramps. The -40 C
 points' retries set the bench's wall time; the next lever is a start from the table's operating
 point before the dips, which would save a third of a -40 C point's fast run.
 With the top level's benches `.ci/run` is past issue 12's 20 minutes on 8 cores. No 2-core run of it
