@@ -26,8 +26,16 @@ VDD vdd 0 pwl(0 {vdd} 20u {vdd} 20.05u 1.5 21.05u 1.5 21.1u {vdd}
 
 .control
 set num_threads = 1
-option noopiter
+option noopiter rshunt=1e14
 tran 0.1u 160u
+* a start off the running range is the high-current state or the bodies' negative branch: once
+* more, shunted harder, as in the ref bench
+let vref_start = v(vref)[0]
+if vref_start < 0.3 or vref_start > 0.9
+  option rshunt=1e12
+  reset
+  tran 0.1u 160u
+end
 let rdy_frac = v(rdy) / v(vdd)
 meas tran rdy_hold_frac min rdy_frac from = 20u to = 150u
 let rdy_over = v(rdy) - v(vdd) / 2
