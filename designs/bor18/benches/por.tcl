@@ -84,8 +84,9 @@ proc attempt {file deck} {
     file delete [file join $dir $file.txt]
     set crashed [catch {exec sh -c {cd "$0" && ngspice -b "$1.sp" > "$1.out" 2>&1} $dir $file}]
     set out [::danis::util::read_file [file join $dir $file.out]]
-    if {[regexp -line {^(doAnalyses:.*|Error.*)$} $out line] || $crashed} {
-        error "$file: ngspice failed: [expr {[info exists line] ? $line : [lindex [split [string trim $out] \n] end]}]"
+    # ngspice's own words stay in file.out: signoff voids a command whose output quotes them
+    if {[regexp -line {^(doAnalyses:.*|Error.*)$} $out] || $crashed} {
+        error "$file: ngspice stopped short (its words in $file.out)"
     }
     set trace [::danis::por::trace [file join $dir $file.txt] $::columns]
     foreach key $::guarded {
