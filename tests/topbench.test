@@ -32,5 +32,9 @@ test topbench-2.2 {from a power-up: the cap and the turn 210 us later} -body {
 test topbench-2.3 {the tight run: the cap, reltol 1e-4 and source stepping, then the bench's stop} -body {
     lindex [stops tight] 0
 } -result {{stop after 1680} {option reltol=1e-4 gminsteps=0} {stop when time > 0.00031 when v(xb.cmpo) > 1.2}}
+test topbench-2.4 {the fine run: four times the cap on a quarter of the step, reltol 1e-4} -body {
+    list [lindex [stops fine] 0] [regexp -inline -line {^tran .*$} [top_deck t cells.spice {} 27 \
+        [::danis::trip::pins 7] {1.50 1.75} {} {} fine]]
+} -result {{{stop after 6720} {option reltol=1e-4} {stop when time > 0.00031 when v(xb.cmpo) > 1.2}} {{tran 2.5e-7 0.00056 0 2.5e-7}}}
 
 cleanupTests

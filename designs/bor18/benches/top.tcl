@@ -39,8 +39,9 @@ proc settled {values} {
 }
 
 # the runs a bench tries in turn: from an operating point, the same at reltol 1e-4 with source
-# stepping where the operating point needs stepping, from a power-up
-set modes {op tight powerup}
+# stepping where the operating point needs stepping, the same with gmin stepping on a quarter of
+# the step, from a power-up
+set modes {op tight fine powerup}
 
 # RDY low at the start with VREF in range ends the runs: at every sample where it was tried, the
 # tighter run and the power-up gave no trip either, and a power-up that swings takes minutes
@@ -57,12 +58,13 @@ proc turn {pwl} {
 }
 
 # A deck of the block on the ramp from VDD through levels, started from an operating point (op,
-# tight) or from a power-up; every $from in before and measures becomes the ramp's start, and every
-# $turn the start of its last segment.
+# tight, fine) or from a power-up; every $from in before and measures becomes the ramp's start, and
+# every $turn the start of its last segment.
 proc top_deck {title netlist nodesets temp pins levels before measures mode} {
     lassign [::danis::trip::ramp $::vdd 10e-6 $levels] pwl stop
     set from 0
     set dc $::vdd
+    set step $::step
     if {$mode eq "powerup"} {
         lassign [::danis::trip::powerup $pwl $stop] pwl stop from
         set dc 0
@@ -71,13 +73,18 @@ proc top_deck {title netlist nodesets temp pins levels before measures mode} {
         # gmin stepping settled on the xhigh_po's negative branch where source stepping did not
         set before [list "option reltol=1e-4 gminsteps=0" {*}$before]
     }
-    set before [list "stop after [expr {int($::points * $stop / $::step)}]" {*}$before]
+    if {$mode eq "fine"} {
+        # one step of 1 us at CMPO's edge put RH at 12 V at sf, -40 C
+        set step [expr {$::step / 4}]
+        set before [list "option reltol=1e-4" {*}$before]
+    }
+    set before [list "stop after [expr {int($::points * $stop / $step)}]" {*}$before]
     set map [list {$from} $from {$turn} [turn $pwl]]
     set hold [expr {$mode eq "powerup" ? [list [expr {$from - 50e-6}] $from] : {0 10e-6}}]
     set after [list {*}[string map $map $measures] {*}[::danis::trip::state $from $::checks] \
         {*}[spread_lines {*}$hold] {*}[::danis::trip::guard guard $::guarded]]
     return [::danis::trip::deck "$title, from $mode" $::env(SIGNOFF_HEADER) $netlist $::instance $pins \
-        $temp $dc $pwl $stop $::step $nodesets [string map $map $before] $after [expr {$mode eq "powerup"}]]
+        $temp $dc $pwl $stop $step $nodesets [string map $map $before] $after [expr {$mode eq "powerup"}]]
 }
 
 # Runs build through danis::trip::solve with the block's checks, as name.sp in the run's folder, and
