@@ -8,10 +8,10 @@
 * RDY. RH is 9/21 of VDD, from outside: the block's trim ladder, or in the benches its stand-in
 * res_rdh and res_rdl; rdy_cc passes fast edges of VDD to RH.
 * Comparator 1: rdy_in on RH against rdy_in on VF (VREF through the 5 us filter res_rdf, rdy_cf), an
-* eighth more (rdy_iq) on each side, on RH and on VREF itself, on the tail rdy_nt, loaded by rdy_po on
-* the RH side alone, pulls VH low once RH is above both (VDD above 1.40 V). The filter holds VF
-* through a dip that sags VREF; the eighth on VREF holds VH high at once while VREF runs far above its
-* value after the start-up's kick, where VF still lags.
+* rdy_iq on each side, on RH and on VREF itself (an eighth of the width, about as strong), on the
+* tail rdy_nt, loaded by rdy_po on the RH side alone, pulls VH low once RH is above both (VDD above
+* 1.40 V). The filter holds VF through a dip that sags VREF; rdy_iq on VREF holds VH high at once
+* while VREF runs far above its value after the start-up's kick, where VF still lags.
 * Comparator 2: rdy_in on VF and A70 (7/10 of VEB, a tap of R2a) on rdy_ns, loaded by rdy_ps on the
 * VF side, pulls VS low while VF is above A70: the PNPs conduct and the reference is not sagging
 * under its floor.
