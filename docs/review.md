@@ -97,6 +97,7 @@ A term is moved from the trip to VREF by the divider, trip = VREF x 1.6 V / 0.6 
 | `.ci/run` | 8 | 2152.9 s | commit c8d9e91 (the same, swap_trim_taps in signoff/pending), fresh clone, 2026-12-26; 203.7 CPU-minutes; tcltest 536 passed, SIGNOFF PASS stacks, SIGNOFF OPEN bor18; rc 0 |
 | `.ci/run` | 8 | 3535.1 s | commit 02a95f7 (RDY's comparator 2 at half its tail, the ladder centred on the ramp's trip, source stepping), fresh clone, 2026-12-26; 319.5 CPU-minutes, with a local tcltest and a scratch ngspice run beside it for its first 25 minutes; tcltest 536 passed, 1 failed (bor18-2.1, the ref bench's branch count, mended in the next commit), SIGNOFF PASS stacks, SIGNOFF OPEN bor18 (faults 3 of 3 caught); rc 2 |
 | `.ci/run` | 8 | 6882 s | commit 2ec759b (the comparator on VF, comparator 1 on VREF too, the por bench), fresh clone, 2026-12-27; 690.4 CPU-minutes (`/usr/bin/time -v`); tcltest 569 passed, 0 failed; SIGNOFF PASS stacks; SIGNOFF FAIL bor18: refdip's start at fs, -40 C ran 25 minutes and failed dip_rdy_hold_frac, signoff voided two por points whose output quoted ngspice's words, window gave no value at sf, -40 C (mended or listed in the commits after); rc 2 |
+| `.ci/run` | 8 | 6117 s | commit 42cb186 (the top benches' third run on a quarter of the step; the settling window tried and taken out), fresh clone, 2026-12-27; 649.9 CPU-minutes (`/usr/bin/time -v`); tcltest 570 passed, 0 failed; SIGNOFF PASS stacks; SIGNOFF OPEN bor18 (faults 3 of 3 caught; ref_window_mv met at 15 points, 4.728 mV or more); rc 0 |
 
 The power-up bench por (15 points: a 1 V/ms run of 1.9 ms and a 1 us run of 201 us, at -40 C with
 the two dips 645 us, at most 1 and 0.2 us a step) took 26 minutes 24 s and 101 CPU-minutes in
