@@ -39,9 +39,8 @@ cell {name su_pd device nfet_01v8 n 1 f 1 w 2 lunit 1}
 # leaks.
 cell {name rdy_in device nfet_01v8_lvt n 2 f 1 w 8 lunit 1 copies 2}
 # rdy_iq, an eighth of rdy_in's width: comparator 1's VREF device, and its match on RH. Drawn small so
-# that a VREF sagged in a dip takes little from the VF side; but its 0.84 um lvt fingers carry about as
-# much as rdy_in's 3.36 um ones at equal gates (6.9 against 6.6 nA, schematic op, tt, -40 C), so VREF
-# weighs about as much as VF on that side.
+# that a VREF sagged in a dip takes little from the VF side, but its narrow lvt fingers carry about as
+# much as rdy_in's at equal gates, so VREF weighs about as much as VF on that side.
 cell {name rdy_iq device nfet_01v8_lvt n 2 f 1 w 2 lunit 1 copies 1}
 # rdy_cc, a pfet's gate from RH to VDD (20 um2, up to 0.17 pF), passes a fast edge of VDD to RH at
 # once, in part: RH sees 1.6 MOhm from the ladder (its stand-in res_rdh, res_rdl) on its own 0.2 pF of

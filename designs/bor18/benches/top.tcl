@@ -74,7 +74,7 @@ proc top_deck {title netlist nodesets temp pins levels before measures mode} {
         set before [list "option reltol=1e-4 gminsteps=0" {*}$before]
     }
     if {$mode eq "fine"} {
-        # one step of 1 us at CMPO's edge put RH at 12 V at sf, -40 C
+        # one step of 1 us at CMPO's edge reached the xhigh_po's negative branch at sf, -40 C
         set step [expr {$::step / 4}]
         set before [list "option reltol=1e-4" {*}$before]
     }

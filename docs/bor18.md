@@ -736,10 +736,10 @@ the ladder's static hysteresis is now 15 mV.
 
 The trimmed trip lies 0.1 to 14 mV low at every point: the trim takes out the value at 27 C, up to
 half a step, and VREF's curvature, the ladder's coefficient and the comparator's delay move it at -40
-and 125 C, sf the most. The window's rows come from the block as now drawn, with the comparator on VF
-(`.ci/run` of 2ec759b; sf, -40 C from `signoff sim signoff/bor18.toml window`, 2026-12-27, 5.315
-mV): RDY falls last at sf, -40 C. The window bench at tt, -40 C ran to 1.25 V at first and failed there: below RDY's fall the reference leaves
-regulation, and at 1.27 V the solve jumped to the negative branch; its ramp ends at 1.33 V.
+and 125 C, sf the most. The window's rows are those of the block as now drawn, with the comparator on
+VF (`.ci/run` of 42cb186): RDY falls last at sf, -40 C. The window bench at tt, -40 C ran to 1.25 V
+at first and failed there: below RDY's fall the reference leaves regulation, and at 1.27 V the solve
+jumped to the negative branch; its ramp ends at 1.33 V.
 
 **Over mismatch.** `signoff run signoff/bor18.toml -j 8` (2026-12-26) ran the trim bench on 40
 samples at tt and each temperature, and trimcodes on 40 samples at 27 C:
@@ -836,7 +836,7 @@ exists (step 7). The attempts so far, each taken out again:
 |---|---|
 | comparator 3 of RDY, A against B, a third of a tail as its load | caught the first case on the schematic, but its output sat near the NOR's threshold at -40 C and RDY sagged on the trim bench's falling ramp at one of 40 samples (157 mV of trip error) |
 | a gate capacitor from NR to VDD (third case) | the stage rang with the 10 Ohm source (extracted) |
-| a settling window in RDY (second case): rdy_in on VF against rdy_in on VREF (VZ) and rdy_in on VREF against rdy_iq on VF (VY), each on half of amp_nb's unit, loaded by a sixth of it | one rise at sf, 27 C on the schematic, where the first comparator alone left three; on the extracted refdip its narrow devices missed their ratios (a load of a quarter of ref_p1's unit width carried 0.69 of the unit, rdy_iq as much as rdy_in, at tt, -40 C) and held RDY low at balance at three -40 C points, and VY fires in the 1.5 V dip, where VREF runs 94 mV under VF. Ratios by whole units cost 74 nA against the 41 nA that ref_iq_ua leaves (2026-12-27) |
+| a settling window in RDY (second case): rdy_in on VF against rdy_in on VREF (VZ) and rdy_in on VREF against rdy_iq on VF (VY), each on half of amp_nb's unit, loaded by a sixth of it | one rise at sf, 27 C on the schematic, where the first comparator alone left three; on the extracted refdip its narrow devices missed their ratios (a load of a quarter of ref_p1's unit width carried 0.69 of the unit at tt, -40 C; rdy_iq as in "RDY") and held RDY low at balance at three -40 C points, and VY fires in the 1.5 V dip, where VREF runs 94 mV under VF. Ratios by whole units cost 74 nA against the 41 nA that ref_iq_ua leaves (2026-12-27) |
 
 ## The comparator (bor18_cmp) and the output stage (bor18_out)
 

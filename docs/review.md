@@ -29,7 +29,7 @@ A row says 'covered' only where that test or run exists and passes now.
 |---|---|---|---|
 | R13 | the reference's loop devices were budgeted 6 to 19 times too small for the untrimmed sigma | the sizer's part covered; the block's row missed | Copies up to 32, drawn in rows of at most 8 (tests desc-1.7, desc-1.8, desc-2.13, layout-1.6, area-2.3); the area model counts the rows (test size-5.1). A source of sigma_max_pct 0.5 at 20 nA on pfet_01v8 1 um is sized: stk_p_a_n8_f1_w16_l1_m31, predicted 0.500 %, 0.530 % in 200 samples of its own mirror (test size-9.3). vref_sigma_pct over 40 samples on the extracted reference: 0.880 % against 0.75 % (`signoff run signoff/bor18.toml -j 8`, 2026-12-25); 0.911 % on its schematic before RDY; the sizer asked for tighter mirrors gives 34,400 um2 of sources (docs/bor18.md, "The reference on its extracted layout"); two attempts, open (bor18:spec:vref_sigma_pct). The third attempt, the 2 : 16 array and the 4 um units (`signoff run signoff/bor18.toml -j 8`, 2026-12-26): 0.765 % |
 | R14 | an 11 mV step had no room for the ladder's own mismatch | 40 samples measured; 500 open (step 10) | Each step segment has 15.0 to 18.2 um2 of xhigh_po_1p41 body. trim_step_mc_mv over 40 samples on the extracted block: 10.806 to 11.366 mV, against 12 mV (`signoff run signoff/bor18.toml -j 8`, 2026-12-26). 500 samples come with mc500 (step 10) |
-| R15 | RDY was tied to the reference's regulation floor | RDY built; two of its rows missed | RDY = NOR(VH, SU, VS): VDD above 1.40 V by comparator 1 (RH, the ladder's tap at 9/21 of VDD, against VREF filtered), the start-up let go, and VREF not sagging (comparator 2: VREF filtered against 7/10 of VEB). Each comparator's one-sided load is half its tail, so that it turns where its inputs meet. The re-sized record had left comparator 2's load at 0.72 of its tail, and on the extracted block at -40 C mismatch then held RDY low at VDD = 1.8 V at 10 of 40 samples; with the load at three devices of ref_p1's stack and the tail at two units all 40 samples read their trip ("bor18: the block's cells as built", sections "RDY" and "The top level's benches"). On the extracted reference, 15 points (`signoff run signoff/bor18.toml -j 8`, 2026-12-26): RDY falls at 1.379 to 1.406 V on the 1 V/ms ramp (rdy_threshold_v, 1.30 to 1.45 V, met); a 1 us dip to 1.5 V leaves RDY at 0.928 of VDD or more (met); a 2 us dip to 1.2 V drops RDY for 0.33 to 2.76 us (dip_rdy_drop_us, at least 1 us, missed at 7), and RDY falls 0.72 to 1.78 us after VDD (rdy_fall_us, at most 1 us, missed at 10): VH, lifted by 27.6 nA, holds about 50 fF. On the block as now drawn, ref_window_mv is 4.728 mV or more (ff, -40 C the least; `.ci/run` of 2ec759b, and 5.315 mV at sf, -40 C from `signoff sim`, 2026-12-27). The attempts that led here are in "bor18: the block's cells as built", section "RDY" |
+| R15 | RDY was tied to the reference's regulation floor | RDY built; two of its rows missed | RDY = NOR(VH, SU, VS): VDD above 1.40 V by comparator 1 (RH, the ladder's tap at 9/21 of VDD, against VREF filtered), the start-up let go, and VREF not sagging (comparator 2: VREF filtered against 7/10 of VEB). Each comparator's one-sided load is half its tail, so that it turns where its inputs meet. The re-sized record had left comparator 2's load at 0.72 of its tail, and on the extracted block at -40 C mismatch then held RDY low at VDD = 1.8 V at 10 of 40 samples; with the load at three devices of ref_p1's stack and the tail at two units all 40 samples read their trip ("bor18: the block's cells as built", sections "RDY" and "The top level's benches"). On the extracted reference, 15 points (`signoff run signoff/bor18.toml -j 8`, 2026-12-26): RDY falls at 1.379 to 1.406 V on the 1 V/ms ramp (rdy_threshold_v, 1.30 to 1.45 V, met); a 1 us dip to 1.5 V leaves RDY at 0.928 of VDD or more (met); a 2 us dip to 1.2 V drops RDY for 0.33 to 2.76 us (dip_rdy_drop_us, at least 1 us, missed at 7), and RDY falls 0.72 to 1.78 us after VDD (rdy_fall_us, at most 1 us, missed at 10): VH, lifted by 27.6 nA, holds about 50 fF. On the block as now drawn, ref_window_mv is 4.728 mV or more (ff, -40 C the least; `.ci/run` of 42cb186). The attempts that led here are in "bor18: the block's cells as built", section "RDY" |
 | R16 | the CI run table left out the project's rows and priced too small a netlist | measured at each landing | CI wall times below. ngspice takes about 1 MB and 10 to 20 ms of set-up a device instance (a flat deck of 1,000 instances: 24.2 s and 1.1 GB, 2026-12-25). On the extracted reference (1,100 devices and 2,820 fF of wiring), 2026-12-25: one point of the refdip transient (300 us) about 60 s; one refstart point (a 2 ms and a 200 us transient from 0 V) 40 to 120 s, 6 minutes with 0.5 us steps; the ref bench's 15 points and 40 samples about 7 CPU-minutes; the whole of signoff/bor18.toml 10.6 minutes on 8 cores, 70 CPU-minutes. At 2026-12-26 (the reference of 504 instances, R25): the whole configuration 3 minutes 14 s on 8 cores, 20.8 CPU-minutes. With the top level (issue 12; 741 devices and 2,526 capacitors extracted), `signoff run signoff/bor18.toml -j 8` took 36 minutes 52 s on 8 cores and 195 CPU-minutes (2026-12-26): the trim bench 143.4 of them over 135 runs (two ngspice runs each, 25 to 45 s where the first start holds, up to 780 s where a run from a power-up followed; the issue's target is 6 s), trimcodes 14.0 (55 runs), trimcard 8.9 (15), window 6.0 (15). An operating point of the block takes 15 to 60 Newton iterations from the table of nodesets and 1,300 to 1,800 with gmin stepping, at about 7 ms an iteration. With the runs stopped at their edge and capped (2026-12-26, `.ci/run` of 02a95f7, 8 cores): the trim bench 134.2 CPU-minutes over 288 ngspice runs (135 untrimmed, 135 trimmed, 18 trimmed runs repeated at reltol 1e-4 with source stepping), trimcodes 14.9 (55), trimcard 13.5 (31), window 7.1 (15); bor18's spec group 1,738 s on 8 cores. Alone, at tt, 27 C, the stops cut a trimmed run's analysis from 29.2 to 26.3 s (scratch runs); steps of 10 us would have cut both runs by about 40 %, but ended 13 of 45 first runs on a wrong state. A trim point's two runs are still about 40 s against the issue's 6 s |
 | R17 | the checks of R13 and R15 came a step after the design they judge | the step 5 rows measured in step 5 | vref_sigma_pct, RDY's rows and the reference's dip and start-up benches run on the extracted reference in signoff/bor18.toml (step 5, issue 11); this table uses the plan's step numbers |
 | R18 | a mirror was sized as a stack of its own, not as a ratio of its reference's unit stack | covered | danis::size sizes a reference and its mirrors together on one unit stack, a mirror a whole number of its devices; --check drives it from its reference's diode. The review's 1:4 pfet_01v8 mirror of 250 nA: before, 140 nA (14 % of 1 uA) on the reference's diode while --check said 0.00 %; after, 4 devices to 1, within 0.01 % of ngspice in current on the reference's diode (docs/sizing.md, "Mirrors"; tests size-10.1, size-10.2). A 1:0.5 mirror: size-10.3. A ratio no count gives: size-10.4, size-10.5. A mirror's bound deepening its reference: size-10.7 |
