@@ -4,9 +4,13 @@
 package require danis::char
 
 namespace eval ::danis::por {
-    namespace export trace rises window hold stimulus
+    namespace export trace rises release_time falls window hold stimulus
     # RSTN is judged from this supply up; the output stage holds it low from 0.6 V
     variable floor 0.6
+    # a fall of RSTN from this supply up is a reset with no brown-out
+    variable full 1.7
+    # the lowest falling trip that the trip rows allow
+    variable released 1.575
 }
 
 # The columns of a wrdata file (read by danis::char::read_wrdata) as a dict of time, vdd, rstn, vref
@@ -72,11 +76,67 @@ proc ::danis::por::rises {trace from to} {
     return $out
 }
 
+# The time from VDD's last rise through level to RSTN's last rise through VDD/2 (as rises counts a
+# rise) within from to to, in s; 0 where RSTN does not rise after VDD has passed level.
+proc ::danis::por::release_time {trace from to level} {
+    variable floor
+    set crossed ""
+    set out 0.0
+    set high ""
+    set above ""
+    foreach t [dict get $trace time] vdd [dict get $trace vdd] rstn [dict get $trace rstn] {
+        if {$t < $from || $t > $to} {
+            continue
+        }
+        set up [expr {$vdd >= $level}]
+        if {$up && $above eq 0} {
+            set crossed $t
+            set out 0.0
+        }
+        set above $up
+        set now [expr {$vdd >= $floor && $rstn > $vdd / 2.0}]
+        if {$now && $high eq 0 && $crossed ne ""} {
+            set out [expr {$t - $crossed}]
+        }
+        set high $now
+    }
+    return $out
+}
+
+# The VDD at each fall of RSTN through VDD/2 within from to to with VDD at full or more, where RSTN
+# had been released: it rose (as rises counts a rise) with VDD at released or more, or was high at the
+# window's start. A high that begins under released is por_release_v's miss, not a release.
+proc ::danis::por::falls {trace from to} {
+    variable floor
+    variable full
+    variable released
+    set out {}
+    set high ""
+    set valid 0
+    foreach t [dict get $trace time] vdd [dict get $trace vdd] rstn [dict get $trace rstn] {
+        if {$t < $from || $t > $to} {
+            continue
+        }
+        set now [expr {$vdd >= $floor && $rstn > $vdd / 2.0}]
+        if {$now && $high eq ""} {
+            set valid 1
+        } elseif {$now && $high eq 0} {
+            set valid [expr {$vdd >= $released}]
+        } elseif {!$now && $high eq 1 && $valid && $vdd >= $full} {
+            lappend out $vdd
+        }
+        set high $now
+    }
+    return $out
+}
+
 # The figures of one window of a power-up, from to to (s): release_v, the least VDD at a rise of
-# RSTN (0 where it never rises); rises, how many; vref_err_pct, VREF's largest deviation from running
+# RSTN (0 where it never rises); rises, how many; full_falls, how many falls of RSTN at full
+# supply (danis::por::falls); release_us, the time from VDD's last rise through trip to RSTN's
+# last rise (danis::por::release_time); vref_err_pct, VREF's largest deviation from running
 # over the window's last tail seconds, in % of running, with its sign; rdy_end_frac, RDY / VDD at
 # the window's end. An error where the trace ends before to.
-proc ::danis::por::window {trace from to running {tail 50e-6}} {
+proc ::danis::por::window {trace from to running {tail 50e-6} {trip 1.6}} {
     check $trace
     foreach value [list $from $to $running $tail] {
         if {![string is double -strict $value]} {
@@ -113,7 +173,9 @@ proc ::danis::por::window {trace from to running {tail 50e-6}} {
     if {$vdd <= 0} {
         error "danis: VDD is $vdd V at the window's end"
     }
-    return [dict create release_v $release rises [llength $found] vref_err_pct $error \
+    return [dict create release_v $release rises [llength $found] \
+        full_falls [llength [falls $trace $from $to]] \
+        release_us [expr {1e6 * [release_time $trace $from $to $trip]}] vref_err_pct $error \
         rdy_end_frac [expr {$rdy / $vdd}]]
 }
 

@@ -201,13 +201,36 @@ test bor18-3.4 {a copy of the comparator's schematic that names a line it does n
 # point: RSTN held under 10 % of 0.6 V from VDD = 0.6 V up. The stage as first drawn
 # (tests/cases/bor18_out_equal.spice) let RSTN rise to 0.2 V there.
 set outdeck [file join $::root designs bor18 benches out.sp]
+set outsch [file join $::root designs bor18 bor18_out.spice]
 test bor18-4.1 {out bench: RSTN stays under 0.06 V from VDD = 0.6 V up} -body {
-    set pairs [run_bench $outdeck [file join $::root designs bor18 bor18_out.spice] -40 $refcells]
+    set pairs [run_bench $outdeck $outsch -40 $refcells]
     expr {[values $pairs rstn_max_v] < 0.06}
 } -result 1
 test bor18-4.2 {out bench: the output stage as first drawn rises over 0.06 V} -body {
-    set pairs [run_bench $outdeck [file join $::cases bor18_out_equal.spice] -40]
+    set pairs [run_bench $outdeck [file join $::cases bor18_out_equal.spice] -40 $refcells]
     expr {[values $pairs rstn_max_v] > 0.06}
+} -result 1
+# The timer restarts at CMPO's 1 us fall: RSTN stays low until a full delay after CMPO's return. By
+# hand, tmr_cg's 215 um2 of gate at about 8.5 fF/um2 (1.8 pF), charged by src_delay's 26 nA to the
+# inverter's threshold near 0.7 V, take about 50 us.
+test bor18-4.3 {out bench: RSTN low through the restart, released a full delay after CMPO returns} -body {
+    lassign [row_bounds [file join $::root signoff bor18.limits.toml] delay_us] lo hi
+    set pairs [run_bench $outdeck $outsch -40 $refcells]
+    set delay [values $pairs delay_us]
+    list [expr {[values $pairs rstn_early_v] < 0.1}] [expr {$delay >= $lo && $delay <= $hi}] \
+        [expr {$delay > 25 && $delay < 100}] [expr {[values $pairs rstn_high_v] > 1.7}]
+} -result {1 1 1 1}
+# Without its switch the timer is not held: the capacitor has charged since the ramp, and RSTN
+# rises as soon as both inputs do.
+test bor18-4.4 {out bench: a timer whose switch is left out releases RSTN before the delay} -body {
+    set text [danis::util::read_file $outsch]
+    if {![regsub -line {^XTW .*$} $text {} text]} {
+        error "no switch XTW in the output stage"
+    }
+    set path [file join [scratch bor18-out-noswitch] bor18_out.spice]
+    danis::util::write_atomic $path $text
+    set pairs [run_bench $outdeck $path -40 $refcells]
+    expr {[values $pairs rstn_early_v] > 0.9}
 } -result 1
 
 cleanupTests

@@ -182,4 +182,97 @@ test por-7.3 {a negative time or a level that is no number fails} -body {
     list [catch {danis::por::stimulus 1.8 -1e-6 200e-6 {} 20e-6} a] $a [catch {danis::por::stimulus 1.8 1e-6 200e-6 {x} 20e-6} b] $b
 } -result {1 {danis: "-1e-6" is no time or level} 1 {danis: "x" is no time or level}}
 
+# falls of RSTN at full supply: a trace at 1.8 V from 1 ms with RSTN given by highs on a 1 us grid
+proc full_trace {highs {level 1.8}} {
+    set trace [ramp_trace {}]
+    set vdd [dict get $trace vdd]
+    set rstn [dict get $trace rstn]
+    for {set i 1000} {$i <= 2000} {incr i} {
+        lset vdd $i $level
+        set high 0
+        foreach pulse $highs {
+            lassign $pulse on off
+            if {$i >= $on && ($off eq "" || $i < $off)} {
+                set high 1
+            }
+        }
+        lset rstn $i [expr {$high ? $level : 0.0}]
+    }
+    dict set trace vdd $vdd
+    dict set trace rstn $rstn
+    return $trace
+}
+test por-8.1 {a release, a fall and a second release at 1.8 V: one fall; a release alone: none} -body {
+    list [dict get [danis::por::window [full_trace {{1100 1104} {1160 {}}}] 0 2e-3 0.6] full_falls] \
+        [dict get [danis::por::window [full_trace {{1100 {}}}] 0 2e-3 0.6] full_falls]
+} -result {1 0}
+test por-8.2 {a fall with VDD at 1.7 V counts, at 1.699 V it does not} -body {
+    list [danis::por::falls [full_trace {{1100 1104}} 1.7] 0 2e-3] \
+        [danis::por::falls [full_trace {{1100 1104}} 1.699] 0 2e-3]
+} -result {1.7 {}}
+test por-8.3 {two falls, and a fall after the window's end is not read} -body {
+    set trace [full_trace {{1100 1104} {1150 1160} {1900 1950}}]
+    list [llength [danis::por::falls $trace 0 2e-3]] [llength [danis::por::falls $trace 0 1.8e-3]]
+} -result {3 2}
+test por-8.4 {RSTN falling with the supply in a brown-out is no fall at full supply} -body {
+    set trace [full_trace {{1000 {}}}]
+    dict set trace vdd [lreplace [dict get $trace vdd] 1500 1500 0.9]
+    dict set trace rstn [lreplace [dict get $trace rstn] 1500 1500 0.0]
+    danis::por::falls $trace 0 2e-3
+} -result {}
+
+test por-8.5 {a high that began under 1.575 V and falls at full supply is no fall of a release; from 1.575 V it is} -body {
+    set a [full_trace {{1100 1104}}]
+    set b [full_trace {{1100 1104}}]
+    foreach name {a b} level {1.574 1.575} {
+        set trace [set $name]
+        set vdd [dict get $trace vdd]
+        set rstn [dict get $trace rstn]
+        lset vdd 1100 $level
+        lset rstn 1100 $level
+        dict set trace vdd $vdd
+        dict set trace rstn $rstn
+        set $name $trace
+    }
+    list [danis::por::falls $a 0 2e-3] [danis::por::falls $b 0 2e-3]
+} -result {{} 1.8}
+test por-8.6 {RSTN high at the window's first point and falling at full supply counts} -body {
+    danis::por::falls [full_trace {{1000 1104}}] 1.05e-3 2e-3
+} -result 1.8
+
+test por-8.7 {RSTN left high through a supply under 0.6 V and falling once VDD is back is no fall of a release} -body {
+    set trace [full_trace {{1000 {}}}]
+    set vdd [dict get $trace vdd]
+    set rstn [dict get $trace rstn]
+    foreach i {1500 1501 1502} {
+        lset vdd $i 0.0
+        lset rstn $i 0.55
+    }
+    lset vdd 1503 0.7
+    lset rstn 1503 0.55
+    lset rstn 1504 1.8
+    dict set trace vdd $vdd
+    dict set trace rstn [lreplace $rstn 1505 end {*}[lrepeat [expr {[llength $rstn] - 1505}] 0.0]]
+    list [danis::por::falls $trace 1.05e-3 2e-3] [danis::por::rises $trace 1.05e-3 2e-3]
+} -result {{} 0.7}
+
+# the release's time after VDD passes the trip
+test por-9.1 {a rise at 1.65 V on 1 V/ms is 50 us after VDD passes 1.6 V; of two rises, the last} -body {
+    list [format %.4g [dict get [danis::por::window [ramp_trace {{1.65 {}}}] 0 2e-3 0.6] release_us]] \
+        [format %.4g [dict get [danis::por::window [ramp_trace {{1.62 1.63} {1.7 {}}}] 0 2e-3 0.6] release_us]]
+} -result {50 100}
+test por-9.2 {no rise, or a rise before VDD passes the trip alone: 0} -body {
+    list [danis::por::release_time [ramp_trace {}] 0 2e-3 1.6] \
+        [danis::por::release_time [ramp_trace {{1.5 {}}}] 0 2e-3 1.6]
+} -result {0.0 0.0}
+test por-9.3 {after a dip the time runs from VDD's return through the trip} -body {
+    set trace [full_trace {{1000 1500} {1560 {}}}]
+    set vdd [dict get $trace vdd]
+    foreach i {1500 1501 1502} {
+        lset vdd $i 1.2
+    }
+    dict set trace vdd $vdd
+    format %.4g [expr {1e6 * [danis::por::release_time $trace 0 2e-3 1.6]}]
+} -result 57
+
 cleanupTests

@@ -6,5 +6,5 @@
 XR VDD VSS VREF RDY RH VBN VF bor18_ref
 XL VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 CMPO VTAP RH bor18_ladder
 XC VDD VSS VTAP VF RDY VBN CMPO bor18_cmp
-XO VDD VSS CMPO RDY RSTN bor18_out
+XO VDD VSS CMPO RDY VBN RSTN bor18_out
 .ends bor18

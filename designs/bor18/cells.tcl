@@ -85,14 +85,24 @@ cell {name cmp_cg device nfet_01v8 n 1 f 1 w 4 lunit 1}
 cell {name cmp_lp device pfet_01v8 n 1 f 1 w 1 lunit 1}
 cell {name cmp_ln device nfet_01v8 n 1 f 1 w 2 lunit 1}
 
-# The output stage bor18_out: RSTN = AND(CMPO, RDY), a NAND and an inverter. While the inputs are low
-# the NAND's pfets (out_lp) pull NR up with VDD and out_pd pulls RSTN down, from VDD = 0.6 V up. On a
-# 1 V/ms power-up from 0 V the race below 0.6 V is between NR's pull-up and RSTN's, which VDD's
-# coupling to RSTN helps, so out_lp is pfet_01v8_lvt and RSTN's pull-up out_pp is 4 x 1 um deep. With
-# pfet_01v8 in out_lp RSTN stood at 0.16 V at VDD = 0.6 V (extracted, fs, -40 C). out_lp is 4 x 1 um
-# deep and 0.42 um wide because an lvt pfet leaks: two of one 3.36 um device took 156 nA at fs, 125 C
-# while RSTN was high, these two 7.5 nA. Its other pfet is 1 um long, because a 0.15 um pfet leaks
-# 160 nA/um at ff, 125 C.
+# The release timer's switch, capacitor and threshold. tmr_sw holds VCAP at 0 V while NR is high
+# (CMPO or RDY low). tmr_cg is pfet gates of 215 um2 from VCAP to VDD, inverted from VCAP = 0 V to
+# within a threshold of VDD, so its capacitance holds over the ramp that the threshold reads. The
+# inverter tmr_ip / tmr_in reads VCAP; its 2 um deep devices keep the current through it small while
+# VCAP passes its threshold.
+cell {name tmr_sw device nfet_01v8 n 1 f 1 w 2 lunit 1}
+cell {name tmr_cg device pfet_01v8 n 4 f 1 w 16 lunit 4 copies 2}
+cell {name tmr_ip device pfet_01v8 n 2 f 1 w 1 lunit 1}
+cell {name tmr_in device nfet_01v8 n 2 f 1 w 1 lunit 1}
+
+# The output stage bor18_out: RSTN = NOR(NR, TB), NR = NAND(CMPO, RDY) and TB the timer's inverter.
+# While the inputs are low the NAND's pfets (out_lp) pull NR up with VDD and out_pd pulls RSTN down,
+# from VDD = 0.6 V up. On a 1 V/ms power-up from 0 V the race below 0.6 V is between NR's pull-up and
+# RSTN's, which VDD's coupling to RSTN helps, so out_lp is pfet_01v8_lvt and RSTN's pull-ups out_pp,
+# two in series, are 4 x 1 um deep. With pfet_01v8 in out_lp RSTN stood at 0.16 V at VDD = 0.6 V
+# (extracted, fs, -40 C, before the timer). out_lp is 4 x 1 um deep and 0.42 um wide because an lvt
+# pfet leaks: two of one 3.36 um device took 156 nA at fs, 125 C while RSTN was high, these two
+# 7.5 nA. The other pfets are 1 um long, because a 0.15 um pfet leaks 160 nA/um at ff, 125 C.
 cell {name out_lp device pfet_01v8_lvt n 4 f 1 w 1 lunit 1}
 cell {name out_ln device nfet_01v8 n 1 f 1 w 2 lunit 1}
 cell {name out_pp device pfet_01v8 n 4 f 1 w 1 lunit 1}

@@ -33,3 +33,8 @@ size cmp_pl {device pfet_01v8 n 2 f 1 w 32 lunit 1 topology A copies 5 kit sky13
 size cmp_po {device pfet_01v8 n 2 f 1 w 32 lunit 1 topology A copies 5 kit sky130A}
 # cmp_nd mirrors amp_nb: 1 device to 1 (ratio 1)
 size cmp_nd {device nfet_01v8 n 2 f 1 w 2 lunit 1 topology A copies 1 kit sky130A}
+# tmr_nb mirrors amp_nb: 1 device to 1 (ratio 1)
+size tmr_nb {device nfet_01v8 n 2 f 1 w 2 lunit 1 topology A copies 1 kit sky130A}
+size tmr_pd {device pfet_01v8 n 4 f 1 w 1 lunit 1 topology A copies 1 kit sky130A}
+# src_delay mirrors tmr_pd: 1 device to 1 (ratio 1)
+size src_delay {device pfet_01v8 n 4 f 1 w 1 lunit 1 topology A copies 1 kit sky130A}

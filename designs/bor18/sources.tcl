@@ -66,3 +66,10 @@ source cmp_po {device pfet_01v8 kind mirror of cmp_pl ratio 1 vds {0.2 1.2} sigm
 
 # The deglitch: cmp_nd discharges the capacitor cmp_cg once OA has risen.
 source cmp_nd {device nfet_01v8 kind mirror of amp_nb ratio 1 vds {0.4 1.8} current_tol_pct 20}
+
+# The release timer in bor18_out: tmr_nb (one unit of amp_nb's stack on VBN) feeds the 4-deep diode
+# tmr_pd; src_delay mirrors it and charges the capacitor tmr_cg from 0 V while CMPO and RDY are high.
+# src_delay's depth is the design's: at one device deep it carries about three times as much.
+source tmr_nb {device nfet_01v8 kind mirror of amp_nb ratio 1 vds {0.4 1.3} current_tol_pct 20}
+source tmr_pd {device pfet_01v8 kind source current 25n vds {0.5 1.2} pin {n 4}}
+source src_delay {device pfet_01v8 kind mirror of tmr_pd ratio 1 vds {0.7 1.8} rout_min 500meg}

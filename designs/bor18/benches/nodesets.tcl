@@ -3,90 +3,106 @@
 point tt -40 {
     cmpo 1.8
     rdy 1.8
-    rh 0.778699
+    rh 0.778639
     vbn 0.585855
-    vf 0.59679
-    vref 0.59679
-    vtap 0.66309
+    vf 0.596805
+    vref 0.596805
+    vtap 0.663025
     xc_dg 1.8
-    xc_ds 3.08949e-08
-    xc_ng 1.32819e-08
-    xc_nm 6.64097e-09
-    xc_oa 0.160412
-    xc_ob 0.845681
-    xc_t 0.156451
-    xc_xnd_n1 1.54474e-08
-    xc_xns_n1 0.0217313
-    xl_cmpob 6.76346e-09
+    xc_ds 2.03751e-08
+    xc_ng 3.9874e-08
+    xc_nm 1.9937e-08
+    xc_oa 0.160434
+    xc_ob 0.845679
+    xc_t 0.156464
+    xc_xnd_n1 1.01876e-08
+    xc_xns_n1 0.0119964
+    xl_cmpob 2.03047e-08
     xl_hs 1.7994
-    xl_k0 0.700935
-    xl_k1 0.695969
-    xl_k10 0.654263
-    xl_k11 0.649935
-    xl_k12 0.645663
-    xl_k13 0.641447
-    xl_k14 0.637286
-    xl_k15 0.633178
-    xl_k2 0.691075
-    xl_k3 0.686247
-    xl_k4 0.681487
-    xl_k5 0.676794
-    xl_k6 0.672164
-    xl_k7 0.667597
-    xl_k8 0.66309
-    xl_k9 0.658647
-    xl_mux0_0 0.700935
-    xl_mux0_1 0.691075
-    xl_mux0_2 0.681487
-    xl_mux0_3 0.672164
-    xl_mux0_4 0.66309
-    xl_mux0_5 0.654263
-    xl_mux0_6 0.645663
-    xl_mux0_7 0.637286
-    xl_mux1_0 0.700935
-    xl_mux1_1 0.681487
-    xl_mux1_2 0.66309
-    xl_mux1_3 0.645663
-    xl_mux2_0 0.700935
-    xl_mux2_1 0.66309
+    xl_k0 0.700869
+    xl_k1 0.695904
+    xl_k10 0.654198
+    xl_k11 0.64987
+    xl_k12 0.645598
+    xl_k13 0.641383
+    xl_k14 0.637223
+    xl_k15 0.633115
+    xl_k2 0.691009
+    xl_k3 0.686182
+    xl_k4 0.681421
+    xl_k5 0.676728
+    xl_k6 0.672098
+    xl_k7 0.667532
+    xl_k8 0.663025
+    xl_k9 0.658582
+    xl_mux0_0 0.700869
+    xl_mux0_1 0.691009
+    xl_mux0_2 0.681421
+    xl_mux0_3 0.672098
+    xl_mux0_4 0.663025
+    xl_mux0_5 0.654198
+    xl_mux0_6 0.645598
+    xl_mux0_7 0.637223
+    xl_mux1_0 0.700869
+    xl_mux1_1 0.681421
+    xl_mux1_2 0.663025
+    xl_mux1_3 0.645598
+    xl_mux2_0 0.700869
+    xl_mux2_1 0.663025
     xl_trimb0 1.8
     xl_trimb1 1.8
     xl_trimb2 1.8
-    xl_trimb3 6.76346e-09
-    xo_nm 6.14459e-12
-    xo_nr 1.22892e-11
-    xo_xp1_n1 1.79188
-    xo_xp1_n2 1.77912
-    xo_xp1_n3 1.74937
-    xo_xp2_n1 1.79188
-    xo_xp2_n2 1.77911
-    xo_xp2_n3 1.74936
+    xl_trimb3 2.03047e-08
+    xo_nb 0.729788
+    xo_nm 1.33531e-08
+    xo_nr 2.67062e-08
+    xo_rp 1.8
+    xo_tb 4.06093e-08
+    xo_vcap 1.8
+    xo_xp1_n1 1.79999
+    xo_xp1_n2 1.79982
+    xo_xp1_n3 1.79633
+    xo_xp2_n1 1.79999
+    xo_xp2_n2 1.79982
+    xo_xp2_n3 1.79633
     xo_xp3_n1 1.8
     xo_xp3_n2 1.8
     xo_xp3_n3 1.8
+    xo_xp4_n1 1.8
+    xo_xp4_n2 1.8
+    xo_xp4_n3 1.8
+    xo_xtd_n1 1.78646
+    xo_xtd_n2 1.769
+    xo_xtd_n3 1.74273
+    xo_xti_n1 2.03047e-08
+    xo_xtn_n1 0.0219713
+    xo_xtp_n1 1.8
+    xo_xts_n1 1.8
+    xo_xts_n2 1.8
+    xo_xts_n3 1.8
     xr_a 0.78559
     xr_a70 0.549948
-    xr_b 0.787987
-    xr_nb8 0.742042
+    xr_b 0.787985
+    xr_nb8 0.74204
     xr_rn1 1.8
     xr_rn2 1.8
-    xr_sn 0.00921453
-    xr_su 0.00928515
-    xr_t 0.287536
-    xr_t2 0.16858
+    xr_sn 0.00921374
+    xr_su 0.00928437
+    xr_t 0.287524
+    xr_t2 0.168592
     xr_t3 0.127641
-    xr_vg 0.760404
-    xr_vh 0.168986
-    xr_vs 0.137714
+    xr_vg 0.760409
+    xr_vh 0.168998
+    xr_vs 0.137709
     xr_x 1.8
-    xr_xl 0.892595
-    xr_xna_n1 0.00431336
-    xr_xnb_n1 0.0213731
-    xr_xnt_n1 0.019983
+    xr_xl 0.892573
+    xr_xna_n1 0.00431303
+    xr_xnb_n1 0.021373
+    xr_xnt_n1 0.0199829
     xr_xps_n1 1.8
     xr_xpu_n1 1.78073
-    xr_xric_n1 0.194436
-    xr_xrid_n1 0.168783
+    xr_xric_n1 0.194445
+    xr_xrid_n1 0.168794
 }
 point tt 27 {
     cmpo 1.8
@@ -141,8 +157,12 @@ point tt 27 {
     xl_trimb1 1.8
     xl_trimb2 1.8
     xl_trimb3 9.32463e-09
+    xo_nb 0.845992
     xo_nm 6.16786e-09
     xo_nr 1.23357e-08
+    xo_rp 1.8
+    xo_tb 1.86492e-08
+    xo_vcap 1.8
     xo_xp1_n1 1.78992
     xo_xp1_n2 1.7744
     xo_xp1_n3 1.74019
@@ -152,6 +172,18 @@ point tt 27 {
     xo_xp3_n1 1.8
     xo_xp3_n2 1.8
     xo_xp3_n3 1.8
+    xo_xp4_n1 1.8
+    xo_xp4_n2 1.8
+    xo_xp4_n3 1.8
+    xo_xtd_n1 1.78386
+    xo_xtd_n2 1.76303
+    xo_xtd_n3 1.73185
+    xo_xti_n1 9.32461e-09
+    xo_xtn_n1 0.0252525
+    xo_xtp_n1 1.79741
+    xo_xts_n1 1.8
+    xo_xts_n2 1.8
+    xo_xts_n3 1.8
     xr_a 0.661383
     xr_a70 0.462992
     xr_b 0.664535
@@ -229,17 +261,33 @@ point tt 125 {
     xl_trimb1 1.8
     xl_trimb2 1.8
     xl_trimb3 1.22514e-07
+    xo_nb 1.01991
     xo_nm 2.35187e-06
     xo_nr 4.70199e-06
+    xo_rp 1.79998
+    xo_tb 2.44889e-07
+    xo_vcap 1.79995
     xo_xp1_n1 1.78652
     xo_xp1_n2 1.76643
     xo_xp1_n3 1.72517
     xo_xp2_n1 1.78651
     xo_xp2_n2 1.7664
     xo_xp2_n3 1.72511
-    xo_xp3_n1 1.8
+    xo_xp3_n1 1.79999
     xo_xp3_n2 1.79999
-    xo_xp3_n3 1.79999
+    xo_xp3_n3 1.79998
+    xo_xp4_n1 1.79997
+    xo_xp4_n2 1.79997
+    xo_xp4_n3 1.79996
+    xo_xtd_n1 1.78046
+    xo_xtd_n2 1.75522
+    xo_xtd_n3 1.71757
+    xo_xti_n1 1.22444e-07
+    xo_xtn_n1 0.0308865
+    xo_xtp_n1 1.79848
+    xo_xts_n1 1.79999
+    xo_xts_n2 1.79998
+    xo_xts_n3 1.79997
     xr_a 0.469405
     xr_a70 0.328595
     xr_b 0.474061
@@ -255,102 +303,118 @@ point tt 125 {
     xr_vh 0.312542
     xr_vs 0.091023
     xr_x 1.79992
-    xr_xl 1.22812
-    xr_xna_n1 0.000966567
+    xr_xl 1.22807
+    xr_xna_n1 0.000966565
     xr_xnb_n1 0.0286763
     xr_xnt_n1 0.0273946
     xr_xps_n1 1.79996
     xr_xpu_n1 1.77391
     xr_xric_n1 0.344564
-    xr_xrid_n1 0.311722
+    xr_xrid_n1 0.311723
 }
 point ss -40 {
     cmpo 1.8
     rdy 1.8
-    rh 0.778709
-    vbn 0.603208
-    vf 0.597402
-    vref 0.597402
-    vtap 0.663108
+    rh 0.778639
+    vbn 0.603209
+    vf 0.59742
+    vref 0.59742
+    vtap 0.663032
     xc_dg 1.8
-    xc_ds 1.09392e-08
-    xc_ng 1.88332e-08
-    xc_nm 9.41658e-09
-    xc_oa 0.145945
-    xc_ob 0.840098
-    xc_t 0.142053
-    xc_xnd_n1 5.46962e-09
-    xc_xns_n1 0.0229843
-    xl_cmpob 1.00506e-08
+    xc_ds 4.26472e-09
+    xc_ng 4.78205e-08
+    xc_nm 2.39102e-08
+    xc_oa 0.145972
+    xc_ob 0.840095
+    xc_t 0.142068
+    xc_xnd_n1 2.13236e-09
+    xc_xns_n1 0.00692468
+    xl_cmpob 2.552e-08
     xl_hs 1.79945
-    xl_k0 0.700943
-    xl_k1 0.695979
-    xl_k10 0.654282
-    xl_k11 0.649956
-    xl_k12 0.645684
-    xl_k13 0.64147
-    xl_k14 0.63731
-    xl_k15 0.633203
-    xl_k2 0.691085
-    xl_k3 0.686259
-    xl_k4 0.6815
-    xl_k5 0.676808
-    xl_k6 0.672179
-    xl_k7 0.667613
-    xl_k8 0.663108
-    xl_k9 0.658665
-    xl_mux0_0 0.700943
-    xl_mux0_1 0.691085
-    xl_mux0_2 0.6815
-    xl_mux0_3 0.672179
-    xl_mux0_4 0.663108
-    xl_mux0_5 0.654282
-    xl_mux0_6 0.645684
-    xl_mux0_7 0.63731
-    xl_mux1_0 0.700943
-    xl_mux1_1 0.6815
-    xl_mux1_2 0.663108
-    xl_mux1_3 0.645684
-    xl_mux2_0 0.700943
-    xl_mux2_1 0.663108
+    xl_k0 0.700868
+    xl_k1 0.695904
+    xl_k10 0.654208
+    xl_k11 0.649881
+    xl_k12 0.64561
+    xl_k13 0.641396
+    xl_k14 0.637237
+    xl_k15 0.633131
+    xl_k2 0.69101
+    xl_k3 0.686183
+    xl_k4 0.681424
+    xl_k5 0.676732
+    xl_k6 0.672103
+    xl_k7 0.667538
+    xl_k8 0.663032
+    xl_k9 0.65859
+    xl_mux0_0 0.700868
+    xl_mux0_1 0.69101
+    xl_mux0_2 0.681424
+    xl_mux0_3 0.672103
+    xl_mux0_4 0.663032
+    xl_mux0_5 0.654208
+    xl_mux0_6 0.64561
+    xl_mux0_7 0.637237
+    xl_mux1_0 0.700868
+    xl_mux1_1 0.681424
+    xl_mux1_2 0.663032
+    xl_mux1_3 0.64561
+    xl_mux2_0 0.700867
+    xl_mux2_1 0.663032
     xl_trimb0 1.8
     xl_trimb1 1.8
     xl_trimb2 1.8
-    xl_trimb3 1.00506e-08
-    xo_nm 1.01681e-13
-    xo_nr 2.03366e-13
-    xo_xp1_n1 1.79203
-    xo_xp1_n2 1.77974
-    xo_xp1_n3 1.75133
-    xo_xp2_n1 1.79163
-    xo_xp2_n2 1.77894
-    xo_xp2_n3 1.75039
+    xl_trimb3 2.552e-08
+    xo_nb 0.719056
+    xo_nm 1.44946e-08
+    xo_nr 2.89892e-08
+    xo_rp 1.8
+    xo_tb 5.10398e-08
+    xo_vcap 1.8
+    xo_xp1_n1 1.8
+    xo_xp1_n2 1.8
+    xo_xp1_n3 1.79994
+    xo_xp2_n1 1.8
+    xo_xp2_n2 1.8
+    xo_xp2_n3 1.79994
     xo_xp3_n1 1.8
     xo_xp3_n2 1.8
     xo_xp3_n3 1.8
+    xo_xp4_n1 1.8
+    xo_xp4_n2 1.8
+    xo_xp4_n3 1.8
+    xo_xtd_n1 1.78657
+    xo_xtd_n2 1.7692
+    xo_xtd_n3 1.74299
+    xo_xti_n1 2.55199e-08
+    xo_xtn_n1 0.0216819
+    xo_xtp_n1 1.8
+    xo_xts_n1 1.8
+    xo_xts_n2 1.8
+    xo_xts_n3 1.8
     xr_a 0.786089
     xr_a70 0.550297
-    xr_b 0.78849
-    xr_nb8 0.742468
+    xr_b 0.788488
+    xr_nb8 0.742465
     xr_rn1 1.8
     xr_rn2 1.8
-    xr_sn 0.014576
-    xr_su 0.0146465
-    xr_t 0.278628
-    xr_t2 0.153401
+    xr_sn 0.0145734
+    xr_su 0.014644
+    xr_t 0.278615
+    xr_t2 0.153415
     xr_t3 0.112701
-    xr_vg 0.756472
-    xr_vh 0.153788
-    xr_vs 0.122719
-    xr_x 1.8
-    xr_xl 0.886055
-    xr_xna_n1 0.00648563
+    xr_vg 0.756478
+    xr_vh 0.153803
+    xr_vs 0.122714
+    xr_x 1.79999
+    xr_xl 0.886031
+    xr_xna_n1 0.00648467
     xr_xnb_n1 0.0212058
-    xr_xnt_n1 0.0197083
+    xr_xnt_n1 0.0197082
     xr_xps_n1 1.8
     xr_xpu_n1 1.7808
-    xr_xric_n1 0.179081
-    xr_xrid_n1 0.153594
+    xr_xric_n1 0.179091
+    xr_xrid_n1 0.153609
 }
 point ss 27 {
     cmpo 1.8
@@ -361,14 +425,14 @@ point ss 27 {
     vref 0.600361
     vtap 0.663089
     xc_dg 1.8
-    xc_ds 6.91038e-06
+    xc_ds 6.9121e-06
     xc_ng 2.55152e-08
     xc_nm 1.27576e-08
-    xc_oa 0.207977
+    xc_oa 0.207978
     xc_ob 0.988063
-    xc_t 0.200838
-    xc_xnd_n1 3.45504e-06
-    xc_xns_n1 0.027395
+    xc_t 0.200839
+    xc_xnd_n1 3.4559e-06
+    xc_xns_n1 0.0273955
     xl_cmpob 1.41323e-08
     xl_hs 1.7994
     xl_k0 0.700935
@@ -405,8 +469,12 @@ point ss 27 {
     xl_trimb1 1.8
     xl_trimb2 1.8
     xl_trimb3 1.41323e-08
-    xo_nm 2.38944e-10
-    xo_nr 4.77888e-10
+    xo_nb 0.831477
+    xo_nm 2.38946e-10
+    xo_nr 4.77892e-10
+    xo_rp 1.8
+    xo_tb 2.82647e-08
+    xo_vcap 1.8
     xo_xp1_n1 1.79016
     xo_xp1_n2 1.77506
     xo_xp1_n3 1.74225
@@ -416,6 +484,18 @@ point ss 27 {
     xo_xp3_n1 1.8
     xo_xp3_n2 1.8
     xo_xp3_n3 1.8
+    xo_xp4_n1 1.8
+    xo_xp4_n2 1.8
+    xo_xp4_n3 1.8
+    xo_xtd_n1 1.78386
+    xo_xtd_n2 1.76299
+    xo_xtd_n3 1.73164
+    xo_xti_n1 1.41323e-08
+    xo_xtn_n1 0.0249838
+    xo_xtp_n1 1.79775
+    xo_xts_n1 1.8
+    xo_xts_n2 1.8
+    xo_xts_n3 1.8
     xr_a 0.661831
     xr_a70 0.463306
     xr_b 0.664991
@@ -425,214 +505,246 @@ point ss 27 {
     xr_sn 0.00426223
     xr_su 0.00436097
     xr_t 0.252589
-    xr_t2 0.215015
-    xr_t3 0.100096
+    xr_t2 0.215016
+    xr_t3 0.100098
     xr_vg 0.904346
-    xr_vh 0.215755
-    xr_vs 0.101815
+    xr_vh 0.215757
+    xr_vs 0.101816
     xr_x 1.8
     xr_xl 1.03203
     xr_xna_n1 0.00208442
-    xr_xnb_n1 0.0238748
-    xr_xnt_n1 0.0225356
+    xr_xnb_n1 0.0238749
+    xr_xnt_n1 0.0225357
     xr_xps_n1 1.8
     xr_xpu_n1 1.7774
-    xr_xric_n1 0.243807
-    xr_xrid_n1 0.215384
+    xr_xric_n1 0.243809
+    xr_xrid_n1 0.215385
 }
 point ss 125 {
     cmpo 1.8
     rdy 1.79918
-    rh 0.777849
+    rh 0.777779
     vbn 0.459429
-    vf 0.59694
-    vref 0.59694
-    vtap 0.662262
+    vf 0.596938
+    vref 0.596938
+    vtap 0.662186
     xc_dg 1.79997
-    xc_ds 0.00158344
-    xc_ng 2.63611e-07
-    xc_nm 1.31834e-07
-    xc_oa 0.291955
+    xc_ds 0.00158393
+    xc_ng 3.19206e-07
+    xc_nm 1.59637e-07
+    xc_oa 0.291976
     xc_ob 1.17839
-    xc_t 0.279258
-    xc_xnd_n1 0.000785131
-    xc_xns_n1 0.0361103
-    xl_cmpob 1.47411e-07
+    xc_t 0.279255
+    xc_xnd_n1 0.000785373
+    xc_xns_n1 0.036109
+    xl_cmpob 1.78494e-07
     xl_hs 1.79934
-    xl_k0 0.700039
-    xl_k1 0.695082
-    xl_k10 0.653467
-    xl_k11 0.649152
-    xl_k12 0.644893
-    xl_k13 0.640691
-    xl_k14 0.636545
-    xl_k15 0.632452
-    xl_k2 0.690195
-    xl_k3 0.685376
-    xl_k4 0.680625
-    xl_k5 0.675941
-    xl_k6 0.671322
-    xl_k7 0.666766
-    xl_k8 0.662269
-    xl_k9 0.657838
-    xl_mux0_0 0.700037
-    xl_mux0_1 0.690194
-    xl_mux0_2 0.680623
-    xl_mux0_3 0.671321
-    xl_mux0_4 0.662266
-    xl_mux0_5 0.653466
-    xl_mux0_6 0.644892
-    xl_mux0_7 0.636544
-    xl_mux1_0 0.700035
-    xl_mux1_1 0.680622
-    xl_mux1_2 0.662264
-    xl_mux1_3 0.644891
-    xl_mux2_0 0.700034
-    xl_mux2_1 0.662263
+    xl_k0 0.699965
+    xl_k1 0.695007
+    xl_k10 0.653393
+    xl_k11 0.649078
+    xl_k12 0.644819
+    xl_k13 0.640618
+    xl_k14 0.636472
+    xl_k15 0.632379
+    xl_k2 0.69012
+    xl_k3 0.685301
+    xl_k4 0.68055
+    xl_k5 0.675866
+    xl_k6 0.671246
+    xl_k7 0.66669
+    xl_k8 0.662194
+    xl_k9 0.657764
+    xl_mux0_0 0.699962
+    xl_mux0_1 0.690119
+    xl_mux0_2 0.680547
+    xl_mux0_3 0.671245
+    xl_mux0_4 0.662191
+    xl_mux0_5 0.653392
+    xl_mux0_6 0.644818
+    xl_mux0_7 0.636471
+    xl_mux1_0 0.699959
+    xl_mux1_1 0.680547
+    xl_mux1_2 0.662188
+    xl_mux1_3 0.644817
+    xl_mux2_0 0.699958
+    xl_mux2_1 0.662187
     xl_trimb0 1.8
     xl_trimb1 1.8
     xl_trimb2 1.8
-    xl_trimb3 1.47411e-07
-    xo_nm 2.56426e-07
-    xo_nr 5.1274e-07
-    xo_xp1_n1 1.78754
-    xo_xp1_n2 1.76886
-    xo_xp1_n3 1.73047
-    xo_xp2_n1 1.78754
-    xo_xp2_n2 1.76884
-    xo_xp2_n3 1.73044
-    xo_xp3_n1 1.8
+    xl_trimb3 1.78494e-07
+    xo_nb 1.00091
+    xo_nm 2.86658e-07
+    xo_nr 5.73189e-07
+    xo_rp 1.79998
+    xo_tb 3.56889e-07
+    xo_vcap 1.79995
+    xo_xp1_n1 1.78761
+    xo_xp1_n2 1.76903
+    xo_xp1_n3 1.73084
+    xo_xp2_n1 1.7876
+    xo_xp2_n2 1.76901
+    xo_xp2_n3 1.7308
+    xo_xp3_n1 1.79999
     xo_xp3_n2 1.79999
-    xo_xp3_n3 1.79999
-    xr_a 0.469832
+    xo_xp3_n3 1.79998
+    xo_xp4_n1 1.79997
+    xo_xp4_n2 1.79997
+    xo_xp4_n3 1.79996
+    xo_xtd_n1 1.78033
+    xo_xtd_n2 1.75486
+    xo_xtd_n3 1.71671
+    xo_xti_n1 1.78444e-07
+    xo_xtn_n1 0.0306311
+    xo_xtp_n1 1.79882
+    xo_xts_n1 1.79999
+    xo_xts_n2 1.79998
+    xo_xts_n3 1.79996
+    xr_a 0.469833
     xr_a70 0.328895
     xr_b 0.474538
-    xr_nb8 0.39595
+    xr_nb8 0.395948
     xr_rn1 1.79968
     xr_rn2 1.79944
-    xr_sn 0.00223498
-    xr_su 0.00237576
-    xr_t 0.2048
-    xr_t2 0.296736
-    xr_t3 0.0795175
-    xr_vg 1.10022
-    xr_vh 0.298321
-    xr_vs 0.0801727
-    xr_x 1.79992
-    xr_xl 1.22145
-    xr_xna_n1 0.00110923
+    xr_sn 0.00223567
+    xr_su 0.0023765
+    xr_t 0.204787
+    xr_t2 0.296727
+    xr_t3 0.0795181
+    xr_vg 1.10023
+    xr_vh 0.298313
+    xr_vs 0.0801734
+    xr_x 1.79991
+    xr_xl 1.22141
+    xr_xna_n1 0.00110957
     xr_xnb_n1 0.0285614
-    xr_xnt_n1 0.0271529
+    xr_xnt_n1 0.0271527
     xr_xps_n1 1.79996
     xr_xpu_n1 1.77414
-    xr_xric_n1 0.330209
-    xr_xrid_n1 0.297522
+    xr_xric_n1 0.330194
+    xr_xrid_n1 0.297513
 }
 point ff -40 {
     cmpo 1.8
     rdy 1.8
-    rh 0.778686
+    rh 0.778635
     vbn 0.569576
-    vf 0.596171
-    vref 0.596171
-    vtap 0.663067
+    vf 0.596184
+    vref 0.596184
+    vtap 0.663011
     xc_dg 1.8
-    xc_ds 9.44766e-08
-    xc_ng 9.30466e-09
-    xc_nm 4.65233e-09
-    xc_oa 0.174319
-    xc_ob 0.850182
-    xc_t 0.17026
-    xc_xnd_n1 4.72383e-08
-    xc_xns_n1 0.0209252
-    xl_cmpob 4.52162e-09
+    xc_ds 8.17844e-08
+    xc_ng 3.37802e-08
+    xc_nm 1.68901e-08
+    xc_oa 0.174338
+    xc_ob 0.85018
+    xc_t 0.170271
+    xc_xnd_n1 4.08922e-08
+    xc_xns_n1 0.016668
+    xl_cmpob 1.64156e-08
     xl_hs 1.79933
-    xl_k0 0.700923
-    xl_k1 0.695956
-    xl_k10 0.654236
-    xl_k11 0.649907
-    xl_k12 0.645633
-    xl_k13 0.641415
-    xl_k14 0.637253
-    xl_k15 0.633144
-    xl_k2 0.69106
-    xl_k3 0.686231
-    xl_k4 0.681469
-    xl_k5 0.676774
-    xl_k6 0.672143
-    xl_k7 0.667575
-    xl_k8 0.663067
-    xl_k9 0.658621
-    xl_mux0_0 0.700923
-    xl_mux0_1 0.69106
-    xl_mux0_2 0.681469
-    xl_mux0_3 0.672143
-    xl_mux0_4 0.663067
-    xl_mux0_5 0.654236
-    xl_mux0_6 0.645633
-    xl_mux0_7 0.637253
-    xl_mux1_0 0.700923
-    xl_mux1_1 0.681469
-    xl_mux1_2 0.663067
-    xl_mux1_3 0.645633
-    xl_mux2_0 0.700923
-    xl_mux2_1 0.663067
+    xl_k0 0.700867
+    xl_k1 0.6959
+    xl_k10 0.654181
+    xl_k11 0.649852
+    xl_k12 0.645578
+    xl_k13 0.641361
+    xl_k14 0.637199
+    xl_k15 0.63309
+    xl_k2 0.691004
+    xl_k3 0.686175
+    xl_k4 0.681413
+    xl_k5 0.676719
+    xl_k6 0.672087
+    xl_k7 0.667519
+    xl_k8 0.663011
+    xl_k9 0.658566
+    xl_mux0_0 0.700867
+    xl_mux0_1 0.691004
+    xl_mux0_2 0.681413
+    xl_mux0_3 0.672087
+    xl_mux0_4 0.663011
+    xl_mux0_5 0.654181
+    xl_mux0_6 0.645578
+    xl_mux0_7 0.637199
+    xl_mux1_0 0.700867
+    xl_mux1_1 0.681413
+    xl_mux1_2 0.663011
+    xl_mux1_3 0.645578
+    xl_mux2_0 0.700867
+    xl_mux2_1 0.663011
     xl_trimb0 1.8
     xl_trimb1 1.8
     xl_trimb2 1.8
-    xl_trimb3 4.52162e-09
-    xo_nm 3.78405e-10
-    xo_nr 7.56811e-10
-    xo_xp1_n1 1.7917
-    xo_xp1_n2 1.77862
-    xo_xp1_n3 1.74768
-    xo_xp2_n1 1.7917
-    xo_xp2_n2 1.77862
-    xo_xp2_n3 1.74768
+    xl_trimb3 1.64156e-08
+    xo_nb 0.739679
+    xo_nm 1.3146e-08
+    xo_nr 2.62919e-08
+    xo_rp 1.8
+    xo_tb 3.28311e-08
+    xo_vcap 1.8
+    xo_xp1_n1 1.79538
+    xo_xp1_n2 1.7877
+    xo_xp1_n3 1.76654
+    xo_xp2_n1 1.79538
+    xo_xp2_n2 1.7877
+    xo_xp2_n3 1.76654
     xo_xp3_n1 1.8
     xo_xp3_n2 1.8
     xo_xp3_n3 1.8
+    xo_xp4_n1 1.8
+    xo_xp4_n2 1.8
+    xo_xp4_n3 1.8
+    xo_xtd_n1 1.78623
+    xo_xtd_n2 1.76852
+    xo_xtd_n3 1.74198
+    xo_xti_n1 1.64155e-08
+    xo_xtn_n1 0.0222932
+    xo_xtp_n1 1.8
+    xo_xts_n1 1.8
+    xo_xts_n2 1.8
+    xo_xts_n3 1.8
     xr_a 0.785045
     xr_a70 0.549566
-    xr_b 0.787439
-    xr_nb8 0.741568
+    xr_b 0.787437
+    xr_nb8 0.741565
     xr_rn1 1.8
     xr_rn2 1.8
-    xr_sn 0.00647125
-    xr_su 0.00654396
-    xr_t 0.295878
-    xr_t2 0.183229
+    xr_sn 0.00647104
+    xr_su 0.00654377
+    xr_t 0.295867
+    xr_t2 0.183238
     xr_t3 0.142059
-    xr_vg 0.763247
-    xr_vh 0.183662
-    xr_vs 0.152259
+    xr_vg 0.763251
+    xr_vh 0.183671
+    xr_vs 0.152255
     xr_x 1.8
-    xr_xl 0.8981
-    xr_xna_n1 0.00310288
+    xr_xl 0.89808
+    xr_xna_n1 0.00310279
     xr_xnb_n1 0.021579
     xr_xnt_n1 0.0202918
     xr_xps_n1 1.8
-    xr_xpu_n1 1.78064
-    xr_xric_n1 0.20927
-    xr_xrid_n1 0.183445
+    xr_xpu_n1 1.78065
+    xr_xric_n1 0.209277
+    xr_xrid_n1 0.183454
 }
 point ff 27 {
     cmpo 1.8
     rdy 1.79998
     rh 0.778673
-    vbn 0.509116
-    vf 0.59944
-    vref 0.59944
+    vbn 0.509065
+    vf 0.599441
+    vref 0.599441
     vtap 0.663044
     xc_dg 1.8
-    xc_ds 3.4755e-05
+    xc_ds 3.52809e-05
     xc_ng 1.25845e-08
     xc_nm 6.29227e-09
-    xc_oa 0.235249
-    xc_ob 0.99802
-    xc_t 0.227929
-    xc_xnd_n1 1.73739e-05
-    xc_xns_n1 0.0250523
+    xc_oa 0.235363
+    xc_ob 0.998021
+    xc_t 0.228024
+    xc_xnd_n1 1.76366e-05
+    xc_xns_n1 0.0250365
     xl_cmpob 6.1784e-09
     xl_hs 1.79927
     xl_k0 0.700911
@@ -669,8 +781,12 @@ point ff 27 {
     xl_trimb1 1.8
     xl_trimb2 1.8
     xl_trimb3 6.1784e-09
+    xo_nb 0.857492
     xo_nm 1.3738e-07
-    xo_nr 2.74759e-07
+    xo_nr 2.7476e-07
+    xo_rp 1.8
+    xo_tb 1.23567e-08
+    xo_vcap 1.8
     xo_xp1_n1 1.78943
     xo_xp1_n2 1.7732
     xo_xp1_n3 1.73713
@@ -680,29 +796,41 @@ point ff 27 {
     xo_xp3_n1 1.8
     xo_xp3_n2 1.8
     xo_xp3_n3 1.8
+    xo_xp4_n1 1.8
+    xo_xp4_n2 1.8
+    xo_xp4_n3 1.8
+    xo_xtd_n1 1.78368
+    xo_xtd_n2 1.76266
+    xo_xtd_n3 1.73129
+    xo_xti_n1 6.17837e-09
+    xo_xtn_n1 0.0255598
+    xo_xtp_n1 1.79702
+    xo_xts_n1 1.8
+    xo_xts_n2 1.8
+    xo_xts_n3 1.8
     xr_a 0.660873
     xr_a70 0.462635
     xr_b 0.664019
     xr_nb8 0.604794
     xr_rn1 1.79999
     xr_rn2 1.79999
-    xr_sn 0.0027363
-    xr_su 0.00283577
-    xr_t 0.267782
-    xr_t2 0.243762
-    xr_t3 0.127206
+    xr_sn 0.00273627
+    xr_su 0.00283574
+    xr_t 0.267795
+    xr_t2 0.24389
+    xr_t3 0.127321
     xr_vg 0.90857
-    xr_vh 0.244566
-    xr_vs 0.12901
+    xr_vh 0.244696
+    xr_vs 0.129131
     xr_x 1.8
     xr_xl 1.04429
-    xr_xna_n1 0.00135232
-    xr_xnb_n1 0.0241921
-    xr_xnt_n1 0.0230643
+    xr_xna_n1 0.00135231
+    xr_xnb_n1 0.0242079
+    xr_xnt_n1 0.0230802
     xr_xps_n1 1.8
     xr_xpu_n1 1.77707
-    xr_xric_n1 0.27285
-    xr_xrid_n1 0.244163
+    xr_xric_n1 0.272996
+    xr_xrid_n1 0.244292
 }
 point ff 125 {
     cmpo 1.8
@@ -713,7 +841,7 @@ point ff 125 {
     vref 0.596529
     vtap 0.662421
     xc_dg 1.7999
-    xc_ds 0.00454293
+    xc_ds 0.00454294
     xc_ng 2.10911e-07
     xc_nm 1.05519e-07
     xc_oa 0.317975
@@ -757,17 +885,33 @@ point ff 125 {
     xl_trimb1 1.8
     xl_trimb2 1.8
     xl_trimb3 1.04179e-07
+    xo_nb 1.0329
     xo_nm 1.83912e-05
     xo_nr 3.67596e-05
+    xo_rp 1.79998
+    xo_tb 2.08159e-07
+    xo_vcap 1.79995
     xo_xp1_n1 1.78486
     xo_xp1_n2 1.76265
     xo_xp1_n3 1.71766
     xo_xp2_n1 1.78482
     xo_xp2_n2 1.76255
     xo_xp2_n3 1.7175
-    xo_xp3_n1 1.8
+    xo_xp3_n1 1.79999
     xo_xp3_n2 1.79999
-    xo_xp3_n3 1.79999
+    xo_xp3_n3 1.79998
+    xo_xp4_n1 1.79997
+    xo_xp4_n2 1.79996
+    xo_xp4_n3 1.79996
+    xo_xtd_n1 1.78035
+    xo_xtd_n2 1.75501
+    xo_xtd_n3 1.71735
+    xo_xti_n1 1.04079e-07
+    xo_xtn_n1 0.0311767
+    xo_xtp_n1 1.79806
+    xo_xts_n1 1.79999
+    xo_xts_n2 1.79998
+    xo_xts_n3 1.79997
     xr_a 0.468901
     xr_a70 0.328243
     xr_b 0.473511
@@ -795,90 +939,106 @@ point ff 125 {
 point sf -40 {
     cmpo 1.8
     rdy 1.8
-    rh 0.778704
-    vbn 0.542635
-    vf 0.595963
-    vref 0.595963
-    vtap 0.663103
+    rh 0.778634
+    vbn 0.542636
+    vf 0.595983
+    vref 0.595983
+    vtap 0.663028
     xc_dg 1.8
-    xc_ds 4.43357e-07
-    xc_ng 1.27415e-08
-    xc_nm 6.37078e-09
-    xc_oa 0.188488
-    xc_ob 0.808962
-    xc_t 0.18476
-    xc_xnd_n1 2.21678e-07
-    xc_xns_n1 0.0219031
-    xl_cmpob 6.43321e-09
+    xc_ds 4.23726e-07
+    xc_ng 3.82517e-08
+    xc_nm 1.91259e-08
+    xc_oa 0.188514
+    xc_ob 0.808958
+    xc_t 0.184776
+    xc_xnd_n1 2.11862e-07
+    xc_xns_n1 0.0203117
+    xl_cmpob 1.93133e-08
     xl_hs 1.79944
-    xl_k0 0.700939
-    xl_k1 0.695974
-    xl_k10 0.654278
-    xl_k11 0.649952
-    xl_k12 0.645681
-    xl_k13 0.641466
-    xl_k14 0.637306
-    xl_k15 0.6332
-    xl_k2 0.691081
-    xl_k3 0.686255
-    xl_k4 0.681496
-    xl_k5 0.676803
-    xl_k6 0.672175
-    xl_k7 0.667609
-    xl_k8 0.663103
-    xl_k9 0.658661
-    xl_mux0_0 0.700939
-    xl_mux0_1 0.691081
-    xl_mux0_2 0.681496
-    xl_mux0_3 0.672175
-    xl_mux0_4 0.663103
-    xl_mux0_5 0.654278
-    xl_mux0_6 0.645681
-    xl_mux0_7 0.637306
-    xl_mux1_0 0.700939
-    xl_mux1_1 0.681496
-    xl_mux1_2 0.663103
-    xl_mux1_3 0.645681
-    xl_mux2_0 0.700939
-    xl_mux2_1 0.663103
+    xl_k0 0.700864
+    xl_k1 0.695899
+    xl_k10 0.654204
+    xl_k11 0.649877
+    xl_k12 0.645607
+    xl_k13 0.641392
+    xl_k14 0.637233
+    xl_k15 0.633127
+    xl_k2 0.691006
+    xl_k3 0.686179
+    xl_k4 0.68142
+    xl_k5 0.676728
+    xl_k6 0.672099
+    xl_k7 0.667534
+    xl_k8 0.663028
+    xl_k9 0.658586
+    xl_mux0_0 0.700863
+    xl_mux0_1 0.691006
+    xl_mux0_2 0.68142
+    xl_mux0_3 0.672099
+    xl_mux0_4 0.663028
+    xl_mux0_5 0.654204
+    xl_mux0_6 0.645606
+    xl_mux0_7 0.637233
+    xl_mux1_0 0.700863
+    xl_mux1_1 0.68142
+    xl_mux1_2 0.663028
+    xl_mux1_3 0.645606
+    xl_mux2_0 0.700863
+    xl_mux2_1 0.663028
     xl_trimb0 1.8
     xl_trimb1 1.8
     xl_trimb2 1.8
-    xl_trimb3 6.43321e-09
-    xo_nm 2.11292e-14
-    xo_nr 4.22615e-14
-    xo_xp1_n1 1.79016
-    xo_xp1_n2 1.77803
-    xo_xp1_n3 1.74782
-    xo_xp2_n1 1.7899
-    xo_xp2_n2 1.77527
-    xo_xp2_n3 1.74601
+    xl_trimb3 1.93133e-08
+    xo_nb 0.672707
+    xo_nm 1.27552e-08
+    xo_nr 2.55104e-08
+    xo_rp 1.8
+    xo_tb 3.86264e-08
+    xo_vcap 1.8
+    xo_xp1_n1 1.8
+    xo_xp1_n2 1.8
+    xo_xp1_n3 1.79999
+    xo_xp2_n1 1.8
+    xo_xp2_n2 1.8
+    xo_xp2_n3 1.79999
     xo_xp3_n1 1.8
     xo_xp3_n2 1.8
     xo_xp3_n3 1.8
+    xo_xp4_n1 1.8
+    xo_xp4_n2 1.8
+    xo_xp4_n3 1.8
+    xo_xtd_n1 1.78691
+    xo_xtd_n2 1.76998
+    xo_xtd_n3 1.74448
+    xo_xti_n1 1.93132e-08
+    xo_xtn_n1 0.0215204
+    xo_xtp_n1 1.8
+    xo_xts_n1 1.8
+    xo_xts_n2 1.8
+    xo_xts_n3 1.8
     xr_a 0.78377
     xr_a70 0.548673
-    xr_b 0.786162
-    xr_nb8 0.740208
+    xr_b 0.786161
+    xr_nb8 0.740205
     xr_rn1 1.8
     xr_rn2 1.8
-    xr_sn 0.00346235
-    xr_su 0.00352039
-    xr_t 0.311423
-    xr_t2 0.197613
-    xr_t3 0.155701
-    xr_vg 0.72902
-    xr_vh 0.197978
-    xr_vs 0.165031
-    xr_x 1.8
-    xr_xl 0.854734
-    xr_xna_n1 0.00169619
+    xr_sn 0.0034622
+    xr_su 0.00352026
+    xr_t 0.311408
+    xr_t2 0.197627
+    xr_t3 0.1557
+    xr_vg 0.729026
+    xr_vh 0.197992
+    xr_vs 0.165024
+    xr_x 1.79999
+    xr_xl 0.854708
+    xr_xna_n1 0.00169612
     xr_xnb_n1 0.0209717
-    xr_xnt_n1 0.0198963
+    xr_xnt_n1 0.0198961
     xr_xps_n1 1.8
     xr_xpu_n1 1.7808
-    xr_xric_n1 0.22339
-    xr_xrid_n1 0.197796
+    xr_xric_n1 0.2234
+    xr_xrid_n1 0.197809
 }
 point sf 27 {
     cmpo 1.8
@@ -894,7 +1054,7 @@ point sf 27 {
     xc_nm 8.63532e-09
     xc_oa 0.251062
     xc_ob 0.957254
-    xc_t 0.244166
+    xc_t 0.244165
     xc_xnd_n1 6.25151e-05
     xc_xns_n1 0.026369
     xl_cmpob 8.88698e-09
@@ -933,8 +1093,12 @@ point sf 27 {
     xl_trimb1 1.8
     xl_trimb2 1.8
     xl_trimb3 8.88698e-09
-    xo_nm 4.58289e-11
-    xo_nr 9.16566e-11
+    xo_nb 0.790752
+    xo_nm 4.58297e-11
+    xo_nr 9.16583e-11
+    xo_rp 1.8
+    xo_tb 1.77739e-08
+    xo_vcap 1.8
     xo_xp1_n1 1.79022
     xo_xp1_n2 1.77513
     xo_xp1_n3 1.74171
@@ -944,6 +1108,18 @@ point sf 27 {
     xo_xp3_n1 1.8
     xo_xp3_n2 1.8
     xo_xp3_n3 1.8
+    xo_xp4_n1 1.8
+    xo_xp4_n2 1.8
+    xo_xp4_n3 1.8
+    xo_xtd_n1 1.78433
+    xo_xtd_n2 1.76404
+    xo_xtd_n3 1.73351
+    xo_xti_n1 8.88697e-09
+    xo_xtn_n1 0.0248151
+    xo_xtp_n1 1.79964
+    xo_xts_n1 1.8
+    xo_xts_n2 1.8
+    xo_xts_n3 1.8
     xr_a 0.660049
     xr_a70 0.462059
     xr_b 0.663201
@@ -1021,17 +1197,33 @@ point sf 125 {
     xl_trimb1 1.8
     xl_trimb2 1.8
     xl_trimb3 1.15885e-07
+    xo_nb 0.967177
     xo_nm 9.53321e-08
     xo_nr 1.9039e-07
+    xo_rp 1.79997
+    xo_tb 2.31764e-07
+    xo_vcap 1.79992
     xo_xp1_n1 1.78821
     xo_xp1_n2 1.77039
     xo_xp1_n3 1.73273
     xo_xp2_n1 1.78811
     xo_xp2_n2 1.77015
     xo_xp2_n3 1.73228
-    xo_xp3_n1 1.8
-    xo_xp3_n2 1.79999
-    xo_xp3_n3 1.79999
+    xo_xp3_n1 1.79999
+    xo_xp3_n2 1.79998
+    xo_xp3_n3 1.79998
+    xo_xp4_n1 1.79996
+    xo_xp4_n2 1.79995
+    xo_xp4_n3 1.79994
+    xo_xtd_n1 1.78098
+    xo_xtd_n2 1.75633
+    xo_xtd_n3 1.71942
+    xo_xti_n1 1.15882e-07
+    xo_xtn_n1 0.0304506
+    xo_xtp_n1 1.79964
+    xo_xts_n1 1.79998
+    xo_xts_n2 1.79996
+    xo_xts_n3 1.79994
     xr_a 0.468593
     xr_a70 0.328027
     xr_b 0.473322
@@ -1059,108 +1251,124 @@ point sf 125 {
 point fs -40 {
     cmpo 1.8
     rdy 1.8
-    rh 0.778691
-    vbn 0.630098
-    vf 0.596953
-    vref 0.596953
-    vtap 0.66307
+    rh 0.778639
+    vbn 0.630097
+    vf 0.596965
+    vref 0.596965
+    vtap 0.663014
     xc_dg 1.8
-    xc_ds 2.02987e-09
-    xc_ng 1.38664e-08
-    xc_nm 6.93317e-09
-    xc_oa 0.131257
-    xc_ob 0.88138
-    xc_t 0.127102
-    xc_xnd_n1 1.01494e-09
-    xc_xns_n1 0.0215686
-    xl_cmpob 7.12945e-09
+    xc_ds 3.02795e-10
+    xc_ng 4.16285e-08
+    xc_nm 2.08142e-08
+    xc_oa 0.131276
+    xc_ob 0.881379
+    xc_t 0.127113
+    xc_xnd_n1 1.51398e-10
+    xc_xns_n1 0.0022868
+    xl_cmpob 2.14035e-08
     xl_hs 1.79934
-    xl_k0 0.700927
-    xl_k1 0.69596
-    xl_k10 0.65424
-    xl_k11 0.64991
-    xl_k12 0.645637
-    xl_k13 0.641419
-    xl_k14 0.637257
-    xl_k15 0.633147
-    xl_k2 0.691064
-    xl_k3 0.686235
-    xl_k4 0.681473
-    xl_k5 0.676778
-    xl_k6 0.672147
-    xl_k7 0.667579
-    xl_k8 0.66307
-    xl_k9 0.658625
-    xl_mux0_0 0.700927
-    xl_mux0_1 0.691064
-    xl_mux0_2 0.681473
-    xl_mux0_3 0.672147
-    xl_mux0_4 0.66307
-    xl_mux0_5 0.65424
-    xl_mux0_6 0.645637
-    xl_mux0_7 0.637257
-    xl_mux1_0 0.700927
-    xl_mux1_1 0.681473
-    xl_mux1_2 0.66307
-    xl_mux1_3 0.645637
-    xl_mux2_0 0.700927
-    xl_mux2_1 0.66307
+    xl_k0 0.700871
+    xl_k1 0.695904
+    xl_k10 0.654185
+    xl_k11 0.649855
+    xl_k12 0.645582
+    xl_k13 0.641364
+    xl_k14 0.637203
+    xl_k15 0.633093
+    xl_k2 0.691008
+    xl_k3 0.686179
+    xl_k4 0.681417
+    xl_k5 0.676723
+    xl_k6 0.672091
+    xl_k7 0.667523
+    xl_k8 0.663015
+    xl_k9 0.65857
+    xl_mux0_0 0.700871
+    xl_mux0_1 0.691008
+    xl_mux0_2 0.681417
+    xl_mux0_3 0.672091
+    xl_mux0_4 0.663015
+    xl_mux0_5 0.654185
+    xl_mux0_6 0.645582
+    xl_mux0_7 0.637203
+    xl_mux1_0 0.700871
+    xl_mux1_1 0.681417
+    xl_mux1_2 0.663014
+    xl_mux1_3 0.645582
+    xl_mux2_0 0.700871
+    xl_mux2_1 0.663014
     xl_trimb0 1.8
     xl_trimb1 1.8
     xl_trimb2 1.8
-    xl_trimb3 7.12945e-09
-    xo_nm 4.46418e-09
-    xo_nr 8.92836e-09
-    xo_xp1_n1 1.79157
-    xo_xp1_n2 1.77839
-    xo_xp1_n3 1.74783
-    xo_xp2_n1 1.79157
-    xo_xp2_n2 1.77839
-    xo_xp2_n3 1.74783
+    xl_trimb3 2.14035e-08
+    xo_nb 0.7851
+    xo_nm 1.92256e-08
+    xo_nr 3.84512e-08
+    xo_rp 1.8
+    xo_tb 4.28069e-08
+    xo_vcap 1.8
+    xo_xp1_n1 1.79219
+    xo_xp1_n2 1.78006
+    xo_xp1_n3 1.75174
+    xo_xp2_n1 1.79219
+    xo_xp2_n2 1.78006
+    xo_xp2_n3 1.75174
     xo_xp3_n1 1.8
     xo_xp3_n2 1.8
     xo_xp3_n3 1.8
+    xo_xp4_n1 1.8
+    xo_xp4_n2 1.8
+    xo_xp4_n3 1.8
+    xo_xtd_n1 1.78588
+    xo_xtd_n2 1.76774
+    xo_xtd_n3 1.74065
+    xo_xti_n1 2.14034e-08
+    xo_xtn_n1 0.022465
+    xo_xtp_n1 1.8
+    xo_xts_n1 1.8
+    xo_xts_n2 1.8
+    xo_xts_n3 1.8
     xr_a 0.786304
     xr_a70 0.550447
-    xr_b 0.788706
-    xr_nb8 0.742798
+    xr_b 0.788704
+    xr_nb8 0.742795
     xr_rn1 1.8
     xr_rn2 1.8
-    xr_sn 0.0481784
-    xr_su 0.0482691
-    xr_t 0.262268
-    xr_t2 0.138631
-    xr_t3 0.0987847
-    xr_vg 0.79071
-    xr_vh 0.139086
-    xr_vs 0.109845
+    xr_sn 0.0481609
+    xr_su 0.0482516
+    xr_t 0.262259
+    xr_t2 0.13864
+    xr_t3 0.0987854
+    xr_vg 0.790715
+    xr_vh 0.139096
+    xr_vs 0.109842
     xr_x 1.8
-    xr_xl 0.92939
-    xr_xna_n1 0.0148015
-    xr_xnb_n1 0.0218296
+    xr_xl 0.929372
+    xr_xna_n1 0.0147995
+    xr_xnb_n1 0.0218295
     xr_xnt_n1 0.0201097
     xr_xps_n1 1.8
     xr_xpu_n1 1.78065
-    xr_xric_n1 0.164582
-    xr_xrid_n1 0.138858
+    xr_xric_n1 0.16459
+    xr_xrid_n1 0.138868
 }
 point fs 27 {
     cmpo 1.8
     rdy 1.8
     rh 0.778676
-    vbn 0.570231
+    vbn 0.570228
     vf 0.600044
     vref 0.600044
     vtap 0.663046
     xc_dg 1.8
-    xc_ds 1.71796e-06
+    xc_ds 1.73958e-06
     xc_ng 1.87406e-08
     xc_nm 9.37033e-09
-    xc_oa 0.191828
+    xc_oa 0.191835
     xc_ob 1.02884
-    xc_t 0.184338
-    xc_xnd_n1 8.58991e-07
-    xc_xns_n1 0.0256513
+    xc_t 0.184343
+    xc_xnd_n1 8.69781e-07
+    xc_xns_n1 0.0256516
     xl_cmpob 9.80658e-09
     xl_hs 1.79928
     xl_k0 0.700914
@@ -1197,8 +1405,12 @@ point fs 27 {
     xl_trimb1 1.8
     xl_trimb2 1.8
     xl_trimb3 9.80658e-09
+    xo_nb 0.899083
     xo_nm 8.15788e-07
     xo_nr 1.63158e-06
+    xo_rp 1.8
+    xo_tb 1.96121e-08
+    xo_vcap 1.8
     xo_xp1_n1 1.78885
     xo_xp1_n2 1.77199
     xo_xp1_n3 1.7355
@@ -1208,29 +1420,41 @@ point fs 27 {
     xo_xp3_n1 1.8
     xo_xp3_n2 1.8
     xo_xp3_n3 1.8
+    xo_xp4_n1 1.8
+    xo_xp4_n2 1.8
+    xo_xp4_n3 1.8
+    xo_xtd_n1 1.78325
+    xo_xtd_n2 1.76171
+    xo_xtd_n3 1.72963
+    xo_xti_n1 9.80607e-09
+    xo_xtn_n1 0.0257435
+    xo_xtp_n1 1.79026
+    xo_xts_n1 1.8
+    xo_xts_n2 1.8
+    xo_xts_n3 1.8
     xr_a 0.661822
     xr_a70 0.4633
     xr_b 0.664977
     xr_nb8 0.605722
     xr_rn1 1.8
     xr_rn2 1.8
-    xr_sn 0.00763356
-    xr_su 0.00775438
+    xr_sn 0.00763354
+    xr_su 0.00775436
     xr_t 0.234404
-    xr_t2 0.198723
-    xr_t3 0.0853819
+    xr_t2 0.198732
+    xr_t3 0.0854252
     xr_vg 0.936069
-    xr_vh 0.199568
-    xr_vs 0.0873489
+    xr_vh 0.199577
+    xr_vs 0.0873965
     xr_x 1.8
     xr_xl 1.07541
-    xr_xna_n1 0.00365465
-    xr_xnb_n1 0.0244908
-    xr_xnt_n1 0.0229211
+    xr_xna_n1 0.00365464
+    xr_xnb_n1 0.0244957
+    xr_xnt_n1 0.0229259
     xr_xps_n1 1.8
     xr_xpu_n1 1.77707
-    xr_xric_n1 0.227796
-    xr_xrid_n1 0.199144
+    xr_xric_n1 0.227809
+    xr_xrid_n1 0.199153
 }
 point fs 125 {
     cmpo 1.8
@@ -1241,14 +1465,14 @@ point fs 125 {
     vref 0.5969
     vtap 0.66242
     xc_dg 1.79999
-    xc_ds 0.000529127
+    xc_ds 0.000528659
     xc_ng 2.54712e-07
     xc_nm 1.27367e-07
-    xc_oa 0.273779
+    xc_oa 0.273778
     xc_ob 1.21848
     xc_t 0.260598
-    xc_xnd_n1 0.000263839
-    xc_xns_n1 0.0325129
+    xc_xnd_n1 0.00026367
+    xc_xns_n1 0.0325124
     xl_cmpob 1.34171e-07
     xl_hs 1.7992
     xl_k0 0.700213
@@ -1285,8 +1509,12 @@ point fs 125 {
     xl_trimb1 1.8
     xl_trimb2 1.8
     xl_trimb3 1.34171e-07
+    xo_nb 1.06991
     xo_nm 5.50185e-05
     xo_nr 0.000110029
+    xo_rp 1.79998
+    xo_tb 2.66131e-07
+    xo_vcap 1.79997
     xo_xp1_n1 1.78326
     xo_xp1_n2 1.7593
     xo_xp1_n3 1.71313
@@ -1294,8 +1522,20 @@ point fs 125 {
     xo_xp2_n2 1.75928
     xo_xp2_n3 1.7131
     xo_xp3_n1 1.8
-    xo_xp3_n2 1.8
+    xo_xp3_n2 1.79999
     xo_xp3_n3 1.79999
+    xo_xp4_n1 1.79998
+    xo_xp4_n2 1.79998
+    xo_xp4_n3 1.79997
+    xo_xtd_n1 1.77979
+    xo_xtd_n2 1.75376
+    xo_xtd_n3 1.71512
+    xo_xti_n1 1.33065e-07
+    xo_xtn_n1 0.0313828
+    xo_xtp_n1 1.79452
+    xo_xts_n1 1.79999
+    xo_xts_n2 1.79998
+    xo_xts_n3 1.79998
     xr_a 0.469555
     xr_a70 0.328701
     xr_b 0.474159
@@ -1305,18 +1545,18 @@ point fs 125 {
     xr_sn 0.00346182
     xr_su 0.00363267
     xr_t 0.184816
-    xr_t2 0.278455
-    xr_t3 0.0672256
+    xr_t2 0.278454
+    xr_t3 0.0672129
     xr_vg 1.13114
-    xr_vh 0.280212
-    xr_vs 0.068047
+    xr_vh 0.280211
+    xr_vs 0.0680341
     xr_x 1.79996
     xr_xl 1.26473
     xr_xna_n1 0.0017095
-    xr_xnb_n1 0.0292077
-    xr_xnt_n1 0.0274767
+    xr_xnb_n1 0.0292073
+    xr_xnt_n1 0.0274764
     xr_xps_n1 1.79998
     xr_xpu_n1 1.77363
     xr_xric_n1 0.312258
-    xr_xrid_n1 0.279326
+    xr_xrid_n1 0.279325
 }

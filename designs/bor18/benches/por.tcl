@@ -1,7 +1,8 @@
 # The power-up bench of bor18, a command that signoff runs at each corner and temperature: the
 # extracted block from all nodes at 0 V, VDD through 10 Ohm rising at 1 V/ms and in 1 us, and at -40 C
 # after the 1 us power-up, dips of 20 us to 0.9 V and to 0 V. Each window prints release_v, rises,
-# vref_err_pct and rdy_end_frac (danis::por::window); the 1 V/ms run also prints rstn_max_frac.
+# full_falls, release_us, vref_err_pct and rdy_end_frac (danis::por::window); the 1 V/ms run also
+# prints rstn_max_frac.
 set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 lappend auto_path [file join $root danis]
 package require danis::ladder
@@ -103,6 +104,8 @@ proc report {trace from to running} {
     set v [::danis::por::window $trace $from $to $running $::tail]
     puts [format "release_v = %.4f" [dict get $v release_v]]
     puts "rises = [dict get $v rises]"
+    puts "full_falls = [dict get $v full_falls]"
+    puts [format "release_us = %.3f" [dict get $v release_us]]
     puts [format "vref_err_pct = %.4f" [dict get $v vref_err_pct]]
     puts [format "rdy_end_frac = %.4f" [dict get $v rdy_end_frac]]
 }

@@ -32,15 +32,17 @@ What is built today:
   designs/bor18/trim.tcl, netlisted and drawn from it (`danis ladder`), signed off for DRC, LVS and
   extraction; the product's trim code danis::trim;
 - bor18's comparator bor18_cmp (VTAP against VREF, with a deglitch of about 3 us on CMPO's fall) and
-  its output stage bor18_out (RSTN low while CMPO or RDY is low), each with its cells, its schematic
-  and a one-row layout drawn by `danis block-layout`, signed off for DRC, LVS and extraction, with
-  the benches cmp and out on the extracted layout (docs/bor18.md);
+  its output stage bor18_out with the release timer (RSTN low while CMPO or RDY is low, and for the
+  release delay after both are high), each with its cells, its schematic and a one-row layout drawn by
+  `danis block-layout`, signed off for DRC, LVS and extraction, with the benches cmp and out on the
+  extracted layout (docs/bor18.md);
 - bor18's first top level (issue 12, docs/bor18.md): its schematic designs/bor18/bor18.spice and its
   layout, the four blocks in a column joined by a channel (`danis top-layout`), signed off for DRC,
   LVS and extraction; the benches trim, trimcard, trimcodes and window on the extracted block, which
   start from a table of its operating point (danis::nodeset, tools/top_nodesets.tcl) and fall back to
   a power-up where that start fails (danis::trip::solve), and the power-up bench por, which powers
-  the block up from 0 V and reads RSTN's release (danis::por). The release timer is not built yet.
+  the block up from 0 V and reads RSTN's release (danis::por), and the timer's benches delay, dip
+  and iq.
 
 signoff/pending lists every part that is not built or not met yet.
 

@@ -3,7 +3,7 @@
 bor18 is the 1.8 V brown-out and power-on-reset block (architecture, section 5).
 It is built cell by cell; signoff/bor18.toml signs off each built cell, and signoff/pending holds the rest.
 Built: the PNP array, the reference with RDY, the trim ladder with its mux, the comparator and the
-output stage.
+output stage with the release timer.
 
 ## The PNP array bor18_pnp
 
@@ -669,7 +669,8 @@ DRC, LVS and extraction passed, and the stand-in top measured 29,845 um2 (bor18s
 ### The top level's benches
 Four command benches read the trip on the extracted block (signoff/bor18.toml), each ramping VDD at
 1 V/ms from {vdd}. They share designs/bor18/benches/top.tcl, which builds their decks with danis::trip
-and runs them with danis::trip::solve. A fifth, por, powers the block up from 0 V (below).
+and runs them with danis::trip::solve. A fifth, por, powers the block up from 0 V, and three more,
+delay, dip and iq, read the release timer and the supply current (both below).
 
 | bench | ramp | figures | rows |
 |---|---|---|---|
@@ -779,12 +780,14 @@ other benches of the top level do, and makes two ngspice runs a point:
 | slow | 0 to {vdd} at 1 V/ms, then held for 100 us | at most 1 us | the whole run |
 | fast | 0 to {vdd} in 1 us, then held for 200 us; at -40 C then a dip to 0.9 V and one to 0 V, each with 1 us edges, 20 us low and 200 us after it | at most 0.2 us | the power-up; each dip from its start |
 
-Each window prints four figures, each judged by a binding project row at the 15 points:
+Each window prints six figures, each judged by a binding project row:
 
 | figure | what | row |
 |---|---|---|
 | release_v | least VDD at which RSTN rises through VDD/2 with VDD at 0.6 V or more; 0 where it never rises | por_release_v, at least 1.575 V, the lowest falling trip that trip_error_mv allows |
 | rises | how many times RSTN rises so | por_rises, exactly 1 |
+| full_falls | falls of RSTN through VDD/2 with VDD at 1.7 V or more, once released (risen with VDD at 1.575 V or more, or high at the window's start) | por_full_falls, 0, at tt, ss and ff |
+| release_us | from VDD's last rise through 1.6 V to RSTN's last rise | startup_release_us, 20 to 200 us |
 | vref_err_pct | VREF's largest deviation over the window's last 50 us from its running value (the nodeset table's VREF at the point) | por_vref_err_pct, -1 to 1 % |
 | rdy_end_frac | RDY / VDD at the window's end | por_rdy_end_frac, at least 0.5 |
 
@@ -796,49 +799,82 @@ is run again at reltol 1e-4, then also at half the step; where the third fails t
 the slow run's release_v (1.6566 V, the first point past the crossing) lies within 0.1 mV of ngspice's
 own `meas ... when v(rstn)=half rise=1` on the same run (1.65657 V).
 
-`signoff sim signoff/bor18.toml por --at temp=-40,27,125 --samples 0 -j 6` on the extracted block
-(2026-12-27, the design as built):
+`signoff sim signoff/bor18.toml por -j 5 --samples 0` on the extracted block with the release timer
+(2026-12-27). full_falls is 0 in every window. The run printed 1 in the return from 0 V at ss and fs,
+-40 C under a first form of the figure that took RSTN, left high through the 20 us at 0 V, for a
+release; the same runs' traces read again with danis::por::falls as committed give 0.
 
-| point | 1 V/ms: RSTN rises at (V) | rises: 1 V/ms, 1 us, dip to 0.9 V, dip to 0 V | VREF off its value, largest (%) | RDY / VDD at the ends, least | highest RSTN / VDD, 0.6 to 1.5 V |
-|---|---|---|---|---|---|
-| tt, -40 C | 1.6569 | 1, 2, 3, 3 | +0.08 | 1.000 | 5.5e-06 |
-| tt, 27 C | 1.6667 | 1, 1 | -0.04 | 1.000 | 9.99e-07 |
-| tt, 125 C | 1.6607 | 1, 1 | -0.04 | 0.999 | 1.03e-06 |
-| ss, -40 C | 1.6615 | 1, 2, 2, 3 | +0.53 | 1.000 | 0.0864 |
-| ss, 27 C | 1.6709 | 1, 1 | -0.08 | 1.000 | 1.34e-06 |
-| ss, 125 C | 1.6644 | 1, 1 | -0.06 | 1.000 | 1.16e-06 |
-| ff, -40 C | 1.6523 | 1, 2, 2, 3 | -0.03 | 1.000 | 1.49e-06 |
-| ff, 27 C | 1.6624 | 1, 1 | -0.01 | 1.000 | 7.97e-07 |
-| ff, 125 C | 1.6569 | 1, 1 | -0.02 | 0.999 | 1.13e-06 |
-| sf, -40 C | 1.6570 | 1, 1, 2, 2 | +1.75 | 1.000 | 0.0789 |
-| sf, 27 C | 1.6990 | 1, 2 | -0.10 | 1.000 | 6.74e-07 |
-| sf, 125 C | 0.8784 | 2, 1 | -0.05 | 0.997 | 1.01 |
-| fs, -40 C | 1.6549 | 1, 2, 1, 4 | -0.01 | 1.000 | 4.12e-06 |
-| fs, 27 C | 1.6644 | 1, 1 | -0.01 | 1.000 | 1.46e-06 |
-| fs, 125 C | 1.6580 | 1, 1 | -0.03 | 1.000 | 1.33e-06 |
+| point | 1 V/ms: RSTN rises at (V) | rises: 1 V/ms, 1 us, dip to 0.9 V, dip to 0 V | release_us, same windows | VREF off its value, largest (%) | RDY / VDD at the ends, least | highest RSTN / VDD, 0.6 to 1.5 V |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 1.6896 | 1, 1, 1, 2 | 89.4, 121.6, 119.6, 122.2 | +0.07 | 1.000 | 1.2e-04 |
+| tt, 27 C | 1.7002 | 1, 1 | 99.6, 72.7 | -0.05 | 1.000 | 5.0e-06 |
+| tt, 125 C | 1.6950 | 1, 1 | 94.2, 93.9 | -0.04 | 0.999 | 1.3e-06 |
+| ss, -40 C | 1.6993 | 1, 1, 1, 2 | 99.3, 141.4, 146.5, 142.2 | +0.45 | 1.000 | 0.0825 |
+| ss, 27 C | 1.7097 | 1, 1 | 108.8, 83.2 | -0.10 | 1.000 | 4.9e-06 |
+| ss, 125 C | 1.7040 | 1, 1 | 104.0, 107.4 | -0.06 | 1.000 | 1.2e-06 |
+| ff, -40 C | 1.6799 | 1, 1, 1, 2 | 79.7, 102.3, 83.6, 102.5 | -0.03 | 1.000 | 1.8e-06 |
+| ff, 27 C | 1.6907 | 1, 1 | 90.7, 62.3 | -0.01 | 1.000 | 5.1e-06 |
+| ff, 125 C | 1.6858 | 1, 1 | 85.0, 80.3 | -0.03 | 0.999 | 1.4e-06 |
+| sf, -40 C | 1.6914 | 1, 1, 1, 2 | 90.6, 164.4, 147.2, 165.3 | +1.79 | 1.000 | 0.0809 |
+| sf, 27 C | 1.7028 | 1, 1 | 102.5, 95.0 | -0.10 | 1.000 | 1.8e-06 |
+| sf, 125 C | 1.6985 | 1, 1 | 98.0, 94.9 | -0.05 | 0.997 | 9.0e-05 |
+| fs, -40 C | 1.6850 | 1, 1, 1, 2 | 84.1, 94.5, 73.3, 93.4 | +0.01 | 1.000 | 5.8e-06 |
+| fs, 27 C | 1.6953 | 1, 1 | 94.9, 75.0 | -0.01 | 1.000 | 1.5e-06 |
+| fs, 125 C | 1.6897 | 1, 1 | 88.9, 86.6 | -0.03 | 1.000 | 1.6e-06 |
 
-On the 1 V/ms ramp RSTN rises once, at 1.652 to 1.699 V, at 14 of the 15 points, and RSTN / VDD stays
-at most 0.086 from 0.6 to 1.5 V there; VREF ends within 0.1 % of its value and RDY high in every
-window but two at sf, -40 C (0.53 % at ss, -40 C). The rows still fail at these points (the project's
-open items):
+RSTN is released once, at 1.680 to 1.710 V, on the 1 V/ms ramp at all 15 points, and once after the
+1 us rise and the dip to 0.9 V. The timer holds RSTN low while the reference settles after the
+start-up's kick, when VREF swings from near VDD down to 0.27 V and back for up to 80 us and CMPO and
+RDY say good for 2 to 10 us at a time: each fall of either restarts it. At sf, 125 C the timer also
+holds RSTN through the state under VDD = 1 V in which the amplifier's output VG cannot fall under its
+tail node and VH, VS and SU all read good. The rows still fail at these points (the project's open
+items):
 
 | where | what RSTN does | why |
 |---|---|---|
-| sf, 125 C, 1 V/ms | rises at 0.878 V, falls, rises again at the trip | under VDD = 1 V the amplifier's output VG cannot fall under its tail node (0.16 V): the core runs at half its current, VREF 0.31 V with A 41 mV above B, between A70 (0.30 V) and RH, so VH, VS and SU all say good, and CMPO follows VTAP above VF (schematic) |
-| -40 C and sf, 27 C, 1 us rise and dips | rises two to four times | after the start-up's kick VREF swings from near VDD down to 0.27 V and back for up to 80 us while VF lags it; each time VF lies under VTAP with RDY high, CMPO says good for 2 to 10 us (schematic, sf, 27 C; extracted, tt, -40 C) |
-| -40 C, return from 0 V in 1 us | high where VDD reaches 0.6 V, at all five points | on the 1 us fall neither CMPO, deglitched for 1.5 us, nor RDY falls before the logic loses its supply: RSTN, RDY and CMPO keep 0.51 to 0.57 V through the 20 us at 0 V (extracted, tt, -40 C), and RSTN reads high at the floor |
-| sf, -40 C, 1 us rise and the dip to 0 V | once or twice, VREF 1.75 % off 200 us after | the loop settles as slowly as in ref_startup_us (up to 120 us after the rise on the reference alone) |
+| -40 C, return from 0 V in 1 us | high where VDD reaches 0.6 V (0.602 to 0.679 V), at all five points, then released once after the delay | on the 1 us fall neither CMPO, deglitched for 1.5 us, nor RDY falls before the logic loses its supply: RSTN, RDY and CMPO keep 0.51 to 0.57 V through the 20 us at 0 V (extracted, tt, -40 C, before the timer), and RSTN reads high at the floor |
+| sf, -40 C, 1 us rise and the dip to 0 V | VREF 1.79 % off 200 us after | the loop settles as slowly as in ref_startup_us (up to 120 us after the rise on the reference alone) |
 
-The release timer, restarted by every fall of CMPO, holds RSTN through the second case once it
-exists (step 7). The attempts so far, each taken out again:
+Before the timer, the second case of the first table's kind (the kick) and sf, 125 C on 1 V/ms were
+also open. These attempts at them were taken out again:
 
 | attempt | what was seen |
 |---|---|
-| comparator 3 of RDY, A against B, a third of a tail as its load | caught the first case on the schematic, but its output sat near the NOR's threshold at -40 C and RDY sagged on the trim bench's falling ramp at one of 40 samples (157 mV of trip error) |
-| a gate capacitor from NR to VDD (third case) | the stage rang with the 10 Ohm source (extracted) |
-| a settling window in RDY (second case): rdy_in on VF against rdy_in on VREF (VZ) and rdy_in on VREF against rdy_iq on VF (VY), each on half of amp_nb's unit, loaded by a sixth of it | one rise at sf, 27 C on the schematic, where the first comparator alone left three; on the extracted refdip its narrow devices missed their ratios (a load of a quarter of ref_p1's unit width carried 0.69 of the unit at tt, -40 C; rdy_iq as in "RDY") and held RDY low at balance at three -40 C points, and VY fires in the 1.5 V dip, where VREF runs 94 mV under VF. Ratios by whole units cost 74 nA against the 41 nA that ref_iq_ua leaves (2026-12-27) |
+| comparator 3 of RDY, A against B, a third of a tail as its load | caught the sf, 125 C state on the schematic, but its output sat near the NOR's threshold at -40 C and RDY sagged on the trim bench's falling ramp at one of 40 samples (157 mV of trip error) |
+| a gate capacitor from NR to VDD (the return from 0 V) | the stage rang with the 10 Ohm source (extracted) |
+| a settling window in RDY (the kick): rdy_in on VF against rdy_in on VREF (VZ) and rdy_in on VREF against rdy_iq on VF (VY), each on half of amp_nb's unit, loaded by a sixth of it | one rise at sf, 27 C on the schematic, where the first comparator alone left three; on the extracted refdip its narrow devices missed their ratios (a load of a quarter of ref_p1's unit width carried 0.69 of the unit at tt, -40 C; rdy_iq as in "RDY") and held RDY low at balance at three -40 C points, and VY fires in the 1.5 V dip, where VREF runs 94 mV under VF. Ratios by whole units cost 74 nA against the 41 nA that ref_iq_ua leaves (2026-12-27) |
 
-## The comparator (bor18_cmp) and the output stage (bor18_out)
+### The timer's benches
+Three command benches start from the block's operating point at {vdd} (the nodeset table), with RSTN
+unloaded and the untrimmed code. A run fails where VREF, VTAP, RH, RDY, CMPO or RSTN leaves the
+supply (an operating point on the xhigh_po's negative branch put RH at -285 V at ss, 125 C on the
+fault's netlist), and is then run again at reltol 1e-4 with source stepping (danis::trip::solve):
+
+| bench | what | figures | rows |
+|---|---|---|---|
+| delay | VDD down to 1.50 V in 1 us and held 29 us under the trip (CMPO, RSTN low, VCAP at 0 V), then up to {vdd} in 1 us | delay_us, from the step's start to RSTN's rise | delay_us, delay_mc_us, 20 to 200 us |
+| dip | a dip of 0.3 V for 1 us (50 ns edges) and the 300 us after it; then a dip to 1.2 V for 2 us, which drops RDY | rstn_min_v, RSTN's least after the first dip; restart_us, from RDY's return to RSTN's rise | dip_rstn_min_v (stretch), at least 0.9 V; rdy_restart_delay_us, 20 to 200 us |
+| iq | 20 us at {vdd}, reset released | iq_ua, the mean supply current over the last 10 us | iq_ua, at most 3 uA |
+
+The operating point at 1.50 V itself found RDY low at sf, -40 C and fs, 125 C, so the delay bench
+reaches its held state from the released one. It checks that state at the step (CMPO and RSTN low,
+VCAP at 0 V) but not RDY, which 1.50 V, under the reference's regulation, can drop: on the fault's
+netlist at ss, 125 C RDY fell during the hold. Runs of 2026-12-27 on the extracted block
+(`signoff sim signoff/bor18.toml delay`, `dip`, `iq` with `--samples 0`, and `delay --corner tt --at
+temp=27 --samples 40`):
+
+| figure | least | greatest |
+|---|---|---|
+| delay_us, 15 points | 34.10 us (ff, 125 C) | 47.33 us (fs, -40 C) |
+| delay_us, 40 samples at tt, 27 C | 30.67 us | 53.98 us (sigma 5.33 us) |
+| rstn_min_v | 1.4995 V (tt, -40 C) | 1.5000 V (sf, -40 C) |
+| restart_us | 31.61 us (ff, 27 C) | 100.63 us (sf, -40 C) |
+| iq_ua | 1.036 uA (ss, -40 C) | 1.460 uA (ff, 125 C) |
+
+At sf, -40 C RDY falls only once VDD is back from the 2 us dip to 1.2 V (rdy_fall_us), so its
+return, and restart_us, come latest there.
+
+## The comparator (bor18_cmp) and the output stage with the release timer (bor18_out)
 
 ### The comparator
 bor18_cmp compares the ladder's tap VTAP with VREF. Its pair cmp_in (nfet_01v8_lvt, 4 x 1 um deep,
@@ -928,20 +964,51 @@ VREF, 0.51 pF 20 mV under it, and 4.82 pF at balance, where OA's gain multiplies
 overlap (AC at 1 kHz on the extracted comparator, tt, 27 C, 2026-12-26; a scratch deck, not
 committed).
 
-### The output stage
-bor18_out gives RSTN = AND(CMPO, RDY) through a NAND (out_lp, out_ln) and an inverter (out_pp,
-out_pd). On a power-up from 0 V with both inputs low, NR must rise with VDD before RSTN's pull-up
-does. The NAND's pfets out_lp are pfet_01v8_lvt, 4 x 1 um deep and 0.42 um wide, and RSTN's pull-up
-out_pp is a pfet_01v8 of the same stack. All its pfets are 1 um long.
+### The output stage and the release timer
+bor18_out gives RSTN = NOR(NR, TB). NR = NAND(CMPO, RDY) is high while either input is low, and TB is
+high until the release timer has run its delay. While NR is high, the switch tmr_sw holds the timer's
+capacitor VCAP at 0 V. Once both inputs are high, src_delay charges tmr_cg, and the inverter
+tmr_ip / tmr_in pulls TB low when VCAP passes its threshold. Any fall of CMPO or RDY pulls RSTN low
+within nanoseconds through NR and discharges VCAP, so the next release waits a full delay. This holds
+RSTN through the start-up's kick, where CMPO and RDY say good for 2 to 10 us at a time while VREF
+still swings (see "The block's power-up").
+
+The timer's current is set by the reference: tmr_nb, one unit of amp_nb's stack on VBN, feeds the
+4-deep diode tmr_pd, and src_delay mirrors it 1 : 1 (26.1 nA, ref_pb's 3/23 of ref_p1's 200 nA). tmr_cg is 215 um2 of pfet_01v8 gate
+from VCAP to VDD, inverted from VCAP = 0 V up to a threshold under VDD, so its capacitance holds over
+the ramp that the inverter reads. By hand, 1.8 pF charged to the inverter's threshold near 0.7 V by
+26 nA takes about 50 us. The inverter's devices are 2 um deep, to keep the current through it small
+while VCAP passes the threshold. The capacitor is a MOS gate, not the cap_mim_m3_1 that the brief
+names, because the block's metal 4 tracks run over every cell and a MIM's plates are metal 3 and 4
+(signoff/pending, danis:bor18-mim).
+
+The NAND's pfets out_lp are pfet_01v8_lvt, 4 x 1 um deep and 0.42 um wide, so that NR rises with VDD
+on a power-up from 0 V before RSTN's pull-up does. RSTN's pull-ups out_pp are two pfet_01v8 of the
+same stack in series, and its pull-downs out_pd are one on NR and one on TB. All its pfets are 1 um
+long or longer.
 
 | port | what |
 |---|---|
 | VDD, VSS | supply |
-| CMPO | the comparator's output (the release timer's, from part 4) |
+| CMPO | the comparator's output |
 | RDY | the reference's ready signal |
-| RSTN | the block's reset, active low: low while CMPO or RDY is low |
+| VBN | the gate of the reference's amp_nb diode, the bias of tmr_nb |
+| RSTN | the block's reset, active low: low while CMPO or RDY is low, and for the release delay after both are high |
 
-How it came to this, each a run of 2026-12-26 (build/scratch, not committed, but for the first):
+The timer's sources, sized by DANIS (`make bor18-record`; the columns as in the reference's table):
+
+| source | kind | current | vds (V) | bound | stack | kit instances | area (um2) |
+|---|---|---|---|---|---|---|---|
+| tmr_nb | mirror of amp_nb, 1 : 1 | 26.1 nA | 0.4 to 1.3 | current within 20 % (8.72 %) | stk_n_a_n2_f1_w2_l1 | 2 | 15.1 |
+| tmr_pd | source, depth pinned at 4 | 26.1 nA (sized at 25 nA) | 0.5 to 1.2 | | stk_p_a_n4_f1_w1_l1 | 4 | 25.1 |
+| src_delay | mirror of tmr_pd, 1 : 1 | 26.1 nA | 0.7 to 1.8 | rout at least 0.5 GOhm (3.83 GOhm) | same | 4 | 25.1 |
+
+The fault delay_stack_1 (tests/faults/delay_stack_1.patch) sets src_delay one device deep in the size
+record, its diode left four deep. The delay then falls to 12.0 to 13.7 us (tt and ss, -40 and 125 C,
+extracted), against 40.1 to 46.8 us as built.
+
+The NAND and the pull-down came to this in runs of 2026-12-26, before the timer (build/scratch, not
+committed, but for the first):
 
 | attempt | what was seen | change |
 |---|---|---|
@@ -950,30 +1017,36 @@ How it came to this, each a run of 2026-12-26 (build/scratch, not committed, but
 | the lvt pfets of 3.36 um | RSTN held, but 156 nA of supply current with RSTN high at fs, 125 C (61 nA at ff), the lvt pfets' leakage | the lvt pfets 4 x 1 um deep and 0.42 um wide (7.5 nA); out_pd nfet_01v8 again |
 
 Its bench (designs/bor18/benches/out.sp) ramps VDD from 0 V to 1.8 V in 1 ms from all nodes at 0 V,
-CMPO and RDY at 0 V, and prints rstn_under_v (the highest RSTN while VDD is below 0.6 V) and
-rstn_max_v (the highest from VDD = 0.6 V on). Then both inputs rise (rstn_high_v, RSTN 20 us later)
-and CMPO falls (rstn_fall_ns, from CMPO to RSTN through VDD/2). No row reads it. `signoff sim
-signoff/bor18.toml out --at temp=-40,27,125` (2026-12-26), 5 corners x -40/27/125 C on the
-extracted stage; the supply current with both inputs high from an operating point on the same
-netlist (a scratch deck):
+CMPO and RDY at 0 V, VBN from a diode of amp_nb's stack fed through 48 MOhm, and prints rstn_under_v
+(the highest RSTN while VDD is below 0.6 V) and rstn_max_v (the highest from VDD = 0.6 V on). Then
+both inputs rise, CMPO falls for 1 us 20 us later, before the timer ends, and returns: rstn_early_v
+is the highest RSTN in the 40 us after the inputs first rose, delay_us the time from CMPO's return
+to RSTN's rise, rstn_high_v RSTN 99 us after it. Last CMPO falls (rstn_fall_ns, from CMPO to RSTN
+through VDD/2). No row reads it. `signoff sim signoff/bor18.toml out --at temp=-40,27,125 --samples
+0` (2026-12-27), 5 corners x -40/27/125 C on the extracted stage:
 
 | figure | least | greatest |
 |---|---|---|
-| rstn_under_v | 5.0 mV (sf, 125 C) | 221.5 mV (sf, -40 C) |
-| rstn_max_v | 0.66 uV (sf, 125 C) | 4.1 uV (fs, -40 C) |
-| rstn_high_v | 1.799 V (ff, 125 C) | 1.801 V (ss, 27 C) |
-| rstn_fall_ns | 5 ns (ff, -40 C) | 9 ns (ss, 125 C) |
-| supply current, RSTN high, at 125 C | 2.9 nA (ff) | 7.5 nA (fs) |
+| rstn_under_v | 3.7 mV (sf, 125 C) | 153.2 mV (tt, -40 C) |
+| rstn_max_v | 0.63 uV (sf, 125 C) | 13.9 uV (fs, 27 C) |
+| rstn_early_v | 1.2 mV (ss, 27 C) | 4.9 mV (ff, -40 C) |
+| delay_us | 34.87 us (sf, 125 C) | 46.16 us (fs, -40 C) |
+| rstn_high_v | 1.7999 V (ff, 125 C) | 1.8000 V (tt, 27 C) |
+| rstn_fall_ns | 6 ns (ff, -40 C) | 11 ns (ss, 27 C) |
+
+The stage's delay_us at tt, 27 C (40.27 us, with VBN from the bench) lies within 20 % of the hand
+figure above (about 50 us) and of the block's delay bench (40.43 us).
 
 ### Their layouts
 `make bor18` draws both with `danis block-layout`, from their schematics and placements
 (designs/bor18/cmp_place.tcl, out_place.tcl), each in one row of columns, with `ports left` for the
-top level. Both pass drc, lvs and pex in the run above:
+top level. Both pass drc, lvs and pex (`signoff run signoff/bor18.toml --only drc,lvs,pex`,
+2026-12-27, the comparator's figures unchanged since 2026-12-26):
 
 | cell | drawn (um) | area_um2 | its cells | pex wiring |
 |---|---|---|---|---|
 | bor18_cmp | 102.420 x 22.140 | 2,278.5 | 1,459.1 (64 %) | 313.5 fF |
-| bor18_out | 23.370 x 11.570 | 272.4 | 119.6 (44 %) | 40.8 fF |
+| bor18_out | 96.100 x 12.770 | 1,192.7 | 637.2 (53 %) | 175.2 fF |
 
 The comparator is 14 % over its 2,000 um2 line. The pair (two 336.1 um2 cells) and the load (two
 276.3 um2 cells) are 84 % of its cells. Three rows (the pair, the load, the logic) took 69.000 x
@@ -981,21 +1054,18 @@ The comparator is 14 % over its 2,000 um2 line. The pair (two 336.1 um2 cells) a
 
 ## The block's floorplan
 
-Each part of bor18 with signoff's area_um2 where it is drawn, or an estimate with its arithmetic until
-it is. The block's line is 34,000 um2, 15 % under the specification's 40,000 um2.
+Each part of bor18 with signoff's area_um2 (`signoff run signoff/bor18.toml --only drc,lvs,pex`,
+2026-12-27). The block's line is 34,000 um2, 15 % under the specification's 40,000 um2.
 
 | part | area (um2) | source |
 |---|---|---|
 | reference with RDY (bor18_ref, the PNP array and its resistors included) | 21,575 | drawn |
 | ladder and mux (bor18_ladder) | 5,200 | drawn; over the plan's 3,000 |
 | comparator with deglitch (bor18_cmp; the hysteresis switch is the ladder's) | 2,279 | drawn; over the plan's 2,000 |
-| output stage (bor18_out) | 272 | drawn |
-| the top level's channel, spacing and the blocks' unequal widths | 8,209 | drawn: bor18's 37,535 less its four blocks; the plan's line was 2,000 |
-| the top level as drawn (bor18) | 37,535 | area_um2 (at most 40,000): met |
-| release timer (source, MIM over its own devices, switch, Schmitt) | 2,500 | estimate: 2 pF of cap_mim_m3_1 at 2 fF/um2 is 1,000 um2 of plate over the timer's devices, the 4-deep source and its diode, the switch, the Schmitt trigger and their wiring below metal 3 |
-| total with the timer | 40,035 | against 34,000, and 35 um2 over the specification's 40,000: the floorplan must shrink before the timer is added |
+| output stage with the release timer (bor18_out) | 1,193 | drawn; the plan gave 500 and 2,500 |
+| the top level's channel, spacing and the blocks' unequal widths | 7,417 | drawn: bor18's area less its four blocks; the plan's line was 2,000 |
+| the top level as drawn (bor18) | 37,664 | area_um2 (at most 40,000): met, 10.8 % over the block's line |
 
-The drawn areas are those of `signoff run signoff/bor18.toml --only drc,lvs,pex` (2026-12-27). The column of four
-blocks is as wide as the reference (151.84 um) plus the channel, so the narrower ladder, comparator
-and output stage leave part of their rows empty. Placing the ladder and the comparator side by side
-is the next floorplan step before the timer is added.
+The column of four blocks is as wide as the reference (151.84 um) plus the channel, so the narrower
+ladder, comparator and output stage leave part of their rows empty. Placing the ladder and the
+comparator side by side is the floorplan's next step.

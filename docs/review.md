@@ -12,8 +12,8 @@ A row says 'covered' only where that test or run exists and passes now.
 |---|---|---|---|
 | R1 | no headroom at the trip point with a self-biased core | part covered; the headroom row missed | The reference is current-mode (VREF 597.7 to 603.6 mV) and its layout is signed off. On the extracted reference, vref_reg_mv lies within -0.142 to 0.017 mV at all 15 points (met). The headroom bench at 1.55 V on the extracted reference (the table in docs/bor18.md, "The headroom table"): 9 of 14 sized sources have 331.9 mV or more; ref_ps (a pull-up at 0 V by design, -399.6 mV), the three tails amp_nt, rdy_nt, rdy_ns (-172.0, -238.4, -255.0 mV) and the diode amp_nb (-104.2 mV) miss (`signoff run signoff/bor18.toml --only pex,spec -j 3`, 2026-12-26, every point on the running state; bor18:spec:headroom_margin_mv). The amplifier's pair came from the headroom table (tools/headroom_pair.tcl): nfet_01v8, least tail Vds 0.139 V against 0.219 V for nfet_01v8_lvt. The PNP array's VEB at 100 nA runs from 398 mV (ff, 125 C) to 761 mV (ss, -40 C) on the extracted array (R22) |
 | R2 | the tables need a width axis | covered | The characterisation tables have finger width as an axis, 1, 2, 3, 4, 6, 8, 12, 16 x Wmin (build/char/*.tsv, docs/characterisation.md). Predictions of 1, 6 and 32 x Wmin between grid points agree with ngspice within 2 %: test fit-3.1. The stacks library's pred rows pass in signoff (47 cells: at most 0.046 % in current and 0.30 % in rout at tt; `.ci/run` of a fresh clone at commit af2b654). Widths off the list are refused: tests desc-2.7, desc-2.8, cli-*-bad_width, char-5-width_off_list, fit-2.3. A device of F fingers is F instances of the finger width: test netlist-1.4. The usual one-width method misses a 4-deep pfet source by 32 % where DANIS is within 0.01 % (docs/sizing.md) |
-| R3 | an nfet stack cannot charge the timer's capacitor up | open: step 7 (release timer) | delay_us on the schematic |
-| R4 | delay_stack_1 needs a size record to patch | part covered; the fault is open: step 7 | danis size writes the size record (designs/examples/sizes.tcl for the examples), which the netlist writer and the generator read, never the spec; signoff's [[rebuilt]] holds it equal to a fresh sizing. The fault delay_stack_1 comes with the release timer (pending bor18:faults:delay_stack_1) |
+| R3 | an nfet stack cannot charge the timer's capacitor up | covered | src_delay, a 4-deep pfet_01v8 stack mirrored from its own 4-deep diode tmr_pd, charges tmr_cg up from 0 V (designs/bor18/bor18_out.spice); delay_us and delay_mc_us met on the extracted block ("bor18: the block's cells as built", section "The timer's benches") |
+| R4 | delay_stack_1 needs a size record to patch | covered | danis size writes the size record (designs/examples/sizes.tcl for the examples), which the netlist writer and the generator read, never the spec; signoff's [[rebuilt]] holds it equal to a fresh sizing. The fault delay_stack_1 (tests/faults/delay_stack_1.patch) sets src_delay one device deep in designs/bor18/sizes.tcl and `make bor18` rebuilds from the record; signoff's faults check runs delay_us on it ("bor18: the block's cells as built", section "The output stage and the release timer") |
 | R5 | src_delay's example bounds out of reach | covered for the timer's kind of source | The example src_slow (pfet_01v8, 20 nA over 0.7 to 1.8 V, rout_min 0.5 GOhm, sigma_max_pct 4, 1 um units, N pinned at 4) is met: 3.9 GOhm at its worst corner (docs/sizing.md). A bound out of reach is an error naming the bound and the nearest candidate: test size-4-unmet |
 | R6 | ngspice ignores the res_xhigh_po temperature coefficient | test written, listed miss | test char-2.2 compares ngspice's R(T) of res_xhigh_po_0p35 (l = 10 um) with the card's tc1 and tc2: ngspice gives 1.00x at -40 and 125 C where the card gives 1.18x and 0.78x; listed in tests/misses while the gap stands. The hand budgets and the second simulation come with steps 5 and 8 |
 | R7 | the quiescent budget left out leakage and the resistor coefficient | the reference's part measured; the block's open: step 8 | The reference's supply current on its extracted layout, leakage included: 0.594 to 0.839 uA (ff, 125 C) over 15 points, ref_iq_ua (at most 0.9 uA) met; the plan's budget line is 0.6 uA typical, measured 0.687 uA at tt, 27 C. RDY's two comparators take 83 nA of it; its VDD sense is the trim ladder's tap, whose current is the ladder's budget line. A NOR of nfet_01v8_lvt conducted 160 nA at ff, 125 C and was replaced (docs/bor18.md, "RDY"). ngspice's run holds no resistor coefficient (R6): with the card's body factor (1.172 at -40 C, 0.780 at 125 C), the core's current moves with 1/R by -15 % at -40 C and +28 % at 125 C, a hand calculation: about -0.08 and +0.14 uA on the core's 0.5 uA, 0.98 uA at ff, 125 C, over the row's 0.9 uA (the row is ngspice's). iq_ua of the block over 15 points comes with step 8 |
@@ -57,7 +57,7 @@ A row says 'covered' only where that test or run exists and passes now.
 
 | id | finding, in short | status | test or run |
 |---|---|---|---|
-| R32 | the block did not power up from 0 V | comparator on VF, RDY reads VREF: one release at 1 V/ms at 14 of 15 points; 1 us open | the por rows ("bor18: the block's cells as built", its power-up) |
+| R32 | the block did not power up from 0 V | comparator on VF, RDY reads VREF, release timer restarted by CMPO or RDY: one release in every window but the -40 C returns from 0 V | the por rows ("bor18: the block's cells as built", its power-up) |
 
 ## Budget of the untrimmed trip sigma (R8, R13)
 
@@ -98,6 +98,7 @@ A term is moved from the trip to VREF by the divider, trip = VREF x 1.6 V / 0.6 
 | `.ci/run` | 8 | 3535.1 s | commit 02a95f7 (RDY's comparator 2 at half its tail, the ladder centred on the ramp's trip, source stepping), fresh clone, 2026-12-26; 319.5 CPU-minutes, with a local tcltest and a scratch ngspice run beside it for its first 25 minutes; tcltest 536 passed, 1 failed (bor18-2.1, the ref bench's branch count, mended in the next commit), SIGNOFF PASS stacks, SIGNOFF OPEN bor18 (faults 3 of 3 caught); rc 2 |
 | `.ci/run` | 8 | 6882 s | commit 2ec759b (the comparator on VF, comparator 1 on VREF too, the por bench), fresh clone, 2026-12-27; 690.4 CPU-minutes (`/usr/bin/time -v`); tcltest 569 passed, 0 failed; SIGNOFF PASS stacks; SIGNOFF FAIL bor18: refdip's start at fs, -40 C ran 25 minutes and failed dip_rdy_hold_frac, signoff voided two por points whose output quoted ngspice's words, window gave no value at sf, -40 C (mended or listed in the commits after); rc 2 |
 | `.ci/run` | 8 | 6117 s | commit 42cb186 (the top benches' third run on a quarter of the step; the settling window tried and taken out), fresh clone, 2026-12-27; 649.9 CPU-minutes (`/usr/bin/time -v`); tcltest 570 passed, 0 failed; SIGNOFF PASS stacks; SIGNOFF OPEN bor18 (faults 3 of 3 caught; ref_window_mv met at 15 points, 4.728 mV or more); rc 0 |
+| `.ci/run` | 8 | 5263 s | commit 0fbe264 (docs and a pending text from 42cb186), fresh clone, 2026-12-27; 565.5 CPU-minutes (`/usr/bin/time -v`); tcltest 570 passed, 0 failed; SIGNOFF PASS stacks; SIGNOFF OPEN bor18 (spec 22 of 36, faults 3 of 3); rc 0 |
 
 The power-up bench por (15 points: a 1 V/ms run of 1.9 ms and a 1 us run of 201 us, at -40 C with
 the two dips 645 us, at most 1 and 0.2 us a step) took 26 minutes 24 s and 101 CPU-minutes in
@@ -105,6 +106,10 @@ the two dips 645 us, at most 1 and 0.2 us a step) took 26 minutes 24 s and 101 C
 to 26 minutes at -40 C, where 4 of 5 points needed a second run of one of their two ramps. The -40 C
 points' retries set the bench's wall time; the next lever is a start from the table's operating
 point before the dips, which would save a third of a -40 C point's fast run.
+The release timer's benches, priced before they landed from `signoff sim` runs on the extracted block
+(2026-12-27): delay 19.3 s a run (55 runs, 15 points and 40 samples: about 18 CPU-minutes), dip
+22.2 s (15 runs: 5.6), iq 9.2 s (15 runs: 2.3), and the fault delay_stack_1 a build, an extraction and
+15 delay runs (about 6): about 32 CPU-minutes in all, 5 % of the last `.ci/run`.
 With the top level's benches `.ci/run` is past issue 12's 20 minutes on 8 cores. No 2-core run of it
 was made: at 204 to 320 CPU-minutes it would take two hours or more, past the 45 minutes asked; the trim
 bench's 134 to 143 CPU-minutes are most of it (R16).
