@@ -16,8 +16,8 @@ A row says 'covered' only where that test or run exists and passes now.
 | R4 | delay_stack_1 needs a size record to patch | covered | danis size writes the size record (designs/examples/sizes.tcl for the examples), which the netlist writer and the generator read, never the spec; signoff's [[rebuilt]] holds it equal to a fresh sizing. The fault delay_stack_1 (tests/faults/delay_stack_1.patch) sets src_delay one device deep in designs/bor18/sizes.tcl and `make bor18` rebuilds from the record; signoff's faults check runs delay_us on it ("bor18: the block's cells as built", section "The output stage and the release timer") |
 | R5 | src_delay's example bounds out of reach | covered for the timer's kind of source | The example src_slow (pfet_01v8, 20 nA over 0.7 to 1.8 V, rout_min 0.5 GOhm, sigma_max_pct 4, 1 um units, N pinned at 4) is met: 3.9 GOhm at its worst corner (docs/sizing.md). A bound out of reach is an error naming the bound and the nearest candidate: test size-4-unmet |
 | R6 | ngspice ignores the res_xhigh_po temperature coefficient | test written, listed miss | test char-2.2 compares ngspice's R(T) of res_xhigh_po_0p35 (l = 10 um) with the card's tc1 and tc2: ngspice gives 1.00x at -40 and 125 C where the card gives 1.18x and 0.78x; listed in tests/misses while the gap stands. The hand budgets and the second simulation come with steps 5 and 8 |
-| R7 | the quiescent budget left out leakage and the resistor coefficient | the reference's part measured; the block's open: step 8 | The reference's supply current on its extracted layout, leakage included: 0.594 to 0.839 uA (ff, 125 C) over 15 points, ref_iq_ua (at most 0.9 uA) met; the plan's budget line is 0.6 uA typical, measured 0.687 uA at tt, 27 C. RDY's two comparators take 83 nA of it; its VDD sense is the trim ladder's tap, whose current is the ladder's budget line. A NOR of nfet_01v8_lvt conducted 160 nA at ff, 125 C and was replaced (docs/bor18.md, "RDY"). ngspice's run holds no resistor coefficient (R6): with the card's body factor (1.172 at -40 C, 0.780 at 125 C), the core's current moves with 1/R by -15 % at -40 C and +28 % at 125 C, a hand calculation: about -0.08 and +0.14 uA on the core's 0.5 uA, 0.98 uA at ff, 125 C, over the row's 0.9 uA (the row is ngspice's). iq_ua of the block over 15 points comes with step 8 |
-| R8 | the trim range did not cover +-4 sigma | measured on the block; the goal met | On the extracted block over 40 samples at tt, 27 C (`signoff run signoff/bor18.toml -j 8`, 2026-12-26): untrimmed_mean_mv 1611.152 mV, untrimmed_sigma_mv 12.547 mV, trim_up_mv at least 74.079 mV, trim_down_mv at least 84.531 mV, so trim_cover_sigma is 5.85 against 4. The 1 V/ms ramp puts the untrimmed trip under the DC trip ("bor18: the block's cells as built", section "The top level's benches"); the ladder's DC trips are raised by that offset, 22.9 mV, so that the ramp's trips centre on code 8 (tools/ladder_lengths.tcl). Centred on the DC trip, the run before gave 3.69 (mean 1582.636 mV, sigma 15.322 mV). The budget of the untrimmed trip sigma stands below, term by term |
+| R7 | the quiescent budget left out leakage and the resistor coefficient | measured in ngspice; the card's share by hand | The reference's supply current on its extracted layout, leakage included: 0.594 to 0.839 uA (ff, 125 C) over 15 points, ref_iq_ua (at most 0.9 uA) met; the plan's budget line is 0.6 uA typical, measured 0.687 uA at tt, 27 C. RDY's two comparators take 83 nA of it; its VDD sense is the trim ladder's tap, whose current is the ladder's budget line. A NOR of nfet_01v8_lvt conducted 160 nA at ff, 125 C and was replaced (docs/bor18.md, "RDY"). ngspice's run holds no resistor coefficient (R6): with the card's body factor (1.172 at -40 C, 0.780 at 125 C), the core's current moves with 1/R by -15 % at -40 C and +28 % at 125 C, a hand calculation: about -0.08 and +0.14 uA on the core's 0.5 uA, 0.98 uA at ff, 125 C, over the row's 0.9 uA (the row is ngspice's). The block's iq_ua (at most 3 uA) is met at 15 points ("bor18: the block's cells as built", section "The timer's benches") |
+| R8 | the trim range did not cover +-4 sigma | measured on the block; the goal met | trim_cover_sigma is met on the extracted block over 40 samples at tt, 27 C ("bor18: the block's cells as built", section "The top level's benches", `.ci/run` of 9ffb9c0). The 1 V/ms ramp puts the untrimmed trip under the DC trip ("bor18: the block's cells as built", section "The top level's benches"); the ladder's DC trips are raised by that offset, 22.9 mV, so that the ramp's trips centre on code 8 (tools/ladder_lengths.tcl). Centred on the DC trip, the run before gave 3.69 (mean 1582.636 mV, sigma 15.322 mV). The budget of the untrimmed trip sigma stands below, term by term |
 | R9 | CI did not fit 2 cores | measured at each landing | .ci/run wall time on 8 cores and under `taskset -c 0,1`: see the table below |
 | R10 | layout input capacitance and its cross-check measured different things | part covered, one listed miss | in_C (wiring on G, from the extracted netlist) and cgg (the model's, ngspice) are columns of their own (docs/layout-tables.md). cgg of stk_n_a_n4_f1_w6 against Cox W L N F = 12.59 fF within 30 %: test tables-1.4. Cvss against a hand count of G's poly, li1 and met1 with the tech file's coefficients within 30 %: test tables-1.2. in_C against the same hand count: test tables-1.1, a listed miss (36 % over: the hand count leaves out G's coupling to S, D and n1) |
 | R11 | the PNP model ignores mult | covered | test char-2.1: one instance with mult=8 gives dVBE below 1 mV against a unit device at the same current; eight instances give kT/q ln 8 within 10 %. The PNP array's netlist writer makes every PNP its own instance, never mult (test pnp-4.1); the reference instances the array as a subcell, so its extracted netlist holds the 25 devices too (LVS of bor18_ref, signoff/bor18.toml). The dVBE bench on the extracted array meets dvbe_err_pct (-3 to 3 %) at all 15 points, at 100 nA and 1 uA: 1.07 % to 1.85 % (docs/bor18.md; `signoff sim signoff/bor18.toml dvbe` at commit 5ebe944; the same figures in the run of 2026-12-25 that signs the reference's layout). The same deck on a netlist whose Q8 is one instance with mult=8 prints about -100 % at both currents and fails the row (test bor18-1.2) |
@@ -29,7 +29,7 @@ A row says 'covered' only where that test or run exists and passes now.
 |---|---|---|---|
 | R13 | the reference's loop devices were budgeted 6 to 19 times too small for the untrimmed sigma | the sizer's part covered; the block's row missed | Copies up to 32, drawn in rows of at most 8 (tests desc-1.7, desc-1.8, desc-2.13, layout-1.6, area-2.3); the area model counts the rows (test size-5.1). A source of sigma_max_pct 0.5 at 20 nA on pfet_01v8 1 um is sized: stk_p_a_n8_f1_w16_l1_m31, predicted 0.500 %, 0.530 % in 200 samples of its own mirror (test size-9.3). vref_sigma_pct over 40 samples on the extracted reference: 0.880 % against 0.75 % (`signoff run signoff/bor18.toml -j 8`, 2026-12-25); 0.911 % on its schematic before RDY; the sizer asked for tighter mirrors gives 34,400 um2 of sources (docs/bor18.md, "The reference on its extracted layout"); two attempts, open (bor18:spec:vref_sigma_pct). The third attempt, the 2 : 16 array and the 4 um units (`signoff run signoff/bor18.toml -j 8`, 2026-12-26): 0.765 % |
 | R14 | an 11 mV step had no room for the ladder's own mismatch | 40 samples measured; 500 open (step 10) | Each step segment has 15.0 to 18.2 um2 of xhigh_po_1p41 body. trim_step_mc_mv over 40 samples on the extracted block: 10.806 to 11.366 mV, against 12 mV (`signoff run signoff/bor18.toml -j 8`, 2026-12-26). 500 samples come with mc500 (step 10) |
-| R15 | RDY was tied to the reference's regulation floor | RDY built; two of its rows missed | RDY = NOR(VH, SU, VS): VDD above 1.40 V by comparator 1 (RH, the ladder's tap at 9/21 of VDD, against VREF filtered), the start-up let go, and VREF not sagging (comparator 2: VREF filtered against 7/10 of VEB). Each comparator's one-sided load is half its tail, so that it turns where its inputs meet. The re-sized record had left comparator 2's load at 0.72 of its tail, and on the extracted block at -40 C mismatch then held RDY low at VDD = 1.8 V at 10 of 40 samples; with the load at three devices of ref_p1's stack and the tail at two units all 40 samples read their trip ("bor18: the block's cells as built", sections "RDY" and "The top level's benches"). On the extracted reference, 15 points (`signoff run signoff/bor18.toml -j 8`, 2026-12-26): RDY falls at 1.379 to 1.406 V on the 1 V/ms ramp (rdy_threshold_v, 1.30 to 1.45 V, met); a 1 us dip to 1.5 V leaves RDY at 0.928 of VDD or more (met); a 2 us dip to 1.2 V drops RDY for 0.33 to 2.76 us (dip_rdy_drop_us, at least 1 us, missed at 7), and RDY falls 0.72 to 1.78 us after VDD (rdy_fall_us, at most 1 us, missed at 10): VH, lifted by 27.6 nA, holds about 50 fF. On the block as now drawn, ref_window_mv is 4.728 mV or more (ff, -40 C the least; `.ci/run` of 42cb186). The attempts that led here are in "bor18: the block's cells as built", section "RDY" |
+| R15 | RDY was tied to the reference's regulation floor | RDY built; two of its rows missed | RDY = NOR(VH, SU, VS): VDD above 1.40 V by comparator 1 (RH, the ladder's tap at 9/21 of VDD, against VREF filtered), the start-up let go, and VREF not sagging (comparator 2: VREF filtered against 7/10 of VEB). Each comparator's one-sided load is half its tail, so that it turns where its inputs meet. The re-sized record had left comparator 2's load at 0.72 of its tail, and on the extracted block at -40 C mismatch then held RDY low at VDD = 1.8 V at 10 of 40 samples; with the load at three devices of ref_p1's stack and the tail at two units all 40 samples read their trip ("bor18: the block's cells as built", sections "RDY" and "The top level's benches"). RDY's rows on the extracted reference are in "bor18: the block's cells as built", section "The reference on its extracted layout": rdy_threshold_v and dip_rdy_hold_frac met, dip_rdy_drop_us and rdy_fall_us missed (RDY's fall takes up to 1.9 us: VH, lifted by 27.6 nA, holds about 50 fF). ref_window_mv is met on the block as now drawn (section "The top level's benches"). The attempts that led here are in "bor18: the block's cells as built", section "RDY" |
 | R16 | the CI run table left out the project's rows and priced too small a netlist | measured at each landing | CI wall times below. ngspice takes about 1 MB and 10 to 20 ms of set-up a device instance (a flat deck of 1,000 instances: 24.2 s and 1.1 GB, 2026-12-25). On the extracted reference (1,100 devices and 2,820 fF of wiring), 2026-12-25: one point of the refdip transient (300 us) about 60 s; one refstart point (a 2 ms and a 200 us transient from 0 V) 40 to 120 s, 6 minutes with 0.5 us steps; the ref bench's 15 points and 40 samples about 7 CPU-minutes; the whole of signoff/bor18.toml 10.6 minutes on 8 cores, 70 CPU-minutes. At 2026-12-26 (the reference of 504 instances, R25): the whole configuration 3 minutes 14 s on 8 cores, 20.8 CPU-minutes. With the top level (issue 12; 741 devices and 2,526 capacitors extracted), `signoff run signoff/bor18.toml -j 8` took 36 minutes 52 s on 8 cores and 195 CPU-minutes (2026-12-26): the trim bench 143.4 of them over 135 runs (two ngspice runs each, 25 to 45 s where the first start holds, up to 780 s where a run from a power-up followed; the issue's target is 6 s), trimcodes 14.0 (55 runs), trimcard 8.9 (15), window 6.0 (15). An operating point of the block takes 15 to 60 Newton iterations from the table of nodesets and 1,300 to 1,800 with gmin stepping, at about 7 ms an iteration. With the runs stopped at their edge and capped (2026-12-26, `.ci/run` of 02a95f7, 8 cores): the trim bench 134.2 CPU-minutes over 288 ngspice runs (135 untrimmed, 135 trimmed, 18 trimmed runs repeated at reltol 1e-4 with source stepping), trimcodes 14.9 (55), trimcard 13.5 (31), window 7.1 (15); bor18's spec group 1,738 s on 8 cores. Alone, at tt, 27 C, the stops cut a trimmed run's analysis from 29.2 to 26.3 s (scratch runs); steps of 10 us would have cut both runs by about 40 %, but ended 13 of 45 first runs on a wrong state. A trim point's two runs are still about 40 s against the issue's 6 s |
 | R17 | the checks of R13 and R15 came a step after the design they judge | the step 5 rows measured in step 5 | vref_sigma_pct, RDY's rows and the reference's dip and start-up benches run on the extracted reference in signoff/bor18.toml (step 5, issue 11); this table uses the plan's step numbers |
 | R18 | a mirror was sized as a stack of its own, not as a ratio of its reference's unit stack | covered | danis::size sizes a reference and its mirrors together on one unit stack, a mirror a whole number of its devices; --check drives it from its reference's diode. The review's 1:4 pfet_01v8 mirror of 250 nA: before, 140 nA (14 % of 1 uA) on the reference's diode while --check said 0.00 %; after, 4 devices to 1, within 0.01 % of ngspice in current on the reference's diode (docs/sizing.md, "Mirrors"; tests size-10.1, size-10.2). A 1:0.5 mirror: size-10.3. A ratio no count gives: size-10.4, size-10.5. A mirror's bound deepening its reference: size-10.7 |
@@ -70,7 +70,7 @@ A term is moved from the trip to VREF by the divider, trip = VREF x 1.6 V / 0.6 
 | mirrors into R3, core pair, loop amplifier | 12 mV with the PNP (sigma(VREF)/VREF at most 0.75 %) | 14.1 mV with the PNP: sigma(VREF)/VREF = 0.880 %, over the 0.75 % | vref_sigma_pct over 40 samples at tt, 27 C on the extracted reference (`signoff run signoff/bor18.toml -j 8`, 2026-12-25); x 1.6 V / 0.6 V |
 | comparator | 2 mV | 1.79 mV | offset sigma 0.672 mV at VTAP over 40 samples, tt, 27 C, on the extracted comparator (`signoff sim signoff/bor18.toml cmp --corner tt --samples 40`, 2026-12-26); x 1.6 V / 0.6 V |
 | ladder | 2.6 mV | not separated | its share lies in the block's total below |
-| the block, all terms | 14 mV | 12.547 mV | untrimmed_sigma_mv over 40 samples at tt, 27 C on the extracted block (`signoff run signoff/bor18.toml -j 8`, 2026-12-26; 15.322 mV in the run before comparator 2 of RDY gained two stacks and the ladder four segments; that the samples' draws moved with the instances is the likely cause, not isolated) |
+| the block, all terms | 14 mV | 16.008 mV, over the plan's line; the trim still covers its +-4 sigma | untrimmed_sigma_mv over 40 samples at tt, 27 C on the extracted block (`.ci/run` of 9ffb9c0; 12.547 mV in the run of 2026-12-26 before the timer and RDY's reading of VREF, 15.322 mV in the one before that; that the samples' draws moved with the instances is the likely cause, not isolated) |
 
 ### CI wall time (R9)
 
@@ -99,6 +99,7 @@ A term is moved from the trip to VREF by the divider, trip = VREF x 1.6 V / 0.6 
 | `.ci/run` | 8 | 6882 s | commit 2ec759b (the comparator on VF, comparator 1 on VREF too, the por bench), fresh clone, 2026-12-27; 690.4 CPU-minutes (`/usr/bin/time -v`); tcltest 569 passed, 0 failed; SIGNOFF PASS stacks; SIGNOFF FAIL bor18: refdip's start at fs, -40 C ran 25 minutes and failed dip_rdy_hold_frac, signoff voided two por points whose output quoted ngspice's words, window gave no value at sf, -40 C (mended or listed in the commits after); rc 2 |
 | `.ci/run` | 8 | 6117 s | commit 42cb186 (the top benches' third run on a quarter of the step; the settling window tried and taken out), fresh clone, 2026-12-27; 649.9 CPU-minutes (`/usr/bin/time -v`); tcltest 570 passed, 0 failed; SIGNOFF PASS stacks; SIGNOFF OPEN bor18 (faults 3 of 3 caught; ref_window_mv met at 15 points, 4.728 mV or more); rc 0 |
 | `.ci/run` | 8 | 5263 s | commit 0fbe264 (docs and a pending text from 42cb186), fresh clone, 2026-12-27; 565.5 CPU-minutes (`/usr/bin/time -v`); tcltest 570 passed, 0 failed; SIGNOFF PASS stacks; SIGNOFF OPEN bor18 (spec 22 of 36, faults 3 of 3); rc 0 |
+| `.ci/run` | 8 | 3079 s | commit 9ffb9c0 (the release timer, its benches delay, dip and iq, the fault delay_stack_1, por's full_falls), fresh clone, 2026-12-27; 324.5 CPU-minutes (`/usr/bin/time -v`); tcltest 592 passed, 0 failed; SIGNOFF PASS stacks; SIGNOFF OPEN bor18 (spec 28 of 37, faults 4 of 4); rc 0 |
 
 The power-up bench por (15 points: a 1 V/ms run of 1.9 ms and a 1 us run of 201 us, at -40 C with
 the two dips 645 us, at most 1 and 0.2 us a step) took 26 minutes 24 s and 101 CPU-minutes in
@@ -106,6 +107,11 @@ the two dips 645 us, at most 1 and 0.2 us a step) took 26 minutes 24 s and 101 C
 to 26 minutes at -40 C, where 4 of 5 points needed a second run of one of their two ramps. The -40 C
 points' retries set the bench's wall time; the next lever is a start from the table's operating
 point before the dips, which would save a third of a -40 C point's fast run.
+In the `.ci/run` of 9ffb9c0 the benches' own logs give trim 107.4 CPU-minutes, por 47.7 (3 retried
+runs at -40 C, against 4 of 5 points before), delay 18.2, trimcodes 14.3, trimcard 12.1, dip 10.6,
+window 8.2, headroom 4.7 and iq 2.0. The run took 51 minutes on 8 cores, within the specification's
+60, and 241 CPU-minutes less than at 0fbe264; the por and trim benches account for about 80 of them,
+and the rest is not isolated (the machine's virtual cores vary from run to run, see below).
 The release timer's benches, priced before they landed from `signoff sim` runs on the extracted block
 (2026-12-27): delay 19.3 s a run (55 runs, 15 points and 40 samples: about 18 CPU-minutes), dip
 22.2 s (15 runs: 5.6), iq 9.2 s (15 runs: 2.3), and the fault delay_stack_1 a build, an extraction and
