@@ -825,7 +825,9 @@ committed (the run printed an earlier form of the figure).
 | fs, 125 C | 1.6897 | 1, 1 | 88.9, 86.6 | -0.03 | 1.000 | 1.6e-06 |
 
 RSTN is released once, at 1.680 to 1.710 V, on the 1 V/ms ramp at all 15 points, and once after the
-1 us rise and the dip to 0.9 V. The timer holds RSTN low while the reference settles after the
+1 us rise and the dip to 0.9 V. At tt, 27 C the 1 V/ms window's release_us (99.6 us) is within 0.7 us
+of the figure by hand from its release_v: VDD passes 1.6 V at 1.6 ms and 1.7002 V at 1.7002 ms on
+the ramp, 100.2 us later, the steps being up to 1 us. The timer holds RSTN low while the reference settles after the
 start-up's kick, when VREF swings from near VDD down to 0.27 V and back for up to 80 us and CMPO and
 RDY say good for 2 to 10 us at a time: each fall of either restarts it. At sf, 125 C the timer also
 holds RSTN through the state under VDD = 1 V in which the amplifier's output VG cannot fall under its
@@ -849,7 +851,7 @@ again:
 
 ### The timer's benches
 Three command benches start from the block's operating point at {vdd} (the nodeset table), with RSTN
-unloaded and the untrimmed code. A run fails where VREF, VTAP, RH, RDY, CMPO or RSTN leaves the
+unloaded and the untrimmed code. They share designs/bor18/benches/released.tcl. A run fails where VREF, VTAP, RH, RDY, CMPO or RSTN leaves the
 supply (an operating point on the xhigh_po's negative branch put RH at -285 V at ss, 125 C on the
 fault's netlist), and is then run again at reltol 1e-4 with source stepping (danis::trip::solve):
 
@@ -989,8 +991,8 @@ tmr_cg is 215 um2 of pfet_01v8 gate from VCAP to VDD, inverted from VCAP = 0 V u
 under VDD, so its capacitance holds over the ramp that the inverter reads. By hand, 1.8 pF charged
 to the inverter's threshold near 0.7 V by 26 nA takes about 50 us. The inverter's devices are 2 um
 deep, to keep the current through it small while VCAP passes the threshold. The capacitor is a MOS
-gate, not the cap_mim_m3_1 that the brief names, because the block's metal 4 tracks run over every
-cell and a MIM's plates are metal 3 and 4 (signoff/pending, danis:bor18-mim).
+gate, not the plan's cap_mim_m3_1 ("DANIS: architecture", section 5.2), because the block's metal 4
+tracks run over every cell and a MIM's plates are metal 3 and 4 (signoff/pending, danis:bor18-mim).
 
 The NAND's pfets out_lp are pfet_01v8_lvt, 4 x 1 um deep and 0.42 um wide, so that NR rises with VDD
 on a power-up from 0 V before RSTN's pull-up does. RSTN's pull-ups out_pp are two pfet_01v8 of the

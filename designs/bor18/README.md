@@ -39,6 +39,7 @@ stands in signoff/pending.
 | benches/delay.tcl | the release delay: VDD from 1.50 V, under the trip, to {vdd} in 1 us |
 | benches/dip.tcl | from the released state, a 0.3 V dip that RSTN rides through, then a dip to 1.2 V and the release after RDY's return |
 | benches/iq.tcl | the block's supply current at {vdd} with the reset released |
+| benches/released.tcl | what delay, dip and iq share: the instance, the checks, a deck from the operating point at {vdd} and its runs |
 | pred_post.tcl | the post script of the pred bench (build/bor18/pred.sp, written from sources.tcl and sizes.tcl) |
 
 The rules below bind the design. Each comes from a review of the plan (docs/review.md) and gets a
